@@ -1,0 +1,1 @@
+"""Tunvik 25 Gb/s NRZ transmitter slice: link model, measurements and bench scripts."""

@@ -1,0 +1,96 @@
+"""Running ngspice decks from the bench scripts."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder that signoff hands to a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not started by signoff: %s unset (run the bench with 'signoff sim')" % ", ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError("missing %s" % path)
+    return header, netlist, folder
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def parameter(name, default=None):
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None or value == "":
+        if default is None:
+            raise SimulationError("corner parameter %s is not set" % name)
+        return default
+    return float(value)
+
+
+def preamble(title, header, netlist, levels=()):
+    """Title, corner header, cells and the hierarchical blocks above them."""
+    text = header.read_text()
+    lines = [title, ".include %s" % header]
+    if not re.search(r"^\s*\.param\s+wire\s*=", text, re.M | re.I):
+        lines.append(".param wire=%g" % parameter("wire", 1.0))
+    lines.append(".include %s" % netlist)
+    for level in levels:
+        lines.append(".include %s" % (CIRCUITS / (level + ".sp")))
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name, stop=None, outputs=()):
+    """Run one deck in batch mode and fail on any error or early stop."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    log = folder / (name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exited %d, see %s" % (name, result.returncode, log))
+    for line in text.splitlines():
+        lower = line.lower()
+        if lower.startswith("error") or "fatal" in lower or "singular matrix" in lower or "timestep too small" in lower:
+            raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
+    for output in outputs:
+        target = folder / output
+        if not target.is_file():
+            raise SimulationError("%s: no output %s" % (name, target))
+        if stop is not None:
+            data = read_table(target)
+            if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
+                raise SimulationError("%s: run stopped before %g s" % (name, stop))
+    return text
+
+
+def read_table(path):
+    """Columns written by wrdata, with the repeated time columns dropped."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError("empty output %s" % path)
+    if data.shape[1] > 2:
+        keep = [0] + list(range(1, data.shape[1], 2))
+        data = data[:, keep]
+    return data
+
+
+def figure(name, value):
+    print("%s = %.6g" % (name, value), flush=True)
