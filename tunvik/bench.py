@@ -7,8 +7,10 @@ from tunvik.spice import SimulationError
 
 BENCHES = {
     "channel": "tunvik.channel_bench",
+    "clockpath": "tunvik.clockpath_bench",
     "driver": "tunvik.driver_bench",
     "lane": "tunvik.lane",
+    "serial": "tunvik.serial_bench",
 }
 
 
