@@ -1,0 +1,3 @@
+.subckt ser16 a vdd vss
+Nr a vss vss vss nmos_rvt l=20n nfin=1
+.ends

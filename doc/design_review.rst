@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed twice before the blocks were designed, by reviewers who had only the specification and the plan. Both reviews worked concrete cases by hand and simulated nothing. Every fault below was accepted and fixed in the plan without easing a limit. The last column names the test or run that covers the fault. Where that test belongs to a part that is not built yet, the fault stays in ``signoff/pending`` under its own key until the test exists.
+
+First review
+------------
+
+=====  ========  =============================================================  ==============================================================  ==========================================================
+Id     Severity  Failing case                                                   Fix                                                             Covering test or run
+=====  ========  =============================================================  ==============================================================  ==========================================================
+R1     high      Codes are magnitudes of negative taps, yet r_j was added to     Signed accumulators with magnitudes taken at the DAC codes, so  RTL known-answer test and the cocotb nominal run (logic
+                 every accumulator, so post fell to 0 and training timed out     r₋₁ > 0 lowers pre and r₁ > 0 lowers post                       bench, not built yet)
+R2     high      Clamps allowed pre 16, main 80, post 48 and a null of −16       Clamps in the order post, pre, main, null on its own port in    Driver bench prints the supply current at main-only and at
+                                                                                0 to 48, scale loop only outside null 2 to 10                   main 80 with post 48 (``idd_change_pct``); the cocotb
+                                                                                                                                                null assertion is with the logic bench, not built yet
+R3     high      At D = 4 the back-channel watchdog fired before the first      First block may take 12 block times, the 4-block watchdog is     cocotb run at D = 4 (logic bench, not built yet)
+                 block could arrive                                             armed after it
+R4     high      A back channel stuck at zero looked converged after 16 blocks  Sequence number must advance, 64 applied updates first, mean    cocotb runs with the back channel frozen at zero and at a
+                                                                                \|e\| below its threshold                                       mid value (logic bench, not built yet)
+R5     high      A 0.30 Vppd gate swing leaked 10 % of the main tail to the off  At least 0.45 Vppd at the pair gates, flavour chosen for at      Driver bench at ss with the real cmlmux4 driving txdrv,
+                 side at ss, leaving 0.31 Vppd                                  most 4 % off-side current, unit current 70 µA                   and its DC point printing ``off_side_pct``
+R6     medium    The onset bisection iterated the recurrence that defines Δ*,   Onset run on the model's bit-level loop with the logic's        Planted FIFO one block too long must push onset_d4 under
+                 so it always returned 1.00                                     arithmetic, FIFO and update timing                              0.9 (model bench, not built yet)
+R7     medium    The onset test sat on the sum clamp, where the loop is not      Null converges in 2 to 10, the onset test opens the clamps and  Onset rows from a start at null 2 with a perturbation on
+                 linear                                                         freezes g and the scale loop                                    main (model bench, not built yet)
+R8     medium    Zero-forcing taps outside the clamps timed out a good channel   A clamped tap with r pushing outward counts as settled, and the  Channel bench logs the zero-forcing taps at each corner
+                                                                                channel's loss split keeps the taps inside with 2 units spare    now; the model bench's trained codes come later
+R9     medium    The eye-width budget counted duty error once and called the     Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench window widths and a lane at ss with the worst
+                 closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     seed's offsets (clock bench, not built yet)
+R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures duty at the pulse-gate inputs (not
+                 went uncorrected                                               pulse-gate input                                                built yet)
+R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, recorded in
+                 was understated                                                transients per code                                             the README
+R12    medium    g started at the main-only level and asked for twice the        g starts at half the main-only level                            Training trace on the nominal channel (logic bench, not
+                 units                                                                                                                          built yet)
+=====  ========  =============================================================  ==============================================================  ==========================================================
+
+Second review
+-------------
+
+The second review read the plan after the first fixes. We checked each case against the plan and all four held for it.
+
+=====  ========  =============================================================  ==============================================================  ==========================================================
+Id     Severity  Failing case                                                   Fix                                                             Covering test or run
+=====  ========  =============================================================  ==============================================================  ==========================================================
+R13    high      A dead or very weak channel gives g near 0, so every r_j and   The far end returns g with each block, and FFE_TRAIN ends only  Open channel and flat-loss channel cases in the logic
+                 the mean \|e\| round to 0, and FFE_TRAIN exits to DATA with    with g above a floor and the mean \|e\| below a set fraction     bench, both ending in FAIL with ffe_timeout (not built
+                 no flag                                                        of g                                                            yet)
+R14    medium    The bit order between the gearbox and ser16 was not stated,    data[0] goes first, ser16 stream s[k] carries d[k], d[k+4],     Serial bench checks every cursor stream against that order,
+                 so a natural mux wiring scrambles every 16-bit group while     d[k+8], d[k+12] in that order (see the circuit conventions),    and the lane packs PRBS7 in the same order and compares
+                 every bench passes on its own order                            and the lane's flops take words from the RTL gearbox            every bit; words recorded from the RTL come with the logic
+R15    medium    The duty loop has no settling wait, so at ss (τ of 10 ns) the  At least 128 cycles of wait after each DCC code change or       Logic bench closes the loop around a model that keeps the
+                 detector still reads the old code and the search ends near     release of the short, and the loop model keeps the RC's memory  RC's memory at ss (not built yet)
+                 −2.2 %                                                         at ss
+R16    medium    The Q delay trim held back as a contingency is almost sure to  The Q delay trim, its quadrature detector, its code and its     Clock bench holds the corrected I/Q skew to 3 ps (not
+                 be needed: 16 seeds all within 3 ps at 2.6 ps sigma has a 1 %  sequencer step join the plan now                               built yet)
+                 chance
+=====  ========  =============================================================  ==============================================================  ==========================================================
+
+The rules of R13, R15 and R16 are written into the description of the logic and the clock path (see the logic plan in this folder), where the parts that carry them will be built.
