@@ -1,0 +1,232 @@
+import numpy as np
+import pytest
+
+from tunvik import channel_bench as bench
+from tunvik.channel_bench import MeasurementError
+
+
+def uniform_grid(top=200e9, step=20e6):
+    return np.linspace(0.0, top, int(round(top / step)) + 1)
+
+
+# Loss at a frequency
+def test_loss_of_a_known_slope():
+    frequency = np.linspace(0.0, 25e9, 101)
+    transfer = 10 ** (-(frequency / 1e9) / 20)
+    assert bench.loss_at(frequency, transfer, 12.5e9) == pytest.approx(12.5, abs=1e-9)
+
+
+def test_loss_of_half_amplitude_is_six_db():
+    frequency = np.linspace(1e9, 20e9, 5)
+    assert bench.loss_at(frequency, np.full(5, 0.5 + 0j), 12.5e9) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_loss_interpolates_between_points():
+    frequency = np.array([10e9, 15e9])
+    transfer = np.array([10 ** (-10 / 20), 10 ** (-20 / 20)])
+    assert bench.loss_at(frequency, transfer, 12.5e9) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("frequency, transfer, at", [
+    (None, [1.0, 1.0], 1e9),
+    ([2e9, 1e9], [1.0, 1.0], 1.5e9),
+    ([1e9, 2e9], [1.0, np.nan], 1.5e9),
+    ([1e9, 2e9], [1.0], 1.5e9),
+    ([1e9, 2e9], [1.0, 1.0], 3e9),
+    ([1e9, 2e9], [1.0, 0.0], 1.5e9),
+])
+def test_loss_rejects_garbled_input(frequency, transfer, at):
+    with pytest.raises(MeasurementError):
+        bench.loss_at(frequency, transfer, at)
+
+
+# Spectrum of the PWL source
+def test_trapezoid_spectrum_matches_the_closed_form():
+    width, edge, start = 40e-12, 10e-12, 20e-12
+    times = np.array([0.0, start, start + edge, start + width, start + width + edge, 1e-9])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    frequency = np.linspace(0.0, 60e9, 61)
+    centre = start + (width + edge) / 2
+    expected = width * np.sinc(frequency * width) * np.sinc(frequency * edge) * np.exp(-2j * np.pi * frequency * centre)
+    assert np.allclose(bench.pwl_spectrum(times, values, frequency), expected, atol=1e-16)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0.0, 1e-11, 2e-11], [1.0, 1.0, 0.0]),
+    ([0.0, 1e-11, 2e-11], [0.0, 1.0, 0.5]),
+    ([0.0, 2e-11, 1e-11], [0.0, 1.0, 0.0]),
+    ([0.0, 1e-11, 2e-11], [0.0, np.nan, 0.0]),
+    (None, [0.0, 1.0, 0.0]),
+])
+def test_spectrum_rejects_garbled_pwl(times, values):
+    with pytest.raises(MeasurementError):
+        bench.pwl_spectrum(times, values, np.linspace(0, 1e9, 3))
+
+
+# Pulse from S21
+def test_pulse_through_a_matched_delay_is_half_the_source_delayed():
+    frequency = uniform_grid()
+    times, values = bench.source_points(1.0)
+    delay = 150e-12
+    transfer = np.exp(-2j * np.pi * frequency * delay)
+    time, voltage = bench.pulse_from_s21(frequency, transfer, bench.pwl_spectrum(times, values, frequency), 0.25e-12)
+    centre = bench.PULSE_START + (bench.UNIT_INTERVAL + bench.EDGE) / 2 + delay
+    assert np.interp(centre, time, voltage) == pytest.approx(0.5, abs=0.005)
+    for offset in (-20e-12, 20e-12):
+        assert np.interp(centre + offset, time, voltage) == pytest.approx(0.25, abs=0.005)
+    for offset in (-40e-12, 40e-12):
+        assert np.interp(centre + offset, time, voltage) == pytest.approx(0.0, abs=0.005)
+
+
+def test_padding_refines_the_time_step():
+    frequency = uniform_grid(top=50e9)
+    coarse, _ = bench.inverse_fft(frequency, np.ones(frequency.size))
+    fine, _ = bench.inverse_fft(frequency, np.ones(frequency.size), 0.25e-12)
+    assert coarse[1] == pytest.approx(10e-12)
+    assert fine[1] <= 0.25e-12
+
+
+@pytest.mark.parametrize("frequency", [
+    np.linspace(1e6, 1e9, 64),
+    np.concatenate([np.linspace(0, 1e9, 32), np.linspace(1.1e9, 3e9, 32)]),
+    np.linspace(0, 1e9, 4),
+])
+def test_inverse_fft_rejects_a_bad_grid(frequency):
+    with pytest.raises(MeasurementError):
+        bench.inverse_fft(frequency, np.ones(frequency.size))
+
+
+def test_inverse_fft_rejects_a_short_spectrum():
+    with pytest.raises(MeasurementError):
+        bench.inverse_fft(np.linspace(0, 1e9, 64), np.ones(10))
+
+
+# Error between waveforms
+def test_offset_gives_its_share_of_the_peak():
+    time = np.linspace(0, 1e-9, 1001)
+    reference = 0.2 * np.exp(-((time - 0.4e-9) / 50e-12) ** 2)
+    assert bench.pulse_error_pct(time, reference + 0.01, time, reference) == pytest.approx(5.0)
+
+
+def test_largest_deviation_wins_in_either_order():
+    time = np.linspace(0, 1e-9, 1001)
+    reference = np.exp(-((time - 0.5e-9) / 50e-12) ** 2)
+    first, second = reference.copy(), reference.copy()
+    first[100], first[900] = first[100] + 0.02, first[900] - 0.03
+    second[100], second[900] = second[100] - 0.03, second[900] + 0.02
+    assert bench.pulse_error_pct(time, first, time, reference) == pytest.approx(3.0)
+    assert bench.pulse_error_pct(time, second, time, reference) == pytest.approx(3.0)
+
+
+def test_error_is_taken_without_time_alignment():
+    time = np.linspace(0, 1e-9, 4001)
+    reference = np.exp(-((time - 0.5e-9) / 30e-12) ** 2)
+    shifted = np.exp(-((time - 0.51e-9) / 30e-12) ** 2)
+    assert bench.pulse_error_pct(time, shifted, time, reference) > 20
+
+
+@pytest.mark.parametrize("case", ["short reference", "nan", "length", "zero reference", "missing"])
+def test_error_rejects_garbled_input(case):
+    time = np.linspace(0, 1e-9, 101)
+    measured = np.sin(time * 1e10)
+    reference_time, reference = time, measured.copy()
+    if case == "short reference":
+        reference_time, reference = time[:50], measured[:50]
+    elif case == "nan":
+        measured = measured.copy()
+        measured[3] = np.nan
+    elif case == "length":
+        measured = measured[:-1]
+    elif case == "zero reference":
+        reference = np.zeros_like(reference)
+    elif case == "missing":
+        measured = None
+    with pytest.raises(MeasurementError):
+        bench.pulse_error_pct(time, measured, reference_time, reference)
+
+
+# Cursors at the peak
+def skewed_pulse(peak_time=300e-12, rise=20e-12, fall=50e-12, step=0.25e-12):
+    time = np.arange(0, 1e-9, step)
+    width = np.where(time < peak_time, rise, fall)
+    return time, np.exp(-((time - peak_time) / width) ** 2)
+
+
+def test_cursors_of_a_skewed_pulse():
+    time, pulse = skewed_pulse()
+    phase, cursors = bench.sample_cursors(time, pulse)
+    assert phase == pytest.approx(300e-12, abs=0.1e-12)
+    assert cursors[0] == pytest.approx(1.0, abs=1e-4)
+    assert cursors[-1] == pytest.approx(np.exp(-4), abs=1e-3)
+    assert cursors[1] == pytest.approx(np.exp(-0.64), abs=1e-3)
+    assert cursors[2] == pytest.approx(np.exp(-2.56), abs=1e-3)
+
+
+def test_cursors_follow_the_skew_when_mirrored():
+    time, pulse = skewed_pulse(peak_time=600e-12, rise=50e-12, fall=20e-12)
+    _, cursors = bench.sample_cursors(time, pulse)
+    assert cursors[-1] == pytest.approx(np.exp(-0.64), abs=1e-3)
+    assert cursors[1] == pytest.approx(np.exp(-4), abs=1e-3)
+
+
+def test_cursors_reject_a_pulse_without_a_peak_or_span():
+    time, pulse = skewed_pulse()
+    with pytest.raises(MeasurementError):
+        bench.sample_cursors(time, -pulse)
+    with pytest.raises(MeasurementError):
+        bench.sample_cursors(time[:1300], pulse[:1300])
+    with pytest.raises(MeasurementError):
+        bench.sample_cursors(time, pulse[:-1])
+
+
+# Zero forcing
+def test_post_cursor_only():
+    pre, main, post = bench.zero_forcing({-2: 0.0, -1: 0.0, 0: 1.0, 1: 0.5, 2: 0.0})
+    assert (pre, main, post) == pytest.approx((0.0, 122 / 1.5, 61 / 1.5))
+
+
+def test_pre_cursor_only():
+    pre, main, post = bench.zero_forcing({-2: 0.0, -1: 0.5, 0: 1.0, 1: 0.0, 2: 0.0})
+    assert (pre, main, post) == pytest.approx((61 / 1.5, 122 / 1.5, 0.0))
+
+
+def test_both_cursors_of_a_short_pulse():
+    pre, main, post = bench.zero_forcing({-2: 0.0, -1: 0.1, 0: 1.0, 1: 0.4, 2: 0.0})
+    assert (pre, main, post) == pytest.approx((122 * 0.1 / 1.5, 122 / 1.5, 122 * 0.4 / 1.5))
+
+
+def test_forced_cursors_come_out_zero():
+    cursors = {-2: 0.01, -1: 0.07, 0: 1.0, 1: 0.36, 2: 0.12}
+    pre, main, post = bench.zero_forcing(cursors)
+    taps = {-1: -pre, 0: main, 1: -post}
+    for index in (-1, 1):
+        assert sum(taps[j] * cursors[index - j] for j in taps) == pytest.approx(0.0, abs=1e-9)
+    assert pre + main + post == pytest.approx(122)
+
+
+@pytest.mark.parametrize("cursors", [
+    None,
+    {-1: 0.1, 0: 1.0, 1: 0.3, 2: 0.0},
+    {-2: 0.0, -1: 0.1, 0: np.nan, 1: 0.3, 2: 0.0},
+    {-2: 0.0, -1: 0.1, 0: -1.0, 1: 0.3, 2: 0.0},
+])
+def test_zero_forcing_rejects_garbled_cursors(cursors):
+    with pytest.raises(MeasurementError):
+        bench.zero_forcing(cursors)
+
+
+# Spare to the clamps
+def test_spare_reads_the_nearest_clamp():
+    assert bench.clamp_spare(10, 82, 30) == pytest.approx(2)
+    assert bench.clamp_spare(30, 82, 10) == pytest.approx(-14)
+    assert bench.clamp_spare(5, 86, 31) == pytest.approx(5)
+    assert bench.clamp_spare(14, 82, 26) == pytest.approx(2)
+    assert bench.clamp_spare(4, 79, 39) == pytest.approx(-1)
+    assert bench.clamp_spare(2, 71, 49) == pytest.approx(-9)
+
+
+def test_spare_rejects_a_missing_code():
+    with pytest.raises(MeasurementError):
+        bench.clamp_spare(None, 82, 30)
+    with pytest.raises(MeasurementError):
+        bench.clamp_spare(5, np.nan, 30)

@@ -1,0 +1,322 @@
+"""Channel bench: loss at 12.5 GHz, transient pulse against the inverse FFT of S21, zero-forcing taps."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from tunvik import spice
+
+NYQUIST = 12.5e9
+UNIT_INTERVAL = 40e-12
+EDGE = 10e-12
+PORT = 50.0
+
+# AC grid for the inverse FFT: 20 MHz steps give a 50 ns window, 100 GHz a 5 ps sample
+STEP = 20e6
+TOP = 100e9
+
+# Transient pulse
+PULSE_START = 20e-12
+TRANSIENT_STOP = 3e-9
+TRANSIENT_STEP = 0.25e-12
+
+# Zero-forcing codes
+TAP_TOTAL = 122
+UNITS = 128
+PRE_MAX = 16
+POST_MAX = 48
+MAIN_MIN = 80
+
+
+class MeasurementError(spice.SimulationError):
+    pass
+
+
+def _vector(name, values, length=None):
+    if values is None:
+        raise MeasurementError("%s is missing" % name)
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasurementError("%s must be a non-empty 1-D array" % name)
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError("%s holds NaN or infinite values" % name)
+    if length is not None and array.size != length:
+        raise MeasurementError("%s has %d points, expected %d" % (name, array.size, length))
+    return array
+
+
+def _increasing(name, values):
+    array = _vector(name, values).astype(float)
+    if array.size < 2 or np.any(np.diff(array) <= 0):
+        raise MeasurementError("%s must rise strictly" % name)
+    return array
+
+
+def loss_at(frequency, transfer, at):
+    """Insertion loss in dB at one frequency, from |S21| interpolated linearly in dB."""
+    frequency = _increasing("frequency", frequency)
+    transfer = _vector("S21", transfer, frequency.size)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError("%g Hz lies outside the data, %g to %g Hz" % (at, frequency[0], frequency[-1]))
+    magnitude = np.abs(transfer)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("S21 is zero somewhere")
+    return float(np.interp(at, frequency, -20 * np.log10(magnitude)))
+
+
+def pwl_spectrum(times, values, frequency):
+    """Exact Fourier transform of a piecewise-linear waveform that starts and ends at zero."""
+    times = _increasing("PWL times", times)
+    values = _vector("PWL values", values, times.size).astype(float)
+    frequency = _vector("frequency", frequency).astype(float)
+    if values[0] != 0 or values[-1] != 0:
+        raise MeasurementError("the PWL waveform must start and end at zero")
+
+    # The second derivative is a train of slope steps, whose transform is exact
+    slopes = np.diff(values) / np.diff(times)
+    steps = np.diff(np.concatenate([[0.0], slopes, [0.0]]))
+    omega = 2 * np.pi * frequency
+    spectrum = np.empty(frequency.size, dtype=complex)
+    zero = omega == 0
+    spectrum[zero] = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    phase = np.exp(-1j * np.outer(omega[~zero], times))
+    spectrum[~zero] = -(phase @ steps) / omega[~zero] ** 2
+    return spectrum
+
+
+def inverse_fft(frequency, spectrum, interval=None):
+    """Time waveform of a one-sided spectrum on a uniform grid from 0 Hz.
+
+    A finer time step than the grid's top frequency allows is had by padding the spectrum with
+    zeros, which interpolates the waveform without changing its band.
+    """
+    frequency = _vector("frequency", frequency).astype(float)
+    spectrum = _vector("spectrum", spectrum, frequency.size)
+    if frequency.size < 8:
+        raise MeasurementError("too few frequency points for an inverse FFT")
+    step = frequency[1] - frequency[0]
+    if frequency[0] != 0 or step <= 0 or np.max(np.abs(np.diff(frequency) - step)) > 1e-6 * step:
+        raise MeasurementError("the frequency grid must be uniform and start at 0 Hz")
+    points = 2 * (frequency.size - 1)
+    if interval is not None:
+        if not interval > 0:
+            raise MeasurementError("the time step must be positive")
+        points = max(points, 2 * int(np.ceil(0.5 / (interval * step))))
+    interval = 1 / (points * step)
+    waveform = np.fft.irfft(spectrum, points) / interval
+    return np.arange(points) * interval, waveform
+
+
+def pulse_from_s21(frequency, transfer, source_spectrum, interval=None):
+    """Far-end voltage for a source of open-circuit spectrum X behind a matched port: S21 * X / 2."""
+    transfer = _vector("S21", transfer, np.size(frequency))
+    source_spectrum = _vector("source spectrum", source_spectrum, np.size(frequency))
+    return inverse_fft(frequency, transfer * source_spectrum / 2, interval)
+
+
+def pulse_error_pct(time, measured, reference_time, reference):
+    """Largest |measured - reference| over the measured span, in percent of the reference's peak.
+
+    There is no time alignment: both waveforms are taken on the source's own time axis. The
+    reference is interpolated onto the measured samples.
+    """
+    time = _increasing("time", time)
+    measured = _vector("measured waveform", measured, time.size).astype(float)
+    reference_time = _increasing("reference time", reference_time)
+    reference = _vector("reference waveform", reference, reference_time.size).astype(float)
+    if time[0] < reference_time[0] or time[-1] > reference_time[-1]:
+        raise MeasurementError("the reference does not cover the measured span")
+    peak = np.max(np.abs(reference[(reference_time >= time[0]) & (reference_time <= time[-1])]))
+    if peak <= 0:
+        raise MeasurementError("the reference is zero over the measured span")
+    difference = measured - np.interp(time, reference_time, reference)
+    return float(100 * np.max(np.abs(difference)) / peak)
+
+
+def sample_cursors(time, pulse, unit_interval=UNIT_INTERVAL, before=2, after=2):
+    """Cursors at the pulse's largest sample (the phase with the largest main cursor) and whole UIs around it."""
+    time = _increasing("time", time)
+    pulse = _vector("pulse", pulse, time.size).astype(float)
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0:
+        raise MeasurementError("the pulse has no positive peak")
+
+    phase = time[peak]
+    offsets = np.arange(-before, after + 1)
+    instants = phase + offsets * unit_interval
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasurementError("the pulse does not span cursors -%d to +%d" % (before, after))
+    return phase, dict(zip(offsets.tolist(), np.interp(instants, time, pulse).tolist()))
+
+
+def zero_forcing(cursors, total=TAP_TOTAL):
+    """Pre, main and post codes that null cursors -1 and +1, scaled so that they add up to total.
+
+    The taps are c = (-pre, main, -post), and the equalised cursor i is the sum over j of c_j p_(i-j).
+    """
+    if cursors is None:
+        raise MeasurementError("no cursors")
+    missing = [k for k in range(-2, 3) if k not in cursors]
+    if missing:
+        raise MeasurementError("cursors %s are missing" % missing)
+    values = {k: float(cursors[k]) for k in range(-2, 3)}
+    if not all(np.isfinite(list(values.values()))):
+        raise MeasurementError("a cursor is not finite")
+    if values[0] <= 0:
+        raise MeasurementError("the main cursor is not positive")
+    matrix = np.array([[values[i - j] for j in (-1, 0, 1)] for i in (-1, 0, 1)])
+    if np.linalg.cond(matrix) > 1e9:
+        raise MeasurementError("the cursor matrix is singular")
+    taps = np.linalg.solve(matrix, [0.0, 1.0, 0.0])
+    taps = taps * total / np.sum(np.abs(taps))
+    return -taps[0], taps[1], -taps[2]
+
+
+def clamp_spare(pre, main, post, units=UNITS):
+    """Smallest distance of the codes from the logic's clamps, in units (negative when outside)."""
+    for name, value in (("pre", pre), ("main", main), ("post", post)):
+        if value is None or not np.isfinite(value):
+            raise MeasurementError("the %s code is not a number" % name)
+    null = units - pre - main - post
+    return float(min(pre, post, POST_MAX - post, min(PRE_MAX, POST_MAX - post) - pre, main - MAIN_MIN, null))
+
+
+def source_points(amplitude=1.0, start=PULSE_START, width=UNIT_INTERVAL, edge=EDGE):
+    """One NRZ bit as PWL corners: linear edges of 'edge', 50 % points 'width' apart."""
+    times = np.array([0.0, start, start + edge, start + width, start + width + edge, TRANSIENT_STOP])
+    values = np.array([0.0, 0.0, amplitude, amplitude, 0.0, 0.0])
+    return times, values
+
+
+# Decks
+def _ports(differential_source):
+    """Bench ports: each side through 50 ohm, 50 ohm from each far pin to vss (100 ohm across)."""
+    return "\n".join([
+        differential_source,
+        "Rsp sp inp %g" % PORT,
+        "Rsn sn inn %g" % PORT,
+        "Xchannel inp inn outp outn 0 channel",
+        "Rtp outp 0 %g" % PORT,
+        "Rtn outn 0 %g" % PORT,
+    ])
+
+
+def ac_deck(header, netlist):
+    points = int(round(TOP / STEP)) + 1
+    return spice.preamble("* channel S21 between 50 ohm ports", header, netlist) + "\n".join([
+        _ports("Vsp sp 0 dc 0 ac 0.5\nVsn sn 0 dc 0 ac 0.5 180"),
+        ".control",
+        "ac lin %d 0 %g" % (points, TOP),
+        "let sdd21 = 2*(v(outp)-v(outn))",
+        "wrdata s21.txt real(sdd21) imag(sdd21)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def driver_deck(header, netlist):
+    """Far-end voltage per unit of differential driver current."""
+    points = int(round(TOP / STEP)) + 1
+
+    # The driver is a current-mode pair, so we take its Norton form: a unit current into its own
+    # on-die 50 ohm loads, which spread with rfac
+    return spice.preamble("* channel far end per unit driver current", header, netlist) + "\n".join([
+        "Idrive inn inp dc 0 ac 1",
+        "Rloadp inp 0 {50*rfac}",
+        "Rloadn inn 0 {50*rfac}",
+        "Xchannel inp inn outp outn 0 channel",
+        "Rtp outp 0 %g" % PORT,
+        "Rtn outn 0 %g" % PORT,
+        ".control",
+        "ac lin %d 0 %g" % (points, TOP),
+        "let zfar = v(outp)-v(outn)",
+        "wrdata driver.txt real(zfar) imag(zfar)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def transient_deck(header, netlist):
+    times, values = source_points(0.5)
+    corners = " ".join("%gp %g" % (t * 1e12, v) for t, v in zip(times, values))
+    negative = " ".join("%gp %g" % (t * 1e12, -v) for t, v in zip(times, values))
+    return spice.preamble("* channel transient pulse", header, netlist) + "\n".join([
+        _ports("Vsp sp 0 pwl(%s)\nVsn sn 0 pwl(%s)" % (corners, negative)),
+        ".control",
+        "tran %gp %gp 0 %gp" % (TRANSIENT_STEP * 1e12, TRANSIENT_STOP * 1e12, TRANSIENT_STEP * 1e12),
+        "let vfar = v(outp)-v(outn)",
+        "wrdata pulse.txt vfar",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def _complex_table(path):
+    data = spice.read_table(path)
+    if data.shape[1] != 3:
+        raise spice.SimulationError("%s: expected frequency, real and imaginary columns" % path)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def plot_loss(frequency, transfer, paths):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    band = frequency <= 25e9
+    loss = -20 * np.log10(np.abs(transfer[band]))
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    axes.plot(frequency[band] / 1e9, -loss, color="tab:blue", linewidth=1.2)
+    at = loss_at(frequency, transfer, NYQUIST)
+    axes.axvline(NYQUIST / 1e9, color="grey", linestyle="--", linewidth=0.8)
+    axes.plot([NYQUIST / 1e9], [-at], "o", color="tab:red")
+    axes.annotate("%.2f dB at 12.5 GHz" % at, (NYQUIST / 1e9, -at), textcoords="offset points", xytext=(6, 8))
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("|Sdd21| (dB)")
+    axes.set_xlim(0, 25)
+    axes.grid(True, linewidth=0.4)
+    figure.tight_layout()
+    for path in paths:
+        figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    header, netlist, folder = spice.environment()
+
+    # Loss between 50 ohm ports
+    spice.run(ac_deck(header, netlist), folder, "ac", outputs=["s21.txt"])
+    frequency, transfer = _complex_table(folder / "s21.txt")
+    spice.figure("loss_db", loss_at(frequency, transfer, NYQUIST))
+    spice.figure("dc_loss_db", loss_at(frequency, transfer, 0.0))
+
+    # Transient pulse against the inverse FFT of S21
+    spice.run(transient_deck(header, netlist), folder, "pulse", stop=TRANSIENT_STOP, outputs=["pulse.txt"])
+    data = spice.read_table(folder / "pulse.txt")
+    times, values = source_points(1.0)
+    source = pwl_spectrum(times, values, frequency)
+    reference_time, reference = pulse_from_s21(frequency, transfer, source, TRANSIENT_STEP)
+    spice.figure("pulse_error_pct", pulse_error_pct(data[:, 0], data[:, 1], reference_time, reference))
+    spice.figure("pulse_peak_mv", 1e3 * np.max(data[:, 1]))
+
+    # Zero-forcing codes for the current-mode driver, sampled at the pulse's peak
+    spice.run(driver_deck(header, netlist), folder, "driver", outputs=["driver.txt"])
+    driver_frequency, impedance = _complex_table(folder / "driver.txt")
+    if not np.array_equal(driver_frequency, frequency):
+        raise MeasurementError("the two AC runs have different grids")
+    time, pulse = inverse_fft(frequency, impedance * source, TRANSIENT_STEP)
+    _, cursors = sample_cursors(time, pulse)
+    pre, main, post = zero_forcing(cursors)
+    spice.figure("cursor_main_mv_per_ma", cursors[0])
+    spice.figure("cursor_pre_ratio", cursors[-1] / cursors[0])
+    spice.figure("cursor_post_ratio", cursors[1] / cursors[0])
+    spice.figure("zf_pre", pre)
+    spice.figure("zf_main", main)
+    spice.figure("zf_post", post)
+    spice.figure("zf_spare", clamp_spare(pre, main, post))
+
+    paths = [folder / "channel_loss.png"]
+    if os.environ.get("TUNVIK_PLOT_DIR"):
+        paths.append(Path(os.environ["TUNVIK_PLOT_DIR"]) / "channel_loss.png")
+    plot_loss(frequency, transfer, paths)
