@@ -1,0 +1,111 @@
+Driver, tap muxes and bias
+==========================
+
+The line is driven by ``txdrv``, a current-mode driver with four differential pairs (pre, main, post and null) on two shared 50 Ω loads. Each pair gets its tail from a binary-weighted DAC, and the four DACs share 128 units of 70 µA at tt. Three ``cmlmux4`` blocks, one for each cursor, turn the four quarter-rate streams of the retime block into 25 Gb/s CML at the pair gates. ``txbias`` mirrors the host's reference current to the unit cells (``vbn``) and to the mux tails (``vbm``).
+
+Normal operation
+----------------
+
+Leg k of each mux steers its tail during window k (the AND of ``pk`` and ``p(k+1)``), so the line carries legs 0, 1, 2 and 3 in turn. A one on the main stream drives ``mainp`` high, and the main pair then pulls ``txn`` down, so ``txp`` rises. The pre and post pairs are cross-wired, so a one on their streams lowers ``txp`` and their codes are magnitudes of negative taps. The null pair has both gates at ``vdd``, so its units split evenly between the loads and carry no signal.
+
+The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.1 mA, and at main 128 the outputs sit at 0.472 V common mode with the lowest level at 0.362 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
+
+============  ==================================  =============================================
+Block         Ports                               Notes
+============  ==================================  =============================================
+txdrv         as in the circuit conventions        codes are static CMOS levels, MSB first
+cmlmux4       as in the circuit conventions        parameter ``units``: 128 main, 48 post, 16 pre
+txbias        iref vbn vbm vdd vss                 iref takes 50 µA/rfac from the host
+============  ==================================  =============================================
+
+The ``units`` parameter of ``cmlmux4`` is the full-scale unit count of the pair it drives. An instance that omits it gets the main mux, which works for any tap but spends the main mux's current.
+
+Sizes
+-----
+
+===============================  =====================  ===============================================================
+Device                           Size                   Reason
+===============================  =====================  ===============================================================
+tap pair devices                 RVT, 7 fins a unit     at most 4 % off-side current at ss with 0.45 Vppd on the gates
+main pair                        896 fins a side        128 units
+post and pre pairs               336 and 112 fins       48 and 16 units, same current density as main
+null pair                        168 fins a side        24 units a side at full null (48)
+unit current source              two LVT of 28 fins     stacked for output resistance, 2.5 µA a fin, knee near 0.12 V
+code switching                   gate of each bit       a switch between ``vbn`` and ``vss`` keeps the current path free
+txbias replica                   two LVT of 20 fins     50 of 70 µA, drain held 0.17 V under the gate by 3.4 kΩ·rfac
+mux slice                        25 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
+mux load                         9.8 kΩ·rfac / slices   0.245 V of single-ended swing
+mux tail                         LVT, 10 fins a slice   stays saturated with the tail node at 0.16 V (ss)
+window and data switches         SLVT, 2 fins a slice   about 0.1 V each at ss
+===============================  =====================  ===============================================================
+
+The unit current source holds its current against the source node of the pair, which sits at 0.17 V at ss. A switch in the current path took 54 mV there in the first version, which left the source in its knee, 6 % short of current and sensitive to the code. We now switch each bit's gate instead, and the resistor in the replica's diode puts the replica's drain near the pairs' source node, so the mirror ratio holds within 2 % over the corners.
+
+Pair flavour
+------------
+
+With the tail fixed, the off side's share depends on the on device's current density and on the gate swing. For a given number of fins, a lower threshold lifts the source node, which in turn leaves the on device's drain (at the lowest output level, 0.34 V at ss) in triode and lets the off side conduct. A one-off DC sweep of the main pair alone at ss (ngspice, schematic, 7.47 mA from an ideal sink, 0.45 Vppd on the gates, not kept as a bench) gave:
+
+========  =====================  ===================  ==============
+Flavour   Fins a side            Off-side share       Source node
+========  =====================  ===================  ==============
+SLVT      900                    9.8 %                0.27 V
+LVT       900                    5.6 %                0.23 V
+LVT       1200                   4.0 %                0.25 V
+RVT       700                    5.9 %                0.15 V
+RVT       900                    3.8 %                0.18 V
+========  =====================  ===================  ==============
+
+We chose RVT at 7 fins a unit (896). It meets the 4 % bound at the smallest gate swing allowed and leaves about 55 mV above the unit cell's knee at ss. The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 2.98 % at the mux's own 0.50 Vppd.
+
+The tap muxes
+-------------
+
+Each leg is a data pair on a window switch, and the four window switches share one tail. The window gates are CMOS AND gates of adjacent phases inside the block. Their rising path is a third stronger than the falling one, so the next window opens just before the last one closes. With equal paths the tail starved for a moment at each handover and the gate swing dipped by 10 %. A stronger skew held current in the closing leg and slowed the mux's settling.
+
+The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 8.0 ps at ss, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 12.8 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
+
+Driver bench
+------------
+
+``signoff sim signoff/tunvik.toml driver --corner CORNER`` runs ``python3 -m tunvik.bench driver``. It places the three muxes on ``txdrv`` with ``txbias`` biasing both, and 200 fF·cfac pads on ``txp`` and ``txn`` with 100 Ω across them. The phases (6.25 GHz, 50 % duty) and the twelve complementary data streams come from PWL sources with 15 ps edges through 50 Ω and a CMOS inverter, and their nets carry the phase spine and cursor stream loads. The line pattern is 8 zeros and then six runs of 8 bits.
+
+A DC point at main 128 gives the off-side share from the output voltages, the source node and the mux tail node, and an AC probe at the main pair gates gives the mux RC. Two transients then run side by side, one at main 128 and one at main 80 with post 48. Swing and de-emphasis are read at the bit centres of the first and last bits of each run, and the worst run is reported. A run fails if the output's polarity is wrong, a run is missing or a crossing shows inside a run. The supply currents are averages over whole 160 ps cycles, and ``driver_power_mw`` counts ``txdrv`` and ``txbias`` together. One run takes about 90 CPU seconds.
+
+Results
+-------
+
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt`` (and ``ss``, ``ff``):
+
+=========================  =======  =======  =======  ===============================
+Figure                     tt       ss       ff       Target
+=========================  =======  =======  =======  ===============================
+swing_vppd                 0.442    0.378    0.497    at least 0.35 (swing_main)
+deemphasis_db              11.00    10.06    11.29    at least 8 (deemphasis)
+off_side_pct               1.66     2.98     1.56     at most 4 at ss
+off_side_gate_vppd         0.514    0.502    0.530
+common_mode_v              0.472    0.444    0.505    about 0.476 at tt
+lowest_level_v             0.362    0.350    0.381    about 0.36 at tt
+gate_swing_vppd            0.534    0.514    0.543    at least 0.45 at ss
+mux_tau_ps                 7.37     7.96     6.83     at most 10
+gate_settling_ps           10.2     12.8     8.2
+source_node_v              0.209    0.175    0.243    above 0.12
+source_node_min_v          0.178    0.157    0.206    above 0.12
+mux_tail_v                 0.206    0.158    0.240
+idd_main_only_ma           9.08     7.35     11.48    128 units, 8.96 at tt
+idd_deemph_ma              9.20     7.52     11.60
+idd_change_pct             1.32     2.37     1.10
+mux_power_mw               2.30     1.78     3.09     1.5 at tt (three muxes)
+driver_power_mw            6.48     5.03     8.57     6.3 at tt
+=========================  =======  =======  =======  ===============================
+
+Open points
+-----------
+
+The swing and de-emphasis rows are met at every corner. The points below are not.
+
+The three muxes draw 2.30 mW at tt against their 1.5 mW budget, and the driver 6.48 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
+
+The large-signal settling at ss (12.8 ps) is over 10 ps, while the RC meets it. The remaining time is in the window gates' edges.
+
+The supply current moves by 2.4 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it.
