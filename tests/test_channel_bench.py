@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from tunvik import channel_bench as bench
+from tunvik import zf
 from tunvik.channel_bench import MeasurementError
 
 
@@ -230,3 +231,128 @@ def test_spare_rejects_a_missing_code():
         bench.clamp_spare(None, 82, 30)
     with pytest.raises(MeasurementError):
         bench.clamp_spare(5, np.nan, 30)
+
+
+# Tap responses for the logic's zero forcing
+def test_tap_responses_shift_the_pre_and_post_taps_the_right_way():
+    cursors = {-2: 0.02, -1: 0.1, 0: 1.0, 1: 0.4, 2: 0.15}
+    responses = bench.tap_responses(cursors)
+    assert responses["main"] == pytest.approx([0.1, 1.0, 0.4])
+    assert responses["pre"] == pytest.approx([-1.0, -0.4, -0.15])
+    assert responses["post"] == pytest.approx([-0.02, -0.1, -1.0])
+
+
+def test_tap_responses_give_the_same_codes_as_the_bench():
+    cursors = {-2: 0.01, -1: 0.07, 0: 1.0, 1: 0.36, 2: 0.12}
+    assert tuple(zf.ideal(bench.tap_responses(cursors))) == pytest.approx(bench.zero_forcing(cursors))
+
+
+# Peak-distortion eye
+def test_eye_of_a_lone_main_cursor_is_the_whole_swing():
+    cursors = {k: 0.0 for k in range(-2, 3)}
+    cursors[0] = 20.0
+    assert bench.peak_distortion_eye(cursors, 0, 100, 0, 70e-6) == pytest.approx(0.14)
+
+
+def test_eye_of_a_post_cursor_with_its_tap():
+    # q(0) = 2, q(1) = 2*0.5 - 1 = 0, q(2) = -0.5, so the eye is 1.5 units of current
+    cursors = {-2: 0.0, -1: 0.0, 0: 1.0, 1: 0.5, 2: 0.0}
+    assert bench.equalised(cursors, 0, 2, 1)[1] == pytest.approx(0.0)
+    assert bench.peak_distortion_eye(cursors, 0, 2, 1, 1e-3) == pytest.approx(1.5e-3)
+
+
+def test_eye_closes_when_pre_and_post_are_swapped():
+    # The same code on the wrong side: q(-1) = -1, q(0) = 1.5, q(1) = 1, so the eye is -0.5
+    cursors = {-2: 0.0, -1: 0.0, 0: 1.0, 1: 0.5, 2: 0.0}
+    assert bench.peak_distortion_eye(cursors, 1, 2, 0, 1e-3) == pytest.approx(-0.5e-3)
+
+
+def test_eye_counts_interference_of_either_sign():
+    first = {-2: 0.0, -1: 0.0, 0: 1.0, 1: 0.0, 2: 0.2, 3: -0.1}
+    second = {-2: 0.0, -1: 0.0, 0: 1.0, 1: 0.0, 2: -0.1, 3: 0.2}
+    for cursors in (first, second):
+        assert bench.peak_distortion_eye(cursors, 0, 1, 0, 1.0) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("case", ["missing", "gap", "short", "nan", "negative code", "no current", "text"])
+def test_eye_rejects_garbled_input(case):
+    cursors = {-2: 0.0, -1: 0.1, 0: 1.0, 1: 0.3, 2: 0.1}
+    codes = [5, 86, 31]
+    current = 70e-6
+    if case == "missing":
+        cursors = None
+    elif case == "gap":
+        cursors[4] = 0.01
+    elif case == "short":
+        del cursors[2]
+    elif case == "nan":
+        cursors[1] = np.nan
+    elif case == "negative code":
+        codes[2] = -31
+    elif case == "no current":
+        current = 0.0
+    elif case == "text":
+        cursors[0] = "one"
+    with pytest.raises(MeasurementError):
+        bench.peak_distortion_eye(cursors, *codes, current)
+
+
+# Driver's output admittance
+def rc_driver(frequency, resistance, capacitance, termination=100.0):
+    side = 1 / resistance + 2j * np.pi * frequency * capacitance
+    return 1 / (side / 2 + 1 / termination)
+
+
+def test_admittance_returns_the_side_capacitance_and_resistance():
+    frequency = np.logspace(8, 11, 61)
+    admittance = bench.side_admittance(frequency, rc_driver(frequency, 50.0, 40e-15), 100.0)
+    capacitance, resistance = bench.capacitance_at(frequency, admittance, 6.25e9)
+    assert capacitance == pytest.approx(40e-15, rel=1e-6)
+    assert resistance == pytest.approx(50.0, rel=1e-6)
+
+
+def test_admittance_tells_the_two_sides_apart():
+    frequency = np.logspace(8, 11, 61)
+    small = bench.side_admittance(frequency, rc_driver(frequency, 60.0, 20e-15), 100.0)
+    large = bench.side_admittance(frequency, rc_driver(frequency, 40.0, 80e-15), 100.0)
+    assert bench.capacitance_at(frequency, small, 1e9) == pytest.approx((20e-15, 60.0), rel=1e-6)
+    assert bench.capacitance_at(frequency, large, 1e9) == pytest.approx((80e-15, 40.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["zero frequency", "nan", "length", "termination", "outside", "missing"])
+def test_admittance_rejects_garbled_input(case):
+    frequency = np.logspace(8, 11, 31)
+    impedance = rc_driver(frequency, 50.0, 40e-15)
+    termination, at = 100.0, 6.25e9
+    if case == "zero frequency":
+        frequency = np.concatenate([[0.0], frequency[1:]])
+    elif case == "nan":
+        impedance = impedance.copy()
+        impedance[4] = np.nan
+    elif case == "length":
+        impedance = impedance[:-1]
+    elif case == "termination":
+        termination = 0.0
+    elif case == "outside":
+        at = 200e9
+    elif case == "missing":
+        impedance = None
+    with pytest.raises(MeasurementError):
+        bench.capacitance_at(frequency, bench.side_admittance(frequency, impedance, termination), at)
+
+
+def test_driver_capacitance_needs_a_known_corner():
+    assert bench.driver_capacitance("ss") == bench.DRIVER_CAPACITANCE["ss"]
+    for corner in (None, "sf", ""):
+        with pytest.raises(MeasurementError):
+            bench.driver_capacitance(corner)
+
+
+def test_driver_deck_holds_the_capacitance_on_both_sides(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7 rfac=1 cfac=1\n")
+    netlist.write_text("* cells\n")
+    deck = bench.driver_deck(header, netlist, 38e-15)
+    assert "Cdrivep inp 0 3.8e-14" in deck
+    assert "Cdriven inn 0 3.8e-14" in deck

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from tunvik import channel_fit as fit
+from tunvik import spice
 
 NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "channel.sp"
 
@@ -54,3 +55,72 @@ def test_the_netlist_says_it_is_generated_and_stays_small():
     pads = [line for line in elements if "pad" in line]
     assert len(pads) == 4
     assert all("{200f*cfac}" in line for line in pads)
+
+
+def test_driver_capacitance_lowers_the_main_code_and_the_eye(result):
+    bare, _, bare_eye = fit.driver_codes(result, 1.2, 1.2, 0.0)
+    loaded, codes, loaded_eye = fit.driver_codes(result, 1.2, 1.2, 100e-15)
+    assert loaded[1] < bare[1] - 1
+    assert loaded[0] > bare[0]
+    assert loaded_eye < bare_eye
+    assert codes.pre + codes.main + codes.post + codes.null == 128
+
+
+def test_driver_deck_drives_txdrv_with_the_code_and_state():
+    deck = fit.driver_deck("ss", "lone")
+    assert "7nm_SS.pm" in deck and ".temp 105" in deck and "rfac=1.2" in deck
+    line = next(line for line in deck.splitlines() if line.startswith("Xdriver"))
+    words = line.split()
+    assert words[-1] == "txdrv" and len(words) == 1 + 6 + 25 + 5 + 1
+    levels = {word: None for word in words[7:32]}
+    for row in deck.splitlines():
+        parts = row.split()
+        if parts and parts[0].startswith("Vcode"):
+            levels[parts[1]] = float(parts[3]) > 0
+    weights = {"pre": 0, "main": 0, "post": 0, "null": 0}
+    for pin, high in levels.items():
+        tap, bit = pin[4:-1], int(pin[-1])
+        weights[tap] += high << bit
+    assert weights == {"pre": 5, "main": 86, "post": 30, "null": 7}
+
+    # a lone one: main streams high, pre and post streams low, after the bench inverters
+    assert "Vmaind0 maind0in 0 0" in deck
+    assert "Vpred0 pred0in 0 0.665" in deck
+    assert "Vpostdb0 postdb0in 0 0" in deck
+
+
+def test_driver_measurement_needs_a_known_corner(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        fit.measure_driver("sf", tmp_path)
+
+
+def test_a_measured_load_and_capacitance_give_the_lumped_codes(result):
+    frequency = np.logspace(7, 11, 161)
+    curve = fit.measured_admittance(frequency, 1 / 60.0 + 2j * np.pi * frequency * 40e-15)
+    lumped = fit.driver_codes(result, 1.2, 1.2, 40e-15)
+    measured = fit.driver_codes(result, 1.2, 1.2, admittance=curve)
+    assert measured[0] == pytest.approx(lumped[0], abs=1e-6)
+    assert measured[2] == pytest.approx(lumped[2], rel=1e-6)
+
+
+def test_a_lower_driver_resistance_lowers_the_eye(result):
+    frequency = np.logspace(7, 11, 161)
+    curve = fit.measured_admittance(frequency, 1 / 45.0 + 2j * np.pi * frequency * 40e-15)
+    assert fit.driver_codes(result, 1.2, 1.2, admittance=curve)[2] < fit.driver_codes(result, 1.2, 1.2, 40e-15)[2]
+
+
+@pytest.mark.parametrize("case", ["zero", "length", "nan", "order"])
+def test_measured_admittance_rejects_garbled_input(case):
+    frequency = np.logspace(7, 11, 11)
+    admittance = 1 / 60.0 + 2j * np.pi * frequency * 40e-15
+    if case == "zero":
+        frequency = np.concatenate([[0.0], frequency[1:]])
+    elif case == "length":
+        admittance = admittance[:-1]
+    elif case == "nan":
+        admittance = admittance.copy()
+        admittance[3] = np.nan
+    elif case == "order":
+        frequency = frequency[::-1]
+    with pytest.raises(ValueError):
+        fit.measured_admittance(frequency, admittance)

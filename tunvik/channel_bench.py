@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tunvik import spice
+from tunvik import spice, zf
 
 NYQUIST = 12.5e9
 UNIT_INTERVAL = 40e-12
@@ -27,6 +27,19 @@ UNITS = 128
 PRE_MAX = 16
 POST_MAX = 48
 MAIN_MIN = 80
+
+# Driver in its Norton form
+# The unit current is 70 uA at rfac = 1 and scales as 1/rfac with IREF. The capacitance is the
+# real driver's own at txp and txn, per side in differential mode at 6.25 GHz, the larger of a lone
+# one and a run of ones at main 86, post 30, pre 5 and null 7 (python3 -m tunvik.channel_fit --driver CORNER).
+# It is a transistor capacitance measured at its own corner, so it does not scale with cfac again,
+# and it is rounded up, since more capacitance takes the main code nearer its clamp.
+UNIT_CURRENT = 70e-6
+DRIVER_CAPACITANCE = {"tt": 42e-15, "ss": 40e-15, "ff": 47e-15}
+
+# Cursors that the peak-distortion eye sums, before and after the main one
+EYE_BEFORE = 4
+EYE_AFTER = 400
 
 
 class MeasurementError(spice.SimulationError):
@@ -182,6 +195,100 @@ def clamp_spare(pre, main, post, units=UNITS):
     return float(min(pre, post, POST_MAX - post, min(PRE_MAX, POST_MAX - post) - pre, main - MAIN_MIN, null))
 
 
+def _cursor_values(cursors):
+    """Cursors as a dict of floats over a run of whole UIs that holds -2 to +2."""
+    if cursors is None:
+        raise MeasurementError("no cursors")
+    try:
+        values = {int(k): float(v) for k, v in dict(cursors).items()}
+    except (TypeError, ValueError) as error:
+        raise MeasurementError("unreadable cursors: %s" % error)
+    keys = sorted(values)
+    if not keys or keys[0] > -2 or keys[-1] < 2 or keys != list(range(keys[0], keys[-1] + 1)):
+        raise MeasurementError("the cursors must run without a gap over -2 to +2, not %s" % keys)
+    if not np.all(np.isfinite(list(values.values()))):
+        raise MeasurementError("a cursor is not finite")
+    if values[0] <= 0:
+        raise MeasurementError("the main cursor is not positive")
+    return values
+
+
+def tap_responses(cursors):
+    """Each tap's response per unit at cursors -1, 0 and +1, as tunvik.zf takes them.
+
+    The pre stream carries the next bit and the post stream the last one, and both pairs are
+    wired inverted, so a lone one gives -p(k+1) on the pre tap and -p(k-1) on the post tap.
+    """
+    values = _cursor_values(cursors)
+    return {
+        "pre": [-values[k + 1] for k in (-1, 0, 1)],
+        "main": [values[k] for k in (-1, 0, 1)],
+        "post": [-values[k - 1] for k in (-1, 0, 1)],
+    }
+
+
+def equalised(cursors, pre, main, post):
+    """Cursors of the equalised pulse, q(k) = main*p(k) - pre*p(k+1) - post*p(k-1)."""
+    values = _cursor_values(cursors)
+    for name, code in (("pre", pre), ("main", main), ("post", post)):
+        if code is None or not np.isfinite(code) or code < 0:
+            raise MeasurementError("the %s code %r is not a magnitude" % (name, code))
+    first, last = min(values) - 1, max(values) + 1
+    return {k: main * values.get(k, 0.0) - pre * values.get(k + 1, 0.0) - post * values.get(k - 1, 0.0)
+            for k in range(first, last + 1)}
+
+
+def peak_distortion_eye(cursors, pre, main, post, unit_current):
+    """Worst-case NRZ eye height at the sampling phase, in volts.
+
+    The cursors are the far-end pulse per ampere of differential Norton current held for one bit.
+    A tap of code n swings that current by n*unit_current/2 either way, so the opening between the
+    lowest one and the highest zero is unit_current*(q(0) - sum of |q(k)| over k other than 0).
+    """
+    if unit_current is None or not np.isfinite(unit_current) or unit_current <= 0:
+        raise MeasurementError("the unit current %r is not positive" % unit_current)
+    shaped = equalised(cursors, pre, main, post)
+    interference = sum(abs(value) for k, value in shaped.items() if k != 0)
+    return float(unit_current * (shaped[0] - interference))
+
+
+def side_admittance(frequency, differential, termination):
+    """Per-side admittance to ground of a driver, from its differential impedance with a termination across.
+
+    ``differential`` is v(txp) - v(txn) for 1 A of AC current into txp and out of txn. The
+    termination's own conductance is taken out, and in differential mode each side sees twice the
+    admittance between the two pins.
+    """
+    frequency = _vector("frequency", frequency).astype(float)
+    differential = _vector("differential impedance", differential, frequency.size)
+    if np.any(frequency <= 0):
+        raise MeasurementError("the admittance needs frequencies above 0 Hz")
+    if termination is None or not termination > 0:
+        raise MeasurementError("the termination %r is not positive" % termination)
+    if np.any(differential == 0):
+        raise MeasurementError("the differential impedance is zero somewhere")
+    return 2 * (1 / differential - 1 / termination)
+
+
+def capacitance_at(frequency, admittance, at):
+    """Capacitance and parallel resistance of an admittance at one frequency, interpolated."""
+    frequency = _increasing("frequency", frequency)
+    admittance = _vector("admittance", admittance, frequency.size)
+    if not frequency[0] <= at <= frequency[-1] or at <= 0:
+        raise MeasurementError("%g Hz lies outside the data, %g to %g Hz" % (at, frequency[0], frequency[-1]))
+    capacitance = np.interp(at, frequency, admittance.imag / (2 * np.pi * frequency))
+    conductance = np.interp(at, frequency, admittance.real)
+    if conductance <= 0:
+        raise MeasurementError("the admittance has no positive conductance at %g Hz" % at)
+    return float(capacitance), float(1 / conductance)
+
+
+def driver_capacitance(corner):
+    if corner not in DRIVER_CAPACITANCE:
+        raise MeasurementError("no driver capacitance for corner %r" % corner)
+    return DRIVER_CAPACITANCE[corner]
+
+
 def source_points(amplitude=1.0, start=PULSE_START, width=UNIT_INTERVAL, edge=EDGE):
     """One NRZ bit as PWL corners: linear edges of 'edge', 50 % points 'width' apart."""
     times = np.array([0.0, start, start + edge, start + width, start + width + edge, TRANSIENT_STOP])
@@ -215,16 +322,18 @@ def ac_deck(header, netlist):
     ]) + "\n"
 
 
-def driver_deck(header, netlist):
+def driver_deck(header, netlist, capacitance):
     """Far-end voltage per unit of differential driver current."""
     points = int(round(TOP / STEP)) + 1
 
     # The driver is a current-mode pair, so we take its Norton form: a unit current into its own
-    # on-die 50 ohm loads, which spread with rfac
+    # on-die 50 ohm loads, which spread with rfac, beside the drain capacitance of its pairs
     return spice.preamble("* channel far end per unit driver current", header, netlist) + "\n".join([
         "Idrive inn inp dc 0 ac 1",
         "Rloadp inp 0 {50*rfac}",
         "Rloadn inn 0 {50*rfac}",
+        "Cdrivep inp 0 %g" % capacitance,
+        "Cdriven inn 0 %g" % capacitance,
         "Xchannel inp inn outp outn 0 channel",
         "Rtp outp 0 %g" % PORT,
         "Rtn outn 0 %g" % PORT,
@@ -284,6 +393,8 @@ def plot_loss(frequency, transfer, paths):
 
 def main():
     header, netlist, folder = spice.environment()
+    capacitance = driver_capacitance(os.environ.get("SIGNOFF_CORNER"))
+    unit_current = UNIT_CURRENT / spice.parameter("rfac")
 
     # Loss between 50 ohm ports
     spice.run(ac_deck(header, netlist), folder, "ac", outputs=["s21.txt"])
@@ -301,7 +412,7 @@ def main():
     spice.figure("pulse_peak_mv", 1e3 * np.max(data[:, 1]))
 
     # Zero-forcing codes for the current-mode driver, sampled at the pulse's peak
-    spice.run(driver_deck(header, netlist), folder, "driver", outputs=["driver.txt"])
+    spice.run(driver_deck(header, netlist, capacitance), folder, "driver", outputs=["driver.txt"])
     driver_frequency, impedance = _complex_table(folder / "driver.txt")
     if not np.array_equal(driver_frequency, frequency):
         raise MeasurementError("the two AC runs have different grids")
@@ -315,6 +426,15 @@ def main():
     spice.figure("zf_main", main)
     spice.figure("zf_post", post)
     spice.figure("zf_spare", clamp_spare(pre, main, post))
+
+    # Peak-distortion eye with the codes rounded and clamped as the logic's are
+    _, far = sample_cursors(time, pulse, before=EYE_BEFORE, after=EYE_AFTER)
+    codes = zf.codes(tap_responses(far))
+    spice.figure("driver_capacitance_ff", 1e15 * capacitance)
+    spice.figure("eye_code_pre", codes.pre)
+    spice.figure("eye_code_main", codes.main)
+    spice.figure("eye_code_post", codes.post)
+    spice.figure("pd_eye_mv", 1e3 * peak_distortion_eye(far, codes.pre, codes.main, codes.post, unit_current))
 
     paths = [folder / "channel_loss.png"]
     if os.environ.get("TUNVIK_PLOT_DIR"):

@@ -1,12 +1,14 @@
 """Board trace of the channel, the loss ladder fitted to it, and the netlist that we generate from the fit."""
 
 import argparse
+import os
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from tunvik import channel_bench as bench
+from tunvik import spice, zf
 
 Z0 = 50.0
 NYQUIST = 12.5e9
@@ -28,6 +30,17 @@ FIT_BAND = (10e6, 30e9)
 CORNERS = (("tt", 1.0, 1.0), ("ss", 1.2, 1.2), ("ff", 0.8, 0.8))
 
 GENERATOR = "python3 -m tunvik.channel_fit"
+
+# Plain decks for the driver's output admittance: kit model, temperature, vdd, rfac = cfac
+KIT = Path("/opt/pdk/asap7/models")
+KIT_CORNERS = {"tt": ("TT", 25, 0.700, 1.0), "ss": ("SS", 105, 0.665, 1.2), "ff": ("FF", -20, 0.735, 0.8)}
+DRIVER_CODES = {"pre": 5, "main": 86, "post": 30, "null": 7}
+CODE_WIDTHS = {"pre": 5, "main": 8, "post": 6, "null": 6}
+MUX_UNITS = {"pre": 16, "main": 128, "post": 48}
+DRIVER_TERMINATION = 100.0
+
+# Stream levels: a lone one after zeros, and the middle of a run of ones
+DRIVER_STATES = {"lone": {"pre": 0, "main": 1, "post": 0}, "run": {"pre": 1, "main": 1, "post": 1}}
 
 
 # Two-port chain matrices, each a tuple (A, B, C, D) of arrays over frequency
@@ -244,37 +257,182 @@ def loss_budget(result):
     return {name: float(loss_db(matrix)[0]) for name, matrix in parts.items()}
 
 
-def driver_codes(result, cfac, rfac, extra=0.0, load=Z0):
-    """Zero-forcing codes for a unit current into 50*rfac per side, on the chain-matrix model."""
+def driver_pulse(result, cfac, rfac, capacitance=0.0, tau=0.0, admittance=None, load=Z0):
+    """Far-end pulse per ampere of Norton current into 50*rfac per side beside the driver's capacitance.
+
+    A time constant tau puts one pole on the Norton current, a stand-in for the tap pairs' own edges.
+    A function ``admittance`` of frequency, the driver's measured one per side, replaces both the
+    load and the capacitance.
+    """
     frequency = np.arange(0.0, bench.TOP + bench.STEP / 2, bench.STEP)
-    a, b, c, d = cascade(pad(frequency, PAD * cfac + extra), ladder(frequency, result["dc"], result["resistances"]),
+    a, b, c, d = cascade(pad(frequency, PAD * cfac), ladder(frequency, result["dc"], result["resistances"]),
                          lossless_line(frequency, LINE_DELAY), pad(frequency, PAD * cfac))
 
-    # Far-end voltage per unit current into the back-termination, twice for the differential pair
-    impedance = 2 / ((c + d / load) + (a + b / load) / (Z0 * rfac))
+    # Far-end voltage per unit current, twice the one side's for the differential pair
+    if admittance is None:
+        driver = 1 / (Z0 * rfac) + 2j * np.pi * frequency * capacitance
+    else:
+        driver = admittance(frequency)
+    impedance = 2 / ((c + d / load) + (a + b / load) * driver) / (1 + 2j * np.pi * frequency * tau)
     times, values = bench.source_points(1.0)
-    time, pulse = bench.inverse_fft(frequency, impedance * bench.pwl_spectrum(times, values, frequency),
-                                    bench.TRANSIENT_STEP)
+    return bench.inverse_fft(frequency, impedance * bench.pwl_spectrum(times, values, frequency),
+                             bench.TRANSIENT_STEP)
+
+
+def driver_codes(result, cfac, rfac, capacitance=0.0, tau=0.0, admittance=None):
+    """Unrounded zero-forcing codes, rounded and clamped codes and peak-distortion eye in volts."""
+    time, pulse = driver_pulse(result, cfac, rfac, capacitance, tau, admittance)
     _, cursors = bench.sample_cursors(time, pulse)
-    return bench.zero_forcing(cursors)
+    _, far = bench.sample_cursors(time, pulse, before=bench.EYE_BEFORE, after=bench.EYE_AFTER)
+    codes = zf.codes(bench.tap_responses(far))
+    eye = bench.peak_distortion_eye(far, codes.pre, codes.main, codes.post, bench.UNIT_CURRENT / rfac)
+    return bench.zero_forcing(cursors), codes, eye
+
+
+def measured_admittance(measured_frequency, measured):
+    """The measured admittance as a function of frequency, its conductance and capacitance held beyond the data."""
+    measured_frequency = np.asarray(measured_frequency, dtype=float)
+    measured = np.asarray(measured)
+    if measured_frequency.size < 2 or measured.shape != measured_frequency.shape or np.any(measured_frequency <= 0):
+        raise ValueError("the measured admittance needs two or more points above 0 Hz")
+    if np.any(np.diff(measured_frequency) <= 0) or not np.all(np.isfinite(measured)):
+        raise ValueError("the measured admittance is garbled")
+    capacitance = measured.imag / (2 * np.pi * measured_frequency)
+
+    def admittance(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return (np.interp(frequency, measured_frequency, measured.real)
+                + 2j * np.pi * frequency * np.interp(frequency, measured_frequency, capacitance))
+    return admittance
 
 
 def report(result):
     print("loss at 12.5 GHz by part: %s" % ", ".join("%s %.2f dB" % item for item in loss_budget(result).items()))
-    print("zero-forcing codes (pre/main/post) with extra capacitance at the near-end pad, chain-matrix model:")
-    for extra in (0.0, 50e-15, 100e-15):
-        row = []
-        for name, cfac, rfac in CORNERS:
-            codes = driver_codes(result, cfac, rfac, extra * cfac)
-            row.append("%s %.1f/%.1f/%.1f" % ((name,) + tuple(codes)))
-        print("  +%3.0f fF: %s" % (extra * 1e15, ", ".join(row)))
+    print("zero-forcing codes (pre/main/post), spare and peak-distortion eye, chain-matrix model:")
+    for name, cfac, rfac in CORNERS:
+        measured = bench.driver_capacitance(name)
+        cases = (("no driver capacitance", 0.0, 0.0), ("driver's %.0f fF" % (measured * 1e15), measured, 0.0),
+                 ("driver's and 50 fF", measured + 50e-15, 0.0), ("driver's, 5 ps edge", measured, 5e-12),
+                 ("driver's, 10 ps edge", measured, 10e-12))
+        for label, capacitance, tau in cases:
+            ideal, codes, eye = driver_codes(result, cfac, rfac, capacitance, tau)
+            print("  %s, %-22s %.1f/%.1f/%.1f, spare %.1f, codes %d/%d/%d, eye %.1f mV"
+                  % ((name, label) + tuple(ideal) + (bench.clamp_spare(*ideal), codes.pre, codes.main, codes.post,
+                                                     1e3 * eye)))
+
+
+def driver_deck(corner, state):
+    """Static txdrv with its three muxes and bias, a termination across, and 1 A AC into txp and out of txn."""
+    process, temperature, vdd, factor = KIT_CORNERS[corner]
+    circuits = spice.CIRCUITS
+    lines = [
+        "* txdrv output admittance, %s, %s state" % (corner, state),
+        ".include %s" % (KIT / "ngspice" / ("7nm_%s.pm" % process)),
+        ".temp %g" % temperature,
+        ".param vdd=%g rfac=%g cfac=%g wire=1" % (vdd, factor, factor),
+    ] + [".include %s" % (circuits / (name + ".sp")) for name in ("txdrv", "cmlmux4", "txbias")] + [
+        ".subckt benchinverter in out vdd vss",
+        "Nbenchn out in vss vss nmos_lvt l=20n nfin=8",
+        "Nbenchp out in vdd vdd pmos_lvt l=20n nfin=10",
+        ".ends benchinverter",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref {50u/rfac}",
+    ]
+
+    # Phases and streams from bench inverters behind 50 ohm, window 0 open
+    levels = DRIVER_STATES[state]
+    nets = [("p%d" % phase, 1 if phase in (0, 1) else 0, "4f") for phase in range(4)]
+    for tap in ("pre", "main", "post"):
+        for leg in range(4):
+            nets += [("%sd%d" % (tap, leg), levels[tap], "2f"), ("%sdb%d" % (tap, leg), 1 - levels[tap], "2f")]
+    for net, level, load in nets:
+        lines += [
+            "V%s %sin 0 %g" % (net, net, (1 - level) * vdd),
+            "R%s %sin %sgate 50" % (net, net, net),
+            "X%s %sgate %s vdd 0 benchinverter" % (net, net, net),
+            "C%s %s 0 {%s*wire*cfac}" % (net, net, load),
+        ]
+    for tap, units in MUX_UNITS.items():
+        data = " ".join("%sd%d" % (tap, leg) for leg in range(4))
+        complement = " ".join("%sdb%d" % (tap, leg) for leg in range(4))
+        lines.append("Xmux%s %s %s p0 p1 p2 p3 vbm %sp %sn vdd 0 cmlmux4 units=%d" % (tap, data, complement, tap, tap, units))
+    lines.append("Xbias iref vbn vbm vdd 0 txbias")
+
+    # Static codes
+    pins = []
+    for tap in ("pre", "main", "post", "null"):
+        for bit in range(CODE_WIDTHS[tap] - 1, -1, -1):
+            pin = "code%s%d" % (tap, bit)
+            pins.append(pin)
+            lines.append("V%s %s 0 %g" % (pin, pin, ((DRIVER_CODES[tap] >> bit) & 1) * vdd))
+    lines += [
+        "Xdriver prep pren mainp mainn postp postn %s vbn txp txn vdd 0 txdrv" % " ".join(pins),
+        "Rterm txp txn %g" % DRIVER_TERMINATION,
+        "Iac txn txp dc 0 ac 1",
+        ".control",
+        "ac dec 40 10meg 100g",
+        "let zdiff = v(txp)-v(txn)",
+        "wrdata admittance.txt real(zdiff) imag(zdiff)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure_driver(corner, folder):
+    """The driver's per-side capacitance and resistance in each state, at 1, 6.25 and 12.5 GHz, and its admittance."""
+    if corner not in KIT_CORNERS:
+        raise spice.SimulationError("unknown corner %r" % corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # A plain deck outside signoff loads the kit's model itself
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nosdi %s\n"
+                                       % (KIT / "osdi" / "bsimcmg.osdi"))
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    rows = {}
+    curves = {}
+    for state in DRIVER_STATES:
+        run = folder / state
+        spice.run(driver_deck(corner, state), run, "admittance", outputs=["admittance.txt"])
+        data = spice.read_table(run / "admittance.txt")
+        if data.shape[1] != 3:
+            raise spice.SimulationError("%s: expected frequency, real and imaginary columns" % run)
+        frequency, differential = data[:, 0], data[:, 1] + 1j * data[:, 2]
+        admittance = bench.side_admittance(frequency, differential, DRIVER_TERMINATION)
+        rows[state] = {at: bench.capacitance_at(frequency, admittance, at) for at in (1e9, 6.25e9, 12.5e9)}
+        curves[state] = measured_admittance(frequency, admittance)
+    return rows, curves
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default=str(Path(__file__).resolve().parent.parent / "circuits" / "channel.sp"))
     parser.add_argument("--report", action="store_true", help="also print the loss budget and the codes' sensitivity")
+    parser.add_argument("--driver", metavar="CORNER", choices=sorted(KIT_CORNERS),
+                        help="instead of the netlist, measure the driver's output admittance at one corner by "
+                             "plain ngspice decks, with the codes and eye that it gives")
+    parser.add_argument("--folder", default=str(spice.ROOT / "build" / "driver_admittance"),
+                        help="run folder of the driver decks")
     arguments = parser.parse_args(argv)
+
+    if arguments.driver:
+        rows, curves = measure_driver(arguments.driver, Path(arguments.folder) / arguments.driver)
+        for state, values in rows.items():
+            print("%s, %s: per side %s" % (arguments.driver, state, ", ".join(
+                "%.1f fF and %.1f ohm at %.3g GHz" % (1e15 * capacitance, resistance, at / 1e9)
+                for at, (capacitance, resistance) in values.items())))
+
+        # Codes and eye with the whole measured admittance in place of 50*rfac and the capacitance
+        result = fit()
+        factors = {name: (cfac, rfac) for name, cfac, rfac in CORNERS}
+        cfac, rfac = factors[arguments.driver]
+        for state, curve in curves.items():
+            ideal, codes, eye = driver_codes(result, cfac, rfac, admittance=curve)
+            print("%s, %s, measured admittance: %.1f/%.1f/%.1f, spare %.1f, codes %d/%d/%d, eye %.1f mV"
+                  % ((arguments.driver, state) + tuple(ideal) + (bench.clamp_spare(*ideal), codes.pre, codes.main,
+                                                                  codes.post, 1e3 * eye)))
+        return
 
     result = fit()
     Path(arguments.output).write_text(netlist(result["dc"], result["resistances"]))
