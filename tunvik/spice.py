@@ -66,8 +66,11 @@ def run(deck, folder, name, stop=None, outputs=()):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError("%s: ngspice exited %d, see %s" % (name, result.returncode, log))
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
         lower = line.lower()
+        if "singular matrix" in lower and recovered(lines[number + 1:]):
+            continue
         if lower.startswith("error") or "fatal" in lower or "singular matrix" in lower or "timestep too small" in lower:
             raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
     for output in outputs:
@@ -79,6 +82,22 @@ def run(deck, folder, name, stop=None, outputs=()):
             if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
                 raise SimulationError("%s: run stopped before %g s" % (name, stop))
     return text
+
+
+def recovered(following):
+    """Whether gmin or source stepping finished after a singular-matrix warning.
+
+    Dynamic gmin stepping meets a singular matrix on its first steps whenever a
+    node sees only gates and off devices at the starting guess. The warning is
+    harmless when the stepping then completes, and fatal otherwise.
+    """
+    for line in following:
+        lower = line.lower()
+        if "stepping completed" in lower:
+            return True
+        if "failed" in lower or lower.startswith("error") or "doing analysis" in lower:
+            return False
+    return False
 
 
 def read_table(path):
