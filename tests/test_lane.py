@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from tunvik import lane, prbs, spice
+from tunvik.spice import SimulationError
+
+UI = lane.UI
+CYCLE = lane.CYCLE
+
+
+def field_with_pulse(quiet, drift=0.0, sign=1.0):
+    """A 160 ps periodic field with a triangular pulse of 80 mV peaking 2 UI after quiet."""
+    time = np.arange(0.0, quiet + 20 * UI, 0.25e-12)
+    field = -0.1 + 0.004 * np.sin(2 * np.pi * time / CYCLE) + 0.002 * np.sin(6 * np.pi * time / CYCLE)
+    pulse = 0.08 * np.interp(time, quiet + UI * np.array([1.0, 2.0, 5.0]), [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    return time, field + sign * pulse + drift * time / 1e-9
+
+
+def test_lone_pulse_recovers_the_pulse():
+    quiet = 2e-9
+    time, far = field_with_pulse(quiet)
+    response = lane.lone_pulse(time, far, quiet)
+    assert np.interp(quiet + 2 * UI, time, response) == pytest.approx(0.08, abs=1e-6)
+    assert np.interp(quiet + 3.5 * UI, time, response) == pytest.approx(0.04, abs=1e-6)
+    assert np.max(np.abs(response[time < quiet + UI])) < 1e-6
+
+
+def test_lone_pulse_keeps_the_sign():
+    quiet = 2e-9
+    time, far = field_with_pulse(quiet, sign=-1.0)
+    assert np.interp(quiet + 2 * UI, time, lane.lone_pulse(time, far, quiet)) == pytest.approx(-0.08, abs=1e-6)
+
+
+def test_lone_pulse_refuses_a_moving_field():
+    quiet = 2e-9
+    time, far = field_with_pulse(quiet, drift=0.02)
+    with pytest.raises(SimulationError, match="still move"):
+        lane.lone_pulse(time, far, quiet)
+
+
+def test_lone_pulse_needs_two_cycles_before():
+    time, far = field_with_pulse(2e-9)
+    with pytest.raises(SimulationError):
+        lane.lone_pulse(time, far, 0.2e-9)
+
+
+def test_peak_time():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    response = np.interp(time, [1.0e-9, 1.034e-9, 1.2e-9], [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    response += np.interp(time, [0.2e-9, 0.25e-9, 0.3e-9], [0.0, 2.0, 0.0], left=0.0, right=0.0)
+    assert lane.peak_time(time, response, 0.5e-9) == pytest.approx(1.034e-9, abs=0.1e-12)
+    assert lane.peak_time(time, response, 0.0) == pytest.approx(0.25e-9, abs=0.1e-12)
+    with pytest.raises(SimulationError):
+        lane.peak_time(time, time, 0.5e-9)
+    with pytest.raises(SimulationError):
+        lane.peak_time(time, response, 3e-9)
+
+
+def test_energy_per_bit():
+    time = np.linspace(0.0, 10e-9, 2001)
+    current = np.full_like(time, -10e-3)
+    current[(time > 5e-9) & (time < 5.5e-9)] = -30e-3
+    # 7 mW for a whole window outside the step, times 40 ps
+    assert lane.energy_pj(time, current, 0.7, 0.2e-9) == pytest.approx(0.28, rel=1e-3)
+    window = lane.ENERGY_UI * UI
+    extra = 0.7 * 20e-3 * 0.5e-9 / window
+    assert lane.energy_pj(time, current, 0.7, 5e-9 - 1e-9) == pytest.approx((7e-3 + extra) * UI * 1e12, rel=2e-3)
+    with pytest.raises(SimulationError):
+        lane.energy_pj(time, current, 0.7, 8e-9)
+    with pytest.raises(SimulationError):
+        lane.energy_pj(time, -current, 0.7, 0.2e-9)
+
+
+def test_sent_bits():
+    bits = lane.sent_bits(200)
+    sequence = prbs.prbs7(127)
+    assert len(bits) == 200
+    assert np.array_equal(bits[:32], sequence[95:])
+    assert np.array_equal(bits[32:159], sequence)
+    assert np.array_equal(bits[159:], sequence[:41])
+
+
+def test_flop_words_are_complemented_and_placed():
+    lines = lane.data_sources([0x0001, 0x0000, 0x8000], [0.0, 1e-9, 2e-9])
+    d0 = next(line for line in lines if line.startswith("Vd0 "))
+    d15 = next(line for line in lines if line.startswith("Vd15 "))
+    d7 = next(line for line in lines if line.startswith("Vd7 "))
+    assert d0 == "Vd0 dsource0 0 PWL(0 0 990p 0 1010p {vdd})"
+    assert d15 == "Vd15 dsource15 0 PWL(0 {vdd} 1990p {vdd} 2010p 0)"
+    assert d7 == "Vd7 dsource7 0 PWL(0 {vdd})"
+
+
+def test_code_bits_most_significant_first():
+    assert lane.bits_of(6, 5) == [0, 0, 1, 1, 0]
+    with pytest.raises(SimulationError):
+        lane.bits_of(32, 5)
+    pins = lane.code_pins(lane.zf.Codes(6, 86, 30, 6)).split()
+    assert pins[:5] == ["0", "0", "one", "one", "0"]
+    assert pins[5:13] == ["0", "one", "0", "one", "0", "one", "one", "0"]
+    assert len(pins) == 25
+
+
+def test_solvable_raises_tiny_resistors(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("r1 a b 1e-05 $w=1\nR2 a c 3.2\nrload vdd out {50*rfac}\nc1 a 0 1e-18\n")
+    text = lane.solvable(netlist, tmp_path / "run").read_text()
+    assert text.splitlines() == ["r1 a b 0.05 $w=1", "R2 a c 3.2", "rload vdd out {50*rfac}", "c1 a 0 1e-18"]
+
+
+def test_levels_finds_children(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CIRCUITS", tmp_path)
+    (tmp_path / "leaf.sp").write_text(".subckt leaf a b\nR1 a b 1\n.ends leaf\n")
+    (tmp_path / "middle.sp").write_text(".subckt middle a b\nX1 a b leaf\n.ends middle\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt top a b c\nX1 a\n+ b middle\nX2 a c mux params: units=16\n.ends top\n"
+                       ".subckt mux a b units=128\n.ends mux\n")
+    assert lane.levels(netlist, "Xtop p q r top\n") == ["middle", "leaf"]
+    with pytest.raises(SimulationError, match="nowhere"):
+        lane.levels(netlist, "Xother p q nowhere\n")
+
+
+def test_node_voltages(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vbn) = 0.343\n.ic v(xdriver.smain) = 0.17\n")
+    assert lane.node_voltages(path) == {"vbn": 0.343, "xdriver.smain": 0.17}
+    path.write_text("* nothing\n")
+    with pytest.raises(SimulationError):
+        lane.node_voltages(path)
+
+
+def clock_lane(tmp_path, first_capture):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    probe = lane.Lane(tmp_path / "header.spice", netlist, tmp_path / "run")
+    probe.vdd = 0.7
+    probe.first_capture = first_capture
+    return probe
+
+
+def ck1g5(first, count=6):
+    """A 1.5625 GHz square wave from zero with 10 ps edges, rising first at ``first``."""
+    corners, levels = [0.0], [0.0]
+    for index in range(count):
+        rise = first + index * lane.WORD
+        corners += [rise - 5e-12, rise + 5e-12, rise + lane.WORD / 2 - 5e-12, rise + lane.WORD / 2 + 5e-12]
+        levels += [0.0, 0.7, 0.7, 0.0]
+    time = np.arange(0.0, first + count * lane.WORD, 1e-12)
+    return time, np.interp(time, corners, levels)
+
+
+def test_rising_edges_after_the_reset(tmp_path):
+    probe = clock_lane(tmp_path, None)
+    time, clock = ck1g5(0.1e-9)
+    edges = probe.rising(time, clock)
+    assert edges[0] == pytest.approx(0.1e-9 + lane.WORD, abs=0.5e-12)
+    assert np.allclose(np.diff(edges), lane.WORD, atol=0.5e-12)
+
+
+def test_word_timing_check(tmp_path):
+    first = 0.3e-9
+    probe = clock_lane(tmp_path, first)
+    time, clock = ck1g5(first)
+    changes = first + lane.WORD * (np.arange(5) - 0.5)
+    probe.check_timing("good", time, clock, changes)
+    with pytest.raises(SimulationError, match="too near"):
+        probe.check_timing("late", time, clock, changes + lane.WORD * 0.4)
+    with pytest.raises(SimulationError, match="moved"):
+        probe.check_timing("moved", *ck1g5(first + 60e-12), changes)
