@@ -72,4 +72,4 @@ The figures of each corner, with the run that made them, are in the results tabl
 Run time
 --------
 
-A lane at one corner takes about 25 CPU minutes: the settle run about 4, the main pulse about 5, the pre and post pulses about 11 side by side, and the PRBS run about 14 to 16. The README records the timed run.
+In the CI run of commit 2cbfdf2 the lane at tt took 36.2 CPU minutes: the clock probe and settle run 264 CPU seconds, the main pulse 344, the pre and post pulses 573 side by side, and the PRBS run 993 for 8.28 ns. At ss it took 34.5 CPU minutes. The plan gave it 6, so this is listed as unmet in the pending list. The lane holds about 1900 BSIM-CMG devices and needs a step of at most 1 ps.
