@@ -5,19 +5,28 @@ PYTHON ?= python3
 CONFIG = signoff/tunvik.toml
 PLOTS = build/plots
 
-.PHONY: setup lane driver channel clockpath serial test unit signoff plots clean
+.PHONY: setup lane model logic pulse driver channel clockpath serial rtl test unit signoff clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 
 # Main job: the whole transistor lane at one corner
 lane: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) lane --corner $(CORNER)
 
-driver channel clockpath serial: setup
+model pulse driver channel clockpath serial: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The logic bench has no corner
+logic: setup
+	mkdir -p $(PLOTS)
+	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) logic
+
+# Verilator lint, Yosys synthesis and the Icarus smoke test of rtl/
+rtl:
+	bash rtl/lint.sh
 
 unit: setup
 	$(PYTHON) -m pytest -q
@@ -28,7 +37,7 @@ signoff:
 	exit $$status
 
 # Everything that CI runs
-test: unit
+test: unit rtl
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -59,3 +59,24 @@ R16    medium    The Q delay trim held back as a contingency is almost sure to  
 =====  ========  =============================================================  ==============================================================  ==========================================================
 
 The rules of R13, R15 and R16 are written into the description of the logic and the clock path (see the logic plan in this folder), where the parts that carry them will be built.
+
+Third review
+------------
+
+The third review read the changes that followed the second (the I/Q trim and its detector, the detectors' front ends, the training exit and the CPU budget), again by reading and hand calculation only. We checked each of its five cases against the plan, and each held.
+
+=====  ========  =============================================================  ==============================================================  ==========================================================
+Id     Severity  Failing case                                                   Fix                                                             Covering test or run
+=====  ========  =============================================================  ==============================================================  ==========================================================
+R17    high      A delay trim on Q alone adds its own mid-code delay (about     An iqtrim in each clock path, I at code 31 − q and Q at code    iqtrim block bench at tt, ss and ff with no mismatch (not
+                 40 ps) as I/Q skew, far beyond its ±6 ps range                 q, so the mid-code delays cancel and the range doubles          built yet)
+R18    high      A quadrature detector balanced on one XOR gate locks to the    Two matched gates, XOR(p0, p1) and XOR(p1, p2), feed the RC     qdet block bench at tt, ss and ff tripping within 1 ps of
+                 gate's rise and fall delays (4.9 ps late at ss), not to 90°    pair, so the gates' delay terms cancel                          90° (not built yet)
+R19    high      dcdet's copy buffer and complement inverter carry untrimmed    dcdet senses p0 against p2 and p1 against p3 through matched    Clock bench starting each RC node at its own input's
+                 mismatch (0.63 to 0.84 % duty sigma at ss)                     copies of fingered devices, with no complement inverter         average (not built yet)
+R20    medium    The clock bench's sequential search and the per-corner CPU     Three codes a curve interpolated, one verifying run a seed,     One timed clock-bench seed (not built yet), and CI's whole
+                 figures did not add up to the budget                           seeds side by side, the budget restated                         time in the README
+R21    medium    A frozen payload behind a live sequence number walks the taps  Before the exit the logic holds the accumulators, steps post    Logic bench case with the payload frozen at a late-training
+                 to their clamps and passes the training exit with a closed     up by 4 units for D + 2 blocks and needs r₁ to move by at        block while the sequence number counts
+                 eye                                                            least half of 4·p₀, else FAIL with bc_stuck
+=====  ========  =============================================================  ==============================================================  ==========================================================

@@ -1,0 +1,8 @@
+Logic: training left with null outside its band
+===============================================
+
+The first run of the logic bench on the nominal channel (``signoff sim signoff/tunvik.toml logic``, RTL in Icarus against the link model) reached DATA at D = 0, 1 and 4, but with the codes pre 5, main 80, post 28 or 29 and null 14 or 15. Main sat on its lower clamp and null well above the 2 to 10 that the scale loop aims for, so the bench failed all three cases on the clamp check.
+
+Cause. The exit only asked for settled taps and a small mean \|e\| over 16 messages after 64 updates, so it could fire at the 79th message. LMS alone settles the scale wherever the far end's starting level g puts it, and on this channel that is about 113 units. The scale loop, which moves the accumulators by 1/64 every 32 updates, had acted twice by then and had not yet brought null into its band.
+
+Fix. Convergence now also needs null in 2 to 10, so the scale loop must be idle before training can end. The taps then leave main off its clamp, which keeps the loop linear around the converged point as the onset rows assume.
