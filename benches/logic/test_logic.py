@@ -1,0 +1,601 @@
+"""cocotb cases of the logic: bring-up, training on the link model and the failing channels.
+
+Run through ``python3 -m tunvik.bench logic`` (all cases, under signoff) or
+``python3 -m tunvik.logic_bench CASE ...`` (some cases, into build/logic).
+"""
+
+import functools
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge
+
+from tunvik import model
+from tunvik.logic_bench import code_error, detectors, prbs7_breaks, trim_residual
+
+# Sequencer states
+STATES = ("RESET", "BIAS_WAIT", "DCC_TRIM", "DCC_LOCK", "IQ_TRIM", "FFE_TRAIN", "DATA", "FAIL")
+DCC_TRIM, DCC_LOCK, IQ_TRIM, FFE_TRAIN, DATA, FAIL = 2, 3, 4, 5, 6, 7
+FLAGS = ("bias_timeout", "dcc_timeout", "iq_timeout", "ffe_timeout", "bc_stuck")
+
+# Fields of tb_logic's probe, least significant first
+PROBE = (
+    ("word", 32), ("pre", 5), ("main", 8), ("post", 6), ("null", 6), ("state", 3),
+    ("bias_timeout", 1), ("dcc_timeout", 1), ("iq_timeout", 1), ("ffe_timeout", 1), ("bc_stuck", 1),
+    ("dcc_i", 6), ("dcc_q", 6), ("iq_i", 5), ("iq_q", 5), ("trim_i", 5), ("trim_q", 5), ("trim_iq", 5),
+    ("short_i", 1), ("short_q", 1), ("short_iq", 1), ("bias_enable", 1), ("sclk_count", 8),
+)
+
+OUTPUTS = (
+    "reg_rdata", "ser_data", "code_pre", "code_main", "code_post", "code_null", "dcc_i_code", "dcc_q_code",
+    "iq_code_i", "iq_code_q", "trim_i", "trim_q", "trim_iq", "short_i", "short_q", "short_iq", "sclk", "state",
+    "bias_timeout", "dcc_timeout", "iq_timeout", "ffe_timeout", "bc_stuck", "bias_enable",
+)
+
+# Register addresses
+REGISTERS = {
+    "step_shift": 0x02,
+    "settle_cycles": 0x03,
+    "ffe_timeout_blocks": 0x0A,
+    "first_block_limit": 0x0B,
+    "bc_latency": 0x0E,
+    "start_pre": 0x15,
+    "start_main": 0x16,
+    "start_post": 0x17,
+    "flags": 0x41,
+}
+
+# Bits of the flags register
+FLAG_BITS = ("bias_timeout", "dcc_timeout", "iq_timeout", "ffe_timeout", "bc_stuck", "liveness_failed", "bias_enable")
+
+# Start accumulators in 1/256 units
+START_SCALE = 256
+
+BLOCK_CYCLES = 32
+RESET_SYNC_CYCLES = 4
+BRING_UP_CYCLES = 40000
+DETECTOR_SEED = 7
+
+# Time-out of the failing-channel cases, in blocks; the default is 4096
+SHORT_TIMEOUT_BLOCKS = 512
+
+# Bits at the start of FFE_TRAIN checked against PRBS7
+PATTERN_BITS = 1024
+
+# Blocks that FAIL must hold the codes for
+HOLD_BLOCKS = 8
+
+
+def unpack(value):
+    fields = {}
+    for name, width in PROBE:
+        fields[name] = value & ((1 << width) - 1)
+        value >>= width
+    return fields
+
+
+def codes_of(fields):
+    return fields["pre"], fields["main"], fields["post"], fields["null"]
+
+
+def flags_of(fields):
+    return [name for name in FLAGS if fields[name]]
+
+
+class Bench:
+    """One case: drives the top every clk cycle and keeps what the checks need."""
+
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.misses = []
+        self.data = {}
+        self.cycle = 0
+        self.fields = None
+        self.detectors = detectors(DETECTOR_SEED)
+        self.transitions = []
+        self.check_codes = False
+        self.violations = 0
+
+        # Link and back channel
+        self.link = None
+        self.link_start = None
+        self.words = []
+        self.words_codes = None
+        self.pattern = []
+        self.queue = []
+        self.taken = []
+        self.freeze_at = None
+        self.frozen_block = None
+
+        # Training trace, one point a block
+        self.trace = {"block": [], "pre": [], "main": [], "post": [], "null": [],
+                      "error_block": [], "mean_error": []}
+
+        # Last value driven on each input
+        self.driven = {}
+        self.writes = []
+
+    def miss(self, text):
+        self.misses.append(text)
+        cocotb.log.error("%s: %s", self.name, text)
+
+    def drive(self, name, value):
+        if self.driven.get(name) != value:
+            getattr(self.dut, name).value = value
+            self.driven[name] = value
+
+    @property
+    def block(self):
+        if self.link_start is None:
+            return None
+        return (self.cycle - self.link_start) // BLOCK_CYCLES
+
+    # Reset and registers
+    async def reset(self, cycles=8):
+        for name in ("rst_n", "reg_write", "bc_valid", "compare_i", "compare_q", "compare_iq"):
+            self.drive(name, 0)
+        for name in ("data_in", "reg_addr", "reg_wdata", "bc_r_pre", "bc_r_main", "bc_r_post", "bc_mean_error",
+                     "bc_level", "bc_sequence"):
+            self.drive(name, 0)
+        for _ in range(cycles):
+            await FallingEdge(self.dut.clk)
+        self.drive("rst_n", 1)
+        self.check_codes = True
+
+        # The top holds its reset for two more cycles
+        for _ in range(RESET_SYNC_CYCLES):
+            await self.step()
+
+    async def read(self, register):
+        self.drive("reg_addr", REGISTERS[register])
+        await self.step()
+        await self.step()
+        return int(self.dut.reg_rdata.value)
+
+    async def configure(self, settings):
+        """Write registers, then read each one back."""
+        for register, value in settings.items():
+            self.writes.append((REGISTERS[register], value))
+        while self.writes:
+            await self.step()
+        await self.step()
+        for register, value in settings.items():
+            seen = await self.read(register)
+            if seen != value:
+                self.miss("register %s (0x%02x) reads %d after writing %d"
+                          % (register, REGISTERS[register], seen, value))
+
+    # One clk cycle
+    async def step(self):
+        await FallingEdge(self.dut.clk)
+        self.cycle += 1
+        value = self.dut.probe.value
+        try:
+            fields = unpack(int(value))
+        except ValueError:
+            raise AssertionError("cycle %d: outputs hold X or Z (%s)" % (self.cycle, value))
+        previous = self.fields
+        self.fields = fields
+        if previous is not None and previous["state"] != fields["state"]:
+            self.transitions.append((self.cycle, previous["state"], fields["state"], dict(fields)))
+
+        # Detector models
+        for key, code, short, trim in (("i", "dcc_i", "short_i", "trim_i"), ("q", "dcc_q", "short_q", "trim_q"),
+                                       ("iq", "iq_q", "short_iq", "trim_iq")):
+            detector = self.detectors[key]
+            detector.trim = fields[trim]
+            self.drive("compare_" + key, int(detector.advance(fields[code], fields[short])))
+
+        # Code legality on every cycle
+        if self.check_codes:
+            pre, main, post, null = codes_of(fields)
+            if pre + main + post + null != 128 or null > 48:
+                self.violations += 1
+                if self.violations <= 4:
+                    self.miss("cycle %d (%s, block %s): codes pre/main/post/null %d/%d/%d/%d add up to %d"
+                              % (self.cycle, STATES[fields["state"]], self.block, pre, main, post, null,
+                                 pre + main + post + null))
+
+        # Payload to the link, handed over at each code change and at each due message
+        if self.link is not None:
+            if self.link_start is None and fields["state"] == FFE_TRAIN:
+                self.link_start = self.cycle
+            if self.link_start is not None:
+                codes = (fields["pre"], fields["main"], fields["post"])
+                if self.words and codes != self.words_codes:
+                    self.send()
+                self.words.append(fields["word"])
+                self.words_codes = codes
+                if self.link.sent + 32 * len(self.words) >= self.link.next_due():
+                    self.send()
+                if (self.cycle - self.link_start) % BLOCK_CYCLES == BLOCK_CYCLES - 1:
+                    self.record(codes)
+
+        # Register bus
+        if self.writes:
+            address, data = self.writes.pop(0)
+            self.drive("reg_addr", address)
+            self.drive("reg_wdata", data)
+            self.drive("reg_write", 1)
+        else:
+            self.drive("reg_write", 0)
+
+        # Back channel
+        if self.queue:
+            self.present(self.queue.pop(0))
+        else:
+            self.drive("bc_valid", 0)
+        return fields
+
+    def send(self):
+        words = np.array(self.words, dtype="<u4")
+        bits = np.unpackbits(words.view(np.uint8), bitorder="little")
+        if self.link.sent < PATTERN_BITS:
+            self.pattern.extend(bits[:PATTERN_BITS - self.link.sent].tolist())
+        self.queue.extend(self.link.send(bits, self.words_codes))
+        self.words = []
+
+    def check_pattern(self):
+        """The far end's first bits follow PRBS7 in the order sent (R14)."""
+        bits = np.array(self.pattern, dtype=np.uint8)
+        if bits.size < PATTERN_BITS:
+            self.miss("only %d bits reached the far end" % bits.size)
+            return
+        wrong = prbs7_breaks(bits)
+        if wrong.size:
+            self.miss("the bits sent break PRBS7 at %d of %d places, first at bit %d of FFE_TRAIN"
+                      % (wrong.size, bits.size - 7, wrong[0] + 7))
+
+    def record(self, codes):
+        for name, value in zip(("pre", "main", "post", "null"), codes + (128 - sum(codes),)):
+            self.trace[name].append(value)
+        self.trace["block"].append(self.block)
+
+    def present(self, message):
+        self.drive("bc_r_pre", message.r_pre & 0xFFFF)
+        self.drive("bc_r_main", message.r_main & 0xFFFF)
+        self.drive("bc_r_post", message.r_post & 0xFFFF)
+        self.drive("bc_mean_error", message.mean_error)
+        self.drive("bc_level", message.level)
+        self.drive("bc_sequence", message.sequence)
+        self.drive("bc_valid", 1)
+        self.taken.append((self.block, message))
+        self.trace["error_block"].append(self.block)
+        self.trace["mean_error"].append(message.mean_error / 256)
+        if self.freeze_at is not None and self.frozen_block is None and self.freeze_at(self):
+            self.link.freeze(self.freeze_mode)
+            self.frozen_block = self.block
+
+    async def run(self, until, cycles):
+        """Step until ``until(fields)`` or for ``cycles`` cycles; True when the condition came."""
+        for _ in range(cycles):
+            fields = await self.step()
+            if until(fields):
+                return True
+        return False
+
+    # Checks
+    async def bring_up(self):
+        reached = await self.run(lambda fields: fields["state"] >= FFE_TRAIN, BRING_UP_CYCLES)
+        if not reached:
+            self.miss("no FFE_TRAIN within %d cycles, state %s, flags %s"
+                      % (BRING_UP_CYCLES, STATES[self.fields["state"]], flags_of(self.fields)))
+        elif self.fields["state"] != FFE_TRAIN:
+            self.miss("bring-up ended in %s with flags %s" % (STATES[self.fields["state"]], flags_of(self.fields)))
+        return reached and self.fields["state"] == FFE_TRAIN
+
+    def check_duty_loop(self):
+        """Final DCC and I/Q codes against the detector models' right codes."""
+        leaving = {old: fields for _, old, _, fields in self.transitions}
+        for state in (DCC_TRIM, DCC_LOCK, IQ_TRIM):
+            if state not in leaving:
+                self.miss("the sequencer never left %s" % STATES[state])
+                return
+        fields = leaving[DCC_TRIM]
+        for key in ("i", "q", "iq"):
+            residual = trim_residual(self.detectors[key], fields["trim_" + key])
+            if residual > 1.0:
+                self.miss("comparator %s trimmed to %d leaves %.2f trim steps of offset"
+                          % (key, fields["trim_" + key], residual))
+        for state, checks in ((DCC_LOCK, (("i", "dcc_i"), ("q", "dcc_q"))), (IQ_TRIM, (("iq", "iq_q"),))):
+            fields = leaving[state]
+            for key, code in checks:
+                error = code_error(self.detectors[key], fields[code])
+                if error > 1.0:
+                    self.miss("leaving %s, %s code %d lies %.2f steps from the right code %.2f"
+                              % (STATES[state], key, fields[code], error, self.detectors[key].right))
+            if state == IQ_TRIM and fields["iq_i"] != 31 - fields["iq_q"]:
+                self.miss("iq_code_i %d is not 31 - iq_code_q (%d)" % (fields["iq_i"], fields["iq_q"]))
+        self.data["duty_loop"] = {key: {"right": self.detectors[key].right, "offset_mv": self.detectors[key].offset}
+                                  for key in self.detectors}
+        self.data["duty_codes"] = {"dcc_i": leaving[DCC_LOCK]["dcc_i"], "dcc_q": leaving[DCC_LOCK]["dcc_q"],
+                                   "iq_q": leaving[IQ_TRIM]["iq_q"],
+                                   "trims": [leaving[DCC_TRIM]["trim_" + key] for key in ("i", "q", "iq")]}
+
+    async def expect_fail(self, flag, blocks):
+        """FAIL with ``flag`` within ``blocks`` block times, then the codes held."""
+        ended = await self.run(lambda fields: fields["state"] in (DATA, FAIL), blocks * BLOCK_CYCLES)
+        fields = self.fields
+        self.data["end"] = {"state": STATES[fields["state"]], "flags": flags_of(fields), "block": self.block,
+                            "codes": codes_of(fields), "messages": len(self.taken)}
+        if not ended:
+            self.miss("still in %s after %d block times (codes %s, %d messages taken)"
+                      % (STATES[fields["state"]], blocks, codes_of(fields), len(self.taken)))
+            return False
+        if fields["state"] != FAIL:
+            self.miss("went to %s at block %s instead of FAIL (codes %s)" % (STATES[fields["state"]], self.block,
+                                                                          codes_of(fields)))
+            return False
+        if flags_of(fields) != [flag]:
+            self.miss("FAIL at block %s with flags %s, expected %s" % (self.block, flags_of(fields), flag))
+            return False
+
+        # Codes held while messages keep coming
+        held = codes_of(fields)
+        for _ in range(HOLD_BLOCKS * BLOCK_CYCLES):
+            fields = await self.step()
+            if codes_of(fields) != held or fields["state"] != FAIL or flags_of(fields) != [flag]:
+                self.miss("FAIL did not hold: cycle %d, state %s, flags %s, codes %s against %s"
+                          % (self.cycle, STATES[fields["state"]], flags_of(fields), codes_of(fields), held))
+                return False
+        return True
+
+    def report(self, finished=True):
+        folder = Path(os.environ.get("LOGIC_RESULTS", "."))
+        folder.mkdir(parents=True, exist_ok=True)
+        result = {"case": self.name, "finished": finished, "passed": not self.misses, "misses": self.misses,
+                  "cycles": self.cycle, "violations": self.violations}
+        result.update(self.data)
+        (folder / ("%s.json" % self.name)).write_text(json.dumps(result, indent=1))
+
+
+def case(body):
+    """A cocotb test that writes its result file whatever happens.
+
+    A failed check is a miss of the design. Any other exception is the bench's own fault, so the
+    result says the case did not finish and the runner refuses to count it.
+    """
+
+    @functools.wraps(body)
+    async def run(dut):
+        bench = Bench(dut, body.__name__)
+        try:
+            await body(bench)
+        except AssertionError as error:
+            bench.miss("stopped at cycle %d: %s" % (bench.cycle, error))
+        except Exception as error:
+            bench.miss("bench error at cycle %d: %s: %s" % (bench.cycle, type(error).__name__, error))
+            bench.report(finished=False)
+            raise
+        bench.report()
+        assert not bench.misses, "; ".join(bench.misses)
+
+    return cocotb.test()(run)
+
+
+# Cases
+@case
+async def reset(bench):
+    dut = bench.dut
+    unknown = set()
+
+    def look():
+        for name in OUTPUTS:
+            if not getattr(dut.dut, name).value.is_resolvable:
+                unknown.add(name)
+
+    await bench.reset(cycles=4)
+    bench.drive("rst_n", 0)
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+        look()
+    bench.drive("rst_n", 1)
+    for _ in range(8):
+        await FallingEdge(dut.clk)
+        look()
+    bench.data["unknown_outputs"] = len(unknown)
+    bench.data["unknown_names"] = sorted(unknown)
+    if unknown:
+        bench.miss("outputs with X or Z in or after reset: %s" % ", ".join(sorted(unknown)))
+
+
+def last_message(bench):
+    if not bench.taken:
+        return "no message taken"
+    message = bench.taken[-1][1]
+    return ("last message r_pre/r_main/r_post %d/%d/%d, mean_error %d, level %d"
+            % (message.r_pre, message.r_main, message.r_post, message.mean_error, message.level))
+
+
+async def nominal(bench, delay):
+    """Bring-up and training on the nominal channel with the default limits."""
+    bench.data["trace"] = bench.trace
+    await bench.reset()
+    await bench.configure({"bc_latency": delay})
+    for register, default in (("first_block_limit", 12), ("ffe_timeout_blocks", 4096)):
+        value = await bench.read(register)
+        if value != default:
+            bench.miss("%s reads %d, not its default %d" % (register, value, default))
+    bench.link = model.Link(model.Response.nominal(), delay_blocks=delay)
+    if not await bench.bring_up():
+        return
+    bench.check_duty_loop()
+
+    # Training
+    limit = 4096 + 64
+    ended = await bench.run(lambda fields: fields["state"] in (DATA, FAIL), limit * BLOCK_CYCLES)
+    bench.check_pattern()
+    fields = bench.fields
+    bench.data["training"] = {"blocks": bench.block, "messages": len(bench.taken), "state": STATES[fields["state"]],
+                              "flags": flags_of(fields), "codes": codes_of(fields)}
+    if not ended or fields["state"] != DATA:
+        bench.miss("training ended in %s at block %s with flags %s, codes %s"
+                   % (STATES[fields["state"]], bench.block, flags_of(fields), codes_of(fields)))
+        return
+    bench.trace["data_block"] = bench.block
+    entry = "DATA at block %d (cycle %d) with codes %s, %s" % (bench.block, bench.cycle, codes_of(fields),
+                                                               last_message(bench))
+    bench.data["data_entry"] = entry
+    if flags_of(fields):
+        bench.miss("%s and flags %s" % (entry, flags_of(fields)))
+
+    # Tracking in DATA
+    await bench.run(lambda fields: fields["state"] != DATA or flags_of(fields), 16 * BLOCK_CYCLES)
+    fields = bench.fields
+    if fields["state"] != DATA or flags_of(fields):
+        bench.miss("left DATA at block %s: %s, flags %s" % (bench.block, STATES[fields["state"]], flags_of(fields)))
+    pre, main, post, null = codes_of(fields)
+    bench.data["final_codes"] = [pre, main, post, null]
+    if not (post < 48 and pre < min(16, 48 - post) and main > 80 and null > 0):
+        bench.miss("codes pre/main/post/null %d/%d/%d/%d sit on a clamp at block %d (cycle %d), 16 blocks into "
+                   "DATA, %s; %s" % (pre, main, post, null, bench.block, bench.cycle, last_message(bench), entry))
+
+
+@case
+async def nominal_d0(bench):
+    await nominal(bench, 0)
+
+
+@case
+async def nominal_d1(bench):
+    await nominal(bench, 1)
+
+
+@case
+async def nominal_d4(bench):
+    """Default first-block limit of 12 block times (R3); the trace checks of R12 and R1."""
+    await nominal(bench, 4)
+    trace = bench.trace
+    blocks = trace["block"]
+    if not blocks:
+        return
+    late_zero = [block for block, null in zip(blocks, trace["null"]) if block >= 64 and null == 0]
+    if late_zero:
+        bench.miss("sum clamp active (null 0) at %d blocks after block 64, first at block %d"
+                   % (len(late_zero), late_zero[0]))
+    rise = [block for block, post in zip(blocks, trace["post"]) if post > 0]
+    bench.data["post_rise_block"] = rise[0] if rise else None
+    if not rise or rise[0] > 50:
+        bench.miss("post still 0 at block 50 (first rise at %s)" % (rise[0] if rise else "never"))
+
+
+@case
+async def known_answer(bench):
+    """One message with r_pre > 0 lowers pre, one with r_post > 0 lowers post (R1)."""
+    await bench.reset()
+    await bench.configure({"start_pre": 6 * START_SCALE, "start_main": 100 * START_SCALE,
+                           "start_post": 14 * START_SCALE, "step_shift": 2})
+    if not await bench.bring_up():
+        return
+    await bench.run(lambda fields: False, 2 * BLOCK_CYCLES)
+    start = codes_of(bench.fields)
+    if start != (6, 100, 14, 8):
+        bench.miss("FFE_TRAIN started at codes %s, not 6/100/14/8" % (start,))
+        return
+
+    # Two units down on pre, then on post: (2048 << 4) >> 2 = 2 units
+    for index, (message, expected) in enumerate((
+            (model.Message(r_pre=2048, r_main=0, r_post=0, mean_error=4096, level=40, sequence=1), (4, 100, 14, 10)),
+            (model.Message(r_pre=0, r_main=0, r_post=2048, mean_error=4096, level=40, sequence=2), (4, 100, 12, 12)))):
+        bench.queue.append(message)
+        await bench.run(lambda fields: False, BLOCK_CYCLES)
+        seen = codes_of(bench.fields)
+        if seen != expected:
+            bench.miss("message %d (r_pre %d, r_post %d) from %s gave codes %s, expected %s"
+                       % (index + 1, message.r_pre, message.r_post, start, seen, expected))
+        start = seen
+
+
+@case
+async def directed_start(bench):
+    """Training from accumulators (9.9, 89.9, 27.9), codes 10/90/28 and null 0 (R2)."""
+    await bench.reset()
+    await bench.configure({"start_pre": round(9.9 * START_SCALE), "start_main": round(89.9 * START_SCALE),
+                           "start_post": round(27.9 * START_SCALE)})
+    bench.link = model.Link(model.Response.nominal(), delay_blocks=1)
+    if not await bench.bring_up():
+        return
+    start = codes_of(bench.fields)
+    if start != (10, 90, 28, 0):
+        bench.miss("FFE_TRAIN started at codes %s, not 10/90/28/0" % (start,))
+    await bench.run(lambda fields: fields["state"] in (DATA, FAIL), 600 * BLOCK_CYCLES)
+    bench.data["end"] = {"state": STATES[bench.fields["state"]], "block": bench.block,
+                         "codes": codes_of(bench.fields), "flags": flags_of(bench.fields)}
+
+
+async def failing(bench, response, flag, blocks, delay=1, timeout=None, freeze=None, when=None):
+    await bench.reset()
+    settings = {"bc_latency": delay}
+    if timeout is not None:
+        settings["ffe_timeout_blocks"] = timeout
+    await bench.configure(settings)
+    bench.link = model.Link(response, delay_blocks=delay)
+    bench.freeze_mode = freeze
+    bench.freeze_at = when
+    if not await bench.bring_up():
+        return False
+    flagged = await bench.expect_fail(flag, blocks)
+    status = await bench.read("flags")
+    bench.data["status_flags"] = [name for index, name in enumerate(FLAG_BITS) if status >> index & 1]
+    if freeze is not None:
+        bench.data["frozen_block"] = bench.frozen_block
+        if bench.frozen_block is None:
+            bench.miss("the back channel was never frozen")
+            flagged = False
+    bench.data["flagged"] = flagged
+    return flagged
+
+
+@case
+async def beyond_reach(bench):
+    """Time-out shortened to 512 blocks."""
+    await failing(bench, model.Response.beyond_reach(), "ffe_timeout", SHORT_TIMEOUT_BLOCKS + 64,
+                  timeout=SHORT_TIMEOUT_BLOCKS)
+    bench.data.setdefault("flagged", False)
+
+
+@case
+async def stuck_zero(bench):
+    await failing(bench, model.Response.nominal(), "bc_stuck", 200, freeze="zero",
+                  when=lambda bench: bench.block >= 40)
+    bench.data.setdefault("flagged", False)
+
+
+@case
+async def stuck_mid(bench):
+    await failing(bench, model.Response.nominal(), "bc_stuck", 200, freeze="mid",
+                  when=lambda bench: bench.block >= 40)
+    bench.data.setdefault("flagged", False)
+
+
+def late_training(bench):
+    """After 64 messages, the first whose error would pass the exit."""
+    if len(bench.taken) < 64:
+        return False
+    message = bench.taken[-1][1]
+    return message.mean_error <= 2048 and 4 * message.mean_error < 256 * message.level
+
+
+@case
+async def frozen_payload(bench):
+    """Payload frozen behind a live sequence number (R21)."""
+    await failing(bench, model.Response.nominal(), "bc_stuck", 1200, freeze="payload", when=late_training)
+
+
+@case
+async def open_channel(bench):
+    """No signal at the far end, time-out shortened to 512 blocks (R13)."""
+    await failing(bench, model.Response.flat(math.inf), "ffe_timeout", SHORT_TIMEOUT_BLOCKS + 64,
+                  timeout=SHORT_TIMEOUT_BLOCKS)
+
+
+@case
+async def flat_channel(bench):
+    """A flat 40 dB channel, time-out shortened to 512 blocks (R13)."""
+    await failing(bench, model.Response.flat(40.0), "ffe_timeout", SHORT_TIMEOUT_BLOCKS + 64,
+                  timeout=SHORT_TIMEOUT_BLOCKS)
