@@ -6,10 +6,12 @@ import os
 import random
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from tunvik import prbs, zf
 from tunvik.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -218,7 +220,7 @@ def sources():
     return rtl + [BENCH / "tb_logic.sv"]
 
 
-def simulate(folder, cases=None):
+def simulate(folder, cases=None, environment=None):
     """Build the RTL with the bench top and run the cocotb cases.
 
     Returns the folder of the case files with cocotb's own count of tests and failures.
@@ -242,12 +244,72 @@ def simulate(folder, cases=None):
         runner.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"], build_dir=folder / "sim_build",
                      always=True, log_file=folder / "build.log")
         xml = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
-                          testcase=list(cases) if cases else None, results_xml=str(folder / "results.xml"),
-                          extra_env={"LOGIC_RESULTS": str(results)}, log_file=folder / "sim.log")
+                          testcase=list(cases or CASES), results_xml=str(folder / "results.xml"),
+                          extra_env=dict(environment or {}, LOGIC_RESULTS=str(results)), log_file=folder / "sim.log")
         tests, failed = get_results(xml)
     except (RuntimeError, SystemExit, OSError, ValueError) as error:
         raise LogicBenchError("the logic simulation did not run through (%s); see %s" % (error, folder))
     return results, tests, failed
+
+
+# Training at a corner, for the model and lane benches
+TRAINING_CASE = "corner_training"
+
+
+@dataclass
+class Training:
+    codes: zf.Codes
+    words: list
+    blocks: int
+    trace: dict
+    cpu_seconds: float
+
+
+def payload_words(words):
+    """16-bit flop words, d[0] first, from the 32-bit words of the probe (data[15:0] sent first)."""
+    halves = []
+    for word in words:
+        if not isinstance(word, int) or isinstance(word, bool) or not 0 <= word < 1 << 32:
+            raise LogicBenchError("the recorded payload holds %r, not a 32-bit word" % (word,))
+        halves += [word & 0xFFFF, word >> 16]
+    return halves
+
+
+def training_result(result):
+    """Codes, flop words and trace of a corner's training, with the words checked against PRBS7 (R14)."""
+    if not result["passed"]:
+        raise LogicBenchError("training on this corner's model failed: %s" % "; ".join(result["misses"]))
+    codes = result.get("final_codes")
+    if not isinstance(codes, list) or len(codes) != 4 or sum(codes) != zf.UNITS:
+        raise LogicBenchError("training reported codes %r" % (codes,))
+    words = payload_words(result.get("words") or [])
+    if len(words) < 2:
+        raise LogicBenchError("training recorded no payload words")
+    bits = prbs.unpack_words(words)
+    breaks = prbs7_breaks(bits)
+    if breaks.size:
+        raise LogicBenchError("the recorded payload breaks PRBS7 at %d places, first at bit %d"
+                              % (breaks.size, breaks[0]))
+    training = result.get("training") or {}
+    return zf.Codes(*codes), words, training.get("blocks"), result.get("trace") or {}
+
+
+def train(response, folder, delay):
+    """The RTL trained in Icarus on one corner's model, with the back channel ``delay`` blocks late."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "response.json"
+    response.save(path, generator="tunvik.logic_bench.train")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results, tests, failed = simulate(folder, [TRAINING_CASE],
+                                      {"LOGIC_RESPONSE": str(path), "LOGIC_DELAY": str(delay)})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = read_case(results / (TRAINING_CASE + ".json"), TRAINING_CASE)
+    if tests != 1:
+        raise LogicBenchError("cocotb ran %d tests for the corner's training" % tests)
+    codes, words, blocks, trace = training_result(result)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Training(codes, words, blocks, trace, seconds)
 
 
 def run_folder():

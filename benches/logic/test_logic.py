@@ -4,6 +4,7 @@ Run through ``python3 -m tunvik.bench logic`` (all cases, under signoff) or
 ``python3 -m tunvik.logic_bench CASE ...`` (some cases, into build/logic).
 """
 
+import copy
 import functools
 import json
 import math
@@ -14,7 +15,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from tunvik import model
+from tunvik import model, onset, prbs
 from tunvik.logic_bench import code_error, detectors, prbs7_breaks, trim_residual
 
 # Sequencer states
@@ -69,6 +70,13 @@ PATTERN_BITS = 1024
 # Blocks that FAIL must hold the codes for
 HOLD_BLOCKS = 8
 
+# Updates checked word by word against the onset loop's arithmetic; the exit cannot come sooner
+CHECKED_UPDATES = 64
+DEFAULT_SHIFT = 3
+
+# Training for the model and lane benches: cycles of DATA whose words the lane sends
+RECORDED_CYCLES = 48
+
 
 def unpack(value):
     fields = {}
@@ -115,6 +123,12 @@ class Bench:
         # Training trace, one point a block
         self.trace = {"block": [], "pre": [], "main": [], "post": [], "null": [],
                       "error_block": [], "mean_error": []}
+
+        # Update timing against the onset loop
+        self.mirror = None
+        self.expected = None
+        self.updates_checked = 0
+        self.updates_matched = 0
 
         # Last value driven on each input
         self.driven = {}
@@ -183,6 +197,8 @@ class Bench:
         self.fields = fields
         if previous is not None and previous["state"] != fields["state"]:
             self.transitions.append((self.cycle, previous["state"], fields["state"], dict(fields)))
+        if self.expected is not None:
+            self.check_update(fields)
 
         # Detector models
         for key, code, short, trim in (("i", "dcc_i", "short_i", "trim_i"), ("q", "dcc_q", "short_q", "trim_q"),
@@ -264,12 +280,43 @@ class Bench:
         self.drive("bc_level", message.level)
         self.drive("bc_sequence", message.sequence)
         self.drive("bc_valid", 1)
+        self.expect_update(message)
         self.taken.append((self.block, message))
         self.trace["error_block"].append(self.block)
         self.trace["mean_error"].append(message.mean_error / 256)
         if self.freeze_at is not None and self.frozen_block is None and self.freeze_at(self):
             self.link.freeze(self.freeze_mode)
             self.frozen_block = self.block
+
+    def expect_update(self, message):
+        """The codes that the word after this message must carry, from the onset loop's arithmetic.
+
+        The onset rows assume that word 0 of each block still goes out with the old codes and word 1
+        with the new ones, which is where this bench presents each message (model.FAR_END_LATENCY).
+        The scale step comes three cycles later, so the expectation leaves it out.
+        """
+        if self.mirror is None or self.fields["state"] != FFE_TRAIN or self.mirror.updates >= CHECKED_UPDATES:
+            return
+        if message.sequence == self.mirror.last_sequence:
+            return
+        unscaled = copy.deepcopy(self.mirror)
+        unscaled.scale = False
+        unscaled.take(message)
+        self.mirror.take(message)
+        self.expected = (self.cycle + 1, tuple(unscaled.codes()), message)
+
+    def check_update(self, fields):
+        cycle, expected, message = self.expected
+        if self.cycle < cycle:
+            return
+        self.expected = None
+        self.updates_checked += 1
+        if codes_of(fields) == expected:
+            self.updates_matched += 1
+        elif self.updates_checked - self.updates_matched <= 4:
+            self.miss("update %d (r %d/%d/%d): the word after its message carries codes %s, the onset loop's "
+                      "arithmetic gives %s" % (self.mirror.updates, message.r_pre, message.r_main, message.r_post,
+                                                codes_of(fields), expected))
 
     async def run(self, until, cycles):
         """Step until ``until(fields)`` or for ``cycles`` cycles; True when the condition came."""
@@ -421,7 +468,13 @@ async def nominal(bench, delay):
         value = await bench.read(register)
         if value != default:
             bench.miss("%s reads %d, not its default %d" % (register, value, default))
-    bench.link = model.Link(model.Response.nominal(), delay_blocks=delay)
+    await train(bench, model.Response.nominal(), delay)
+
+
+async def train(bench, response, delay):
+    """Bring-up and training on ``response``, up to 16 blocks of DATA."""
+    bench.link = model.Link(response, delay_blocks=delay)
+    bench.mirror = onset.FfeLoop(shift=DEFAULT_SHIFT)
     if not await bench.bring_up():
         return
     bench.check_duty_loop()
@@ -430,6 +483,9 @@ async def nominal(bench, delay):
     limit = 4096 + 64
     ended = await bench.run(lambda fields: fields["state"] in (DATA, FAIL), limit * BLOCK_CYCLES)
     bench.check_pattern()
+    bench.data["update_timing"] = {"checked": bench.updates_checked, "matched": bench.updates_matched}
+    if bench.updates_checked < CHECKED_UPDATES:
+        bench.miss("only %d updates were checked against the onset loop's arithmetic" % bench.updates_checked)
     fields = bench.fields
     bench.data["training"] = {"blocks": bench.block, "messages": len(bench.taken), "state": STATES[fields["state"]],
                               "flags": flags_of(fields), "codes": codes_of(fields)}
@@ -599,3 +655,28 @@ async def flat_channel(bench):
     """A flat 40 dB channel, time-out shortened to 512 blocks (R13)."""
     await failing(bench, model.Response.flat(40.0), "ffe_timeout", SHORT_TIMEOUT_BLOCKS + 64,
                   timeout=SHORT_TIMEOUT_BLOCKS)
+
+
+@case
+async def corner_training(bench):
+    """Training on one corner's model for the model and lane benches, which run it alone.
+
+    The response comes from LOGIC_RESPONSE and the back channel's latency from LOGIC_DELAY. After
+    16 blocks of DATA the case records the payload words that the lane's flops then send.
+    """
+    response = model.Response.load(os.environ["LOGIC_RESPONSE"])
+    delay = int(os.environ["LOGIC_DELAY"])
+    bench.data["trace"] = bench.trace
+    await bench.reset()
+    await bench.configure({"bc_latency": delay})
+    await train(bench, response, delay)
+    if bench.misses:
+        return
+
+    words = []
+    for _ in range(RECORDED_CYCLES):
+        fields = await bench.step()
+        words.append(fields["word"])
+    bench.data["words"] = words
+    bench.data["final_codes"] = list(codes_of(bench.fields))
+    bench.data["training"]["data_block"] = bench.trace.get("data_block")
