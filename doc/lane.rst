@@ -1,43 +1,107 @@
 Lane bench
 ==========
 
-The lane bench runs the whole transmitter slice on transistors at one corner, from the bench's clocks and the flops' words to the far-end termination, and compares the bits that arrive with those sent. It is the ``lane`` command bench of ``signoff/tunvik.toml`` (``python3 -m tunvik.bench lane``), and its script is ``tunvik/lane.py``. Every run is a plain ngspice deck that one deck builder writes from the netlist that signoff hands the bench, with the levels above the listed cells (``toggle``, ``mux2``, ``flop``) included from ``circuits/``.
+The lane bench runs the whole transmitter slice on transistors at one corner, from the bench's clocks and the flops' words to the far-end termination, and compares the bits that arrive with those sent. It is the ``lane`` command bench of ``signoff/tunvik.toml`` (``python3 -m tunvik.bench lane``), and its script is ``tunvik/lane.py``. The taps' pulse responses, from which the bench takes its codes, come from a block deck of the driver part alone, which ``tunvik/pulses.py`` runs and which is also the ``pulse`` bench.
 
-The deck
---------
+Every run is a plain ngspice deck under ``benches/``. The script writes only the run's stimulus and parameters into a run folder of its own, runs the deck there, and measures what it writes.
 
-The bench drives the quadrature clocks exactly as the clock path does (see the clock path's own page), so the clock path sees the same edges in both benches. ``clkin`` feeds one ``dcc`` for I and one for Q at code 32, and ``clkbuf`` drives the four phase spines into the retime flops, the three muxes and ``clkdiv``. The data enters through the logic's output register, 16 kit flops (``DFFHQNx1_ASAP7_75t_R``) clocked by ``ck1g5``. Since the flop gives QN, each D pin takes the complement of its word bit. The flops feed ``ser16``, then ``retime``, the three ``cmlmux4`` (pre, main and post, with ``units`` 16, 128 and 48), ``txdrv`` with its codes, the channel and 100 Ω across the far-end pads.
+The decks
+---------
+
+=====================  ==============================================================================================
+Deck                   Circuit
+=====================  ==============================================================================================
+``benches/lane.sp``    the whole lane: bench clocks, ``clkin``, two ``dcc`` at code 32, ``clkbuf``, ``clkdiv``, the 16
+                       kit flops of the logic's output register, ``ser16``, ``retime``, the three ``cmlmux4`` (pre,
+                       main, post with ``units`` 16, 128, 48), ``txbias``, ``txdrv``, the channel and 100 Ω
+``benches/pulse.sp``   the driver part: the three ``cmlmux4``, ``txbias``, ``txdrv``, the channel and 100 Ω, with the
+                       streams and phases from CMOS bench drivers
+=====================  ==============================================================================================
+
+Both decks include three files by bare name, which the script writes into each run folder.
+
+=====================  ==============================================================================================
+File                   Contents
+=====================  ==============================================================================================
+``corner.spice``       an ``.include`` of the corner header that signoff hands the bench, and ``wire`` when the header
+                       lacks it
+``cells.spice``        an ``.include`` of the cells' netlist (the copy with its tiny resistors raised, see the note on
+                       the kit flop) and of the levels above the cells that the lane needs from ``circuits/``
+                       (``retime``, ``ser16``, ``clkdiv``)
+``stimulus.spice``     the codes as static sources, the flop words or the streams and phases as PWL sources, the
+                       ``.ic`` lines of the run's start, and ``stop``, ``max_step`` and ``start_from_zero`` as
+                       ``.csparam`` values for the deck's control block
+=====================  ==============================================================================================
+
+ngspice 45 looks for a relative ``.include`` first in its working folder, then in the folders of ``sourcepath``, and only then in the folder of the file that holds the ``.include``. The decks therefore run from the run folder, where the three files are, and the deck itself stays in ``benches/``. A file of the same name in ``benches/`` would be shadowed, so none is kept there.
+
+In the lane deck the IP's blocks run from one supply source (``Vip``), and the kit flops, the bench's loads and the current source from another (``Vbench``), so the energy counts the data path and the clock buffers only. Every net that a bench adds carries ``{0.15f*wire*cfac}``.
 
 =============================  ==============================================================================
-Source                         Form
+Lane source                    Form
 =============================  ==============================================================================
 clock pins                     ``pulse(0 {vdd} T0 15p 15p 65p 160p)`` and its complement, T0 of 0 and 40 ps,
                                each pin through 50 Ω
 divider reset                  ``rstn`` low, released at 200 ps with a 15 ps edge, through 50 Ω
 flop words                     rail to rail, 20 ps edges, through 100 Ω, changing 320 ps before the ``ck1g5``
-                               rising edge that takes them
-``dcc`` codes, txdrv codes     static sources at vdd or 0, most significant bit first
+                               rising edge that takes them, each D the complement of its bit since the flop
+                               gives QN
+``dcc`` codes, txdrv codes     static sources at vdd or 0
 IREF                           50 µA/rfac from a bench current source into ``txbias``
 ``ib``, ``qb`` of ``clkin``    one inverter of 6+4 fins each, the copy of a ``dcc`` input that the clock
                                path asks for
 ``ck781``                      the clock pin of one kit flop, for the logic's first register
-termination                    100 Ω across ``outp`` and ``outn``, which does not spread
 =============================  ==============================================================================
 
-The IP's blocks run from one supply source (``Vip``), and the kit flops, the bench's loads and the current source run from another (``Vbench``), so the energy counts the data path and the clock buffers only. Every net that the bench adds carries ``{0.15f*wire*cfac}``.
+In the pulse deck each stream comes from a two-stage buffer sized as the retime flop's output stage for that tap (``drive`` 14, 28 and 20 for pre, main and post) and carries the lane's 2 fF stream load. Each phase comes from an inverter pair with the output stage of a ``clkbuf`` spine driver (28 and 30 SLVT fins), and carries the spine's 4 fF and 8 fF for the retime flops' and ``clkdiv``'s clock pins. Phase ``pj`` rises at 40 + 40·j ps, and a leg's streams change 15 ps after the rising edge of the phase before its window, two UI before the window opens, as in the lane.
 
 Running it
 ----------
 
-A run has five kinds of transient, and each stops with an error when ngspice fails or stops short. The maximum time step is 1 ps, and the decks use the KLU solver, which ran a 400 ps piece of a pulse run in 52 CPU seconds against 118 with the default one.
+A lane run has four kinds of run, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver, and the whole-lane runs a maximum step of 1 ps.
 
-#. Clock probe. The clock path and ``clkdiv`` alone, from zero volts, show where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge. Each later run checks its own ``ck1g5`` against these edges (within 32 ps) and that no word changes within a quarter period of an edge.
-#. Settle. The lane runs once from zero volts for twelve clock cycles sending zeros, until the zeros have passed every stage and reached the driver, and we keep the voltage of every logic node at the end. The flops and latches give ngspice no operating point of their own, and a start from zero knocks the bias off for nanoseconds, so every later run starts from an operating point held at these voltages for the logic and at the driver's settled state for the analog nodes. That state comes from a short transient of txbias, the three muxes, txdrv and the channel alone, with the run's codes and the streams held at zero, run for 25 ns until it moves by less than 0.1 mV in its last nanosecond. The channel's own nodes are left to the initial solution. The failure notes on the start-up, the kit flop and the singular matrix give the reasons.
-#. Pulse runs. Three short runs with one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units) send a lone one at bit 8 in a field of zeros. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
-#. Codes. The far end samples at the largest sample of the main tap's pulse, the rule of the channel's page, and takes whole UIs from there. ``tunvik.zf`` solves the codes that null cursors −1 and +1 with pre + main + post = 122, rounds them and clamps them as the logic does (post ≤ 48, then pre ≤ min(16, 48 − post), then 80 ≤ main ≤ 128 − pre − post, and null takes the rest). Codes that the channel wants positive are held at 0.
-#. PRBS run. With those codes the flops send 32 bits of preamble (the last 32 bits of a PRBS7 period), the 127 bits of PRBS7 from the all-ones seed, and the PRBS7's continuation as flush until the last bit has reached the far end.
+#. Pulses. The pulse deck runs three times, one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units). Each run starts from ngspice's own operating point with the streams at zero and the first phase levels held, starts the phases at 40 ps, and sends a lone one at bit 20. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
+#. Settle. Beside the pulse runs, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
+#. Codes and the driver's operating point. The far end samples at the largest sample of the main tap's pulse and takes whole UIs from there. ``tunvik.zf`` solves the codes that null cursors −1 and +1 with pre + main + post = 122, rounds them and clamps them as the logic does (post ≤ 48, then pre ≤ min(16, 48 − post), then 80 ≤ main ≤ 128 − pre − post, and null takes the rest). Codes that the channel wants positive are held at 0. With those codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV.
+#. PRBS. With those codes the flops send 32 bits of preamble (the last 32 bits of a PRBS7 period), the 127 bits of PRBS7 from the all-ones seed, and the PRBS7's continuation as flush until the last bit has reached the far end. The run starts from the settle run's logic, the muxes' window gates among it, and from the driver part's operating point for the tails, outputs, bias and driver. The channel's nodes are left to ngspice's initial solution. The run checks its own ``ck1g5`` against the settle run's edges (within 32 ps) and that no word changes within a quarter period of an edge.
 
-The clock probe and the settle run go side by side, and so do the pre and post pulse runs. ``TUNVIK_LANE_JOBS=1`` runs them one at a time. The pulse and PRBS runs write ``v(farp,farn)``, ``v(txp,txn)``, ``v(ck1g5)`` and the IP supply's current. The script then measures the far-end eye with ``tunvik.eye`` and the energy, and draws ``eye.png`` (the far-end eye folded over 2 UI with the best phase in the middle) into the run folder, and into ``$TUNVIK_PLOT_DIR`` as ``lane_eye_CORNER.png`` when that is set.
+The flops and latches give ngspice no operating point of their own, and a start from zero volts knocks the bias for nanoseconds, which is why the PRBS run starts from held voltages. The failure notes on the start-up, the kit flop, the singular matrix and the ff start give the reasons. ``TUNVIK_LANE_JOBS`` sets how many ngspice runs go side by side (4 by default, the settle run beside the three pulse runs), and ``TUNVIK_LANE_STEP`` the whole-lane runs' maximum step.
+
+The PRBS run writes ``v(farp,farn)``, ``v(txp,txn)``, ``v(ck1g5)`` and the IP supply's current. The script measures the far-end eye with ``tunvik.eye`` and the energy, and draws ``eye.png`` (the far-end eye folded over 2 UI with the best phase in the middle) into the run folder, and into ``$TUNVIK_PLOT_DIR`` as ``lane_eye_CORNER.png`` when that is set.
+
+Running a deck by hand
+----------------------
+
+Each run has its own folder under the bench's folder: ``pulse_pre``, ``pulse_main`` and ``pulse_post``, ``settle``, ``driver_op`` and ``prbs``. After ``signoff sim signoff/tunvik.toml lane --corner tt --out build/sim/NAME``, the settle run, for example, reruns with
+
+.. code-block:: sh
+
+   cd build/sim/NAME/spec/lane/tt/settle
+   SPICE_USERINIT_DIR=../../../../spice ngspice -b ../../../../../../../benches/lane.sp
+
+``SPICE_USERINIT_DIR`` names the folder of signoff's start-up file, which loads the BSIM-CMG model and sets one thread, and an absolute path to the deck serves as well. The run writes ``lane.txt`` (or ``driver.txt`` for the pulse deck) and ``state.ic``, the node voltages at its end. To try a change, edit ``stimulus.spice`` in that folder: the stop time and step are its ``.csparam`` lines.
+
+For other benches
+-----------------
+
+``tunvik.pulses.measure(header, netlist, folder)`` runs the three pulse runs and returns a ``Pulses``.
+
+======================================  ========================================================================
+Member                                  Meaning
+======================================  ========================================================================
+``time``                                seconds, a uniform grid of 0.25 ps from the start of the runs
+``waves``                               tap → far-end differential volts per unit of code, baseline removed, zero
+                                        before the settled field's last cycle
+``peak``                                the far end's sampling instant, the largest sample of the main pulse
+``unit_interval``                       40 ps
+``cursors(tap, first=-2, last=20)``     samples at ``peak`` + k UI, volts per unit
+``matrix(first=-1, last=8)``            the cursors of every tap, as ``tunvik.zf`` takes them
+``cpu_seconds``, ``runs``               CPU of the three runs, in all and by run
+======================================  ========================================================================
+
+The pre and post pairs are wired inverted, so their responses come out negative on a normal channel, as ``tunvik.zf`` expects. ``measure`` fails when the zeros before the lone one still move, when a tap's pulse is missing or positive against the main one, when a pulse still moves in the run's last cycle, or when the runs end before cursor +20.
+
+``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None)`` runs the lane. ``codes`` is a ``tunvik.zf.Codes``, and without it the lane takes the zero-forcing codes of the block deck's pulses (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, the sent bits, the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
 
 Figures
 -------
@@ -55,8 +119,9 @@ Figure                     Definition
 ``code_*``                 the codes of the PRBS run
 ``best_phase_ui``          the best phase, in UI after the start of the bit's UI as the alignment found it
 ``latency_ui``             from the ``ck1g5`` edge that takes word 0 to the start of bit 0's UI at the far end
-``pulse_TAP_CURSOR_uv``    each tap's far-end pulse per unit of code at cursors −1, 0 and +1, in µV
+``pulse_TAP_CURSOR_uv``    each tap's far-end pulse per unit of code at cursors −1, 0 and +1, in µV, from the block deck
 ``cursor_CURSOR_mv``       the far-end cursors that the codes give on those pulses, −1 to +8, in mV
+``cpu_RUN_s``              the CPU seconds of each run
 ``cpu_minutes``            the CPU time of all the runs
 =========================  ============================================================================================
 
@@ -72,4 +137,4 @@ The figures of each corner, with the run that made them, are in the results tabl
 Run time
 --------
 
-In the CI run of commit 2cbfdf2 the lane at tt took 36.2 CPU minutes: the clock probe and settle run 264 CPU seconds, the main pulse 344, the pre and post pulses 573 side by side, and the PRBS run 993 for 8.28 ns. At ss it took 34.5 CPU minutes. The plan gave it 6, so this is listed as unmet in the pending list. The lane holds about 1900 BSIM-CMG devices and needs a step of at most 1 ps.
+RUNTIME_PLACEHOLDER

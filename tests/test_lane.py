@@ -8,54 +8,6 @@ UI = lane.UI
 CYCLE = lane.CYCLE
 
 
-def field_with_pulse(quiet, drift=0.0, sign=1.0):
-    """A 160 ps periodic field with a triangular pulse of 80 mV peaking 2 UI after quiet."""
-    time = np.arange(0.0, quiet + 20 * UI, 0.25e-12)
-    field = -0.1 + 0.004 * np.sin(2 * np.pi * time / CYCLE) + 0.002 * np.sin(6 * np.pi * time / CYCLE)
-    pulse = 0.08 * np.interp(time, quiet + UI * np.array([1.0, 2.0, 5.0]), [0.0, 1.0, 0.0], left=0.0, right=0.0)
-    return time, field + sign * pulse + drift * time / 1e-9
-
-
-def test_lone_pulse_recovers_the_pulse():
-    quiet = 2e-9
-    time, far = field_with_pulse(quiet)
-    response = lane.lone_pulse(time, far, quiet)
-    assert np.interp(quiet + 2 * UI, time, response) == pytest.approx(0.08, abs=1e-6)
-    assert np.interp(quiet + 3.5 * UI, time, response) == pytest.approx(0.04, abs=1e-6)
-    assert np.max(np.abs(response[time < quiet + UI])) < 1e-6
-
-
-def test_lone_pulse_keeps_the_sign():
-    quiet = 2e-9
-    time, far = field_with_pulse(quiet, sign=-1.0)
-    assert np.interp(quiet + 2 * UI, time, lane.lone_pulse(time, far, quiet)) == pytest.approx(-0.08, abs=1e-6)
-
-
-def test_lone_pulse_refuses_a_moving_field():
-    quiet = 2e-9
-    time, far = field_with_pulse(quiet, drift=0.02)
-    with pytest.raises(SimulationError, match="still move"):
-        lane.lone_pulse(time, far, quiet)
-
-
-def test_lone_pulse_needs_two_cycles_before():
-    time, far = field_with_pulse(2e-9)
-    with pytest.raises(SimulationError):
-        lane.lone_pulse(time, far, 0.2e-9)
-
-
-def test_peak_time():
-    time = np.arange(0.0, 2e-9, 1e-12)
-    response = np.interp(time, [1.0e-9, 1.034e-9, 1.2e-9], [0.0, 1.0, 0.0], left=0.0, right=0.0)
-    response += np.interp(time, [0.2e-9, 0.25e-9, 0.3e-9], [0.0, 2.0, 0.0], left=0.0, right=0.0)
-    assert lane.peak_time(time, response, 0.5e-9) == pytest.approx(1.034e-9, abs=0.1e-12)
-    assert lane.peak_time(time, response, 0.0) == pytest.approx(0.25e-9, abs=0.1e-12)
-    with pytest.raises(SimulationError):
-        lane.peak_time(time, time, 0.5e-9)
-    with pytest.raises(SimulationError):
-        lane.peak_time(time, response, 3e-9)
-
-
 def test_energy_per_bit():
     time = np.linspace(0.0, 10e-9, 2001)
     current = np.full_like(time, -10e-3)
@@ -94,10 +46,28 @@ def test_code_bits_most_significant_first():
     assert lane.bits_of(6, 5) == [0, 0, 1, 1, 0]
     with pytest.raises(SimulationError):
         lane.bits_of(32, 5)
-    pins = lane.code_pins(lane.zf.Codes(6, 86, 30, 6)).split()
-    assert pins[:5] == ["0", "0", "one", "one", "0"]
-    assert pins[5:13] == ["0", "one", "0", "one", "0", "one", "one", "0"]
-    assert len(pins) == 25
+
+
+def test_initial_state_leaves_the_channel_free():
+    lines = lane.initial({"vbn": 0.343, "xchannel.p_j1": 0.2, "farp": 0.5, "p1": 0.7})
+    assert lines == [".ic v(p1)=0.7", ".ic v(vbn)=0.343"]
+
+
+STATE = {"p1": 0.7, "s2": 0.0, "main3": 0.0, "xretime.xmain0.x": 0.7, "xmuxpre.window1": 0.69,
+         "xmuxmain.nand2": 0.01, "xmuxpost.middle3": 0.3, "xmuxpre.tail": 0.2, "xmuxmain.source0": 0.5,
+         "prep": 0.57, "vbn": 0.34, "xdriver.spre": 0.53, "xbias.replica": 0.2, "txp": 0.5,
+         "xchannel.p_j1": 0.4, "farp": 0.45, "code_pre4": 0.0, "dsource3": 0.7, "dflop3": 0.7, "vddip": 0.7,
+         "ckip_source": 0.0, "rstn": 0.7}
+
+
+def test_logic_state_keeps_the_window_gates():
+    assert set(lane.logic_state(STATE)) == {"p1", "s2", "main3", "xretime.xmain0.x", "xmuxpre.window1",
+                                            "xmuxmain.nand2", "xmuxpost.middle3"}
+
+
+def test_analog_state_leaves_the_window_gates_to_the_logic():
+    assert set(lane.analog_state(STATE)) == {"xmuxpre.tail", "xmuxmain.source0", "prep", "vbn", "xdriver.spre",
+                                             "xbias.replica", "txp"}
 
 
 def test_solvable_raises_tiny_resistors(tmp_path):

@@ -10,6 +10,8 @@ BENCHES = {
     "clockpath": "tunvik.clockpath_bench",
     "driver": "tunvik.driver_bench",
     "lane": "tunvik.lane",
+    "logic": "tunvik.logic_bench",
+    "model": "tunvik.model_bench",
     "serial": "tunvik.serial_bench",
 }
 

@@ -2,66 +2,58 @@
 
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from tunvik import eye as eyes
-from tunvik import prbs, spice, zf
+from tunvik import prbs, pulses as taps, spice, zf
 from tunvik.spice import SimulationError
 
 UI = 40e-12
 CYCLE = 4 * UI
 WORD = 16 * UI
+DECK = spice.BENCHES / "lane.sp"
+OUTPUT = "lane.txt"
 
-# Bench sources
-CLOCK_EDGE = 15e-12
-SOURCE_OHMS = 50.0
+# Bench sources, as benches/lane.sp sets them
 DATA_EDGE = 20e-12
-DATA_OHMS = 100.0
 RESET_RELEASE = 200e-12
-DCC_CODE = 32
-IREF = 50e-6
-TERMINATION = 100.0
-
-MAX_STEP = 1e-12
 MIN_OHMS = 0.05
-SETTLE_CYCLES = 12
-DRIVER_SETTLE = 25e-9
-DRIVER_DRIFT = 0.1e-3
 FLOP = "DFFHQNx1_ASAP7_75t_R"
+
+# Runs
+# A 2 ps step moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss
+# against 1 ps, within the 1 mV and 0.01 UI that the plan allows.
+MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP", "2e-12"))
+SETTLE_CYCLES = 12
+SETTLE_CODES = zf.Codes(0, 80, 0, 48)
 
 # Data
 PREAMBLE = 32
 PRBS_BITS = 127
 ENERGY_UI = 112
-
-# Pulse runs: a lone one in a field of zeros, one tap on at a time
-PULSE_BIT = 8
-PULSE_CODES = {"pre": 16, "main": 80, "post": 48}
-NULL_MAX = 63
 CURSORS = np.arange(-1, 9)
-LEAD_UI = 4
-TAIL_UI = 12
-SETTLED = 0.02
+
+# From the ck1g5 edge that takes word 0 to the far-end peak of bit 0: 1.50 ns at tt in the first
+# lane's main pulse run, with 5 UI to spare for the other corners
+LATENCY_ALLOWANCE = 1.7e-9
 
 # ngspice runs side by side, which TUNVIK_LANE_JOBS can lower to 1 where cores are shared
-JOBS = max(1, min(2, int(os.environ.get("TUNVIK_LANE_JOBS", "2"))))
+JOBS = max(1, min(4, int(os.environ.get("TUNVIK_LANE_JOBS", "4"))))
 
-# Far-end arrival after the flops take a word, bounded for the first pulse run
-LATENCY_ALLOWANCE = 2.3e-9
-
-CODE_WIDTHS = (("pre", 5), ("main", 8), ("post", 6), ("null", 6))
-MUX_UNITS = {"pre": 16, "main": 128, "post": 48}
-ANALOG = ("xbias.", "xmuxpre.", "xmuxmain.", "xmuxpost.", "xdriver.", "xchannel.")
+# State carried from one run to the next
+ANALOG = ("xbias.", "xmuxpre.", "xmuxmain.", "xmuxpost.", "xdriver.")
+ANALOG_NETS = {"iref", "vbn", "vbm", "prep", "pren", "mainp", "mainn", "postp", "postn", "txp", "txn"}
+# The muxes' window gates follow the phases, so they come from the settle run with the rest of the logic.
+WINDOW_GATES = r"xmux(pre|main|post)\.(nand|middle|window)\d$"
 # The channel's nodes are left to ngspice's initial solution, since a held voltage across one of
 # its inductors, even a microvolt, forces an enormous current through it.
 FREE = ("xchannel.", "farp", "farn")
-BENCH_NETS = r"vddip$|vddb$|one$|rstn|dsource|dflop|.*_source$"
-ANALOG_NETS = {"iref", "vbn", "vbm", "prep", "pren", "mainp", "mainn", "postp", "postn", "txp", "txn", "farp", "farn"}
+BENCH_NETS = r"vddip$|vddb$|one$|rstn|dsource|dflop|code_|.*_source$"
 
 
 def bits_of(value, width):
@@ -69,11 +61,6 @@ def bits_of(value, width):
     if not 0 <= value < (1 << width):
         raise SimulationError("code %r does not fit in %d bits" % (value, width))
     return [(value >> index) & 1 for index in reversed(range(width))]
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Netlist
@@ -137,57 +124,17 @@ def solvable(netlist, folder):
     return path
 
 
-# Deck sections
-
-def supplies():
-    return ["* supplies: the IP's blocks, and the flops with the bench drivers",
-            "Vip vddip 0 {vdd}", "Vbench vddb 0 {vdd}", "Vone one 0 {vdd}"]
 
 
-def clock_sources():
-    """Quadrature 6.25 GHz from the bench, rail to rail, each pin behind 50 ohm."""
-    high = CYCLE / 2 - CLOCK_EDGE
-    lines = ["* bench clocks"]
-    for name, delay, first, second in (
-        ("ckip", 0.0, "0", "{vdd}"),
-        ("ckin", 0.0, "{vdd}", "0"),
-        ("ckqp", UI, "0", "{vdd}"),
-        ("ckqn", UI, "{vdd}", "0"),
-    ):
-        lines.append("V%s %s_source 0 PULSE(%s %s %gp %gp %gp %gp %gp)" % (
-            name, name, first, second, delay * 1e12, CLOCK_EDGE * 1e12, CLOCK_EDGE * 1e12, high * 1e12, CYCLE * 1e12))
-        lines.append("R%s %s_source %s %g" % (name, name, name, SOURCE_OHMS))
-    return lines
+# Stimulus
 
-
-def clock_path(release=True):
-    dcc = " ".join("one" if bit else "0" for bit in bits_of(DCC_CODE, 6))
-    reset = "PWL(0 0 %gp 0 %gp {vdd})" % (RESET_RELEASE * 1e12, (RESET_RELEASE + CLOCK_EDGE) * 1e12)
-    return [
-        "* divider reset, released by the bench",
-        "Vrstn rstn_source 0 %s" % (reset if release else "0"),
-        "Rrstn rstn_source rstn %g" % SOURCE_OHMS,
-        "* clock path",
-        "Xclkin ckip ckin ckqp ckqn clki clkib clkq clkqb vddip 0 clkin",
-        "Xdcci clki %s dcci dccib vddip 0 dcc" % dcc,
-        "Xdccq clkq %s dccq dccqb vddip 0 dcc" % dcc,
-        "* ib and qb carry a copy of a dcc input, as the clock path asks, so each pair stays balanced",
-        "Nloadibp ibload clkib vddb vddb pmos_slvt l=20n nfin=6",
-        "Nloadibn ibload clkib 0 0 nmos_slvt l=20n nfin=4",
-        "Cloadib ibload 0 {0.15f*wire*cfac}",
-        "Nloadqbp qbload clkqb vddb vddb pmos_slvt l=20n nfin=6",
-        "Nloadqbn qbload clkqb 0 0 nmos_slvt l=20n nfin=4",
-        "Cloadqb qbload 0 {0.15f*wire*cfac}",
-        "Xclkbuf dcci dccib dccq dccqb p0 p1 p2 p3 vddip 0 clkbuf",
-        "Xclkdiv p0 rstn ck3g ck1g5 ck781 vddip 0 clkdiv",
-        "* the logic's first register stands for ck781's load",
-        "Xlogic 0 vddb ck781 0 logicq %s" % FLOP,
-    ]
+def transient(stop, max_step, start_from_zero=False):
+    return taps.transient(stop, max_step, start_from_zero)
 
 
 def data_sources(words, changes):
     """Complemented word bits into the flops' D, since the flops give QN."""
-    lines = ["* flop words, rail to rail behind a series resistor"]
+    lines = ["* flop words"]
     for bit in range(16):
         level = [1 - ((word >> bit) & 1) for word in words]
         points = ["0 %s" % ("{vdd}" if level[0] else "0")]
@@ -197,100 +144,30 @@ def data_sources(words, changes):
                 points.append("%gp %s" % (start * 1e12, "{vdd}" if level[index - 1] else "0"))
                 points.append("%gp %s" % ((start + DATA_EDGE) * 1e12, "{vdd}" if level[index] else "0"))
         lines.append("Vd%d dsource%d 0 PWL(%s)" % (bit, bit, " ".join(points)))
-        lines.append("Rd%d dsource%d dflop%d %g" % (bit, bit, bit, DATA_OHMS))
-        lines.append("Cd%d dflop%d 0 {0.15f*wire*cfac}" % (bit, bit))
     return lines
 
 
-def serialiser():
-    flops = ["Xflop%d 0 vddb ck1g5 dflop%d q%d %s" % (bit, bit, bit, FLOP) for bit in range(16)]
-    return ["* the logic's output register and the serialiser"] + flops + [
-        "Xser16 %s ck1g5 ck3g s0 s1 s2 s3 vddip 0 ser16" % " ".join("q%d" % bit for bit in range(16)),
-    ]
+def logic_state(voltages):
+    """The logic's nodes, the muxes' window gates among them, without the bench's own nets."""
+    return {node: value for node, value in voltages.items()
+            if re.match(WINDOW_GATES, node)
+            or not (node.startswith(ANALOG + FREE) or node in ANALOG_NETS or re.match(BENCH_NETS, node))}
 
 
-def streams():
-    return [["%s%s%d" % (tap, suffix, leg) for leg in range(4)] for tap in zf.TAPS for suffix in ("", "b")]
+def analog_state(voltages):
+    """The bias, the muxes' tails and outputs, and the driver, without the window gates."""
+    return {node: value for node, value in voltages.items()
+            if (node.startswith(ANALOG) or node in ANALOG_NETS) and not re.match(WINDOW_GATES, node)}
 
 
-def retime():
-    names = " ".join(" ".join(group) for group in streams())
-    return ["* retiming", "Xretime s0 s1 s2 s3 p0 p1 p2 p3 %s vddip 0 retime" % names]
-
-
-def code_pins(codes):
-    pins = []
-    for name, width in CODE_WIDTHS:
-        pins += ["one" if bit else "0" for bit in bits_of(getattr(codes, name), width)]
-    return " ".join(pins)
-
-
-def driver(codes):
-    lines = ["* muxes, bias and driver"]
-    for tap in zf.TAPS:
-        data = " ".join("%s%d" % (tap, leg) for leg in range(4))
-        complement = " ".join("%sb%d" % (tap, leg) for leg in range(4))
-        lines.append("Xmux%s %s %s p0 p1 p2 p3 vbm %sp %sn vddip 0 cmlmux4 units=%d" % (
-            tap, data, complement, tap, tap, MUX_UNITS[tap]))
-    return lines + [
-        "Xbias iref vbn vbm vddip 0 txbias",
-        "Iref vddb iref {%g/rfac}" % IREF,
-        "Xdriver prep pren mainp mainn postp postn %s vbn txp txn vddip 0 txdrv" % code_pins(codes),
-        "* channel and the bench termination",
-        "Xchannel txp txn farp farn 0 channel",
-        "Rterm farp farn %g" % TERMINATION,
-    ]
-
-
-def held_inputs():
-    """Static zeros on the streams and the phases' levels at time 0, for the driver's operating point."""
-    lines = ["* streams and phases held for the operating point"]
-    for tap, complement in zip(streams()[0::2], streams()[1::2]):
-        lines += ["V%s %s 0 0" % (name, name) for name in tap]
-        lines += ["V%s %s 0 {vdd}" % (name, name) for name in complement]
-    lines += ["Vp0 p0 0 0", "Vp1 p1 0 0", "Vp2 p2 0 {vdd}", "Vp3 p3 0 {vdd}"]
-    return lines
-
-
-def saved(probes):
-    """Vectors that the probes need, v(a,b) becoming v(a) and v(b)."""
-    vectors = []
-    for probe in probes:
-        kind, nodes = re.fullmatch(r"([vi])\((.+)\)", probe).groups()
-        vectors += ["%s(%s)" % (kind, node.strip()) for node in nodes.split(",")]
-    return vectors
-
-
-def deck(title, header, netlist, body, control):
-    text = "\n".join(body) + "\n"
-    return spice.preamble(title, header, netlist, levels(netlist, text)) + text + "\n".join(control) + "\n.end\n"
-
-
-def transient(stop, output, probes, start=None, state=None):
-    """Transient from zero node voltages, or from an operating point held at the start file's nodes."""
-    lines = [] if start is None else [".include %s" % start]
-    lines += [
-        ".option klu",
-        ".save %s" % " ".join(saved(probes)),
-        ".control",
-        "tran 0.1p %.0fp 0 %gp%s" % (stop * 1e12, MAX_STEP * 1e12, "" if start else " uic"),
-        "wrdata %s %s" % (output, " ".join(probes)),
-    ]
-    if state is not None:
-        lines.append("wrnodev %s" % state)
-    return lines + [".endc"]
+def initial(voltages):
+    """.ic lines for every held node, the channel's left free."""
+    return [".ic v(%s)=%.9g" % item for item in sorted(voltages.items()) if not item[0].startswith(FREE)]
 
 
 def node_voltages(path):
     """Node voltages from a file that wrnodev wrote."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)", line)
-        if match:
-            found[match[1]] = float(match[2])
-    if not found:
-        raise SimulationError("no node voltages in %s" % path)
-    return found
+    return taps.node_voltages(path)
 
 
 # Runs
@@ -299,117 +176,85 @@ class Lane:
     """The runs of one corner, sharing the header, netlist, folder and word timing."""
 
     def __init__(self, header, netlist, folder, log=sys.stderr):
-        self.header = header
+        self.header = Path(header)
         self.folder = Path(folder)
         self.netlist = solvable(netlist, self.folder)
+        self.levels = None
         self.log = log
         self.cpu = {}
         self.vdd = spice.parameter("vdd", 0.7)
         self.first_capture = None
         self.logic = None
-        self.guess = None
+        self.phases = None
 
     def report(self, name, seconds, stop=None):
         self.cpu[name] = seconds
         span = "" if stop is None else " for %.3g ns" % (stop * 1e9)
         print("run %s: %.1f CPU s%s" % (name, seconds, span), file=self.log, flush=True)
 
-    def simulate(self, name, stop, probes, body, start=None, state=None):
+    def simulate(self, name, stop, stimulus, max_step=MAX_STEP, start_from_zero=False):
+        """One run of benches/lane.sp in its own folder."""
         # a whole picosecond, so that the deck's stop time and the check of it agree exactly
         stop = np.ceil(stop / 1e-12 - 1e-6) * 1e-12
-        output = name + ".txt"
-        control = transient(stop, output, probes, start, state)
-        text = deck("* Tunvik lane: %s" % name, self.header, self.netlist, body, control)
-        spice.run(text, self.folder, name, stop=stop, outputs=(output,))
-        data = spice.read_table(self.folder / output)
-        if data.shape[1] != len(probes) + 1:
-            raise SimulationError("%s: %d columns for %d probes" % (name, data.shape[1] - 1, len(probes)))
+        if self.levels is None:
+            self.levels = levels(self.netlist, DECK.read_text())
+        folder = spice.prepare(self.folder / name, self.header, self.netlist, self.levels)
+        taps.write_stimulus(folder, transient(stop, max_step, start_from_zero) + stimulus, "tunvik/lane.py")
+        _, seconds = spice.execute(DECK, folder, "lane", stop=stop, outputs=(OUTPUT,))
+        self.report(name, seconds, stop)
+        data = spice.read_table(folder / OUTPUT)
+        if data.shape[1] != 5:
+            raise SimulationError("%s: %d columns for 4 probes" % (name, data.shape[1] - 1))
         time, keep = np.unique(data[:, 0], return_index=True)
         if not np.all(np.isfinite(data[keep, 1:])):
             raise SimulationError("%s: the run holds values that are not finite" % name)
         return time, data[keep, 1:]
 
-    def operating_point(self, name, codes):
-        """The driver's settled state with its inputs held, as initial conditions for the lane.
-
-        The DC operating point of the driver part printed a singular matrix at
-        txdrv's code gates for some codes, however it was started, and the bench
-        runner fails a run on that message. We therefore hold every node at the
-        last known state for ngspice's initial solution and let the part settle
-        in a transient, long enough for the bias and the channel's slow ladder
-        sections, and check that it has stopped moving.
-        """
-        body = supplies() + held_inputs() + driver(codes)
-        guess = self.folder / (name + ".guess")
-        guess.write_text("".join(".ic v(%s)=%.9g\n" % item for item in sorted(self.guess.items())
-                                 if not item[0].startswith(FREE)))
-        nodes = name + ".ic"
-        output = name + ".txt"
-        control = [
-            ".include %s" % guess,
-            ".option klu",
-            ".save v(vbn) v(farp) v(farn)",
-            ".control",
-            "tran 1p %.0fp 0 50p" % (DRIVER_SETTLE * 1e12),
-            "wrdata %s v(vbn) v(farp,farn)" % output,
-            "wrnodev %s" % nodes,
-            ".endc",
-        ]
-        text = deck("* Tunvik lane: %s" % name, self.header, self.netlist, body, control)
-        spice.run(text, self.folder, name, stop=DRIVER_SETTLE, outputs=(output,))
-        data = spice.read_table(self.folder / output)
-        last = data[:, 0] >= DRIVER_SETTLE - 1e-9
-        drift = np.ptp(data[last, 1:], axis=0)
-        if np.any(drift > DRIVER_DRIFT):
-            raise SimulationError("%s: the driver still moves by %s V in its last ns" % (name, drift))
-        analog = {node: value for node, value in node_voltages(self.folder / nodes).items()
-                  if node.startswith(ANALOG) or node in ANALOG_NETS}
-        if "vbn" not in analog:
-            raise SimulationError("%s: the driver's state has no vbn" % name)
-        self.guess.update(analog)
-        return analog
-
-    def bias(self):
-        """txbias alone at its operating point, the first guess for the bias nodes."""
-        body = supplies() + ["Xbias iref vbn vbm vddip 0 txbias", "Iref vddb iref {%g/rfac}" % IREF]
-        control = [".control", "op", "wrnodev bias.ic", ".endc"]
-        spice.run(deck("* Tunvik lane: bias", self.header, self.netlist, body, control), self.folder, "bias")
-        found = node_voltages(self.folder / "bias.ic")
-        return {node: value for node, value in found.items() if node.startswith(ANALOG) or node in ANALOG_NETS}
-
     def settle(self):
-        """Node voltages of the lane's logic with zeros in every stage, for every run's start.
+        """Logic state with zeros in every stage, and where the divider puts ck1g5, for every run's start.
 
-        The flops and latches give ngspice no operating point of its own (gmin
-        stepping runs for minutes or fails), and a start from zero volts knocks
-        the bias, whose filter then takes nanoseconds to recover. We therefore
-        run the lane once from zero, sending zeros, for whole clock cycles until
-        the zeros have reached the driver. Each run then starts from an
-        operating point held at these voltages for the logic and at the driver's
-        own operating point for the analog nodes. The run asserts the divider's
-        reset at its start, which puts the divider back where the probe saw it.
+        The flops and latches give ngspice no operating point of their own
+        (gmin stepping runs for minutes or fails). We therefore run the lane
+        once from zero volts, sending zeros, for whole clock cycles until the
+        zeros have reached the driver, and keep the logic's node voltages at
+        the end. The same run shows where the divider puts the rising edges of
+        ck1g5 after the reset, and every later run asserts the reset at its
+        start, which puts the divider back there.
         """
         stop = SETTLE_CYCLES * CYCLE
-        codes = zf.Codes(0, PULSE_CODES["main"], 0, zf.UNITS - PULSE_CODES["main"])
-        body = supplies() + clock_sources() + clock_path() + data_sources([0], [0.0])
-        body += serialiser() + retime() + driver(codes)
-        time, data = self.simulate("settle", stop, ("v(txp,txn)",), body, state="settle.ic")
-        if np.max(data[time > stop - 2 * CYCLE, 0]) > 0:
+        stimulus = taps.code_sources(SETTLE_CODES) + data_sources([0], [0.0])
+        time, data = self.simulate("settle", stop, stimulus, start_from_zero=True)
+        if np.max(data[time > stop - 2 * CYCLE, 1]) > 0:
             raise SimulationError("settle: the driver still sends ones %.4g s after the start" % stop)
-        settled = node_voltages(self.folder / "settle.ic")
-        self.guess = {node: value for node, value in settled.items() if node.startswith(ANALOG) or node in ANALOG_NETS}
-        self.logic = {node: value for node, value in settled.items()
-                      if not (node in self.guess or re.match(BENCH_NETS, node))}
-        self.guess.update(self.bias())
+        edges = self.rising(time, data[:, 2])
+        if edges.size < 2:
+            raise SimulationError("settle: ck1g5 shows %d rising edges after the reset" % edges.size)
+        if np.any(np.abs(np.diff(edges) - WORD) > 0.02 * WORD):
+            raise SimulationError("settle: ck1g5 periods %s s are not %g s" % (np.diff(edges), WORD))
+        self.first_capture = float(edges[0])
 
-    def start(self, name, codes):
-        """Initial conditions of one run: the settled logic and the driver's operating point."""
+        settled = node_voltages(self.folder / "settle" / "state.ic")
+        self.logic = logic_state(settled)
+        missing = [name for name in ("p0", "p1", "p2", "p3") if name not in settled]
+        if missing:
+            raise SimulationError("settle: no voltage of %s" % ", ".join(missing))
+        self.phases = [int(settled["p%d" % phase] > self.vdd / 2) for phase in range(4)]
+
+    def start(self, codes):
+        """Initial state of a run: the settled logic, and the driver part's operating point with the run's codes.
+
+        The operating point holds the phases where the settle run left them,
+        so that the muxes' tails agree with the windows that the logic holds.
+        """
+        folder = spice.prepare(self.folder / "driver_op", self.header, self.netlist)
+        found, seconds = taps.operating_point(folder, codes, self.phases)
+        analog = analog_state(found)
+        if "vbn" not in analog:
+            raise SimulationError("driver_op: the driver's state has no vbn")
         voltages = dict(self.logic)
-        voltages.update(self.operating_point(name + "_op", codes))
-        path = self.folder / (name + ".ic")
-        path.write_text("".join(".ic v(%s)=%.9g\n" % item for item in sorted(voltages.items())
-                                if not item[0].startswith(FREE)))
-        return path
+        voltages.update(analog)
+        self.report("driver_op", seconds, taps.HOLD)
+        return initial(voltages)
 
     def rising(self, time, clock):
         """Rising mid-rail crossings of a clock after the bench releases the divider."""
@@ -418,114 +263,26 @@ class Lane:
         edges = time[index] - level[index] * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
         return edges[edges > RESET_RELEASE]
 
-    def probe_clocks(self):
-        """Where the divider puts ck1g5's rising edges, from the clock path alone."""
-        stop = RESET_RELEASE + 2 * WORD + CYCLE
-        time, data = self.simulate("clocks", stop, ("v(ck1g5)",), supplies() + clock_sources() + clock_path())
-        edges = self.rising(time, data[:, 0])
-        if edges.size < 2:
-            raise SimulationError("ck1g5 shows %d rising edges after the reset" % edges.size)
-        if np.any(np.abs(np.diff(edges) - WORD) > 0.02 * WORD):
-            raise SimulationError("ck1g5 periods %s s are not %g s" % (np.diff(edges), WORD))
-        self.first_capture = float(edges[0])
-
     def check_timing(self, name, time, clock, changes):
         """Each word must change near the middle of a ck1g5 period of the run itself."""
         edges = self.rising(time, clock)
         expected = self.first_capture + WORD * np.arange(edges.size)
         if edges.size == 0 or np.max(np.abs(edges - expected)) > 0.05 * WORD:
-            raise SimulationError("%s: ck1g5 edges moved from where the clock probe put them" % name)
+            raise SimulationError("%s: ck1g5 edges moved from where the settle run put them" % name)
         for change in changes[1:]:
             if change < time[-1] and np.min(np.abs(edges - change)) < WORD / 4:
                 raise SimulationError("%s: a word changes at %.4g s, too near a ck1g5 edge" % (name, change))
 
-    def run_words(self, name, words, codes, stop):
+    def run_words(self, name, words, codes, stop, max_step=MAX_STEP):
         """The whole lane with the flops taking one word each ck1g5 period from first_capture on."""
-        before = cpu_seconds()
-        start = self.start(name, codes)
+        start = self.start(codes)
         changes = self.first_capture + WORD * (np.arange(len(words)) - 0.5)
-        probes = ("v(farp,farn)", "v(txp,txn)", "v(ck1g5)", "i(vip)")
-        body = supplies() + clock_sources() + clock_path() + data_sources(words, changes)
-        body += serialiser() + retime() + driver(codes)
-        time, data = self.simulate(name, stop, probes, body, start)
+        stimulus = taps.code_sources(codes) + data_sources(words, changes) + start
+        time, data = self.simulate(name, stop, stimulus, max_step)
         self.check_timing(name, time, data[:, 2], changes)
-        return time, data, cpu_seconds() - before
-
-    # Pulse responses
-
-    def pulse(self, tap, stop):
-        code = PULSE_CODES[tap]
-        units = dict(pre=0, main=0, post=0)
-        units[tap] = code
-        codes = zf.Codes(units["pre"], units["main"], units["post"], min(NULL_MAX, zf.UNITS - code))
-        count = int(np.ceil((stop - self.first_capture) / WORD)) + 2
-        bits = np.zeros(16 * count, dtype=np.uint8)
-        bits[PULSE_BIT] = 1
-        time, data, seconds = self.run_words("pulse_" + tap, prbs.pack_words(bits), codes, stop)
-        return time, data[:, 0], code, seconds
-
-    def pulses(self):
-        """Far-end pulse of each tap per unit of code, and the far end's phase from the main tap."""
-        stop = self.first_capture + PULSE_BIT * UI + LATENCY_ALLOWANCE
-        time, far, code, seconds = self.pulse("main", stop)
-        self.report("pulse_main", seconds, stop)
-        arrival = peak_time(time, far, self.first_capture + PULSE_BIT * UI)
-        quiet = arrival - LEAD_UI * UI
-        response = lone_pulse(time, far, quiet) / code
-        peak = peak_time(time, response, quiet)
-        if peak + TAIL_UI * UI > time[-1]:
-            raise SimulationError("the main pulse peaks at %.4g s, too late for its tail" % peak)
-        waves = {"main": (time, response)}
-
-        # pre and post side by side
-        stop = peak + (TAIL_UI + 1) * UI
-        before = cpu_seconds()
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            results = dict(zip(("pre", "post"), pool.map(lambda tap: self.pulse(tap, stop), ("pre", "post"))))
-        self.report("pulse_pre_post", cpu_seconds() - before, stop)
-        for tap, (time, far, code, _) in results.items():
-            waves[tap] = (time, lone_pulse(time, far, quiet) / code)
-
-        samples = {tap: np.interp(peak + UI * CURSORS, *waves[tap]) for tap in zf.TAPS}
-        return peak, samples, waves
+        return time, data
 
 
-def lone_pulse(time, far, quiet):
-    """Response to the lone one: the waveform less the settled zeros' last quarter-rate cycle.
-
-    The zeros before ``quiet`` repeat every 160 ps, so that cycle, extended,
-    stands for the run without the one. The cycle before it must match it to
-    within SETTLED of the pulse, or the lane had not settled.
-    """
-    if quiet - 2 * CYCLE < time[0]:
-        raise SimulationError("no settled zeros before %.4g s" % quiet)
-    cycle = quiet - CYCLE + np.mod(time - quiet, CYCLE)
-    response = far - np.interp(cycle, time, far)
-    grid = quiet - CYCLE + np.linspace(0, CYCLE, 161)
-    drift = np.interp(grid, time, far) - np.interp(grid - CYCLE, time, far)
-    height = np.max(np.abs(response[time >= quiet]))
-    if np.max(np.abs(drift)) > SETTLED * height:
-        raise SimulationError("the zeros before the lone one still move by %.3g V" % np.max(np.abs(drift)))
-    response[time < quiet] = 0.0
-    return response
-
-
-def peak_time(time, response, after):
-    """The far end's phase: the largest sample of the main tap's pulse, on a 0.1 ps grid."""
-    grid = np.arange(after, time[-1], 0.1e-12)
-    if grid.size < 2:
-        raise SimulationError("no pulse after %.4g s" % after)
-    values = np.interp(grid, time, response)
-    best = int(np.argmax(values))
-    if best == grid.size - 1:
-        raise SimulationError("the main pulse still rises at the end of its run")
-    return float(grid[best])
-
-
-def main_cursors(samples):
-    """Cursors -1, 0, +1 and beyond of each tap, as tunvik.zf takes them."""
-    start = int(np.flatnonzero(CURSORS == -1)[0])
-    return {tap: samples[tap][start:] for tap in zf.TAPS}
 
 
 # Whole run
@@ -586,61 +343,123 @@ def cursor_name(cursor):
     return "m%d" % -cursor if cursor < 0 else "p%d" % cursor if cursor > 0 else "0"
 
 
-def run(header, netlist, folder):
-    lane = Lane(header, netlist, folder)
+@dataclass
+class Result:
+    """What one lane run gives: its eye and energy, the codes and bits it sent, and its far-end waveform."""
 
-    # clock probe and settle side by side
-    before = cpu_seconds()
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        for job in [pool.submit(lane.probe_clocks), pool.submit(lane.settle)]:
-            job.result()
-    lane.report("clocks_settle", cpu_seconds() - before, SETTLE_CYCLES * CYCLE)
+    eye: eyes.Eye
+    energy_pj_per_bit: float
+    codes: zf.Codes
+    pulses: taps.Pulses
+    predicted: np.ndarray
+    time: np.ndarray
+    far: np.ndarray
+    near: np.ndarray
+    bits: np.ndarray
+    words: list
+    first_capture: float
+    cpu: dict = field(default_factory=dict)
 
-    # (a) pulse responses and (b) zero-forcing codes
-    peak, samples, _ = lane.pulses()
-    cursors = main_cursors(samples)
-    codes = zf.codes(cursors)
-    predicted = zf.cursors(cursors, codes)
-    latency = peak - (lane.first_capture + PULSE_BIT * UI)
+    @property
+    def cpu_minutes(self):
+        return sum(self.cpu.values()) / 60
 
-    # (c) the whole run
+
+def run_count(stop, first_capture):
+    return int(np.ceil((stop - first_capture) / WORD)) + 2
+
+
+def run(header, netlist, folder, codes=None, words=None, pulses=None, max_step=MAX_STEP, log=sys.stderr):
+    """The whole lane at the signoff corner, with the far-end eye of its PRBS run.
+
+    codes is a tunvik.zf.Codes; without it the lane takes zero-forcing codes
+    from the block deck's pulse responses, which pulses may hand in. words are
+    the 16-bit flop words, d[0] sent first; without them the flops send 32 bits
+    of preamble, 127 bits of PRBS7 and its continuation. Given words must hold
+    the 32 preamble bits, the 127 compared bits and flush up to the run's end.
+    """
+    lane = Lane(header, netlist, folder, log)
+
+    # settle run beside the block deck's pulse runs
+    def block():
+        if pulses is not None or codes is not None:
+            return pulses
+        found = taps.measure(header, lane.netlist, lane.folder, jobs=max(1, JOBS - 1))
+        for name, seconds in found.runs.items():
+            lane.report(name, seconds, taps.stop_time())
+        return found
+
+    if JOBS > 1:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(lane.settle), pool.submit(block)]
+            jobs[0].result()
+            pulses = jobs[1].result()
+    else:
+        lane.settle()
+        pulses = block()
+
+    # zero-forcing codes unless the caller trained its own
+    predicted = np.array([])
+    if pulses is not None:
+        cursors = pulses.matrix(CURSORS[0], CURSORS[-1])
+        if codes is None:
+            codes = zf.codes(cursors)
+        predicted = zf.cursors(cursors, codes)
+
+    # the whole run
     sent = PREAMBLE + PRBS_BITS
-    stop = lane.first_capture + latency + (sent + 4) * UI
-    count = int(np.ceil((stop - lane.first_capture) / WORD)) + 2
-    bits = sent_bits(16 * count)
-    time, data, seconds = lane.run_words("prbs", prbs.pack_words(bits), codes, stop)
-    lane.report("prbs", seconds, stop)
+    stop = lane.first_capture + LATENCY_ALLOWANCE + (sent + 4) * UI
+    count = run_count(stop, lane.first_capture)
+    if words is None:
+        bits = sent_bits(16 * count)
+        words = prbs.pack_words(bits)
+    else:
+        words = [int(word) for word in words]
+        if len(words) < count:
+            raise SimulationError("%d words given, the run needs %d" % (len(words), count))
+        bits = prbs.unpack_words(words)
+    time, data = lane.run_words("prbs", words, codes, stop, max_step)
     far, near = data[:, 0], data[:, 1]
 
-    # (d) far-end eye and (e) energy
+    # far-end eye and energy
     result = eyes.measure(time, far, UI, bits[:sent], skip=PREAMBLE, launch=lane.first_capture)
+    if result.alignment.origin + (sent + 2) * UI > time[-1]:
+        raise SimulationError("the PRBS run ends before the eye of its last bit (latency %.4g s against %.4g s allowed)"
+                              % (result.alignment.latency, LATENCY_ALLOWANCE))
     start = eyes.align(time, near, UI, bits[:sent], skip=PREAMBLE).origin + PREAMBLE * UI
     energy = energy_pj(time, data[:, 3], lane.vdd, start)
+    return Result(result, energy, codes, pulses, predicted, time, far, near, bits[:sent], words,
+                  lane.first_capture, dict(lane.cpu))
 
+
+def report(result, folder):
+    """The bench's figures, and the eye drawn into the run folder and $TUNVIK_PLOT_DIR."""
     paths = [Path(folder) / "eye.png"]
     if os.environ.get("TUNVIK_PLOT_DIR"):
         paths.append(Path(os.environ["TUNVIK_PLOT_DIR"]) / ("lane_eye_%s.png" % spice.corner()))
-    plot_eye(result, time, far, paths)
+    plot_eye(result.eye, result.time, result.far, paths)
 
-    spice.figure("bit_errors", result.bit_errors)
-    spice.figure("bits_compared", result.bits_compared)
-    spice.figure("eye_height_mv", result.height * 1e3)
-    spice.figure("eye_width_ui", result.width)
-    spice.figure("energy_pj_per_bit", energy)
+    eye = result.eye
+    spice.figure("bit_errors", eye.bit_errors)
+    spice.figure("bits_compared", eye.bits_compared)
+    spice.figure("eye_height_mv", eye.height * 1e3)
+    spice.figure("eye_width_ui", eye.width)
+    spice.figure("energy_pj_per_bit", result.energy_pj_per_bit)
     for name in ("pre", "main", "post", "null"):
-        spice.figure("code_" + name, getattr(codes, name))
-    spice.figure("best_phase_ui", result.best_phase)
-    spice.figure("latency_ui", result.alignment.latency / UI)
-    for tap in zf.TAPS:
-        for cursor, value in zip(CURSORS, samples[tap]):
-            if cursor <= 1:
+        spice.figure("code_" + name, getattr(result.codes, name))
+    spice.figure("best_phase_ui", eye.best_phase)
+    spice.figure("latency_ui", eye.alignment.latency / UI)
+    if result.pulses is not None:
+        for tap in zf.TAPS:
+            for cursor, value in zip((-1, 0, 1), result.pulses.cursors(tap, -1, 1)):
                 spice.figure("pulse_%s_%s_uv" % (tap, cursor_name(cursor)), value * 1e6)
-    for cursor, value in zip(CURSORS, predicted):
-        spice.figure("cursor_%s_mv" % cursor_name(cursor), value * 1e3)
-    spice.figure("cpu_minutes", sum(lane.cpu.values()) / 60)
-    return result
+        for cursor, value in zip(CURSORS, result.predicted):
+            spice.figure("cursor_%s_mv" % cursor_name(cursor), value * 1e3)
+    for name, seconds in result.cpu.items():
+        spice.figure("cpu_%s_s" % name, seconds)
+    spice.figure("cpu_minutes", result.cpu_minutes)
 
 
 def main():
     header, netlist, folder = spice.environment()
-    run(header, netlist, folder)
+    report(run(header, netlist, folder), folder)

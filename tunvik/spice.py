@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
 
 
 class SimulationError(RuntimeError):
@@ -60,12 +61,45 @@ def run(deck, folder, name, stop=None, outputs=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / (name + ".sp")
     path.write_text(deck)
+    return run_file(path, folder, name, stop, outputs)
+
+
+def prepare(folder, header, netlist, levels=()):
+    """The corner and the cells of a plain deck from benches/, written into its run folder.
+
+    The decks include corner.spice, cells.spice and stimulus.spice by bare
+    name, and ngspice looks for such a file in its working folder first, so a
+    deck runs from the run folder alike under the bench script and by hand.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner_lines = [".include %s" % Path(header).resolve()]
+    if not re.search(r"^\s*\.param\s+wire\s*=", Path(header).read_text(), re.M | re.I):
+        corner_lines.append(".param wire=%g" % parameter("wire", 1.0))
+    (folder / "corner.spice").write_text("\n".join(corner_lines) + "\n")
+    cells = [".include %s" % Path(netlist).resolve()]
+    cells += [".include %s" % (CIRCUITS / (level + ".sp")) for level in levels]
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    return folder
+
+
+def run_file(path, folder, name, stop=None, outputs=()):
+    """Run a deck file in batch mode from a run folder and fail on any error or early stop."""
+    return execute(path, folder, name, stop, outputs)[0]
+
+
+def execute(path, folder, name, stop=None, outputs=()):
+    """As run_file, returning the log's text and the CPU seconds of that one ngspice process."""
+    folder = Path(folder)
     log = folder / (name + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exited %d, see %s" % (name, result.returncode, log))
+    if process.returncode != 0:
+        raise SimulationError("%s: ngspice exited %d, see %s" % (name, process.returncode, log))
     lines = text.splitlines()
     for number, line in enumerate(lines):
         lower = line.lower()
@@ -81,7 +115,7 @@ def run(deck, folder, name, stop=None, outputs=()):
             data = read_table(target)
             if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
                 raise SimulationError("%s: run stopped before %g s" % (name, stop))
-    return text
+    return text, seconds
 
 
 def recovered(following):

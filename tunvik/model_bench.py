@@ -1,0 +1,93 @@
+"""Model bench: the block deck's pulses, the link model, its bound, the RTL trained on it and the onset rows."""
+
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tunvik import bound, logic_bench, model, onset, pulses, spice, zf
+
+DELAYS = (0, 1, 4)
+TRAINING_DELAY = 4
+
+
+@dataclass
+class Corner:
+    pulses: object
+    response: model.Response
+    matrix: np.ndarray
+    training: object
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def cursor_name(cursor):
+    return "m%d" % -cursor if cursor < 0 else "p%d" % cursor if cursor > 0 else "0"
+
+
+def clamp_spare(codes):
+    """Units between the codes and the nearest clamp that binds them, the smallest of the four."""
+    return min(zf.POST_MAX - codes.post, min(zf.PRE_MAX, zf.POST_MAX - codes.post) - codes.pre,
+               codes.main - zf.MAIN_MIN, codes.null)
+
+
+def build(header, netlist, folder, jobs=pulses.JOBS):
+    """Pulses from the block deck, the model's response and its cursor matrix."""
+    found = pulses.measure(header, netlist, Path(folder) / "pulse", jobs=jobs)
+    response = model.Response.from_pulses(found)
+    return found, response, bound.cursor_matrix(response)
+
+
+def train(header, netlist, folder, jobs=pulses.JOBS):
+    """The corner's model, and the RTL trained on it in cocotb with the back channel D = 4 blocks late."""
+    found, response, matrix = build(header, netlist, folder, jobs)
+    training = logic_bench.train(response, Path(folder) / "training", TRAINING_DELAY)
+    return Corner(found, response, matrix, training)
+
+
+def report_training(corner):
+    codes = corner.training.codes
+    for name in ("pre", "main", "post", "null"):
+        spice.figure("code_" + name, getattr(codes, name))
+    spice.figure("clamp_spare", clamp_spare(codes))
+    spice.figure("training_blocks", corner.training.blocks)
+    for tap in zf.TAPS:
+        for cursor, value in zip((-1, 0, 1), corner.pulses.cursors(tap, -1, 1)):
+            spice.figure("pulse_%s_%s_uv" % (tap, cursor_name(cursor)), value * 1e6)
+    eigenvalues = np.linalg.eigvals(corner.matrix)
+    spice.figure("eigenvalue_max_mv", float(np.max(eigenvalues.real)))
+    spice.figure("eigenvalue_min_mv", float(np.min(eigenvalues.real)))
+
+
+def run(header, netlist, folder):
+    corner = train(header, netlist, folder)
+    report_training(corner)
+
+    # onset rows
+    found = {delay: onset.onset(corner.response, delay) for delay in DELAYS}
+    for delay in DELAYS:
+        spice.figure("bound_d%d" % delay, found[delay].bound)
+        spice.figure("onset_d%d" % delay, found[delay].onset)
+        spice.figure("onset_ratio_d%d" % delay, found[delay].ratio)
+    spice.figure("default_shift", onset.default_shift([corner.matrix]))
+    spice.figure("cpu_minutes", cpu_seconds() / 60)
+    return corner, found
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    run(header, netlist, folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print("bench model failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,341 @@
+"""Far-end pulse response of each FFE tap from the driver part's block deck, benches/pulse.sp."""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tunvik import spice, zf
+from tunvik.spice import SimulationError
+
+UI = 40e-12
+CYCLE = 4 * UI
+DECK = spice.BENCHES / "pulse.sp"
+OUTPUT = "driver.txt"
+
+# One tap on at a time, the others at 0 and null taking the rest up to its 63 units
+CODES = {"pre": 16, "main": 80, "post": 48}
+NULL_MAX = 63
+CODE_WIDTHS = (("pre", 5), ("main", 8), ("post", 6), ("null", 6))
+
+# Stimulus: p0 rises first at START, and a stream changes STREAM_DELAY after the rising edge of
+# the phase that clocks its retime flop, two UI before its window opens.
+START = UI
+EDGE = 15e-12
+STREAM_DELAY = 15e-12
+PULSE_BIT = 20
+FLIGHT = 0.7e-9
+MAX_STEP = 1e-12
+
+# Response
+GRID = 0.25e-12
+LEAD_UI = 4
+LAST_CURSOR = 20
+SETTLED = 0.02
+SMALLEST_SHARE = 0.3
+
+# Operating point of the driver part with its inputs held
+HOLD = 5e-9
+HOLD_STEP = 50e-12
+HOLD_DRIFT = 0.1e-3
+
+# ngspice runs side by side, which TUNVIK_LANE_JOBS lowers where cores are shared
+JOBS = max(1, min(3, int(os.environ.get("TUNVIK_LANE_JOBS", "3"))))
+
+
+@dataclass
+class Pulses:
+    """Far-end differential response of each tap per unit of its code, on a uniform grid."""
+
+    time: np.ndarray
+    waves: dict
+    peak: float
+    unit_interval: float = UI
+    cpu_seconds: float = 0.0
+    runs: dict = field(default_factory=dict)
+
+    def cursors(self, tap, first=-2, last=LAST_CURSOR):
+        """Samples of one tap's response at peak + k UI for k from first to last, in volts a unit."""
+        if tap not in self.waves:
+            raise SimulationError("no pulse response for the %s tap" % tap)
+        instants = self.peak + self.unit_interval * np.arange(first, last + 1)
+        if instants[0] < self.time[0] or instants[-1] > self.time[-1]:
+            raise SimulationError("cursors %d to %d lie outside the response (%.4g to %.4g s)" % (
+                first, last, self.time[0], self.time[-1]))
+        return np.interp(instants, self.time, self.waves[tap])
+
+    def matrix(self, first=-1, last=8):
+        """Cursors of every tap, as tunvik.zf takes them."""
+        return {tap: self.cursors(tap, first, last) for tap in zf.TAPS}
+
+
+# Stimulus
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def code_sources(codes):
+    """Static code pins of txdrv, one source a bit."""
+    lines = ["* codes %d/%d/%d/%d" % (codes.pre, codes.main, codes.post, codes.null)]
+    for name, width in CODE_WIDTHS:
+        value = getattr(codes, name)
+        if not 0 <= value < (1 << width):
+            raise SimulationError("code %s = %r does not fit in %d bits" % (name, value, width))
+        for bit in range(width):
+            lines.append("Vcode_%s%d code_%s%d 0 %s" % (name, bit, name, bit, level((value >> bit) & 1)))
+    return lines
+
+
+def phase_levels(at=0.0):
+    """Levels of p0 to p3 at an instant: pj rises at START + j UI and stays high for 2 UI."""
+    return [int(np.mod(at - START - phase * UI, CYCLE) < 2 * UI) for phase in range(4)]
+
+
+def pwl(changes, first):
+    """PWL text with EDGE edges from a first level and a list of (time, level)."""
+    points = ["0 %s" % level(first)]
+    previous = first
+    for at, value in changes:
+        if value != previous:
+            points.append("%.6gp %s" % ((at - EDGE / 2) * 1e12, level(previous)))
+            points.append("%.6gp %s" % ((at + EDGE / 2) * 1e12, level(value)))
+            previous = value
+    return "PWL(%s)" % " ".join(points)
+
+
+def phase_sources(stop):
+    lines = ["* phases"]
+    for phase, first in enumerate(phase_levels()):
+        changes = []
+        rise = START + phase * UI - CYCLE
+        while rise < stop:
+            changes += [(rise, 1), (rise + 2 * UI, 0)]
+            rise += CYCLE
+        changes = [(at, value) for at, value in changes if at - EDGE > 0]
+        lines.append("Vp%d p%d_source 0 %s" % (phase, phase, pwl(changes, first)))
+    return lines
+
+
+def stream_sources(bits):
+    """Cursor streams of every leg for bits sent from bit 0 on, zeros around them.
+
+    The pre stream of a line carries the next bit and the post stream the
+    previous one. A leg's stream changes two UI before its window opens, as the
+    retime flop clocked by the phase before that window launches it.
+    """
+    bits = np.asarray(bits, dtype=int)
+    lines = ["* cursor streams"]
+    for tap, offset in (("pre", 1), ("main", 0), ("post", -1)):
+        for leg in range(4):
+            changes = []
+            for line in range(leg, bits.size + 4, 4):
+                source = line + offset
+                value = int(bits[source]) if 0 <= source < bits.size else 0
+                changes.append((START + (line - 1) * UI + STREAM_DELAY, value))
+            lines.append("V%s%d %s%d_source 0 %s" % (tap, leg, tap, leg, pwl(changes, 0)))
+            lines.append("V%sb%d %sb%d_source 0 %s" % (tap, leg, tap, leg,
+                                                      pwl([(at, 1 - value) for at, value in changes], 1)))
+    return lines
+
+
+def held_sources(phases):
+    """Zeros on every stream and the phases held at given levels."""
+    lines = ["* streams at zero and phases held"]
+    for tap in zf.TAPS:
+        for leg in range(4):
+            lines.append("V%s%d %s%d_source 0 0" % (tap, leg, tap, leg))
+            lines.append("V%sb%d %sb%d_source 0 {vdd}" % (tap, leg, tap, leg))
+    for phase, value in enumerate(phases):
+        lines.append("Vp%d p%d_source 0 %s" % (phase, phase, level(value)))
+    return lines
+
+
+def transient(stop, max_step, start_from_zero=False):
+    return [".csparam stop=%.6g" % stop, ".csparam max_step=%.6g" % max_step,
+            ".csparam start_from_zero=%d" % int(start_from_zero)]
+
+
+def write_stimulus(folder, lines, writer="tunvik/pulses.py"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.spice").write_text("* Stimulus written by %s\n" % writer + "\n".join(lines) + "\n")
+
+
+# Runs
+
+def operating_point(folder, codes, phases):
+    """The driver part's settled state with its streams at zero and its phases held.
+
+    The deck starts from ngspice's own operating point with nothing held, and
+    then runs HOLD with its inputs static, which must move the bias and the far
+    end by less than HOLD_DRIFT in its last nanosecond.
+    """
+    folder = Path(folder)
+    write_stimulus(folder, transient(HOLD, HOLD_STEP) + code_sources(codes) + held_sources(phases))
+    _, seconds = spice.execute(DECK, folder, "operating_point", stop=HOLD, outputs=(OUTPUT,))
+    still(spice.read_table(folder / OUTPUT), HOLD)
+    return node_voltages(folder / "state.ic"), seconds
+
+
+def still(data, stop):
+    """Refuse a hold whose far end, near end or bias moves by more than HOLD_DRIFT in its last ns."""
+    if data.ndim != 2 or data.shape[1] < 4 or data[-1, 0] < stop * (1 - 1e-6):
+        raise SimulationError("the hold's record is short or lacks a column")
+    last = data[:, 0] >= stop - 1e-9
+    drift = np.ptp(data[last, 1:4], axis=0)
+    if np.any(drift > HOLD_DRIFT):
+        raise SimulationError("the driver part still moves by %s V in the hold's last ns" % drift)
+
+
+def node_voltages(path):
+    """Node voltages from a file that wrnodev wrote."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)", line)
+        if match:
+            found[match[1]] = float(match[2])
+    if not found:
+        raise SimulationError("no node voltages in %s" % path)
+    return found
+
+
+def tap_codes(tap):
+    code = CODES[tap]
+    units = dict(pre=0, main=0, post=0)
+    units[tap] = code
+    return zf.Codes(units["pre"], units["main"], units["post"], min(NULL_MAX, zf.UNITS - code))
+
+
+def stop_time():
+    return START + (PULSE_BIT + 2) * UI + FLIGHT + (LAST_CURSOR + 3) * UI
+
+
+def pulse_run(folder, tap, max_step=MAX_STEP):
+    """One tap's lone one at PULSE_BIT, from the part's operating point with the first levels held."""
+    folder = Path(folder)
+    stop = np.ceil(stop_time() / 1e-12) * 1e-12
+    bits = np.zeros(PULSE_BIT + 4, dtype=int)
+    bits[PULSE_BIT] = 1
+    write_stimulus(folder, transient(stop, max_step) + code_sources(tap_codes(tap))
+                   + phase_sources(stop) + stream_sources(bits))
+    _, seconds = spice.execute(DECK, folder, "pulse", stop=stop, outputs=(OUTPUT,))
+    data = spice.read_table(folder / OUTPUT)
+    time, keep = np.unique(data[:, 0], return_index=True)
+    if not np.all(np.isfinite(data[keep, 1])):
+        raise SimulationError("%s: the far end holds values that are not finite" % folder)
+    return time, data[keep, 1], seconds
+
+
+def lone_pulse(time, far, quiet):
+    """Response to the lone one: the waveform less the settled zeros' last quarter-rate cycle.
+
+    The zeros before ``quiet`` repeat every 160 ps, so that cycle, extended,
+    stands for the run without the one. The cycle before it must match it to
+    within SETTLED of the pulse, or the part had not settled.
+    """
+    if quiet - 2 * CYCLE < time[0]:
+        raise SimulationError("no settled zeros before %.4g s" % quiet)
+    cycle = quiet - CYCLE + np.mod(time - quiet, CYCLE)
+    response = far - np.interp(cycle, time, far)
+    grid = quiet - CYCLE + np.linspace(0, CYCLE, 161)
+    drift = np.interp(grid, time, far) - np.interp(grid - CYCLE, time, far)
+    height = np.max(np.abs(response[time >= quiet]))
+    if not height > 0 or np.max(np.abs(drift)) > SETTLED * height:
+        raise SimulationError("the zeros before the lone one still move by %.3g V against a pulse of %.3g V"
+                              % (np.max(np.abs(drift)), height))
+    response[time < quiet] = 0.0
+    return response
+
+
+def peak_time(time, response, after):
+    """The far end's sampling instant: the largest sample of the main tap's pulse, on a 0.1 ps grid."""
+    grid = np.arange(after, time[-1], 0.1e-12)
+    if grid.size < 2:
+        raise SimulationError("no pulse after %.4g s" % after)
+    values = np.interp(grid, time, response)
+    best = int(np.argmax(values))
+    if best == grid.size - 1:
+        raise SimulationError("the main pulse still rises at the end of its run")
+    return float(grid[best])
+
+
+def responses(runs):
+    """Per-unit responses of the three taps on one grid, from each tap's (time, far end) run."""
+    for tap in zf.TAPS:
+        if tap not in runs:
+            raise SimulationError("no %s pulse run" % tap)
+    time, far = runs["main"]
+    launch = START + (PULSE_BIT + 1) * UI
+    arrival = peak_time(time, far - far[0], launch)
+    quiet = arrival - LEAD_UI * UI
+    grid = np.arange(0.0, min(run[0][-1] for run in runs.values()), GRID)
+    waves = {}
+    for tap in zf.TAPS:
+        time, far = runs[tap]
+        waves[tap] = lone_pulse(grid, np.interp(grid, time, far), quiet) / CODES[tap]
+    peak = peak_time(grid, waves["main"], quiet)
+    check(grid, waves, peak)
+    return Pulses(grid, waves, peak)
+
+
+def check(time, waves, peak):
+    """Refuse a response that is missing, of the wrong sign or still moving at the end of its run."""
+    main = np.interp(peak, time, waves["main"])
+    if not main > 0:
+        raise SimulationError("the main tap's pulse is missing (%.3g V a unit at its peak)" % main)
+    if peak + LAST_CURSOR * UI > time[-1]:
+        raise SimulationError("the runs end before cursor +%d" % LAST_CURSOR)
+    for tap in ("pre", "post"):
+        extreme = waves[tap][np.argmax(np.abs(waves[tap]))]
+        if not extreme < -SMALLEST_SHARE * main:
+            raise SimulationError("the %s tap's pulse is missing or positive (%.3g V a unit against %.3g for main)"
+                                  % (tap, extreme, main))
+    for tap, wave in waves.items():
+        tail = wave[time >= time[-1] - CYCLE]
+        if np.ptp(tail) > 0.1 * np.max(np.abs(wave)):
+            raise SimulationError("the %s pulse still moves by %.3g V a unit at the end of its run"
+                                  % (tap, np.ptp(tail)))
+
+
+def measure(header, netlist, folder, max_step=MAX_STEP, jobs=JOBS):
+    """Pulse response of each tap per unit of code through the channel, at the signoff corner.
+
+    Each tap runs in its own folder under ``folder`` (pulse_pre, pulse_main,
+    pulse_post), from the driver part's operating point with its own codes.
+    """
+    folder = Path(folder)
+
+    def one(tap):
+        run = spice.prepare(folder / ("pulse_" + tap), header, netlist)
+        return pulse_run(run, tap, max_step)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = dict(zip(zf.TAPS, pool.map(one, zf.TAPS)))
+    pulses = responses({tap: run[:2] for tap, run in runs.items()})
+    pulses.runs = {"pulse_" + tap: run[2] for tap, run in runs.items()}
+    pulses.cpu_seconds = sum(pulses.runs.values())
+    return pulses
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    pulses = measure(header, netlist, folder)
+    for tap in zf.TAPS:
+        for cursor, value in zip(range(-1, 2), pulses.cursors(tap, -1, 1)):
+            name = "m%d" % -cursor if cursor < 0 else "p%d" % cursor if cursor > 0 else "0"
+            spice.figure("pulse_%s_%s_uv" % (tap, name), value * 1e6)
+    spice.figure("peak_ps", pulses.peak * 1e12)
+    spice.figure("cpu_seconds", pulses.cpu_seconds)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print("bench pulse failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
