@@ -230,7 +230,7 @@ def simulate(folder, cases=None, environment=None):
     except ImportError as error:
         raise LogicBenchError("cocotb is not installed: %s" % error)
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     results = folder / "results"
     results.mkdir(parents=True, exist_ok=True)
     for stale in results.glob("*.json"):
@@ -296,7 +296,7 @@ def training_result(result):
 
 def train(response, folder, delay):
     """The RTL trained in Icarus on one corner's model, with the back channel ``delay`` blocks late."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "response.json"
     response.save(path, generator="tunvik.logic_bench.train")
