@@ -1,0 +1,55 @@
+Link model and the step bound
+=============================
+
+The link model is the far end's view of the slice, bit by bit. It takes each tap's far-end pulse per unit of code, measured on the transistors at the corner, and sums the three taps for whatever codes the logic has in force at each bit. The far end samples at the main tap's peak, decides every bit correctly (it knows the data), forms its 8-bit error against its level g, and returns block-averaged correlations over a back channel that is D blocks late. The cocotb bench of the logic closes the FFE loop around this model, and the onset rows run the same model with the logic's arithmetic in Python. The code is ``tunvik/model.py``, ``tunvik/bound.py`` and ``tunvik/onset.py``.
+
+Equations
+---------
+
+With d = ±1 the sent bits and c = (−pre, main, −post) the signed taps, the far-end sample of bit k is
+
+    y_k = Σ_taps code_tap(k) · Σ_m h_tap[m] · d_(k−m)
+
+where h_tap[m] is the tap's far-end response per unit of code at cursor m, per symbol. The block deck sends a lone one into zeros, which swings the far end by twice a symbol's amplitude, so the model halves the measured pulse. The pre tap's response peaks one UI early, since its stream carries bit n + 1, and the pre and post responses are negative because those pairs are wired inverted. The model keeps cursors −2 to +20 of the measured pulses.
+
+The far end's error is e_k = clip(round((2 mV · g · d_k − y_k) / 2 mV), −128, 127) in 2 mV LSBs, and over each block of 1024 bits it returns
+
+    r_j = (1/1024) · Σ_k e_k · d_(k−j),   j = −1, 0, +1
+
+truncated to Q7.8, with the block's mean \|e\|, its level g in whole LSBs and a 4-bit sequence number. These are exactly the fields of the back channel in the logic's description. On the first block the far end measures half the main-only level (the mean of y·d, halved) and uses it as g for that block's own errors, so the first message already carries a sensible g. After that g moves every 4 blocks by the sign of the summed r(0), by a whole LSB while that sum is large and by 1/16 LSB near the target, where whole steps would dither g by an LSB.
+
+Each message is due one word (32 bits) after its block's last bit, which covers the far end's look-ahead for the pre cursor and its pipeline, and then D block times later. The logic bench presents a due message at once, and the RTL's codes change at the next clock edge, so word 0 of every block goes out with the codes before the update and word 1 with the new ones. The onset loop uses the same timing, and the logic bench checks it on the first 64 updates of every nominal run.
+
+Because decided data is the regressor and the data are white, the mean update is
+
+    c(k + 1) = c(k) + Δ · (g·e₀ − A · c(k − D)),   A[j][i] = h_i[j]
+
+with A the 3×3 cursor slice of the signed tap responses (pre and post negated). It is not symmetric.
+
+The bound
+---------
+
+``tunvik.bound.step_bound(A, D)`` returns the smallest step at which a root of z^(D+1) − z^D + Δλ = 0 reaches the unit circle, over the eigenvalues λ of A. This is the characteristic equation of the paper on MMSE equalizers with delayed adjustment (Kabal, "The Stability of Adaptive Minimum Mean Square Error Equalizers Using Delayed Adjustment", section on stability and convergence criteria). On the circle z = e^(iθ) the equation gives Δλ = e^(iDθ)(1 − e^(iθ)), so for each eigenvalue we search θ for the smallest positive real Δ, which also serves complex eigenvalues. For real λ this is (2/λ)·sin(π/(2(2D + 1))), so 2/λ at D = 0 and 1/λ at D = 1. An eigenvalue with a real part of zero or less gives a bound of 0, and a matrix with no eigenvalue that bounds the step (an open channel) or with a value that is not finite is refused.
+
+The logic's step is in units per 2 mV LSB of correlation, while A is in mV per unit, so the loop acts on A/2 and the bound in the logic's units is 2·step_bound(A, D). The shift register's default s = 3 is the smallest with 2^−s at most a quarter of the bound at D = 4 on every corner's A.
+
+Onset rows
+----------
+
+The onset rows judge the real loop rather than the recurrence that defines the bound. ``tunvik.onset`` runs the model bit by bit with PRBS31 data and the logic's arithmetic exactly (Q7.8 correlations, 24-bit accumulators with 12 fraction bits, rounding to codes, the D-block FIFO and the word-1 update timing), with the step made continuous (acc += floor(Δ · r · 16), equal to the logic's shift for Δ = 2^−s). The far end's level and the scale loop are frozen and the clamps opened, so the loop is linear. We freeze the level where the zero-forcing taps add up to 126 units (null 2), let the taps settle for 300 blocks at an eighth of the bound, and take their mean over the last 200 blocks as the reference. Each trial then starts from the reference with one unit more on main and runs 4000 blocks. A trial is unstable when the rms distance of the largest tap from the reference over its last 500 blocks exceeds 32 units (a run is cut short past 128 units). At 0.9 of the bound the correlations' noise keeps that distance under 1 unit, and within 1 % of the onset under about 22. The step is bisected to 1 %.
+
+PRBS31 starts from a fixed state rather than all ones, since the all-ones start gives about 1.6 % correlation between neighbouring bits over the first 400 blocks, which pulled the onsets down by about 2 %.
+
+At D = 0 the ratio is sensitive to the word of old codes in each block, which adds a fraction of a block of delay. On the nominal channel one word gives 1.069, and two words gave 1.135, which is why the RTL's codes follow an update in one cycle (see the failure note on the update latency). A FIFO one block too long gives 0.82 at D = 4, which the planted test of the design review (R6) must see.
+
+Model bench
+-----------
+
+The ``model`` command bench runs at each corner. It measures the three taps' pulses on the block deck (``tunvik.pulses``, see the lane bench's page), builds the response and A, trains the RTL on the model in Icarus through cocotb with the back channel 4 blocks late (the ``corner_training`` case of the logic bench's module), and runs the onset rows at D = 0, 1 and 4. It prints the trained codes and their spare to the nearest clamp (R8), the training's block count, the tap responses at cursors −1, 0 and +1, A's largest and smallest eigenvalues, and for each D the bound, the onset and their ratio.
+
+The lane bench repeats the block deck and the training at its corner and then runs the whole transistor lane with those codes, sending the payload words that the trained RTL produced in DATA. It compares the transistor eye with the model's eye at the same codes and bits (``model.waveform`` superposes the per-unit pulse waveforms, and ``tunvik.eye`` measures both).
+
+Results
+-------
+
+The figures of each corner, with the run that made them, are in the results table of the README.
