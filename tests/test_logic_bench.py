@@ -232,3 +232,56 @@ def test_reversed_words_break_prbs7():
     reversed_bits = prbs.prbs7(1024).reshape(-1, 16)[:, ::-1].ravel()
     breaks = bench.prbs7_breaks(reversed_bits)
     assert breaks.size > 0 and breaks[0] >= 7
+
+
+# Training at a corner
+def prbs7_payload(count, start=5):
+    """32-bit probe words of PRBS7 from bit ``start`` of its period, data[0] first."""
+    bits = prbs.prbs7(start + 32 * count)[start:]
+    return [int(sum(int(bit) << index for index, bit in enumerate(bits[32 * word:32 * word + 32])))
+            for word in range(count)]
+
+
+def trained(**changes):
+    result = passing(bench.TRAINING_CASE, final_codes=[5, 86, 30, 7], words=prbs7_payload(8),
+                     training={"blocks": 89})
+    result.update(changes)
+    return result
+
+
+def test_training_gives_codes_and_lane_words():
+    codes, words, blocks, _ = bench.training_result(trained())
+    assert (codes.pre, codes.main, codes.post, codes.null) == (5, 86, 30, 7)
+    assert blocks == 89
+    assert len(words) == 16
+    assert list(prbs.unpack_words(words)) == list(prbs.prbs7(5 + 256)[5:])
+
+
+def test_payload_halves_keep_the_low_half_first():
+    assert bench.payload_words([0x0002_0001]) == [0x0001, 0x0002]
+
+
+def test_training_refuses_a_payload_that_breaks_prbs7():
+    words = prbs7_payload(8)
+    words[3] ^= 1 << 9
+    with pytest.raises(LogicBenchError, match="breaks PRBS7"):
+        bench.training_result(trained(words=words))
+
+
+def test_training_refuses_swapped_halves():
+    words = [((word & 0xFFFF) << 16) | (word >> 16) for word in prbs7_payload(8)]
+    with pytest.raises(LogicBenchError, match="breaks PRBS7"):
+        bench.training_result(trained(words=words))
+
+
+@pytest.mark.parametrize("changes, match", [
+    ({"passed": False, "misses": ["training ended in FAIL"]}, "failed"),
+    ({"final_codes": [5, 86, 30]}, "codes"),
+    ({"final_codes": [5, 86, 30, 8]}, "codes"),
+    ({"words": []}, "no payload"),
+    ({"words": [1.5, 2]}, "32-bit"),
+    ({"words": [1 << 32]}, "32-bit"),
+])
+def test_training_refuses_a_failed_or_garbled_result(changes, match):
+    with pytest.raises(LogicBenchError, match=match):
+        bench.training_result(trained(**changes))
