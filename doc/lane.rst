@@ -33,7 +33,7 @@ File                   Contents
                        ``.csparam`` values for the deck's control block
 =====================  ==============================================================================================
 
-ngspice 45 looks for a relative ``.include`` first in its working folder, then in the folders of ``sourcepath``, and only then in the folder of the file that holds the ``.include``. The decks therefore run from the run folder, where the three files are, and the deck itself stays in ``benches/``. A file of the same name in ``benches/`` would be shadowed, so none is kept there.
+ngspice 45 looks for a relative ``.include`` first in its working folder, then in the folders of ``sourcepath``, and only then in the folder of the file that holds the ``.include``. The decks therefore run from the run folder, where the three files are, while the deck itself stays in ``benches/``. Started from any other folder, a deck finds no stimulus and ngspice stops with an error.
 
 In the lane deck the IP's blocks run from one supply source (``Vip``), and the kit flops, the bench's loads and the current source from another (``Vbench``), so the energy counts the data path and the clock buffers only. Every net that a bench adds carries ``{0.15f*wire*cfac}``.
 
@@ -58,7 +58,7 @@ In the pulse deck each stream comes from a two-stage buffer sized as the retime 
 Running it
 ----------
 
-A lane run has four kinds of run, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver, and the whole-lane runs a maximum step of 1 ps.
+A lane run has four kinds of run, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the pulse runs 1 ps (see the run time below).
 
 #. Pulses. The pulse deck runs three times, one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units). Each run starts from ngspice's own operating point with the streams at zero and the first phase levels held, starts the phases at 40 ps, and sends a lone one at bit 20. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
 #. Settle. Beside the pulse runs, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
@@ -101,7 +101,7 @@ Member                                  Meaning
 
 The pre and post pairs are wired inverted, so their responses come out negative on a normal channel, as ``tunvik.zf`` expects. ``measure`` fails when the zeros before the lone one still move, when a tap's pulse is missing or positive against the main one, when a pulse still moves in the run's last cycle, or when the runs end before cursor +20.
 
-``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None)`` runs the lane. ``codes`` is a ``tunvik.zf.Codes``, and without it the lane takes the zero-forcing codes of the block deck's pulses (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, the sent bits, the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
+``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None)`` runs the lane. ``codes`` is a ``tunvik.zf.Codes``, and without it the lane takes the zero-forcing codes of the block deck's pulses (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, every bit sent (preamble, compared bits and flush), the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
 
 Figures
 -------
@@ -137,4 +137,31 @@ The figures of each corner, with the run that made them, are in the results tabl
 Run time
 --------
 
-RUNTIME_PLACEHOLDER
+The lane takes one settle run and one PRBS run of the whole lane, three block-deck pulse runs and one short operating point of the driver part. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the block deck 1 ps everywhere. A 2 ps step may stand only where the eye moves by less than 1 mV and 0.01 UI against 1 ps at both tt and ss, and it did:
+
+======  ======  ==========  =========  ====================  ===========================================
+Corner  Step    Eye height  Eye width  PRBS run              Run
+======  ======  ==========  =========  ====================  ===========================================
+tt      1 ps    78.80 mV    0.8730 UI  1030 CPU s, 9.09 ns   lane bench, codes 5/87/31/5 (1)
+tt      2 ps    78.06 mV    0.8728 UI  587 CPU s, 8.49 ns    lane bench, codes 5/87/31/5
+ss      1 ps    64.20 mV    0.8796 UI  814 CPU s, 8.52 ns    lane bench, codes 6/83/33/6
+ss      2 ps    63.84 mV    0.8793 UI  532 CPU s, 8.52 ns    lane bench, codes 6/83/33/6
+======  ======  ==========  =========  ====================  ===========================================
+
+(1) With a PRBS run 0.6 ns longer than now and the pulse deck's earlier phase load (10 fF), which gave the same codes. All runs are ``signoff sim signoff/tunvik.toml lane --corner C`` on the schematic, with ``TUNVIK_LANE_STEP`` set for the comparison. At ff the 2 ps step lost the PRBS run in the clock path (see the failure note on the ff time step), so ff stays at 1 ps.
+
+CPU seconds of each run, from ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1`` with the bench's settings:
+
+==============================  ========  ========  ========
+Run                             tt        ss        ff
+==============================  ========  ========  ========
+settle, 1.92 ns of whole lane   126.1     124.5     217.8
+pulse_pre, block deck           40.6      39.4      47.1
+pulse_main, block deck          39.6      38.8      45.5
+pulse_post, block deck          38.6      38.9      45.5
+driver_op, 5 ns of hold         1.6       2.1       1.6
+prbs, whole lane                586.8     532.0     960.4
+lane in all, CPU minutes        13.9      12.9      22.0
+==============================  ========  ========  ========
+
+The PRBS runs covered 8.49, 8.52 and 8.47 ns at tt, ss and ff, and the ff runs took a 1 ps step. The settle run goes beside the three pulse runs, so a corner takes about 12 minutes of wall at 2 ps and 20 at 1 ps. The whole lane costs about 110 CPU seconds a nanosecond at a 1 ps step and 65 at 2 ps, and the block deck about 16. The first lane (CI run of commit 2cbfdf2) took 36.2 CPU minutes at tt, of which its three whole-lane pulse runs took 917 CPU seconds and the driver's four 25 ns settling transients about 12.

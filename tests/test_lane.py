@@ -136,3 +136,28 @@ def test_word_timing_check(tmp_path):
         probe.check_timing("late", time, clock, changes + lane.WORD * 0.4)
     with pytest.raises(SimulationError, match="moved"):
         probe.check_timing("moved", *ck1g5(first + 60e-12), changes)
+
+
+def test_run_folder_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.solvable.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_WIRE", "2")
+    folder = spice.prepare(tmp_path / "run" / "settle", header, netlist, ["retime", "ser16"])
+    assert (folder / "corner.spice").read_text().splitlines() == [".include %s" % header, ".param wire=2"]
+    assert (folder / "cells.spice").read_text().splitlines() == [
+        ".include %s" % netlist, ".include %s" % (spice.CIRCUITS / "retime.sp"), ".include %s" % (spice.CIRCUITS / "ser16.sp")]
+
+    # a header that sets wire keeps it
+    header.write_text("* tt\n.param vdd=0.7\n.param wire=1.0\n")
+    spice.prepare(folder, header, netlist)
+    assert (folder / "corner.spice").read_text().splitlines() == [".include %s" % header]
+
+
+def test_lane_deck_needs_the_levels_above_the_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(".subckt %s a\n.ends %s\n" % (name, name) for name in (
+        "channel", "txbias", "txdrv", "cmlmux4", "clkin", "dcc", "clkbuf", "toggle", "mux2", "flop",
+        "DFFHQNx1_ASAP7_75t_R")))
+    assert lane.levels(netlist, lane.DECK.read_text()) == ["clkdiv", "retime", "ser16"]

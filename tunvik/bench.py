@@ -5,14 +5,16 @@ import sys
 
 from tunvik.spice import SimulationError
 
+# The lane bench is the model bench's training followed by the whole transistor lane
 BENCHES = {
-    "channel": "tunvik.channel_bench",
-    "clockpath": "tunvik.clockpath_bench",
-    "driver": "tunvik.driver_bench",
-    "lane": "tunvik.lane",
-    "logic": "tunvik.logic_bench",
-    "model": "tunvik.model_bench",
-    "serial": "tunvik.serial_bench",
+    "channel": ("tunvik.channel_bench", "main"),
+    "clockpath": ("tunvik.clockpath_bench", "main"),
+    "driver": ("tunvik.driver_bench", "main"),
+    "lane": ("tunvik.model_bench", "lane_main"),
+    "logic": ("tunvik.logic_bench", "main"),
+    "model": ("tunvik.model_bench", "main"),
+    "pulse": ("tunvik.pulses", "main"),
+    "serial": ("tunvik.serial_bench", "main"),
 }
 
 
@@ -20,9 +22,9 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print("usage: python3 -m tunvik.bench {%s}" % "|".join(sorted(BENCHES)), file=sys.stderr)
         return 2
-    module = importlib.import_module(BENCHES[argv[1]])
+    module, function = BENCHES[argv[1]]
     try:
-        module.main()
+        getattr(importlib.import_module(module), function)()
     except SimulationError as error:
         print("bench %s failed: %s" % (argv[1], error), file=sys.stderr)
         return 1

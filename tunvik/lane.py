@@ -23,12 +23,13 @@ OUTPUT = "lane.txt"
 DATA_EDGE = 20e-12
 RESET_RELEASE = 200e-12
 MIN_OHMS = 0.05
-FLOP = "DFFHQNx1_ASAP7_75t_R"
 
 # Runs
 # A 2 ps step moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss
-# against 1 ps, within the 1 mV and 0.01 UI that the plan allows.
-MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP", "2e-12"))
+# against 1 ps, within the 1 mV and 0.01 UI that the plan allows. At ff it lost the PRBS run in
+# the clock path, so ff keeps 1 ps (see the failure note on the ff time step).
+STEPS = {"ff": 1e-12}
+MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP") or STEPS.get(spice.corner(), 2e-12))
 SETTLE_CYCLES = 12
 SETTLE_CODES = zf.Codes(0, 80, 0, 48)
 
@@ -122,8 +123,6 @@ def solvable(netlist, folder):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(re.sub(r"(?im)^(r\S* +\S+ +\S+ +)(\S+)", raise_resistor, text))
     return path
-
-
 
 
 # Stimulus
@@ -283,8 +282,6 @@ class Lane:
         return time, data
 
 
-
-
 # Whole run
 
 def sent_bits(count):
@@ -345,7 +342,11 @@ def cursor_name(cursor):
 
 @dataclass
 class Result:
-    """What one lane run gives: its eye and energy, the codes and bits it sent, and its far-end waveform."""
+    """What one lane run gives: its eye and energy, the codes and bits it sent, and its far-end waveform.
+
+    bits holds every bit that the flops sent, in order: PREAMBLE bits, the
+    PRBS_BITS compared, and the flush.
+    """
 
     eye: eyes.Eye
     energy_pj_per_bit: float
@@ -369,7 +370,8 @@ def run_count(stop, first_capture):
     return int(np.ceil((stop - first_capture) / WORD)) + 2
 
 
-def run(header, netlist, folder, codes=None, words=None, pulses=None, max_step=MAX_STEP, log=sys.stderr):
+def run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=None, max_step=MAX_STEP,
+        log=sys.stderr):
     """The whole lane at the signoff corner, with the far-end eye of its PRBS run.
 
     codes is a tunvik.zf.Codes; without it the lane takes zero-forcing codes
@@ -377,26 +379,30 @@ def run(header, netlist, folder, codes=None, words=None, pulses=None, max_step=M
     the 16-bit flop words, d[0] sent first; without them the flops send 32 bits
     of preamble, 127 bits of PRBS7 and its continuation. Given words must hold
     the 32 preamble bits, the 127 compared bits and flush up to the run's end.
+    prepare, given, runs beside the settle run as prepare(netlist, folder, jobs)
+    and returns the pulses, codes and words, for a caller that trains its own.
     """
     lane = Lane(header, netlist, folder, log)
 
     # settle run beside the block deck's pulse runs
     def block():
+        if prepare is not None:
+            return prepare(lane.netlist, lane.folder, max(1, JOBS - 1))
         if pulses is not None or codes is not None:
-            return pulses
+            return pulses, codes, words
         found = taps.measure(header, lane.netlist, lane.folder, jobs=max(1, JOBS - 1))
         for name, seconds in found.runs.items():
             lane.report(name, seconds, taps.stop_time())
-        return found
+        return found, codes, words
 
     if JOBS > 1:
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = [pool.submit(lane.settle), pool.submit(block)]
             jobs[0].result()
-            pulses = jobs[1].result()
+            pulses, codes, words = jobs[1].result()
     else:
         lane.settle()
-        pulses = block()
+        pulses, codes, words = block()
 
     # zero-forcing codes unless the caller trained its own
     predicted = np.array([])
@@ -428,7 +434,7 @@ def run(header, netlist, folder, codes=None, words=None, pulses=None, max_step=M
                               % (result.alignment.latency, LATENCY_ALLOWANCE))
     start = eyes.align(time, near, UI, bits[:sent], skip=PREAMBLE).origin + PREAMBLE * UI
     energy = energy_pj(time, data[:, 3], lane.vdd, start)
-    return Result(result, energy, codes, pulses, predicted, time, far, near, bits[:sent], words,
+    return Result(result, energy, codes, pulses, predicted, time, far, near, np.asarray(bits), words,
                   lane.first_capture, dict(lane.cpu))
 
 
@@ -458,8 +464,3 @@ def report(result, folder):
     for name, seconds in result.cpu.items():
         spice.figure("cpu_%s_s" % name, seconds)
     spice.figure("cpu_minutes", result.cpu_minutes)
-
-
-def main():
-    header, netlist, folder = spice.environment()
-    report(run(header, netlist, folder), folder)

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from tunvik import bound, logic_bench, model, onset, pulses, spice, zf
+from tunvik import eye as eyes
+from tunvik import lane as transistors
 
 DELAYS = (0, 1, 4)
 TRAINING_DELAY = 4
@@ -80,14 +82,50 @@ def run(header, netlist, folder):
     return corner, found
 
 
+def model_eye(corner, result):
+    """The model's far-end eye at the lane's codes and bits, measured as the transistor eye is."""
+    sent = transistors.PREAMBLE + transistors.PRBS_BITS
+    bits = result.bits[:sent]
+    time, volts = model.waveform(corner.pulses, result.codes[:3], bits)
+    return eyes.measure(time, volts, transistors.UI, bits, skip=transistors.PREAMBLE)
+
+
+def lane(header, netlist, folder):
+    """The model bench's training, then the whole transistor lane with the trained codes and words."""
+    trained = {}
+
+    def prepare(solvable, where, jobs):
+        corner = train(header, solvable, where, jobs)
+        trained["corner"] = corner
+        return corner.pulses, corner.training.codes, corner.training.words
+
+    result = transistors.run(header, netlist, folder, prepare=prepare)
+    corner = trained["corner"]
+    result.cpu.update(corner.pulses.runs)
+    result.cpu["training"] = corner.training.cpu_seconds
+    transistors.report(result, folder)
+    spice.figure("training_blocks", corner.training.blocks)
+
+    estimate = model_eye(corner, result)
+    spice.figure("model_eye_height_mv", estimate.height * 1e3)
+    spice.figure("model_eye_width_ui", estimate.width)
+    spice.figure("model_eye_ratio", estimate.height / result.eye.height)
+    return result, estimate
+
+
 def main():
     header, netlist, folder = spice.environment()
     run(header, netlist, folder)
 
 
+def lane_main():
+    header, netlist, folder = spice.environment()
+    lane(header, netlist, folder)
+
+
 if __name__ == "__main__":
     try:
-        main()
+        lane_main() if sys.argv[1:] == ["lane"] else main()
     except spice.SimulationError as error:
         print("bench model failed: %s" % error, file=sys.stderr)
         sys.exit(1)
