@@ -40,7 +40,7 @@ The onset rows judge the real loop rather than the recurrence that defines the b
 
 PRBS31 starts from a fixed state rather than all ones, since the all-ones start gives about 1.6 % correlation between neighbouring bits over the first 400 blocks, which pulled the onsets down by about 2 %.
 
-At D = 0 the ratio is sensitive to the word of old codes in each block, which adds a fraction of a block of delay. On the nominal channel one word gives 1.069, and two words gave 1.135, which is why the RTL's codes follow an update in one cycle (see the failure note on the update latency). A FIFO one block too long gives 0.82 at D = 4, which the planted test of the design review (R6) must see.
+At D = 0 the ratio is sensitive to the word of old codes in each block, which adds a fraction of a block of delay. On the nominal channel one word gives 1.069, and two words gave 1.135, which is why the RTL's codes follow an update in one cycle (see the failure note on the update latency). A back channel one block longer than the D that the bound is taken at gives 0.82 at D = 4. ``tests/test_onset.py`` plants that in its own copy of the link and requires the bisection to land between 0.75 and 0.88, so the rows can fail (R6).
 
 Model bench
 -----------

@@ -183,10 +183,15 @@ def test_onset_lies_between_0_9_and_1_1_of_the_bound(nominal, delay):
     assert above.unstable and above.deviation > onset.GROWTH
 
 
-def test_a_fifo_one_block_too_long_pulls_the_onset_down(nominal):
-    # R6: true onset 0.82 of the bound at D = 4
-    result = onset.onset(nominal, 4, fifo_extra=1, tolerance=0.03)
-    assert result.fifo == 5
+def test_a_fifo_one_block_too_long_pulls_the_onset_down(nominal, monkeypatch):
+    # R6: a back channel one block longer than the D that the bound is taken at, planted in this
+    # test's own copy of the link; the true onset is 0.82 of the bound at D = 4
+    class LongLink(model.Link):
+        def __init__(self, response, delay_blocks=4, **keywords):
+            super().__init__(response, delay_blocks=delay_blocks + 1, **keywords)
+
+    monkeypatch.setattr(model, "Link", LongLink)
+    result = onset.onset(nominal, 4, tolerance=0.03)
     assert 0.75 < result.ratio < 0.88
 
 

@@ -216,7 +216,6 @@ class Trial:
 @dataclass
 class Onset:
     delay: int
-    fifo: int
     bound: float
     onset: float
     ratio: float
@@ -228,7 +227,7 @@ class Onset:
 class OnsetLoop:
     """One latency's onset run: converged taps, then a perturbed run at each trial step."""
 
-    def __init__(self, response, delay, fifo_extra=0, blocks=RUN_BLOCKS, seed=PRBS_SEED):
+    def __init__(self, response, delay, blocks=RUN_BLOCKS, seed=PRBS_SEED):
         if not isinstance(response, model.Response):
             raise OnsetError("the onset runs need a Response, not %r" % (response,))
         if isinstance(blocks, bool) or not isinstance(blocks, int) or blocks < JUDGE_BLOCKS:
@@ -236,7 +235,6 @@ class OnsetLoop:
                              % (blocks, JUDGE_BLOCKS))
         self.response = response
         self.delay = bound.latency(delay)
-        self.fifo = self.delay + int(fifo_extra)
         self.blocks = blocks
         matrix = response.matrix()
         self.bound = logic_bound(matrix, self.delay)
@@ -244,7 +242,7 @@ class OnsetLoop:
         self.data = prbs.prbs31((CONVERGE_BLOCKS + blocks + 2) * model.BLOCK, seed)
 
         # Converge from the zero-forcing taps at a small step
-        link = model.Link(response, delay_blocks=self.fifo, level=self.level, track_level=False)
+        link = model.Link(response, delay_blocks=self.delay, level=self.level, track_level=False)
         loop = FfeLoop(step=CONVERGE_STEP * self.bound, clamps=False, scale=False)
         loop.acc = [int(round(value * ONE)) for value in taps]
         trace = drive(link, loop, self.data, CONVERGE_BLOCKS)
@@ -289,13 +287,13 @@ class OnsetLoop:
             else:
                 low = middle
         onset = math.sqrt(low * high)
-        return Onset(self.delay, self.fifo, self.bound, onset, onset / self.bound, self.level,
+        return Onset(self.delay, self.bound, onset, onset / self.bound, self.level,
                      self.reference, list(self.trials))
 
 
-def onset(response, delay, fifo_extra=0, blocks=RUN_BLOCKS, tolerance=TOLERANCE):
-    """Onset of the bit-level loop at latency ``delay``; ``fifo_extra`` lengthens the FIFO for the planted test."""
-    return OnsetLoop(response, delay, fifo_extra, blocks).bisect(tolerance)
+def onset(response, delay, blocks=RUN_BLOCKS, tolerance=TOLERANCE):
+    """Onset of the bit-level loop at latency ``delay``, and its ratio to the bound."""
+    return OnsetLoop(response, delay, blocks).bisect(tolerance)
 
 
 def main():
@@ -304,7 +302,6 @@ def main():
 
     parser = argparse.ArgumentParser(description="Onset rows of the delayed LMS loop on the nominal channel")
     parser.add_argument("--delays", type=int, nargs="+", default=[0, 1, 4])
-    parser.add_argument("--fifo-extra", type=int, default=0)
     arguments = parser.parse_args()
 
     response = model.nominal()
@@ -313,9 +310,9 @@ def main():
     print("eigenvalues: %s" % np.array2string(np.linalg.eigvals(matrix), precision=4))
     print("default shift: %d" % default_shift([matrix]))
     for delay in arguments.delays:
-        result = onset(response, delay, arguments.fifo_extra)
-        print("D = %d, FIFO %d: bound %.4f units/LSB, onset %.4f, ratio %.3f, level %.2f LSB, %d trials"
-              % (delay, result.fifo, result.bound, result.onset, result.ratio, result.level, len(result.trials)))
+        result = onset(response, delay)
+        print("D = %d: bound %.4f units/LSB, onset %.4f, ratio %.3f, level %.2f LSB, %d trials"
+              % (delay, result.bound, result.onset, result.ratio, result.level, len(result.trials)))
         for trial in result.trials:
             print("  step %.4f (%.3f of the bound): %s, deviation %.2f units over %d blocks"
                   % (trial.step, trial.step / result.bound, "unstable" if trial.unstable else "stable",
