@@ -10,10 +10,10 @@ PLOTS = build/plots
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
 
-# Main job: the whole transistor lane at one corner
+# Main job: the whole transistor lane at one corner, without the doubled wire loads of the stretch row
 lane: setup
 	mkdir -p $(PLOTS)
-	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) lane --corner $(CORNER)
+	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
 
 model pulse driver channel clockpath serial: setup
 	mkdir -p $(PLOTS)

@@ -1,82 +1,91 @@
 Design review
 =============
 
-The plan was reviewed twice before the blocks were designed, by reviewers who had only the specification and the plan. Both reviews worked concrete cases by hand and simulated nothing. Every fault below was accepted and fixed in the plan without easing a limit. The last column names the test or run that covers the fault. Where that test belongs to a part that is not built yet, the fault stays in ``signoff/pending`` under its own key until the test exists.
+The plan was reviewed before the blocks were designed, and twice more as it changed, each time by reviewers who had only the specification and the plan. Every review worked concrete cases by hand and simulated nothing. Every fault below was accepted and fixed in the plan without easing a limit. The last column names the test or run that covers the fault. Where that test belongs to a part that is not built yet, the fault stays in ``signoff/pending`` under its own key until the test exists.
 
 First review
 ------------
 
-=====  ========  =============================================================  ==============================================================  ==========================================================
+=====  ========  =============================================================  ==============================================================  ==================================================================
 Id     Severity  Failing case                                                   Fix                                                             Covering test or run
-=====  ========  =============================================================  ==============================================================  ==========================================================
-R1     high      Codes are magnitudes of negative taps, yet r_j was added to     Signed accumulators with magnitudes taken at the DAC codes, so  RTL known-answer test and the cocotb nominal run (logic
-                 every accumulator, so post fell to 0 and training timed out     r₋₁ > 0 lowers pre and r₁ > 0 lowers post                       bench, not built yet)
-R2     high      Clamps allowed pre 16, main 80, post 48 and a null of −16       Clamps in the order post, pre, main, null on its own port in    Driver bench prints the supply current at main-only and at
-                                                                                0 to 48, scale loop only outside null 2 to 10                   main 80 with post 48 (``idd_change_pct``); the cocotb
-                                                                                                                                                null assertion is with the logic bench, not built yet
-R3     high      At D = 4 the back-channel watchdog fired before the first      First block may take 12 block times, the 4-block watchdog is     cocotb run at D = 4 (logic bench, not built yet)
-                 block could arrive                                             armed after it
-R4     high      A back channel stuck at zero looked converged after 16 blocks  Sequence number must advance, 64 applied updates first, mean    cocotb runs with the back channel frozen at zero and at a
-                                                                                \|e\| below its threshold                                       mid value (logic bench, not built yet)
-R5     high      A 0.30 Vppd gate swing leaked 10 % of the main tail to the off  At least 0.45 Vppd at the pair gates, flavour chosen for at      Driver bench at ss with the real cmlmux4 driving txdrv,
-                 side at ss, leaving 0.31 Vppd                                  most 4 % off-side current, unit current 70 µA                   and its DC point printing ``off_side_pct``
-R6     medium    The onset bisection iterated the recurrence that defines Δ*,   Onset run on the model's bit-level loop with the logic's        Planted FIFO one block too long must push onset_d4 under
-                 so it always returned 1.00                                     arithmetic, FIFO and update timing                              0.9 (model bench, not built yet)
-R7     medium    The onset test sat on the sum clamp, where the loop is not      Null converges in 2 to 10, the onset test opens the clamps and  Onset rows from a start at null 2 with a perturbation on
-                 linear                                                         freezes g and the scale loop                                    main (model bench, not built yet)
-R8     medium    Zero-forcing taps outside the clamps timed out a good channel   A clamped tap with r pushing outward counts as settled, and the  Channel bench logs the zero-forcing taps at each corner
-                                                                                channel's loss split keeps the taps inside with 2 units spare    now; the model bench's trained codes come later
-R9     medium    The eye-width budget counted duty error once and called the     Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench window widths and a lane at ss with the worst
-                 closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     seed's offsets (clock bench, not built yet)
-R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures duty at the pulse-gate inputs (not
-                 went uncorrected                                               pulse-gate input                                                built yet)
-R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, recorded in
-                 was understated                                                transients per code                                             the README
-R12    medium    g started at the main-only level and asked for twice the        g starts at half the main-only level                            Training trace on the nominal channel (logic bench, not
-                 units                                                                                                                          built yet)
-=====  ========  =============================================================  ==============================================================  ==========================================================
+=====  ========  =============================================================  ==============================================================  ==================================================================
+R1     high      Codes are magnitudes of negative taps, yet r_j was added to    Signed accumulators with magnitudes taken at the DAC codes, so  Logic bench: known_answer (r_pre > 0 lowers pre by exactly 2
+                 every accumulator, so post fell to 0 and training timed out    r₋₁ > 0 lowers pre and r₁ > 0 lowers post                       units, then r_post > 0 lowers post) and the nominal runs (post
+                                                                                                                                                rises at block 5 at D = 4, DATA at D = 0, 1 and 4)
+R2     high      Clamps allowed pre 16, main 80, post 48 and a null of −16      Clamps in the order post, pre, main, null on its own port in 0  Driver bench prints the supply current at main-only and at main 80
+                                                                                to 48, scale loop only outside null 2 to 10                     with post 48 (idd_change_pct). The logic bench checks on every
+                                                                                                                                                cycle of every case that null is at most 48 and the codes add up
+                                                                                                                                                to 128, and directed_start trains from (9.9, 89.9, 27.9) to DATA
+R3     high      At D = 4 the back-channel watchdog fired before the first      First block may take 12 block times, the 4-block watchdog is    Logic bench nominal_d4 with the default 12-block first-block limit
+                 block could arrive                                             armed after it                                                  reaches DATA with bc_stuck clear
+R4     high      A back channel stuck at zero looked converged after 16 blocks  Sequence number must advance, 64 applied updates first, mean    Logic bench stuck_zero and stuck_mid (frozen at block 40, sequence
+                                                                                \|e\| below its threshold                                       number included) end in FAIL with bc_stuck and the codes held
+R5     high      A 0.30 Vppd gate swing leaked 10 % of the main tail to the     At least 0.45 Vppd at the pair gates, flavour chosen for at     Driver bench at ss with the real cmlmux4 driving txdrv, and its DC
+                 off side at ss, leaving 0.31 Vppd                              most 4 % off-side current, unit current 70 µA                   point printing ``off_side_pct``
+R6     medium    The onset bisection iterated the recurrence that defines Δ*,   Onset run on the model's bit-level loop with the logic's        tests/test_onset.py plants a back channel one block long in its
+                 so it always returned 1.00                                     arithmetic, FIFO and update timing                              own copy of the link and needs the onset at D = 4 between 0.75 and
+                                                                                                                                                0.88 of the bound (0.82 on the nominal channel). The fault entry
+                                                                                                                                                of the sign-off configuration is not built yet
+R7     medium    The onset test sat on the sum clamp, where the loop is not     Null converges in 2 to 10, the onset test opens the clamps and  Model bench onset rows at tt, ss and ff start from null 2 with one
+                 linear                                                         freezes g and the scale loop                                    unit more on main and the clamps open (1.069, 0.998 and 0.998 of
+                                                                                                                                                the bound at every corner)
+R8     medium    Zero-forcing taps outside the clamps timed out a good channel  A clamped tap with r pushing outward counts as settled, and     Model bench prints the trained codes and their spare to the
+                                                                                the channel's loss split keeps the taps inside with 2 units     nearest clamp at each corner (tt 4/88/30/6 with 6 to spare, ss
+                                                                                spare                                                           6/86/34/2 with 2, ff 3/87/28/10 with 7), and the lane sends those
+                                                                                                                                                codes
+R9     medium    The eye-width budget counted duty error once and called the    Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench window widths and a lane at ss with the worst seed's
+                 closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     offsets (clock bench, not built yet)
+R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures duty at the pulse-gate inputs (not built yet)
+                 went uncorrected                                               pulse-gate input
+R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, recorded in the
+                 was understated                                                transients per code                                             README
+R12    medium    g started at the main-only level and asked for twice the       g starts at half the main-only level                            Logic bench nominal_d4: null never 0 after block 64, drawn as the
+                 units                                                                                                                          training trace (doc/plots/training_trace.png)
+=====  ========  =============================================================  ==============================================================  ==================================================================
 
 Second review
 -------------
 
 The second review read the plan after the first fixes. We checked each case against the plan and all four held for it.
 
-=====  ========  =============================================================  ==============================================================  ==========================================================
+=====  ========  =============================================================  ==============================================================  ==================================================================
 Id     Severity  Failing case                                                   Fix                                                             Covering test or run
-=====  ========  =============================================================  ==============================================================  ==========================================================
-R13    high      A dead or very weak channel gives g near 0, so every r_j and   The far end returns g with each block, and FFE_TRAIN ends only  Open channel and flat-loss channel cases in the logic
-                 the mean \|e\| round to 0, and FFE_TRAIN exits to DATA with    with g above a floor and the mean \|e\| below a set fraction     bench, both ending in FAIL with ffe_timeout (not built
-                 no flag                                                        of g                                                            yet)
-R14    medium    The bit order between the gearbox and ser16 was not stated,    data[0] goes first, ser16 stream s[k] carries d[k], d[k+4],     Serial bench checks every cursor stream against that order,
-                 so a natural mux wiring scrambles every 16-bit group while     d[k+8], d[k+12] in that order (see the circuit conventions),    and the lane packs PRBS7 in the same order and compares
-                 every bench passes on its own order                            and the lane's flops take words from the RTL gearbox            every bit; words recorded from the RTL come with the logic
-R15    medium    The duty loop has no settling wait, so at ss (τ of 10 ns) the  At least 128 cycles of wait after each DCC code change or       Logic bench closes the loop around a model that keeps the
-                 detector still reads the old code and the search ends near     release of the short, and the loop model keeps the RC's memory  RC's memory at ss (not built yet)
-                 −2.2 %                                                         at ss
-R16    medium    The Q delay trim held back as a contingency is almost sure to  The Q delay trim, its quadrature detector, its code and its     Clock bench holds the corrected I/Q skew to 3 ps (not
-                 be needed: 16 seeds all within 3 ps at 2.6 ps sigma has a 1 %  sequencer step join the plan now                               built yet)
-                 chance
-=====  ========  =============================================================  ==============================================================  ==========================================================
+=====  ========  =============================================================  ==============================================================  ==================================================================
+R13    high      A dead or very weak channel gives g near 0, so every r_j and   The far end returns g with each block, and FFE_TRAIN ends only  Logic bench open_channel and flat_channel (40 dB) end in FAIL with
+                 the mean \|e\| round to 0, and FFE_TRAIN exits to DATA with    with g above a floor and the mean \|e\| below a set fraction    ffe_timeout and the codes held
+                 no flag                                                        of g
+R14    medium    The bit order between the gearbox and ser16 was not stated,    data[0] goes first, ser16 stream s[k] carries d[k], d[k+4],     Serial bench checks every cursor stream in that order. The logic
+                 so a natural mux wiring scrambles every 16-bit group while     d[k+8], d[k+12] in that order (see the circuit conventions),    bench checks the first 1024 bits at the far end against PRBS7, and
+                 every bench passes on its own order                            and the lane's flops take words from the RTL gearbox            the lane sends the 16-bit words that the trained RTL's gearbox put
+                                                                                                                                                out in DATA, checked against PRBS7 before the run
+R15    medium    The duty loop has no settling wait, so at ss (τ of 10 ns) the  At least 128 cycles of wait after each DCC code change or       Logic bench closes the duty loop around detector models whose RC
+                 detector still reads the old code and the search ends near     release of the short, and the loop model keeps the RC's memory  (10.1 ns at ss) keeps its state between decisions; the final codes
+                 −2.2 %                                                         at ss                                                           must lie within one step of the right ones, which a wait of 16
+                                                                                                                                                cycles misses
+R16    medium    The Q delay trim held back as a contingency is almost sure to  The Q delay trim, its quadrature detector, its code and its     Clock bench holds the corrected I/Q skew to 3 ps (not uilt yet)
+                 be needed: 16 seeds all within 3 ps at 2.6 ps sigma has a 1 %  sequencer step join the plan now
+                 chance                                                         b
+=====  ========  =============================================================  ==============================================================  ==================================================================
 
-The rules of R13, R15 and R16 are written into the description of the logic and the clock path (see the logic plan in this folder), where the parts that carry them will be built.
+The rules of R13, R15 and R16 are written into the description of the logic and the clock path (see the logic's page in this folder), where the parts that carry them will be built.
 
 Third review
 ------------
 
 The third review read the changes that followed the second (the I/Q trim and its detector, the detectors' front ends, the training exit and the CPU budget), again by reading and hand calculation only. We checked each of its five cases against the plan, and each held.
 
-=====  ========  =============================================================  ==============================================================  ==========================================================
+=====  ========  =============================================================  ==============================================================  ==================================================================
 Id     Severity  Failing case                                                   Fix                                                             Covering test or run
-=====  ========  =============================================================  ==============================================================  ==========================================================
-R17    high      A delay trim on Q alone adds its own mid-code delay (about     An iqtrim in each clock path, I at code 31 − q and Q at code    iqtrim block bench at tt, ss and ff with no mismatch (not
-                 40 ps) as I/Q skew, far beyond its ±6 ps range                 q, so the mid-code delays cancel and the range doubles          built yet)
-R18    high      A quadrature detector balanced on one XOR gate locks to the    Two matched gates, XOR(p0, p1) and XOR(p1, p2), feed the RC     qdet block bench at tt, ss and ff tripping within 1 ps of
-                 gate's rise and fall delays (4.9 ps late at ss), not to 90°    pair, so the gates' delay terms cancel                          90° (not built yet)
-R19    high      dcdet's copy buffer and complement inverter carry untrimmed    dcdet senses p0 against p2 and p1 against p3 through matched    Clock bench starting each RC node at its own input's
-                 mismatch (0.63 to 0.84 % duty sigma at ss)                     copies of fingered devices, with no complement inverter         average (not built yet)
-R20    medium    The clock bench's sequential search and the per-corner CPU     Three codes a curve interpolated, one verifying run a seed,     One timed clock-bench seed (not built yet), and CI's whole
-                 figures did not add up to the budget                           seeds side by side, the budget restated                         time in the README
-R21    medium    A frozen payload behind a live sequence number walks the taps  Before the exit the logic holds the accumulators, steps post    Logic bench case with the payload frozen at a late-training
-                 to their clamps and passes the training exit with a closed     up by 4 units for D + 2 blocks and needs r₁ to move by at        block while the sequence number counts
-                 eye                                                            least half of 4·p₀, else FAIL with bc_stuck
-=====  ========  =============================================================  ==============================================================  ==========================================================
+=====  ========  =============================================================  ==============================================================  ==================================================================
+R17    high      A delay trim on Q alone adds its own mid-code delay (about 40  An iqtrim in each clock path, I at code 31 − q and Q at code    iqtrim block bench at tt, ss and ff with no mismatch (not built
+                 ps) as I/Q skew, far beyond its ±6 ps range                    q, so the mid-code delays cancel and the range doubles          yet)
+R18    high      A quadrature detector balanced on one XOR gate locks to the    Two matched gates, XOR(p0, p1) and XOR(p1, p2), feed the RC     qdet block bench at tt, ss and ff tripping within 1 ps of 90° (not
+                 gate's rise and fall delays (4.9 ps late at ss), not to 90°    pair, so the gates' delay terms cancel                          built yet)
+R19    high      dcdet's copy buffer and complement inverter carry untrimmed    dcdet senses p0 against p2 and p1 against p3 through matched    Clock bench starting each RC node at its own input's average (not
+                 mismatch (0.63 to 0.84 % duty sigma at ss)                     copies of fingered devices, with no complement inverter         built yet)
+R20    medium    The clock bench's sequential search and the per-corner CPU     Three codes a curve interpolated, one verifying run a seed,     One timed clock-bench seed (not built yet), and CI's whole time in
+                 figures did not add up to the budget                           seeds side by side, the budget restated                         the README
+R21    medium    A frozen payload behind a live sequence number walks the taps  Before the exit the logic holds the accumulators, steps post    Logic bench frozen_payload (payload frozen at a late-training
+                 to their clamps and passes the training exit with a closed     up by 4 units for D + 2 blocks and needs r₁ to move by at       block, sequence number counting) ends in FAIL with bc_stuck, with
+                 eye                                                            least half of 4·p₀, else FAIL with bc_stuck                     the status register showing the failed post step
+=====  ========  =============================================================  ==============================================================  ==================================================================

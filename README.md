@@ -20,28 +20,58 @@ Tunvik is a 25 Gb/s NRZ current-mode transmitter slice for the host link of a pr
 
 ## Results
 
-Every figure below comes from the schematic: the blocks of `circuits/` as transistors on the ASAP7 models, with no layout. They were made by one run of `.ci/run` (so `signoff run signoff/tunvik.toml`) in a fresh clone of commit 2cbfdf2, whose circuits and scripts this commit keeps unchanged, each bench at its corner. The far-end eyes of that run are in `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png`, and the channel's loss in `doc/plots/channel_loss.png`. The lane compares 127 bits of PRBS7 with those sent. That is a short run, so 0 errors says only that no bit of the run was wrong, and ngspice's devices add no noise in a transient.
+The far end trains the FFE itself. At each corner the bench measures each tap's far-end pulse on the transistors (the three muxes, bias, driver and channel in a short block deck), builds the bit-level link model from them, and trains the real RTL on that model in Icarus with the back channel 4 blocks late. The lane then sends the codes that the RTL found, and the PRBS7 words that its gearbox put out in DATA, through the whole transistor lane.
 
-| Figure | Limit | tt | ss | ff | Run |
+Figures marked schematic come from the blocks of `circuits/` as transistors on the ASAP7 models, with no layout. Model figures come from the link model on those transistor pulses, and RTL figures from the logic in Icarus. The lane compares 127 bits of PRBS7 with those sent. That is a short run, so 0 errors says only that no bit of the run was wrong, and ngspice's devices add no noise in a transient.
+
+| Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | not judged | not judged | channel bench (channel model) |
-| Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | not judged | not judged | channel bench (channel model) |
-| Main-tap-only swing at the pads | at least 0.35 Vppd | 0.442 Vppd | 0.378 Vppd | 0.497 Vppd | driver bench |
-| Post-cursor de-emphasis range | at least 8 dB | 11.0 dB | 10.1 dB | 11.3 dB | driver bench |
-| Off-side share of the main tail, DC point | at most 4 % at ss | 1.66 % | 2.98 % | 1.56 % | driver bench |
-| Driver supply current, main-only and main 80 with post 48 | unchanged | 9.08, 9.20 mA (1.3 %) | 7.35, 7.52 mA (2.4 %) | 11.48, 11.60 mA (1.1 %) | driver bench |
-| PRBS7 bit errors at the far end | 0 | 0 | 0 | does not start | lane bench |
-| Bits compared | at least 127 | 127 | 127 | does not start | lane bench |
-| Far-end eye height, zero-forcing codes | at least 30 mV | 78.8 mV | 64.3 mV | does not start | lane bench |
-| Far-end eye width | at least 0.4 UI | 0.873 UI | 0.879 UI | does not start | lane bench |
-| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.479 pJ/bit | 0.383 pJ/bit | does not start | lane bench |
-| Codes pre/main/post/null | clamps | 5/87/31/5 | 6/84/33/5 | does not start | lane bench |
+| PRBS7 bit errors at the far end | 0 | 0 | 0 | 0 | schematic, lane |
+| Bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
+| Far-end eye height, trained codes | at least 30 mV | 77.9 mV | 66.2 mV | 91.6 mV | schematic, lane |
+| Far-end eye width | at least 0.4 UI | 0.867 UI | 0.882 UI | 0.875 UI | schematic, lane |
+| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.479 pJ/bit | 0.383 pJ/bit | 0.617 pJ/bit | schematic, lane |
+| Model eye height over the transistors' | 0.8 to 1.2 | 1.127 | 1.054 | 1.093 | model and schematic, lane |
+| Model eye height at the same codes and bits | | 87.8 mV | 69.7 mV | 100.2 mV | model, lane |
+| Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/34/2 | 3/87/28/10 | RTL on the model, model and lane |
+| Units to the nearest clamp | 2 (R8) | 6 | 2 | 7 | RTL on the model, model |
+| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 154 | 149 | RTL on the model, model and lane |
+| Onset over the bound, D = 0 | 0.9 to 1.1 | 1.069 | 1.069 | 1.069 | model, model |
+| Onset over the bound, D = 1 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
+| Onset over the bound, D = 4 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
+| Bound at D = 0, 1, 4, units per 2 mV LSB | | 5.31, 2.66, 0.923 | 6.24, 3.12, 1.08 | 4.70, 2.35, 0.815 | model, model |
+| Largest and smallest eigenvalue of A, mV per unit | | 0.753, 0.489 | 0.641, 0.394 | 0.852, 0.585 | model, model |
+| Main-tap-only swing at the pads | at least 0.35 Vppd | 0.442 Vppd | 0.378 Vppd | 0.497 Vppd | schematic, driver |
+| Post-cursor de-emphasis range | at least 8 dB | 11.0 dB | 10.1 dB | 11.3 dB | schematic, driver |
+| Off-side share of the main tail, DC point | at most 4 % at ss | 1.66 % | 2.98 % | 1.56 % | schematic, driver |
+| Driver supply current, main-only and main 80 with post 48 | unchanged | 9.08, 9.20 mA (1.3 %) | 7.35, 7.52 mA (2.4 %) | 11.48, 11.60 mA (1.1 %) | schematic, driver |
+| Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
+| Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-The stretch row with every wire load doubled gave 65.9 mV at ss. The ff lane does not start yet (see the pending list), and the lane's codes come from zero forcing on the transistor pulse responses, since the logic that will train them is not built. The model, the clock bench with its mismatch seeds, the logic, its flow and the IBIS-AMI model are not built yet. Each of their rows stands in `signoff/pending` with its reason.
+The lane and model figures come from `signoff sim signoff/tunvik.toml lane --corner C --at wire=1` on commit f806c53 and `signoff sim signoff/tunvik.toml model --corner C` on commit 9c57827, one corner a run, whose circuits, RTL and scripts later commits keep unchanged. The driver and channel figures come from the CI run of commit 2cbfdf2, whose circuits this commit keeps. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The ratios at D = 0 and D = 1 are the same at the three corners because the loop is linear and the bisection makes the same decisions on each corner's scaled matrix.
+
+The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 12 cases with 0 failures: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, and the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case. No output is unknown after reset. Every nominal run's first 64 updates match the onset loop's arithmetic and timing word for word.
+
+Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (lane runs above), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (written by `make logic`), and the channel's loss in `doc/plots/channel_loss.png`.
+
+The clock bench with its mismatch seeds and the duty and I/Q detectors, the logic's OpenROAD flow, the IBIS-AMI model, the planted faults, the wire-load study and the datasheet are not built yet. Each of their rows stands in `signoff/pending` with its reason.
 
 ## Run time
 
-The design review asked for one timed lane and one timed driver run at ss before the benches grew. The driver bench at ss took 54 CPU seconds (29 s of wall time, its runs side by side), from `signoff sim signoff/tunvik.toml driver --corner ss`. The lane at ss took 34.5 CPU minutes in the CI run, far over the plan's 6. It holds about 1900 BSIM-CMG devices and needs a 1 ps step, so each nanosecond of the lane costs about 2 CPU minutes. The whole CI run took 32 minutes of wall time on 8 cores, against the 30 that it aims at.
+The lane bench repeats the model bench's block deck and training and then runs the whole lane twice, once to settle and once to send the PRBS. Its CPU a corner, from the lane runs above:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Block deck, three pulse runs | 143 s | 144 s | 153 s |
+| Training in Icarus | 5 s | 6 s | 6 s |
+| Settle, whole lane for 1.92 ns | 134 s | 124 s | 226 s |
+| Driver operating point | 2 s | 3 s | 2 s |
+| PRBS, whole lane | 600 s | 559 s | 971 s |
+| Whole lane bench | 14.7 min | 13.9 min | 22.6 min |
+
+The settle run and the block deck with the training go side by side, so the lane's wall time at tt is about 12.5 minutes. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run in the clock path, so ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step, and `lane-cpu` in the pending list). The model bench takes about 2.7 CPU minutes a corner, and the logic bench about 1 CPU minute.
+
+CI_TIME_PLACEHOLDER
 
 ## Running it
 
@@ -49,12 +79,12 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: the whole transistor lane at the typical corner (`make lane CORNER=ss` for another), printing its figures and writing the far-end eye to `build/plots/eye.png` |
+| `make lane` | The main job: the whole transistor lane at the typical corner (`make lane CORNER=ss` for another), training the RTL on the corner's model first, printing its figures and writing the far-end eye to `build/plots/lane_eye_tt.png` |
 | `make test` | The project's tests, then `signoff run signoff/tunvik.toml` over every bench and corner, then the pending list |
 
-`make driver`, `make channel`, `make clockpath` and `make serial` run the block benches at one corner the same way. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest (installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys with `read_slang`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
 
 ## Documents
 
@@ -65,7 +95,8 @@ The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 ki
 | `doc/driver.rst` | txdrv, cmlmux4 and txbias |
 | `doc/clock.rst` | clkin, dcc and clkbuf |
 | `doc/serialiser.rst` | clkdiv, ser16 and retime |
-| `doc/lane.rst` | The lane bench and its measurements |
-| `doc/logic.rst` | Rules for the logic, which is not built yet |
+| `doc/lane.rst` | The lane bench, the pulse block deck and their measurements |
+| `doc/model.rst` | The link model, the step bound, the onset rows and the model bench |
+| `doc/logic.rst` | The logic: modules, ports, registers, the back channel's message and the training rules |
 | `doc/design_review.rst` | Faults found in the plan and the tests that cover them |
 | `doc/failures/` | One note for each design failure met, with its cause and fix |
