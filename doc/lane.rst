@@ -1,7 +1,7 @@
 Lane bench
 ==========
 
-The lane bench runs the whole transmitter slice on transistors at one corner, from the bench's clocks and the flops' words to the far-end termination, and compares the bits that arrive with those sent. It is the ``lane`` command bench of ``signoff/tunvik.toml`` (``python3 -m tunvik.bench lane``), and its script is ``tunvik/lane.py``. The taps' pulse responses, from which the bench takes its codes, come from a block deck of the driver part alone, which ``tunvik/pulses.py`` runs and which is also the ``pulse`` bench.
+The lane bench runs the whole transmitter slice on transistors at one corner, from the bench's clocks and the flops' words to the far-end termination, and compares the bits that arrive with those sent. It is the ``lane`` command bench of ``signoff/tunvik.toml`` (``python3 -m tunvik.bench lane``). Its script first does what the model bench does at the corner (``tunvik/model_bench.py``, see the model's page): it measures the taps' pulse responses on a block deck of the driver part alone (``tunvik/pulses.py``, also the ``pulse`` bench), builds the link model from them and trains the RTL on it. It then runs the whole lane (``tunvik/lane.py``) with the codes that the RTL found and the payload words that the RTL's gearbox put out, and compares the transistor eye with the model's.
 
 Every run is a plain ngspice deck under ``benches/``. The script writes only the run's stimulus and parameters into a run folder of its own, runs the deck there, and measures what it writes.
 
@@ -58,12 +58,13 @@ In the pulse deck each stream comes from a two-stage buffer sized as the retime 
 Running it
 ----------
 
-A lane run has four kinds of run, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the pulse runs 1 ps (see the run time below).
+A lane run has five steps, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the pulse runs 1 ps (see the run time below).
 
 #. Pulses. The pulse deck runs three times, one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units). Each run starts from ngspice's own operating point with the streams at zero and the first phase levels held, starts the phases at 40 ps, and sends a lone one at bit 20. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
-#. Settle. Beside the pulse runs, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
-#. Codes and the driver's operating point. The far end samples at the largest sample of the main tap's pulse and takes whole UIs from there. ``tunvik.zf`` solves the codes that null cursors −1 and +1 with pre + main + post = 122, rounds them and clamps them as the logic does (post ≤ 48, then pre ≤ min(16, 48 − post), then 80 ≤ main ≤ 128 − pre − post, and null takes the rest). Codes that the channel wants positive are held at 0. With those codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV.
-#. PRBS. With those codes the flops send 32 bits of preamble (the last 32 bits of a PRBS7 period), the 127 bits of PRBS7 from the all-ones seed, and the PRBS7's continuation as flush until the last bit has reached the far end. The run starts from the settle run's logic, the muxes' window gates among it, and from the driver part's operating point for the tails, outputs, bias and driver. The channel's nodes are left to ngspice's initial solution. The run checks its own ``ck1g5`` against the settle run's edges (within 32 ps) and that no word changes within a quarter period of an edge.
+#. Settle. Beside the pulse runs and the training, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
+#. Training. Beside the settle run too, once the pulses are in, the RTL trains on the corner's link model in Icarus with the back channel 4 blocks late, reaches DATA, tracks for 16 blocks and then records 48 cycles of its payload (PRBS7), which the script checks against the PRBS7 recurrence before it goes on (R14). The far end samples at the largest sample of the main tap's pulse and takes whole UIs from there.
+#. Driver's operating point. With the trained codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV.
+#. PRBS. With those codes the flops send the recorded words: 32 bits of preamble, the 127 compared bits, which are one whole period of PRBS7 from wherever the recording began, and the rest as flush until the last bit has reached the far end. The run starts from the settle run's logic, the muxes' window gates among it, and from the driver part's operating point for the tails, outputs, bias and driver. The channel's nodes are left to ngspice's initial solution. The run checks its own ``ck1g5`` against the settle run's edges (within 32 ps) and that no word changes within a quarter period of an edge.
 
 The flops and latches give ngspice no operating point of their own, and a start from zero volts knocks the bias for nanoseconds, which is why the PRBS run starts from held voltages. The failure notes on the start-up, the kit flop, the singular matrix and the ff start give the reasons. ``TUNVIK_LANE_JOBS`` sets how many ngspice runs go side by side (4 by default, the settle run beside the three pulse runs), and ``TUNVIK_LANE_STEP`` the whole-lane runs' maximum step.
 
@@ -101,7 +102,7 @@ Member                                  Meaning
 
 The pre and post pairs are wired inverted, so their responses come out negative on a normal channel, as ``tunvik.zf`` expects. ``measure`` fails when the zeros before the lone one still move, when a tap's pulse is missing or positive against the main one, when a pulse still moves in the run's last cycle, or when the runs end before cursor +20.
 
-``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None)`` runs the lane. ``codes`` is a ``tunvik.zf.Codes``, and without it the lane takes the zero-forcing codes of the block deck's pulses (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, every bit sent (preamble, compared bits and flush), the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
+``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=None)`` runs the lane. ``prepare(netlist, folder, jobs)``, when given, runs beside the settle run and returns the pulses, codes and words, which is how the lane bench trains the RTL first. ``codes`` is a ``tunvik.zf.Codes``, and without it and without ``prepare`` the lane takes the zero-forcing codes of the block deck's pulses (``tunvik.zf`` nulls cursors −1 and +1 with pre + main + post = 122 and clamps as the logic does), which serves design work by hand (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, every bit sent (preamble, compared bits and flush), the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
 
 Figures
 -------
@@ -121,7 +122,11 @@ Figure                     Definition
 ``latency_ui``             from the ``ck1g5`` edge that takes word 0 to the start of bit 0's UI at the far end
 ``pulse_TAP_CURSOR_uv``    each tap's far-end pulse per unit of code at cursors −1, 0 and +1, in µV, from the block deck
 ``cursor_CURSOR_mv``       the far-end cursors that the codes give on those pulses, −1 to +8, in mV
-``cpu_RUN_s``              the CPU seconds of each run
+``training_blocks``        blocks from the start of FFE_TRAIN to DATA in the corner's training
+``model_eye_height_mv``    the link model's eye at the same codes and bits, by the same measurement
+``model_eye_width_ui``     its width
+``model_eye_ratio``        the model's eye height over the transistors'
+``cpu_RUN_s``              the CPU seconds of each run, the training's included
 ``cpu_minutes``            the CPU time of all the runs
 =========================  ============================================================================================
 
@@ -150,18 +155,19 @@ ss      2 ps    63.84 mV    0.8793 UI  532 CPU s, 8.52 ns    lane bench, codes 6
 
 (1) With a PRBS run 0.6 ns longer than now and the pulse deck's earlier phase load (10 fF), which gave the same codes. All runs are ``signoff sim signoff/tunvik.toml lane --corner C`` on the schematic, with ``TUNVIK_LANE_STEP`` set for the comparison. At ff the 2 ps step lost the PRBS run in the clock path (see the failure note on the ff time step), so ff stays at 1 ps.
 
-CPU seconds of each run, from ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1`` with the bench's settings:
+CPU seconds of each run of the lane bench with trained codes, from ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1`` on commit f806c53:
 
 ==============================  ========  ========  ========
 Run                             tt        ss        ff
 ==============================  ========  ========  ========
-settle, 1.92 ns of whole lane   126.1     124.5     217.8
-pulse_pre, block deck           40.6      39.4      47.1
-pulse_main, block deck          39.6      38.8      45.5
-pulse_post, block deck          38.6      38.9      45.5
-driver_op, 5 ns of hold         1.6       2.1       1.6
-prbs, whole lane                586.8     532.0     960.4
-lane in all, CPU minutes        13.9      12.9      22.0
+settle, 1.92 ns of whole lane   133.9     124.3     226.4
+pulse_pre, block deck           46.9      48.8      52.7
+pulse_main, block deck          48.2      47.8      49.8
+pulse_post, block deck          48.1      47.2      50.6
+training, RTL in Icarus         5.3       6.1       5.7
+driver_op, 5 ns of hold         1.9       2.9       1.9
+prbs, whole lane                599.8     559.0     971.0
+lane in all, CPU minutes        14.7      13.9      22.6
 ==============================  ========  ========  ========
 
-The PRBS runs covered 8.49, 8.52 and 8.47 ns at tt, ss and ff, and the ff runs took a 1 ps step. The settle run goes beside the three pulse runs, so a corner takes about 12 minutes of wall at 2 ps and 20 at 1 ps. The whole lane costs about 110 CPU seconds a nanosecond at a 1 ps step and 65 at 2 ps, and the block deck about 16. The first lane (CI run of commit 2cbfdf2) took 36.2 CPU minutes at tt, of which its three whole-lane pulse runs took 917 CPU seconds and the driver's four 25 ns settling transients about 12.
+The PRBS runs covered 8.49, 8.52 and 8.47 ns at tt, ss and ff, and the ff runs took a 1 ps step. The settle run goes beside the three pulse runs and the training, so a corner takes about 12.5 minutes of wall at 2 ps and 20 at 1 ps. The whole lane costs about 110 CPU seconds a nanosecond at a 1 ps step and 65 at 2 ps, and the block deck about 16. The first lane (CI run of commit 2cbfdf2) took 36.2 CPU minutes at tt, of which its three whole-lane pulse runs took 917 CPU seconds and the driver's four 25 ns settling transients about 12.
