@@ -90,6 +90,14 @@ def model_eye(corner, result):
     return eyes.measure(time, volts, transistors.UI, bits, skip=transistors.PREAMBLE)
 
 
+def eye_ratio(estimate, measured):
+    """The model's eye height over the transistors', which needs an open transistor eye."""
+    if not measured.height > 0:
+        raise spice.SimulationError("the transistor eye is closed (%.4g V), so the model has nothing to match"
+                                    % measured.height)
+    return estimate.height / measured.height
+
+
 def lane(header, netlist, folder):
     """The model bench's training, then the whole transistor lane with the trained codes and words."""
     trained = {}
@@ -109,7 +117,7 @@ def lane(header, netlist, folder):
     estimate = model_eye(corner, result)
     spice.figure("model_eye_height_mv", estimate.height * 1e3)
     spice.figure("model_eye_width_ui", estimate.width)
-    spice.figure("model_eye_ratio", estimate.height / result.eye.height)
+    spice.figure("model_eye_ratio", eye_ratio(estimate, result.eye))
     return result, estimate
 
 
