@@ -71,7 +71,7 @@ The lane bench repeats the model bench's block deck and training and then runs t
 
 The settle run and the block deck with the training go side by side, so the lane's wall time at tt is about 12.5 minutes. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step, and `lane-cpu` in the pending list). The model bench takes about 2.7 CPU minutes a corner, the logic bench about 1 CPU minute, and the driver bench 54 CPU seconds at ss (`signoff sim signoff/tunvik.toml driver --corner ss` on commit 2cbfdf2, whose circuits this commit keeps).
 
-CI_TIME_PLACEHOLDER
+A whole `.ci/run` in a fresh clone of commit ed655ea with an empty HOME took 21.6 minutes of wall time on 8 cores, 20.6 of them in `signoff run`, bound by the ff lane. It ended SIGNOFF OPEN with every failing item on the pending list, and its figures equal those of the table above. Its lane benches reported 12.7, 12.5 and 21.0 CPU minutes at tt, ss and ff, and 12.2 for the stretch lane at ss with every wire load doubled (65.8 mV), a little under the runs above, since CPU seconds move with the machine's load.
 
 ## Running it
 
