@@ -48,7 +48,7 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-The lane and model figures come from `signoff sim signoff/tunvik.toml lane --corner C --at wire=1` on commit f806c53 and `signoff sim signoff/tunvik.toml model --corner C` on commit 9c57827, one corner a run, whose circuits, RTL and scripts later commits keep unchanged. The driver and channel figures come from the CI run of commit 2cbfdf2, whose circuits this commit keeps. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The ratios at D = 0 and D = 1 are the same at the three corners because the loop is linear and the bisection makes the same decisions on each corner's scaled matrix.
+The lane and model figures come from `signoff sim signoff/tunvik.toml lane --corner C --at wire=1` on commit f806c53 and `signoff sim signoff/tunvik.toml model --corner C` on commit 9c57827, one corner a run, whose circuits, RTL and scripts later commits keep unchanged. The driver and channel figures come from the CI run of commit 2cbfdf2, whose circuits this commit keeps. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
 
 The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 12 cases with 0 failures: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, and the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case. No output is unknown after reset. Every nominal run's first 64 updates match the onset loop's arithmetic and timing word for word.
 
