@@ -15,7 +15,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from tunvik import model, onset, prbs
+from tunvik import model, onset
 from tunvik.logic_bench import code_error, detectors, prbs7_breaks, trim_residual
 
 # Sequencer states
