@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tunvik import lane, prbs, spice
+from tunvik import lane, prbs, pulses, spice
 from tunvik.spice import SimulationError
 
 UI = lane.UI
@@ -92,10 +92,10 @@ def test_levels_finds_children(tmp_path, monkeypatch):
 def test_node_voltages(tmp_path):
     path = tmp_path / "state.ic"
     path.write_text("* Intermediate Transient Solution\n.ic v(vbn) = 0.343\n.ic v(xdriver.smain) = 0.17\n")
-    assert lane.node_voltages(path) == {"vbn": 0.343, "xdriver.smain": 0.17}
+    assert pulses.node_voltages(path) == {"vbn": 0.343, "xdriver.smain": 0.17}
     path.write_text("* nothing\n")
     with pytest.raises(SimulationError):
-        lane.node_voltages(path)
+        pulses.node_voltages(path)
 
 
 def clock_lane(tmp_path, first_capture):

@@ -23,7 +23,7 @@ def test_clamp_spare_picks_the_worst_in_either_order():
 
 
 def test_cursor_names():
-    assert [model_bench.cursor_name(cursor) for cursor in (-1, 0, 1)] == ["m1", "0", "p1"]
+    assert [model_bench.transistors.cursor_name(cursor) for cursor in (-1, 0, 1)] == ["m1", "0", "p1"]
 
 
 class Height:

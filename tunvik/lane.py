@@ -127,10 +127,6 @@ def solvable(netlist, folder):
 
 # Stimulus
 
-def transient(stop, max_step, start_from_zero=False):
-    return taps.transient(stop, max_step, start_from_zero)
-
-
 def data_sources(words, changes):
     """Complemented word bits into the flops' D, since the flops give QN."""
     lines = ["* flop words"]
@@ -164,11 +160,6 @@ def initial(voltages):
     return [".ic v(%s)=%.9g" % item for item in sorted(voltages.items()) if not item[0].startswith(FREE)]
 
 
-def node_voltages(path):
-    """Node voltages from a file that wrnodev wrote."""
-    return taps.node_voltages(path)
-
-
 # Runs
 
 class Lane:
@@ -198,7 +189,7 @@ class Lane:
         if self.levels is None:
             self.levels = levels(self.netlist, DECK.read_text())
         folder = spice.prepare(self.folder / name, self.header, self.netlist, self.levels)
-        taps.write_stimulus(folder, transient(stop, max_step, start_from_zero) + stimulus, "tunvik/lane.py")
+        taps.write_stimulus(folder, taps.transient(stop, max_step, start_from_zero) + stimulus, "tunvik/lane.py")
         _, seconds = spice.execute(DECK, folder, "lane", stop=stop, outputs=(OUTPUT,))
         self.report(name, seconds, stop)
         data = spice.read_table(folder / OUTPUT)
@@ -232,7 +223,7 @@ class Lane:
             raise SimulationError("settle: ck1g5 periods %s s are not %g s" % (np.diff(edges), WORD))
         self.first_capture = float(edges[0])
 
-        settled = node_voltages(self.folder / "settle" / "state.ic")
+        settled = taps.node_voltages(self.folder / "settle" / "state.ic")
         self.logic = logic_state(settled)
         missing = [name for name in ("p0", "p1", "p2", "p3") if name not in settled]
         if missing:

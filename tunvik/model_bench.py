@@ -29,10 +29,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
-def cursor_name(cursor):
-    return "m%d" % -cursor if cursor < 0 else "p%d" % cursor if cursor > 0 else "0"
-
-
 def clamp_spare(codes):
     """Units between the codes and the nearest clamp that binds them, the smallest of the four."""
     return min(zf.POST_MAX - codes.post, min(zf.PRE_MAX, zf.POST_MAX - codes.post) - codes.pre,
@@ -61,7 +57,7 @@ def report_training(corner):
     spice.figure("training_blocks", corner.training.blocks)
     for tap in zf.TAPS:
         for cursor, value in zip((-1, 0, 1), corner.pulses.cursors(tap, -1, 1)):
-            spice.figure("pulse_%s_%s_uv" % (tap, cursor_name(cursor)), value * 1e6)
+            spice.figure("pulse_%s_%s_uv" % (tap, transistors.cursor_name(cursor)), value * 1e6)
     eigenvalues = np.linalg.eigvals(corner.matrix)
     spice.figure("eigenvalue_max_mv", float(np.max(eigenvalues.real)))
     spice.figure("eigenvalue_min_mv", float(np.min(eigenvalues.real)))
