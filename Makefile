@@ -19,6 +19,20 @@ model pulse driver channel clockpath serial: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Studies outside CI, one signoff sim a run: STUDY_BENCHES narrows them, STUDY_JOBS counts ngspice processes
+STUDY_BENCHES ?=
+STUDY_JOBS ?= 2
+STUDY_OPTIONS = $(if $(STUDY_BENCHES),--bench $(STUDY_BENCHES)) --jobs $(STUDY_JOBS)
+
+.PHONY: crossed wire-study
+
+crossed: setup
+	$(PYTHON) -m tunvik.studies crossed $(STUDY_OPTIONS)
+
+# The lane runs twice here, about 14 CPU minutes each
+wire-study: setup
+	$(PYTHON) -m tunvik.studies wire $(STUDY_OPTIONS)
+
 # The logic bench has no corner
 logic: setup
 	mkdir -p $(PLOTS)
