@@ -2,18 +2,18 @@
 
 * The parameter units is the full-scale unit count of the tap pair that the mux drives (128 for main,
 * 48 for post, 16 for pre). The tail current scales with that pair's gate load, so tau and swing
-* stay the same for every tap. A slice is 25 uA at tt.
+* stay the same for every tap. A slice is about 28 uA at tt, set by txbias for a fixed swing.
 .subckt cmlmux4 d0 d1 d2 d3 db0 db1 db2 db3 p0 p1 p2 p3 vbm outp outn vdd vss params: units=128
 .param slices={nint(2+0.57*units)}
 .param nandfins={max(2, nint(slices/12))}
 .param inverterfins={max(2, nint(slices/6))}
 
-* loads, 0.245 V of single-ended swing
+* loads, about 0.27 V of single-ended swing
 Rloadp vdd outp {9.8k/slices*rfac}
 Rloadn vdd outn {9.8k/slices*rfac}
 
 * tail
-Ntail tail vbm vss vss nmos_lvt l=20n nfin={10*slices}  $ 10 fins a slice as in txbias, saturated down to 0.1 V
+Ntail tail vbm vss vss nmos_lvt l=20n nfin={10*slices}  $ 10 fins a slice as txbias's slice replica
 
 * window gates, CMOS AND of adjacent phases
 * The rising path (NAND pull-down, inverter pull-up) is a third stronger than the falling one, so the

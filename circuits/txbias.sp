@@ -1,4 +1,4 @@
-* txbias: reference mirror for the driver's tail units and the mux tails
+* txbias: reference mirror for the driver's tail units and constant-swing bias for the mux tails
 
 .subckt txbias iref vbn vbm vdd vss
 
@@ -11,24 +11,45 @@ Nreplicaupper replica iref replicamid vss nmos_lvt l=20n nfin=20  $ 20 of the un
 Nreplicalower replicamid iref vss vss nmos_lvt l=20n nfin=20
 Rfilter iref vbn {2k*rfac}
 
-* copy for the mux tails, 25 uA
-Ncopyupper mirror vbn copymid vss nmos_lvt l=20n nfin=9  $ half the replica, less one fin for its higher drain
+* swing reference
+* Half of IREF through a resistor of the mux loads' kind sets the single-ended swing that every mux
+* copies, about 0.27 V at tt.
+Rswing vdd swingref {10.8k*rfac}  $ a tenth over the former 0.245 V, for the off side with low resistors
+Ncopyupper swingref vbn copymid vss nmos_lvt l=20n nfin=9  $ half the replica, less one fin for its higher drain
 Ncopylower copymid vbn vss vss nmos_lvt l=20n nfin=9
-Nmirrorin mirror mirror vdd vdd pmos_lvt l=20n nfin=6  $ 1:1 mirror, 25 uA
-Nmirrorout tailref mirror vdd vdd pmos_lvt l=20n nfin=6
 
-* mux tail reference, 10 fins at 25 uA like one slice of a mux tail
-Rtailshift tailref tailreplica {6.8k*rfac}
-Ntailreplica tailreplica tailref vss vss nmos_lvt l=20n nfin=10
+* mux slice replica
+* One slice of a mux with its data and window switches held on. With slow transistors and low
+* resistors the mux tails need 1.5 times the ss current and leave saturation, so a plain mirror
+* fell 14 % short there. The amplifier below sets vbm until this slice's load drops as much as the
+* reference, which holds the swing wherever the tail device sits.
+Rsliceload vdd slicetop {9.8k*rfac}  $ one slice's share of a mux load
+Nslicedata slicetop vdd slicesource vss nmos_slvt l=20n nfin=2  $ as a data switch, on
+Nslicewindow slicesource vdd slicetail vss nmos_slvt l=20n nfin=2  $ as a window switch, open
+Nslicetail slicetail tailref vss vss nmos_lvt l=20n nfin=10  $ as one slice of a mux tail
+
+* amplifier, 5 uA at tt
+* A load drop short of the reference lifts slicetop, and with it tailref.
+Nsenseslice amplifiermirror slicetop amplifiertail vss nmos_slvt l=20n nfin=4  $ SLVT, inputs sit at 0.38 to 0.47 V
+Nsensereference tailref swingref amplifiertail vss nmos_slvt l=20n nfin=4  $ drives tailref from 0.29 to 0.41 V
+Nmirrorin amplifiermirror amplifiermirror vdd vdd pmos_lvt l=20n nfin=4  $ amplifier load
+Nmirrorout tailref amplifiermirror vdd vdd pmos_lvt l=20n nfin=4
+Namplifierupper amplifiertail vbn amplifiermid vss nmos_lvt l=20n nfin=2  $ stacked like a unit, 5 uA
+Namplifierlower amplifiermid vbn vss vss nmos_lvt l=20n nfin=2
 Rtailfilter tailref vbm {2k*rfac}
 
 * local nets
 Cwreplica replica vss {0.15f*wire*cfac}
 Cwreplicamid replicamid vss {0.15f*wire*cfac}
-Cwmirror mirror vss {0.15f*wire*cfac}
+Cwswingref swingref vss {0.15f*wire*cfac}
 Cwcopymid copymid vss {0.15f*wire*cfac}
+Cwslicetop slicetop vss {0.15f*wire*cfac}
+Cwslicesource slicesource vss {0.15f*wire*cfac}
+Cwslicetail slicetail vss {0.15f*wire*cfac}
+Cwamplifiermirror amplifiermirror vss {0.15f*wire*cfac}
+Cwamplifiertail amplifiertail vss {0.15f*wire*cfac}
+Cwamplifiermid amplifiermid vss {0.15f*wire*cfac}
 Cwtailref tailref vss {0.15f*wire*cfac}
-Cwtailreplica tailreplica vss {0.15f*wire*cfac}
 Cwiref iref vss {0.15f*wire*cfac}
 Cwvbn vbn vss {0.15f*wire*cfac}
 Cwvbm vbm vss {0.15f*wire*cfac}

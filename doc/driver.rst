@@ -1,7 +1,7 @@
 Driver, tap muxes and bias
 ==========================
 
-The line is driven by ``txdrv``, a current-mode driver with four differential pairs (pre, main, post and null) on two shared 50 Ω loads. Each pair gets its tail from a binary-weighted DAC, and the four DACs share 128 units of 70 µA at tt. Three ``cmlmux4`` blocks, one for each cursor, turn the four quarter-rate streams of the retime block into 25 Gb/s CML at the pair gates. ``txbias`` mirrors the host's reference current to the unit cells (``vbn``) and to the mux tails (``vbm``).
+The line is driven by ``txdrv``, a current-mode driver with four differential pairs (pre, main, post and null) on two shared 50 Ω loads. Each pair gets its tail from a binary-weighted DAC, and the four DACs share 128 units of 70 µA at tt. Three ``cmlmux4`` blocks, one for each cursor, turn the four quarter-rate streams of the retime block into 25 Gb/s CML at the pair gates. ``txbias`` mirrors the host's reference current to the unit cells (``vbn``) and biases the mux tails (``vbm``) for a fixed gate swing.
 
 Normal operation
 ----------------
@@ -33,13 +33,25 @@ null pair                        168 fins a side        24 units a side at full 
 unit current source              two LVT of 28 fins     stacked for output resistance, 2.5 µA a fin, knee near 0.12 V
 code switching                   gate of each bit       a switch between ``vbn`` and ``vss`` keeps the current path free
 txbias replica                   two LVT of 20 fins     50 of 70 µA, drain held 0.17 V under the gate by 3.4 kΩ·rfac
-mux slice                        25 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
-mux load                         9.8 kΩ·rfac / slices   0.245 V of single-ended swing
-mux tail                         LVT, 10 fins a slice   stays saturated with the tail node at 0.16 V (ss)
+txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (two LVT of 9 fins), 0.27 V
+txbias slice replica             one mux slice          9.8 kΩ·rfac load, data and window switches on, 10-fin tail
+txbias amplifier                 SLVT pair of 4 fins    5 µA, sets ``vbm`` so the replica's load drops 0.27 V
+mux slice                        28 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
+mux load                         9.8 kΩ·rfac / slices   about 0.27 V of single-ended swing at tt
+mux tail                         LVT, 10 fins a slice   as the replica's tail, so its current holds in or out of saturation
 window and data switches         SLVT, 2 fins a slice   about 0.1 V each at ss
 ===============================  =====================  ===============================================================
 
 The unit current source holds its current against the source node of the pair, which sits at 0.17 V at ss. A switch in the current path took 54 mV there in the first version, which left the source in its knee, 6 % short of current and sensitive to the code. We now switch each bit's gate instead, and the resistor in the replica's diode puts the replica's drain near the pairs' source node, so the mirror ratio holds within 2 % over the corners.
+
+Mux bias
+--------
+
+The gate swing is the mux current times a load that scales with rfac, so the mux current has to follow IREF (1/rfac) through slow and fast devices alike. The first ``txbias`` mirrored half of IREF through a PMOS pair into a 10-fin tail replica whose drain sat 0.17 V under its gate. That held at the locked corners, but with slow transistors and low resistors (ss with rfac = cfac = 0.8) every tail asks for 1.5 times its ss current. The PMOS mirror then fell about 7 % short, and the switches above the tail left its node at 0.116 V against the replica's 0.155 V, so the muxes drew 14 % less than they should and the gate swing fell to 0.427 Vppd (run drivermend-base-ssrclow and one-off DC points of its deck, schematic).
+
+``txbias`` now sets ``vbm`` by constant-swing replica bias. A copy of half of IREF through 10.8 kΩ·rfac gives a swing reference 0.27 V under ``vdd``. A replica of one mux slice (its share of the load, 9.8 kΩ·rfac, a data and a window switch held on and a 10-fin tail) hangs from ``vdd``, and a 5 µA amplifier drives the tail gate until the replica's load drops as much as the reference. The replica has the same switches as a mux leg, so the muxes get the current that the swing needs even where the tail device leaves saturation. At ss with low resistors that happens with the tail node at 0.047 V, and the amplifier lifts ``vbm`` to 0.41 V against 0.31 V at tt (one-off DC points).
+
+The reference is a tenth over the former 0.245 V. With the full current back, a gate swing of 0.49 Vppd still left the main pair's off side at about 4.8 % at that crossing (one-off DC points with ideal tails, ngspice, schematic, not kept as a bench), and the larger swing takes it to 3.75 % (run drivermend-a1-ssrclow). The muxes draw 3.50 mA at tt against 3.28 mA before (runs drivermend-a1-tt and drivermend-base-tt), which raises the driver part's supply current (``txdrv``, the muxes and ``txbias``) by 1.8 %, from 12.53 to 12.75 mA. The DC gate swing of the driver bench now lies between 0.518 Vppd (ss with low resistors) and 0.582 Vppd (ff with high resistors) over the locked and crossed corners (the runs below), against 0.419 to 0.584 Vppd before (drivermend-base-ssrclow and the crossed-corner study's ff-rc-high run). What spread is left comes from the copy of IREF and the amplifier's offset of a few millivolts.
 
 Pair flavour
 ------------
@@ -56,14 +68,14 @@ RVT       700                    5.9 %                0.15 V
 RVT       900                    3.8 %                0.18 V
 ========  =====================  ===================  ==============
 
-We chose RVT at 7 fins a unit (896). It meets the 4 % bound at the smallest gate swing allowed and leaves about 55 mV above the unit cell's knee at ss. The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 2.98 % at the mux's own 0.50 Vppd.
+We chose RVT at 7 fins a unit (896). It meets the 4 % bound at the smallest gate swing allowed and leaves about 55 mV above the unit cell's knee at ss. The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 2.09 % at the mux's own 0.55 Vppd.
 
 The tap muxes
 -------------
 
 Each leg is a data pair on a window switch, and the four window switches share one tail. The window gates are CMOS AND gates of adjacent phases inside the block. Their rising path is a third stronger than the falling one, so the next window opens just before the last one closes. With equal paths the tail starved for a moment at each handover and the gate swing dipped by 10 %. A stronger skew held current in the closing leg and slowed the mux's settling.
 
-The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 8.0 ps at ss, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 12.8 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
+The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 7.4 ps at ss, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 12.2 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
 
 Driver bench
 ------------
@@ -75,37 +87,58 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt`` (and ``ss``, ``ff``):
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/drivermend-a1-tt`` and the same at ``ss`` and ``ff`` (runs drivermend-a1-ss and drivermend-a1-ff):
 
 =========================  =======  =======  =======  ===============================
 Figure                     tt       ss       ff       Target
 =========================  =======  =======  =======  ===============================
-swing_vppd                 0.442    0.378    0.497    at least 0.35 (swing_main)
-deemphasis_db              11.00    10.06    11.29    at least 8 (deemphasis)
-off_side_pct               1.66     2.98     1.56     at most 4 at ss
-off_side_gate_vppd         0.514    0.502    0.530
+swing_vppd                 0.443    0.383    0.497    at least 0.35 (swing_main)
+deemphasis_db              11.06    10.24    11.30    at least 8 (deemphasis)
+off_side_pct               1.43     2.09     1.50     at most 4 at ss
+off_side_gate_vppd         0.549    0.551    0.557
 common_mode_v              0.472    0.444    0.505    about 0.476 at tt
-lowest_level_v             0.362    0.350    0.381    about 0.36 at tt
-gate_swing_vppd            0.534    0.514    0.543    at least 0.45 at ss
-mux_tau_ps                 7.37     7.96     6.83     at most 10
-gate_settling_ps           10.2     12.8     8.2
-source_node_v              0.209    0.175    0.243    above 0.12
-source_node_min_v          0.178    0.157    0.206    above 0.12
-mux_tail_v                 0.206    0.158    0.240
-idd_main_only_ma           9.08     7.35     11.48    128 units, 8.96 at tt
-idd_deemph_ma              9.20     7.52     11.60
-idd_change_pct             1.32     2.37     1.10
-mux_power_mw               2.30     1.78     3.09     1.5 at tt (three muxes)
-driver_power_mw            6.48     5.03     8.57     6.3 at tt
+lowest_level_v             0.362    0.348    0.381    about 0.36 at tt
+gate_swing_vppd            0.567    0.559    0.570    at least 0.45 at ss
+mux_tau_ps                 7.17     7.44     6.76     at most 10
+gate_settling_ps           10.1     12.2     8.1
+source_node_v              0.208    0.174    0.243    above 0.12
+source_node_min_v          0.170    0.147    0.200    above 0.12
+mux_tail_v                 0.187    0.130    0.225
+idd_main_only_ma           9.07     7.33     11.47    128 units, 8.96 at tt
+idd_deemph_ma              9.20     7.51     11.60
+idd_change_pct             1.36     2.51     1.12
+mux_power_mw               2.45     1.95     3.24     1.5 at tt (three muxes)
+driver_power_mw            6.48     5.03     8.58     6.3 at tt
 =========================  =======  =======  =======  ===============================
+
+Against the first bias (runs drivermend-base-tt, -ss and -ff of the same command), the swing row's margin grew at every corner (0.0918, 0.0278 and 0.1467 Vppd before, 0.0934, 0.0326 and 0.1473 now) and so did the de-emphasis row's (3.00, 2.06 and 3.29 dB before, 3.06, 2.24 and 3.30 now). The source node's minimum fell by 6 to 10 mV, since the larger gate swing puts the pairs' crossing lower.
+
+The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 -j 1 --out build/sim/drivermend-a1-ssrclow``, and likewise drivermend-sscold with ``--corner ss --at temp=-20``, drivermend-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and drivermend-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), schematic:
+
+=================  =========  ==========  =========  ==========
+Figure             ss-cold    ff-hot      ss-rc-low  ff-rc-high
+=================  =========  ==========  =========  ==========
+swing_vppd         0.401      0.464       0.412      0.418
+deemphasis_db      10.74      10.85       9.80       10.87
+off_side_pct       0.45       3.26        3.75       1.39
+gate_swing_vppd    0.540      0.584       0.520      0.602
+mux_tau_ps         7.45       6.55        5.41       9.58
+source_node_min_v  0.130      0.152       0.121      0.211
+mux_tail_v         0.168      0.119       0.047      0.280
+idd_change_pct     1.57       2.82        6.35       0.85
+=================  =========  ==========  =========  ==========
+
+With the first bias, ss-rc-low gave 8.81 % off side and 0.427 Vppd of gate swing, and ff-hot 4.04 %.
 
 Open points
 -----------
 
 The swing and de-emphasis rows are met at every corner. The points below are not.
 
-The three muxes draw 2.30 mW at tt against their 1.5 mW budget, and the driver 6.48 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
+The three muxes draw 2.45 mW at tt against their 1.5 mW budget, and the driver 6.48 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The large-signal settling at ss (12.8 ps) is over 10 ps, while the RC meets it. The remaining time is in the window gates' edges.
+The large-signal settling at ss (12.2 ps) is over 10 ps, while the RC meets it. The remaining time is in the window gates' edges.
 
-The supply current moves by 2.4 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it.
+The supply current moves by 2.5 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it. With low resistors at ss the move is 6.3 %.
+
+At ss with low resistors the source node's minimum is 0.121 V, just over the unit's knee of about 0.12 V, and the mux tails run out of saturation on the replica's bias. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
