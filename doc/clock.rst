@@ -1,14 +1,17 @@
 Clock path
 ==========
 
-The bench's 6.25 GHz quadrature clocks enter ``clkin``, whose CMOS receivers give ``i``, ``ib``, ``q`` and ``qb``. One ``dcc`` for I and one for Q set the duty cycle under a 6-bit code, and ``clkbuf`` drives the four quarter-rate phase spines ``p0`` to ``p3`` that the retime flops, the pulse gates of the three ``cmlmux4``, ``clkdiv`` and later the duty detectors take. All three blocks are static CMOS on SLVT devices, except the varactors of the ``dcc``, which are RVT.
+The bench's 6.25 GHz quadrature clocks enter ``clkin``, whose CMOS receivers give ``i``, ``ib``, ``q`` and ``qb``. An ``iqtrim`` in each path delays its clock under a 5-bit code, so that the I/Q skew can be trimmed. One ``dcc`` for I and one for Q then set the duty cycle under a 6-bit code, and ``clkbuf`` drives the four quarter-rate phase spines ``p0`` to ``p3`` that the retime flops, the pulse gates of the three ``cmlmux4``, ``clkdiv`` and later the duty and quadrature detectors take. All four blocks are static CMOS on SLVT devices, with a few exceptions: the varactors of the ``dcc`` are RVT, and the varactors and one PMOS of the ``iqtrim`` are LVT.
 
 =======  ======================  =========  ==========================================================
 Block    Ports                   Direction  Use
 =======  ======================  =========  ==========================================================
 clkin    ckip ckin ckqp ckqn     in         bench clock pins, I and Q pairs
 clkin    i ib q qb               out        CMOS clocks, ``i`` follows ``ckip`` and ``q`` follows ``ckqp``
-dcc      in                      in         ``i`` for the I corrector, ``q`` for the Q corrector
+iqtrim   in                      in         ``i`` for the I trim, ``q`` for the Q trim
+iqtrim   c4 … c0                 in         static CMOS code, MSB first, 31 − q for I and q for Q
+iqtrim   out                     out        delayed clock, same polarity as ``in``
+dcc      in                      in         ``out`` of the I or Q trim
 dcc      c5 … c0                 in         static CMOS code, MSB first, 32 is the middle
 dcc      out outb                out        corrected clock and its complement
 clkbuf   ci cib cq cqb           in         ``out`` and ``outb`` of the I and Q correctors
@@ -40,7 +43,34 @@ Receivers
 
 Each pin has two inverters, 2 fins and then 4 fins a side, so ``i`` follows ``ckip`` and ``ib`` follows ``ckin``. The first stage loads the 50 Ω source with well under 1 fF. A weak pair of cross-coupled 1-fin inverters between the two first-stage outputs of a pair holds the true and complement paths together.
 
-The correctors take only ``i`` and ``q``. Because ``ib`` and ``qb`` must see the same load as ``i`` and ``q`` for the pairs to stay balanced, the bench hangs an inverter of 6+4 fins on each of them, which is about the input of a ``dcc``. The lane must do the same.
+The trims take only ``i`` and ``q``. Because ``ib`` and ``qb`` must see the same load as ``i`` and ``q`` for the pairs to stay balanced, the bench hangs a copy of the trim's first inverter (3 LVT PMOS fins, 2 SLVT NMOS fins) on each of them. The lane must do the same.
+
+I/Q delay trim
+--------------
+
+The ``iqtrim`` delays both edges of its clock by the same amount, and a higher code gives more delay. The I trim gets code 31 − q and the Q trim gets q (``iq_code_i`` and ``iq_code_q`` of the logic). At q = 16 the two paths differ by one step, so the mid-code delays cancel at every corner. Each code of q moves Q against I by two steps of one path, and the skew spans about ±6.5 ps at tt.
+
+The cell is four inverters in a row, from ``in`` through nodes ``a``, ``b`` and ``c`` to ``out``. Node ``a`` falls on the rising edge of ``in`` and node ``b`` on its falling edge. Each of the two nodes carries a bank of NMOS varactors of 1, 2, 4, 8 and 16 fins for bits 0 to 4, with the gate on the node and the source and drain on the inverted code bit ``cn``. With the bit at 1, ``cn`` is low and a channel forms while the node is high, so the node's falling edge has to remove the channel's charge. With the bit at 0 the varactor never inverts and adds only its overlap charge, which is the same at every code. One code step therefore adds one fin to each bank. The rising edge of ``out`` takes its step from bank ``a`` on the falling edge of ``a``, which a 2-fin NMOS drives, and the falling edge of ``out`` from bank ``b``, driven by 3 fins. Each output edge also gets a smaller share from the other bank while that node rises, and the PMOS sizes of the first two stages set this share so that the two edges move alike.
+
+The idea comes from the ``dcc``. A switched varactor on a falling edge driven by an NMOS gives a step that hardly moves over the corners, because at ss the driver is weaker but the varactor also holds less charge. We keep PMOS-driven edges out of the step, since a SLVT PMOS loses more current from ff to ss than the NMOS (2.29 times against 2.00 for one fin at vdd). The varactors are LVT, whose step suits drivers of 2 and 3 fins and moves over the corners about as little as that of RVT. The mean step of one path is 0.208 ps at tt, 0.229 ps at ss and 0.205 ps at ff (see Results).
+
+Stage 3 squares up the slow edge of ``b``, and stage 4 drives the ``dcc`` input, an inverter of 4+4 fins beside a pass gate of 3+3. The code buffers have 1, 1, 2, 4 and 8 fins for bits 0 to 4. Banks ``a`` and ``b`` draw their channel charge at opposite edges, so a buffer never carries the charge of more than twice its own fins at a time. A weaker buffer lets ``cn`` move during the edge and makes the upper bits worth less than their binary weight. Bits 4 and 3 are split into fingers of 4 fins, because the mismatch bench gives each device its own threshold offset, and a single 16-fin device would move each edge's step at the middle carry by 0.2 ps for 20 mV.
+
+=========================  ==========================  ================================================
+Device                     Size                        Reason
+=========================  ==========================  ================================================
+code buffers (``cn``)      1, 1, 2, 4, 8 fins a side   carry the channel charge of one bank at a time
+stage 1 PMOS               3 fins, LVT                 about 2.6 SLVT fins, sets bank ``a``'s share
+                                                       of the falling edge
+stage 1 NMOS               2 fins                      weak, sets the step of the rising edge
+stage 2 PMOS               4 fins                      fast rise of ``b``
+stage 2 NMOS               3 fins                      sets the step of the falling edge, one fin more
+                                                       than stage 1 because ``a``'s edge is slow
+stage 3                    2 fins a side               squares up ``b``
+stage 4                    4 fins a side               drives the ``dcc`` input
+varactors                  LVT, 1 to 16 fins, bits     binary weight, flat step over the corners
+                           4 and 3 as 4-fin fingers
+=========================  ==========================  ================================================
 
 Duty-cycle corrector
 --------------------
@@ -77,43 +107,62 @@ Each phase has two inverters. The first, 10 fins a side, drives the spine driver
 Clock path bench
 ----------------
 
-``signoff sim signoff/tunvik.toml clockpath --corner CORNER`` runs ``python3 -m tunvik.bench clockpath``. It drives ``clkin`` from the clock source above, feeds ``i`` and ``q`` to the two correctors and their outputs to ``clkbuf``, and loads each spine with three inverters of 36+36 fins. That is our estimate of the real loads in their current netlists: the pulse gates of the three muxes take 70 fins of each phase, the retime flops' clock pins 94 to 127 fins, and ``clkdiv`` and a detector input about 30 more. The load inverters run from their own supply, so the power figure counts ``clkin``, both correctors and ``clkbuf``, including the gate charge that ``clkbuf`` puts into the loads. The code pins are driven through 1 kΩ with 5 ps edges. The transients start from zero with ``uic``, because the kit's models make the DC operating point singular at the code buffers, and the first cycles are not measured.
+``signoff sim signoff/tunvik.toml clockpath --corner CORNER`` runs ``python3 -m tunvik.bench clockpath``. It drives ``clkin`` from the clock source above, feeds ``i`` and ``q`` through the two trims to the two correctors and their outputs to ``clkbuf``, and loads each spine with three inverters of 36+36 fins. That is our estimate of the real loads in their current netlists: the pulse gates of the three muxes take 70 fins of each phase, the retime flops' clock pins 94 to 127 fins, and ``clkdiv`` and a detector input about 30 more. The load inverters run from their own supply, so the power figure counts ``clkin``, both trims with the copies of their first stage on ``ib`` and ``qb``, both correctors and ``clkbuf``, including the gate charge that ``clkbuf`` puts into the loads. The code pins of the trims and the correctors are driven through 1 kΩ with 5 ps edges. The transients start from zero with ``uic``, because the kit's models make the DC operating point singular at the code buffers, and the first cycles are not measured.
 
-The first transient holds both codes at 32 for seven cycles and measures the last three. Duty is the high time at vdd/2 over 160 ps. The skew of each phase is the distance of its rising edge from an ideal grid of 40 ps steps placed at the mean of the four edges, and the spacing error is the worst error of the spacing between neighbouring phases, p3 to p0 included. The edge time is the worst 20 to 80 % time of any rising or falling edge of the four spines. ``spine_load_ff`` is the charge into the ``p0`` loads over one rising edge divided by vdd.
+The first transient holds both corrector codes at 32 and q at 16 (the I trim at 15) for seven cycles and measures the last three. Duty is the high time at vdd/2 over 160 ps. The skew of each phase is the distance of its rising edge from an ideal grid of 40 ps steps placed at the mean of the four edges, and the spacing error is the worst error of the spacing between neighbouring phases, p3 to p0 included. The edge time is the worst 20 to 80 % time of any rising or falling edge of the four spines. ``spine_load_ff`` is the charge into the ``p0`` loads over one rising edge divided by vdd. ``iq_skew_mid_ps`` is the I/Q skew at the pair crossings, taken as the crossing of ``p1`` against ``p3`` less the crossing of ``p0`` against ``p2``, less 40 ps, and averaged over the rising and the falling crossings, so a late Q is positive. ``iqtrim_edge_2080_ps`` is the worst 20 to 80 % time of the two trims' outputs. The run also gives the delay from the source edge to the I pair crossing and to the rising crossing of the I trim's output, which the sweeps use to place their windows and codes.
 
-The second transient sweeps the codes. The I corrector steps from 0 to 32 while the Q corrector steps from 31 to 63, and each code is held for two cycles because a code change disturbs the cycle it lands in. The duty of each code is read on ``p0`` or ``p1`` in the second cycle. Codes 31 and 32 are read on both and averaged, and ``dcc_codes.txt`` in the run folder keeps the whole table. The bench takes about 2.6 CPU minutes a corner.
+The second transient sweeps the corrector codes with q at 16. The I corrector steps from 0 to 32 while the Q corrector steps from 31 to 63, and each code is held for two cycles because a code change disturbs the cycle it lands in. The duty of each code is read on ``p0`` or ``p1`` in the second cycle, in a window that opens a quarter period ahead of the cycle's pair crossing. Codes 31 and 32 are read on both and averaged, and ``dcc_codes.txt`` in the run folder keeps the whole table. A corrector's code must move in the quiet gap between the reset of one cycle and the set of the next, which is only about 25 ps wide at ss. The gap follows the corrector's input, which the trim delays by 16 to 34 ps, so the codes move 27 ps ahead of the rising crossing of the trim's output as found in the first transient. That is where an 8 ps lead on the source edge put them before the trim was added.
+
+The third transient holds both corrector codes at 32 and steps q from 0 to 31, again two cycles a code, and reads the I/Q skew as above in the second cycle of each code. At ss the first cycle after a change reads up to 0.013 ps away from the second. A trim's code moves 12 ps before its own path's source edge, after the trim has passed the falling edge of its input and before the next rising edge arrives. ``iq_step_max_ps`` is the largest step of the skew between neighbouring codes and ``iq_step_mean_ps`` the mean step, so one path's mean step is half of it. ``iq_duty_shift_pct`` is the largest distance over the sweep of the duty of ``p0`` or ``p1`` from its value at q = 16. ``iq_codes.txt`` keeps the skew and both duties for every code.
 
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml clockpath --corner tt`` (and ``ss``, ``ff``):
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml clockpath --corner tt --out build/sim/iqtrim-clockpath-tt`` (and ``ss``, ``ff`` into ``iqtrim-clockpath-ss`` and ``iqtrim-clockpath-ff``):
 
 ======================  =======  =======  =======  ========================================
 Figure                  tt       ss       ff       Target
 ======================  =======  =======  =======  ========================================
-duty_p0_pct             50.28    50.17    50.30    50 at code 32
-duty_p1_pct             50.28    50.17    50.30    50 at code 32
-duty_p2_pct             49.72    49.72    49.76    50 at code 32
-duty_p3_pct             49.72    49.72    49.76    50 at code 32
-skew_ps                 0.22     0.18     0.22     at most 2
-spacing_error_ps        0.44     0.36     0.44
+duty_p0_pct             50.29    50.82    50.02    50 at code 32
+duty_p1_pct             50.29    50.83    50.02    50 at code 32
+duty_p2_pct             49.71    49.07    50.04    50 at code 32
+duty_p3_pct             49.71    49.07    50.05    50 at code 32
+skew_ps                 0.34     0.82     0.11     at most 2
+spacing_error_ps        0.67     1.63     0.21
 edge_2080_ps            9.7      13.3     7.7      under 15 at ss
-power_mw                0.45     0.39     0.56     2.0 at tt
+power_mw                0.48     0.42     0.59     2.0 at tt
 spine_load_ff           13.4     11.8     15.8     13 at tt (estimate)
-dcc_duty_code0_pct      41.27    40.45    41.36    at most 42 (code 32 less 8)
-dcc_duty_code32_pct     50.28    50.17    50.30
-dcc_duty_code63_pct     58.77    59.20    58.81    at least 58 (code 32 plus 8)
-dcc_step_max_pct        0.32     0.35     0.30     at most 0.4
+iq_skew_mid_ps          0.21     0.23     0.20     within ±0.5
+iqtrim_edge_2080_ps     6.2      8.5      5.0
+dcc_duty_code0_pct      41.28    41.10    41.08    at most 42 (code 32 less 8)
+dcc_duty_code32_pct     50.29    50.82    50.02
+dcc_duty_code63_pct     58.78    59.85    58.52    at least 58 (code 32 plus 8)
+dcc_step_max_pct        0.32     0.36     0.30     at most 0.4
+iq_skew_code0_ps        −6.46    −7.11    −6.37    −6 or lower
+iq_skew_code31_ps       6.46     7.11     6.37     6 or higher
+iq_step_max_ps          0.426    0.469    0.433    at most 0.5
+iq_step_mean_ps         0.417    0.459    0.411    0.388 to 0.5 (one path 0.194 to 0.25)
+iq_duty_shift_pct       0.12     0.05     0.18     as small as we can
 ======================  =======  =======  =======  ========================================
 
-The code range runs from −9.0 % to +8.5 % around code 32 at tt, and from −8.9 % to +8.5 % at ff, where it is smallest. The largest steps are those where many bits change. At ss the largest is from code 31 to 32 (0.35 %), followed by 39 to 40, 23 to 24 and 15 to 16, against a mean step of 0.30 %, so the upper banks count slightly more than their binary weight.
+One path's mean step is 0.208 ps at tt, 0.229 ps at ss and 0.205 ps at ff, so the step moves by 12 % over the corners. The least margins are at ff for the mean step (6 % over 0.194 ps) and at ss for the largest step of the skew (6 % under 0.5 ps). The steps of the skew run from 0.407 to 0.426 ps at tt, 0.448 to 0.469 ps at ss and 0.392 to 0.433 ps at ff. They alternate a little with bit 0, whose buffer has as many fins as its banks, and the carry at q = 15 to 16, where both trims change every bit, is no larger than the rest. Over the whole code the duty of ``p0`` and ``p1`` moves by at most 0.18 % (ff), because the two edges of each trim move alike.
+
+The trims themselves add 20 to 27 ps of delay at tt, 27 to 34 ps at ss and 16 to 23 ps at ff to each path (scratch runs of one trim between ``clkin`` and a ``dcc``, schematic, not kept), which cancels between I and Q. They also move the duty at code 32, from 50.17 % to 50.82 % at ss, from 50.28 % to 50.29 % at tt and from 50.30 % to 50.02 % at ff, against the bench without them. The correctors take this out. The two trims and the copies of their first stage on ``ib`` and ``qb`` add 0.03 mW at tt (0.45 mW before), and the trims' outputs have edges of 8.5 ps at ss, sharper than the 13.3 ps of the spines.
+
+The corrector's code range runs from −9.0 % to +8.5 % around code 32 at tt, from −9.7 % to +9.0 % at ss, and from −8.9 % to +8.5 % at ff, where it is smallest. The largest steps are those where many bits change. At ss the largest is from code 31 to 32 (0.36 %), followed by 39 to 40, 23 to 24 and 47 to 48, against a mean step of 0.30 %, so the upper banks count slightly more than their binary weight.
 
 Mismatch
 --------
 
-These benches have no mismatch. The clock bench with its 16 seeds comes later, and we expect the following from the design. The correctors' slow nodes set most of the error. A 20 mV offset on the reading inverter of a node whose edge takes about 35 ps moves that edge by roughly 1 ps, and the driver's current mismatch moves it by a few per cent of its 30 to 40 ps delay. We therefore expect a duty spread of about 1.5 to 2 % (one sigma) at ss before correction, well inside the ±8 % range, and an I/Q skew of about 1.5 ps, which no loop corrects and which sits against the 3 ps budget in the Tunvik architecture (section Budgets). The spine drivers add little, because their four fingers average the offset and their input edges are sharp. After correction the duty error left at the spines is set by the step (±0.2 %) and by the detector.
+These benches have no mismatch. The clock bench runs 16 seeds at ss with an offset on every device of ``clkin``, the trims, the correctors and ``clkbuf``, and we expect the following from the design. The correctors' slow nodes set most of the duty error. A 20 mV offset on the reading inverter of a node whose edge takes about 35 ps moves that edge by roughly 1 ps, and the driver's current mismatch moves it by a few per cent of its 30 to 40 ps delay. We therefore expect a duty spread of about 1.5 to 2 % (one sigma) at ss before correction, well inside the ±8 % range. The trims add to it, since an offset on one of their weak NMOS moves one edge only. In scratch runs of one trim at code 16 at ss (schematic, not kept), 20 mV on the first stage's NMOS moved the rising edge of ``out`` by 0.53 ps, and on the second stage's NMOS the falling edge by 0.64 ps.
+
+The I/Q skew from mismatch, about 2.6 ps (one sigma) in the Tunvik architecture (section Budgets), is now trimmed. The quadrature detector sets q in the IQ_TRIM step after DCC_LOCK, and the trims span at least ±6.4 ps of skew (at ff), which is 2.4 sigma. The trims' own offsets add to the skew before trimming and are taken out with the rest, and after trimming the skew left is set by half a step (about 0.23 ps at ss) and by the detector.
+
+Mismatch also moves the steps. In the same scratch runs, a 20 mV offset on both 16-fin banks, each a single device, moved the step of each edge at their carry by 0.2 ps, which is why bits 4 and 3 are now 4-fin fingers. With them, one finger's offset moves that bit's weight by about 0.05 ps, and we expect the step of the skew at q = 15 to 16, where both trims cross their largest carry, to spread by about 0.15 ps (one sigma) around 0.46 ps at ss. The worst of 16 seeds may then see about 0.8 ps there, which adds to the skew left after trimming but stays far inside the 3 ps budget. The spine drivers add little, because their four fingers average the offset and their input edges are sharp. After correction the duty error left at the spines is set by the step (±0.2 %) and by the detector.
 
 Open points
 -----------
 
-Every figure above meets its target at every corner. The spine loads are estimates until retime, the muxes and the detectors sit in this bench, and the lane will show the real ones. The step at ss is 0.35 %, 12 % under its bound, and the mismatch bench will show how much of that the upper banks' mismatch takes.
+Every figure above meets its target at every corner. The spine loads are estimates until retime, the muxes and the detectors sit in this bench, and the lane will show the real ones. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The mismatch bench will show how much of those margins the upper banks' offsets take.
+
+The bench now costs 10.3 CPU minutes at tt, 10.6 at ss and 12.1 at ff. These runs shared the machine with other work and with one more run each, and the bench without the trims took 4.5 minutes at tt under the same conditions (2.6 minutes on a quieter machine earlier). At tt the three transients took 0.5, 4.6 and 5.2 minutes of wall time, so the third costs about as much as the second, and the trims add about a tenth to each. This is more than a block bench should take. Reading the first cycle of each code instead of the second would halve the third transient, at the cost of errors of up to 0.013 ps in the skew at ss.

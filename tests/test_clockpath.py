@@ -174,3 +174,104 @@ def test_bench_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SimulationError):
         bench.main()
+
+
+def quadrature(skew_rise_ps=0.0, skew_fall_ps=0.0, start=20.0):
+    """Four phases whose pair crossings put Q late by the given amounts on rising and falling crossings."""
+    time, p0 = clock(50.0, delay=start * PS, cycles=5)
+    q_duty = (80.0 + skew_fall_ps - skew_rise_ps) / 160 * 100
+    _, p1 = clock(q_duty, delay=(start + 40 + skew_rise_ps) * PS, cycles=5)
+    return time, [p0, p1, 1 - p0, 1 - p1]
+
+
+def test_pair_crossings_of_complements():
+    time, phases = quadrature()
+    rising = bench.pair_crossings(time, phases[0], phases[2], 1)
+    falling = bench.pair_crossings(time, phases[0], phases[2], -1)
+    assert rising[:2] == pytest.approx([20 * PS, 180 * PS], abs=1e-3 * PS)
+    assert falling[:2] == pytest.approx([100 * PS, 260 * PS], abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("skew", [1.5, -2.5])
+def test_iq_skew_sign_and_size(skew):
+    time, phases = quadrature(skew, skew)
+    assert bench.iq_skew(time, *phases, 150 * PS, 470 * PS) == pytest.approx(skew * PS, abs=1e-3 * PS)
+
+
+def test_iq_skew_averages_rising_and_falling_crossings():
+    time, phases = quadrature(3.0, 1.0)
+    assert bench.iq_skew(time, *phases, 150 * PS, 470 * PS) == pytest.approx(2.0 * PS, abs=1e-3 * PS)
+    time, phases = quadrature(1.0, 3.0)
+    assert bench.iq_skew(time, *phases, 150 * PS, 470 * PS) == pytest.approx(2.0 * PS, abs=1e-3 * PS)
+
+
+def test_iq_skew_is_q_against_i():
+    time, phases = quadrature(2.0, 2.0)
+    rotated = [phases[1], phases[2], phases[3], phases[0]]
+    # rotated by one phase, p2 follows p1 by a quarter period less the skew
+    assert bench.iq_skew(time, *rotated, 150 * PS, 470 * PS) == pytest.approx(-2.0 * PS, abs=1e-3 * PS)
+
+
+def test_iq_skew_fails_without_crossings():
+    time, phases = quadrature()
+    with pytest.raises(ValueError):
+        bench.iq_skew(time, *phases, 30 * PS, 90 * PS)
+    flat = np.full_like(time, 0.5)
+    with pytest.raises(ValueError):
+        bench.iq_skew(time, phases[0], flat, phases[2], flat, 150 * PS, 470 * PS)
+    garbled = phases[1].copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        bench.iq_skew(time, phases[0], garbled, phases[2], phases[3], 150 * PS, 470 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_code_steps_of_the_iq_sweep(sign):
+    codes = np.arange(32)
+    skews = -6.5 + 0.42 * codes
+    skews[16:] += sign * 0.9
+    table, largest = bench.code_steps(codes, skews, 32)
+    assert table == pytest.approx(skews)
+    assert largest == pytest.approx(abs(0.42 + sign * 0.9))
+    with pytest.raises(ValueError):
+        bench.code_steps(codes[:-1], skews[:-1], 32)
+
+
+@pytest.mark.parametrize("values, expected", [([50.1, 50.0, 49.7], 0.3), ([49.9, 50.0, 50.2], 0.2)])
+def test_largest_shift_in_both_directions(values, expected):
+    assert bench.largest_shift(values, 1) == pytest.approx(expected)
+
+
+def test_largest_shift_fails_on_garbled_values():
+    with pytest.raises(ValueError):
+        bench.largest_shift([50.0, np.nan], 0)
+    with pytest.raises(ValueError):
+        bench.largest_shift([], 0)
+
+
+def test_iq_code_bits_and_sources():
+    assert bench._bits(16, 5) == [1, 0, 0, 0, 0]
+    assert bench._bits(15, 5) == [0, 1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        bench._bits(32, 5)
+    lines = bench._code_sources("iqq", [15, 15, 16], 20 * PS, 5, 12 * PS)
+    assert [line.split()[0] for line in lines if line.startswith("V")] == ["Viqq4", "Viqq3", "Viqq2", "Viqq1", "Viqq0"]
+    msb = [line for line in lines if line.startswith("Viqq4 ")][0]
+    assert "325.5p" in msb and "330.5p" in msb
+
+
+def test_deck_gives_i_the_complement_code(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist.write_text("* cells\n")
+    text = bench.deck(header, netlist, [32, 32], [32, 32], 320 * PS, "out.txt", iq=[16, 16])
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("Viq")}
+    assert "{vdd}" in sources["Viqq4"] and all("{vdd}" not in sources["Viqq%d" % bit] for bit in range(4))
+    assert "{vdd}" not in sources["Viqi4"] and all("{vdd}" in sources["Viqi%d" % bit] for bit in range(4))
+    assert "Xiqtrimi i iqi4 iqi3 iqi2 iqi1 iqi0 ti vdd 0 iqtrim" in text
+    assert "Xdcci ti " in text and "Xdccq tq " in text
+
+
+def test_cycle_start_sits_a_quarter_period_ahead():
+    assert bench.cycle_start(20 * PS, 3, 90 * PS) == pytest.approx((20 + 480 + 90 - 40) * PS)
