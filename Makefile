@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/tunvik.toml
 PLOTS = build/plots
 
-.PHONY: setup lane model logic pulse driver channel clockpath serial rtl test unit signoff clean
+.PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector rtl test unit signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
@@ -15,9 +15,21 @@ lane: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
 
-model pulse driver channel clockpath serial: setup
+model pulse driver channel clockpath serial detector: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The clock bench: 16 mismatch seeds at ss, side by side
+CLOCK_RUN = build/sim/clock
+clock: setup
+	signoff sim $(CONFIG) clock --corner ss --out $(CLOCK_RUN)
+
+# R9: the lane at ss whose iqtrim, dcc and clkbuf carry the offsets and codes of the clock run's
+# seed with the narrowest window. It reuses the clock run when there is one.
+lane-worst-seed: setup
+	test -n "$$(find $(CLOCK_RUN) -name summary.json 2>/dev/null)" || $(MAKE) --no-print-directory clock
+	record=$$($(PYTHON) -m tunvik.clock_bench narrowest $(CLOCK_RUN)) && \
+	TUNVIK_CLOCK_SEED=$$record signoff sim $(CONFIG) lane --corner ss --at wire=1 --out build/sim/lane-worst-seed
 
 # Studies outside CI, one signoff sim a run: STUDY_BENCHES narrows them, STUDY_JOBS counts ngspice processes
 STUDY_BENCHES ?=

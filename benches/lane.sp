@@ -1,16 +1,17 @@
 * Tunvik lane: the whole transistor slice from the bench clocks and the flop words to the far end
 
-* Run from a run folder, which holds the corner, the cells (with retime, ser16 and clkdiv) and the
-* run's stimulus. The stimulus sets the codes, the flop words, the initial state and the transient's
-* stop, step and start.
+* Run from a run folder, which holds the corner, the cells (with retime, ser16, clkdiv, dcdet and
+* qdet), the clock path's placed copies and the run's stimulus. The stimulus sets the codes, the
+* clock path's codes and trims, the flop words, the initial state and the transient's stop, step
+* and start.
 .include corner.spice
 .include cells.spice
+.include seed.spice
 .include stimulus.spice
 
 * supplies: the IP's blocks, and the kit flops with the bench drivers
 Vip vddip 0 {vdd}
 Vbench vddb 0 {vdd}
-Vone one 0 {vdd}
 
 * bench clocks, 6.25 GHz in quadrature, rail to rail, each pin behind 50 ohm
 Vckip ckip_source 0 PULSE(0 {vdd} 0p 15p 15p 65p 160p)
@@ -26,19 +27,24 @@ Rckqn ckqn_source ckqn 50
 Vrstn rstn_source 0 PWL(0 0 200p 0 215p {vdd})
 Rrstn rstn_source rstn 50
 
-* clock path, both dcc at code 32
-Xclkin ckip ckin ckqp ckqn clki clkib clkq clkqb vddip 0 clkin
-Xdcci clki one 0 0 0 0 0 dcci dccib vddip 0 dcc
-Xdccq clkq one 0 0 0 0 0 dccq dccqb vddip 0 dcc
+* clock path, with the codes and trims that the stimulus holds
+* The blocks are placed through seed.spice's copies, which carry a seed's device offsets in the
+* lane with the clock bench's worst seed and only place the cells otherwise.
+Xclkin ckip ckin ckqp ckqn clki clkib clkq clkqb vddip 0 clkin_seed
+Xiqtrimi clki iqi4 iqi3 iqi2 iqi1 iqi0 trimmedi vddip 0 iqtrim_i_seed
+Xiqtrimq clkq iqq4 iqq3 iqq2 iqq1 iqq0 trimmedq vddip 0 iqtrim_q_seed
+Xdcci trimmedi dcci5 dcci4 dcci3 dcci2 dcci1 dcci0 dcci dccib vddip 0 dcc_i_seed
+Xdccq trimmedq dccq5 dccq4 dccq3 dccq2 dccq1 dccq0 dccq dccqb vddip 0 dcc_q_seed
 
-* ib and qb carry a copy of a dcc input, as the clock path asks, so each pair stays balanced
-Nloadibp ibload clkib vddb vddb pmos_slvt l=20n nfin=6
-Nloadibn ibload clkib 0 0 nmos_slvt l=20n nfin=4
-Cloadib ibload 0 {0.15f*wire*cfac}
-Nloadqbp qbload clkqb vddb vddb pmos_slvt l=20n nfin=6
-Nloadqbn qbload clkqb 0 0 nmos_slvt l=20n nfin=4
-Cloadqb qbload 0 {0.15f*wire*cfac}
-Xclkbuf dcci dccib dccq dccqb p0 p1 p2 p3 vddip 0 clkbuf
+* ib and qb carry a copy of an iqtrim, as the clock path asks, so each pair stays balanced
+Xloadib clkib 0 0 0 0 0 ibload vddb 0 iqtrim
+Xloadqb clkqb 0 0 0 0 0 qbload vddb 0 iqtrim
+Xclkbuf dcci dccib dccq dccqb p0 p1 p2 p3 vddip 0 clkbuf_seed
+
+* detectors, idle with their comparators' sclk low
+Xdcdeti p0 p2 trimi4 trimi3 trimi2 trimi1 trimi0 shorti sclk deci vddip 0 dcdet_i_seed
+Xdcdetq p1 p3 trimq4 trimq3 trimq2 trimq1 trimq0 shortq sclk decq vddip 0 dcdet_q_seed
+Xqdet p0 p1 p2 p3 trimiq4 trimiq3 trimiq2 trimiq1 trimiq0 shortiq sclk deciq vddip 0 qdet_seed
 Xclkdiv p0 rstn ck3g ck1g5 ck781 vddip 0 clkdiv
 
 * the logic's first register stands for ck781's load

@@ -151,14 +151,69 @@ The trims themselves add 20 to 27 ps of delay at tt, 27 to 34 ps at ss and 16 to
 
 The corrector's code range runs from −9.0 % to +8.5 % around code 32 at tt, from −9.7 % to +9.0 % at ss, and from −8.9 % to +8.5 % at ff, where it is smallest. The largest steps are those where many bits change. At ss the largest is from code 31 to 32 (0.36 %), followed by 39 to 40, 23 to 24 and 47 to 48, against a mean step of 0.30 %, so the upper banks count slightly more than their binary weight.
 
-Mismatch
---------
+Clock bench
+-----------
 
-These benches have no mismatch. The clock bench runs 16 seeds at ss with an offset on every device of ``clkin``, the trims, the correctors and ``clkbuf``, and we expect the following from the design. The correctors' slow nodes set most of the duty error. A 20 mV offset on the reading inverter of a node whose edge takes about 35 ps moves that edge by roughly 1 ps, and the driver's current mismatch moves it by a few per cent of its 30 to 40 ps delay. We therefore expect a duty spread of about 1.5 to 2 % (one sigma) at ss before correction, well inside the ±8 % range. The trims add to it, since an offset on one of their weak NMOS moves one edge only. In scratch runs of one trim at code 16 at ss (schematic, not kept), 20 mV on the first stage's NMOS moved the rising edge of ``out`` by 0.53 ps, and on the second stage's NMOS the falling edge by 0.64 ps.
+The clock bench closes the duty and I/Q loops around the clock path with device mismatch, at ss, where delays and so timing offsets are largest. ``signoff sim signoff/tunvik.toml clock --corner ss`` (or ``make clock``) runs ``python3 -m tunvik.bench clock``, and ``signoff run`` holds its worst duty error to the specification's 2 % and its seed count to 16.
 
-The I/Q skew from mismatch, about 2.6 ps (one sigma) in the Tunvik architecture (section Budgets), is now trimmed. The quadrature detector sets q in the IQ_TRIM step after DCC_LOCK, and the trims span at least ±6.4 ps of skew (at ff), which is 2.4 sigma. The trims' own offsets add to the skew before trimming and are taken out with the rest, and after trimming the skew left is set by half a step (about 0.23 ps at ss) and by the detector.
+Each of 16 fixed seeds gives every device of ``clkin``, both ``iqtrim``, both ``dcc``, ``clkbuf``, both ``dcdet``, ``qdet`` and their three comparators its own threshold offset, drawn with 20 mV sigma and written as ``delvtrand`` on the device. Every placed block gets its own renamed copy of its cell (``tunvik/mismatch.py``), and a copy's offsets depend only on the seed and the copy's name. The deck is ``benches/clock.sp``: the bench clocks through 50 Ω, the whole clock path, the three detectors on the spines and the same estimated spine loads as the clock path bench. The seeds run side by side, and each takes these steps.
 
-Mismatch also moves the steps. In the same scratch runs, a 20 mV offset on both 16-fin banks, each a single device, moved the step of each edge at their carry by 0.2 ps, which is why bits 4 and 3 are now 4-fin fingers. With them, one finger's offset moves that bit's weight by about 0.05 ps, and we expect the step of the skew at q = 15 to 16, where both trims cross their largest carry, to spread by about 0.15 ps (one sigma) around 0.46 ps at ss. The worst of 16 seeds may then see about 0.8 ps there, which adds to the skew left after trimming but stays far inside the 3 ps budget. The spine drivers add little, because their four fingers average the offset and their input edges are sharp. After correction the duty error left at the spines is set by the step (±0.2 %) and by the detector.
+1. The comparators alone (``benches/comparator_trim.sp``), inputs shorted at mid-rail behind the detector's capacitors, step through all 32 trim codes with one sclk pulse a code. This gives each comparator's decision at every trim.
+2. One run of the clock path holds the correctors at codes 16, 32 and 48 (q at 16), three cycles a code, and reads the second cycle of each: the duty of each pair, the skew, and each detector's input, the mean of the gate output into ``inp`` less that into ``inn`` over a whole cycle. The first cycle after a code change is disturbed, and a measured cycle's gate outputs reach into the next cycle, hence three cycles.
+3. The RTL's ``dcc_loop`` (the real module, in Icarus through cocotb, ``benches/clock/``) trims the comparators on their tables and then searches both corrector codes by SAR and four tracking steps, with each comparator deciding on the curve through the three points. The comparator's threshold at a trim is taken as zero half a code below the first code that decides 1, moving by the mean trim step at ss, 1.975 mV, from the detector bench.
+4. One run at the final corrector codes steps q through 4, 16 and 28 and reads qdet's input, and a second loop run adds the I/Q search on that curve.
+5. One more run holds the final codes, starts every RC node at the mean of its own gate output at those codes (interpolated over q), measures the true duty of each pair at the pulse-gate inputs, the four window widths, each phase's single-ended duty at mid-rail, the overlap and the I/Q skew, and then clocks the three comparators once.
+
+The duty of a pair is taken at the crossings of ``p0`` against ``p2`` (and ``p1`` against ``p3``), which set the boundaries between the windows. Window 0 runs from Q's rising crossing to I's falling crossing, and so on round the cycle. The overlap of a pair is the pulse width that its two phases share beyond a half period each, which widens every window alike. The comparators leave the sweep runs, which read only the gate outputs, and sit in the trim and verifying runs. The sweeps use a 2 ps step: on seed 1 against 1 ps the detector inputs moved by at most 0.5 mV and the final codes were the same. The trim run uses 5 ps, which on seed 1 gave the same trip codes as 2 ps.
+
+The last decision checks the comparator's model against the transistors on the input that each comparator really saw. That input is not quite the gate outputs' mean, because the run starts from zero and the gate outputs pull the RC nodes for the first cycles, by up to about 4 mV (``rc_start_error_mv``).
+
+Results
+~~~~~~~
+
+Schematic, from ``signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock`` (16 seeds, 20 mV sigma). That run compared the last decisions with the gate outputs' means rather than with the comparators' own inputs, which gave 7 disagreements in 48; the bench now makes the comparison described above, and one seed rerun that way (seed 4) agreed in all three.
+
+=====================  ============  ==========================================================
+Figure                 Value         Target
+=====================  ============  ==========================================================
+dcd_pct                0.74          at most 2 (the specification's row, worst of the seeds)
+seeds                  16            at least 16
+skew_max_ps            0.58          at most 3 (design review R16)
+window_min_ps          39.08         40 less the eye-width budget's share
+window_max_ps          41.02
+overlap_max_ps         1.47
+cpu_minutes            51.1          30 in the plan (see below)
+=====================  ============  ==========================================================
+
+=====  ===========  ============  ======  ======  =======  ==========================  ==========================
+Seed   Codes I, Q   q             Duty I  Duty Q  Skew ps  Windows ps                  Single-ended duty %
+=====  ===========  ============  ======  ======  =======  ==========================  ==========================
+1      34, 29       16            49.90   49.55   +0.02    39.5 39.7 40.4 40.3         50.02 49.27 50.20 50.05
+2      27, 31       9             49.70   50.67   −0.07    40.4 40.7 39.8 39.1         49.84 50.57 50.57 49.42
+3      25, 22       14            49.26   49.80   +0.16    39.1 40.6 40.6 39.7         49.80 49.82 51.04 50.16
+4      24, 30       23            50.10   49.69   +0.23    39.6 39.9 39.9 40.6         50.06 49.42 49.84 50.09
+5      29, 30       12            49.78   50.01   −0.36    40.2 39.8 40.5 39.5         49.56 50.00 49.96 50.12
+6      29, 39       10            50.16   50.05   −0.23    40.4 39.7 40.1 39.9         49.57 49.66 49.23 49.54
+7      31, 14       13            50.18   50.14   −0.58    40.8 39.4 40.3 39.4         49.41 49.69 49.08 49.53
+8      34, 26       13            50.26   50.15   +0.32    40.0 40.2 39.4 40.4         50.20 49.21 49.96 48.95
+9      28, 28       10            50.02   49.77   −0.02    39.8 39.8 40.2 40.2         49.78 49.42 49.80 49.88
+10     30, 23       7             49.72   49.63   −0.49    40.0 39.4 41.0 39.6         50.12 49.20 50.51 49.88
+11     29, 32       14            49.71   49.60   +0.11    39.3 40.0 40.4 40.2         49.32 49.36 49.87 50.13
+12     31, 36       17            50.46   50.04   −0.09    40.5 39.6 39.7 40.2         50.87 49.86 49.97 49.82
+13     20, 26       22            50.06   50.05   +0.44    39.6 40.4 39.5 40.5         49.64 49.89 49.56 49.81
+14     35, 31       16            49.84   50.00   +0.55    39.3 40.7 39.6 40.4         49.88 49.68 50.33 49.58
+15     29, 24       16            49.93   49.95   +0.01    39.9 40.0 40.1 40.0         49.51 49.77 49.64 49.92
+16     33, 29       13            49.89   49.80   −0.23    40.0 39.7 40.5 39.8         50.11 49.59 50.22 49.98
+=====  ===========  ============  ======  ======  =======  ==========================  ==========================
+
+The corrector codes spread from 14 to 39, so mismatch moves the duty before correction by up to about 5.5 % (18 codes of 0.3 %), inside the ±8 % range. After correction the worst pair is 0.74 % from 50 %, in seed 3, about two corrector steps. Half a step comes from the search, which ends on the last code whose decision was 0, and the rest from the detectors: the copies' own mismatch and the comparator's residual, which the trim leaves at half a code (1 mV, 0.07 % of duty) in every seed. The I/Q search leaves at most 0.58 ps of skew, a sixth of the budget. The windows stay within 0.92 ps of 40 ps.
+
+The plan allowed 30 CPU minutes for the 16 seeds. Seed 1 alone took 152 CPU seconds with the machine half loaded (about 40 minutes for 16) and seed 4 121 seconds, while the whole run above took 51 CPU minutes beside three other benches. The trim run is the largest share (35 to 50 CPU seconds a seed), then the two sweeps and the verifying run (25 to 37 each).
+
+R9: the lane with the worst seed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lane-worst-seed`` runs the lane at ss with the offsets of the seed whose narrowest window is narrowest (seed 3, 39.08 ps) on every device of both ``iqtrim``, both ``dcc`` and ``clkbuf``, and with that seed's final codes. Its result is in the README.
 
 Open points
 -----------

@@ -33,12 +33,13 @@ R8     medium    Zero-forcing taps outside the clamps timed out a good channel  
                                                                                 the channel's loss split keeps the taps inside with 2 units     nearest clamp at each corner (tt 4/88/30/6 with 6 to spare, ss
                                                                                 spare                                                           6/86/34/2 with 2, ff 3/87/28/10 with 7), and the lane sends those
                                                                                                                                                 codes
-R9     medium    The eye-width budget counted duty error once and called the    Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench window widths and a lane at ss with the worst seed's
-                 closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     offsets (clock bench, not built yet)
-R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures duty at the pulse-gate inputs (not built yet)
-                 went uncorrected                                               pulse-gate input
-R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, recorded in the
-                 was understated                                                transients per code                                             README
+R9     medium    The eye-width budget counted duty error once and called the    Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench prints each seed's window widths (39.08 to 41.02 ps
+                 closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     over 16 seeds), and ``make lane-worst-seed`` runs the lane at ss
+                                                                                                                                                with seed 3's offsets and codes (0.839 UI, 65.96 mV, 0 errors)
+R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures the duty of each pair at the pulse-gate
+                 went uncorrected                                               pulse-gate input                                                inputs after correction (worst 0.74 % from 50 % over 16 seeds)
+R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, and the clock
+                 was understated                                                transients per code                                             bench's CPU, recorded in the README
 R12    medium    g started at the main-only level and asked for twice the       g starts at half the main-only level                            Logic bench nominal_d4: null never 0 after block 64, drawn as the
                  units                                                                                                                          training trace (doc/plots/training_trace.png)
 =====  ========  =============================================================  ==============================================================  ==================================================================
@@ -59,15 +60,16 @@ R14    medium    The bit order between the gearbox and ser16 was not stated,    
                  every bench passes on its own order                            and the lane's flops take words from the RTL gearbox            the lane sends the 16-bit words that the trained RTL's gearbox put
                                                                                                                                                 out in DATA, checked against PRBS7 before the run
 R15    medium    The duty loop has no settling wait, so at ss (τ of 10 ns) the  At least 128 cycles of wait after each DCC code change or       Logic bench closes the duty loop around detector models whose RC
-                 detector still reads the old code and the search ends near     release of the short, and the loop model keeps the RC's memory  (10.1 ns at ss) keeps its state between decisions; the final codes
-                 −2.2 %                                                         at ss                                                           must lie within one step of the right ones, which a wait of 16
-                                                                                                                                                cycles misses
-R16    medium    The Q delay trim held back as a contingency is almost sure to  The Q delay trim, its quadrature detector, its code and its     Clock bench holds the corrected I/Q skew to 3 ps (not uilt yet)
+                 detector still reads the old code and the search ends near     release of the short, and the loop model keeps the RC's memory  (15.8 ns at ss, as built) keeps its state between decisions; the
+                 −2.2 %                                                         at ss                                                           final codes must lie within one step of the right ones, which a
+                                                                                                                                                wait of 16 cycles misses
+R16    medium    The Q delay trim held back as a contingency is almost sure to  The Q delay trim, its quadrature detector, its code and its     Clock bench prints each seed's corrected I/Q skew (worst 0.58 ps
+                                                                                                                                                over 16 seeds at ss, against 3 ps)
                  be needed: 16 seeds all within 3 ps at 2.6 ps sigma has a 1 %  sequencer step join the plan now
                  chance                                                         b
 =====  ========  =============================================================  ==============================================================  ==================================================================
 
-The rules of R13, R15 and R16 are written into the description of the logic and the clock path (see the logic's page in this folder), where the parts that carry them will be built.
+The rules of R13, R15 and R16 are written into the description of the logic and the clock path (see the logic's and the clock path's pages in this folder).
 
 Third review
 ------------
@@ -77,14 +79,16 @@ The third review read the changes that followed the second (the I/Q trim and its
 =====  ========  =============================================================  ==============================================================  ==================================================================
 Id     Severity  Failing case                                                   Fix                                                             Covering test or run
 =====  ========  =============================================================  ==============================================================  ==================================================================
-R17    high      A delay trim on Q alone adds its own mid-code delay (about 40  An iqtrim in each clock path, I at code 31 − q and Q at code    iqtrim block bench at tt, ss and ff with no mismatch (not built
-                 ps) as I/Q skew, far beyond its ±6 ps range                    q, so the mid-code delays cancel and the range doubles          yet)
-R18    high      A quadrature detector balanced on one XOR gate locks to the    Two matched gates, XOR(p0, p1) and XOR(p1, p2), feed the RC     qdet block bench at tt, ss and ff tripping within 1 ps of 90° (not
-                 gate's rise and fall delays (4.9 ps late at ss), not to 90°    pair, so the gates' delay terms cancel                          built yet)
-R19    high      dcdet's copy buffer and complement inverter carry untrimmed    dcdet senses p0 against p2 and p1 against p3 through matched    Clock bench starting each RC node at its own input's average (not
-                 mismatch (0.63 to 0.84 % duty sigma at ss)                     copies of fingered devices, with no complement inverter         built yet)
-R20    medium    The clock bench's sequential search and the per-corner CPU     Three codes a curve interpolated, one verifying run a seed,     One timed clock-bench seed (not built yet), and CI's whole time in
-                 figures did not add up to the budget                           seeds side by side, the budget restated                         the README
+R17    high      A delay trim on Q alone adds its own mid-code delay (about 40  An iqtrim in each clock path, I at code 31 − q and Q at code    Clock path bench at tt, ss and ff, no mismatch: skew at q = 16 of
+                 ps) as I/Q skew, far beyond its ±6 ps range                    q, so the mid-code delays cancel and the range doubles          0.21, 0.23 and 0.20 ps, span ±6.37 ps or more, step at most 0.469
+                                                                                                                                                ps
+R18    high      A quadrature detector balanced on one XOR gate locks to the    Two matched gates, XOR(p0, p1) and XOR(p1, p2), feed the RC     Detector bench at tt, ss and ff, no mismatch: qdet balances within
+                 gate's rise and fall delays (4.9 ps late at ss), not to 90°    pair, so the gates' delay terms cancel                          0.07 ps of 90° after its trim
+R19    high      dcdet's copy buffer and complement inverter carry untrimmed    dcdet senses p0 against p2 and p1 against p3 through matched    Clock bench: the detector's input is the copies' own outputs,
+                 mismatch (0.63 to 0.84 % duty sigma at ss)                     copies of fingered devices, with no complement inverter         each RC node starts at its own input's mean, and the true duty
+                                                                                                                                                at the pulse-gate inputs is measured (worst 0.74 %)
+R20    medium    The clock bench's sequential search and the per-corner CPU     Three codes a curve interpolated, one verifying run a seed,     One timed clock-bench seed (152 CPU s, so about 40 CPU minutes
+                 figures did not add up to the budget                           seeds side by side, the budget restated                         for 16, over the plan's 30), and CI's whole time in the README
 R21    medium    A frozen payload behind a live sequence number walks the taps  Before the exit the logic holds the accumulators, steps post    Logic bench frozen_payload (payload frozen at a late-training
                  to their clamps and passes the training exit with a closed     up by 4 units for D + 2 blocks and needs r₁ to move by at       block, sequence number counting) ends in FAIL with bc_stuck, with
                  eye                                                            least half of 4·p₀, else FAIL with bc_stuck                     the status register showing the failed post step

@@ -157,7 +157,37 @@ def test_run_folder_files(tmp_path, monkeypatch):
 
 def test_lane_deck_needs_the_levels_above_the_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(".subckt %s a\n.ends %s\n" % (name, name) for name in (
-        "channel", "txbias", "txdrv", "cmlmux4", "clkin", "dcc", "clkbuf", "toggle", "mux2", "flop",
-        "DFFHQNx1_ASAP7_75t_R")))
-    assert lane.levels(netlist, lane.DECK.read_text()) == ["clkdiv", "retime", "ser16"]
+    netlist.write_text((spice.CIRCUITS / "iqtrim.sp").read_text() + "".join(
+        ".subckt %s a\n.ends %s\n" % (name, name) for name in (
+            "channel", "txbias", "txdrv", "cmlmux4", "toggle", "mux2", "flop", "DFFHQNx1_ASAP7_75t_R"))
+        + "".join((spice.CIRCUITS / (name + ".sp")).read_text() for name in ("clkin", "dcc", "clkbuf")))
+    seed = lane.seed_copies(netlist, lane.ClockSettings())
+    assert lane.levels(netlist, lane.DECK.read_text() + seed) == ["clkdiv", "retime", "ser16"]
+    # the detectors come as copies without their comparators
+    assert ".subckt dcdet_i_seed" in seed and "comparator" not in seed.split("written by")[1].split("\n", 2)[2]
+
+
+def test_lane_seed_copies_carry_the_record_s_offsets_and_codes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice.CIRCUITS / (name + ".sp")).read_text()
+                               for name in ("clkin", "iqtrim", "dcc", "clkbuf")))
+    record = tmp_path / "record.json"
+    record.write_text('{"seed": 7, "codes": {"dcc_i": 30, "dcc_q": 35, "iq": 12}, '
+                      '"trims": {"i": 3, "q": 16, "iq": 31}}')
+    settings = lane.clock_settings(record)
+    assert (settings.dcc_i, settings.dcc_q, settings.iq, settings.seed) == (30, 35, 12, 7)
+    seed = lane.seed_copies(netlist, settings)
+    for copy in ("dcc_i_seed", "dcc_q_seed", "iqtrim_i_seed", "iqtrim_q_seed", "clkbuf_seed"):
+        body = seed.split(".subckt %s " % copy)[1].split(".ends")[0]
+        assert "delvtrand=" in body
+    assert "delvtrand=" not in seed.split(".subckt clkin_seed ")[1].split(".ends")[0]
+    lines = lane.clock_sources(settings)
+    assert any(line.startswith("Viqi4 iqi4_source 0 PWL(0 {vdd})") for line in lines)
+    assert any(line.startswith("Viqq4 iqq4_source 0 PWL(0 0)") for line in lines)
+    record.write_text('{"seed": 7, "codes": {"dcc_i": 64, "dcc_q": 35, "iq": 12}, '
+                      '"trims": {"i": 3, "q": 16, "iq": 31}}')
+    with pytest.raises(SimulationError):
+        lane.clock_settings(record)
+    record.write_text("{garbled")
+    with pytest.raises(SimulationError):
+        lane.clock_settings(record)

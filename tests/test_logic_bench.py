@@ -132,7 +132,7 @@ def test_rc_follows_its_time_constant():
     cycles = 8
     for _ in range(cycles):
         detector.advance(30, shorted=False)
-    expected = 10.0 * (1 - math.exp(-cycles * bench.CLOCK_PERIOD_NS / 10.08))
+    expected = 10.0 * (1 - math.exp(-cycles * bench.CLOCK_PERIOD_NS / 15.84))
     assert detector.state == pytest.approx(expected, rel=1e-9)
 
 

@@ -8,7 +8,9 @@ from tunvik.spice import SimulationError
 # The lane bench is the model bench's training followed by the whole transistor lane
 BENCHES = {
     "channel": ("tunvik.channel_bench", "main"),
+    "clock": ("tunvik.clock_bench", "main"),
     "clockpath": ("tunvik.clockpath_bench", "main"),
+    "detector": ("tunvik.detector_bench", "main"),
     "driver": ("tunvik.driver_bench", "main"),
     "lane": ("tunvik.model_bench", "lane_main"),
     "logic": ("tunvik.logic_bench", "main"),

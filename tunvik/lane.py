@@ -1,5 +1,6 @@
 """Lane bench: the whole transistor lane, from the bench's clocks and flop words to the far-end eye."""
 
+import json
 import os
 import re
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tunvik import clock_bench
 from tunvik import eye as eyes
 from tunvik import prbs, pulses as taps, spice, zf
 from tunvik.spice import SimulationError
@@ -54,7 +56,11 @@ WINDOW_GATES = r"xmux(pre|main|post)\.(nand|middle|window)\d$"
 # The channel's nodes are left to ngspice's initial solution, since a held voltage across one of
 # its inductors, even a microvolt, forces an enormous current through it.
 FREE = ("xchannel.", "farp", "farn")
-BENCH_NETS = r"vddip$|vddb$|one$|rstn|dsource|dflop|code_|.*_source$"
+BENCH_NETS = r"vddip$|vddb$|rstn|dsource|dflop|code_|.*_source$"
+
+# The lane with a clock-bench seed's offsets (R9): the record of that seed, from the clock bench's run
+SEED_RECORD = os.environ.get("TUNVIK_CLOCK_SEED")
+SEED_CELLS = frozenset(("iqtrim", "dcc", "clkbuf"))
 
 
 def bits_of(value, width):
@@ -88,7 +94,9 @@ def instances(text):
 def levels(netlist, top):
     """Block files from circuits/ that the netlist and the top level need but do not define."""
     defined, used = instances(Path(netlist).read_text(errors="replace"))
-    used |= instances(top)[1]
+    top_defined, top_used = instances(top)
+    defined |= top_defined
+    used |= top_used
     found = []
     while used - defined:
         name = sorted(used - defined)[0]
@@ -123,6 +131,61 @@ def solvable(netlist, folder):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(re.sub(r"(?im)^(r\S* +\S+ +\S+ +)(\S+)", raise_resistor, text))
     return path
+
+
+# Clock path
+
+@dataclass
+class ClockSettings:
+    """The clock path's codes and trims, held for a whole lane run, and the seed whose offsets it carries."""
+
+    dcc_i: int = clock_bench.DCC_MIDDLE
+    dcc_q: int = clock_bench.DCC_MIDDLE
+    iq: int = clock_bench.IQ_MIDDLE
+    trims: dict = field(default_factory=lambda: {key: 16 for key in clock_bench.DETECTORS})
+    seed: int = None
+
+
+def clock_settings(path):
+    """Settings from a clock-bench seed's record, or the middle codes with no offsets."""
+    if not path:
+        return ClockSettings()
+    try:
+        record = json.loads(Path(path).read_text())
+        codes = record["codes"]
+        settings = ClockSettings(int(codes["dcc_i"]), int(codes["dcc_q"]), int(codes["iq"]),
+                                 {key: int(record["trims"][key]) for key in clock_bench.DETECTORS}, int(record["seed"]))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SimulationError("no clock seed's record in %s: %s" % (path, error))
+    bits_of(settings.dcc_i, 6), bits_of(settings.dcc_q, 6), bits_of(settings.iq, 5)
+    return settings
+
+
+def clock_sources(settings):
+    """Static code, trim, short and sclk pins of the clock path, each through a source resistance."""
+    lines = ["* clock path codes"]
+    iq_i = (1 << clock_bench.IQ_BITS) - 1 - settings.iq
+    buses = [("dcci", settings.dcc_i, 6), ("dccq", settings.dcc_q, 6), ("iqi", iq_i, 5), ("iqq", settings.iq, 5)]
+    buses += [("trim" + key, settings.trims[key], 5) for key in clock_bench.DETECTORS]
+    for name, value, width in buses:
+        lines += clock_bench.code_sources(name, width, [value], [0.0])
+    for key in clock_bench.DETECTORS:
+        lines += clock_bench.held("short" + key, 0)
+    lines += clock_bench.held("sclk", 0)
+    return lines
+
+
+def seed_copies(netlist, settings):
+    """seed.spice: the clock path's placed copies, with the seed's offsets on iqtrim, dcc and clkbuf.
+
+    The detectors' comparators sit behind 110 kohm and load nothing that the
+    lane measures, so the lane leaves them out and saves their devices' time.
+    """
+    cells = clock_bench.read_cells(netlist)
+    if settings.seed is None:
+        return clock_bench.seed_netlist(cells, 0, 0.0, frozenset(), "tunvik/lane.py", comparators=False)[0]
+    return clock_bench.seed_netlist(cells, settings.seed, clock_bench.SIGMA, SEED_CELLS, "tunvik/lane.py",
+                                    comparators=False)[0]
 
 
 # Stimulus
@@ -176,6 +239,8 @@ class Lane:
         self.first_capture = None
         self.logic = None
         self.phases = None
+        self.clock = clock_settings(SEED_RECORD)
+        self.seed_text = None
 
     def report(self, name, seconds, stop=None):
         self.cpu[name] = seconds
@@ -186,9 +251,12 @@ class Lane:
         """One run of benches/lane.sp in its own folder."""
         # a whole picosecond, so that the deck's stop time and the check of it agree exactly
         stop = np.ceil(stop / 1e-12 - 1e-6) * 1e-12
+        if self.seed_text is None:
+            self.seed_text = seed_copies(self.netlist, self.clock)
         if self.levels is None:
-            self.levels = levels(self.netlist, DECK.read_text())
+            self.levels = levels(self.netlist, DECK.read_text() + self.seed_text)
         folder = spice.prepare(self.folder / name, self.header, self.netlist, self.levels)
+        (folder / "seed.spice").write_text(self.seed_text)
         taps.write_stimulus(folder, taps.transient(stop, max_step, start_from_zero) + stimulus, "tunvik/lane.py")
         _, seconds = spice.execute(DECK, folder, "lane", stop=stop, outputs=(OUTPUT,))
         self.report(name, seconds, stop)
@@ -212,7 +280,7 @@ class Lane:
         start, which puts the divider back there.
         """
         stop = SETTLE_CYCLES * CYCLE
-        stimulus = taps.code_sources(SETTLE_CODES) + data_sources([0], [0.0])
+        stimulus = taps.code_sources(SETTLE_CODES) + clock_sources(self.clock) + data_sources([0], [0.0])
         time, data = self.simulate("settle", stop, stimulus, start_from_zero=True)
         if np.max(data[time > stop - 2 * CYCLE, 1]) > 0:
             raise SimulationError("settle: the driver still sends ones %.4g s after the start" % stop)
@@ -267,7 +335,7 @@ class Lane:
         """The whole lane with the flops taking one word each ck1g5 period from first_capture on."""
         start = self.start(codes)
         changes = self.first_capture + WORD * (np.arange(len(words)) - 0.5)
-        stimulus = taps.code_sources(codes) + data_sources(words, changes) + start
+        stimulus = taps.code_sources(codes) + clock_sources(self.clock) + data_sources(words, changes) + start
         time, data = self.simulate(name, stop, stimulus, max_step)
         self.check_timing(name, time, data[:, 2], changes)
         return time, data

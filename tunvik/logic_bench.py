@@ -43,7 +43,8 @@ TRACE_DPI = 80
 
 # Detector models of the duty loop
 CLOCK_PERIOD_NS = 1.28
-DETECTOR_TAU_NS = 7.0 * 1.2 * 1.2
+# The detectors' RC, 110 kohm by 100 fF, both scaled by 1.2 at ss
+DETECTOR_TAU_NS = 11.0 * 1.2 * 1.2
 TRIM_STEP_MV = 0.5
 CODE_GAIN_MV = 1.0
 

@@ -104,11 +104,10 @@ STUDIES = {
     "crossed": Study("crossed", "Crossed corners", "make crossed", "doc/crossed_corners.rst", CROSSINGS,
                      ("channel", "driver", "serial", "clockpath", "detector")),
     "wire": Study("wire", "Wire-load study", "make wire-study", "doc/wire_study.rst", WIRE_LOADS,
-                  ("driver", "serial", "clockpath", "channel", "lane")),
+                  ("driver", "serial", "clockpath", "detector", "channel", "lane")),
 }
 
-# Figures that every run of a bench must print. The detector bench is not built yet, so its
-# runs are held only to print some figures.
+# Figures that every run of a bench must print
 FIGURES = {
     "driver": ("swing_vppd", "deemphasis_db", "off_side_pct", "gate_swing_vppd", "gate_settling_ps", "mux_tau_ps",
                "source_node_v", "source_node_min_v"),
@@ -116,8 +115,10 @@ FIGURES = {
                "hold_margin_ps", "retime_hold_ps"),
     "channel": ("loss_db", "pulse_error_pct", "zf_spare", "pd_eye_mv"),
     "clockpath": ("duty_p0_pct", "duty_p1_pct", "duty_p2_pct", "duty_p3_pct", "skew_ps", "spacing_error_ps",
-                  "edge_2080_ps", "dcc_duty_code0_pct", "dcc_duty_code63_pct", "dcc_step_max_pct"),
-    "detector": (),
+                  "edge_2080_ps", "dcc_duty_code0_pct", "dcc_duty_code63_pct", "dcc_step_max_pct",
+                  "iq_skew_mid_ps", "iq_skew_code0_ps", "iq_skew_code31_ps", "iq_step_max_ps", "iq_step_mean_ps"),
+    "detector": ("comparator_theta_code0_mv", "comparator_theta_code31_mv", "comparator_step_max_mv",
+                 "comparator_decision_ps", "rc_tau_ns", "dcdet_balance_pct", "qdet_balance_ps", "rc_ripple_mv"),
     "lane": ("bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit"),
 }
 
@@ -191,6 +192,19 @@ def targets(table=None):
         block_target("clockpath", "dcc_duty_code63_pct", BLOCK_PAGE, "Clock path, section Results", minimum=58),
         block_target("clockpath", "dcc_step_max_pct", ARCHITECTURE, "Tunvik architecture, section Blocks (dcc)",
                      maximum=0.4),
+        block_target("clockpath", "iq_skew_mid_ps", ARCHITECTURE, "Tunvik design review, R17", minimum=-0.5,
+                     maximum=0.5),
+        block_target("clockpath", "iq_skew_code0_ps", ARCHITECTURE, "Tunvik architecture, section Blocks (iqtrim)",
+                     maximum=-6),
+        block_target("clockpath", "iq_skew_code31_ps", ARCHITECTURE, "Tunvik architecture, section Blocks (iqtrim)",
+                     minimum=6),
+        block_target("clockpath", "iq_step_max_ps", ARCHITECTURE, "Tunvik architecture, section Blocks (iqtrim)",
+                     maximum=0.5),
+        block_target("detector", "dcdet_balance_pct", ARCHITECTURE, "Tunvik architecture, section Blocks (dcdet)",
+                     minimum=-0.3, maximum=0.3),
+        block_target("detector", "qdet_balance_ps", ARCHITECTURE, "Tunvik architecture, section Blocks (qdet)",
+                     minimum=-1, maximum=1),
+        block_target("detector", "rc_tau_ns", ARCHITECTURE, "Tunvik architecture, section Blocks (dcdet)", minimum=7),
         specification_row(table, "prbs_corners", "lane", "bit_errors"),
         specification_row(table, "prbs_bits", "lane", "bits_compared"),
         specification_row(table, "eye_height", "lane", "eye_height_mv"),
@@ -223,23 +237,29 @@ EXPLANATIONS = {
 CROSSED_NOTES = {
     "driver":
         "At ss-rc-low the reference current, which scales as 1/rfac so that the swing holds with the loads, "
-        "asks every tail for 1.5 times its ss current through slow transistors at 0.665 V. The figures at ss "
-        "below come from the wire-load study's run at ss with wire = 1. The driver draws 10.2 mA at main 128 "
-        "(7.37 mA at ss), but the muxes draw 3.08 mA, only 1.25 times their 2.46 mA at ss. The mirror in "
-        "txbias falls about 7 % short, and the mux tail node drops to 0.116 V (0.158 V at ss), where the "
-        "tail device loses more. The DC gate swing falls with the mux current, to 0.419 Vppd (0.502 at ss), "
-        "and the main pair carries the larger current with the smaller swing, so its off side takes 8.8 %. "
-        "The swing and de-emphasis rows still hold, at 0.376 Vppd and 9.12 dB, but both budgets that protect "
-        "them are missed, and the supply current moves by 5.0 % between the two codes (2.4 % at ss). At "
-        "ff-hot the off side takes 4.04 %, just over the 4 % budget that the architecture states at ss. There "
-        "the unit current is ff's 87.5 µA at 105 °C and 0.665 V, and the lowest output level is 0.328 V, the "
-        "lowest of these runs, so the conducting device of the main pair sits nearer its triode edge. The "
-        "budget is not held at ff, so the page does not mark it as a miss, but ss is not its worst case. The "
-        "failure note on the starved mux tails has more.",
+        "asks every tail for 1.5 times its ss current through slow transistors at 0.665 V. With a plain mirror "
+        "for the mux tails this starved the muxes, and the off side took 8.8 % with 0.427 Vppd of gate swing "
+        "(see the failure note on the starved mux tails). txbias now sets the mux current from a replica "
+        "slice held to a swing reference, so the gate swing stays at 0.52 Vppd and the off side at 3.75 %, "
+        "although the mux tail device itself leaves saturation there (0.047 V). That crossing is also the "
+        "one where the unit's source node comes nearest its 0.12 V knee (0.121 V) and the supply current "
+        "moves most between the two codes (6.3 %). At ff-hot the off side takes 3.3 %, near the 4 % that "
+        "the architecture states at ss, since the lowest output level there is the lowest of these runs.",
     "serial":
         "The serial path works at every crossing. Its least settle margin is 54.0 ps at ss-rc-low, against "
         "52.6 ps at ss, and its least hold is 11.8 ps at ff-rc-high, against 10.8 ps at ff. The hot end "
         "stays the slow one, as the Tunvik architecture states for 0.665 V.",
+    "clockpath":
+        "The clock path meets every target at every crossing. The pair duties at code 32 lean most at "
+        "ss-rc-low (50.75 % and 49.07 %), where the spines' and trims' wire estimates grow against slow "
+        "devices, and the correctors take that out. The trims' step stays flat, 0.46 ps of skew at most.",
+    "detector":
+        "Both detectors balance within their budgets at every crossing, and the RC keeps tau at 7.3 ns "
+        "or more. The comparator's trim range is what moves: the trim is capacitance on the integration "
+        "nodes, whose worth follows the input pair's gain, and at ss-cold the range is only 21.7 mV each "
+        "way against 30.6 mV at ss. With the offset sigma of 7.1 mV that the detector page estimates at ss, "
+        "that is 3.0 sigmas, short of the 3.5 that the page asks for, so a comparator beyond 3 sigmas would "
+        "end its trim at a clamp with a few mV left (about 0.2 % of duty). It stays on the pending list.",
     "channel":
         "The channel depends on cfac through its pads and on rfac through the driver loads of the "
         "zero-forcing deck, and on neither temperature nor supply, so ss-cold and ff-hot repeat ss and ff. "

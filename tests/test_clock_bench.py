@@ -1,0 +1,208 @@
+import numpy as np
+import pytest
+
+from tunvik import clock_bench as bench
+
+PS = 1e-12
+PERIOD = 160 * PS
+STEP = 0.25 * PS
+
+
+def wave(rise_ps, high_ps, edge_ps=12.0, cycles=5):
+    """0-to-1 trapezoid of the given period whose 0.5 crossings rise at rise_ps and last high_ps."""
+    time = np.arange(0.0, cycles * PERIOD, STEP)
+    phase = np.mod(time - rise_ps * PS, PERIOD)
+    edge = edge_ps * PS
+    up = np.clip(phase / edge + 0.5, 0, 1) * (phase < PERIOD - edge / 2)
+    up = np.where(phase > PERIOD - edge / 2, np.clip((phase - PERIOD) / edge + 0.5, 0, 1), up)
+    down = np.clip((phase - high_ps * PS) / edge + 0.5, 0, 1) * (phase < PERIOD - edge / 2)
+    return time, np.clip(up - down, 0, 1)
+
+
+def phases(skew_ps=0.0, i_rise=40.0):
+    """Four phases of 50 % duty, Q late by skew_ps."""
+    time, p0 = wave(i_rise, 80.0)
+    _, p1 = wave(i_rise + 40 + skew_ps, 80.0)
+    _, p2 = wave(i_rise + 80, 80.0)
+    _, p3 = wave(i_rise + 120 + skew_ps, 80.0)
+    return time, [p0, p1, p2, p3]
+
+
+def test_wave_has_the_stated_crossings():
+    time, p0 = wave(40.0, 83.2)
+    assert bench.single_duty(time, p0, 0.5, 100 * PS, 300 * PS) == pytest.approx(52.0, abs=0.01)
+
+
+def test_pair_duty_of_exact_complements_is_the_true_duty():
+    time, p0 = wave(40.0, 83.2)
+    assert bench.pair_duty(time, p0, 1 - p0, 100 * PS, 400 * PS) == pytest.approx(52.0, abs=0.01)
+    assert bench.pair_duty(time, 1 - p0, p0, 100 * PS, 400 * PS) == pytest.approx(48.0, abs=0.01)
+
+
+def test_pair_duty_of_a_wide_complement():
+    # p0 at 50 %, p2 at 54 % centred on p0's low half: the crossings give 48 %
+    time, p0 = wave(40.0, 80.0)
+    _, p2 = wave(40.0 + 80.0 - 3.2, 86.4)
+    assert bench.pair_duty(time, p0, p2, 100 * PS, 400 * PS) == pytest.approx(48.0, abs=0.01)
+    assert bench.overlap(50.0, 54.0) == pytest.approx(3.2 * PS)
+
+
+def test_windows_and_skew_of_a_late_q():
+    time, waves = phases(skew_ps=2.0)
+    widths, skew, count = bench.windows(time, waves, 100 * PS, 400 * PS)
+    assert count == 2
+    assert widths * 1e12 == pytest.approx([38.0, 42.0, 38.0, 42.0], abs=0.01)
+    assert skew == pytest.approx(2.0 * PS, abs=0.01 * PS)
+    _, early, _ = bench.windows(time, phases(skew_ps=-1.5)[1], 100 * PS, 400 * PS)
+    assert early == pytest.approx(-1.5 * PS, abs=0.01 * PS)
+
+
+def test_windows_of_ideal_phases():
+    time, waves = phases()
+    widths, skew, _ = bench.windows(time, waves, 100 * PS, 300 * PS)
+    assert widths * 1e12 == pytest.approx([40.0] * 4, abs=0.01)
+    assert abs(skew) < 0.01 * PS
+
+
+def test_windows_fail_without_a_whole_cycle():
+    time, waves = phases()
+    with pytest.raises(ValueError):
+        bench.windows(time, waves, 700 * PS, 800 * PS)
+    with pytest.raises(ValueError):
+        bench.windows(time, [waves[0], waves[1], waves[2]], 100 * PS, 300 * PS)
+
+
+def test_detector_input_is_positive_side_less_negative_side():
+    time, p0 = wave(40.0, 83.2)
+    # the mean of a 52 % clock of unit swing is 0.52, of its complement 0.48
+    assert bench.detector_input(time, p0, 1 - p0, 100 * PS) == pytest.approx(0.04, abs=1e-4)
+    assert bench.detector_input(time, 1 - p0, p0, 100 * PS) == pytest.approx(-0.04, abs=1e-4)
+
+
+def test_quadratic_curve_through_three_points():
+    curve = bench.quadratic([16, 32, 48], [-20.0, 1.0, 26.0])
+    assert bench.curve_value(curve, 16) == pytest.approx(-20.0)
+    assert bench.curve_value(curve, 48) == pytest.approx(26.0)
+    with pytest.raises(ValueError):
+        bench.quadratic([16, 16, 48], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        bench.quadratic([16, 32], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        bench.quadratic([16, 32, 48], [1.0, float("nan"), 3.0])
+
+
+def test_trip_code_and_threshold():
+    table = [0] * 19 + [1] * 13
+    assert bench.trip_code(table) == 19
+    assert bench.threshold_mv(table, 19, 2.0) == pytest.approx(-1.0)
+    assert bench.threshold_mv(table, 18, 2.0) == pytest.approx(1.0)
+    assert bench.threshold_mv(table, 0, 2.0) == pytest.approx(37.0)
+    assert bench.trip_code([0] * 32) == 32
+    assert bench.trip_code([1] * 32) == 0
+    for bad in ([0] * 31, [0] * 31 + [2]):
+        with pytest.raises(ValueError):
+            bench.trip_code(bad)
+    with pytest.raises(ValueError):
+        bench.threshold_mv(table, 3, 0.0)
+
+
+def test_decisions_follow_the_table_when_shorted_and_the_input_otherwise():
+    table = [0] * 19 + [1] * 13
+    assert bench.decision(table, 19, True, -50.0, 2.0) == 1
+    assert bench.decision(table, 18, True, 50.0, 2.0) == 0
+    # at trim 18 the threshold is +1 mV
+    assert bench.decision(table, 18, False, 1.5, 2.0) == 1
+    assert bench.decision(table, 18, False, 0.5, 2.0) == 0
+    with pytest.raises(ValueError):
+        bench.decision(table, 32, False, 0.0, 2.0)
+
+
+def test_worst_in_both_orders():
+    assert bench.worst([0.5, -1.7, 1.2]) == (1.7, 1)
+    assert bench.worst([1.2, -1.7, 0.5]) == (1.7, 1)
+    assert bench.worst([-0.1, 0.3]) == (0.3, 1)
+    with pytest.raises(ValueError):
+        bench.worst([])
+    with pytest.raises(ValueError):
+        bench.worst([1.0, float("nan")])
+
+
+def record(seed, duty_i, duty_q, skew):
+    return {"seed": seed, "duty_i_pct": duty_i, "duty_q_pct": duty_q, "skew_ps": skew,
+            "windows_ps": [40.0 - skew, 40.0 + skew, 40.0 - skew, 40.0 + skew], "overlap_i_ps": 0.5,
+            "overlap_q_ps": -0.7, "decisions": {"i": 1, "q": 0, "iq": 1}, "emulated": {"i": 1, "q": 1, "iq": 1},
+            "cpu_seconds": 60.0, "input_i_mv": 1.0, "input_q_mv": -2.0, "input_iq_mv": 0.5,
+            "rc_input_i_mv": 1.5, "rc_input_q_mv": -2.0, "rc_input_iq_mv": 0.5 + seed}
+
+
+def test_summary_picks_the_worst_seed_in_either_order():
+    records = [record(1, 50.4, 49.1, 0.8), record(2, 51.2, 50.1, -2.1)]
+    for ordered in (records, records[::-1]):
+        result = bench.summary(ordered)
+        assert result["dcd_pct"] == pytest.approx(1.2)
+        assert result["dcd_seed"] == 2
+        assert result["skew_max_ps"] == pytest.approx(2.1)
+        assert result["skew_seed"] == 2
+        assert result["seeds"] == 2
+        assert result["window_min_ps"] == pytest.approx(37.9)
+        assert result["overlap_max_ps"] == pytest.approx(0.7)
+        assert result["decision_misses"] == 2
+        assert result["rc_start_error_mv"] == pytest.approx(2.0)
+        assert result["cpu_minutes"] == pytest.approx(2.0)
+    low_q = [record(1, 50.4, 48.6, 0.0), record(2, 51.2, 50.1, 0.0)]
+    assert bench.summary(low_q)["dcd_pct"] == pytest.approx(1.4)
+    assert bench.summary(low_q)["dcd_seed"] == 1
+    with pytest.raises(bench.ClockBenchError):
+        bench.summary([])
+
+
+def test_code_sources_step_at_their_moments():
+    lines = bench.code_sources("dcci", 6, [32, 33], [0.0, 100 * PS])
+    assert len(lines) == 12
+    assert lines[0].startswith("Vdcci5 dcci5_source 0 PWL(0 {vdd})")
+    bit0 = [line for line in lines if line.startswith("Vdcci0 ")][0]
+    assert "97.5p 0 102.5p {vdd}" in bit0
+    with pytest.raises(ValueError):
+        bench.code_sources("dcci", 6, [64], [0.0])
+    with pytest.raises(ValueError):
+        bench.code_sources("dcci", 6, [1, 2], [0.0])
+
+
+def test_loop_results_are_checked(tmp_path):
+    path = tmp_path / "result.json"
+    with pytest.raises(bench.ClockBenchError):
+        bench.read_loop_result(path, False)
+    path.write_text("{garbled")
+    with pytest.raises(bench.ClockBenchError):
+        bench.read_loop_result(path, False)
+    good = '{"finished": true, "dcc_i": 30, "dcc_q": 35, "trims": {"i": 3, "q": 16, "iq": 31}'
+    path.write_text(good + "}")
+    assert bench.read_loop_result(path, False)["dcc_q"] == 35
+    with pytest.raises(bench.ClockBenchError):
+        bench.read_loop_result(path, True)
+    path.write_text(good + ', "iq": 40}')
+    with pytest.raises(bench.ClockBenchError):
+        bench.read_loop_result(path, True)
+    path.write_text(good.replace("true", "false") + "}")
+    with pytest.raises(bench.ClockBenchError):
+        bench.read_loop_result(path, False)
+
+
+def test_narrowest_window_seed_and_its_record(tmp_path):
+    records = [record(1, 50.4, 49.1, 0.8), record(2, 51.2, 50.1, -2.1)]
+    for ordered in (records, records[::-1]):
+        assert bench.summary(ordered)["window_seed"] == 2
+    with pytest.raises(bench.ClockBenchError):
+        bench.narrowest_record(tmp_path)
+    run = tmp_path / "spec" / "clock" / "ss"
+    run.mkdir(parents=True)
+    seed = run / "seed02" / "record.json"
+    (run / bench.SUMMARY).write_text('{"window_seed": 2, "records": {"2": "%s"}}' % seed)
+    with pytest.raises(bench.ClockBenchError):
+        bench.narrowest_record(tmp_path)
+    seed.parent.mkdir()
+    seed.write_text("{}")
+    assert bench.narrowest_record(tmp_path) == seed
+    (run / bench.SUMMARY).write_text('{"window_seed": 3, "records": {"2": "%s"}}' % seed)
+    with pytest.raises(bench.ClockBenchError):
+        bench.narrowest_record(tmp_path)
