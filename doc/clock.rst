@@ -171,7 +171,7 @@ The last decision checks the comparator's model against the transistors on the i
 Results
 ~~~~~~~
 
-Schematic, from ``signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock`` (16 seeds, 20 mV sigma). That run compared the last decisions with the gate outputs' means rather than with the comparators' own inputs, which gave 7 disagreements in 48; the bench now makes the comparison described above, and one seed rerun that way (seed 4) agreed in all three.
+Schematic, from ``signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock`` (16 seeds, 20 mV sigma). Of the 48 last decisions, 47 agreed with the comparators' model on the input that each comparator saw. The one that did not (seed 7's qdet, 1.41 mV against a modelled threshold of 0.99 mV) lies within the half code that the model cannot resolve, since a trim table only tells on which side of a code the threshold lies. The RC nodes moved by up to 6.5 mV from their started means before the decision.
 
 =====================  ============  ==========================================================
 Figure                 Value         Target
@@ -182,7 +182,8 @@ skew_max_ps            0.58          at most 3 (design review R16)
 window_min_ps          39.08         40 less the eye-width budget's share
 window_max_ps          41.02
 overlap_max_ps         1.47
-cpu_minutes            51.1          30 in the plan (see below)
+decision_misses        1             of 48, see above
+cpu_minutes            50.0          30 in the plan (see below)
 =====================  ============  ==========================================================
 
 =====  ===========  ============  ======  ======  =======  ==========================  ==========================
@@ -208,16 +209,33 @@ Seed   Codes I, Q   q             Duty I  Duty Q  Skew ps  Windows ps           
 
 The corrector codes spread from 14 to 39, so mismatch moves the duty before correction by up to about 5.5 % (18 codes of 0.3 %), inside the ±8 % range. After correction the worst pair is 0.74 % from 50 %, in seed 3, about two corrector steps. Half a step comes from the search, which ends on the last code whose decision was 0, and the rest from the detectors: the copies' own mismatch and the comparator's residual, which the trim leaves at half a code (1 mV, 0.07 % of duty) in every seed. The I/Q search leaves at most 0.58 ps of skew, a sixth of the budget. The windows stay within 0.92 ps of 40 ps.
 
-The plan allowed 30 CPU minutes for the 16 seeds. Seed 1 alone took 152 CPU seconds with the machine half loaded (about 40 minutes for 16) and seed 4 121 seconds, while the whole run above took 51 CPU minutes beside three other benches. The trim run is the largest share (35 to 50 CPU seconds a seed), then the two sweeps and the verifying run (25 to 37 each).
+The plan allowed 30 CPU minutes for the 16 seeds. Seed 1 alone took 152 CPU seconds with the machine half loaded (about 40 minutes for 16) and seed 4 121 seconds, while the whole run above took 50 CPU minutes beside two lane runs and the studies. The trim run is the largest share (35 to 50 CPU seconds a seed), then the two sweeps and the verifying run (25 to 37 each).
 
 R9: the lane with the worst seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make lane-worst-seed`` runs the lane at ss with the offsets of the seed whose narrowest window is narrowest (seed 3, 39.08 ps) on every device of both ``iqtrim``, both ``dcc`` and ``clkbuf``, and with that seed's final codes. Its result is in the README.
+``make lane-worst-seed`` runs the lane at ss with the offsets of the seed whose narrowest window is narrowest (seed 3, 39.08 ps) on every device of both ``iqtrim``, both ``dcc`` and ``clkbuf``, and with that seed's final codes and trims. The rest of the lane carries no offsets.
+
+The run (``make lane-worst-seed``, schematic, into ``build/sim/lane-worst-seed``) sent 127 bits of PRBS7 with 0 errors, with an eye of 65.96 mV and 0.839 UI and 0.392 pJ/bit, at the codes 6/86/33/3 that the RTL trained on the ss model. The same lane with no offsets and both correctors at code 32 (``signoff sim signoff/tunvik.toml lane --corner ss --at wire=1 --out build/sim/lead-lane-ss-new``) gave 63.77 mV and 0.867 UI, so the worst seed's clocks cost 0.028 UI (1.1 ps) of width. Its height came out 2.2 mV higher, within what the seed's slightly different window timing moves the sampling point by.
+
+Eye-width budget
+~~~~~~~~~~~~~~~~
+
+The Tunvik architecture (section Budgets) closes the eye by 20.2 ps at most: 1 % of duty error of opposite sign on I and Q (3.2 ps on one window), 3 ps of I/Q skew, 2 ps of skew between the taps and 12 ps of residual ISI, which leaves 0.50 UI open. With the clock bench's figures the clock terms shrink to what the seeds show.
+
+==========================================  ============  =========================================================
+Term                                        Budget        Measured at ss (schematic)
+==========================================  ============  =========================================================
+Duty error of I and Q, on one window        3.2 ps        within the next row: the worst duty error is 0.74 %
+I/Q skew                                    3 ps          0.58 ps at most over 16 seeds
+Both together, narrowest window             6.2 ps        0.92 ps (39.08 ps, seed 3), clock bench
+Tap skew and residual ISI                   14 ps         lane with no offsets: 5.3 ps closed in all
+Whole eye, worst seed's clocks              20.2 ps       6.4 ps closed, 0.839 UI open (``make lane-worst-seed``)
+==========================================  ============  =========================================================
 
 Open points
 -----------
 
-Every figure above meets its target at every corner. The spine loads are estimates until retime, the muxes and the detectors sit in this bench, and the lane will show the real ones. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The mismatch bench will show how much of those margins the upper banks' offsets take.
+Every figure above meets its target at every corner, and the clock bench's seeds met the duty and skew budgets with room to spare. The spine loads of the clock path and clock benches are estimates; the lane carries the real ones, the detectors' gates included. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The clock bench costs more than the plan's 30 CPU minutes (``clock-cpu`` in the pending list).
 
 The bench now costs 10.3 CPU minutes at tt, 10.6 at ss and 12.1 at ff. These runs shared the machine with other work and with one more run each, and the bench without the trims took 4.5 minutes at tt under the same conditions (2.6 minutes on a quieter machine earlier). At tt the three transients took 0.5, 4.6 and 5.2 minutes of wall time, so the third costs about as much as the second, and the trims add about a tenth to each. This is more than a block bench should take. Reading the first cycle of each code instead of the second would halve the third transient, at the cost of errors of up to 0.013 ps in the skew at ss.

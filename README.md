@@ -13,9 +13,11 @@ Tunvik is a 25 Gb/s NRZ current-mode transmitter slice for the host link of a pr
                     ▲                                                   txdrv: pre, main, post, null
  back channel ──────┘                                                   128 x 70 µA, 2 x 50 Ω loads
                                                                                     │ txp, txn
- ck_i, ck_q ─► clkin ─► dcc x2 ─► clkbuf ─► p0..p3 ─► retime, pulse gates           channel: pad, RLGC
- (6.25 GHz)                                   └─► clkdiv /2 /2 /2 ─► ser16, logic    ladder, delay, pad,
-                                                                                     100 Ω
+ ck_i, ck_q ─► clkin ─► iqtrim x2 ─► dcc x2 ─► clkbuf ─► p0..p3 ─► retime,        channel: pad, RLGC
+ (6.25 GHz)                                          │     pulse gates              ladder, delay, pad,
+                                                     ├─► clkdiv /2 /2 /2 ─► ser16,   100 Ω
+                                                     │   logic
+                                                     └─► dcdet x2, qdet ─► logic (dcc_loop)
 ```
 
 ## Results
@@ -54,7 +56,29 @@ The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 12 cases wit
 
 Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (lane runs above), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (written by `make logic`), and the channel's loss in `doc/plots/channel_loss.png`.
 
-The clock bench with its mismatch seeds and the duty and I/Q detectors, the logic's OpenROAD flow, the IBIS-AMI model, the planted faults, the wire-load study and the datasheet are not built yet. Each of their rows stands in `signoff/pending` with its reason.
+### Clock path, detectors and mismatch
+
+The duty and I/Q loops close around the clock path with 20 mV sigma of threshold offset on every device of `clkin`, both `iqtrim`, both `dcc`, `clkbuf` and the three detectors, in the clock bench at ss (`make clock`, 16 seeds side by side, `doc/clock.rst`). The RTL's `dcc_loop` runs in Icarus on each seed's measured comparator tables and detector curves, and one more run of the transistors at the final codes measures the duty at the pulse-gate inputs.
+
+| Figure | Limit | Value | Source, run |
+|---|---|---|---|
+| Duty error after correction, worst pair of 16 seeds | at most 2 % | 0.74 % | schematic with offsets, clock at ss |
+| Seeds | at least 16 | 16 | clock at ss |
+| I/Q skew after correction, worst seed | 3 ps (R16) | 0.58 ps | schematic with offsets, clock at ss |
+| Window widths, all seeds | | 39.08 to 41.02 ps | schematic with offsets, clock at ss |
+| Lane at ss with the worst seed's clocks (R9) | eye width at least 0.4 UI | 0 errors, 65.96 mV, 0.839 UI | schematic with offsets, `make lane-worst-seed` |
+| dcdet balance, no offsets (tt, ss, ff) | at most 0.3 % | 0.080, 0.074, 0.085 % | schematic, detector |
+| qdet balance, no offsets (tt, ss, ff) | within 1 ps of 90° | 0.061, 0.057, 0.066 ps | schematic, detector |
+| I/Q skew at q = 16, no offsets (tt, ss, ff) | within 0.5 ps | 0.21, 0.23, 0.20 ps | schematic, clockpath |
+| I/Q skew span and largest step (ss) | ±6 ps, at most 0.5 ps | ±7.11 ps, 0.469 ps | schematic, clockpath |
+
+The clock-bench figures come from `signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock` and the R9 lane from `make lane-worst-seed`, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` and the trim's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of this commit.
+
+### Crossed corners and wire loads
+
+Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. The comparator's trim range shrinks to 3.0 of its offset sigmas at slow and cold, short of its page's 3.5, and stays on the pending list. `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`.
+
+The logic's OpenROAD flow, the IBIS-AMI model, the planted faults and the datasheet are not built yet. Each of their rows stands in `signoff/pending` with its reason.
 
 ## Run time
 
@@ -82,7 +106,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | `make lane` | The main job: the whole transistor lane at the typical corner (`make lane CORNER=ss` for another), training the RTL on the corner's model first, printing its figures and writing the far-end eye to `build/plots/lane_eye_tt.png` |
 | `make test` | The project's tests, then `signoff run signoff/tunvik.toml` over every bench and corner, then the pending list |
 
-`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath`, `make detector` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. `make clock` runs the 16-seed clock bench at ss, `make lane-worst-seed` the lane of R9 with its worst seed, and `make crossed` and `make wire-study` the two studies, none of them part of `make test` except the clock bench, which `signoff run` holds to its rows. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys with `read_slang`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
 
@@ -93,7 +117,10 @@ The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 ki
 | `doc/conventions.rst` | Ports, phases, bit order and parameters that every block keeps |
 | `doc/channel.rst` | The channel model and its fit |
 | `doc/driver.rst` | txdrv, cmlmux4 and txbias |
-| `doc/clock.rst` | clkin, dcc and clkbuf |
+| `doc/clock.rst` | clkin, iqtrim, dcc and clkbuf, the clock bench with its mismatch seeds, and the eye-width budget |
+| `doc/detectors.rst` | The comparator, dcdet, qdet and the detector bench |
+| `doc/crossed_corners.rst` | Every block bench at the crossed corners (generated by `make crossed`) |
+| `doc/wire_study.rst` | Every margin with the wire loads doubled (generated by `make wire-study`) |
 | `doc/serialiser.rst` | clkdiv, ser16 and retime |
 | `doc/lane.rst` | The lane bench, the pulse block deck and their measurements |
 | `doc/model.rst` | The link model, the step bound, the onset rows and the model bench |
