@@ -217,6 +217,22 @@ def targets(table=None):
 # Reasons for margins that wire = 2 moves by more than a quarter of their headroom, and notes on
 # each bench's runs, written after reading them
 EXPLANATIONS = {
+    ("clockpath", "edge_2080_ps"):
+        "Each spine carries 4 fF of wire estimate beside about 13 fF of gate, and wire = 2 makes that 8 fF, "
+        "so the spine driver, sized for 13 ps into 17 fF at ss, gives 16.4 ps into about 21 fF, past the "
+        "15 ps that the clock path's page sets at ss. The slower spine edge is what the pulse gates and "
+        "retime flops see, and the lane at wire = 2 lost 0.022 UI of eye width with it. The spine "
+        "drivers would need about a quarter more fins to hold 15 ps with doubled wires.",
+    ("clockpath", "dcc_duty_code0_pct"):
+        "The corrector's slow nodes carry their 0.15 fF wire estimates beside the varactor banks, and "
+        "doubling them adds charge that no code switches, so each code's share of the delay falls a "
+        "little and the low end of the range comes 0.31 % nearer the middle. The range still reaches "
+        "41.4 %, 0.6 % beyond the 42 % that it must.",
+    ("clockpath", "dcc_step_max_pct"):
+        "The largest step, at the carry into the upper banks, grew from 0.359 % to 0.372 % of the period. "
+        "We read it as the slower edges into and out of the corrector's slow nodes, which lengthen the "
+        "time that each varactor's channel charge counts; we did not separate the two in a run. It "
+        "stays 0.028 % under the 0.4 % bound.",
     ("driver", "gate_settling_ps"):
         "The bench's phase and stream nets carry 4 and 2 fF times wire and cfac behind their source "
         "inverters, so with wire = 2 every gate edge of the main mux comes about 9 ps later, and the fitted "
@@ -783,6 +799,8 @@ def main(argv=None):
         except StudyError as error:
             print("study %s: %s" % (study.name, error), file=sys.stderr)
             return 1
+        # another study run may have saved meanwhile, so merge into what is on disk now
+        runs = load_results(study)
         runs.update(made)
         save_results(study, runs)
     wanting = write_document(study, runs, table)

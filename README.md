@@ -30,27 +30,27 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the far end | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
-| Far-end eye height, trained codes | at least 30 mV | 77.9 mV | 66.2 mV | 91.6 mV | schematic, lane |
-| Far-end eye width | at least 0.4 UI | 0.867 UI | 0.882 UI | 0.875 UI | schematic, lane |
-| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.479 pJ/bit | 0.383 pJ/bit | 0.617 pJ/bit | schematic, lane |
-| Model eye height over the transistors' | 0.8 to 1.2 | 1.127 | 1.054 | 1.093 | model and schematic, lane |
-| Model eye height at the same codes and bits | | 87.8 mV | 69.7 mV | 100.2 mV | model, lane |
-| Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/34/2 | 3/87/28/10 | RTL on the model, model and lane |
-| Units to the nearest clamp | 2 (R8) | 6 | 2 | 7 | RTL on the model, model |
-| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 154 | 149 | RTL on the model, model and lane |
-| Onset over the bound, D = 0 | 0.9 to 1.1 | 1.069 | 1.069 | 1.069 | model, model |
+| Far-end eye height, trained codes | at least 30 mV | 79.2 mV | 63.8 mV | 90.8 mV | schematic, lane |
+| Far-end eye width | at least 0.4 UI | 0.864 UI | 0.867 UI | 0.862 UI | schematic, lane |
+| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.488 pJ/bit | 0.392 pJ/bit | 0.627 pJ/bit | schematic, lane |
+| Model eye height over the transistors' | 0.8 to 1.2 | 1.116 | 1.115 | 1.105 | model and schematic, lane |
+| Model eye height at the same codes and bits | | 88.4 mV | 71.1 mV | 100.4 mV | model, lane |
+| Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/33/3 | 3/87/28/10 | RTL on the model, model and lane |
+| Units to the nearest clamp | 2 (R8) | 6 | 3 | 7 | RTL on the model, model |
+| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 186 | 186 | RTL on the model, model and lane |
+| Onset over the bound, D = 0 | 0.9 to 1.1 | 1.060 | 1.069 | 1.069 | model, model |
 | Onset over the bound, D = 1 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
 | Onset over the bound, D = 4 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
-| Bound at D = 0, 1, 4, units per 2 mV LSB | | 5.31, 2.66, 0.923 | 6.24, 3.12, 1.08 | 4.70, 2.35, 0.815 | model, model |
-| Largest and smallest eigenvalue of A, mV per unit | | 0.753, 0.489 | 0.641, 0.394 | 0.852, 0.585 | model, model |
-| Main-tap-only swing at the pads | at least 0.35 Vppd | 0.442 Vppd | 0.378 Vppd | 0.497 Vppd | schematic, driver |
-| Post-cursor de-emphasis range | at least 8 dB | 11.0 dB | 10.1 dB | 11.3 dB | schematic, driver |
-| Off-side share of the main tail, DC point | at most 4 % at ss | 1.66 % | 2.98 % | 1.56 % | schematic, driver |
-| Driver supply current, main-only and main 80 with post 48 | unchanged | 9.08, 9.20 mA (1.3 %) | 7.35, 7.52 mA (2.4 %) | 11.48, 11.60 mA (1.1 %) | schematic, driver |
+| Bound at D = 0, 1, 4, units per 2 mV LSB | | 5.29, 2.64, 0.918 | 6.12, 3.06, 1.06 | 4.69, 2.34, 0.814 | model, model |
+| Largest and smallest eigenvalue of A, mV per unit | | 0.757, 0.493 | 0.653, 0.405 | 0.854, 0.587 | model, model |
+| Main-tap-only swing at the pads | at least 0.35 Vppd | 0.443 Vppd | 0.383 Vppd | 0.497 Vppd | schematic, driver |
+| Post-cursor de-emphasis range | at least 8 dB | 11.1 dB | 10.2 dB | 11.3 dB | schematic, driver |
+| Off-side share of the main tail, DC point | at most 4 % at ss | 1.43 % | 2.09 % | 1.50 % | schematic, driver |
+| Driver supply current, main-only and main 80 with post 48 | unchanged | 9.07, 9.20 mA (1.4 %) | 7.33, 7.51 mA (2.5 %) | 11.47, 11.60 mA (1.1 %) | schematic, driver |
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-The lane and model figures come from `signoff sim signoff/tunvik.toml lane --corner C --at wire=1` on commit f806c53 and `signoff sim signoff/tunvik.toml model --corner C` on commit 9c57827, one corner a run, whose circuits, RTL and scripts later commits keep unchanged. The driver and channel figures come from the CI run of commit 2cbfdf2, whose circuits this commit keeps. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
+Every figure in this table comes from the CI run (`.ci/run` in a fresh clone with an empty HOME) of commit dde74f7, whose circuits, RTL and scripts this commit keeps: its lane, model, driver and channel benches at each corner. The lane now carries both `iqtrim` at q = 16 and the three detectors on its spines, and `txbias` biases the mux tails from a replica slice, which together moved the ss eye from 66.2 to 63.8 mV and the tt energy from 0.479 to 0.488 pJ/bit against the lane before them. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
 
 The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 12 cases with 0 failures: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, and the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case. No output is unknown after reset. Every nominal run's first 64 updates match the onset loop's arithmetic and timing word for word.
 
@@ -72,7 +72,7 @@ The duty and I/Q loops close around the clock path with 20 mV sigma of threshold
 | I/Q skew at q = 16, no offsets (tt, ss, ff) | within 0.5 ps | 0.21, 0.23, 0.20 ps | schematic, clockpath |
 | I/Q skew span and largest step (ss) | ±6 ps, at most 0.5 ps | ±7.11 ps, 0.469 ps | schematic, clockpath |
 
-The clock-bench figures come from `signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock` and the R9 lane from `make lane-worst-seed`, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` and the trim's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of this commit.
+The clock-bench figures come from `signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock`, and the CI run of commit dde74f7 gave the same worst duty error, and the R9 lane from `make lane-worst-seed`, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` and the trim's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of this commit.
 
 ### Crossed corners and wire loads
 
@@ -86,16 +86,16 @@ The lane bench repeats the model bench's block deck and training and then runs t
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Block deck, three pulse runs | 143 s | 144 s | 153 s |
+| Block deck, three pulse runs | 124 s | 108 s | 123 s |
 | Training in Icarus | 5 s | 6 s | 6 s |
-| Settle, whole lane for 1.92 ns | 134 s | 124 s | 226 s |
-| Driver operating point | 2 s | 3 s | 2 s |
-| PRBS, whole lane | 600 s | 559 s | 971 s |
-| Whole lane bench | 14.7 min | 13.9 min | 22.6 min |
+| Settle, whole lane for 1.92 ns | 144 s | 135 s | 254 s |
+| Driver operating point | 2 s | 3 s | 3 s |
+| PRBS, whole lane | 706 s | 648 s | 1149 s |
+| Whole lane bench | 16.3 min | 15.0 min | 25.6 min |
 
-The settle run and the block deck with the training go side by side, so the lane's wall time at tt is about 12.5 minutes. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step, and `lane-cpu` in the pending list). The model bench takes about 2.7 CPU minutes a corner, the logic bench about 1 CPU minute, and the driver bench 54 CPU seconds at ss (`signoff sim signoff/tunvik.toml driver --corner ss` on commit 2cbfdf2, whose circuits this commit keeps).
+These come from the CI run of commit dde74f7. The whole-lane runs grew by about a sixth against the lane without the trims and detectors (14.7, 13.9 and 22.6 minutes), for the two trims and the detectors' gates and RC pairs; the lane leaves the detectors' comparators out, since behind the RC they load nothing that it measures. The settle run and the block deck with the training go side by side. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step, and `lane-cpu` in the pending list). The model bench takes about 3.2 CPU minutes a corner, the logic bench about 1 CPU minute, and the clock bench 58 CPU minutes for its 16 seeds in the same CI run, against the plan's 30 (`clock-cpu` in the pending list).
 
-A whole `.ci/run` in a fresh clone of commit ed655ea with an empty HOME took 21.6 minutes of wall time on 8 cores, 20.6 of them in `signoff run`, bound by the ff lane. It ended SIGNOFF OPEN with every failing item on the pending list, and its figures equal those of the table above. Its lane benches reported 12.7, 12.5 and 21.0 CPU minutes at tt, ss and ff, and 12.2 for the stretch lane at ss with every wire load doubled (65.8 mV), a little under the runs above, since CPU seconds move with the machine's load.
+That whole `.ci/run` of commit dde74f7 took 31.2 minutes of wall time on 8 cores, 30.2 of them in `signoff run`, bound by the ff lane, while the wire-load study's runs shared the machine. It ended SIGNOFF OPEN with every failing item on the pending list, 508 tests passed and Verilator, Yosys and the smoke test were clean. The stretch lane at ss with every wire load doubled took 14.9 CPU minutes and kept 63.9 mV and 0.846 UI.
 
 ## Running it
 
