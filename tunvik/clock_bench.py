@@ -392,7 +392,7 @@ def clock_stimulus(dcc_i, dcc_q, iq, trims, moments, stop, rc_start=None, sclk_r
 
 
 def code_moments(count, cycles):
-    """Moments at which codes change, one code every ``cycles`` from the end of the lead.
+    """Moments at which codes change, one code every ``cycles`` after the first LEAD_CYCLES.
 
     DCC codes move in the quiet gap just before their path's source edge, and
     iqtrim codes a little earlier, before the trim's own input edge.

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tunvik import spice
+from tunvik.clock_bench import pair_duty, pair_edges
 from tunvik.clockpath_bench import crossings, mean_over, transition_times
 from tunvik.spice import SimulationError
 
@@ -143,28 +144,6 @@ def sar(decide, bits=TRIM_BITS):
         tried.append(code)
         code = sar_step(code, bit, decide(code))
     return code, tried
-
-
-def pair_edges(time, true, complement, start, stop):
-    """Rising crossings of true through its complement in [start, stop), each with the falling crossing after it."""
-    difference = np.asarray(true, dtype=float) - np.asarray(complement, dtype=float)
-    rises = crossings(time, difference, 0.0, 1)
-    falls = crossings(time, difference, 0.0, -1)
-    pairs = []
-    for rise in rises[(rises >= start) & (rises < stop)]:
-        later = falls[falls > rise]
-        if later.size == 0:
-            raise ValueError("pair crossing at %.4g s has no falling crossing after it" % rise)
-        pairs.append((rise, later[0]))
-    if not pairs:
-        raise ValueError("no rising pair crossing between %.4g and %.4g s" % (start, stop))
-    return np.array(pairs)
-
-
-def pair_duty(time, true, complement, start, stop, period=PERIOD):
-    """Duty in % of a phase pair, taken between its crossings, over the cycles that rise in [start, stop)."""
-    edges = pair_edges(time, true, complement, start, stop)
-    return 100.0 * float(np.mean(edges[:, 1] - edges[:, 0])) / period
 
 
 def iq_skew(time, phases, start, stop, period=PERIOD):
@@ -582,7 +561,7 @@ def decision_run(header, netlist, folder, vdd, theta_mv, cpu, code=MIDDLE):
 
 
 def settings_by_cycle(segments):
-    """One setting a cycle: the first segment's for the lead, each segment's for its cycles, and the last's
+    """One setting a cycle: the first segment's for the opening cycles, each segment's for its cycles, and the last's
     for one more cycle, which the path's delay moves into the last measured window."""
     cycles = [segments[0]] * LEAD_CYCLES
     for setting in segments:

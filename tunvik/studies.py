@@ -285,6 +285,11 @@ CROSSED_NOTES = {
 }
 
 WIRE_NOTES = {
+    "detector":
+        "The run at wire = 2 printed every figure within its target before it failed (qdet 0.060 ps from "
+        "90 degrees, dcdet 0.068 % from 50 %, tau 16.4 ns, trim to 28.2 mV each way), but its confirming "
+        "decisions, about 1 mV either side of qdet's balance, both came out 1. The failure note on qdet's "
+        "confirming decisions has the cause, and the run stays a listed miss.",
     "channel":
         "The channel bench has no net with a wire estimate: its pads are 200 fF times cfac and the driver's "
         "capacitance is a fixed figure for each corner. So wire = 2 changes nothing here, as it should. The "
