@@ -11,12 +11,15 @@ The decks
 =====================  ==============================================================================================
 Deck                   Circuit
 =====================  ==============================================================================================
-``benches/lane.sp``    the whole lane: bench clocks, ``clkin``, two ``dcc`` at code 32, ``clkbuf``, ``clkdiv``, the 16
+``benches/lane.sp``    the whole lane: bench clocks, ``clkin``, two ``iqtrim`` (q at 16), two ``dcc`` at code 32,
+                       ``clkbuf``, the two ``dcdet`` and ``qdet`` without their comparators, ``clkdiv``, the 16
                        kit flops of the logic's output register, ``ser16``, ``retime``, the three ``cmlmux4`` (pre,
                        main, post with ``units`` 16, 128, 48), ``txbias``, ``txdrv``, the channel and 100 Ω
 ``benches/pulse.sp``   the driver part: the three ``cmlmux4``, ``txbias``, ``txdrv``, the channel and 100 Ω, with the
                        streams and phases from CMOS bench drivers
 =====================  ==============================================================================================
+
+The lane places the clock path's blocks through copies in ``seed.spice``, which the script writes into each run folder. Normally each copy only places its cell, and the detectors' copies leave out their comparators, which behind the 110 kΩ of the RC load nothing that the lane measures. With ``TUNVIK_CLOCK_SEED`` set to a seed's record from the clock bench, both ``iqtrim``, both ``dcc`` and ``clkbuf`` carry that seed's device offsets, and the clock path runs at that seed's codes and trims (``make lane-worst-seed``, design review R9).
 
 Both decks include three files by bare name, which the script writes into each run folder.
 

@@ -146,7 +146,7 @@ Each of the three detectors has a clocked comparator whose decision ``dec`` is 1
 
 ``sclk`` is shared by the three comparators and carries one pulse a decision. It rises on a ``clk`` edge and stays high for two cycles. The comparator decides on its rising edge and must hold ``dec`` until the next one. The logic passes each ``dec`` through two flops and acts on ``dec`` as it stands three cycles (3.84 ns) after the rising edge of ``sclk``.
 
-After each DCC or I/Q code change, and after the comparators' short is released, the loop waits ``SETTLE_CYCLES`` (128 by default) cycles of 781.25 MHz before the next rising edge of ``sclk``. The detector's RC has a time constant of 7 ns at typical and about 10 ns at ss (both R and C 20 % high), and 128 cycles is 16 time constants at ss. The model that the logic bench closes the loop around keeps the RC's state from one decision to the next at ss, rather than starting each decision settled. The smoke test fails on any decision that comes sooner.
+After each DCC or I/Q code change, and after the comparators' short is released, the loop waits ``SETTLE_CYCLES`` (128 by default) cycles of 781.25 MHz before the next rising edge of ``sclk``. The detector's RC has a time constant of 11 ns at typical and about 16 ns at ss (both R and C 20 % high), and 128 cycles is 10 time constants at ss, which leaves about 3 µV of a 100 mV step. The model that the logic bench closes the loop around keeps the RC's state from one decision to the next at ss, rather than starting each decision settled. The smoke test fails on any decision that comes sooner.
 
 The three searches run as follows.
 
