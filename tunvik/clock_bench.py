@@ -671,11 +671,12 @@ def print_seed(record):
 
 
 def jobs():
+    """Seeds side by side: TUNVIK_JOBS, or half the cores, since signoff runs the lanes beside this bench."""
     value = os.environ.get("TUNVIK_JOBS")
     if value:
         count = int(value)
     else:
-        count = len(os.sched_getaffinity(0))
+        count = len(os.sched_getaffinity(0)) // 2
     return max(1, min(count, 8, SEEDS))
 
 

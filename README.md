@@ -95,7 +95,7 @@ The lane bench repeats the model bench's block deck and training and then runs t
 
 These come from the CI run of commit dde74f7. The whole-lane runs grew by about a sixth against the lane without the trims and detectors (14.7, 13.9 and 22.6 minutes), for the two trims and the detectors' gates and RC pairs; the lane leaves the detectors' comparators out, since behind the RC they load nothing that it measures. The settle run and the block deck with the training go side by side. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step, and `lane-cpu` in the pending list). The model bench takes about 3.2 CPU minutes a corner, the logic bench about 1 CPU minute, and the clock bench 58 CPU minutes for its 16 seeds in the same CI run, against the plan's 30 (`clock-cpu` in the pending list).
 
-That whole `.ci/run` of commit dde74f7 took 31.2 minutes of wall time on 8 cores, 30.2 of them in `signoff run`, bound by the ff lane, while the wire-load study's runs shared the machine. It ended SIGNOFF OPEN with every failing item on the pending list, 508 tests passed and Verilator, Yosys and the smoke test were clean. The stretch lane at ss with every wire load doubled took 14.9 CPU minutes and kept 63.9 mV and 0.846 UI.
+That whole `.ci/run` of commit dde74f7 took 31.2 minutes of wall time on 8 cores, 30.2 of them in `signoff run`, bound by the ff lane, while the wire-load study's runs shared the machine. It ended SIGNOFF OPEN with every failing item on the pending list, 508 tests passed and Verilator, Yosys and the smoke test were clean. The stretch lane at ss with every wire load doubled took 14.9 CPU minutes and kept 63.9 mV and 0.846 UI. A later run of commit 8d021cb on the same machine lost the ff lane to signoff's 40-minute time-out while the clock bench's seeds took every core, and ended SIGNOFF FAIL. Its other figures equalled these. The clock bench now takes half the cores and both time-outs are 100 minutes (see the failure note on the lane's time-out); no full CI run has been made since.
 
 ## Running it
 
