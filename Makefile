@@ -5,10 +5,10 @@ PYTHON ?= python3
 CONFIG = signoff/tunvik.toml
 PLOTS = build/plots
 
-.PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector rtl test unit signoff clean
+.PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector rtl test unit signoff clean flow flow-plot
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb pyibis-ami
 
 # Main job: the whole transistor lane at one corner, without the doubled wire loads of the stretch row
 lane: setup
@@ -45,10 +45,28 @@ crossed: setup
 wire-study: setup
 	$(PYTHON) -m tunvik.studies wire $(STUDY_OPTIONS)
 
+# IBIS view: the ibis bench at each corner in turn, then ibis/tunvik.ibs from the three runs
+IBIS_CORNERS = tt ss ff
+.PHONY: ibis
+ibis: setup
+	for corner in $(IBIS_CORNERS); do \
+	  signoff sim $(CONFIG) ibis --corner $$corner --out build/sim/ibis-$$corner || exit 1; \
+	done
+	$(PYTHON) -m tunvik.ibis write $(foreach corner,$(IBIS_CORNERS),build/sim/ibis-$(corner)) --out ibis/tunvik.ibs
+
 # The logic bench has no corner
 logic: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) logic
+
+# The logic through the stock OpenROAD flow on two cores, then the picture of the routed block
+flow: setup
+	signoff sim $(CONFIG) flow --out build/sim/flow
+	$(MAKE) --no-print-directory flow-plot
+
+# doc/plots/flow_routed.png from the last finished flow run in build/flow
+flow-plot:
+	bash flow/run.sh plot
 
 # Verilator lint, Yosys synthesis and the Icarus smoke test of rtl/
 rtl:
@@ -62,8 +80,17 @@ signoff:
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# The TX FFE's IBIS-AMI library, which the lane's AMI run loads
+AMI_LIBRARY = build/ami/tunvik_tx.so
+.PHONY: ami
+ami: $(AMI_LIBRARY)
+
+$(AMI_LIBRARY): ami/tunvik_tx.cpp ami/tunvik_tx.h
+	mkdir -p $(dir $@)
+	g++ -O2 -fPIC -shared -Wall -o $@ ami/tunvik_tx.cpp
+
 # Everything that CI runs
-test: unit rtl
+test: ami unit rtl
 	$(MAKE) --no-print-directory signoff
 
 clean:
