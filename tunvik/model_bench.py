@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tunvik import bound, logic_bench, model, onset, pulses, spice, zf
+from tunvik import ami, bound, logic_bench, model, onset, pulses, spice, zf
 from tunvik import eye as eyes
 from tunvik import lane as transistors
 
@@ -87,9 +87,10 @@ def model_eye(corner, result):
 
 
 def eye_ratio(estimate, measured):
-    """The model's eye height over the transistors', which needs an open transistor eye."""
+    """An estimate's eye height (the model's or the AMI run's) over the transistors', which needs an open
+    transistor eye."""
     if not measured.height > 0:
-        raise spice.SimulationError("the transistor eye is closed (%.4g V), so the model has nothing to match"
+        raise spice.SimulationError("the transistor eye is closed (%.4g V), so the estimate has nothing to match"
                                     % measured.height)
     return estimate.height / measured.height
 
@@ -114,6 +115,12 @@ def lane(header, netlist, folder):
     spice.figure("model_eye_height_mv", estimate.height * 1e3)
     spice.figure("model_eye_width_ui", estimate.width)
     spice.figure("model_eye_ratio", eye_ratio(estimate, result.eye))
+
+    # the IBIS-AMI run at the same codes and bits
+    run = ami.lane_eye(header, netlist, folder, result.codes[:3], result.bits)
+    spice.figure("ami_eye_height_mv", run.eye.height * 1e3)
+    spice.figure("ami_eye_width_ui", run.eye.width)
+    spice.figure("ami_eye_ratio", eye_ratio(run.eye, result.eye))
     return result, estimate
 
 
