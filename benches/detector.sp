@@ -14,10 +14,10 @@ Vbench vddb 0 {vdd}
 * phase drivers
 * A phase comes from its source through 50 ohm and an inverter pair like a clkbuf spine driver.
 .subckt phasedriver in out vdd vss
-Nfirstn outbar in vss vss nmos_slvt l=20n nfin=10
-Nfirstp outbar in vdd vdd pmos_slvt l=20n nfin=10
-Noutn out outbar vss vss nmos_slvt l=20n nfin=28
-Noutp out outbar vdd vdd pmos_slvt l=20n nfin=30
+Nfirstn outbar in vss vss nmos_slvt l=20n nfin=12
+Nfirstp outbar in vdd vdd pmos_slvt l=20n nfin=12
+Noutn out outbar vss vss nmos_slvt l=20n nfin=34
+Noutp out outbar vdd vdd pmos_slvt l=20n nfin=36
 Coutbar outbar vss {0.15f*wire*cfac}
 .ends phasedriver
 Rphase0 p0_source p0_in 50
@@ -31,7 +31,7 @@ Xphase3 p3_in p3 vddb 0 phasedriver
 
 * spine loads
 * Each spine carries its wire estimate, and 10 fF stands for the retime clock pins, the three muxes'
-* pulse gates and clkdiv, so the edges are about 13 ps (20 to 80 %) at ss as from clkbuf.
+* pulse gates and clkdiv, so the edges are about 11 ps (20 to 80 %) at ss as from clkbuf.
 Cspine0 p0 0 {10f*cfac+4f*wire*cfac}
 Cspine1 p1 0 {10f*cfac+4f*wire*cfac}
 Cspine2 p2 0 {10f*cfac+4f*wire*cfac}

@@ -28,55 +28,73 @@ Ntail1 tail evaluate vss vss nmos_slvt l=20n nfin=2  $ finger 2 of 4
 Ntail2 tail evaluate vss vss nmos_slvt l=20n nfin=2  $ finger 3 of 4
 Ntail3 tail evaluate vss vss nmos_slvt l=20n nfin=2  $ finger 4 of 4
 
-* Input pair, 24 fingers a side
+* Input pair, 32 fingers a side
+* The fingers set most of the offset, which the trim must cover 3.5 times over at slow and cold,
+* where its range is least.
 Ninputp0 xp gatep tail vss nmos_lvt l=20n nfin=1  $ lvt at mid-rail, a trim range that moves little over the corners
-Ninputp1 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 2 of 24
-Ninputp2 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 3 of 24
-Ninputp3 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 4 of 24
-Ninputp4 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 5 of 24
-Ninputp5 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 6 of 24
-Ninputp6 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 7 of 24
-Ninputp7 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 8 of 24
-Ninputp8 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 9 of 24
-Ninputp9 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 10 of 24
-Ninputp10 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 11 of 24
-Ninputp11 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 12 of 24
-Ninputp12 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 13 of 24
-Ninputp13 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 14 of 24
-Ninputp14 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 15 of 24
-Ninputp15 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 16 of 24
-Ninputp16 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 17 of 24
-Ninputp17 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 18 of 24
-Ninputp18 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 19 of 24
-Ninputp19 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 20 of 24
-Ninputp20 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 21 of 24
-Ninputp21 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 22 of 24
-Ninputp22 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 23 of 24
-Ninputp23 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 24 of 24
+Ninputp1 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 2 of 32
+Ninputp2 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 3 of 32
+Ninputp3 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 4 of 32
+Ninputp4 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 5 of 32
+Ninputp5 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 6 of 32
+Ninputp6 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 7 of 32
+Ninputp7 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 8 of 32
+Ninputp8 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 9 of 32
+Ninputp9 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 10 of 32
+Ninputp10 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 11 of 32
+Ninputp11 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 12 of 32
+Ninputp12 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 13 of 32
+Ninputp13 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 14 of 32
+Ninputp14 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 15 of 32
+Ninputp15 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 16 of 32
+Ninputp16 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 17 of 32
+Ninputp17 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 18 of 32
+Ninputp18 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 19 of 32
+Ninputp19 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 20 of 32
+Ninputp20 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 21 of 32
+Ninputp21 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 22 of 32
+Ninputp22 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 23 of 32
+Ninputp23 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 24 of 32
+Ninputp24 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 25 of 32
+Ninputp25 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 26 of 32
+Ninputp26 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 27 of 32
+Ninputp27 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 28 of 32
+Ninputp28 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 29 of 32
+Ninputp29 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 30 of 32
+Ninputp30 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 31 of 32
+Ninputp31 xp gatep tail vss nmos_lvt l=20n nfin=1  $ finger 32 of 32
 Ninputn0 xn gaten tail vss nmos_lvt l=20n nfin=1  $ mirror of the p side
-Ninputn1 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 2 of 24
-Ninputn2 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 3 of 24
-Ninputn3 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 4 of 24
-Ninputn4 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 5 of 24
-Ninputn5 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 6 of 24
-Ninputn6 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 7 of 24
-Ninputn7 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 8 of 24
-Ninputn8 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 9 of 24
-Ninputn9 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 10 of 24
-Ninputn10 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 11 of 24
-Ninputn11 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 12 of 24
-Ninputn12 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 13 of 24
-Ninputn13 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 14 of 24
-Ninputn14 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 15 of 24
-Ninputn15 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 16 of 24
-Ninputn16 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 17 of 24
-Ninputn17 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 18 of 24
-Ninputn18 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 19 of 24
-Ninputn19 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 20 of 24
-Ninputn20 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 21 of 24
-Ninputn21 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 22 of 24
-Ninputn22 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 23 of 24
-Ninputn23 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 24 of 24
+Ninputn1 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 2 of 32
+Ninputn2 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 3 of 32
+Ninputn3 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 4 of 32
+Ninputn4 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 5 of 32
+Ninputn5 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 6 of 32
+Ninputn6 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 7 of 32
+Ninputn7 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 8 of 32
+Ninputn8 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 9 of 32
+Ninputn9 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 10 of 32
+Ninputn10 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 11 of 32
+Ninputn11 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 12 of 32
+Ninputn12 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 13 of 32
+Ninputn13 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 14 of 32
+Ninputn14 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 15 of 32
+Ninputn15 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 16 of 32
+Ninputn16 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 17 of 32
+Ninputn17 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 18 of 32
+Ninputn18 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 19 of 32
+Ninputn19 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 20 of 32
+Ninputn20 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 21 of 32
+Ninputn21 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 22 of 32
+Ninputn22 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 23 of 32
+Ninputn23 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 24 of 32
+Ninputn24 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 25 of 32
+Ninputn25 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 26 of 32
+Ninputn26 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 27 of 32
+Ninputn27 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 28 of 32
+Ninputn28 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 29 of 32
+Ninputn29 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 30 of 32
+Ninputn30 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 31 of 32
+Ninputn31 xn gaten tail vss nmos_lvt l=20n nfin=1  $ finger 32 of 32
 
 * Latch, om falls first when inp wins
 Nlatchnp0 om op xp vss nmos_slvt l=20n nfin=1  $ 8 fingers a side keep its share of the offset under half the pair's
@@ -142,16 +160,16 @@ Ncodepn0 cp0 cn0 vss vss nmos_slvt l=20n nfin=1  $ as the PMOS
 * A bank whose source and drain sit at 0 V holds a channel while its gate node is high and slows
 * that node's fall. The xp banks follow the bit and the xn banks its complement, so a higher code
 * takes capacitance off xp, puts it on xn and lowers the threshold.
-Nbankp4 cp4 xp cp4 vss nmos_rvt l=20n nfin=32  $ rvt, as the dcc's varactors
-Nbankn4 cn4 xn cn4 vss nmos_rvt l=20n nfin=32  $ mirror of the p side
-Nbankp3 cp3 xp cp3 vss nmos_rvt l=20n nfin=16  $ binary weight
-Nbankn3 cn3 xn cn3 vss nmos_rvt l=20n nfin=16  $ binary weight
-Nbankp2 cp2 xp cp2 vss nmos_rvt l=20n nfin=8  $ binary weight
-Nbankn2 cn2 xn cn2 vss nmos_rvt l=20n nfin=8  $ binary weight
-Nbankp1 cp1 xp cp1 vss nmos_rvt l=20n nfin=4  $ binary weight
-Nbankn1 cn1 xn cn1 vss nmos_rvt l=20n nfin=4  $ binary weight
-Nbankp0 cp0 xp cp0 vss nmos_rvt l=20n nfin=2  $ binary weight
-Nbankn0 cn0 xn cn0 vss nmos_rvt l=20n nfin=2  $ binary weight
+Nbankp4 cp4 xp cp4 vss nmos_slvt l=20n nfin=32  $ slvt, whose channel charge moves least with temperature
+Nbankn4 cn4 xn cn4 vss nmos_slvt l=20n nfin=32  $ mirror of the p side
+Nbankp3 cp3 xp cp3 vss nmos_slvt l=20n nfin=16  $ binary weight
+Nbankn3 cn3 xn cn3 vss nmos_slvt l=20n nfin=16  $ binary weight
+Nbankp2 cp2 xp cp2 vss nmos_slvt l=20n nfin=8  $ binary weight
+Nbankn2 cn2 xn cn2 vss nmos_slvt l=20n nfin=8  $ binary weight
+Nbankp1 cp1 xp cp1 vss nmos_slvt l=20n nfin=4  $ binary weight
+Nbankn1 cn1 xn cn1 vss nmos_slvt l=20n nfin=4  $ binary weight
+Nbankp0 cp0 xp cp0 vss nmos_slvt l=20n nfin=2  $ binary weight
+Nbankn0 cn0 xn cn0 vss nmos_slvt l=20n nfin=2  $ binary weight
 
 * Set-reset latch
 * The latch's input load depends on its state, and on om and op directly it biased each decision

@@ -102,7 +102,7 @@ keepers                    1 fin                    hold the outputs between pul
 Spine drivers
 -------------
 
-Each phase has two inverters. The first, 10 fins a side, drives the spine driver with a fan-out of 3. The spine driver is four fingers with 30 PMOS fins and 28 NMOS fins in all. The two extra PMOS fins balance the rise and fall of the spine, and the width gives 13 ps edges (20 to 80 %) at ss into the spine's 4 fF of wire and about 13 fF of gate. The fingers are separate devices because each device gets its own threshold offset in the mismatch bench, so four fingers average the spine driver's offset down to about 10 mV. A weak 1-fin pair between the first-stage outputs of I and I inverted, and another for Q, holds each pair together. Each spine carries its estimate ``{4f*wire*cfac}``.
+Each phase has two inverters. The first, 12 fins a side, drives the spine driver with a fan-out of 3. The spine driver is four fingers with 36 PMOS fins and 34 NMOS fins in all. The two extra PMOS fins balance the rise and fall of the spine. The width is set for the wire study: with every wire load doubled a spine carries 8 fF of wire beside about 13 fF of gate, and the driver still gives 14.0 ps edges (20 to 80 %) at ss, against 11.5 ps with the nominal 4 fF. The fingers are separate devices because each device gets its own threshold offset in the mismatch bench, so four fingers average the spine driver's offset down to about 10 mV. A weak 1-fin pair between the first-stage outputs of I and I inverted, and another for Q, holds each pair together. Each spine carries its estimate ``{4f*wire*cfac}``.
 
 Clock path bench
 ----------------
@@ -118,36 +118,38 @@ The third transient holds both corrector codes at 32 and steps q from 0 to 31, a
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml clockpath --corner tt --out build/sim/iqtrim-clockpath-tt`` (and ``ss``, ``ff`` into ``iqtrim-clockpath-ss`` and ``iqtrim-clockpath-ff``):
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml clockpath --corner tt --out build/sim/clockside-clockpath-tt`` (and ``ss``, ``ff`` into ``clockside-clockpath-ss`` and ``clockside-clockpath-ff``):
 
 ======================  =======  =======  =======  ========================================
 Figure                  tt       ss       ff       Target
 ======================  =======  =======  =======  ========================================
-duty_p0_pct             50.29    50.82    50.02    50 at code 32
-duty_p1_pct             50.29    50.83    50.02    50 at code 32
-duty_p2_pct             49.71    49.07    50.04    50 at code 32
-duty_p3_pct             49.71    49.07    50.05    50 at code 32
-skew_ps                 0.34     0.82     0.11     at most 2
-spacing_error_ps        0.67     1.63     0.21
-edge_2080_ps            9.7      13.3     7.7      under 15 at ss
-power_mw                0.48     0.42     0.59     2.0 at tt
+duty_p0_pct             50.27    50.82    49.99    50 at code 32
+duty_p1_pct             50.27    50.81    49.99    50 at code 32
+duty_p2_pct             49.69    49.06    50.01    50 at code 32
+duty_p3_pct             49.69    49.06    50.02    50 at code 32
+skew_ps                 0.33     0.82     0.11     at most 2
+spacing_error_ps        0.66     1.64     0.22
+edge_2080_ps            8.3      11.5     6.6      under 15 at ss
+power_mw                0.50     0.43     0.61     2.0 at tt
 spine_load_ff           13.4     11.8     15.8     13 at tt (estimate)
-iq_skew_mid_ps          0.21     0.23     0.20     within ±0.5
+iq_skew_mid_ps          0.20     0.23     0.20     within ±0.5
 iqtrim_edge_2080_ps     6.2      8.5      5.0
-dcc_duty_code0_pct      41.28    41.10    41.08    at most 42 (code 32 less 8)
-dcc_duty_code32_pct     50.29    50.82    50.02
-dcc_duty_code63_pct     58.78    59.85    58.52    at least 58 (code 32 plus 8)
-dcc_step_max_pct        0.32     0.36     0.30     at most 0.4
+dcc_duty_code0_pct      41.25    41.07    41.04    at most 42 (code 32 less 8)
+dcc_duty_code32_pct     50.27    50.82    49.99
+dcc_duty_code63_pct     58.79    59.88    58.51    at least 58 (code 32 plus 8)
+dcc_step_max_pct        0.31     0.36     0.31     at most 0.4
 iq_skew_code0_ps        −6.46    −7.11    −6.37    −6 or lower
-iq_skew_code31_ps       6.46     7.11     6.37     6 or higher
-iq_step_max_ps          0.426    0.469    0.433    at most 0.5
+iq_skew_code31_ps       6.46     7.11     6.36     6 or higher
+iq_step_max_ps          0.433    0.467    0.423    at most 0.5
 iq_step_mean_ps         0.417    0.459    0.411    0.388 to 0.5 (one path 0.194 to 0.25)
-iq_duty_shift_pct       0.12     0.05     0.18     as small as we can
+iq_duty_shift_pct       0.13     0.05     0.18     as small as we can
 ======================  =======  =======  =======  ========================================
+
+The spine drivers grew from 30 PMOS and 28 NMOS fins behind a 10-fin first stage to 36 and 34 fins behind 12, so that the spines keep to 15 ps at ss with every wire load doubled. Against the runs of the smaller drivers (``iqtrim-clockpath-tt``, ``-ss`` and ``-ff``, schematic), the spine edges at ss fell from 13.3 to 11.5 ps and the clock path's power rose from 0.48 to 0.50 mW at tt, from 0.42 to 0.43 mW at ss and from 0.59 to 0.61 mW at ff, and no other figure moved by more than 0.03 % of duty or 0.01 ps. At ss with wire = 2 (``signoff sim signoff/tunvik.toml clockpath --corner ss --at wire=2 --out build/sim/clockside-clockpath-ss-w2``, schematic) the edges take 13.95 ps, against 16.36 ps with the smaller drivers, and the power is 0.51 mW. The figures of the next two paragraphs come from the runs of the smaller drivers.
 
 One path's mean step is 0.208 ps at tt, 0.229 ps at ss and 0.205 ps at ff, so the step moves by 12 % over the corners. The least margins are at ff for the mean step (6 % over 0.194 ps) and at ss for the largest step of the skew (6 % under 0.5 ps). The steps of the skew run from 0.407 to 0.426 ps at tt, 0.448 to 0.469 ps at ss and 0.392 to 0.433 ps at ff. They alternate a little with bit 0, whose buffer has as many fins as its banks, and the carry at q = 15 to 16, where both trims change every bit, is no larger than the rest. Over the whole code the duty of ``p0`` and ``p1`` moves by at most 0.18 % (ff), because the two edges of each trim move alike.
 
-The trims themselves add 20 to 27 ps of delay at tt, 27 to 34 ps at ss and 16 to 23 ps at ff to each path (scratch runs of one trim between ``clkin`` and a ``dcc``, schematic, not kept), which cancels between I and Q. They also move the duty at code 32, from 50.17 % to 50.82 % at ss, from 50.28 % to 50.29 % at tt and from 50.30 % to 50.02 % at ff, against the bench without them. The correctors take this out. The two trims and the copies of their first stage on ``ib`` and ``qb`` add 0.03 mW at tt (0.45 mW before), and the trims' outputs have edges of 8.5 ps at ss, sharper than the 13.3 ps of the spines.
+The trims themselves add 20 to 27 ps of delay at tt, 27 to 34 ps at ss and 16 to 23 ps at ff to each path (scratch runs of one trim between ``clkin`` and a ``dcc``, schematic, not kept), which cancels between I and Q. They also move the duty at code 32, from 50.17 % to 50.82 % at ss, from 50.28 % to 50.29 % at tt and from 50.30 % to 50.02 % at ff, against the bench without them. The correctors take this out. The two trims and the copies of their first stage on ``ib`` and ``qb`` add 0.03 mW at tt (0.45 mW before), and the trims' outputs have edges of 8.5 ps at ss, sharper than the spines' 11.5 ps.
 
 The corrector's code range runs from −9.0 % to +8.5 % around code 32 at tt, from −9.7 % to +9.0 % at ss, and from −8.9 % to +8.5 % at ff, where it is smallest. The largest steps are those where many bits change. At ss the largest is from code 31 to 32 (0.36 %), followed by 39 to 40, 23 to 24 and 47 to 48, against a mean step of 0.30 %, so the upper banks count slightly more than their binary weight.
 
@@ -158,58 +160,58 @@ The clock bench closes the duty and I/Q loops around the clock path with device 
 
 Each of 16 fixed seeds gives every device of ``clkin``, both ``iqtrim``, both ``dcc``, ``clkbuf``, both ``dcdet``, ``qdet`` and their three comparators its own threshold offset, drawn with 20 mV sigma and written as ``delvtrand`` on the device. Every placed block gets its own renamed copy of its cell (``tunvik/mismatch.py``), and a copy's offsets depend only on the seed and the copy's name. The deck is ``benches/clock.sp``: the bench clocks through 50 Ω, the whole clock path, the three detectors on the spines and the same estimated spine loads as the clock path bench. The seeds run side by side, and each takes these steps.
 
-1. The comparators alone (``benches/comparator_trim.sp``), inputs shorted at mid-rail behind the detector's capacitors, step through all 32 trim codes with one sclk pulse a code. This gives each comparator's decision at every trim.
-2. One run of the clock path holds the correctors at codes 16, 32 and 48 (q at 16), three cycles a code, and reads the second cycle of each: the duty of each pair, the skew, and each detector's input, the mean of the gate output into ``inp`` less that into ``inn`` over a whole cycle. The first cycle after a code change is disturbed, and a measured cycle's gate outputs reach into the next cycle, hence three cycles.
+1. The comparators alone (``benches/comparator_trim.sp``), inputs shorted at mid-rail behind the detector's capacitors, run the logic's 5-bit trim search on the transistors: from code 16, one run a decision, a 1 clearing the trial bit, all three comparators at once. The search pins each comparator's trip code, the first code that decides 1, and the bench writes the table that a comparator with that trip code gives (0 below it, 1 from it up), on which the logic's search ends where the transistors' did. A comparator that decides 1 at every code it tries takes one more run at code 0.
+2. One run of the clock path holds the correctors at codes 16, 32 and 48 (q at 16), three cycles a code after two opening cycles, and reads the second cycle of each: the duty of each pair, the skew, and each detector's input, the mean of the gate output into ``inp`` less that into ``inn`` over a whole cycle. The first cycle after a code change is disturbed, and a measured cycle's gate outputs reach into the next cycle, hence three cycles.
 3. The RTL's ``dcc_loop`` (the real module, in Icarus through cocotb, ``benches/clock/``) trims the comparators on their tables and then searches both corrector codes by SAR and four tracking steps, with each comparator deciding on the curve through the three points. The comparator's threshold at a trim is taken as zero half a code below the first code that decides 1, moving by the mean trim step at ss, 1.975 mV, from the detector bench.
 4. One run at the final corrector codes steps q through 4, 16 and 28 and reads qdet's input, and a second loop run adds the I/Q search on that curve.
-5. One more run holds the final codes, starts every RC node at the mean of its own gate output at those codes (interpolated over q), measures the true duty of each pair at the pulse-gate inputs, the four window widths, each phase's single-ended duty at mid-rail, the overlap and the I/Q skew, and then clocks the three comparators once.
+5. One more run holds the final codes, starts every RC node at the mean of its own gate output at those codes (interpolated over q), clocks the three comparators once at the source edge of its fourth cycle, and measures the true duty of each pair at the pulse-gate inputs, the four window widths, each phase's single-ended duty at mid-rail, the overlap and the I/Q skew in that cycle. The comparators sit behind their RC pairs and load nothing that the run measures.
 
-The duty of a pair is taken at the crossings of ``p0`` against ``p2`` (and ``p1`` against ``p3``), which set the boundaries between the windows. Window 0 runs from Q's rising crossing to I's falling crossing, and so on round the cycle. The overlap of a pair is the pulse width that its two phases share beyond a half period each, which widens every window alike. The comparators leave the sweep runs, which read only the gate outputs, and sit in the trim and verifying runs. The sweeps use a 2 ps step: on seed 1 against 1 ps the detector inputs moved by at most 0.5 mV and the final codes were the same. The trim run uses 5 ps, which on seed 1 gave the same trip codes as 2 ps.
+The duty of a pair is taken at the crossings of ``p0`` against ``p2`` (and ``p1`` against ``p3``), which set the boundaries between the windows. Window 0 runs from Q's rising crossing to I's falling crossing, and so on round the cycle. The overlap of a pair is the pulse width that its two phases share beyond a half period each, which widens every window alike. The comparators leave the sweep runs, which read only the gate outputs, and sit in the trim and verifying runs. The sweeps use a 2 ps step: on seed 1 against 1 ps the detector inputs moved by at most 0.5 mV and the final codes were the same. The trim runs use 5 ps, which on seed 1 gave the same trip codes as 2 ps. The search found the same trip codes as the earlier sweep of all 32 codes for all nine comparators of seeds 1 to 3 at ss, on the present comparator (scratch runs of both, schematic, not kept). Two opening cycles instead of three moved seed 1's sweep inputs by at most 0.01 mV and its duties by under 0.001 % (scratch runs, schematic).
 
-The last decision checks the comparator's model against the transistors on the input that each comparator really saw. That input is not quite the gate outputs' mean, because the run starts from zero and the gate outputs pull the RC nodes for the first cycles, by up to about 4 mV (``rc_start_error_mv``).
+The last decision checks the comparator's model against the transistors on the input that each comparator really saw, the RC pair's difference as sclk rises. That input is not quite the gate outputs' mean, because the run starts from zero and the gate outputs pull the RC nodes for the first cycles (``rc_start_error_mv``).
 
 Results
 ~~~~~~~
 
-Schematic, from ``signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock`` (16 seeds, 20 mV sigma). Of the 48 last decisions, 47 agreed with the comparators' model on the input that each comparator saw. The one that did not (seed 7's qdet, 1.41 mV against a modelled threshold of 0.99 mV) lies within the half code that the model cannot resolve, since a trim table only tells on which side of a code the threshold lies. The RC nodes moved by up to 6.5 mV from their started means before the decision.
+Schematic, from ``TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clockside-clock-ss`` (16 seeds, 20 mV sigma). Of the 48 last decisions, 46 agreed with the comparators' model on the input that each comparator saw, the RC pair's difference as sclk rises. Seed 10's qdet decided 0 at 1.45 mV against a modelled threshold of 1.01 mV, which lies within the code that the model cannot resolve, since a trim table only tells on which side of a code the threshold lies. Seed 15's Q ``dcdet`` decided 1 at −0.54 mV against a modelled 1.01 mV. That is 0.54 mV past the code, within half the 1.1 mV of ripple that the comparator's gates carry at ss, which the RC pair's difference does not show. The RC nodes moved by up to 6.5 mV from their started means before the decision.
 
 =====================  ============  ==========================================================
 Figure                 Value         Target
 =====================  ============  ==========================================================
-dcd_pct                0.74          at most 2 (the specification's row, worst of the seeds)
+dcd_pct                0.71          at most 2 (the specification's row, worst of the seeds)
 seeds                  16            at least 16
-skew_max_ps            0.58          at most 3 (design review R16)
-window_min_ps          39.08         40 less the eye-width budget's share
-window_max_ps          41.02
+skew_max_ps            0.54          at most 3 (design review R16)
+window_min_ps          38.76         40 less the eye-width budget's share
+window_max_ps          40.81
 overlap_max_ps         1.47
-decision_misses        1             of 48, see above
-cpu_minutes            50.0          30 in the plan (see below)
+decision_misses        2             of 48, see above
+cpu_minutes            41.1          30 in the plan (see below)
 =====================  ============  ==========================================================
 
 =====  ===========  ============  ======  ======  =======  ==========================  ==========================
 Seed   Codes I, Q   q             Duty I  Duty Q  Skew ps  Windows ps                  Single-ended duty %
 =====  ===========  ============  ======  ======  =======  ==========================  ==========================
-1      34, 29       16            49.90   49.55   +0.02    39.5 39.7 40.4 40.3         50.02 49.27 50.20 50.05
-2      27, 31       9             49.70   50.67   −0.07    40.4 40.7 39.8 39.1         49.84 50.57 50.57 49.42
-3      25, 22       14            49.26   49.80   +0.16    39.1 40.6 40.6 39.7         49.80 49.82 51.04 50.16
-4      24, 30       23            50.10   49.69   +0.23    39.6 39.9 39.9 40.6         50.06 49.42 49.84 50.09
-5      29, 30       12            49.78   50.01   −0.36    40.2 39.8 40.5 39.5         49.56 50.00 49.96 50.12
-6      29, 39       10            50.16   50.05   −0.23    40.4 39.7 40.1 39.9         49.57 49.66 49.23 49.54
-7      31, 14       13            50.18   50.14   −0.58    40.8 39.4 40.3 39.4         49.41 49.69 49.08 49.53
-8      34, 26       13            50.26   50.15   +0.32    40.0 40.2 39.4 40.4         50.20 49.21 49.96 48.95
-9      28, 28       10            50.02   49.77   −0.02    39.8 39.8 40.2 40.2         49.78 49.42 49.80 49.88
-10     30, 23       7             49.72   49.63   −0.49    40.0 39.4 41.0 39.6         50.12 49.20 50.51 49.88
-11     29, 32       14            49.71   49.60   +0.11    39.3 40.0 40.4 40.2         49.32 49.36 49.87 50.13
-12     31, 36       17            50.46   50.04   −0.09    40.5 39.6 39.7 40.2         50.87 49.86 49.97 49.82
-13     20, 26       22            50.06   50.05   +0.44    39.6 40.4 39.5 40.5         49.64 49.89 49.56 49.81
-14     35, 31       16            49.84   50.00   +0.55    39.3 40.7 39.6 40.4         49.88 49.68 50.33 49.58
-15     29, 24       16            49.93   49.95   +0.01    39.9 40.0 40.1 40.0         49.51 49.77 49.64 49.92
-16     33, 29       13            49.89   49.80   −0.23    40.0 39.7 40.5 39.8         50.11 49.59 50.22 49.98
+1      34, 29       16            49.89   49.56   −0.01    39.6 39.7 40.4 40.3         50.06 49.19 50.26 49.99
+2      27, 31       8             49.66   50.71   −0.52    40.8 40.3 40.1 38.8         49.84 50.69 50.61 49.48
+3      25, 22       14            49.32   49.84   +0.09    39.2 40.5 40.5 39.7         49.85 49.88 50.95 50.13
+4      24, 30       23            50.09   49.71   +0.20    39.6 39.9 39.8 40.6         50.03 49.48 49.78 50.04
+5      30, 30       12            50.04   50.04   −0.42    40.5 39.6 40.2 39.7         49.80 50.03 49.63 50.10
+6      29, 39       10            50.17   50.05   −0.23    40.4 39.7 40.0 39.9         49.62 49.66 49.23 49.53
+7      31, 14       13            50.18   50.08   −0.54    40.7 39.4 40.4 39.5         49.28 49.72 49.05 49.62
+8      34, 26       13            50.18   50.17   +0.28    40.0 40.3 39.5 40.3         50.22 49.24 49.93 48.92
+9      28, 28       10            50.01   49.74   +0.05    39.7 39.8 40.2 40.2         49.76 49.42 49.89 49.90
+10     30, 23       8             49.68   49.65   +0.00    39.5 40.0 40.5 40.1         50.10 49.24 50.54 49.85
+11     29, 33       14            49.64   49.83   +0.12    39.5 40.3 40.2 40.0         49.22 49.53 49.86 49.82
+12     31, 36       17            50.47   50.02   −0.16    40.6 39.5 39.8 40.2         50.92 49.83 50.07 49.86
+13     20, 26       21            50.02   50.08   +0.01    40.1 40.1 39.8 40.1         49.57 49.86 49.55 49.72
+14     35, 31       16            49.83   50.02   +0.53    39.4 40.7 39.6 40.4         49.89 49.74 50.36 49.61
+15     29, 24       16            49.91   49.94   +0.01    39.9 40.0 40.0 40.1         49.43 49.76 49.57 49.91
+16     33, 29       13            49.87   49.79   −0.27    40.0 39.7 40.5 39.9         50.11 49.59 50.24 49.99
 =====  ===========  ============  ======  ======  =======  ==========================  ==========================
 
-The corrector codes spread from 14 to 39, so mismatch moves the duty before correction by up to about 5.5 % (18 codes of 0.3 %), inside the ±8 % range. After correction the worst pair is 0.74 % from 50 %, in seed 3, about two corrector steps. Half a step comes from the search, which ends on the last code whose decision was 0, and the rest from the detectors: the copies' own mismatch and the comparator's residual, which the trim leaves at half a code (1 mV, 0.07 % of duty) in every seed. The I/Q search leaves at most 0.58 ps of skew, a sixth of the budget. The windows stay within 0.92 ps of 40 ps.
+The corrector codes spread from 14 to 39, so mismatch moves the duty before correction by up to about 5.5 % (18 codes of 0.3 %), inside the ±8 % range. After correction the worst pair is 0.71 % from 50 %, in seed 2, about two corrector steps. Half a step comes from the search, which ends on the last code whose decision was 0, and the rest from the detectors: the copies' own mismatch and the comparator's residual, which the trim leaves at half a code (1 mV, 0.08 % of duty) in every seed. The I/Q search leaves at most 0.54 ps of skew, under a fifth of the budget. The windows stay within 1.24 ps of 40 ps, and seed 2 has the narrowest, 38.76 ps. These runs carry the larger spine drivers and the comparator with 32 pair fingers and SLVT banks. The run before them (``build/sim/clock``, on the smaller drivers and the first comparator) gave 0.74 %, 0.58 ps and 39.08 to 41.02 ps, and seed 1 came out at the same codes in both.
 
-The plan allowed 30 CPU minutes for the 16 seeds. Seed 1 alone took 152 CPU seconds with the machine half loaded (about 40 minutes for 16) and seed 4 121 seconds, while the whole run above took 50 CPU minutes beside two lane runs and the studies. The trim run is the largest share (35 to 50 CPU seconds a seed), then the two sweeps and the verifying run (25 to 37 each).
+The plan allowed 30 CPU minutes for the 16 seeds. The run above took 41.1 CPU minutes, counted over the whole bench (every ngspice run, the loops' simulator and the bench's own Python), and 16.2 minutes of wall time on 3 cores, while the machine also ran a place-and-route flow and other benches. Its ngspice runs took 39.5 minutes: 6.1 for the trim searches, 11.4 and 11.8 for the two sweeps and 10.2 for the verifying runs. The loops took 1.7 minutes of wall time in all. The earlier figure of 50 minutes counted each loop run's CPU as all the child processes that ended while it ran, which with the seeds side by side took in other seeds' ngspice runs, about 5 of the 50 minutes. The bench now searches each comparator's trim on the transistors in five short runs instead of sweeping all 32 codes, opens every clock run with two cycles instead of three, ends the sweeps one cycle sooner, and clocks the comparators in the verifying run's measured cycle instead of three cycles later. The attempts on the clock bench's CPU give each step with its run.
 
 R9: the lane with the worst seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -236,6 +238,6 @@ Whole eye, worst seed's clocks              20.2 ps       6.4 ps closed, 0.839 U
 Open points
 -----------
 
-Every figure above meets its target at every corner, and the clock bench's seeds met the duty and skew budgets with room to spare. The spine loads of the clock path and clock benches are estimates; the lane carries the real ones, the detectors' gates included. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The clock bench costs more than the plan's 30 CPU minutes (``clock-cpu`` in the pending list).
+Every figure above meets its target at every corner, and the clock bench's seeds met the duty and skew budgets with room to spare. The spine loads of the clock path and clock benches are estimates; the lane carries the real ones, the detectors' gates included. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The clock bench still costs more than the plan's 30 CPU minutes (``clock-cpu`` in the pending list). The lane of R9 above ran on the earlier clock run, whose narrowest window was seed 3's; the present run's is seed 2's, and that lane has not been rerun.
 
 The bench now costs 10.3 CPU minutes at tt, 10.6 at ss and 12.1 at ff. These runs shared the machine with other work and with one more run each, and the bench without the trims took 4.5 minutes at tt under the same conditions (2.6 minutes on a quieter machine earlier). At tt the three transients took 0.5, 4.6 and 5.2 minutes of wall time, so the third costs about as much as the second, and the trims add about a tenth to each. This is more than a block bench should take. Reading the first cycle of each code instead of the second would halve the third transient, at the cost of errors of up to 0.013 ps in the skew at ss.

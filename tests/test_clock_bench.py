@@ -79,6 +79,26 @@ def test_detector_input_is_positive_side_less_negative_side():
     assert bench.detector_input(time, 1 - p0, p0, 100 * PS) == pytest.approx(-0.04, abs=1e-4)
 
 
+def test_measure_cycle_reads_one_cycle_when_the_run_ends_soon_after():
+    time, waves = phases(skew_ps=1.0)
+    # a clock 0.2 % fast, whose next crossing comes a hair under a period later
+    time = time * 0.998
+    gates = {"gp_%s" % key: waves[0] for key in bench.DETECTORS}
+    gates.update({"gn_%s" % key: waves[0] for key in bench.DETECTORS})
+    columns = dict(zip(("p0", "p1", "p2", "p3"), waves), **gates)
+    rises, _ = bench.pair_crossings(time, waves[0], waves[2])
+    start = float(rises[1])
+    # the run ends a little after the cycle's last crossing and detector window
+    keep = time < start + 1.3 * PERIOD
+    run = bench.Run(time[keep], {name: values[keep] for name, values in columns.items()}, 0.0)
+    result = bench.measure_cycle(run, start, 1.0)
+    assert result["duty_i_pct"] == pytest.approx(50.0 * 0.998, abs=0.01)
+    # the skew is counted from a quarter of the nominal period
+    assert result["skew_ps"] == pytest.approx(1.0 * 0.998 - 40 * 0.002, abs=0.01)
+    assert result["windows_ps"] == pytest.approx([38.92, 40.92, 38.92, 40.92], abs=0.01)
+    assert result["input_i_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_quadratic_curve_through_three_points():
     curve = bench.quadratic([16, 32, 48], [-20.0, 1.0, 26.0])
     assert bench.curve_value(curve, 16) == pytest.approx(-20.0)
@@ -106,6 +126,73 @@ def test_trip_code_and_threshold():
         bench.threshold_mv(table, 3, 0.0)
 
 
+def test_sar_step_as_the_logic():
+    assert bench.sar_step(16, 4, 1) == 8
+    assert bench.sar_step(16, 4, 0) == 24
+    assert bench.sar_step(13, 0, 1) == 12
+    assert bench.sar_step(13, 0, 0) == 13
+    with pytest.raises(ValueError):
+        bench.sar_step(16, 4, 2)
+
+
+def test_search_table_from_a_search():
+    # trip code 19: 16 decides 0, 24 1, 20 1, 18 0, 19 1
+    tried = [(16, 0), (24, 1), (20, 1), (18, 0), (19, 1)]
+    assert bench.search_table(tried) == [0] * 19 + [1] * 13
+    assert bench.search_table(tried[::-1]) == [0] * 19 + [1] * 13
+    assert bench.search_table([(16, 0), (24, 0), (28, 0), (30, 0), (31, 0)]) == [0] * 32
+    assert bench.search_table([(16, 1), (8, 1), (4, 1), (2, 1), (1, 1), (0, 1)]) == [1] * 32
+    assert bench.search_table([(16, 1), (8, 1), (4, 1), (2, 1), (1, 1), (0, 0)]) == [0] + [1] * 31
+
+
+@pytest.mark.parametrize("tried", [
+    [(16, 1), (8, 1), (4, 1), (2, 1), (1, 1)],      # code 0 never decided
+    [(16, 0), (24, 1)],                             # stopped early
+    [(16, 1), (24, 0)],                             # a higher code decided 0
+    [(16, 0), (24, 1), (20, 2)],                    # garbled decision
+    [(32, 1)],                                      # code out of range
+    [],
+])
+def test_search_table_refuses_an_unfinished_or_broken_search(tried):
+    with pytest.raises(ValueError):
+        bench.search_table(tried)
+
+
+@pytest.mark.parametrize("trips", [{"i": 19, "q": 0, "iq": 32}, {"i": 1, "q": 16, "iq": 15}])
+def test_trim_search_finds_each_trip_code(monkeypatch, tmp_path, trips):
+    runs = []
+
+    def decide(folder, name, codes):
+        runs.append((name, dict(codes)))
+        return {key: int(codes[key] >= trips[key]) for key in bench.DETECTORS}, 2.0
+
+    monkeypatch.setattr(bench, "trim_decision", decide)
+    tables, tried, seconds = bench.trim_search(tmp_path)
+    for key in bench.DETECTORS:
+        assert bench.trip_code(tables[key]) == trips[key]
+        assert tried[key][0] == (16, int(trips[key] <= 16))
+    floor = min(trips.values()) <= 1
+    assert len(runs) == 5 + floor
+    assert seconds == pytest.approx(2.0 * len(runs))
+    if floor:
+        assert runs[-1][0] == "trim_floor"
+
+
+def test_trim_stimulus_holds_each_code_and_clocks_once():
+    lines, stop = bench.trim_stimulus({"i": 19, "q": 0, "iq": 31})
+    assert stop > bench.TRIM_LEAD + bench.DECISION_READ
+    i_bits = {line.split()[0]: line for line in lines if line.startswith("Vtrimi") and "_source 0 PWL" in line}
+    assert i_bits["Vtrimi4"].endswith("PWL(0 {vdd})") and i_bits["Vtrimi0"].endswith("PWL(0 {vdd})")
+    assert i_bits["Vtrimi3"].endswith("PWL(0 0)")
+    assert all(line.endswith("PWL(0 0)") for line in lines if line.startswith("Vtrimq") and "PWL" in line)
+    assert [line for line in lines if line.startswith("Vshortiq")] == ["Vshortiq shortiq_source 0 {vdd}"]
+    assert ".ic v(xcomparatoriq.q)=0 v(xcomparatoriq.qb)={vdd}" in lines
+    sclk = [line for line in lines if line.startswith("Vsclk")][0]
+    assert sclk.count("{vdd}") == 2
+    with pytest.raises(ValueError):
+        bench.trim_stimulus({"i": 32, "q": 0, "iq": 0})
+
+
 def test_decisions_follow_the_table_when_shorted_and_the_input_otherwise():
     table = [0] * 19 + [1] * 13
     assert bench.decision(table, 19, True, -50.0, 2.0) == 1
@@ -131,14 +218,14 @@ def record(seed, duty_i, duty_q, skew):
     return {"seed": seed, "duty_i_pct": duty_i, "duty_q_pct": duty_q, "skew_ps": skew,
             "windows_ps": [40.0 - skew, 40.0 + skew, 40.0 - skew, 40.0 + skew], "overlap_i_ps": 0.5,
             "overlap_q_ps": -0.7, "decisions": {"i": 1, "q": 0, "iq": 1}, "emulated": {"i": 1, "q": 1, "iq": 1},
-            "cpu_seconds": 60.0, "input_i_mv": 1.0, "input_q_mv": -2.0, "input_iq_mv": 0.5,
+            "spice_seconds": 60.0, "input_i_mv": 1.0, "input_q_mv": -2.0, "input_iq_mv": 0.5,
             "rc_input_i_mv": 1.5, "rc_input_q_mv": -2.0, "rc_input_iq_mv": 0.5 + seed}
 
 
 def test_summary_picks_the_worst_seed_in_either_order():
     records = [record(1, 50.4, 49.1, 0.8), record(2, 51.2, 50.1, -2.1)]
     for ordered in (records, records[::-1]):
-        result = bench.summary(ordered)
+        result = bench.summary(ordered, 150.0)
         assert result["dcd_pct"] == pytest.approx(1.2)
         assert result["dcd_seed"] == 2
         assert result["skew_max_ps"] == pytest.approx(2.1)
@@ -148,12 +235,15 @@ def test_summary_picks_the_worst_seed_in_either_order():
         assert result["overlap_max_ps"] == pytest.approx(0.7)
         assert result["decision_misses"] == 2
         assert result["rc_start_error_mv"] == pytest.approx(2.0)
-        assert result["cpu_minutes"] == pytest.approx(2.0)
+        assert result["cpu_minutes"] == pytest.approx(2.5)
     low_q = [record(1, 50.4, 48.6, 0.0), record(2, 51.2, 50.1, 0.0)]
-    assert bench.summary(low_q)["dcd_pct"] == pytest.approx(1.4)
-    assert bench.summary(low_q)["dcd_seed"] == 1
+    assert bench.summary(low_q, 60.0)["dcd_pct"] == pytest.approx(1.4)
+    assert bench.summary(low_q, 60.0)["dcd_seed"] == 1
     with pytest.raises(bench.ClockBenchError):
-        bench.summary([])
+        bench.summary([], 60.0)
+    for cpu in (0.0, float("nan")):
+        with pytest.raises(bench.ClockBenchError):
+            bench.summary(low_q, cpu)
 
 
 def test_code_sources_step_at_their_moments():
@@ -191,7 +281,7 @@ def test_loop_results_are_checked(tmp_path):
 def test_narrowest_window_seed_and_its_record(tmp_path):
     records = [record(1, 50.4, 49.1, 0.8), record(2, 51.2, 50.1, -2.1)]
     for ordered in (records, records[::-1]):
-        assert bench.summary(ordered)["window_seed"] == 2
+        assert bench.summary(ordered, 60.0)["window_seed"] == 2
     with pytest.raises(bench.ClockBenchError):
         bench.narrowest_record(tmp_path)
     run = tmp_path / "spec" / "clock" / "ss"

@@ -201,6 +201,59 @@ def test_balance_refuses_what_it_cannot_place(settings, inputs, target):
         bench.balance(settings, inputs, target)
 
 
+SETTINGS = ((0.0, -1.0), (-0.5, 0.0), (0.0, 0.0), (0.5, 0.0), (0.0, 1.0))
+
+
+def test_plane_through_duty_and_skew():
+    values = [1.0 + 3.0 * duty - 2.0 * skew for duty, skew in SETTINGS]
+    coefficients = bench.plane(SETTINGS, values)
+    assert coefficients == pytest.approx([1.0, 3.0, -2.0])
+    assert bench.plane_value(coefficients, 0.2, 0.5) == pytest.approx(1.0 + 0.6 - 1.0)
+    assert bench.plane(SETTINGS[::-1], values[::-1]) == pytest.approx([1.0, 3.0, -2.0])
+
+
+@pytest.mark.parametrize("settings, values", [
+    (((-0.5, -1.0), (0.0, 0.0), (0.5, 1.0)), [0.0, 1.0, 2.0]),   # duty and skew moved together
+    (SETTINGS, [0.0, 1.0, 2.0, 3.0]),
+    (SETTINGS, [0.0, 1.0, np.nan, 3.0, 4.0]),
+    (((0.0, 1.0),), [0.0]),
+])
+def test_plane_refuses_settings_that_cannot_part_duty_from_skew(settings, values):
+    with pytest.raises(ValueError):
+        bench.plane(settings, values)
+
+
+def test_sources_meet_both_targets_with_a_cross_term():
+    # dcdet's input follows the duty alone, qdet's the skew and, by half as much, the duty
+    inputs_i = [13.0 * duty + 0.4 for duty, _ in SETTINGS]
+    inputs_iq = [16.0 * skew - 8.0 * duty - 0.1 for duty, skew in SETTINGS]
+    duty, skew = bench.sources_for(SETTINGS, inputs_i, inputs_iq, 0.9, 1.3)
+    assert duty == pytest.approx(0.5 / 13.0)
+    assert skew == pytest.approx((1.4 + 8.0 * duty) / 16.0)
+    swapped = bench.sources_for(SETTINGS[::-1], inputs_i[::-1], inputs_iq[::-1], 0.9, 1.3)
+    assert swapped == pytest.approx((duty, skew))
+    with pytest.raises(ValueError):
+        bench.sources_for(SETTINGS, inputs_i, inputs_iq, 0.9, 60.0)
+    with pytest.raises(ValueError):
+        bench.sources_for(SETTINGS, inputs_i, inputs_i, 0.9, 1.3)
+    with pytest.raises(ValueError):
+        bench.sources_for(SETTINGS, inputs_i, inputs_iq, np.nan, 1.3)
+
+
+def test_line_of_keeps_the_settings_that_move_one_axis():
+    points = ["skew low", "duty low", "middle", "duty high", "skew high"]
+    assert bench.line_of(SETTINGS, points, 0) == ["duty low", "middle", "duty high"]
+    assert bench.line_of(SETTINGS, points, 1) == ["skew low", "middle", "skew high"]
+    with pytest.raises(ValueError):
+        bench.line_of(((-0.5, -1.0), (0.0, 0.0), (0.5, 1.0)), points[:3], 0)
+
+
+def test_bench_settings_part_duty_from_skew():
+    assert bench.plane(bench.SETTINGS, np.zeros(len(bench.SETTINGS))) == pytest.approx([0.0, 0.0, 0.0])
+    assert len(bench.line_of(bench.SETTINGS, bench.SETTINGS, 0)) >= 3
+    assert len(bench.line_of(bench.SETTINGS, bench.SETTINGS, 1)) >= 3
+
+
 def charging(tau, start=0.0, cycles=6, step=0.1 * PS):
     """An RC node charging from start toward a 0/0.7 V square drive of 50 % duty."""
     time, drive = square(50.0, delay=10 * PS, edge=2 * PS, cycles=cycles, step=step)
@@ -243,6 +296,29 @@ def test_steady_offset_follows_the_drive_and_refuses_a_bad_cycle():
         bench.steady_offset(time, drive, start, 0.0, start)
     with pytest.raises(ValueError):
         bench.steady_offset(time, drive, time[-1] - PERIOD / 2, 5e-9, start)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_start_kick_is_the_first_period_s_extra_area(sign):
+    time, drive = square(50.0, delay=20 * PS, edge=2 * PS, cycles=4)
+    drive = 0.6 * drive
+    steady = drive.copy()
+    # the first 10 ps 0.2 V above (or below) the steady waveform
+    drive = np.where(time < 10 * PS, drive + sign * 0.2, drive)
+    difference = drive - steady
+    area = float(np.sum(0.5 * (difference[1:] + difference[:-1]) * np.diff(time)))
+    assert bench.start_kick(time, drive, 10e-9) == pytest.approx(area / 10e-9, rel=1e-3)
+    assert bench.start_kick(time, drive, 10e-9) == pytest.approx(sign * 0.2 * 10 * PS / 10e-9, rel=0.05)
+    assert bench.start_kick(time, steady, 10e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_start_kick_refuses_a_short_run_or_a_bad_tau():
+    time, drive = square(50.0, cycles=1)
+    with pytest.raises(ValueError):
+        bench.start_kick(time, drive, 10e-9)
+    time, drive = square(50.0, cycles=3)
+    with pytest.raises(ValueError):
+        bench.start_kick(time, drive, 0.0)
 
 
 def test_ripple_without_the_drift():

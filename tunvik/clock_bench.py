@@ -12,6 +12,7 @@ import json
 import os
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -52,13 +53,16 @@ CODE_LEAD = 8e-12
 IQ_CODE_LEAD = 12e-12
 
 # Runs
-LEAD_CYCLES = 3
+# Two opening cycles settle every node from the start at zero: on seed 1 at ss the sweep's inputs
+# moved by at most 0.01 mV and its duties by under 0.001 % against three.
+LEAD_CYCLES = 2
 # The first cycle after a code change is disturbed, and a measured cycle's gate outputs reach into
 # the next cycle, so a code is held three cycles and the second is measured.
 CYCLES_PER_CODE = 3
-VERIFY_CYCLES = 3
+# The verifying run's sclk rises in the measured cycle. The comparators sit behind their RC pairs and
+# load nothing that the run measures, and the RC pairs then have the least time to leave their start.
+VERIFY_CYCLES = 1
 MAX_STEP = 2e-12
-TRIM_PERIOD = 0.5e-9
 TRIM_LEAD = 0.5e-9
 # A 5 ps step gave the same trip codes as 2 ps on seed 1 in half the time.
 TRIM_STEP = 5e-12
@@ -66,12 +70,12 @@ SCLK_OHMS = 200.0
 SCLK_EDGE = 10e-12
 SCLK_RISE = 0.15e-9
 SCLK_HIGH = 0.25e-9
-DECISION_READ = 0.45e-9
-VERIFY_DECISION = 0.5e-9
+# Decisions are read 250 ps or more after sclk rises; at ss one on 1 mV takes 97 ps in the detector bench.
+DECISION_READ = 0.40e-9
 
-# The comparator's mean trim step at ss, mV a code: theta runs from +30.61 mV at code 0 to
-# -30.61 mV at code 31 in the detector bench at ss (schematic, no offsets).
-TRIM_STEP_MV = 61.23 / 31
+# The comparator's mean trim step at ss, mV a code: theta runs from +31.28 mV at code 0 to
+# -31.31 mV at code 31 in the detector bench at ss (schematic, no offsets).
+TRIM_STEP_MV = 62.59 / 31
 
 # The three detectors: instance, comparator, code, and the deck's nodes
 DETECTORS = ("i", "q", "iq")
@@ -187,8 +191,35 @@ def trip_code(table):
     return ones[0] if ones else len(table)
 
 
-def is_monotone(table):
-    return all(later >= earlier for earlier, later in zip(table, table[1:]))
+def sar_step(code, bit, decided):
+    """One decision of the logic's trim search: a 1 clears the trial bit, and the next bit down is set."""
+    if decided not in (0, 1):
+        raise ValueError("decision %r at code %d is neither 0 nor 1" % (decided, code))
+    if decided:
+        code &= ~(1 << bit)
+    if bit:
+        code |= 1 << (bit - 1)
+    return code
+
+
+def search_table(tried):
+    """Trim table of a comparator from the (code, decision) pairs of its search.
+
+    The comparator decides 1 from its trip code up, so the trip code lies above
+    every code that decided 0 and at or below every code that decided 1. The
+    search must have pinned it to one code.
+    """
+    count = 1 << TRIM_BITS
+    tried = list(tried)
+    if not tried or any(not 0 <= code < count or decided not in (0, 1) for code, decided in tried):
+        raise ValueError("a trim search needs codes of %d bits with decisions of 0 or 1" % TRIM_BITS)
+    below = max([code for code, decided in tried if decided == 0], default=-1)
+    trip = min([code for code, decided in tried if decided == 1], default=count)
+    if trip <= below:
+        raise ValueError("code %d decided 1 and code %d above it decided 0" % (trip, below))
+    if trip - below != 1:
+        raise ValueError("the search left the trip code between %d and %d" % (below + 1, trip))
+    return [0] * trip + [1] * (count - trip)
 
 
 def threshold_mv(table, trim, step_mv):
@@ -349,27 +380,67 @@ def run_deck(deck, folder, name, stop, output, probes):
     return Run(time, columns, seconds)
 
 
-def trim_run(folder):
-    """Every trim code of the three comparators, inputs shorted at mid-rail, one decision a code."""
-    count = 1 << TRIM_BITS
-    starts = [TRIM_LEAD + code * TRIM_PERIOD for code in range(count)]
-    stop = TRIM_LEAD + count * TRIM_PERIOD
+def trim_stimulus(codes):
+    """Stimulus of one decision of the three comparators at their trim codes, inputs shorted at mid-rail."""
+    stop = TRIM_LEAD + DECISION_READ + SCLK_EDGE
     lines = transient(stop, TRIM_STEP)
     for key in DETECTORS:
-        lines += code_sources("trim" + key, TRIM_BITS, list(range(count)), [0.0] + starts[1:])
+        lines += code_sources("trim" + key, TRIM_BITS, [codes[key]], [0.0])
         lines += held("short" + key, 1)
         lines += ["Vp%s vp%s 0 {vdd/2}" % (key, key), "Vn%s vn%s 0 {vdd/2}" % (key, key)]
-    lines += sclk_source([start + SCLK_RISE for start in starts])
+        # The run starts from zero with uic, so each set-reset latch starts holding a 0, as the logic
+        # leaves it after a reset, and its first decision is not a metastable one.
+        lines.append(".ic v(xcomparator%s.q)=0 v(xcomparator%s.qb)={vdd}" % (key, key))
+    lines += sclk_source([TRIM_LEAD + SCLK_RISE])
+    return lines, stop
+
+
+def trim_decision(folder, name, codes):
+    """One decision of the three comparators at their trim codes, and its CPU seconds."""
+    lines, stop = trim_stimulus(codes)
     write_stimulus(folder, lines, TRIM_DECK)
-    run = run_deck(TRIM_DECK, folder, "trim", stop, "trim.txt", ("sclk", "dec_i", "dec_q", "dec_iq"))
+    run = run_deck(TRIM_DECK, folder, name, stop, "trim.txt", ("sclk", "dec_i", "dec_q", "dec_iq"))
     vdd = spice.parameter("vdd")
+    decided = {}
+    for key in DETECTORS:
+        value = float(np.interp(TRIM_LEAD + DECISION_READ, run.time, run.columns["dec_" + key]))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise ClockBenchError("%s: comparator %s left a decision between the rails" % (name, key))
+        decided[key] = int(value > 0.5 * vdd)
+    return decided, run.seconds
+
+
+def trim_search(folder):
+    """The logic's 5-bit trim search on the three comparators at once, one run a decision.
+
+    A comparator whose every decision was 1 ends at code 0 without having
+    decided there, so one more run decides at code 0 for it. Returns each
+    comparator's table, the codes it tried with their decisions, and the CPU
+    seconds.
+    """
+    codes = {key: 1 << (TRIM_BITS - 1) for key in DETECTORS}
+    tried = {key: [] for key in DETECTORS}
+    seconds = 0.0
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        decided, cpu = trim_decision(folder, "trim_bit%d" % bit, codes)
+        seconds += cpu
+        for key in DETECTORS:
+            tried[key].append((codes[key], decided[key]))
+            codes[key] = sar_step(codes[key], bit, decided[key])
+    floor = [key for key in DETECTORS if all(decided for _, decided in tried[key])]
+    if floor:
+        decided, cpu = trim_decision(folder, "trim_floor", {key: 0 if key in floor else codes[key]
+                                                           for key in DETECTORS})
+        seconds += cpu
+        for key in floor:
+            tried[key].append((0, decided[key]))
     tables = {}
     for key in DETECTORS:
-        values = np.interp([start + DECISION_READ for start in starts], run.time, run.columns["dec_" + key])
-        if np.any((values > 0.2 * vdd) & (values < 0.8 * vdd)):
-            raise ClockBenchError("comparator %s left a decision between the rails" % key)
-        tables[key] = [int(value > 0.5 * vdd) for value in values]
-    return tables, run.seconds
+        try:
+            tables[key] = search_table(tried[key])
+        except ValueError as error:
+            raise ClockBenchError("comparator %s: %s" % (key, error))
+    return tables, tried, seconds
 
 
 def clock_stimulus(dcc_i, dcc_q, iq, trims, moments, stop, rc_start=None, sclk_rises=()):
@@ -410,7 +481,8 @@ def measure_cycle(run, start, vdd):
     """Every figure of one steady cycle whose I pair rises at or after start."""
     time, columns = run.time, run.columns
     phases = [columns[name] for name in ("p0", "p1", "p2", "p3")]
-    stop = start + PERIOD
+    # Half a period, so that the next cycle's crossing, a period later to within rounding, stays out
+    stop = start + 0.5 * PERIOD
     result = {}
     result["duty_i_pct"] = pair_duty(time, phases[0], phases[2], start, stop)
     q_start = start + QUARTER - 0.5 * QUARTER
@@ -454,7 +526,9 @@ def sweep_run(folder, name, dcc_i, dcc_q, iq, trims, vdd):
     sequence = [list(codes) if len(codes) == count else list(codes) * count for codes in (dcc_i, dcc_q, iq)]
     moments = code_moments(count, CYCLES_PER_CODE)
     cycles = LEAD_CYCLES + CYCLES_PER_CODE * count
-    stop = DELAY + (cycles + 2) * PERIOD
+    # The last measured cycle's detector window ends a quarter period after the next I crossing,
+    # which steady_start finds at most a period and a half after its source edge.
+    stop = DELAY + (cycles + 1) * PERIOD
     write_stimulus(folder, clock_stimulus(*sequence, trims, moments, stop), DECK)
     run = run_deck(DECK, folder, name, stop, "clock.txt", PROBES)
     points = []
@@ -465,19 +539,19 @@ def sweep_run(folder, name, dcc_i, dcc_q, iq, trims, vdd):
 
 
 def verify_run(folder, codes, trims, rc_start, vdd):
-    """The final codes held, RC nodes started at their inputs' means, one decision at the end."""
+    """The final codes held, RC nodes started at their inputs' means, and one decision."""
     cycles = LEAD_CYCLES + VERIFY_CYCLES
     decide_at = DELAY + cycles * PERIOD
-    stop = decide_at + VERIFY_DECISION
+    stop = decide_at + DECISION_READ + SCLK_EDGE
     moments = code_moments(1, VERIFY_CYCLES)
     lines = clock_stimulus([codes["dcc_i"]], [codes["dcc_q"]], [codes["iq"]], trims, moments, stop,
                            rc_start, [decide_at])
     write_stimulus(folder, lines, DECK)
     run = run_deck(DECK, folder, "verify", stop, "clock.txt", PROBES)
     result = measure_cycle(run, steady_start(run, 0, VERIFY_CYCLES - 1), vdd)
-    # Each RC pair at the decision. The run starts from zero, and the gates' outputs before the
-    # clocks arrive pull the RC nodes away from their started means by a few mV.
-    at = decide_at + SCLK_RISE
+    # Each RC pair as sclk rises. The run starts from zero, and the gates' outputs before the clocks
+    # arrive pull the RC nodes away from their started means by a few mV.
+    at = decide_at
     for key in DETECTORS:
         result["rc_input_%s_mv" % key] = float(np.interp(at, run.time, run.columns["inp_" + key])
                                                - np.interp(at, run.time, run.columns["inn_" + key])) * 1e3
@@ -541,7 +615,9 @@ def loop_run(runner, build, folder, name, plan):
     plan_path.write_text(json.dumps(plan, indent=1))
     if result_path.exists():
         result_path.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Wall time: the loop's simulator is a child of this process like every seed's ngspice, so its
+    # CPU cannot be told apart from theirs while the seeds run side by side.
+    began = time.monotonic()
     try:
         from cocotb_tools.runner import get_results
         xml = runner.test(test_module="test_clock", hdl_toplevel="tb_clock", build_dir=build, test_dir=folder,
@@ -551,10 +627,9 @@ def loop_run(runner, build, folder, name, plan):
         tests, failed = get_results(xml)
     except (RuntimeError, SystemExit, OSError, ValueError) as error:
         raise ClockBenchError("the loop run did not run through (%s); see %s" % (error, folder))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = time.monotonic() - began
     if tests != 1 or failed:
         raise ClockBenchError("the loop run failed (%d of %d); see %s" % (failed, tests, folder))
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return read_loop_result(result_path, "iq_curve" in plan), seconds
 
 
@@ -592,17 +667,18 @@ def run_seed(seed, header, netlist, folder, cells, sigma, step_mv, loop):
     (folder / "seed.spice").write_text(full)
     vdd = spice.parameter("vdd")
     cpu = {}
+    loops = {}
     runner, build = loop
 
-    tables, cpu["trim"] = trim_run(folder)
+    tables, tried, cpu["trim"] = trim_search(folder)
     middle = {key: 1 << (TRIM_BITS - 1) for key in DETECTORS}
     (folder / "seed.spice").write_text(light)
     dcc_points, cpu["dcc"] = sweep_run(folder, "dcc", DCC_CODES, DCC_CODES, [IQ_MIDDLE], middle, vdd)
-    first, cpu["lock"] = loop_run(runner, build, folder, "lock", plan_of(tables, step_mv, dcc_points))
+    first, loops["lock"] = loop_run(runner, build, folder, "lock", plan_of(tables, step_mv, dcc_points))
 
     codes = {"dcc_i": first["dcc_i"], "dcc_q": first["dcc_q"]}
     iq_points, cpu["iq"] = sweep_run(folder, "iq", [codes["dcc_i"]], [codes["dcc_q"]], IQ_CODES, first["trims"], vdd)
-    second, cpu["iq_loop"] = loop_run(runner, build, folder, "iq", plan_of(tables, step_mv, dcc_points, iq_points))
+    second, loops["iq"] = loop_run(runner, build, folder, "iq", plan_of(tables, step_mv, dcc_points, iq_points))
     for name in ("dcc_i", "dcc_q"):
         if second[name] != first[name]:
             raise ClockBenchError("seed %d: the second loop run ended at %s = %d, the first at %d"
@@ -611,24 +687,30 @@ def run_seed(seed, header, netlist, folder, cells, sigma, step_mv, loop):
 
     (folder / "seed.spice").write_text(full)
     verified, cpu["verify"] = verify_run(folder, codes, second["trims"], rc_start(iq_points, codes["iq"]), vdd)
-    seconds = sum(cpu.values())
     # The comparators' model against the transistors, on the input that each comparator really saw
     emulated = {}
     for key in DETECTORS:
         emulated[key] = decision(tables[key], second["trims"][key], False, verified["rc_input_%s_mv" % key], step_mv)
     record = dict(verified, seed=seed, trims=second["trims"], codes=codes, tables=tables, emulated=emulated,
-                  dcc_points=dcc_points, iq_points=iq_points, cpu_seconds=seconds, cpu=cpu,
-                  monotone={key: is_monotone(tables[key]) for key in DETECTORS})
+                  trim_search={key: [list(pair) for pair in tried[key]] for key in DETECTORS},
+                  dcc_points=dcc_points, iq_points=iq_points, spice_seconds=sum(cpu.values()), cpu=cpu,
+                  loop_seconds=loops)
     (folder / "record.json").write_text(json.dumps(record, indent=1))
     return record
 
 
 # Report
 
-def summary(records):
-    """Worst duty error of either pair over the seeds, and the worst I/Q skew, window and overlap."""
+def summary(records, cpu_seconds):
+    """Worst duty error of either pair over the seeds, and the worst I/Q skew, window and overlap.
+
+    ``cpu_seconds`` is the whole bench's CPU, the loops' simulator and this
+    process included.
+    """
     if not records:
         raise ClockBenchError("no seed finished")
+    if not (np.isfinite(cpu_seconds) and cpu_seconds > 0):
+        raise ClockBenchError("the bench's CPU time is %r" % (cpu_seconds,))
     errors = []
     for record in records:
         errors += [record["duty_i_pct"] - 50.0, record["duty_q_pct"] - 50.0]
@@ -651,7 +733,7 @@ def summary(records):
                                     for record in records for key in DETECTORS])[0],
         "decision_misses": sum(1 for record in records for key in DETECTORS
                                if record["decisions"][key] != record["emulated"][key]),
-        "cpu_minutes": sum(record["cpu_seconds"] for record in records) / 60.0,
+        "cpu_minutes": cpu_seconds / 60.0,
     }
 
 
@@ -659,7 +741,7 @@ def print_seed(record):
     codes = record["codes"]
     trims = record["trims"]
     print("seed %2d  trims %2d %2d %2d  dcc %2d %2d  q %2d  duty I %.2f %%  Q %.2f %%  skew %+.2f ps  "
-          "windows %s ps  single %s %%  overlap I %+.2f Q %+.2f ps  inputs %s mV  dec %s/%s  %.0f CPU s"
+          "windows %s ps  single %s %%  overlap I %+.2f Q %+.2f ps  inputs %s mV  dec %s/%s  ngspice %.0f CPU s"
           % (record["seed"], trims["i"], trims["q"], trims["iq"], codes["dcc_i"], codes["dcc_q"], codes["iq"],
              record["duty_i_pct"], record["duty_q_pct"], record["skew_ps"],
              " ".join("%.1f" % value for value in record["windows_ps"]),
@@ -667,7 +749,7 @@ def print_seed(record):
              record["overlap_i_ps"], record["overlap_q_ps"],
              " ".join("%+.2f" % record["input_%s_mv" % key] for key in DETECTORS),
              "".join(str(record["decisions"][key]) for key in DETECTORS),
-             "".join(str(record["emulated"][key]) for key in DETECTORS), record["cpu_seconds"]), flush=True)
+             "".join(str(record["emulated"][key]) for key in DETECTORS), record["spice_seconds"]), flush=True)
 
 
 def jobs():
@@ -680,7 +762,15 @@ def jobs():
     return max(1, min(count, 8, SEEDS))
 
 
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for: ngspice, Icarus and the loop's build."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(seeds=None):
+    began = cpu_seconds()
     header, netlist, folder = spice.environment()
     cells = read_cells(netlist)
     loop = build_loop(Path(folder) / "loop_build")
@@ -702,7 +792,7 @@ def main(seeds=None):
         print_seed(record)
     if failures:
         raise ClockBenchError("; ".join(failures))
-    result = summary(records)
+    result = summary(records, cpu_seconds() - began)
     for name in ("dcd_pct", "seeds", "skew_max_ps", "window_min_ps", "window_max_ps", "overlap_max_ps",
                  "decision_misses", "rc_start_error_mv", "cpu_minutes"):
         spice.figure(name, result[name])

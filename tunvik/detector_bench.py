@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tunvik import spice
-from tunvik.clock_bench import pair_duty, pair_edges
+from tunvik.clock_bench import pair_duty, pair_edges, sar_step
 from tunvik.clockpath_bench import crossings, mean_over, transition_times
 from tunvik.spice import SimulationError
 
@@ -54,7 +54,11 @@ OVERDRIVE = 1.0
 OFFSET = 0.020
 
 # Detector runs
-SETTINGS = ((-0.5, -1.0), (0.0, 0.0), (0.5, 1.0))
+# (duty error in %, skew in ps) at the sources. Duty moves at zero skew and skew at zero duty: the
+# measured skew takes half of I's duty error, since I's falling crossings move with it, so settings
+# that moved both together could not tell the two apart. The first setting also holds the opening
+# cycles, whose start-up the later runs take out.
+SETTINGS = ((0.0, 0.0), (0.0, -1.0), (-0.5, 0.0), (0.5, 0.0), (0.0, 1.0))
 LEAD_CYCLES = 1
 SEGMENT_CYCLES = 1
 MEASURED_CYCLES = 1
@@ -122,17 +126,6 @@ def decision_time(time, sclk, dec, level, after):
     return float(np.min(edges) - rises[0])
 
 
-def sar_step(code, bit, decision):
-    """One decision of the logic's search: a 1 clears the trial bit, and the next bit down is tried."""
-    if decision not in (0, 1):
-        raise ValueError("decision %r at code %d is neither 0 nor 1" % (decision, code))
-    if decision:
-        code &= ~(1 << bit)
-    if bit:
-        code |= 1 << (bit - 1)
-    return code
-
-
 def sar(decide, bits=TRIM_BITS):
     """The logic's search from the middle code; ``decide(code)`` is the decision at a code.
 
@@ -196,6 +189,54 @@ def balance(settings, inputs, target):
     return float(found)
 
 
+def plane(settings, values):
+    """Coefficients (c0, c1, c2) of value = c0 + c1 * duty error + c2 * skew, fitted over the settings."""
+    settings = np.asarray(settings, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if settings.ndim != 2 or settings.shape[1] != 2 or values.shape != (settings.shape[0],):
+        raise ValueError("need a value for each (duty error, skew) setting")
+    if not (np.all(np.isfinite(settings)) and np.all(np.isfinite(values))):
+        raise ValueError("a setting or value is not finite")
+    matrix = np.column_stack((np.ones(len(values)), settings))
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise ValueError("the settings do not move duty and skew apart")
+    return np.linalg.lstsq(matrix, values, rcond=None)[0]
+
+
+def plane_value(coefficients, duty_error, skew):
+    return float(coefficients[0] + coefficients[1] * duty_error + coefficients[2] * skew)
+
+
+def sources_for(settings, inputs_i, inputs_iq, target_i, target_iq):
+    """Source duty error and skew at which the planes through both detectors' inputs meet their targets.
+
+    The answer may lie at most half the settings' span outside them on either axis.
+    """
+    settings = np.asarray(settings, dtype=float)
+    first = plane(settings, inputs_i)
+    second = plane(settings, inputs_iq)
+    if not (np.isfinite(target_i) and np.isfinite(target_iq)):
+        raise ValueError("a target is not finite")
+    matrix = np.array([first[1:], second[1:]])
+    if abs(np.linalg.det(matrix)) < 1e-12 * np.max(np.abs(matrix)) ** 2:
+        raise ValueError("the detectors' inputs do not move apart with the settings")
+    found = np.linalg.solve(matrix, [target_i - first[0], target_iq - second[0]])
+    low, high = settings.min(axis=0), settings.max(axis=0)
+    span = high - low
+    if np.any(found < low - 0.5 * span) or np.any(found > high + 0.5 * span):
+        raise ValueError("the sources %s lie far outside the settings tried" % found)
+    return float(found[0]), float(found[1])
+
+
+def line_of(settings, points, axis):
+    """The points of the settings that move only the given axis (0 duty, 1 skew), the other held at 0."""
+    other = 1 - axis
+    chosen = [point for setting, point in zip(settings, points) if setting[other] == 0.0]
+    if len({setting[axis] for setting in settings if setting[other] == 0.0}) < 2:
+        raise ValueError("fewer than two settings move axis %d alone" % axis)
+    return chosen
+
+
 def time_constant(time, node, drive, start, cycles, period=PERIOD):
     """Time constant of an RC node charging from its drive, in s, from whole cycles after start.
 
@@ -235,6 +276,25 @@ def steady_offset(time, drive, start, tau, at, period=PERIOD):
     integral = integral - mean_over(grid, integral, start, stop)
     folded = start + np.mod(at - start, period)
     return float(np.interp(folded, grid, integral)) / tau
+
+
+def start_kick(time, drive, tau, period=PERIOD):
+    """How far the first period's drive moves an RC node against a steady period, in V.
+
+    The run's first instant forces the phases and gate outputs to settled
+    levels, while in a steady cycle some of them are still switching then, so
+    the first period's drive differs from the next one's. Its integral less
+    the next period's, over tau, is the lasting error that the first period
+    leaves on the node.
+    """
+    if not tau > 0:
+        raise ValueError("the time constant must be positive")
+    start = time[0]
+    if start + 2 * period > time[-1]:
+        raise ValueError("the waveform holds less than two periods")
+    first = mean_over(time, drive, start, start + period)
+    second = mean_over(time, drive, start + period, start + 2 * period)
+    return (first - second) * period / tau
 
 
 def ripple(time, values, start, period=PERIOD):
@@ -602,11 +662,20 @@ def measure_cycles(run, start, cycles):
 
 
 def averages_run(header, netlist, folder, vdd, trims, cpu):
-    """The gate outputs at each setting, with the RC nodes charging from 0 V for their time constant."""
+    """The gate outputs at each setting, and the RC's time constant from the Q pair charging from 0 V.
+
+    The pairs that are measured start at mid-rail, near where they settle. Each
+    gate output feeds its RC through 110 kohm, and with its RC node near 0 V a
+    weak gate sags under that load: qdet's gates read 23 mV low at ss and
+    their difference moved too. The Q pair of dcdet, whose inputs nothing
+    reads here, charges from 0 V for the time constant, and its nodes take the
+    I pair's means at zero duty error, since both pairs are the same cell on
+    phases of the same duty.
+    """
     run_folder = prepare(Path(folder) / "averages", header, netlist)
     cycles = settings_by_cycle(SETTINGS)
     shorts = {key: 0 for key in DETECTORS}
-    start = {key: (0.0, 0.0) for key in DETECTORS}
+    start = {"i": (vdd / 2, vdd / 2), "q": (0.0, 0.0), "iq": (vdd / 2, vdd / 2)}
     run = detector_run(run_folder, "averages", cycles, vdd, trims, shorts, start, [], AVERAGE_STEP)
     points = []
     for index in range(len(SETTINGS)):
@@ -614,16 +683,23 @@ def averages_run(header, netlist, folder, vdd, trims, cpu):
         points.append(measure_cycles(run, first - 0.5 * QUARTER, MEASURED_CYCLES))
     begin = first_crossing(run, DELAY + LEAD_CYCLES * PERIOD - 0.5 * QUARTER)
     whole = int((run.time[-1] - begin) // PERIOD)
-    taus = [time_constant(run.time, run.columns[node + "_i"], run.columns[drive + "_i"], begin, whole)
+    taus = [time_constant(run.time, run.columns[node + "_q"], run.columns[drive + "_q"], begin, whole)
             for node, drive in (("inp", "gp"), ("inn", "gn"))]
     edges = edge_times(run, vdd, begin, begin + whole * PERIOD)
     cpu["averages"] = run.seconds
     tau = float(np.mean(taus))
-    for index, point in enumerate(points):
+    middle = points[list(SETTINGS).index((0.0, 0.0))]
+    # The opening cycles hold the first setting, so the first period's start-up is measured against a
+    # steady one. With wire = 2 at ss it moved qdet's pair by 1 mV.
+    kicks = {(key, side): start_kick(run.time, run.columns[side + "_" + key], tau)
+             for key in DETECTORS for side in ("gp", "gn")}
+    for point in points:
+        for side in ("gp", "gn"):
+            point[side + "_q"] = middle[side + "_i"]
         for key in DETECTORS:
             for side in ("gp", "gn"):
                 point["start_" + side + "_" + key] = steady_offset(run.time, run.columns[side + "_" + key],
-                                                                   point["begin"], tau, 0.0)
+                                                                   point["begin"], tau, 0.0) - kicks[key, side]
     return points, tau, edges
 
 
@@ -663,29 +739,25 @@ def trim_search(header, netlist, folder, vdd, nominal, cpu):
     return codes
 
 
-def settled_run(header, netlist, folder, vdd, trims, setting_i, setting_iq, points, name, cpu, decide=True):
-    """Every detector at given settings with its RC nodes started at their inputs' means.
+def settled_run(header, netlist, folder, vdd, trims, target_i, target_iq, points, name, cpu, decide=True):
+    """Every detector at the sources that give dcdet's and qdet's inputs their targets, in V.
 
-    The settings are the I pair's duty less 50 % and the I/Q skew in ps, as
-    measured; the sources that give them are interpolated from the averages
-    run. With ``decide`` every comparator decides once, else the run gives the
-    ripple of each RC pair and of the comparator's gates over its second cycle.
+    The sources come from planes through the averages run's inputs over duty
+    error and skew, since qdet's input moves with the I pair's duty as well as
+    with the skew. With ``decide`` every comparator decides once, else the run
+    gives the ripple of each RC pair and of the comparator's gates over its
+    second cycle.
     """
     run_folder = prepare(Path(folder) / name, header, netlist)
-    duty = np.array([point["duty_pct"] for point in points])
-    skew = np.array([point["skew_ps"] for point in points])
-    errors = np.array([setting[0] for setting in SETTINGS])
-    skews = np.array([setting[1] for setting in SETTINGS])
-    source_error = balance(errors, duty, 50.0 + setting_i)
-    source_skew = balance(skews, skew, setting_iq)
+    source_error, source_skew = sources_for(SETTINGS, [point["input_i"] for point in points],
+                                            [point["input_iq"] for point in points], target_i, target_iq)
     # Each RC node starts where its steady ripple puts it at the run's first instant, not at its mean,
-    # which would leave the pair off by up to half its ripple for many time constants.
+    # which would leave the pair off by up to half its ripple for many time constants, less what the
+    # start-up of the gate outputs adds in the first period.
     start = {}
     for key in DETECTORS:
-        along = errors if key != "iq" else skews
-        at = source_error if key != "iq" else source_skew
-        start[key] = tuple(float(np.interp(at, along, [point[side + "_" + key] + point["start_" + side + "_" + key]
-                                                       for point in points]))
+        start[key] = tuple(plane_value(plane(SETTINGS, [point[side + "_" + key] + point["start_" + side + "_" + key]
+                                                        for point in points]), source_error, source_skew)
                            for side in ("gp", "gn"))
     cycles = [(source_error, source_skew)] * (DECIDE_CYCLES + 2)
     shorts = {key: 0 for key in DETECTORS}
@@ -721,7 +793,7 @@ def measure(header, netlist, folder, vdd):
     result["comparator_decision_ps"] = decision * 1e12
     result["comparator_overdrive_mv"] = overdrive
 
-    # detectors' inputs at three settings, and the RC's time constant
+    # detectors' inputs at five settings, and the RC's time constant
     nominal_trims = {key: MIDDLE for key in DETECTORS}
     points, tau, edge = averages_run(header, netlist, folder, vdd, nominal_trims, cpu)
     result["rc_tau_ns"] = tau * 1e9
@@ -733,20 +805,24 @@ def measure(header, netlist, folder, vdd):
     result["dcdet_trim"] = trims["i"]
     result["qdet_trim"] = trims["iq"]
 
-    # balance points against the comparator's threshold at the trim found
-    duty = [point["duty_pct"] for point in points]
-    skew = [point["skew_ps"] for point in points]
+    # balance points against the comparator's threshold at the trim found, dcdet's over the settings
+    # that move the duty alone and qdet's over those that move the skew alone
+    duty_line = line_of(SETTINGS, points, 0)
+    skew_line = line_of(SETTINGS, points, 1)
+    duty = [point["duty_pct"] for point in duty_line]
+    skew = [point["skew_ps"] for point in skew_line]
     theta_i = thresholds[trims["i"]] * 1e-3
     theta_iq = thresholds[trims["iq"]] * 1e-3
-    residual = balance(duty, [point["input_i"] for point in points], theta_i) - 50.0
-    lag = balance(skew, [point["input_iq"] for point in points], theta_iq)
+    residual = balance(duty, [point["input_i"] for point in duty_line], theta_i) - 50.0
+    lag = balance(skew, [point["input_iq"] for point in skew_line], theta_iq)
     result["dcdet_balance_pct"] = residual
     result["qdet_balance_ps"] = lag
 
     # ripple at the balance, and the most it can move the trip point for an sclk of any phase
-    ripples = settled_run(header, netlist, folder, vdd, trims, residual, lag, points, "ripple", cpu, decide=False)
-    per_pct = np.polyfit(duty, [point["input_i"] for point in points], 1)[0]
-    per_ps = np.polyfit(skew, [point["input_iq"] for point in points], 1)[0]
+    ripples = settled_run(header, netlist, folder, vdd, trims, theta_i, theta_iq, points, "ripple", cpu,
+                          decide=False)
+    per_pct = np.polyfit(duty, [point["input_i"] for point in duty_line], 1)[0]
+    per_ps = np.polyfit(skew, [point["input_iq"] for point in skew_line], 1)[0]
     shift_i = 0.5 * ripples["gates_i"] / abs(per_pct)
     shift_iq = 0.5 * ripples["gates_iq"] / abs(per_ps)
     result["rc_ripple_mv"] = ripples["rc_i"] * 1e3
@@ -761,10 +837,10 @@ def measure(header, netlist, folder, vdd):
     # one decision on each side, outside what the ripple can reach
     margin_i = CONFIRM_DUTY + shift_i
     margin_iq = CONFIRM_SKEW + shift_iq
-    below = settled_run(header, netlist, folder, vdd, trims, residual - margin_i, lag - margin_iq, points,
-                        "below", cpu)
-    above = settled_run(header, netlist, folder, vdd, trims, residual + margin_i, lag + margin_iq, points,
-                        "above", cpu)
+    below = settled_run(header, netlist, folder, vdd, trims, theta_i - margin_i * abs(per_pct),
+                        theta_iq - margin_iq * abs(per_ps), points, "below", cpu)
+    above = settled_run(header, netlist, folder, vdd, trims, theta_i + margin_i * abs(per_pct),
+                        theta_iq + margin_iq * abs(per_ps), points, "above", cpu)
     if os.environ.get("TUNVIK_DETECTOR_OFFSETS") == "1":
         result.update(offsets(header, netlist, folder, vdd, thresholds, points, cpu))
     result["cpu_minutes"] = sum(cpu.values()) / 60.0
@@ -841,10 +917,10 @@ def offsets(header, netlist, folder, vdd, thresholds, points, cpu):
     result["comparator_offset_sigma_mv"] = sigma
     result["comparator_range_sigmas"] = reach / sigma
     detectors = detector_offsets(header, netlist, folder, vdd, cpu)
-    duty = [point["duty_pct"] for point in points]
-    skew = [point["skew_ps"] for point in points]
-    per_pct = np.polyfit(duty, [point["input_i"] for point in points], 1)[0]
-    per_ps = np.polyfit(skew, [point["input_iq"] for point in points], 1)[0]
+    duty_line = line_of(SETTINGS, points, 0)
+    skew_line = line_of(SETTINGS, points, 1)
+    per_pct = np.polyfit([point["duty_pct"] for point in duty_line], [point["input_i"] for point in duty_line], 1)[0]
+    per_ps = np.polyfit([point["skew_ps"] for point in skew_line], [point["input_iq"] for point in skew_line], 1)[0]
     result["dcdet_copies_sigma_pct"] = spread([shift for _, _, shift in detectors["dcdet"]],
                                               [count for _, count, _ in detectors["dcdet"]]) / abs(per_pct)
     result["qdet_gates_sigma_ps"] = spread([shift for _, _, shift in detectors["qdet"]],
