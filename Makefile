@@ -8,7 +8,7 @@ PLOTS = build/plots
 .PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector rtl test unit signoff clean flow flow-plot
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest cocotb pyibis-ami
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Main job: the whole transistor lane at one corner, without the doubled wire loads of the stretch row
 lane: setup

@@ -24,20 +24,21 @@ R5     high      A 0.30 Vppd gate swing leaked 10 % of the main tail to the     
                  off side at ss, leaving 0.31 Vppd                              most 4 % off-side current, unit current 70 µA                   point printing ``off_side_pct``
 R6     medium    The onset bisection iterated the recurrence that defines Δ*,   Onset run on the model's bit-level loop with the logic's        tests/test_onset.py plants a back channel one block long in its
                  so it always returned 1.00                                     arithmetic, FIFO and update timing                              own copy of the link and needs the onset at D = 4 between 0.75 and
-                                                                                                                                                0.88 of the bound (0.82 on the nominal channel). The fault entry
-                                                                                                                                                of the sign-off configuration is not built yet
+                                                                                                                                                0.88 of the bound (0.82 on the nominal channel). The sign-off's
+                                                                                                                                                fault long_backchannel_fifo plants it in the link model and the
+                                                                                                                                                model bench gave 0.819 at tt, ss and ff
 R7     medium    The onset test sat on the sum clamp, where the loop is not     Null converges in 2 to 10, the onset test opens the clamps and  Model bench onset rows at tt, ss and ff start from null 2 with one
                  linear                                                         freezes g and the scale loop                                    unit more on main and the clamps open (1.069, 0.998 and 0.998 of
                                                                                                                                                 the bound at every corner)
 R8     medium    Zero-forcing taps outside the clamps timed out a good channel  A clamped tap with r pushing outward counts as settled, and     Model bench prints the trained codes and their spare to the
                                                                                 the channel's loss split keeps the taps inside with 2 units     nearest clamp at each corner (tt 4/88/30/6 with 6 to spare, ss
-                                                                                spare                                                           6/86/34/2 with 2, ff 3/87/28/10 with 7), and the lane sends those
+                                                                                spare                                                           6/86/33/3 with 3, ff 3/87/28/10 with 7), and the lane sends those
                                                                                                                                                 codes
 R9     medium    The eye-width budget counted duty error once and called the    Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench prints each seed's window widths (39.08 to 41.02 ps
                  closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     over 16 seeds), and ``make lane-worst-seed`` runs the lane at ss
                                                                                                                                                 with seed 3's offsets and codes (0.839 UI, 65.96 mV, 0 errors)
 R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures the duty of each pair at the pulse-gate
-                 went uncorrected                                               pulse-gate input                                                inputs after correction (worst 0.74 % from 50 % over 16 seeds)
+                 went uncorrected                                               pulse-gate input                                                inputs after correction (worst 0.71 % from 50 % over 16 seeds)
 R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, and the clock
                  was understated                                                transients per code                                             bench's CPU, recorded in the README
 R12    medium    g started at the main-only level and asked for twice the       g starts at half the main-only level                            Logic bench nominal_d4: null never 0 after block 64, drawn as the
@@ -86,7 +87,7 @@ R18    high      A quadrature detector balanced on one XOR gate locks to the    
                  gate's rise and fall delays (4.9 ps late at ss), not to 90°    pair, so the gates' delay terms cancel                          0.07 ps of 90° after its trim
 R19    high      dcdet's copy buffer and complement inverter carry untrimmed    dcdet senses p0 against p2 and p1 against p3 through matched    Clock bench: the detector's input is the copies' own outputs,
                  mismatch (0.63 to 0.84 % duty sigma at ss)                     copies of fingered devices, with no complement inverter         each RC node starts at its own input's mean, and the true duty
-                                                                                                                                                at the pulse-gate inputs is measured (worst 0.74 %)
+                                                                                                                                                at the pulse-gate inputs is measured (worst 0.71 %)
 R20    medium    The clock bench's sequential search and the per-corner CPU     Three codes a curve interpolated, one verifying run a seed,     One timed clock-bench seed (152 CPU s, so about 40 CPU minutes
                  figures did not add up to the budget                           seeds side by side, the budget restated                         for 16, over the plan's 30), and CI's whole time in the README
 R21    medium    A frozen payload behind a live sequence number walks the taps  Before the exit the logic holds the accumulators, steps post    Logic bench frozen_payload (payload frozen at a late-training

@@ -12,6 +12,8 @@ BENCHES = {
     "clockpath": ("tunvik.clockpath_bench", "main"),
     "detector": ("tunvik.detector_bench", "main"),
     "driver": ("tunvik.driver_bench", "main"),
+    "flow": ("tunvik.flow_bench", "main"),
+    "ibis": ("tunvik.ibis", "main"),
     "lane": ("tunvik.model_bench", "lane_main"),
     "logic": ("tunvik.logic_bench", "main"),
     "model": ("tunvik.model_bench", "main"),

@@ -1,0 +1,207 @@
+Tunvik transmitter slice
+========================
+
+Tunvik is a 25 Gb/s NRZ current-mode transmitter slice on the ASAP7 predictive FinFET kit at 0.7 V, for the host link of a processor or accelerator. It takes a 32-bit word at 781.25 MHz and drives a board trace and package of 14 dB loss at 12.5 GHz, pads included, into 100 Ω. A three-tap FFE (pre, main and post cursor) shapes the line, and its codes are trained by the far end over a back channel by delayed LMS, so the slice equalises itself after power-up. The four tail DACs of the driver share exactly 128 units of 70 µA, so the supply current and the output common mode stay put while the taps move. The slice ships with an IBIS view and an IBIS-AMI model of its FFE.
+
+Every figure on this page is from simulation. Schematic figures come from the circuits as transistors on the ASAP7 models with no layout, model figures from the bit-level link model built on those transistors' pulses, AMI figures from the IBIS-AMI model run through pyibis-ami, RTL figures from the logic in Icarus, and flow figures from the logic's routed layout in the stock OpenROAD flow. Each table names the run.
+
+Operating conditions
+--------------------
+
+============================  =========================================================  ======================================
+Parameter                     Value                                                      Note
+============================  =========================================================  ======================================
+Data rate                     25 Gb/s NRZ, UI 40 ps
+Supply ``vdd``                0.665 to 0.735 V, 0.700 V typical                          one supply for the whole slice
+Junction temperature          −20 to 105 °C
+Process corners               tt, ss, ff of the kit, with on-die R and C ±20 %           table below
+Clock inputs                  6.25 GHz, I and Q in quadrature, each complementary        rail-to-rail CMOS, 15 ps edges
+Bias reference ``iref``       50 µA, scaled as 1/rfac                                    from a reference across an on-die R
+Word clock ``clk``            781.25 MHz                                                 from the slice's own divider
+Line termination              100 Ω differential at the far end
+Channel                       14.25 dB loss at 12.5 GHz, pads included                   the design channel
+============================  =========================================================  ======================================
+
+========  =======  ========  ============  ==========
+Corner    Process  vdd       Temperature   rfac, cfac
+========  =======  ========  ============  ==========
+tt        tt       0.700 V   25 °C         1.0
+ss        ss       0.665 V   105 °C        1.2
+ff        ff       0.735 V   −20 °C        0.8
+========  =======  ========  ============  ==========
+
+At 0.665 V the slow corner is slower hot than cold, so the slow corner is hot.
+
+Pins
+----
+
+The analog pins of the slice:
+
+===========  =========  ======================================================================
+Pin          Direction  Meaning
+===========  =========  ======================================================================
+txp, txn     out        line outputs, 50 Ω loads to ``vdd`` on die, current-mode
+ckip, ckin   in         I clock, 6.25 GHz, complementary
+ckqp, ckqn   in         Q clock, 6.25 GHz, 40 ps after I, complementary
+iref         in         bias reference current, 50 µA at typical
+vdd, vss     supply     0.7 V and ground
+===========  =========  ======================================================================
+
+The logic's ports face the host. The full list is on the logic page. These are the ones an integrator wires:
+
+==================  =========  =====  ================================================================
+Port                Direction  Width  Meaning
+==================  =========  =====  ================================================================
+rst_n               in         1      reset, low active, asynchronous assertion
+data_in             in         32     payload word, ``data_in[0]`` sent first
+reg_addr            in         8      register address
+reg_write           in         1      write strobe, taken at the rising edge of ``clk``
+reg_wdata           in         16     write data
+reg_rdata           out        16     register at ``reg_addr`` of the previous cycle
+bc_valid            in         1      one-cycle strobe of a back-channel message
+bc_r_pre            in         16     the far end's correlation r(−1), signed Q7.8, and likewise
+bc_r_main           in         16     r(0)
+bc_r_post           in         16     r(+1)
+bc_mean_error       in         16     mean \|e\| over the block
+bc_level            in         8      far end's level g in 2 mV steps
+bc_sequence         in         4      far end's block number
+state               out        3      sequencer state
+bias_timeout        out        1      BIAS_WAIT timed out, also in FLAGS
+dcc_timeout         out        1      DCC_TRIM or DCC_LOCK timed out
+iq_timeout          out        1      IQ_TRIM timed out
+ffe_timeout         out        1      FFE_TRAIN timed out
+bc_stuck            out        1      back channel stuck, or the liveness check failed
+==================  =========  =====  ================================================================
+
+The back channel delivers one message for each far-end block of 1024 bits. A message is new when its sequence number differs from the last one taken. The logic page gives each field's format.
+
+Registers
+---------
+
+The registers sit on a simple synchronous bus on ``clk``. A write takes effect at the edge that sees ``reg_write``, and ``reg_rdata`` shows the register addressed in the previous cycle. The ones that bring-up uses are below, and the logic page lists every register with its bits.
+
+=======  ====================  ========  ===================================================================
+Address  Name                  Reset     Use
+=======  ====================  ========  ===================================================================
+0x00     CONTROL               0x000f    ``run`` (bit 0), ``bias_ready``, ``dcc_track``, payload, checker
+0x01     OVERRIDE              0         manual FFE, DCC, I/Q codes and trims
+0x02     STEP_SHIFT            3         LMS step 2^−s units per error LSB
+0x0a     FFE_TIMEOUT           4096      FFE_TRAIN time-out in blocks
+0x0e     BC_LATENCY            4         the back channel's latency D in blocks
+0x13     LEVEL_FLOOR           8         smallest far-end level for convergence, 2 mV steps
+0x18     MANUAL_PRE            0         pre code under override
+0x19     MANUAL_MAIN           120       main code under override
+0x1a     MANUAL_POST           0         post code under override
+0x40     STATE                 0         sequencer state
+0x41     FLAGS                 0         time-outs, ``bc_stuck``, failed liveness check, ``bias_enable``
+0x42     CODE_PRE              0         pre code in use
+0x43     CODE_MAIN             120       main code in use
+0x44     CODE_POST             0         post code in use
+0x45     CODE_NULL             8         null code in use
+0x55     PRBS_ERRORS           0         checker's bit errors, any write clears
+0x56     PRBS_LOCK             0         checker locked
+=======  ====================  ========  ===================================================================
+
+Bring-up
+--------
+
+After ``rst_n`` is released the sequencer walks through its states by itself, as long as ``run`` (CONTROL bit 0, set at reset) stays set. Each state has a time-out, and a time-out sets its flag and ends in FAIL with every code held.
+
+==========  ====  ===========================================================  ==================  ==============
+State       Code  Leaves when                                                  Time-out, default   Flag
+==========  ====  ===========================================================  ==================  ==============
+RESET       0     16 cycles have passed and ``run`` is set                     none
+BIAS_WAIT   1     BIAS_WAIT cycles have passed and ``bias_ready`` is set       1024 cycles         bias_timeout
+DCC_TRIM    2     the three comparator trims are found                         2048 cycles         dcc_timeout
+DCC_LOCK    3     both duty-cycle codes are found and tracked                  4096 cycles         dcc_timeout
+IQ_TRIM     4     the I/Q skew code is found                                   2048 cycles         iq_timeout
+FFE_TRAIN   5     the taps have converged and the back channel answered        4096 blocks         ffe_timeout
+DATA        6     never, the loop goes on tracking
+FAIL        7     never
+==========  ====  ===========================================================  ==================  ==============
+
+At the defaults the slice reaches FFE_TRAIN 3.9 µs after reset. FFE_TRAIN then needs at least 64 updates, and at the three corners the design channel took 89 to 218 blocks (at most 9 µs) with the back channel 4 blocks late. A back channel that stops (no new sequence number for 3 windows of 4 blocks) or that stops answering a deliberate step of the post tap sets ``bc_stuck`` and ends in FAIL. A channel beyond the FFE's reach, or one whose far end sees no signal, times out with ``ffe_timeout``. To run again, clear ``run`` and set it: the sequencer returns to RESET and clears the flags and the loops.
+
+The host should read STATE until it shows DATA (6) or FAIL (7), and on FAIL read FLAGS. A host that loops received words back to ``data_in`` can use the PRBS checker (CONTROL payload PRBS7 or PRBS31, then PRBS_LOCK and PRBS_ERRORS).
+
+Performance
+-----------
+
+The lane figures come from the lane bench at each corner (``signoff sim signoff/tunvik.toml lane --corner C --at wire=1``) on the circuits of commit c680030, the driver, model and channel figures from the CI run of commit dde74f7, whose driver part, channel, model and RTL the product keeps, and the clock figures from the clock bench at ss on the circuits of commit c680030. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
+
+=====================================================  ======================  ============  ============  ============  ==========================
+Figure                                                 Limit                   tt            ss            ff            Source, run
+=====================================================  ======================  ============  ============  ============  ==========================
+PRBS7 bit errors at the far end, 127 bits              0                       0             0             0             schematic, lane
+Far-end eye height, trained codes                      at least 30 mV          79.2 mV       63.9 mV       90.9 mV       schematic, lane
+Far-end eye width                                      at least 0.4 UI         0.865 UI      0.869 UI      0.862 UI      schematic, lane
+Energy, data path and clock buffers                    at most 1.4 pJ/bit      0.489 pJ/bit  0.392 pJ/bit  0.628 pJ/bit  schematic, lane
+Main-tap-only swing at the pads into 100 Ω             at least 0.35 Vppd      0.443 Vppd    0.383 Vppd    0.497 Vppd    schematic, driver
+Post-cursor de-emphasis range                          at least 8 dB           11.1 dB       10.2 dB       11.3 dB       schematic, driver
+Driver supply current, main-only                                               9.07 mA       7.33 mA       11.47 mA      schematic, driver
+Duty-cycle error after correction, worst of 16 seeds   at most 2 %                           0.71 %                      schematic, clock
+I/Q skew after correction, worst of 16 seeds           3 ps                                  0.54 ps                     schematic, clock
+Trained codes pre/main/post/null                                               4/88/30/6     6/86/33/3     3/87/28/10    RTL on the model
+Blocks of training to DATA, D = 4                      at most 4096            89            186           186           RTL on the model
+Onset over the bound, D = 0                            0.9 to 1.1              1.060         1.069         1.069         model
+Onset over the bound, D = 1                            0.9 to 1.1              0.998         0.998         0.998         model
+Onset over the bound, D = 4                            0.9 to 1.1              0.998         0.998         0.998         model
+Model eye height over the transistors'                 0.8 to 1.2              1.117         1.113         1.105         model, lane
+AMI eye height over the transistors'                   0.8 to 1.2              1.131         1.155         1.127         AMI, lane
+Eye width at 10^−12, estimate                                                  0.653 UI      0.628 UI      0.668 UI      model bathtub
+Channel loss at 12.5 GHz, pads included                14.0 to 14.5 dB         14.25 dB                                  channel model
+=====================================================  ======================  ============  ============  ============  ==========================
+
+The eye width at 10^−12 is an estimate from the model's bathtub below, on the lane runs' pulses and codes, with 1 mV rms of Gaussian noise at the far end's sampler and 0.5 ps rms of Gaussian random jitter on its phase. Those are assumptions about the receiver, not measurements. The lane itself has no noise and no jitter.
+
+The logic closes timing in its routed layout at both corners of the kit's libraries with a 5 % derate:
+
+======================================  ======================  ==================  ==========================
+Figure                                  Limit                   Value               Source, run
+======================================  ======================  ==================  ==========================
+Routing and DRC violations              0                       0                   routed layout, flow
+Setup slack, slow and fast corners      at least 0              +21.0, +400.8 ps    extracted layout, flow
+Hold slack, slow and fast corners       at least 0              +37.4, +18.0 ps     extracted layout, flow
+Derate, early and late                  at least 5 %            5 %                 flow's constraints
+Cells and core area                                             9615, 2590 µm²      routed layout, flow
+======================================  ======================  ==================  ==========================
+
+The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V at 100 °C and 0.77 V at 25 °C), at 781.25 MHz for the control logic and 1.5625 GHz for the gearbox's output register. The flow assumes that the back channel's message comes from a register on ``clk`` beside the block, which leaves the FFE update most of the cycle.
+
+
+Plots
+-----
+
+.. image:: plots/channel_loss.png
+
+The design channel's loss, pads included (channel model, channel bench at tt).
+
+.. image:: plots/eye_tt.png
+.. image:: plots/eye_ss.png
+.. image:: plots/eye_ff.png
+
+Far-end eyes at tt, ss and ff with the trained codes (schematic, the lane bench of the run named above).
+
+.. image:: plots/bathtub.png
+
+The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.653, 0.628 and 0.668 UI at tt, ss and ff.
+
+.. image:: plots/training_trace.png
+
+The taps' training on the link model at D = 4 on the nominal channel (RTL on the model, ``make logic``).
+
+.. image:: plots/flow_routed.png
+
+The logic's routed block (flow, ``make flow``).
+
+IBIS and AMI views
+------------------
+
+``ibis/tunvik.ibs`` describes ``txp`` and ``txn`` as one output model, ``tunvik_tx``, paired by ``[Diff Pin]``, with the typ, min and max columns taken from ngspice runs of the driver at tt, ss and ff (schematic). The channel model holds the pads and the package, so ``C_comp`` is the die's own capacitance and the package values are zero. The IBIS page has the tables and their figures.
+
+The FFE's IBIS-AMI model is ``ami/tunvik_tx.ami`` with the library that ``make ami`` builds from ``ami/tunvik_tx.cpp``. Its parameters are the codes pre (0 to 16), main (80 to 128) and post (0 to 48), with pre at most 48 − post, and the taps are −pre/128, main/128 and −post/128 of the main-only swing, one bit apart. Both ``AMI_Init`` and ``AMI_GetWave`` are provided. The AMI run and the link model are estimates: both superpose linear pulses with no noise and no jitter, and the AMI run gives every tap the same pulse. The AMI page has the details.
+
+Limitations
+-----------
+
+Every figure is pre-layout. Only the logic has a layout. The lane compares 127 bits of PRBS7, a short run, so 0 errors says only that no bit of that run was wrong, and ngspice's devices add no noise in a transient. The bit error rates of the bathtub are estimates from assumed noise and jitter. The figures that the project still misses are listed in its pending list and in the README.
