@@ -216,9 +216,22 @@ The plan allowed 30 CPU minutes for the 16 seeds. The run above took 41.1 CPU mi
 R9: the lane with the worst seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make lane-worst-seed`` runs the lane at ss with the offsets of the seed whose narrowest window is narrowest (seed 3, 39.08 ps) on every device of both ``iqtrim``, both ``dcc`` and ``clkbuf``, and with that seed's final codes and trims. The rest of the lane carries no offsets.
+``make lane-worst-seed`` runs the lane at ss with the offsets of the seed whose narrowest window is narrowest (seed 2, 38.76 ps, in ``build/sim/clockside-clock-ss``) on every device of both ``iqtrim``, both ``dcc`` and ``clkbuf``, and with that seed's final codes and trims. The rest of the lane carries no offsets.
 
-The run (``make lane-worst-seed``, schematic, into ``build/sim/lane-worst-seed``) sent 127 bits of PRBS7 with 0 errors, with an eye of 65.96 mV and 0.839 UI and 0.392 pJ/bit, at the codes 6/86/33/3 that the RTL trained on the ss model. The same lane with no offsets and both correctors at code 32 (``signoff sim signoff/tunvik.toml lane --corner ss --at wire=1 --out build/sim/lead-lane-ss-new``) gave 63.77 mV and 0.867 UI, so the worst seed's clocks cost 0.028 UI (1.1 ps) of width. Its height came out 2.2 mV higher, within what the seed's slightly different window timing moves the sampling point by.
+The run (``TUNVIK_CLOCK_SEED=$(python3 -m tunvik.clock_bench narrowest build/sim/clockside-clock-ss) TUNVIK_LANE_JOBS=1 signoff sim signoff/tunvik.toml lane --corner ss --at wire=1 --out build/sim/lane-worst-seed``, schematic, on the spine driver of 36 and 34 fins) sent 127 bits of PRBS7 with 0 errors, at the codes 6/86/33/3 that the RTL trained on the ss model. Its simulations took 12.5 CPU minutes.
+
+==================  ===========  ==============
+Figure              Worst seed   No offsets
+==================  ===========  ==============
+bit_errors          0            0
+eye_height_mv       68.08        63.90
+eye_width_ui        0.869        0.869
+energy_pj_per_bit   0.392        0.392
+model_eye_ratio     1.045        1.113
+ami_eye_ratio       1.084        1.155
+==================  ===========  ==============
+
+The column with no offsets is the same lane with both correctors at code 32 and q at 16 (``TUNVIK_LANE_JOBS=2 signoff sim signoff/tunvik.toml lane --corner ss --at wire=1 --out build/sim/studies-lane-ss``, schematic). The ratios are the model's and the AMI run's eye height over the transistors' (71.12 and 73.81 mV). Seed 2's clocks cost no width we can see (0.86915 against 0.86899 UI), and its height came out 4.2 mV higher, since the seed's window timing moves the sampling point (0.547 UI against 0.480 UI from the start of the bit). On the earlier clock run and the smaller spine driver, seed 3 (39.08 ps) gave 65.96 mV and 0.839 UI against 63.77 mV and 0.867 UI with no offsets.
 
 Eye-width budget
 ~~~~~~~~~~~~~~~~
@@ -228,16 +241,16 @@ The Tunvik architecture (section Budgets) closes the eye by 20.2 ps at most: 1 %
 ==========================================  ============  =========================================================
 Term                                        Budget        Measured at ss (schematic)
 ==========================================  ============  =========================================================
-Duty error of I and Q, on one window        3.2 ps        within the next row: the worst duty error is 0.74 %
-I/Q skew                                    3 ps          0.58 ps at most over 16 seeds
-Both together, narrowest window             6.2 ps        0.92 ps (39.08 ps, seed 3), clock bench
+Duty error of I and Q, on one window        3.2 ps        within the next row: the worst duty error is 0.71 %
+I/Q skew                                    3 ps          0.54 ps at most over 16 seeds
+Both together, narrowest window             6.2 ps        1.24 ps (38.76 ps, seed 2), clock bench
 Tap skew and residual ISI                   14 ps         lane with no offsets: 5.3 ps closed in all
-Whole eye, worst seed's clocks              20.2 ps       6.4 ps closed, 0.839 UI open (``make lane-worst-seed``)
+Whole eye, worst seed's clocks              20.2 ps       5.2 ps closed, 0.869 UI open (``make lane-worst-seed``)
 ==========================================  ============  =========================================================
 
 Open points
 -----------
 
-Every figure above meets its target at every corner, and the clock bench's seeds met the duty and skew budgets with room to spare. The spine loads of the clock path and clock benches are estimates; the lane carries the real ones, the detectors' gates included. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The clock bench still costs more than the plan's 30 CPU minutes (``clock-cpu`` in the pending list). The lane of R9 above ran on the earlier clock run, whose narrowest window was seed 3's; the present run's is seed 2's, and that lane has not been rerun.
+Every figure above meets its target at every corner, and the clock bench's seeds met the duty and skew budgets with room to spare. The spine loads of the clock path and clock benches are estimates; the lane carries the real ones, the detectors' gates included. The corrector's step at ss is 0.36 %, 10 % under its bound, and the trim's mean step at ff is 6 % over its lower bound. The clock bench still costs more than the plan's 30 CPU minutes (``clock-cpu`` in the pending list). The lane of R9 above ran with seed 2, the narrowest window of the present clock run.
 
 The bench now costs 10.3 CPU minutes at tt, 10.6 at ss and 12.1 at ff. These runs shared the machine with other work and with one more run each, and the bench without the trims took 4.5 minutes at tt under the same conditions (2.6 minutes on a quieter machine earlier). At tt the three transients took 0.5, 4.6 and 5.2 minutes of wall time, so the third costs about as much as the second, and the trims add about a tenth to each. This is more than a block bench should take. Reading the first cycle of each code instead of the second would halve the third transient, at the cost of errors of up to 0.013 ps in the skew at ss.

@@ -34,9 +34,9 @@ R8     medium    Zero-forcing taps outside the clamps timed out a good channel  
                                                                                 the channel's loss split keeps the taps inside with 2 units     nearest clamp at each corner (tt 4/88/30/6 with 6 to spare, ss
                                                                                 spare                                                           6/86/33/3 with 3, ff 3/87/28/10 with 7), and the lane sends those
                                                                                                                                                 codes
-R9     medium    The eye-width budget counted duty error once and called the    Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench prints each seed's window widths (39.08 to 41.02 ps
+R9     medium    The eye-width budget counted duty error once and called the    Duty target 1 % after correction, I/Q skew budget 3 ps, budget  Clock bench prints each seed's window widths (38.76 to 40.81 ps
                  closure an opening                                             restated as 20.2 ps closed and 0.50 UI open                     over 16 seeds), and ``make lane-worst-seed`` runs the lane at ss
-                                                                                                                                                with seed 3's offsets and codes (0.839 UI, 65.96 mV, 0 errors)
+                                                                                                                                                with seed 2's offsets and codes (0.869 UI, 68.08 mV, 0 errors)
 R10    medium    The duty detector sensed before clkbuf, so buffer mismatch     dcdet senses the real clkbuf outputs through a copy of one      Clock bench measures the duty of each pair at the pulse-gate
                  went uncorrected                                               pulse-gate input                                                inputs after correction (worst 0.71 % from 50 % over 16 seeds)
 R11    medium    The clock bench could not run in 20 s a seed, and CI's time    Mismatch run at ss only, RC nodes started settled, short        One timed lane and one timed driver run at ss, and the clock

@@ -218,21 +218,23 @@ def targets(table=None):
 # each bench's runs, written after reading them
 EXPLANATIONS = {
     ("clockpath", "edge_2080_ps"):
-        "Each spine carries 4 fF of wire estimate beside about 13 fF of gate, and wire = 2 makes that 8 fF, "
-        "so the spine driver, sized for 13 ps into 17 fF at ss, gives 16.4 ps into about 21 fF, past the "
-        "15 ps that the clock path's page sets at ss. The slower spine edge is what the pulse gates and "
-        "retime flops see, and the lane at wire = 2 lost 0.022 UI of eye width with it. The spine "
-        "drivers would need about a quarter more fins to hold 15 ps with doubled wires.",
+        "Each spine carries 4 fF of wire estimate beside about 13 fF of gate, and wire = 2 makes that 8 fF. "
+        "The spine driver, 36 PMOS and 34 NMOS fins behind a 12-fin first stage, was sized for this case: "
+        "it gives 11.47 ps at ss with the nominal wire and 13.95 ps with it doubled, 1.05 ps inside the "
+        "15 ps that the clock path's page sets at ss. The driver before it, 30 and 28 fins behind 10, gave "
+        "16.36 ps (see the failure note on slow spine edges with doubled wires). The slower spine edge is "
+        "what the pulse gates and retime flops see. The lane's runs below still carry the smaller driver, "
+        "with which the lane at wire = 2 lost 0.022 UI of eye width.",
     ("clockpath", "dcc_duty_code0_pct"):
         "The corrector's slow nodes carry their 0.15 fF wire estimates beside the varactor banks, and "
         "doubling them adds charge that no code switches, so each code's share of the delay falls a "
-        "little and the low end of the range comes 0.31 % nearer the middle. The range still reaches "
-        "41.4 %, 0.6 % beyond the 42 % that it must.",
+        "little and the low end of the range comes 0.33 % nearer the middle. The range still reaches "
+        "41.40 %, 0.60 % beyond the 42 % that it must.",
     ("clockpath", "dcc_step_max_pct"):
-        "The largest step, at the carry into the upper banks, grew from 0.359 % to 0.372 % of the period. "
+        "The largest step, at the carry into the upper banks, grew from 0.359 % to 0.374 % of the period. "
         "We read it as the slower edges into and out of the corrector's slow nodes, which lengthen the "
         "time that each varactor's channel charge counts; we did not separate the two in a run. It "
-        "stays 0.028 % under the 0.4 % bound.",
+        "stays 0.026 % under the 0.4 % bound.",
     ("driver", "gate_settling_ps"):
         "The bench's phase and stream nets carry 4 and 2 fF times wire and cfac behind their source "
         "inverters, so with wire = 2 every gate edge of the main mux comes about 9 ps later, and the fitted "
@@ -247,7 +249,7 @@ EXPLANATIONS = {
         "streams lose most (to 44.5 ps). Their 14-fin output stage drives only 22 fins of gate, so the same "
         "added wire is the largest share of their load, and their 10 to 90 % edge grows from 9.4 to "
         "13.4 ps. The bench's stand-in for clkbuf is a 12-fin LVT inverter, weaker than clkbuf's spine "
-        "driver (28 and 30 SLVT fins, 13 ps edges at ss), so part of the slower clock is the bench's own.",
+        "driver (34 and 36 SLVT fins, 11.5 ps edges at ss), so part of the slower clock is the bench's own.",
 }
 
 CROSSED_NOTES = {
@@ -267,15 +269,18 @@ CROSSED_NOTES = {
         "stays the slow one, as the Tunvik architecture states for 0.665 V.",
     "clockpath":
         "The clock path meets every target at every crossing. The pair duties at code 32 lean most at "
-        "ss-rc-low (50.75 % and 49.07 %), where the spines' and trims' wire estimates grow against slow "
-        "devices, and the correctors take that out. The trims' step stays flat, 0.46 ps of skew at most.",
+        "ss-rc-low (50.73 % and 49.05 %), where the spines' and trims' wire estimates grow against slow "
+        "devices, and the correctors take that out. The trims' step stays flat, 0.47 ps of skew at most. "
+        "The spine edges take 10.65 ps at most, at ss-rc-low, against 12.36 ps with the spine driver "
+        "before it (30 and 28 fins behind 10).",
     "detector":
-        "Both detectors balance within their budgets at every crossing, and the RC keeps tau at 7.3 ns "
+        "Both detectors balance within their budgets at every crossing, and the RC keeps tau at 7.29 ns "
         "or more. The comparator's trim range is what moves: the trim is capacitance on the integration "
-        "nodes, whose worth follows the input pair's gain, and at ss-cold the range is only 21.7 mV each "
-        "way against 30.6 mV at ss. With the offset sigma of 7.1 mV that the detector page estimates at ss, "
-        "that is 3.0 sigmas, short of the 3.5 that the page asks for, so a comparator beyond 3 sigmas would "
-        "end its trim at a clamp with a few mV left (about 0.2 % of duty). It stays on the pending list.",
+        "nodes, whose worth follows the input pair's gain, and at ss-cold the range is 23.03 mV each way "
+        "at its nearer end, against 31.28 mV at ss. The detector page estimates the offset sigma there at "
+        "6.51 mV, so the trim covers 3.53 sigmas, just over the 3.5 that the page asks for. The comparator "
+        "before it, with RVT banks and 24 input fingers a side, reached 21.7 mV, 3.0 sigmas of its 7.1 mV "
+        "(see the failure note on the trim range at slow and cold).",
     "channel":
         "The channel depends on cfac through its pads and on rfac through the driver loads of the "
         "zero-forcing deck, and on neither temperature nor supply, so ss-cold and ff-hot repeat ss and ff. "
@@ -286,16 +291,32 @@ CROSSED_NOTES = {
 
 WIRE_NOTES = {
     "detector":
-        "The run at wire = 2 printed every figure within its target before it failed (qdet 0.060 ps from "
-        "90 degrees, dcdet 0.068 % from 50 %, tau 16.4 ns, trim to 28.2 mV each way), but its confirming "
-        "decisions, about 1 mV either side of qdet's balance, both came out 1. The failure note on qdet's "
-        "confirming decisions has the cause, and the run stays a listed miss.",
+        "Both runs went to their end, confirming decisions included, so with doubled wires both detectors "
+        "decide 0 just below their balance and 1 just above it. There qdet balances 0.053 ps from 90 degrees, "
+        "dcdet 0.069 % from 50 %, and the trim reaches 29.1 mV each way against 31.3 mV. The bench's earlier "
+        "version failed at wire = 2 when qdet decided 1 on both sides (see the failure note on qdet's "
+        "confirming decisions).",
     "channel":
         "The channel bench has no net with a wire estimate: its pads are 200 fF times cfac and the driver's "
         "capacitance is a fixed figure for each corner. So wire = 2 changes nothing here, as it should. The "
         "loss row is held at tt alone, with nominal pads, so its ss figure is shown but not judged.",
 }
 
+
+# What the recorded runs stand for, said above the list of runs
+OLDER_RUNS = (
+    "The channel, driver and serial runs are older, made before the spine driver grew to 36 and 34 fins "
+    "behind 12 and before the comparator's SLVT banks and the detector bench's confirming runs. They stand, "
+    "since none of those benches holds clkbuf, the comparator or the detector deck: the driver and serial "
+    "benches clock from stand-in inverters of their own.")
+
+RUNS_NOTES = {
+    "crossed": "The clockpath and detector runs are on the present circuits. " + OLDER_RUNS,
+    "wire":
+        "The clockpath and detector runs are on the present circuits. " + OLDER_RUNS + " The lane's two runs "
+        "are older too and do not stand for the present circuits: the lane holds clkbuf, so they carry the "
+        "spine driver of 30 and 28 fins behind 10 and wait for a rerun (``make wire-study STUDY_BENCHES=lane``).",
+}
 
 # Reading a run
 
@@ -689,7 +710,10 @@ def crossed_document(study, runs, table):
                              for bench, case, name, value, target in misses]), ""]
     else:
         lines += ["No run that finished missed a target held at its crossing.", ""]
-    lines += [heading("Runs", "-"), "", runs_section(study, runs), ""]
+    lines += [heading("Runs", "-"), ""]
+    if study.name in RUNS_NOTES:
+        lines += [RUNS_NOTES[study.name], ""]
+    lines += [runs_section(study, runs), ""]
     return "\n".join(lines)
 
 
@@ -765,7 +789,10 @@ def wire_document(study, runs, table):
             lines += ["Targets: " + "; ".join("%s (%s)" % (source, kind) for kind, source in sources) + ".", ""]
         if bench in WIRE_NOTES:
             lines += [WIRE_NOTES[bench], ""]
-    lines += [heading("Runs", "-"), "", runs_section(study, runs), ""]
+    lines += [heading("Runs", "-"), ""]
+    if study.name in RUNS_NOTES:
+        lines += [RUNS_NOTES[study.name], ""]
+    lines += [runs_section(study, runs), ""]
     return "\n".join(lines), wanting
 
 

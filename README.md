@@ -22,19 +22,21 @@ Tunvik is a 25 Gb/s NRZ current-mode transmitter slice for the host link of a pr
 
 ## Results
 
-The far end trains the FFE itself. At each corner the bench measures each tap's far-end pulse on the transistors (the three muxes, bias, driver and channel in a short block deck), builds the bit-level link model from them, and trains the real RTL on that model in Icarus with the back channel 4 blocks late. The lane then sends the codes that the RTL found, and the PRBS7 words that its gearbox put out in DATA, through the whole transistor lane.
+The far end trains the FFE itself. At each corner the bench measures each tap's far-end pulse on the transistors (the three muxes, bias, driver and channel in a short block deck), builds the bit-level link model from them, and trains the real RTL on that model in Icarus with the back channel 4 blocks late. The lane then sends the codes that the RTL found, and the PRBS7 words that its gearbox put out in DATA, through the whole transistor lane. The same codes and bits go through the IBIS-AMI model in pyibis-ami.
 
-Figures marked schematic come from the blocks of `circuits/` as transistors on the ASAP7 models, with no layout. Model figures come from the link model on those transistor pulses, and RTL figures from the logic in Icarus. The lane compares 127 bits of PRBS7 with those sent. That is a short run, so 0 errors says only that no bit of the run was wrong, and ngspice's devices add no noise in a transient.
+Figures marked schematic come from the blocks of `circuits/` as transistors on the ASAP7 models, with no layout. Model figures come from the link model on those transistor pulses, AMI figures from the IBIS-AMI model (the IBIS driver, the channel's impulse response and the FFE library), RTL figures from the logic in Icarus, and flow figures from the logic's routed layout. The lane compares 127 bits of PRBS7 with those sent. That is a short run, so 0 errors says only that no bit of the run was wrong, and ngspice's devices add no noise in a transient. The model and the AMI run are estimates with no noise and no jitter.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the far end | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
-| Far-end eye height, trained codes | at least 30 mV | 79.2 mV | 63.8 mV | 90.8 mV | schematic, lane |
-| Far-end eye width | at least 0.4 UI | 0.864 UI | 0.867 UI | 0.862 UI | schematic, lane |
-| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.488 pJ/bit | 0.392 pJ/bit | 0.627 pJ/bit | schematic, lane |
-| Model eye height over the transistors' | 0.8 to 1.2 | 1.116 | 1.115 | 1.105 | model and schematic, lane |
-| Model eye height at the same codes and bits | | 88.4 mV | 71.1 mV | 100.4 mV | model, lane |
+| Far-end eye height, trained codes | at least 30 mV | 79.2 mV | 63.9 mV | 90.9 mV | schematic, lane |
+| Far-end eye width | at least 0.4 UI | 0.865 UI | 0.869 UI | 0.862 UI | schematic, lane |
+| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.489 pJ/bit | 0.392 pJ/bit | 0.628 pJ/bit | schematic, lane |
+| Model eye height over the transistors' | 0.8 to 1.2 | 1.117 | 1.113 | 1.105 | model and schematic, lane |
+| AMI eye height over the transistors' | 0.8 to 1.2 | 1.131 | 1.155 | 1.127 | AMI and schematic, lane |
+| Model and AMI eye heights at the same codes and bits | | 88.4, 89.5 mV | 71.1, 73.8 mV | 100.4, 102.4 mV | model and AMI, lane |
+| Eye width at 10^−12, 1 mV rms noise, 0.5 ps rms jitter | | 0.653 UI | 0.628 UI | 0.668 UI | model estimate, bathtub on the lane's pulses |
 | Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/33/3 | 3/87/28/10 | RTL on the model, model and lane |
 | Units to the nearest clamp | 2 (R8) | 6 | 3 | 7 | RTL on the model, model |
 | Blocks of training to DATA, D = 4 | at most 4096 | 89 | 186 | 186 | RTL on the model, model and lane |
@@ -50,11 +52,23 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-Every figure in this table comes from the CI run (`.ci/run` in a fresh clone with an empty HOME) of commit dde74f7, whose circuits, RTL and scripts this commit keeps: its lane, model, driver and channel benches at each corner. The lane now carries both `iqtrim` at q = 16 and the three detectors on its spines, and `txbias` biases the mux tails from a replica slice, which together moved the ss eye from 66.2 to 63.8 mV and the tt energy from 0.479 to 0.488 pJ/bit against the lane before them. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
+The lane figures come from `signoff sim signoff/tunvik.toml lane --corner C --at wire=1` on the circuits of commit c680030, which this commit keeps, run outside CI at each corner. The driver, model and channel figures come from the CI run of commit dde74f7, whose driver part, channel, model and RTL this commit keeps (`.ci/run` in a fresh clone with an empty HOME). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
 
 The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 12 cases with 0 failures: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, and the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case. No output is unknown after reset. Every nominal run's first 64 updates match the onset loop's arithmetic and timing word for word.
 
-Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (lane runs above), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (written by `make logic`), and the channel's loss in `doc/plots/channel_loss.png`.
+`doc/datasheet.rst` gathers these figures for a customer with the pins, registers, operating conditions and bring-up sequence. Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (lane runs above), the model's bathtub in `doc/plots/bathtub.png` (`python3 -m tunvik.bathtub` on the same lane runs' pulses and codes), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (written by `make logic`), the channel's loss in `doc/plots/channel_loss.png` and the routed logic in `doc/plots/flow_routed.png` (`make flow`).
+
+### IBIS and AMI views
+
+`ibis/tunvik.ibs` is written by `make ibis` from ngspice runs of the driver part at tt, ss and ff (typ, min and max), and pyibis-ami's parser reads it in the tests. The FFE's AMI library is built by `make ami` with g++ from `ami/tunvik_tx.cpp`, with its parameter file `ami/tunvik_tx.ami`. The lane bench loads it through pyibis-ami at each corner with the IBIS driver and the channel's impulse response. `doc/ibis.rst` and `doc/ami.rst` describe both.
+
+| Figure | tt | ss | ff | Source, run |
+|---|---|---|---|---|
+| Pull-down current at vdd | 9.18 mA | 7.44 mA | 11.59 mA | schematic, ibis |
+| Output resistance per pin, clamps included | 45.8 Ω | 54.4 Ω | 36.4 Ω | schematic, ibis |
+| Swing into 100 Ω from the tables | 0.442 Vppd | 0.385 Vppd | 0.496 Vppd | schematic, ibis |
+| Ramp, rising and falling | 13.9, 20.1 V/ns | 8.8, 13.8 V/ns | 18.6, 25.1 V/ns | schematic, ibis |
+| C_comp, pads left out | 36.4 fF | 35.4 fF | 39.3 fF | schematic, ibis |
 
 ### Clock path, detectors and mismatch
 
@@ -62,23 +76,62 @@ The duty and I/Q loops close around the clock path with 20 mV sigma of threshold
 
 | Figure | Limit | Value | Source, run |
 |---|---|---|---|
-| Duty error after correction, worst pair of 16 seeds | at most 2 % | 0.74 % | schematic with offsets, clock at ss |
+| Duty error after correction, worst pair of 16 seeds | at most 2 % | 0.71 % | schematic with offsets, clock at ss |
 | Seeds | at least 16 | 16 | clock at ss |
-| I/Q skew after correction, worst seed | 3 ps (R16) | 0.58 ps | schematic with offsets, clock at ss |
-| Window widths, all seeds | | 39.08 to 41.02 ps | schematic with offsets, clock at ss |
-| Lane at ss with the worst seed's clocks (R9) | eye width at least 0.4 UI | 0 errors, 65.96 mV, 0.839 UI | schematic with offsets, `make lane-worst-seed` |
-| dcdet balance, no offsets (tt, ss, ff) | at most 0.3 % | 0.080, 0.074, 0.085 % | schematic, detector |
-| qdet balance, no offsets (tt, ss, ff) | within 1 ps of 90° | 0.061, 0.057, 0.066 ps | schematic, detector |
-| I/Q skew at q = 16, no offsets (tt, ss, ff) | within 0.5 ps | 0.21, 0.23, 0.20 ps | schematic, clockpath |
-| I/Q skew span and largest step (ss) | ±6 ps, at most 0.5 ps | ±7.11 ps, 0.469 ps | schematic, clockpath |
+| I/Q skew after correction, worst seed | 3 ps (R16) | 0.54 ps | schematic with offsets, clock at ss |
+| Window widths, all seeds | | 38.76 to 40.81 ps | schematic with offsets, clock at ss |
+| Lane at ss with the worst seed's clocks (R9) | eye width at least 0.4 UI | 0 errors, 68.1 mV, 0.869 UI (seed 2) | schematic with offsets, `make lane-worst-seed` |
+| dcdet balance, no offsets (tt, ss, ff) | at most 0.3 % | 0.079, 0.082, 0.077 % | schematic, detector |
+| qdet balance, no offsets (tt, ss, ff) | within 1 ps of 90° | 0.059, 0.060, 0.057 ps | schematic, detector |
+| Comparator trim range in offset sigmas (tt, ss, ff, ss at −20 °C) | at least 3.5 | 4.71, 4.90, 5.28, 3.53 | schematic, detector with offsets |
+| I/Q skew at q = 16, no offsets (tt, ss, ff) | within 0.5 ps | 0.20, 0.23, 0.20 ps | schematic, clockpath |
+| I/Q skew span and largest step (ss) | ±6 ps, at most 0.5 ps | ±7.11 ps, 0.467 ps | schematic, clockpath |
+| Spine edge, 20 to 80 %, at ss with wire = 1 and 2 | at most 15 ps | 11.5, 13.95 ps | schematic, clockpath |
 
-The clock-bench figures come from `signoff sim signoff/tunvik.toml clock --corner ss --out build/sim/clock`, and the CI run of commit dde74f7 gave the same worst duty error, and the R9 lane from `make lane-worst-seed`, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` and the trim's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of this commit.
+The clock-bench figures come from `TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml clock --corner ss`, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` (with `TUNVIK_DETECTOR_OFFSETS=1` for the trim range) and the clock path's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of commit c680030, which this commit keeps. The spine driver grew from 30P/28N to 36P/34N fins for the doubled wire loads, which adds 0.02 mW at tt, and the comparator's trim banks moved to SLVT devices for the crossed corner of slow and cold (see the failure notes on the spine's wire and on the cold trim).
 
 ### Crossed corners and wire loads
 
-Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. The comparator's trim range shrinks to 3.0 of its offset sigmas at slow and cold, short of its page's 3.5, and stays on the pending list. `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`.
+Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The other benches' recorded runs are older, and each page says which. The lane's runs in the wire study still carry the earlier spine driver, while the stretch row of the lane at ss with doubled wires runs in CI on the present one.
 
-The logic's OpenROAD flow, the IBIS-AMI model, the planted faults and the datasheet are not built yet. Each of their rows stands in `signoff/pending` with its reason.
+### Logic layout
+
+The logic (`rtl/`, top `tunvik_logic`) goes through the kit's stock OpenROAD flow for ASAP7 by `flow/run.sh`, with `flow/config.mk` and the constraints in `flow/constraint.sdc` (ps and fF): clk at 781.25 MHz and clk_fast at 1.5625 GHz for the gearbox's output register, synthesis at the slow corner, timing and repair at the slow and fast corners, a hold margin of 20 ps and a derate of 5 % early and late. The flow bench reads its verdict from the flow's own reports, and `doc/flow.rst` describes the settings and the runs.
+
+| Figure | Limit | Value | Source, run |
+|---|---|---|---|
+| Routing and DRC violations | 0 | 0 | routed layout, flow |
+| Setup slack, slow and fast corners | at least 0 | +21.0 ps, +400.8 ps | routed and extracted layout, flow |
+| Hold slack, slow and fast corners | at least 0 | +37.4 ps, +18.0 ps | routed and extracted layout, flow |
+| Derate | at least 5 % | 5 % | flow's final constraints |
+| Cells, core area | | 9615, 2590 µm² | routed layout, flow |
+| CPU of the whole flow | 10 minutes in the plan | 63.5 minutes | flow, two cores |
+
+These come from `signoff sim signoff/tunvik.toml flow` on this commit's `flow/` and `rtl/`, read back from its work folder. The FFE update runs from the back channel's fields to the codes in one clk cycle, about 38 gates, so the flow uses super-low threshold cells throughout and assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path).
+
+### Planted faults
+
+Five `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. No circuit slip that we found moves a row of the model, so that part of the specification stays open with its attempts (`doc/attempts/fault-circuit-model.rst`).
+
+| Fault | Slip | Row | Without (tt, ss, ff) | With (tt, ss, ff) |
+|---|---|---|---|---|
+| `replica_sized_as_unit` | `txbias`'s replica with the unit's fins, the tail mirror 1:1 | swing_main | 0.443, 0.383, 0.497 Vppd | 0.335, 0.295, 0.376 Vppd |
+| `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.06, 10.24, 11.30 dB | 6.70, 6.24, 7.00 dB |
+| `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 12 | 9 of 12 |
+| `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998 at each corner | 0.819 at each corner |
+| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | FAULTFLOWWITH |
+
+### Open items
+
+What the project misses is listed in `signoff/pending`, which CI prints. Each figure missed after three recorded attempts has its page in `doc/attempts/`, with what was tried, the runs and the best figure.
+
+| Item | Best figure | Attempts |
+|---|---|---|
+| A circuit fault that moves a row of the model | none without a model that fails the design | `doc/attempts/fault-circuit-model.rst` |
+| Lane bench CPU at ff, plan 17 minutes | 20.9 to 25.6 CPU minutes | `doc/attempts/lane-cpu.rst` |
+| Clock bench CPU, plan 30 minutes | 41.1 CPU minutes | `doc/attempts/clock-cpu.rst` |
+| Flow bench CPU, plan 10 minutes | 63.5 CPU minutes | two so far, `doc/attempts/flow-cpu.rst` |
+| Layout fault in CI | runs with `--release` only, since it reruns the flow | FAULTPROOF |
 
 ## Run time
 
@@ -86,16 +139,16 @@ The lane bench repeats the model bench's block deck and training and then runs t
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Block deck, three pulse runs | 124 s | 108 s | 123 s |
-| Training in Icarus | 5 s | 6 s | 6 s |
-| Settle, whole lane for 1.92 ns | 144 s | 135 s | 254 s |
-| Driver operating point | 2 s | 3 s | 3 s |
-| PRBS, whole lane | 706 s | 648 s | 1149 s |
-| Whole lane bench | 16.3 min | 15.0 min | 25.6 min |
+| Block deck, three pulse runs | 98 s | 98 s | 138 s |
+| Training in Icarus | 5 s | 4 s | 6 s |
+| Settle, whole lane for 1.92 ns | 128 s | 122 s | 241 s |
+| Driver operating point | 2 s | 2 s | 2 s |
+| PRBS, whole lane | 612 s | 611 s | 869 s |
+| Whole lane bench, the AMI run included | 14.1 min | 14.0 min | 20.9 min |
 
-These come from the CI run of commit dde74f7. The whole-lane runs grew by about a sixth against the lane without the trims and detectors (14.7, 13.9 and 22.6 minutes), for the two trims and the detectors' gates and RC pairs; the lane leaves the detectors' comparators out, since behind the RC they load nothing that it measures. The settle run and the block deck with the training go side by side. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step, and `lane-cpu` in the pending list). The model bench takes about 3.2 CPU minutes a corner, the logic bench about 1 CPU minute, and the clock bench 58 CPU minutes for its 16 seeds in the same CI run, against the plan's 30 (`clock-cpu` in the pending list).
+tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step and the attempts on the lane's CPU). The model bench takes about 3.2 CPU minutes a corner, the logic bench about 1 CPU minute, the clock bench 41.1 CPU minutes for its 16 seeds, and the four faults that CI applies about 20 CPU minutes (`doc/faults.rst`). CPU figures move with the machine's load: the ff lane took 25.6 CPU minutes in the CI run of commit dde74f7 and 20.9 in the run above.
 
-That whole `.ci/run` of commit dde74f7 took 31.2 minutes of wall time on 8 cores, 30.2 of them in `signoff run`, bound by the ff lane, while the wire-load study's runs shared the machine. It ended SIGNOFF OPEN with every failing item on the pending list, 508 tests passed and Verilator, Yosys and the smoke test were clean. The stretch lane at ss with every wire load doubled took 14.9 CPU minutes and kept 63.9 mV and 0.846 UI. A later run of commit 8d021cb on the same machine lost the ff lane to signoff's 40-minute time-out while the clock bench's seeds took every core, and ended SIGNOFF FAIL. Its other figures equalled these. The clock bench now takes half the cores and both time-outs are 100 minutes (see the failure note on the lane's time-out); no full CI run has been made since.
+A whole `.ci/run` of commit 58d7172 in a fresh clone with an empty HOME ended SIGNOFF OPEN with exit 0 after 62 minutes of wall time, on 8 cores that other runs shared, with 508 tests passed and Verilator, Yosys and the smoke test clean. This commit adds the flow (about 64 CPU minutes on half of the cores, up to four), the AMI run (seconds a corner) and four faults (about 20 CPU minutes) to what CI runs, and the clock bench is cheaper.
 
 ## Running it
 
@@ -104,16 +157,17 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make lane` | The main job: the whole transistor lane at the typical corner (`make lane CORNER=ss` for another), training the RTL on the corner's model first, printing its figures and writing the far-end eye to `build/plots/lane_eye_tt.png` |
-| `make test` | The project's tests, then `signoff run signoff/tunvik.toml` over every bench and corner, then the pending list |
+| `make test` | The AMI library, the project's tests, then `signoff run signoff/tunvik.toml` over every bench and corner, then the pending list |
 
-`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath`, `make detector` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. `make clock` runs the 16-seed clock bench at ss, `make lane-worst-seed` the lane of R9 with its worst seed, and `make crossed` and `make wire-study` the two studies, none of them part of `make test` except the clock bench, which `signoff run` holds to its rows. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath`, `make detector` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, `make flow` the logic's OpenROAD flow, `make ibis` the IBIS bench at three corners and the IBIS file, `make ami` builds the AMI library, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. `make clock` runs the 16-seed clock bench at ss, `make lane-worst-seed` the lane of R9 with its worst seed, and `make crossed` and `make wire-study` the two studies. Of these, `signoff run` holds the lane, model, driver, channel, clock, logic and flow benches to their rows. CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys with `read_slang`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout, g++, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and pyibis-ami, installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | What a customer reads: pins, registers, operating conditions, bring-up and every figure |
 | `doc/conventions.rst` | Ports, phases, bit order and parameters that every block keeps |
 | `doc/channel.rst` | The channel model and its fit |
 | `doc/driver.rst` | txdrv, cmlmux4 and txbias |
@@ -124,6 +178,11 @@ The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 ki
 | `doc/serialiser.rst` | clkdiv, ser16 and retime |
 | `doc/lane.rst` | The lane bench, the pulse block deck and their measurements |
 | `doc/model.rst` | The link model, the step bound, the onset rows and the model bench |
+| `doc/ibis.rst` | The IBIS view and how its tables are made |
+| `doc/ami.rst` | The FFE's AMI library and the AMI run in the lane bench |
 | `doc/logic.rst` | The logic: modules, ports, registers, the back channel's message and the training rules |
+| `doc/flow.rst` | The logic through the OpenROAD flow |
+| `doc/faults.rst` | The planted faults and what each shows |
 | `doc/design_review.rst` | Faults found in the plan and the tests that cover them |
+| `doc/attempts/` | Figures still missed, each with its attempts |
 | `doc/failures/` | One note for each design failure met, with its cause and fix |
