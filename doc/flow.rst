@@ -153,4 +153,19 @@ That run's bench stopped with an error after the flow had finished, because ``fl
 Layout fault
 ------------
 
-``tests/faults/flow_fast_clock_in_ns.patch`` writes clk_fast's period as 0.64, in nanoseconds, in a file that is in picoseconds. Every path into or out of the gearbox's output register then misses setup by far more than the repair can recover, and the row of the setup slack at the slow corner fails. Its run on a copy of the project has not been made yet.
+``tests/faults/flow_fast_clock_in_ns.patch`` writes clk_fast's period as 0.64, in nanoseconds, in a file that is in picoseconds. Every path into or out of the gearbox's output register then misses setup by far more than the repair can recover, and the row of the setup slack at the slow corner fails. We ran the flow bench once on a copy of the project with the patch applied, ``NUM_CORES=2 signoff sim signoff/tunvik.toml flow``, a whole fresh flow of the padded configuration:
+
+======================  ==============  ==============
+Figure                  With the fault  Without
+======================  ==============  ==============
+route_violations        0               0
+setup_slack_slow_ns     −0.277          +0.0210
+hold_slack_slow_ns      +0.0303         +0.0374
+setup_slack_fast_ns     −0.225          +0.4008
+hold_slack_fast_ns      +0.0154         +0.0180
+derate_pct              5               5
+cells                   9640            9615
+cpu_minutes             54.6            63.5
+======================  ==============  ==============
+
+So the fault fails the row of the setup slack at the slow corner (and the fast corner's too), and the flow still runs to its end. Since it reruns the whole flow, its ``[[fault]]`` entry has ``release = true``: it runs with ``signoff run --release`` and not in CI.

@@ -223,8 +223,8 @@ EXPLANATIONS = {
         "it gives 11.47 ps at ss with the nominal wire and 13.95 ps with it doubled, 1.05 ps inside the "
         "15 ps that the clock path's page sets at ss. The driver before it, 30 and 28 fins behind 10, gave "
         "16.36 ps (see the failure note on slow spine edges with doubled wires). The slower spine edge is "
-        "what the pulse gates and retime flops see. The lane's runs below still carry the smaller driver, "
-        "with which the lane at wire = 2 lost 0.022 UI of eye width.",
+        "what the pulse gates and retime flops see, and the lane at wire = 2 loses 0.022 UI of eye width "
+        "with it.",
     ("clockpath", "dcc_duty_code0_pct"):
         "The corrector's slow nodes carry their 0.15 fF wire estimates beside the varactor banks, and "
         "doubling them adds charge that no code switches, so each code's share of the delay falls a "
@@ -313,9 +313,7 @@ OLDER_RUNS = (
 RUNS_NOTES = {
     "crossed": "The clockpath and detector runs are on the present circuits. " + OLDER_RUNS,
     "wire":
-        "The clockpath and detector runs are on the present circuits. " + OLDER_RUNS + " The lane's two runs "
-        "are older too and do not stand for the present circuits: the lane holds clkbuf, so they carry the "
-        "spine driver of 30 and 28 fins behind 10 and wait for a rerun (``make wire-study STUDY_BENCHES=lane``).",
+        "The clockpath, detector and lane runs are on the present circuits. " + OLDER_RUNS,
 }
 
 # Reading a run

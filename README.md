@@ -92,7 +92,7 @@ The clock-bench figures come from `TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml
 
 ### Crossed corners and wire loads
 
-Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The other benches' recorded runs are older, and each page says which. The lane's runs in the wire study still carry the earlier spine driver, while the stretch row of the lane at ss with doubled wires runs in CI on the present one.
+Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The lane ran again in the wire study too (63.99 mV and 0.847 UI with doubled wires, against 63.90 mV and 0.869 UI). The channel, driver and serial benches' recorded runs are older, and each page says why they stand. The stretch row of the lane at ss with doubled wires also runs in CI.
 
 ### Logic layout
 
@@ -111,7 +111,7 @@ These come from `signoff sim signoff/tunvik.toml flow` on this commit's `flow/` 
 
 ### Planted faults
 
-Five `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. No circuit slip that we found moves a row of the model, so that part of the specification stays open with its attempts (`doc/attempts/fault-circuit-model.rst`).
+Five `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The layout fault reruns the whole flow, so its entry runs with `--release` only, and CI's `signoff run` applies the other four. Its figures come from the flow bench on a copy of the project with the patch applied (`signoff sim signoff/tunvik.toml flow` on two cores, 54.6 CPU minutes), where the setup slack at the fast corner fell to −0.225 ns as well and the other rows held. No circuit slip that we found moves a row of the model, so that part of the specification stays open with its attempts (`doc/attempts/fault-circuit-model.rst`).
 
 | Fault | Slip | Row | Without (tt, ss, ff) | With (tt, ss, ff) |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Five `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests
 | `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.06, 10.24, 11.30 dB | 6.70, 6.24, 7.00 dB |
 | `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 12 | 9 of 12 |
 | `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998 at each corner | 0.819 at each corner |
-| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | FAULTFLOWWITH |
+| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | −0.277 ns |
 
 ### Open items
 
@@ -131,7 +131,7 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 | Lane bench CPU at ff, plan 17 minutes | 20.9 to 25.6 CPU minutes | `doc/attempts/lane-cpu.rst` |
 | Clock bench CPU, plan 30 minutes | 41.1 CPU minutes | `doc/attempts/clock-cpu.rst` |
 | Flow bench CPU, plan 10 minutes | 63.5 CPU minutes | two so far, `doc/attempts/flow-cpu.rst` |
-| Layout fault in CI | runs with `--release` only, since it reruns the flow | FAULTPROOF |
+| Layout fault in CI | runs with `--release` only, since it reruns the flow | caught in a run of the flow bench on a patched copy |
 
 ## Run time
 
