@@ -211,7 +211,7 @@ Seed   Codes I, Q   q             Duty I  Duty Q  Skew ps  Windows ps           
 
 The corrector codes spread from 14 to 39, so mismatch moves the duty before correction by up to about 5.5 % (18 codes of 0.3 %), inside the ±8 % range. After correction the worst pair is 0.71 % from 50 %, in seed 2, about two corrector steps. Half a step comes from the search, which ends on the last code whose decision was 0, and the rest from the detectors: the copies' own mismatch and the comparator's residual, which the trim leaves at half a code (1 mV, 0.08 % of duty) in every seed. The I/Q search leaves at most 0.54 ps of skew, under a fifth of the budget. The windows stay within 1.24 ps of 40 ps, and seed 2 has the narrowest, 38.76 ps. These runs carry the larger spine drivers and the comparator with 32 pair fingers and SLVT banks. The run before them (``build/sim/clock``, on the smaller drivers and the first comparator) gave 0.74 %, 0.58 ps and 39.08 to 41.02 ps, and seed 1 came out at the same codes in both.
 
-The plan allowed 30 CPU minutes for the 16 seeds. The run above took 41.1 CPU minutes, counted over the whole bench (every ngspice run, the loops' simulator and the bench's own Python), and 16.2 minutes of wall time on 3 cores, while the machine also ran a place-and-route flow and other benches. Its ngspice runs took 39.5 minutes: 6.1 for the trim searches, 11.4 and 11.8 for the two sweeps and 10.2 for the verifying runs. The loops took 1.7 minutes of wall time in all. The earlier figure of 50 minutes counted each loop run's CPU as all the child processes that ended while it ran, which with the seeds side by side took in other seeds' ngspice runs, about 5 of the 50 minutes. The bench now searches each comparator's trim on the transistors in five short runs instead of sweeping all 32 codes, opens every clock run with two cycles instead of three, ends the sweeps one cycle sooner, and clocks the comparators in the verifying run's measured cycle instead of three cycles later. The attempts on the clock bench's CPU give each step with its run.
+The plan allowed 30 CPU minutes for the 16 seeds. The run above took 41.1 CPU minutes, counted over the whole bench (every ngspice run, the loops' simulator and the bench's own Python), and 16.2 minutes of wall time on 3 cores, while the machine also ran a place-and-route flow and other benches. Its ngspice runs took 39.5 minutes: 6.1 for the trim searches, 11.4 and 11.8 for the two sweeps and 10.2 for the verifying runs. The loops took 1.7 minutes of wall time in all. The earlier figure of 50 minutes counted each loop run's CPU as all the child processes that ended while it ran, which with the seeds side by side took in other seeds' ngspice runs, about 5 of the 50 minutes. The bench now searches each comparator's trim on the transistors in five short runs instead of sweeping all 32 codes, opens every clock run with two cycles instead of three, ends the sweeps one cycle sooner, and clocks the comparators in the verifying run's measured cycle instead of three cycles later. The attempts on the clock bench's CPU give each step with its run. In the CI run of commit a3614a3 (``.ci/run`` in a fresh clone, 4 seeds side by side beside the lanes and the flow) the same bench took 27.6 CPU minutes, inside the plan's 30, with the same figures as the run above.
 
 R9: the lane with the worst seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -127,7 +127,7 @@ The host should read STATE until it shows DATA (6) or FAIL (7), and on FAIL read
 Performance
 -----------
 
-The lane figures come from the lane bench at each corner (``signoff sim signoff/tunvik.toml lane --corner C --at wire=1``) on the circuits of commit c680030, the driver, model and channel figures from the CI run of commit dde74f7, whose driver part, channel, model and RTL the product keeps, and the clock figures from the clock bench at ss on the circuits of commit c680030. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
+Every figure in these tables comes from the sign-off run in CI of commit a3614a3 (``.ci/run`` in a fresh clone), whose circuits, RTL, flow and scripts the product keeps, except the eye width at 10^−12, which comes from the model's bathtub on our own lane runs of the same circuits. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
 
 =====================================================  ======================  ============  ============  ============  ==========================
 Figure                                                 Limit                   tt            ss            ff            Source, run
