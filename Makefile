@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/tunvik.toml
 PLOTS = build/plots
 
-.PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector rtl test unit signoff clean flow flow-plot
+.PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector comparator-cold rtl test unit signoff clean flow flow-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +18,10 @@ lane: setup
 model pulse driver channel clockpath serial detector: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The comparator's trim reach at slow and cold, where the row comparator_range_cold holds it
+comparator-cold: setup
+	signoff sim $(CONFIG) comparator --corner ss --at temp=-20 --out build/sim/comparator-cold
 
 # The clock bench: 16 mismatch seeds at ss, side by side
 CLOCK_RUN = build/sim/clock

@@ -58,7 +58,9 @@ short                    LVT pass gate, 4 fins a side          under 3 kΩ
 Offset and trim range
 ~~~~~~~~~~~~~~~~~~~~~
 
-The trim has to cover the comparator's own offset from 20 mV of threshold sigma on each device. We estimate that offset by giving one device of each group of fingers +20 mV, finding the threshold's shift at code 16, and adding the shifts in quadrature, each counted once for each finger of its group. The bench does this when ``TUNVIK_DETECTOR_OFFSETS=1`` is set. Fingers in parallel are the same device, so one of them stands for its group. The range each way is the smaller distance from the threshold between codes 15 and 16 to the threshold at code 0 or 31.
+The trim has to cover the comparator's own offset from 20 mV of threshold sigma on each device. We estimate that offset by giving one device of each group of fingers +20 mV, finding the threshold's shift at code 16, and adding the shifts in quadrature, each counted once for each finger of its group. The detector bench does this when ``TUNVIK_DETECTOR_OFFSETS=1`` is set, and the ``comparator`` bench does it alone, with a full threshold search at codes 0, 15, 16 and 31 in place of the whole trim sweep. Fingers in parallel are the same device, so one of them stands for its group. The range each way is the smaller distance from the threshold between codes 15 and 16 to the threshold at code 0 or 31.
+
+The row ``comparator_range_cold`` of our own configuration holds the reach at 3.5 sigmas or more at ss and −20 °C, where it is least, on every sign-off run. In our run of ``signoff sim signoff/tunvik.toml comparator --corner ss --at temp=-20`` (schematic) it gave 23.05 mV of reach over 6.51 mV of sigma, 3.54 sigmas, in 6.4 CPU minutes, nearly all of them in the 70 runs of one offset each. The detector bench's sweep gave 23.03 mV there, since it reaches each code from the one before with short steps.
 
 At ss the input pair gives 5.5 mV of the 6.4 mV (74 % of the variance), the latch NMOS 3.1 mV and the latch PMOS 0.9 mV, and nothing else reaches 0.25 mV. At ss and −20 °C the pair gives 6.1 mV of 6.5 mV and the latch NMOS 2.2 mV.
 

@@ -296,3 +296,29 @@ def test_narrowest_window_seed_and_its_record(tmp_path):
     (run / bench.SUMMARY).write_text('{"window_seed": 3, "records": {"2": "%s"}}' % seed)
     with pytest.raises(bench.ClockBenchError):
         bench.narrowest_record(tmp_path)
+
+
+# Comparator decisions
+
+def decisions_run(levels, rise=100e-12):
+    time = np.linspace(0.0, 200e-12, 201)
+    columns = {"dec_" + key: np.where(time < rise, 0.0, level) for key, level in levels.items()}
+    return bench.Run(time, columns, 0.0)
+
+
+def test_decisions_read_after_the_edge_only():
+    run = decisions_run({"i": 0.7, "q": 0.0, "iq": 0.7})
+    assert bench.read_decisions(run, 150e-12, 0.7, "test") == {"i": 1, "q": 0, "iq": 1}
+    assert bench.read_decisions(run, 50e-12, 0.7, "test") == {"i": 0, "q": 0, "iq": 0}
+
+
+def test_decision_between_the_rails_fails():
+    run = decisions_run({"i": 0.7, "q": 0.35, "iq": 0.0})
+    with pytest.raises(bench.ClockBenchError):
+        bench.read_decisions(run, 150e-12, 0.7, "test")
+
+
+def test_decision_of_a_missing_comparator_fails():
+    run = decisions_run({"i": 0.7, "q": 0.0})
+    with pytest.raises(KeyError):
+        bench.read_decisions(run, 150e-12, 0.7, "test")

@@ -116,15 +116,6 @@ def test_decision_time_fails_without_a_decision_or_a_clock():
 
 # The logic's search
 
-def test_sar_step_as_the_logic():
-    assert bench.sar_step(16, 4, 1) == 8
-    assert bench.sar_step(16, 4, 0) == 24
-    assert bench.sar_step(13, 0, 1) == 12
-    assert bench.sar_step(13, 0, 0) == 13
-    with pytest.raises(ValueError):
-        bench.sar_step(16, 4, 2)
-
-
 @pytest.mark.parametrize("trip, expected", [(7, 6), (16, 15), (17, 16), (1, 0), (0, 0), (32, 31)])
 def test_sar_ends_below_the_first_code_that_decides_one(trip, expected):
     code, tried = bench.sar(lambda code: int(code >= trip))
@@ -459,3 +450,30 @@ def test_spread_counts_each_finger():
         bench.spread([1.0], [0])
     with pytest.raises(ValueError):
         bench.spread([], [])
+
+
+# Trim reach
+
+def test_trim_reach_takes_the_nearer_end():
+    table = np.linspace(30.0, -32.0, 32)
+    middle = 0.5 * (table[15] + table[16])
+    assert bench.trim_reach(table) == pytest.approx(30.0 - middle)
+    flipped = -table[::-1]
+    assert bench.trim_reach(flipped) == pytest.approx(30.0 - middle)
+
+
+def test_trim_reach_from_four_codes():
+    assert bench.trim_reach({0: 24.0, 15: 1.0, 16: -1.0, 31: -20.0}) == pytest.approx(20.0)
+    assert bench.trim_reach({0: 20.0, 15: 1.0, 16: -1.0, 31: -24.0}) == pytest.approx(20.0)
+
+
+def test_trim_reach_of_a_trim_that_runs_backwards_fails():
+    with pytest.raises(ValueError):
+        bench.trim_reach({0: -24.0, 15: -1.0, 16: 1.0, 31: 20.0})
+
+
+@pytest.mark.parametrize("table", [{0: 24.0, 15: 1.0, 31: -20.0}, {0: 24.0, 15: 1.0, 16: np.nan, 31: -20.0},
+                                   np.zeros(8)])
+def test_trim_reach_of_a_short_or_garbled_table_fails(table):
+    with pytest.raises(ValueError):
+        bench.trim_reach(table)

@@ -10,6 +10,7 @@ BENCHES = {
     "channel": ("tunvik.channel_bench", "main"),
     "clock": ("tunvik.clock_bench", "main"),
     "clockpath": ("tunvik.clockpath_bench", "main"),
+    "comparator": ("tunvik.detector_bench", "comparator_main"),
     "detector": ("tunvik.detector_bench", "main"),
     "driver": ("tunvik.driver_bench", "main"),
     "flow": ("tunvik.flow_bench", "main"),

@@ -380,6 +380,17 @@ def run_deck(deck, folder, name, stop, output, probes):
     return Run(time, columns, seconds)
 
 
+def read_decisions(run, at, vdd, name):
+    """Each comparator's output at a moment, as 0 or 1; a level between the rails is an error."""
+    decided = {}
+    for key in DETECTORS:
+        value = float(np.interp(at, run.time, run.columns["dec_" + key]))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise ClockBenchError("%s: comparator %s left a decision between the rails" % (name, key))
+        decided[key] = int(value > 0.5 * vdd)
+    return decided
+
+
 def trim_stimulus(codes):
     """Stimulus of one decision of the three comparators at their trim codes, inputs shorted at mid-rail."""
     stop = TRIM_LEAD + DECISION_READ + SCLK_EDGE
@@ -400,14 +411,7 @@ def trim_decision(folder, name, codes):
     lines, stop = trim_stimulus(codes)
     write_stimulus(folder, lines, TRIM_DECK)
     run = run_deck(TRIM_DECK, folder, name, stop, "trim.txt", ("sclk", "dec_i", "dec_q", "dec_iq"))
-    vdd = spice.parameter("vdd")
-    decided = {}
-    for key in DETECTORS:
-        value = float(np.interp(TRIM_LEAD + DECISION_READ, run.time, run.columns["dec_" + key]))
-        if 0.2 * vdd < value < 0.8 * vdd:
-            raise ClockBenchError("%s: comparator %s left a decision between the rails" % (name, key))
-        decided[key] = int(value > 0.5 * vdd)
-    return decided, run.seconds
+    return read_decisions(run, TRIM_LEAD + DECISION_READ, spice.parameter("vdd"), name), run.seconds
 
 
 def trim_search(folder):
@@ -555,13 +559,7 @@ def verify_run(folder, codes, trims, rc_start, vdd):
     for key in DETECTORS:
         result["rc_input_%s_mv" % key] = float(np.interp(at, run.time, run.columns["inp_" + key])
                                                - np.interp(at, run.time, run.columns["inn_" + key])) * 1e3
-    decisions = {}
-    for key in DETECTORS:
-        value = float(np.interp(decide_at + DECISION_READ, run.time, run.columns["dec_" + key]))
-        if 0.2 * vdd < value < 0.8 * vdd:
-            raise ClockBenchError("%s: comparator %s left its decision between the rails" % (folder, key))
-        decisions[key] = int(value > 0.5 * vdd)
-    result["decisions"] = decisions
+    result["decisions"] = read_decisions(run, decide_at + DECISION_READ, vdd, folder)
     return result, run.seconds
 
 

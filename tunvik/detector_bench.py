@@ -358,6 +358,28 @@ def spread(shifts, counts):
     return float(np.sqrt(np.sum(counts * shifts ** 2)))
 
 
+def trim_reach(thresholds):
+    """Trim range in mV each way from the middle of codes 15 and 16, at its nearer end.
+
+    ``thresholds`` maps each code to its threshold (a full table or the four codes
+    used). Code 0 sits highest, so a reach that is not positive means a trim that
+    runs the wrong way.
+    """
+    needed = (0, MIDDLE - 1, MIDDLE, CODES - 1)
+    try:
+        values = [float(thresholds[code]) for code in needed]
+    except (IndexError, KeyError) as error:
+        raise ValueError("the trim reach needs the thresholds of codes %s" % (needed,)) from error
+    if not all(np.isfinite(values)):
+        raise ValueError("a threshold of codes %s is not finite" % (needed,))
+    top, below, above, bottom = values
+    middle = 0.5 * (below + above)
+    reach = min(top - middle, middle - bottom)
+    if reach <= 0:
+        raise ValueError("the trim does not span the middle: %.3f mV at code 0, %.3f at code 31" % (top, bottom))
+    return reach
+
+
 # Stimulus
 
 def pwl(points):
@@ -912,10 +934,8 @@ def offsets(header, netlist, folder, vdd, thresholds, points, cpu):
     theta = thresholds[MIDDLE]
     comparator = comparator_offsets(header, netlist, folder, vdd, theta, cpu)
     sigma = spread([shift for _, _, shift in comparator], [count for _, count, _ in comparator])
-    middle = 0.5 * (thresholds[MIDDLE - 1] + thresholds[MIDDLE])
-    reach = min(thresholds[0] - middle, middle - thresholds[-1])
     result["comparator_offset_sigma_mv"] = sigma
-    result["comparator_range_sigmas"] = reach / sigma
+    result["comparator_range_sigmas"] = trim_reach(thresholds) / sigma
     detectors = detector_offsets(header, netlist, folder, vdd, cpu)
     duty_line = line_of(SETTINGS, points, 0)
     skew_line = line_of(SETTINGS, points, 1)
@@ -942,6 +962,55 @@ FIGURES = ("comparator_theta_code0_mv", "comparator_theta_code16_mv", "comparato
            "dcdet_ripple_pct", "qdet_ripple_ps", "dcdet_residual_max_pct", "qdet_residual_max_ps", "cpu_minutes")
 OFFSET_FIGURES = ("comparator_offset_sigma_mv", "comparator_range_sigmas", "dcdet_copies_sigma_pct",
                   "qdet_gates_sigma_ps")
+
+
+def comparator_measure(header, netlist, folder, vdd):
+    """The trim's reach over the comparator's offset sigma, from the four codes that set the reach.
+
+    Each code is searched alone from the full first steps, since the later steps
+    reach only 3.9 mV and the codes lie tens of mV apart.
+    """
+    cpu = {}
+
+    def one(code):
+        run_folder = prepare(Path(folder) / ("comparator_code%d" % code), header, netlist)
+        run, _, levels, decided = comparator_run(run_folder, [code], vdd)
+        try:
+            return code, run.seconds, threshold(levels, decided)[0]
+        except ValueError as error:
+            raise SimulationError("code %d: %s" % (code, error)) from error
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        found = list(pool.map(one, (0, MIDDLE - 1, MIDDLE, CODES - 1)))
+    thresholds = {}
+    for code, seconds, value in found:
+        cpu["comparator_code%d" % code] = seconds
+        thresholds[code] = value
+    comparator = comparator_offsets(header, netlist, folder, vdd, thresholds[MIDDLE], cpu)
+    sigma = spread([shift for _, _, shift in comparator], [count for _, count, _ in comparator])
+    reach = trim_reach(thresholds)
+    result = {
+        "comparator_theta_code0_mv": thresholds[0],
+        "comparator_theta_code16_mv": thresholds[MIDDLE],
+        "comparator_theta_code31_mv": thresholds[CODES - 1],
+        "comparator_reach_mv": reach,
+        "comparator_offset_sigma_mv": sigma,
+        "comparator_range_sigmas": reach / sigma,
+        "cpu_minutes": sum(cpu.values()) / 60.0,
+    }
+    return result, cpu
+
+
+def comparator_main():
+    header, netlist, folder = spice.environment()
+    vdd = spice.parameter("vdd")
+    try:
+        result, cpu = comparator_measure(header, netlist, folder, vdd)
+    except ValueError as error:
+        raise SimulationError("measurement failed: %s" % error) from error
+    for name, value in result.items():
+        spice.figure(name, value)
+    print("CPU seconds: %s" % "  ".join("%s %.0f" % item for item in cpu.items()), flush=True)
 
 
 def main():

@@ -262,7 +262,9 @@ CROSSED_NOTES = {
         "although the mux tail device itself leaves saturation there (0.047 V). That crossing is also the "
         "one where the unit's source node comes nearest its 0.12 V knee (0.121 V) and the supply current "
         "moves most between the two codes (6.3 %). At ff-hot the off side takes 3.3 %, near the 4 % that "
-        "the architecture states at ss, since the lowest output level there is the lowest of these runs.",
+        "the architecture states at ss, since the lowest output level there is the lowest of these runs. "
+        "Four rows of our own configuration (off_side_rc_low, gate_swing_rc_low, swing_main_rc_low and "
+        "deemphasis_rc_low) hold the driver at ss-rc-low on every sign-off run.",
     "serial":
         "The serial path works at every crossing. Its least settle margin is 54.0 ps at ss-rc-low, against "
         "52.6 ps at ss, and its least hold is 11.8 ps at ff-rc-high, against 10.8 ps at ff. The hot end "
@@ -280,7 +282,8 @@ CROSSED_NOTES = {
         "at its nearer end, against 31.28 mV at ss. The detector page estimates the offset sigma there at "
         "6.51 mV, so the trim covers 3.53 sigmas, just over the 3.5 that the page asks for. The comparator "
         "before it, with RVT banks and 24 input fingers a side, reached 21.7 mV, 3.0 sigmas of its 7.1 mV "
-        "(see the failure note on the trim range at slow and cold).",
+        "(see the failure note on the trim range at slow and cold). The row comparator_range_cold of our own "
+        "configuration holds the reach at ss-cold on every sign-off run, through the comparator bench.",
     "channel":
         "The channel depends on cfac through its pads and on rfac through the driver loads of the "
         "zero-forcing deck, and on neither temperature nor supply, so ss-cold and ff-hot repeat ss and ff. "

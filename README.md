@@ -92,7 +92,7 @@ The clock-bench figures come from `TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml
 
 ### Crossed corners and wire loads
 
-Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The lane ran again in the wire study too (63.99 mV and 0.847 UI with doubled wires, against 63.90 mV and 0.869 UI). The channel, driver and serial benches' recorded runs are older, and each page says why they stand. The stretch row of the lane at ss with doubled wires also runs in CI.
+Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. The two cases that a mend once carried are rows of our own configuration, which every sign-off run holds: the driver at ss with rfac = cfac = 0.8 (off side, gate swing, swing and de-emphasis), and the comparator's trim reach at ss and −20 °C through the `comparator` bench (`make comparator-cold`). `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The lane ran again in the wire study too (63.99 mV and 0.847 UI with doubled wires, against 63.90 mV and 0.869 UI). The channel, driver and serial benches' recorded runs are older, and each page says why they stand. The stretch row of the lane at ss with doubled wires also runs in CI.
 
 ### Logic layout
 
@@ -158,7 +158,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | `make lane` | The main job: the whole transistor lane at the typical corner (`make lane CORNER=ss` for another), training the RTL on the corner's model first, printing its figures and writing the far-end eye to `build/plots/lane_eye_tt.png` |
 | `make test` | The AMI library, the project's tests, then `signoff run signoff/tunvik.toml` over every bench and corner, then the pending list |
 
-`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath`, `make detector` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, `make flow` the logic's OpenROAD flow, `make ibis` the IBIS bench at three corners and the IBIS file, `make ami` builds the AMI library, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. `make clock` runs the 16-seed clock bench at ss, `make lane-worst-seed` the lane of R9 with its worst seed, and `make crossed` and `make wire-study` the two studies. Of these, `signoff run` holds the lane, model, driver, channel, clock, logic and flow benches to their rows. CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
+`make model`, `make pulse`, `make driver`, `make channel`, `make clockpath`, `make detector` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, `make flow` the logic's OpenROAD flow, `make ibis` the IBIS bench at three corners and the IBIS file, `make ami` builds the AMI library, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. `make clock` runs the 16-seed clock bench at ss, `make comparator-cold` the comparator's trim reach at ss and −20 °C, `make lane-worst-seed` the lane of R9 with its worst seed, and `make crossed` and `make wire-study` the two studies. Of these, `signoff run` holds the lane, model, driver, channel, clock, comparator, logic and flow benches to their rows. CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout, g++, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and pyibis-ami, installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
 
