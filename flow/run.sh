@@ -4,8 +4,9 @@
 # FLOW_CONFIG names a trial configuration in place of flow/config.mk.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${FLOW_WORK:-$root/build/flow}
-config=${FLOW_CONFIG:-$root/flow/config.mk}
+# Absolute paths, since the flow's make runs in FLOW_HOME
+work=$(realpath -m "${FLOW_WORK:-$root/build/flow}")
+config=$(realpath -m "${FLOW_CONFIG:-$root/flow/config.mk}")
 cores=${NUM_CORES:-2}
 : "${FLOW_HOME:?FLOW_HOME must name the folder of the flow}"
 

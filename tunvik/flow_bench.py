@@ -38,7 +38,7 @@ class FlowBenchError(SimulationError):
 
 # Folders
 def work_folder():
-    return Path(os.environ.get("FLOW_WORK") or ROOT / "build" / "flow")
+    return Path(os.environ.get("FLOW_WORK") or ROOT / "build" / "flow").absolute()
 
 
 def folders(work):

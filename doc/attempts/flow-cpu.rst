@@ -50,12 +50,74 @@ Try    Change                               Run                                 
 2      a smaller core, utilisation 55 %     ``--out build/sim/flow2-cpu2``,       pin access 5.3 in global        stopped by us in pass 1,
        and placement density 0.65           ``build/flow-cpu2``, one core         routing and 5.3 again, pass 0   no figure
                                                                                   16.6 with 2746 violations
+3      half of M2's tracks held back in     ``--out build/sim/flow3-cpu3``,       56.2 min, 8.2 up to global      every row met, setup slow
+       global routing instead of the        ``build/flow-cpu3``, two cores        routing, pin access 0.5 + 0.4,  +21.1 ps, 11 % below try 1
+       platform's quarter                                                         passes 15.2, 16.6, 9.3, 4.1
+4      a larger core, utilisation 30 %      ``--out build/sim/flow3-cpu4``,       53.6 min, 10.1 up to global     every row met, setup slow
+       and placement density 0.42           ``build/flow-cpu4``, two cores        routing, pin access 0.5 + 0.5,  +21.3 ps, 16 % below try 1,
+                                                                                  passes 15.9, 18.0, 5.6, 1.4     core a third larger
 =====  ===================================  ====================================  ==============================  ===========================
 
 Try 1 (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``) took pin access from about 6 CPU minutes to 0.6, in the global routing step and again in the router, and its passes left 2369, 253, 160 and 0 violations, much as before. Its bench stopped with an error after the flow had finished, because ``flow/run.sh`` was edited while it ran (bash reads a script as it goes), so its figures come from reading the same work folder again with ``TUNVIK_FLOW_REUSE=1`` (``--out build/sim/flow2-cpu1-reuse``). The setting is now in ``flow/config.mk``.
 
 Try 2 shrank the core to 1880 µm². Its pin access cost as much as before, and its pass 0 left more violations (2746) for about the same CPU, so we stopped it in pass 1 to free its core. Its run folder has no figure.
 
-The flow still takes about 60 CPU minutes, six times the plan's 10, and detailed routing's passes are 53 of them. We have not found a setting that cuts the passes themselves.
-
 Try 0 is the finished run on the flow page, whose first part ran on a more loaded machine, so part of its higher CPU before global routing is load and not the setting.
+
+Tries 3 and 4
+-------------
+
+With the padding kept, the router's first three passes were 48 of try 1's 63.5 CPU minutes, and 1706 of the 2369 violations after pass 0 were on M2, where the cells' pins are reached. We tried two ways of leaving M2 more room, each against the present ``flow/config.mk``. They ran side by side on two cores each, try 4 started ten minutes after try 3, with the machine loaded to about 4 to 6 of 8, with these commands from the project's folder::
+
+    FLOW_WORK=$PWD/build/flow-cpu3 FLOW_CONFIG=$PWD/build/flow-cpu3/trial.mk NUM_CORES=2 signoff sim signoff/tunvik.toml flow --out build/sim/flow3-cpu3
+    FLOW_WORK=$PWD/build/flow-cpu4 FLOW_CONFIG=$PWD/build/flow-cpu4/trial.mk NUM_CORES=2 signoff sim signoff/tunvik.toml flow --out build/sim/flow3-cpu4
+
+The paths were given absolute because ``flow/run.sh`` then handed them to the flow's Makefile as they came, and the Makefile runs in ``$FLOW_HOME``, where a relative path points into the flow's own tree. The script now makes them absolute against the folder it is started from, so the older commands above work as written.
+
+Try 3 sets ``FASTROUTE_TCL`` to a copy of the platform's global routing script with one line added, ``set_global_routing_layer_adjustment M2 0.5``. The platform holds back a quarter of every layer's tracks from M2 to M7, and ``ROUTING_LAYER_ADJUSTMENT`` has no effect on ASAP7 because its script sets the adjustment itself. Global routing's demand on M2 then fell from 25481 to 20977 in its congestion report and rose on M4 from 7237 to 11194, with no overflow, and the routed M2 wire fell from 12.2 to 10.8 mm. Pass 0 left 2066 violations instead of 2369 and took 15.2 CPU minutes instead of 19.3, but passes 1 to 3 cost much as before, and pass 3 left 3 end-of-line keep-outs on M2 that a fifth pass of 4 CPU seconds cleared.
+
+Try 4 sets ``CORE_UTILIZATION = 30`` and ``PLACE_DENSITY = 0.42``, the other way from try 2. The core grew from 2590 to 3452 µm² and the die from 55 to 63 µm on a side, and the wire from 38.6 to 42.8 mm, with 129 more cells, 87 of them taps for the larger core and 33 more repair buffers. Pass 0 cost about the same as in try 3, pass 1 as in try 1, but pass 1 left 156 violations instead of 253, so passes 2 and 3 took 7.0 CPU minutes instead of 14.3.
+
+The parts of each whole fresh run, in CPU minutes from the step logs, with the violations after each pass, and the wall minutes of the flow's steps in the last row:
+
+==================================  ==============  ==============  ==============
+Part                                Try 1           Try 3           Try 4
+==================================  ==============  ==============  ==============
+Synthesis to detailed placement     4.1             4.4             4.9
+Clock tree and its repair           1.7             1.4             1.9
+Global routing step                 3.0             2.4             3.2
+of which pin access                 0.6             0.5             0.5
+Router's own pin access             0.6             0.4             0.5
+Pass 0                              19.3, 2369      15.2, 2066      15.9, 1980
+Pass 1                              18.0, 253       16.6, 230       18.0, 156
+Pass 2                              10.6, 160       9.3, 163        5.6, 85
+Pass 3                              3.7, 0          4.1, 3          1.4, 0
+Pass 4                                              0.1, 0
+Detailed routing step               53.1            46.4            42.2
+Fill, final report, GDS             1.5             1.5             1.3
+Whole flow                          63.5            56.2            53.6
+Wall time                           34.6            30.8            29.7
+==================================  ==============  ==============  ==============
+
+The bench's own count of its processes' CPU was 56.7 minutes for try 3 and 54.1 for try 4. Both benches met every row, on the routed and extracted layout:
+
+======================  ==============  ==============  ==============
+Figure                  Try 1           Try 3           Try 4
+======================  ==============  ==============  ==============
+route_violations        0               0               0
+setup_slack_slow_ns     +0.0210         +0.0211         +0.0213
+hold_slack_slow_ns      +0.0374         +0.0371         +0.0376
+setup_slack_fast_ns     +0.4008         +0.4000         +0.4001
+hold_slack_fast_ns      +0.0180         +0.0190         +0.0184
+derate_pct              5               5               5
+cells                   9615            9617            9744
+core_area_um2           2590.3          2590.3          3451.8
+cpu_minutes             63.5            56.2            53.6
+======================  ==============  ==============  ==============
+
+Neither change cuts the flow by a fifth, and one run each cannot tell an 11 or 16 % saving from the machine's load with any confidence. The same synthesis took 0.53 CPU minutes in try 1, 0.55 in try 3 and 0.64 in try 4, so the two were no less loaded than try 1. Try 4 buys its saving with a core a third larger. We keep ``flow/config.mk`` as it is.
+
+Where we stand
+--------------
+
+The best whole run so far is try 4 at 53.6 CPU minutes, and the kept configuration's is try 1 at 63.5. Both are more than five times the plan's 10 CPU minutes. Passes 0 and 1 of the router cost 31.8 to 37.3 CPU minutes in tries 1, 3 and 4, whatever the core's size or the global routing's layers, so no setting we have tried brings the flow near the plan.
