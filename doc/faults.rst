@@ -6,7 +6,7 @@ Each planted fault is a slip that a designer could make, kept as a patch in ``te
 The faults
 ----------
 
-Figures without the fault are those of the results table in the README (CI run of commit dde74f7). The circuits, the RTL and the link model that the patches touch have not changed since. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
+Figures without the fault are those of the results table in the README (CI run of commit dde74f7). The circuits, the RTL and the link model that the patches touch have not changed since. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
 
 =========================  =============================================  ===================  ======================  ======================  ===============================
 Fault                      Slip                                           Row                  Without (tt, ss, ff)    With (tt, ss, ff)       Source, run
@@ -21,9 +21,12 @@ Fault                      Slip                                           Row   
                            one, not when it differs
 ``long_backchannel_fifo``  the link model's back channel holds each       onset_d4,            0.998, 0.998, 0.998     0.819, 0.819, 0.819     model, model bench
                            message one block longer than D                0.9 to 1.1
+``iqtrim_msb_doubled``     ``iqtrim``'s bit-4 varactor fingers have 8     model_agreement,     1.117, 1.113, 1.105     1.276, 1.492, 1.271     model and schematic, lane bench
+                           fins, not 4, so the Q trim at q = 16 runs      0.8 to 1.2
+                           16 steps late, 3.2 ps at tt
 =========================  =============================================  ===================  ======================  ======================  ===============================
 
-The replica fault fails its row at tt and ss and leaves ff inside it, which is enough for the row to fail. The other three fail their rows wherever they run.
+The replica fault fails its row at tt and ss and leaves ff inside it, which is enough for the row to fail. The trim fault failed its row at all three corners. The other three fail their rows wherever they run. The trim fault reruns the lane, so its entry runs with ``--release`` only, and CI's sign-off run, which has no ``--release``, does not apply it.
 
 What each one shows
 -------------------
@@ -36,10 +39,12 @@ What each one shows
 
 ``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.819 of the bound, against the review's 0.82. The same runs pull D = 0 to 0.498, 0.498 and 0.502 and D = 1 to 0.617, 0.617 and 0.612 (tt, ss, ff), while the RTL still trained through to DATA (90, 155 and 187 blocks). ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
 
+``iqtrim_msb_doubled`` shows that the lane's model agreement sees a slip in a block that the lane has and the link model's block deck hasn't. With bit 4 at 32 fins, the Q trim at q = 16 delays p1 and p3 by 3.2 ps more than the design does at tt (an I/Q skew of 3.37 ps against 0.20), so windows 0 and 2 narrow to 37.1 and 36.1 ps while 1 and 3 widen to 43.4 ps (a scratch run of the clock path at codes 32 and q = 16, schematic). The transistor eye fell from 79.2 to 69.3 mV at tt, from 63.9 to 47.6 mV at ss and from 90.9 to 79.0 mV at ff, and its width from 0.865 to 0.765 UI, 0.869 to 0.706 UI and 0.862 to 0.759 UI, with no bit errors. The model's eye at the same codes and bits stayed at 88.4, 71.1 and 100.4 mV, since its pulses come from the block deck, whose phases are ideal. The lane holds both correctors at code 32 and q at 16, so the slip reaches the eye untrimmed. In the clock bench it would be an offset within the trim's reach, which we did not run.
+
 A circuit fault on the model's rows
 -----------------------------------
 
-We looked for a circuit slip in the model bench's block deck (``txdrv``, ``txbias``, ``cmlmux4``) that moves an onset row out of 0.9 to 1.1, and found none. The bound and the bit-level loop take the same cursor matrix A from the same measured pulses. A slip that scales, slows or reshapes the pulses changes A, and with it the bound and the onset alike, since each trial's step is a fraction of the bound. Only three parts of the loop are not linear, the 2 mV quantisation of the error, its clip at ±127 LSB and the codes in whole units, and none of them comes into play at a swing that the driver part can give.
+The circuit fault on a row of the model is ``iqtrim_msb_doubled``, which moves the lane's model agreement. The onset rows cannot be moved by a circuit slip. We looked for one in the model bench's block deck (``txdrv``, ``txbias``, ``cmlmux4``) that moves an onset row out of 0.9 to 1.1, and found none. The bound and the bit-level loop take the same cursor matrix A from the same measured pulses. A slip that scales, slows or reshapes the pulses changes A, and with it the bound and the onset alike, since each trial's step is a fraction of the bound. Only three parts of the loop are not linear, the 2 mV quantisation of the error, its clip at ±127 LSB and the codes in whole units, and none of them comes into play at a swing that the driver part can give.
 
 We ran the onset loop in Python (``tunvik.onset.onset``, model) on the response that a model bench run at tt of these circuits saves for its training, changed as below, one run of the three latencies a case, each a few CPU seconds to a minute.
 
@@ -74,7 +79,7 @@ onset over the bound, D = 0      1.060                    1.069
 onset over the bound, D = 1, 4   0.998, 0.998             0.998, 0.998
 ===============================  =======================  ======================
 
-The bench's default shift, the smallest whose step is at most a quarter of the bound at D = 4, came out 2 with it against 3 on the design, since a larger bound allows a larger step. The logic keeps its default of 3, which is only slower. A row of the model that a circuit slip can reach is the lane's model agreement, through a block that the lane has and the block deck hasn't (``retime``, ``ser16``, the clock path), at the cost of a lane run at each corner. We have not tried it.
+The bench's default shift, the smallest whose step is at most a quarter of the bound at D = 4, came out 2 with it against 3 on the design, since a larger bound allows a larger step. The logic keeps its default of 3, which is only slower. A row of the model that a circuit slip can reach is the lane's model agreement, through a block that the lane has and the block deck hasn't (``retime``, ``ser16``, the clock path), at the cost of a lane run at each corner. That is where ``iqtrim_msb_doubled`` sits. The attempts on a circuit fault on a row of the model give the slips that we tried in ``retime`` and the clock path, with their lane runs.
 
 Runs and cost
 -------------
@@ -88,7 +93,10 @@ Fault                      Bench          tt        ss        ff        Total
 ``post_msb_half``          driver         118 s     108 s     121 s     5.8 min
 ``sequence_wrap``          logic, once    30 s                          0.5 min
 ``long_backchannel_fifo``  model          161 s     167 s     152 s     8.0 min
-all four                                                                19.9 min
+the four that CI applies                                                19.9 min
+``iqtrim_msb_doubled``     lane           797 s     754 s     1150 s    45.0 min
 =========================  =============  ========  ========  ========  ===========
 
 The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
+
+The trim fault ran the lane bench as ``signoff sim signoff/tunvik.toml lane --corner CORNER --at wire=1 --out build/sim/modelfault-lane-CORNER``, with ``TUNVIK_LANE_JOBS=1`` at tt beside another trial and 2 at ss and ff. Its eye plots took 69.0, 72.1 and 70.1 kB at tt, ss and ff. Another candidate's lane stopped on its plot's size after its runs, so the lane now prints its figures before it draws and holds only the copy for the repository to 80 kB (see the failure note on the eye plot's size).

@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -191,3 +193,30 @@ def test_lane_seed_copies_carry_the_record_s_offsets_and_codes(tmp_path):
     record.write_text("{garbled")
     with pytest.raises(SimulationError):
         lane.clock_settings(record)
+
+
+# Eye drawing
+
+def drawn_eye():
+    alignment = types.SimpleNamespace(origin=0.0)
+    eye = types.SimpleNamespace(alignment=alignment, best_phase=0.5, height=0.05, width=0.8, bit_errors=0,
+                                bits_compared=lane.PRBS_BITS)
+    time = np.arange(0.0, (lane.PREAMBLE + lane.PRBS_BITS + 2) * lane.UI, 1e-12)
+    far = 0.1 * np.sin(np.pi * time / lane.UI)
+    return eye, time, far
+
+
+def test_eye_drawing_held_to_its_size_only_for_the_repository(tmp_path, monkeypatch):
+    eye, time, far = drawn_eye()
+    monkeypatch.setattr(lane, "PLOT_LIMIT", 1e3)
+    lane.plot_eye(eye, time, far, [tmp_path / "run.png"])
+    assert (tmp_path / "run.png").stat().st_size > 1e3
+    with pytest.raises(SimulationError):
+        lane.plot_eye(eye, time, far, [tmp_path / "run.png", tmp_path / "kept.png"], [tmp_path / "kept.png"])
+    assert (tmp_path / "kept.png").exists()
+
+
+def test_eye_drawing_within_the_size_passes(tmp_path):
+    eye, time, far = drawn_eye()
+    lane.plot_eye(eye, time, far, [tmp_path / "kept.png"], [tmp_path / "kept.png"])
+    assert 0 < (tmp_path / "kept.png").stat().st_size <= lane.PLOT_LIMIT

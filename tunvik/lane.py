@@ -362,7 +362,11 @@ def energy_pj(time, supply_current, vdd, start):
     return power * UI * 1e12
 
 
-def plot_eye(result, time, far, paths):
+# Plots kept in the repository stay small
+PLOT_LIMIT = 80e3
+
+
+def plot_eye(result, time, far, paths, limited=()):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -390,9 +394,10 @@ def plot_eye(result, time, far, paths):
     figure.tight_layout()
     for path in paths:
         figure.savefig(path, dpi=80)
-        if path.stat().st_size > 80e3:
-            raise SimulationError("%s is larger than 80 kB" % path)
     plt.close(figure)
+    for path in limited:
+        if path.stat().st_size > PLOT_LIMIT:
+            raise SimulationError("%s is larger than %.0f kB" % (path, PLOT_LIMIT / 1e3))
 
 
 def cursor_name(cursor):
@@ -498,12 +503,7 @@ def run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=No
 
 
 def report(result, folder):
-    """The bench's figures, and the eye drawn into the run folder and $TUNVIK_PLOT_DIR."""
-    paths = [Path(folder) / "eye.png"]
-    if os.environ.get("TUNVIK_PLOT_DIR"):
-        paths.append(Path(os.environ["TUNVIK_PLOT_DIR"]) / ("lane_eye_%s.png" % spice.corner()))
-    plot_eye(result.eye, result.time, result.far, paths)
-
+    """The bench's figures."""
     eye = result.eye
     spice.figure("bit_errors", eye.bit_errors)
     spice.figure("bits_compared", eye.bits_compared)
@@ -523,3 +523,17 @@ def report(result, folder):
     for name, seconds in result.cpu.items():
         spice.figure("cpu_%s_s" % name, seconds)
     spice.figure("cpu_minutes", result.cpu_minutes)
+
+
+def draw(result, folder):
+    """The eye drawn into the run folder and $TUNVIK_PLOT_DIR, after every figure is printed.
+
+    A spread eye can draw larger than a committed plot may be, and that must not
+    take a working lane's figures away, so only the copy for the repository is
+    held to the size.
+    """
+    paths = [Path(folder) / "eye.png"]
+    limited = []
+    if os.environ.get("TUNVIK_PLOT_DIR"):
+        limited.append(Path(os.environ["TUNVIK_PLOT_DIR"]) / ("lane_eye_%s.png" % spice.corner()))
+    plot_eye(result.eye, result.time, result.far, paths + limited, limited)

@@ -121,6 +121,7 @@ def lane(header, netlist, folder):
     spice.figure("ami_eye_height_mv", run.eye.height * 1e3)
     spice.figure("ami_eye_width_ui", run.eye.width)
     spice.figure("ami_eye_ratio", eye_ratio(run.eye, result.eye))
+    transistors.draw(result, folder)
     return result, estimate
 
 
