@@ -154,6 +154,18 @@ Channel loss at 12.5 GHz, pads included                14.0 to 14.5 dB         1
 
 The eye width at 10^−12 is an estimate from the model's bathtub below, on the lane runs' pulses and codes, with 1 mV rms of Gaussian noise at the far end's sampler and 0.5 ps rms of Gaussian random jitter on its phase. Those are assumptions about the receiver, not measurements. The lane itself has no noise and no jitter.
 
+Two crossings that the specification's ranges allow, outside the locked corners, once made a block miss its target, and after the mends they are held as rows of their own in every sign-off run (the page on crossed corners has every block at four crossings). The off-side share and the gate swing are the Tunvik architecture's targets at ss, and the trim reach is the detector page's.
+
+=====================================================  ======================  ==================  ==========================
+Figure                                                 Limit                   Value               Source, run
+=====================================================  ======================  ==================  ==========================
+Main-tap-only swing, ss with rfac = cfac = 0.8         at least 0.35 Vppd      0.412 Vppd          schematic, driver
+Post-cursor de-emphasis range, the same                at least 8 dB           9.80 dB             schematic, driver
+Off-side share of the tail current, the same           at most 4 %             3.75 %              schematic, driver
+Mux swing at the unit's gates, the same                at least 0.45 Vppd      0.520 Vppd          schematic, driver
+Comparator trim reach over offset sigma, ss at −20 °C  at least 3.5            3.54                schematic, comparator
+=====================================================  ======================  ==================  ==========================
+
 The logic closes timing in its routed layout at both corners of the kit's libraries with a 5 % derate:
 
 ======================================  ======================  ==================  ==========================

@@ -111,7 +111,7 @@ These come from `signoff sim signoff/tunvik.toml flow` on this commit's `flow/` 
 
 ### Planted faults
 
-Five `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The layout fault reruns the whole flow, so its entry runs with `--release` only, and CI's `signoff run` applies the other four. Its figures come from the flow bench on a copy of the project with the patch applied (`signoff sim signoff/tunvik.toml flow` on two cores, 54.6 CPU minutes), where the setup slack at the fast corner fell to −0.225 ns as well and the other rows held. No circuit slip that we found moves a row of the model, so that part of the specification stays open with its attempts (`doc/attempts/fault-circuit-model.rst`).
+Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a circuit slip in the I/Q trim caught by the lane's model agreement, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The trim fault reruns the lane at three corners and the layout fault the whole flow, so both entries run with `--release` only, and CI's `signoff run` applies the other four. Their figures come from the lane and flow benches on copies of the project with the patch applied (`signoff sim signoff/tunvik.toml lane --corner C --at wire=1`, 45 CPU minutes for the three corners, and `signoff sim signoff/tunvik.toml flow` on two cores, 54.6 CPU minutes). With the layout fault the setup slack at the fast corner fell to −0.225 ns as well and the other rows held. With the trim fault the lane kept 0 bit errors while its eye fell to 69.3, 47.6 and 79.0 mV, and the link model, whose pulses come from a block deck with ideal phases, kept its own. No circuit slip that we found moves an onset row (`doc/attempts/fault-circuit-model.rst`).
 
 | Fault | Slip | Row | Without (tt, ss, ff) | With (tt, ss, ff) |
 |---|---|---|---|---|
@@ -119,6 +119,7 @@ Five `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests
 | `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.06, 10.24, 11.30 dB | 6.70, 6.24, 7.00 dB |
 | `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 12 | 9 of 12 |
 | `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998 at each corner | 0.819 at each corner |
+| `iqtrim_msb_doubled` | the I/Q trim's bit-4 fingers at 8 fins, not 4 | model_agreement | 1.117, 1.113, 1.105 | 1.276, 1.492, 1.271 |
 | `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | −0.277 ns |
 
 ### Open items
@@ -127,9 +128,9 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 
 | Item | Best figure | Attempts |
 |---|---|---|
-| A circuit fault that moves a row of the model | none without a model that fails the design | `doc/attempts/fault-circuit-model.rst` |
+| A circuit fault on a row of the model in CI | built, moves model agreement to 1.276, 1.492, 1.271, but runs with `--release` only, since it reruns the lane | caught in lane runs on patched copies; no slip moves an onset row, `doc/attempts/fault-circuit-model.rst` |
 | Lane bench CPU at ff, plan 17 minutes | 23.8 CPU minutes in CI | `doc/attempts/lane-cpu.rst` |
-| Flow bench CPU, plan 10 minutes | 65.8 CPU minutes in CI | two so far, `doc/attempts/flow-cpu.rst` |
+| Flow bench CPU, plan 10 minutes | 65.8 CPU minutes in CI, 53.6 in our best trial | four, `doc/attempts/flow-cpu.rst` |
 | Layout fault in CI | runs with `--release` only, since it reruns the flow | caught in a run of the flow bench on a patched copy |
 
 ## Run time
