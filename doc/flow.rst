@@ -147,7 +147,7 @@ core_area_um2           2590.3          2590.3
 cpu_minutes             63.5            85.1
 ======================  ==============  ==============
 
-That run's bench stopped with an error after the flow had finished, because ``flow/run.sh`` was edited while it ran, so its figures come from reading the same work folder again (``TUNVIK_FLOW_REUSE=1``, ``--out build/sim/flow2-cpu1-reuse``), where every row was met. Detailed routing still takes 53 CPU minutes, so the flow stays far above the plan's 10, and the bench's time-out is 180 minutes to cover one core of a two-core machine.
+That run's bench stopped with an error after the flow had finished, because ``flow/run.sh`` was edited while it ran, so its figures come from reading the same work folder again (``TUNVIK_FLOW_REUSE=1``, ``--out build/sim/flow2-cpu1-reuse``), where every row was met. Detailed routing still takes 53 CPU minutes, so the flow stays far above the plan's 10, and the bench's time-out is 180 minutes to cover one core of a two-core machine. In the CI run of commit ef0bf4c the bench took 58.0 CPU minutes on 4 cores. Two more whole runs, one with a wider M2 in global routing and one with a core a third larger, took 56.2 and 53.6 CPU minutes with every row met, and we kept neither (see the attempts on the flow bench's CPU).
 
 
 Layout fault
