@@ -322,3 +322,31 @@ def test_decision_of_a_missing_comparator_fails():
     run = decisions_run({"i": 0.7, "q": 0.0})
     with pytest.raises(KeyError):
         bench.read_decisions(run, 150e-12, 0.7, "test")
+
+
+# Loop runs side by side
+
+def loop_plan(trip, zero_i, zero_q):
+    table = [0] * trip + [1] * (32 - trip)
+    points = [{"input_i_mv": 4.0 * (code - zero_i), "input_q_mv": 4.0 * (code - zero_q)} for code in bench.DCC_CODES]
+    return bench.plan_of({key: table for key in bench.DETECTORS}, 2.0, points)
+
+
+def test_loop_runs_side_by_side_keep_their_own_plans(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    build = bench.build_loop(tmp_path / "build")
+    plans = {"a": loop_plan(9, 24, 40), "b": loop_plan(17, 31, 33), "c": loop_plan(25, 40, 26)}
+
+    def run(name, repeat):
+        folder = tmp_path / ("%s%d" % (name, repeat))
+        folder.mkdir()
+        result, _ = bench.loop_run(build, folder, "lock", plans[name])
+        return name, (result["trims"], result["dcc_i"], result["dcc_q"])
+
+    alone = dict(run(name, 0) for name in plans)
+    assert len({str(value) for value in alone.values()}) == len(plans)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        together = list(pool.map(lambda job: run(*job), [(name, repeat) for repeat in (1, 2) for name in plans]))
+    for name, value in together:
+        assert value == alone[name]

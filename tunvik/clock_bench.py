@@ -565,24 +565,28 @@ def verify_run(folder, codes, trims, rc_start, vdd):
 
 # Loop runs in Icarus
 
-def build_loop(folder):
-    """Build tb_clock with dcc_loop once for every seed."""
+def icarus():
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise ClockBenchError("cocotb is not installed: %s" % error)
+    return get_runner("icarus")
+
+
+def build_loop(folder):
+    """Build tb_clock with dcc_loop once for every seed, into the folder returned."""
     folder = Path(folder).resolve()
     # the runner hands the simulator this process's path, where the test module must be
     for path in (str(ROOT), str(RTL_BENCH)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    runner = get_runner("icarus")
+    runner = icarus()
     try:
         runner.build(sources=[ROOT / "rtl" / "dcc_loop.sv", RTL_BENCH / "tb_clock.sv"], hdl_toplevel="tb_clock",
                      build_args=["-g2012"], build_dir=folder, always=True, log_file=folder / "build.log")
     except (RuntimeError, SystemExit, OSError, ValueError) as error:
         raise ClockBenchError("dcc_loop did not build (%s); see %s" % (error, folder))
-    return runner, folder
+    return folder
 
 
 def read_loop_result(path, with_iq):
@@ -606,7 +610,12 @@ def read_loop_result(path, with_iq):
     return result
 
 
-def loop_run(runner, build, folder, name, plan):
+def loop_run(build, folder, name, plan):
+    """One run of dcc_loop in Icarus on a seed's plan, from the build that every seed shares.
+
+    A cocotb runner keeps each test's folder and environment on itself, so two
+    seeds that shared one ran each other's plans; every run has its own.
+    """
     folder = Path(folder).resolve()
     plan_path = folder / (name + "_plan.json")
     result_path = folder / (name + "_result.json")
@@ -618,10 +627,11 @@ def loop_run(runner, build, folder, name, plan):
     began = time.monotonic()
     try:
         from cocotb_tools.runner import get_results
-        xml = runner.test(test_module="test_clock", hdl_toplevel="tb_clock", build_dir=build, test_dir=folder,
-                          results_xml=str(folder / (name + "_results.xml")),
-                          extra_env={"CLOCK_PLAN": str(plan_path), "CLOCK_RESULT": str(result_path)},
-                          log_file=folder / (name + "_loop.log"))
+        xml = icarus().test(test_module="test_clock", hdl_toplevel="tb_clock", hdl_toplevel_lang="verilog",
+                            build_dir=build, test_dir=folder,
+                            results_xml=str(folder / (name + "_results.xml")),
+                            extra_env={"CLOCK_PLAN": str(plan_path), "CLOCK_RESULT": str(result_path)},
+                            log_file=folder / (name + "_loop.log"))
         tests, failed = get_results(xml)
     except (RuntimeError, SystemExit, OSError, ValueError) as error:
         raise ClockBenchError("the loop run did not run through (%s); see %s" % (error, folder))
@@ -666,17 +676,17 @@ def run_seed(seed, header, netlist, folder, cells, sigma, step_mv, loop):
     vdd = spice.parameter("vdd")
     cpu = {}
     loops = {}
-    runner, build = loop
+    build = loop
 
     tables, tried, cpu["trim"] = trim_search(folder)
     middle = {key: 1 << (TRIM_BITS - 1) for key in DETECTORS}
     (folder / "seed.spice").write_text(light)
     dcc_points, cpu["dcc"] = sweep_run(folder, "dcc", DCC_CODES, DCC_CODES, [IQ_MIDDLE], middle, vdd)
-    first, loops["lock"] = loop_run(runner, build, folder, "lock", plan_of(tables, step_mv, dcc_points))
+    first, loops["lock"] = loop_run(build, folder, "lock", plan_of(tables, step_mv, dcc_points))
 
     codes = {"dcc_i": first["dcc_i"], "dcc_q": first["dcc_q"]}
     iq_points, cpu["iq"] = sweep_run(folder, "iq", [codes["dcc_i"]], [codes["dcc_q"]], IQ_CODES, first["trims"], vdd)
-    second, loops["iq"] = loop_run(runner, build, folder, "iq", plan_of(tables, step_mv, dcc_points, iq_points))
+    second, loops["iq"] = loop_run(build, folder, "iq", plan_of(tables, step_mv, dcc_points, iq_points))
     for name in ("dcc_i", "dcc_q"):
         if second[name] != first[name]:
             raise ClockBenchError("seed %d: the second loop run ended at %s = %d, the first at %d"
