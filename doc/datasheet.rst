@@ -127,7 +127,7 @@ The host should read STATE until it shows DATA (6) or FAIL (7), and on FAIL read
 Performance
 -----------
 
-Every figure in these tables comes from the sign-off run in CI of commit ef0bf4c (``.ci/run`` in a fresh clone), which gave the same figures as that of a3614a3, whose circuits, RTL, flow and scripts the product keeps, except the eye width at 10^−12, which comes from the model's bathtub on our own lane runs of the same circuits. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
+Every figure in these tables comes from the sign-off run in CI of commit ef0bf4c (``.ci/run`` in a fresh clone), which gave the same figures as those of a3614a3 and 02ad4c7, whose circuits, RTL, flow and scripts the product keeps, except the eye width at 10^−12, which comes from the model's bathtub on our own lane runs of the same circuits. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
 
 =====================================================  ======================  ============  ============  ============  ==========================
 Figure                                                 Limit                   tt            ss            ff            Source, run

@@ -52,7 +52,7 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), whose circuits, RTL, flow and scripts this commit keeps, and the CI run of a3614a3 gave the same to every digit, except the bathtub's widths, which come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
+Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), and the CI runs of a3614a3 and 02ad4c7 gave the same to every digit. This commit keeps the circuits, RTL, flow and scripts of 02ad4c7, which differ from those of ef0bf4c only in the clock bench's loop runs (see the failure note on the seeds that shared one loop runner). The bathtub's widths are the exception, and come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
 
 The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 12 cases with 0 failures: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, and the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case. No output is unknown after reset. Every nominal run's first 64 updates match the onset loop's arithmetic and timing word for word.
 
@@ -88,7 +88,7 @@ The duty and I/Q loops close around the clock path with 20 mV sigma of threshold
 | I/Q skew span and largest step (ss) | ±6 ps, at most 0.5 ps | ±7.11 ps, 0.467 ps | schematic, clockpath |
 | Spine edge, 20 to 80 %, at ss with wire = 1 and 2 | at most 15 ps | 11.5, 13.95 ps | schematic, clockpath |
 
-The clock-bench figures come from `TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml clock --corner ss`, and the CI runs of commits a3614a3 and ef0bf4c gave the same, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` (with `TUNVIK_DETECTOR_OFFSETS=1` for the trim range) and the clock path's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of commit c680030, which this commit keeps. The spine driver grew from 30P/28N to 36P/34N fins for the doubled wire loads, which adds 0.02 mW at tt, and the comparator's trim banks moved to SLVT devices for the crossed corner of slow and cold (see the failure notes on the spine's wire and on the cold trim).
+The clock-bench figures come from `TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml clock --corner ss`, and the CI runs of commits a3614a3, ef0bf4c and 02ad4c7 gave the same, the detector figures from `signoff sim signoff/tunvik.toml detector --corner C` (with `TUNVIK_DETECTOR_OFFSETS=1` for the trim range) and the clock path's from `signoff sim signoff/tunvik.toml clockpath --corner C`, all on the circuits of commit c680030, which this commit keeps. The spine driver grew from 30P/28N to 36P/34N fins for the doubled wire loads, which adds 0.02 mW at tt, and the comparator's trim banks moved to SLVT devices for the crossed corner of slow and cold (see the failure notes on the spine's wire and on the cold trim).
 
 ### Crossed corners and wire loads
 
@@ -148,7 +148,7 @@ The lane bench repeats the model bench's block deck and training and then runs t
 
 The CI run of commit a3614a3, on a more loaded machine, took 15.7, 14.5 and 23.8 minutes, and our own runs 14.1, 14.0 and 20.9. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step and the attempts on the lane's CPU). In the CI run of commit ef0bf4c the model bench took about 2.5 CPU minutes a corner, the clock bench 22.5 for its 16 seeds, against the plan's 30 (27.6 in the CI run of a3614a3 and 41.1 in our own run on a loaded machine), the comparator bench 6.4 at ss and −20 °C, and the flow 58.0 on 4 cores, and the four faults that CI applies took 148 s of wall time (`doc/faults.rst`). CPU figures move with the machine's load.
 
-The whole `.ci/run` of commit ef0bf4c in a fresh clone with an empty HOME took about 30 minutes of wall time on 8 cores, 29.5 of them in `signoff run` (27.0 for the 33 rows, 2.5 for the four faults that it applies), and ended SIGNOFF PASS with exit 0: every row met, every fault caught, 691 tests passed and Verilator, Yosys and the smoke test clean. The items of `signoff/pending` are the project's own and do not enter the verdict. The flow and the ff lane bound the wall time.
+The whole `.ci/run` of commit ef0bf4c in a fresh clone with an empty HOME took about 30 minutes of wall time on 8 cores, 29.5 of them in `signoff run` (27.0 for the 33 rows, 2.5 for the four faults that it applies), and ended SIGNOFF PASS with exit 0: every row met, every fault caught, 691 tests passed and Verilator, Yosys and the smoke test clean. The CI run of 02ad4c7 gave the same figures in 35 minutes, with 692 tests, and that of eca5aad, before the clock bench's fix, lost the clock bench to the shared loop runner. The items of `signoff/pending` are the project's own and do not enter the verdict. The flow and the ff lane bound the wall time.
 
 ## Running it
 
