@@ -239,13 +239,13 @@ def test_flow_cpu_skips_unfinished_steps(tmp_path):
 
 
 # Cores
-@pytest.mark.parametrize("available, cores", [(1, 1), (2, 1), (3, 1), (4, 2), (6, 3), (8, 4), (9, 4), (64, 4)])
-def test_half_the_cores_from_one_to_four(available, cores):
-    assert bench.flow_cores({}, available) == cores
+@pytest.mark.parametrize("available", [1, 2, 3, 8, 64])
+def test_every_core_available(available):
+    assert bench.flow_cores({}, available) == available
 
 
 def test_cores_from_the_affinity_mask(monkeypatch):
-    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: set(range(6)))
+    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: {0, 2, 5})
     assert bench.flow_cores({}) == 3
 
 

@@ -19,8 +19,6 @@ VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-# Threads for the flow's steps: half of the machine's cores, so that CI's lanes keep the rest
-MOST_CORES = 4
 
 # Set while designing to read a finished run again instead of running the flow
 REUSE = "TUNVIK_FLOW_REUSE"
@@ -267,7 +265,11 @@ def _report_unit(text):
 
 # Cores
 def flow_cores(environment=None, available=None):
-    """NUM_CORES for the flow: the environment's, or half of the cores this process may use, 1 to 4."""
+    """NUM_CORES for the flow: the environment's, or every core this process may use.
+
+    The router threads well, and on a small machine the other benches have finished long before it
+    reaches detailed routing, so a share of the cores would leave the rest idle while it routes.
+    """
     environment = os.environ if environment is None else environment
     given = environment.get("NUM_CORES")
     if given is not None:
@@ -278,7 +280,7 @@ def flow_cores(environment=None, available=None):
         available = len(os.sched_getaffinity(0))
     if available < 1:
         raise FlowBenchError("no core available to the flow")
-    return max(1, min(MOST_CORES, available // 2))
+    return available
 
 
 # Run
