@@ -39,10 +39,10 @@ foreach port [all_inputs] {
         lappend host_inputs $port
     }
 }
-set fast_outputs [get_ports {ser_data[*]}]
+set fast_outputs [get_ports {ser_msb[*] ser_lsb[*]}]
 set slow_outputs {}
 foreach port [all_outputs] {
-    if {![string match {ser_data*} [get_full_name $port]]} {
+    if {![string match {ser_[ml]sb*} [get_full_name $port]]} {
         lappend slow_outputs $port
     }
 }
@@ -58,7 +58,7 @@ set_input_delay {*}$outside -min 0 $back_channel_inputs
 set_output_delay {*}$outside -max 384 $slow_outputs
 set_output_delay {*}$outside -min 0 $slow_outputs
 
-# ser16's flops take ser_data on the next clk_fast edge
+# The two ser16 trees' flops take ser_msb and ser_lsb on the next clk_fast edge
 set outside_fast [at_mean_arrival clk_fast]
 set_output_delay {*}$outside_fast -max 160 $fast_outputs
 set_output_delay {*}$outside_fast -min 0 $fast_outputs

@@ -1,4 +1,5 @@
-// PRBS7 and PRBS31 generators with a loopback checker, 32 bits a cycle.
+// PRBS7 and PRBS31 generators with a loopback checker, 32 bits a cycle in
+// NRZ and 64 in PAM4, so a PAM4 word is 64 consecutive bits of the sequence.
 // Both generators are Fibonacci LFSRs whose output bit is the feedback bit,
 // started from all ones, so PRBS7 opens 0000001000001100 with bit 0 first.
 // The checker seeds itself from the received words until 16 of them in a row
@@ -7,26 +8,27 @@
 module prbs (
     input  logic        clk,
     input  logic        rst,
-    input  logic [31:0] check_word,
+    input  logic        wide,
+    input  logic [63:0] check_word,
     input  logic        check_long,
     input  logic        error_clear,
-    output logic [31:0] prbs7_word,
-    output logic [31:0] prbs31_word,
+    output logic [63:0] prbs7_word,
+    output logic [63:0] prbs31_word,
     output logic [15:0] error_count,
     output logic        locked
 );
 
-    // Next 32 bits from the last 31, history[30] the newest
-    function automatic logic [31:0] next_word(input logic [30:0] history, input logic long_pattern);
-        logic [62:0] bits;
-        bits = {32'd0, history};
-        for (int position = 31; position < 63; position++) begin
+    // Next 64 bits from the last 31, history[30] the newest
+    function automatic logic [63:0] next_word(input logic [30:0] history, input logic long_pattern);
+        logic [94:0] bits;
+        bits = {64'd0, history};
+        for (int position = 31; position < 95; position++) begin
             if (long_pattern)
                 bits[position] = bits[position - 31] ^ bits[position - 28];
             else
                 bits[position] = bits[position - 7] ^ bits[position - 6];
         end
-        return bits[62:31];
+        return bits[94:31];
     endfunction
 
     // Generators
@@ -41,26 +43,36 @@ module prbs (
             history7  <= '1;
             history31 <= '1;
         end else begin
-            history7  <= prbs7_word[31:25];
-            history31 <= prbs31_word[31:1];
+            history7  <= wide ? prbs7_word[63:57] : prbs7_word[31:25];
+            history31 <= wide ? prbs31_word[63:33] : prbs31_word[31:1];
         end
     end
 
     // Checker
     logic [30:0] check_history;
-    logic [31:0] expected;
-    logic [31:0] mismatch;
-    logic [5:0]  mismatch_count;
+    logic [63:0] expected;
+    logic [63:0] mismatch;
+    logic [6:0]  mismatch_count;
     logic [3:0]  match_run;
     logic        pattern_last;
+    logic [16:0] error_sum;
 
     assign expected = next_word(check_history, check_long);
-    assign mismatch = check_word ^ expected;
+    assign mismatch  = check_word ^ expected;
+    assign error_sum = {1'b0, error_count} + {10'd0, mismatch_count};
+
+    // Bits that differ, the upper half only in PAM4
+    logic [5:0] lower_count;
+    logic [5:0] upper_count;
 
     always_comb begin
-        mismatch_count = '0;
-        for (int index = 0; index < 32; index++)
-            mismatch_count = mismatch_count + {5'd0, mismatch[index]};
+        lower_count = '0;
+        upper_count = '0;
+        for (int index = 0; index < 32; index++) begin
+            lower_count = lower_count + {5'd0, mismatch[index]};
+            upper_count = upper_count + {5'd0, mismatch[index + 32]};
+        end
+        mismatch_count = {1'b0, lower_count} + {1'b0, upper_count & {6{wide}}};
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -75,9 +87,9 @@ module prbs (
 
             // Searching: seed from the received bits
             if (!locked || pattern_last != check_long) begin
-                check_history <= check_word[31:1];
+                check_history <= wide ? check_word[63:33] : check_word[31:1];
                 locked        <= 1'b0;
-                if (mismatch_count != 6'd0 || pattern_last != check_long)
+                if (mismatch_count != 7'd0 || pattern_last != check_long)
                     match_run <= '0;
                 else if (match_run == 4'd15)
                     locked <= 1'b1;
@@ -86,10 +98,10 @@ module prbs (
 
             // Locked: free-run and count errors
             end else begin
-                check_history <= expected[31:1];
+                check_history <= wide ? expected[63:33] : expected[31:1];
 
                 // More than 8 errors in a word is a slip, not noise
-                if (mismatch_count > 6'd8) begin
+                if (mismatch_count > 7'd8) begin
                     locked    <= 1'b0;
                     match_run <= '0;
                 end
@@ -98,10 +110,10 @@ module prbs (
             if (error_clear)
                 error_count <= '0;
             else if (locked && pattern_last == check_long) begin
-                if ({10'd0, mismatch_count} > 16'hffff - error_count)
+                if (error_sum[16])
                     error_count <= 16'hffff;
                 else
-                    error_count <= error_count + {10'd0, mismatch_count};
+                    error_count <= error_sum[15:0];
             end
         end
     end

@@ -17,6 +17,7 @@ module regs (
     output logic               dcc_track,
     output logic [1:0]         payload_select,
     output logic               check_long,
+    output logic               pam4_select,
     output logic               override_ffe,
     output logic               override_dcc,
     output logic               override_iq,
@@ -89,6 +90,7 @@ module regs (
             dcc_track               <= 1'b1;
             payload_select          <= 2'd1;
             check_long              <= 1'b0;
+            pam4_select             <= 1'b0;
             override_ffe            <= 1'b0;
             override_dcc            <= 1'b0;
             override_iq             <= 1'b0;
@@ -136,6 +138,7 @@ module regs (
                         dcc_track      <= reg_wdata[2];
                         payload_select <= reg_wdata[4:3];
                         check_long     <= reg_wdata[5];
+                        pam4_select    <= reg_wdata[6];
                     end
                     8'h01: begin
                         override_ffe  <= reg_wdata[0];
@@ -185,7 +188,7 @@ module regs (
 
     always_comb begin
         case (reg_addr)
-            8'h00: read_value = {10'd0, check_long, payload_select, dcc_track, bias_ready, run};
+            8'h00: read_value = {9'd0, pam4_select, check_long, payload_select, dcc_track, bias_ready, run};
             8'h01: read_value = {12'd0, override_trim, override_iq, override_dcc, override_ffe};
             8'h02: read_value = {12'd0, step_shift};
             8'h03: read_value = {6'd0, settle_cycles};

@@ -1,9 +1,10 @@
 `timescale 1ps/1ps
 
 // Control logic of the Tunvik transmitter slice. It sends PRBS or the host's
-// words through the 32:16 gearbox to ser16, runs the bring-up sequence and
-// the duty-cycle and I/Q loops, and trains the FFE codes on the far end's
-// back channel. Everything runs on clk except the gearbox's output register.
+// words in NRZ or PAM4 through the gearbox to the MSB and LSB ser16 trees,
+// runs the bring-up sequence and the duty-cycle and I/Q loops, and trains the
+// FFE codes in NRZ on the far end's back channel. Everything runs on clk
+// except the gearbox's output registers.
 
 module tunvik_logic (
     input  logic        clk,
@@ -11,7 +12,7 @@ module tunvik_logic (
     input  logic        rst_n,
 
     // Payload
-    input  logic [31:0] data_in,
+    input  logic [63:0] data_in,
 
     // Register bus
     input  logic [7:0]  reg_addr,
@@ -34,7 +35,8 @@ module tunvik_logic (
     input  logic        qdet_dec,
 
     // Serialiser
-    output logic [15:0] ser_data,
+    output logic [15:0] ser_msb,
+    output logic [15:0] ser_lsb,
 
     // FFE codes
     output logic [4:0]  code_pre,
@@ -102,6 +104,7 @@ module tunvik_logic (
     logic        dcc_track;
     logic [1:0]  payload_select;
     logic        check_long;
+    logic        pam4_select;
     logic        override_ffe;
     logic        override_dcc;
     logic        override_iq;
@@ -161,15 +164,15 @@ module tunvik_logic (
     logic [4:0]         loop_trim_i;
     logic [4:0]         loop_trim_q;
     logic [4:0]         loop_trim_iq;
-    logic [31:0]        prbs7_word;
-    logic [31:0]        prbs31_word;
+    logic [63:0]        prbs7_word;
+    logic [63:0]        prbs31_word;
     logic [15:0]        prbs_errors;
     logic               prbs_locked;
 
     regs registers (
         .clk, .rst,
         .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
-        .run, .bias_ready, .dcc_track, .payload_select, .check_long,
+        .run, .bias_ready, .dcc_track, .payload_select, .check_long, .pam4_select,
         .override_ffe, .override_dcc, .override_iq, .override_trim,
         .step_shift, .settle_cycles, .track_steps,
         .bias_wait_cycles, .bias_timeout_cycles, .dcc_trim_timeout_cycles,
@@ -252,11 +255,19 @@ module tunvik_logic (
     assign trim_q     = override_trim ? manual_trim_q : loop_trim_q;
     assign trim_iq    = override_trim ? manual_trim_iq : loop_trim_iq;
 
+    // Mode, PAM4 only in DATA
+    // Training runs in NRZ. The mode changes at a clk edge, and the PRBS, its
+    // checker and the gearbox's mapping all take it in the same cycle, so the
+    // sequence runs on across a switch with no symbol lost or doubled.
+    logic pam4;
+
+    assign pam4 = pam4_select && state == DATA;
+
     // Payload, PRBS and checker
-    logic [31:0] payload;
+    logic [63:0] payload;
 
     prbs pattern (
-        .clk, .rst,
+        .clk, .rst, .wide(pam4),
         .check_word(data_in), .check_long, .error_clear,
         .prbs7_word, .prbs31_word,
         .error_count(prbs_errors), .locked(prbs_locked)
@@ -272,8 +283,8 @@ module tunvik_logic (
 
     tx_gearbox gearbox (
         .clk, .rst, .clk_fast, .rst_fast,
-        .word(payload),
-        .ser_data
+        .word(payload), .pam4,
+        .ser_msb, .ser_lsb
     );
 
 endmodule

@@ -7,7 +7,7 @@ module smoke_test;
     logic        clk = 1'b0;
     logic        clk_fast = 1'b0;
     logic        rst_n = 1'b1;
-    logic [31:0] data_in = '0;
+    logic [63:0] data_in = '0;
     logic [7:0]  reg_addr = '0;
     logic        reg_write = 1'b0;
     logic [15:0] reg_wdata = '0;
@@ -22,7 +22,8 @@ module smoke_test;
     logic        dcdet_i_dec = 1'b0;
     logic        dcdet_q_dec = 1'b0;
     logic        qdet_dec = 1'b0;
-    logic [15:0] ser_data;
+    logic [15:0] ser_msb;
+    logic [15:0] ser_lsb;
     logic [4:0]  code_pre;
     logic [7:0]  code_main;
     logic [5:0]  code_post;
@@ -63,7 +64,7 @@ module smoke_test;
     // Outputs known
     // Reduction XOR turns any X or Z into X
     function automatic logic outputs_known();
-        return (^{reg_rdata, ser_data, code_pre, code_main, code_post, code_null,
+        return (^{reg_rdata, ser_msb, ser_lsb, code_pre, code_main, code_post, code_null,
                             dcc_i_code, dcc_q_code, iq_code_i, iq_code_q, trim_i, trim_q, trim_iq,
                             short_i, short_q, short_iq, sclk, state, bias_timeout, dcc_timeout,
                             iq_timeout, ffe_timeout, bc_stuck, bias_enable}) !== 1'bx;
@@ -211,15 +212,16 @@ module smoke_test;
 
     // Standalone PRBS block, checked against tunvik.prbs and looped into its checker
     logic        pattern_reset = 1'b1;
-    logic [31:0] inject = '0;
+    logic        pattern_wide = 1'b0;
+    logic [63:0] inject = '0;
     logic        pattern_clear = 1'b0;
-    logic [31:0] pattern7;
-    logic [31:0] pattern31;
+    logic [63:0] pattern7;
+    logic [63:0] pattern31;
     logic [15:0] pattern_errors;
     logic        pattern_locked;
 
     prbs pattern (
-        .clk, .rst(pattern_reset),
+        .clk, .rst(pattern_reset), .wide(pattern_wide),
         .check_word(pattern31 ^ inject), .check_long(1'b1), .error_clear(pattern_clear),
         .prbs7_word(pattern7), .prbs31_word(pattern31),
         .error_count(pattern_errors), .locked(pattern_locked)
@@ -233,18 +235,18 @@ module smoke_test;
         @(negedge clk);
         pattern_reset = 1'b0;
         for (int index = 0; index < 4; index++) begin
-            check(pattern7 == words7[index] && pattern31 == words31[index],
-                  $sformatf("PRBS word %0d is %h %h", index, pattern7, pattern31));
+            check(pattern7[31:0] == words7[index] && pattern31[31:0] == words31[index],
+                  $sformatf("PRBS word %0d is %h %h", index, pattern7[31:0], pattern31[31:0]));
             @(negedge clk);
         end
         repeat (20) @(negedge clk);
         check(pattern_locked && pattern_errors == 16'd0, "checker did not lock on PRBS31");
-        inject = 32'h00010000;
+        inject = 64'h00010000;
         @(negedge clk);
         inject = '0;
         repeat (3) @(negedge clk);
         check(pattern_locked && pattern_errors == 16'd1, $sformatf("checker counted %0d errors for one", pattern_errors));
-        inject = 32'h0f0f0f0f;
+        inject = 64'hf0f0f0f0_0f0f0f0f;
         @(negedge clk);
         inject = '0;
         @(negedge clk);
@@ -254,7 +256,63 @@ module smoke_test;
         pattern_clear = 1'b0;
         @(negedge clk);
         check(pattern_errors == 16'd0, "error count not cleared");
+
+        // 64 bits a cycle, the same words two at a time
+        pattern_reset = 1'b1;
+        pattern_wide  = 1'b1;
+        @(negedge clk);
+        pattern_reset = 1'b0;
+        for (int index = 0; index < 2; index++) begin
+            check(pattern7 == {words7[2 * index + 1], words7[2 * index]}
+                  && pattern31 == {words31[2 * index + 1], words31[2 * index]},
+                  $sformatf("wide PRBS word %0d is %h %h", index, pattern7, pattern31));
+            @(negedge clk);
+        end
+        repeat (20) @(negedge clk);
+        check(pattern_locked && pattern_errors == 16'd0, "checker did not lock on wide PRBS31");
+
+        // An error in the upper half counts
+        inject = 64'h00000100_00000000;
+        @(negedge clk);
+        inject = '0;
+        repeat (3) @(negedge clk);
+        check(pattern_locked && pattern_errors == 16'd1,
+              $sformatf("wide checker counted %0d errors for one", pattern_errors));
+        pattern_wide = 1'b0;
     endtask
+
+    // PRBS7 stream at the serialiser, Gray-decoded
+    // A PAM4 word of PRBS7 always has some symbol with l != m, since its g0
+    // bits are PRBS7 again and never 16 zeros, so the word itself shows its mode.
+    logic        watch_stream = 1'b0;
+    logic        word_pam4;
+    logic        stream_pam4 = 1'b0;
+    logic [6:0]  stream_history = '0;
+    integer      stream_bits = 0;
+    integer      stream_breaks = 0;
+    integer      stream_switches = 0;
+
+    task automatic take_bit(input logic value);
+        if (stream_bits >= 7 && value != (stream_history[6] ^ stream_history[5]))
+            stream_breaks++;
+        stream_history = {stream_history[5:0], value};
+        stream_bits++;
+    endtask
+
+    always @(posedge clk_fast) begin
+        #10;
+        if (watch_stream) begin
+            word_pam4 = ser_lsb != ser_msb;
+            if (stream_bits > 0 && word_pam4 != stream_pam4)
+                stream_switches++;
+            stream_pam4 = word_pam4;
+            for (int symbol = 0; symbol < 16; symbol++) begin
+                take_bit(ser_msb[symbol]);
+                if (word_pam4)
+                    take_bit(ser_msb[symbol] ^ ser_lsb[symbol]);
+            end
+        end
+    end
 
     integer sequence_number;
     integer r_pre;
@@ -281,9 +339,10 @@ module smoke_test;
             for (int step = 0; step < 40 && found < 4; step++) begin
                 @(posedge clk_fast);
                 #10;
-                if (found > 0 || ser_data != 16'd0) begin
-                    check(ser_data == prbs7_half(found),
-                          $sformatf("PRBS7 word %0d is %h, expected %h", found, ser_data, prbs7_half(found)));
+                if (found > 0 || ser_msb != 16'd0) begin
+                    check(ser_msb == prbs7_half(found) && ser_lsb == ser_msb,
+                          $sformatf("PRBS7 word %0d is %h %h, expected %h", found, ser_msb, ser_lsb,
+                                    prbs7_half(found)));
                     found++;
                 end
             end
@@ -352,6 +411,20 @@ module smoke_test;
         check(code_pre == 5'd6 && code_main == 8'd100 && code_post == 6'd16 && code_null == 6'd6,
               $sformatf("trained codes %0d %0d %0d %0d", code_pre, code_main, code_post, code_null));
         check(!bc_stuck && !ffe_timeout, "flags after a good training");
+
+        // PAM4 in DATA and back, one unbroken PRBS7 stream
+        watch_stream = 1'b1;
+        repeat (8) @(negedge clk);
+        write_register(8'h00, 16'h004f);
+        read_register(8'h00, value);
+        check(value == 16'h004f, $sformatf("CONTROL reads %h with PAM4 set", value));
+        repeat (8) @(negedge clk);
+        write_register(8'h00, 16'h000f);
+        repeat (8) @(negedge clk);
+        watch_stream = 1'b0;
+        check(stream_breaks == 0 && stream_switches == 2 && stream_bits >= 1024,
+              $sformatf("PAM4 stream: %0d bits, %0d breaks, %0d mode changes", stream_bits, stream_breaks,
+                        stream_switches));
 
         // Stalled correlator behind a live sequence number
         restart();
