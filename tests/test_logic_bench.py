@@ -20,6 +20,7 @@ def complete(**changes):
     results["reset"]["unknown_outputs"] = 0
     for name in ("beyond_reach", "stuck_zero", "stuck_mid"):
         results[name]["flagged"] = True
+    results["pam4_gray_decode"]["word_errors"] = 0
     for name, result in changes.items():
         results[name] = result
     return results
@@ -35,7 +36,7 @@ def test_complete_results_give_the_figures(tmp_path):
     write(tmp_path, complete())
     figures = bench.figures(bench.read_results(tmp_path))
     assert figures == {"failures": 0, "cases": len(bench.CASES), "beyond_reach_flagged": 1, "stuck_flagged": 1,
-                       "unknown_outputs": 0}
+                       "unknown_outputs": 0, "pam4_word_errors": 0}
 
 
 def test_a_failed_case_counts_once(tmp_path):
@@ -106,6 +107,22 @@ def test_stuck_needs_both_freezes(zero, mid, flagged):
     results["stuck_zero"]["flagged"] = zero
     results["stuck_mid"]["flagged"] = mid
     assert bench.figures(results)["stuck_flagged"] == flagged
+
+
+def test_pam4_word_errors_are_counted():
+    results = complete()
+    results["pam4_gray_decode"]["word_errors"] = 7
+    assert bench.figures(results)["pam4_word_errors"] == 7
+
+
+@pytest.mark.parametrize("value", [None, -1, 0.0, True, "0"])
+def test_a_pam4_case_that_cannot_count_fails(value):
+    results = complete()
+    results["pam4_gray_decode"]["word_errors"] = value
+    if value is None:
+        del results["pam4_gray_decode"]["word_errors"]
+    with pytest.raises(LogicBenchError, match="pam4_gray_decode"):
+        bench.figures(results)
 
 
 def test_a_missing_flag_fails():

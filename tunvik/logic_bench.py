@@ -34,6 +34,11 @@ CASES = (
     "frozen_payload",
     "open_channel",
     "flat_channel",
+    "nrz_unchanged",
+    "pam4_prbs_word",
+    "pam4_gray_decode",
+    "pam4_reset_fail",
+    "pam4_mode_switch",
 )
 
 # Training trace picture
@@ -120,6 +125,109 @@ def prbs7_breaks(bits):
     return np.flatnonzero(bits[7:] != (bits[:-7] ^ bits[1:-6])) + 7
 
 
+# PAM4 symbols and the logic's words
+# Levels in units of the outer level, by Gray pair (g1, g0)
+GRAY_LEVELS = {(0, 0): -1.0, (0, 1): -1.0 / 3, (1, 1): 1.0 / 3, (1, 0): 1.0}
+
+# The word taken at a clk edge has its lower half in bits 31:16 of the probe two cycles later
+WORD_LATENCY = 2
+
+PATTERNS = {"prbs7": prbs.PRBS7, "prbs31": prbs.PRBS31}
+
+
+def stream_word(value, what="a stream word"):
+    """One 32-bit word of the probe, refused when it is anything else."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 1 << 32:
+        raise LogicBenchError("%s holds %r, not a 32-bit word" % (what, value))
+    return int(value)
+
+
+def logic_words(probe_words):
+    """The logic's words on one stream, each from bits 31:16 of a probe word and bits 15:0 of the next.
+
+    The probe gathers the stream words of each clk cycle, which are the upper half of one of the logic's
+    words and the lower half of the next, so word i here is the one that sent its lower half in probe i.
+    """
+    words = [stream_word(word, "the probe") for word in probe_words]
+    if len(words) < 2:
+        raise LogicBenchError("%d probe words hold no whole word of the logic" % len(words))
+    return [(first >> 16) | ((second & 0xFFFF) << 16) for first, second in zip(words, words[1:])]
+
+
+def symbol_level(m, l):
+    """The level of one symbol from its two stream bits, the MSB pair carrying two thirds of the swing."""
+    return (2 * m - 1) * 2.0 / 3 + (2 * l - 1) / 3.0
+
+
+def gray_pair(level):
+    """The Gray pair of the nearest level, sliced at 0 and at plus and minus two thirds."""
+    if not math.isfinite(level) or abs(level) > 1.5:
+        raise LogicBenchError("level %r lies outside the four PAM4 levels" % (level,))
+    return min(GRAY_LEVELS, key=lambda pair: abs(GRAY_LEVELS[pair] - level))
+
+
+def gray_decode(msb, lsb):
+    """The 64 bits of one PAM4 word from its MSB and LSB stream words, symbol k in bits 2k and 2k + 1."""
+    msb = stream_word(msb, "the MSB stream")
+    lsb = stream_word(lsb, "the LSB stream")
+    word = 0
+    for symbol in range(32):
+        g1, g0 = gray_pair(symbol_level(msb >> symbol & 1, lsb >> symbol & 1))
+        word |= g1 << 2 * symbol | g0 << 2 * symbol + 1
+    return word
+
+
+def gray_encode(word):
+    """MSB and LSB stream words of a 64-bit PAM4 word, m = g1 and l = g1 xor g0, as the logic maps them."""
+    if isinstance(word, bool) or not isinstance(word, (int, np.integer)) or not 0 <= word < 1 << 64:
+        raise LogicBenchError("%r is not a 64-bit word" % (word,))
+    msb = lsb = 0
+    for symbol in range(32):
+        g1 = int(word) >> 2 * symbol & 1
+        g0 = int(word) >> 2 * symbol + 1 & 1
+        msb |= g1 << symbol
+        lsb |= (g1 ^ g0) << symbol
+    return msb, lsb
+
+
+def word_errors(sent, decoded):
+    """Count of words whose decoded bits differ from those sent."""
+    sent = list(sent)
+    decoded = list(decoded)
+    if not sent or len(sent) != len(decoded):
+        raise LogicBenchError("%d words sent against %d decoded" % (len(sent), len(decoded)))
+    for word in sent + decoded:
+        if isinstance(word, bool) or not isinstance(word, (int, np.integer)) or word < 0:
+            raise LogicBenchError("%r is not a word" % (word,))
+    return sum(1 for one, other in zip(sent, decoded) if one != other)
+
+
+def sequence_words(patterns, widths):
+    """What PRBS payload words must carry, both generators running from bit 0 together.
+
+    Word i holds widths[i] bits of the sequence patterns[i], bit 0 first, from where the words before it
+    end, so 32-bit NRZ words and 64-bit PAM4 words follow each other with no bit lost or sent twice.
+    """
+    patterns = list(patterns)
+    widths = list(widths)
+    if not widths or len(patterns) != len(widths):
+        raise LogicBenchError("%d patterns for %d words" % (len(patterns), len(widths)))
+    if any(width not in (32, 64) for width in widths):
+        raise LogicBenchError("words are 32 or 64 bits, not %s" % sorted(set(widths) - {32, 64}))
+    unknown = sorted(set(patterns) - set(PATTERNS))
+    if unknown:
+        raise LogicBenchError("no pattern %s" % ", ".join(map(str, unknown)))
+    total = sum(widths)
+    streams = {name: prbs.generate(PATTERNS[name], total) for name in set(patterns)}
+    words = []
+    position = 0
+    for name, width in zip(patterns, widths):
+        bits = streams[name][position:position + width].astype(object)
+        words.append(int(sum(bit << index for index, bit in enumerate(bits))))
+        position += width
+    return words
+
+
 # Results
 def read_case(path, name):
     """One case's result file, checked for the fields that the figures use."""
@@ -157,19 +265,23 @@ def _flag(result, name):
 
 
 def figures(results):
-    """The bench's five figures from a complete set of case results."""
+    """The bench's six figures from a complete set of case results."""
     missing = [name for name in CASES if name not in results]
     if missing:
         raise LogicBenchError("no result for %s" % ", ".join(missing))
     unknown = results["reset"].get("unknown_outputs")
     if not isinstance(unknown, int) or isinstance(unknown, bool) or unknown < 0:
         raise LogicBenchError("case reset has no count of unknown outputs")
+    word_count = results["pam4_gray_decode"].get("word_errors")
+    if not isinstance(word_count, int) or isinstance(word_count, bool) or word_count < 0:
+        raise LogicBenchError("case pam4_gray_decode has no count of word errors")
     return {
         "failures": sum(1 for name in CASES if not results[name]["passed"]),
         "cases": len(CASES),
         "beyond_reach_flagged": int(_flag(results["beyond_reach"], "beyond_reach")),
         "stuck_flagged": int(_flag(results["stuck_zero"], "stuck_zero") and _flag(results["stuck_mid"], "stuck_mid")),
         "unknown_outputs": unknown,
+        "pam4_word_errors": word_count,
     }
 
 

@@ -1,9 +1,9 @@
 `timescale 1ps/1ps
 
 // Bench top for the cocotb logic bench. It makes both clocks in one process so that every clk
-// edge falls in the same time step as a clk_fast edge, gathers the two ser_data words of each
-// clk cycle into one 32-bit word, latches the detector models' decisions at sclk, and packs the
-// outputs that the bench reads every cycle into one vector.
+// edge falls in the same time step as a clk_fast edge, gathers the two ser_msb and the two
+// ser_lsb words of each clk cycle into one 32-bit word each, latches the detector models'
+// decisions at sclk, and packs the outputs that the bench reads every cycle into one vector.
 module tb_logic;
 
     // Clocks, rising edges aligned
@@ -22,7 +22,7 @@ module tb_logic;
 
     // Inputs driven by the bench
     logic        rst_n = 1'b0;
-    logic [31:0] data_in = '0;
+    logic [63:0] data_in = '0;
     logic [7:0]  reg_addr = '0;
     logic        reg_write = 1'b0;
     logic [15:0] reg_wdata = '0;
@@ -44,7 +44,8 @@ module tb_logic;
 
     // Outputs
     logic [15:0] reg_rdata;
-    logic [15:0] ser_data;
+    logic [15:0] ser_msb;
+    logic [15:0] ser_lsb;
     logic [4:0]  code_pre;
     logic [7:0]  code_main;
     logic [5:0]  code_post;
@@ -74,7 +75,7 @@ module tb_logic;
         .bc_valid(bc_valid), .bc_r_pre(bc_r_pre), .bc_r_main(bc_r_main), .bc_r_post(bc_r_post),
         .bc_mean_error(bc_mean_error), .bc_level(bc_level), .bc_sequence(bc_sequence),
         .dcdet_i_dec(dcdet_i_dec), .dcdet_q_dec(dcdet_q_dec), .qdet_dec(qdet_dec),
-        .ser_data(ser_data), .code_pre(code_pre), .code_main(code_main), .code_post(code_post),
+        .ser_msb(ser_msb), .ser_lsb(ser_lsb), .code_pre(code_pre), .code_main(code_main), .code_post(code_post),
         .code_null(code_null), .dcc_i_code(dcc_i_code), .dcc_q_code(dcc_q_code),
         .iq_code_i(iq_code_i), .iq_code_q(iq_code_q), .trim_i(trim_i), .trim_q(trim_q),
         .trim_iq(trim_iq), .short_i(short_i), .short_q(short_q), .short_iq(short_iq), .sclk(sclk),
@@ -83,12 +84,23 @@ module tb_logic;
         .bias_enable(bias_enable)
     );
 
-    // Payload word of each clk cycle, the first ser_data word in bits 15:0
-    logic [15:0] ser_first = '0;
+    // Stream words of each clk cycle, the first in bits 15:0
+    // The first is the upper half of one of the logic's words and the second the lower half of the
+    // next, since the gearbox takes each word on the fast edge half-way through the clk cycle.
+    logic [15:0] msb_first = '0;
+    logic [15:0] lsb_first = '0;
     logic [31:0] word = '0;
+    logic [31:0] word_lsb = '0;
 
-    always @(posedge clk_fast) ser_first <= ser_data;
-    always @(posedge clk) word <= {ser_data, ser_first};
+    always @(posedge clk_fast) begin
+        msb_first <= ser_msb;
+        lsb_first <= ser_lsb;
+    end
+
+    always @(posedge clk) begin
+        word     <= {ser_msb, msb_first};
+        word_lsb <= {ser_lsb, lsb_first};
+    end
 
     // Decisions latched at each rising edge of sclk
     logic [7:0] sclk_count = '0;
@@ -101,8 +113,8 @@ module tb_logic;
     end
 
     // Everything the bench reads each cycle, least significant field last
-    wire [113:0] probe = {
-        sclk_count, bias_enable, short_iq, short_q, short_i, trim_iq, trim_q, trim_i,
+    wire [145:0] probe = {
+        word_lsb, sclk_count, bias_enable, short_iq, short_q, short_i, trim_iq, trim_q, trim_i,
         iq_code_q, iq_code_i, dcc_q_code, dcc_i_code,
         bc_stuck, ffe_timeout, iq_timeout, dcc_timeout, bias_timeout, state,
         code_null, code_post, code_main, code_pre, word

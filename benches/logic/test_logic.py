@@ -17,6 +17,7 @@ from cocotb.triggers import FallingEdge
 
 from tunvik import model, onset
 from tunvik.logic_bench import code_error, detectors, prbs7_breaks, trim_residual
+from tunvik.logic_bench import WORD_LATENCY, gray_decode, logic_words, sequence_words, word_errors
 
 # Sequencer states
 STATES = ("RESET", "BIAS_WAIT", "DCC_TRIM", "DCC_LOCK", "IQ_TRIM", "FFE_TRAIN", "DATA", "FAIL")
@@ -28,11 +29,11 @@ PROBE = (
     ("word", 32), ("pre", 5), ("main", 8), ("post", 6), ("null", 6), ("state", 3),
     ("bias_timeout", 1), ("dcc_timeout", 1), ("iq_timeout", 1), ("ffe_timeout", 1), ("bc_stuck", 1),
     ("dcc_i", 6), ("dcc_q", 6), ("iq_i", 5), ("iq_q", 5), ("trim_i", 5), ("trim_q", 5), ("trim_iq", 5),
-    ("short_i", 1), ("short_q", 1), ("short_iq", 1), ("bias_enable", 1), ("sclk_count", 8),
+    ("short_i", 1), ("short_q", 1), ("short_iq", 1), ("bias_enable", 1), ("sclk_count", 8), ("word_lsb", 32),
 )
 
 OUTPUTS = (
-    "reg_rdata", "ser_data", "code_pre", "code_main", "code_post", "code_null", "dcc_i_code", "dcc_q_code",
+    "reg_rdata", "ser_msb", "ser_lsb", "code_pre", "code_main", "code_post", "code_null", "dcc_i_code", "dcc_q_code",
     "iq_code_i", "iq_code_q", "trim_i", "trim_q", "trim_iq", "short_i", "short_q", "short_iq", "sclk", "state",
     "bias_timeout", "dcc_timeout", "iq_timeout", "ffe_timeout", "bc_stuck", "bias_enable",
 )
@@ -48,6 +49,9 @@ REGISTERS = {
     "start_main": 0x16,
     "start_post": 0x17,
     "flags": 0x41,
+    "control": 0x00,
+    "prbs_errors": 0x55,
+    "prbs_lock": 0x56,
 }
 
 # Bits of the flags register
@@ -134,6 +138,9 @@ class Bench:
         self.driven = {}
         self.writes = []
 
+        # Called with each cycle's fields before the inputs are driven
+        self.hook = None
+
     def miss(self, text):
         self.misses.append(text)
         cocotb.log.error("%s: %s", self.name, text)
@@ -199,6 +206,8 @@ class Bench:
             self.transitions.append((self.cycle, previous["state"], fields["state"], dict(fields)))
         if self.expected is not None:
             self.check_update(fields)
+        if self.hook is not None:
+            self.hook(fields)
 
         # Detector models
         for key, code, short, trim in (("i", "dcc_i", "short_i", "trim_i"), ("q", "dcc_q", "short_q", "trim_q"),
@@ -680,3 +689,342 @@ async def corner_training(bench):
     bench.data["words"] = words
     bench.data["final_codes"] = list(codes_of(bench.fields))
     bench.data["training"]["data_block"] = bench.trace.get("data_block")
+
+
+# PAM4 cases
+CONTROL_DEFAULT = 0x000F
+PAM4_BIT = 1 << 6
+CHECK_LONG_BIT = 1 << 5
+PAYLOAD_SHIFT = 3
+
+# Payload select to pattern, None for data_in
+PAYLOADS = {0: None, 1: "prbs7", 2: "prbs31", 3: "prbs7"}
+
+PAM4_CYCLES = 4096
+PAM4_SEED = 11
+
+# Cycles of each payload in pam4_prbs_word, and the gaps between the writes of pam4_mode_switch, odd and even
+SEGMENT_CYCLES = 512
+SWITCH_GAPS = (97, 130, 61, 200)
+
+# Cycles from a word's clk edge to the probe that holds its upper half, and from there to data_in
+LOOPBACK_CYCLES = WORD_LATENCY + 1
+
+
+class Recorder:
+    """Each cycle's stream words and state, CONTROL as the logic holds it, and what the bench put on data_in.
+
+    A write driven in one cycle is taken at the next clk edge, so CONTROL changes from the next cycle on.
+    """
+
+    def __init__(self, bench, payload=None):
+        self.bench = bench
+        self.payload = payload
+        self.control = CONTROL_DEFAULT
+        self.pending = None
+        self.first = None
+        self.msb = []
+        self.lsb = []
+        self.states = []
+        self.controls = []
+        self.sent = []
+        bench.hook = self.take
+
+    def take(self, fields):
+        bench = self.bench
+        if self.first is None:
+            self.first = bench.cycle
+        if self.pending is not None:
+            self.control = self.pending
+            self.pending = None
+        self.msb.append(fields["word"])
+        self.lsb.append(fields["word_lsb"])
+        self.states.append(fields["state"])
+        self.controls.append(self.control)
+        if bench.writes and bench.writes[0][0] == REGISTERS["control"]:
+            self.pending = bench.writes[0][1]
+        value = self.payload(self, bench.cycle) if self.payload is not None else 0
+        bench.drive("data_in", value)
+        self.sent.append(value)
+
+    def pam4(self, cycle):
+        index = cycle - self.first
+        return self.states[index] == DATA and bool(self.controls[index] & PAM4_BIT)
+
+    def word(self, cycle):
+        """The MSB and LSB stream words of the logic's word of ``cycle``, or None before they are out."""
+        index = cycle - self.first + WORD_LATENCY
+        if index < 0 or index + 1 >= len(self.msb):
+            return None
+        pair = [logic_words(words[index:index + 2])[0] for words in (self.msb, self.lsb)]
+        return tuple(pair)
+
+    def rows(self):
+        """(cycle, pam4, pattern, msb, lsb, sent) of every cycle whose word is out."""
+        msb = logic_words(self.msb)
+        lsb = logic_words(self.lsb)
+        rows = []
+        for index in range(len(msb) - WORD_LATENCY):
+            control = self.controls[index]
+            rows.append((self.first + index, self.pam4(self.first + index),
+                         PAYLOADS[control >> PAYLOAD_SHIFT & 3], msb[index + WORD_LATENCY],
+                         lsb[index + WORD_LATENCY], self.sent[index]))
+        return rows
+
+
+def check_sequence(bench, recorder):
+    """The words from the opening of the sequence on against the PRBS, each decoded in its cycle's mode.
+
+    Words before the opening must be the zeros of reset, and the comparison stops at the first cycle
+    that sends data_in.
+    """
+    rows = recorder.rows()
+    opening = next((index for index, row in enumerate(rows) if row[3] or row[4]), None)
+    if opening is None:
+        bench.miss("no word left the gearbox in %d cycles" % len(rows))
+        return None
+    rows = rows[opening:]
+    rows = rows[:next((index for index, row in enumerate(rows) if row[2] is None), len(rows))]
+    patterns = [row[2] for row in rows]
+    widths = [64 if row[1] else 32 for row in rows]
+    expected = sequence_words(patterns, widths)
+
+    summary = {"opening_cycle": rows[0][0], "words": len(rows), "nrz_words": widths.count(32),
+               "pam4_words": {name: sum(1 for row in rows if row[1] and row[2] == name) for name in ("prbs7", "prbs31")},
+               "nrz_errors": 0, "pam4_errors": 0, "nrz_streams_differ": 0, "first_error": None}
+    for row, want in zip(rows, expected):
+        cycle, pam4, pattern, msb, lsb, _ = row
+        if pam4:
+            got = gray_decode(msb, lsb)
+        else:
+            got = msb
+            if lsb != msb:
+                summary["nrz_streams_differ"] += 1
+        if got != want:
+            summary["pam4_errors" if pam4 else "nrz_errors"] += 1
+            if summary["first_error"] is None:
+                summary["first_error"] = {"cycle": cycle, "pam4": pam4, "pattern": pattern, "word": "%x" % got,
+                                          "expected": "%x" % want}
+    bench.data["sequence"] = summary
+    if summary["nrz_errors"] or summary["pam4_errors"] or summary["nrz_streams_differ"]:
+        bench.miss("the words break the PRBS sequence: %d NRZ and %d PAM4 words of %d differ, %d NRZ words carry "
+                   "different MSB and LSB streams, first %s" % (summary["nrz_errors"], summary["pam4_errors"],
+                                                                 len(rows), summary["nrz_streams_differ"],
+                                                                 summary["first_error"]))
+    return summary
+
+
+async def reach_data(bench, delay=1):
+    """Bring-up and training on the nominal channel; True in DATA, with the link model then stopped.
+
+    The link model is NRZ, and DATA has no watchdog, so the PAM4 cases send no more messages there.
+    """
+    bench.link = model.Link(model.Response.nominal(), delay_blocks=delay)
+    if not await bench.bring_up():
+        return False
+    ended = await bench.run(lambda fields: fields["state"] in (DATA, FAIL), (4096 + 64) * BLOCK_CYCLES)
+    fields = bench.fields
+    bench.data["data_entry"] = {"state": STATES[fields["state"]], "block": bench.block, "cycle": bench.cycle,
+                                "codes": codes_of(fields), "flags": flags_of(fields)}
+    bench.link = None
+    if not ended or fields["state"] != DATA:
+        bench.miss("training ended in %s at block %s with flags %s, codes %s"
+                   % (STATES[fields["state"]], bench.block, flags_of(fields), codes_of(fields)))
+        return False
+    return True
+
+
+async def write_control(bench, value):
+    bench.writes.append((REGISTERS["control"], value))
+    await bench.step()
+
+
+@case
+async def nrz_unchanged(bench):
+    """NRZ with PRBS7 through bring-up, training and 4096 cycles of DATA, both streams the PRBS7 stream."""
+    recorder = Recorder(bench)
+    await bench.reset()
+    await bench.configure({"bc_latency": 1})
+    if not await reach_data(bench):
+        return
+    await bench.run(lambda fields: False, PAM4_CYCLES + LOOPBACK_CYCLES + 1)
+    summary = check_sequence(bench, recorder)
+    if summary is None:
+        return
+    data_words = sum(1 for row in recorder.rows() if row[0] >= bench.data["data_entry"]["cycle"])
+    if summary["pam4_words"]["prbs7"] or summary["pam4_words"]["prbs31"]:
+        bench.miss("%s words went out in PAM4 with the mode bit clear" % summary["pam4_words"])
+    if data_words < PAM4_CYCLES:
+        bench.miss("only %d words of DATA were compared" % data_words)
+
+
+@case
+async def pam4_prbs_word(bench):
+    """PAM4 set before bring-up, PRBS7 then PRBS31 in DATA, each word 64 bits of the sequence, looped back."""
+    inject = {}
+
+    def loopback(recorder, cycle):
+        past = cycle - LOOPBACK_CYCLES
+        if past < recorder.first or not recorder.pam4(past) or recorder.word(past) is None:
+            return 0
+        return gray_decode(*recorder.word(past)) ^ inject.get(cycle, 0)
+
+    recorder = Recorder(bench, loopback)
+    await bench.reset()
+    control = CONTROL_DEFAULT | PAM4_BIT
+    await bench.configure({"bc_latency": 1, "control": control})
+    if not await reach_data(bench):
+        return
+
+    # Each pattern with the checker on it, one error injected in the upper half of a word
+    checker = {}
+    for name, payload in (("prbs7", 1), ("prbs31", 2)):
+        control = (control & ~(3 << PAYLOAD_SHIFT) & ~CHECK_LONG_BIT) | payload << PAYLOAD_SHIFT
+        if name == "prbs31":
+            control |= CHECK_LONG_BIT
+        await write_control(bench, control)
+        await bench.run(lambda fields: False, SEGMENT_CYCLES)
+        bench.writes.append((REGISTERS["prbs_errors"], 0))
+        await bench.run(lambda fields: False, 4)
+        inject[bench.cycle + 2] = 1 << 45
+        await bench.run(lambda fields: False, 8)
+        checker[name] = {"lock": await bench.read("prbs_lock"), "errors": await bench.read("prbs_errors")}
+        if checker[name] != {"lock": 1, "errors": 1}:
+            bench.miss("the checker on looped-back PAM4 %s shows lock %d and %d errors for one injected"
+                       % (name, checker[name]["lock"], checker[name]["errors"]))
+    bench.data["checker"] = checker
+    await bench.run(lambda fields: False, LOOPBACK_CYCLES + 1)
+
+    summary = check_sequence(bench, recorder)
+    if summary is None:
+        return
+    for name, count in summary["pam4_words"].items():
+        if count < SEGMENT_CYCLES:
+            bench.miss("only %d PAM4 words of %s were compared" % (count, name))
+
+
+@case
+async def pam4_gray_decode(bench):
+    """4096 seeded random words from data_in in PAM4, decoded from the two streams by the bench."""
+    generator = np.random.default_rng(PAM4_SEED)
+    words = [int(word) for word in generator.integers(0, 1 << 64, size=1 << 14, dtype=np.uint64)]
+
+    def host(recorder, cycle):
+        return words[(cycle - recorder.first) % len(words)]
+
+    recorder = Recorder(bench, host)
+    await bench.reset()
+    await bench.configure({"bc_latency": 1, "control": CONTROL_DEFAULT | PAM4_BIT})
+    if not await reach_data(bench):
+        return
+    await write_control(bench, (CONTROL_DEFAULT | PAM4_BIT) & ~(3 << PAYLOAD_SHIFT))
+    await bench.run(lambda fields: False, PAM4_CYCLES + LOOPBACK_CYCLES + 1)
+
+    rows = [row for row in recorder.rows() if row[1] and row[2] is None][:PAM4_CYCLES]
+    if len(rows) < PAM4_CYCLES:
+        bench.miss("only %d PAM4 words of data_in went out" % len(rows))
+        return
+    sent = [row[5] for row in rows]
+    decoded = [gray_decode(row[3], row[4]) for row in rows]
+    errors = word_errors(sent, decoded)
+    bench.data["word_errors"] = errors
+    bench.data["words"] = len(rows)
+    symbols = np.zeros(4, dtype=int)
+    for word in sent:
+        for symbol in range(32):
+            symbols[word >> 2 * symbol & 3] += 1
+    bench.data["symbols_sent"] = {"%d%d" % (pair & 1, pair >> 1): int(count) for pair, count in enumerate(symbols)}
+    if errors:
+        first = next(index for index in range(len(rows)) if sent[index] != decoded[index])
+        bench.miss("%d of %d PAM4 words decode wrong, first at cycle %d: %x sent, %x decoded"
+                   % (errors, len(rows), rows[first][0], sent[first], decoded[first]))
+
+
+@case
+async def pam4_reset_fail(bench):
+    """Reset from DATA in PAM4, then FAIL with the mode bit set: outputs known, codes held, NRZ out."""
+    dut = bench.dut
+    unknown = set()
+
+    def look():
+        for name in OUTPUTS:
+            if not getattr(dut.dut, name).value.is_resolvable:
+                unknown.add(name)
+
+    def split(fields):
+        return fields["word"] != fields["word_lsb"]
+
+    await bench.reset()
+    await bench.configure({"bc_latency": 1, "control": CONTROL_DEFAULT | PAM4_BIT})
+    if not await reach_data(bench):
+        return
+    seen = 0
+    for _ in range(64):
+        seen += split(await bench.step())
+    if not seen:
+        bench.miss("no PAM4 word in 64 cycles of DATA with the mode bit set")
+
+    # Reset in PAM4
+    bench.drive("rst_n", 0)
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+        look()
+    bench.drive("rst_n", 1)
+    for _ in range(8):
+        await FallingEdge(dut.clk)
+        look()
+    control = await bench.read("control")
+    after = [split(await bench.step()) for _ in range(32)]
+    bench.data["after_reset"] = {"control": control, "pam4_words": sum(after)}
+    if control != CONTROL_DEFAULT or any(after):
+        bench.miss("after reset CONTROL reads 0x%04x and %d of 32 cycles carry PAM4" % (control, sum(after)))
+
+    # FAIL with the mode bit set, no back channel at all, from codes away from their reset values
+    await bench.configure({"control": CONTROL_DEFAULT | PAM4_BIT, "start_pre": 6 * START_SCALE,
+                           "start_main": 100 * START_SCALE, "start_post": 14 * START_SCALE})
+    if not await bench.bring_up():
+        return
+    held = await bench.expect_fail("bc_stuck", 2 * 12 + 4)
+    if codes_of(bench.fields) != (6, 100, 14, 8):
+        bench.miss("FAIL holds codes %s, not the start 6/100/14/8" % (codes_of(bench.fields),))
+    in_fail = []
+    for _ in range(HOLD_BLOCKS * BLOCK_CYCLES):
+        fields = await bench.step()
+        look()
+        in_fail.append(split(fields))
+    bench.data["fail"] = {"held": held, "pam4_words": sum(in_fail)}
+    if any(in_fail):
+        bench.miss("FAIL sent %d PAM4 cycles with the mode bit set" % sum(in_fail))
+    bench.data["unknown_outputs"] = sorted(unknown)
+    if unknown:
+        bench.miss("outputs with X or Z in reset or FAIL with PAM4 set: %s" % ", ".join(sorted(unknown)))
+
+
+@case
+async def pam4_mode_switch(bench):
+    """PRBS31 in DATA with the mode bit written four times, one unbroken sequence across every switch."""
+    recorder = Recorder(bench)
+    await bench.reset()
+    await bench.configure({"bc_latency": 1})
+    if not await reach_data(bench):
+        return
+    control = CONTROL_DEFAULT & ~(3 << PAYLOAD_SHIFT) | 2 << PAYLOAD_SHIFT
+    await write_control(bench, control)
+    await bench.run(lambda fields: False, 40)
+    for gap in SWITCH_GAPS:
+        control ^= PAM4_BIT
+        await write_control(bench, control)
+        await bench.run(lambda fields: False, gap)
+    await bench.run(lambda fields: False, LOOPBACK_CYCLES + 1)
+
+    summary = check_sequence(bench, recorder)
+    if summary is None:
+        return
+
+    # Mode changes as the streams show them: a PAM4 word of PRBS31 has some symbol with l != m
+    rows = [row for row in recorder.rows() if row[0] >= bench.data["data_entry"]["cycle"]]
+    shown = [row[3] != row[4] for row in rows]
+    switches = sum(1 for one, other in zip(shown, shown[1:]) if one != other)
+    bench.data["switches"] = switches
+    if switches != len(SWITCH_GAPS):
+        bench.miss("the streams change mode %d times in DATA for %d writes" % (switches, len(SWITCH_GAPS)))
