@@ -19,14 +19,17 @@ module prbs (
 );
 
     // Next 64 bits from the last 31, history[30] the newest
+    // A whole tap distance at a time, since no bit of a chunk feeds another
+    // in it, which keeps the simulation of the 64-bit words quick.
     function automatic logic [63:0] next_word(input logic [30:0] history, input logic long_pattern);
-        logic [94:0] bits;
-        bits = {64'd0, history};
-        for (int position = 31; position < 95; position++) begin
-            if (long_pattern)
-                bits[position] = bits[position - 31] ^ bits[position - 28];
-            else
-                bits[position] = bits[position - 7] ^ bits[position - 6];
+        logic [122:0] bits;
+        bits = {92'd0, history};
+        if (long_pattern) begin
+            for (int position = 31; position < 95; position += 28)
+                bits[position +: 28] = bits[position - 31 +: 28] ^ bits[position - 28 +: 28];
+        end else begin
+            for (int position = 31; position < 95; position += 6)
+                bits[position +: 6] = bits[position - 7 +: 6] ^ bits[position - 6 +: 6];
         end
         return bits[94:31];
     endfunction
@@ -65,15 +68,9 @@ module prbs (
     logic [5:0] lower_count;
     logic [5:0] upper_count;
 
-    always_comb begin
-        lower_count = '0;
-        upper_count = '0;
-        for (int index = 0; index < 32; index++) begin
-            lower_count = lower_count + {5'd0, mismatch[index]};
-            upper_count = upper_count + {5'd0, mismatch[index + 32]};
-        end
-        mismatch_count = {1'b0, lower_count} + {1'b0, upper_count & {6{wide}}};
-    end
+    assign lower_count    = 6'($countones(mismatch[31:0]));
+    assign upper_count    = 6'($countones(mismatch[63:32]));
+    assign mismatch_count = {1'b0, lower_count} + {1'b0, upper_count & {6{wide}}};
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
