@@ -29,6 +29,8 @@ Bit order
 
 Time runs with the index everywhere. Of a 16-bit word ``d[15:0]``, ``d[0]`` is sent first and ``d[15]`` last. The serialiser's stream ``s[k]`` carries ``d[k]``, ``d[k+4]``, ``d[k+8]`` and ``d[k+12]`` in that order, so the line carries ``s0, s1, s2, s3, s0, ...`` and the word goes out as ``d0, d1, ..., d15``. In the window of leg k, the main stream of that leg carries the line bit n of the window, the pre stream bit n+1 and the post stream bit n−1.
 
+The logic sends two such 16-bit words each fast cycle, ``ser_msb`` for the MSB path and ``ser_lsb`` for the LSB path, and both keep this order. In NRZ they carry the same bits. In PAM4 symbol k of the logic's 64-bit word is the Gray pair ``data[2k]`` (g1, sent first) and ``data[2k+1]`` (g0), and it goes out as m = g1 on the MSB path and l = g1 xor g0 on the LSB path, symbols 0 to 15 in the first pair of words and 16 to 31 in the second. The levels −1, −1/3, +1/3 and +1 therefore stand for Gray 00, 01, 11 and 10.
+
 A logic one on a stream steers the mux current so that ``outp`` is high, and a one on the main tap makes ``txp`` high. The pre and post pairs are wired inverted, so their codes are magnitudes of negative taps.
 
 Ports

@@ -53,7 +53,7 @@ The logic's ports face the host. The full list is on the logic page. These are t
 Port                Direction  Width  Meaning
 ==================  =========  =====  ================================================================
 rst_n               in         1      reset, low active, asynchronous assertion
-data_in             in         32     payload word, ``data_in[0]`` sent first
+data_in             in         64     payload word, ``data_in[0]`` sent first, bits 31:0 in NRZ
 reg_addr            in         8      register address
 reg_write           in         1      write strobe, taken at the rising edge of ``clk``
 reg_wdata           in         16     write data
@@ -83,7 +83,8 @@ The registers sit on a simple synchronous bus on ``clk``. A write takes effect a
 =======  ====================  ========  ===================================================================
 Address  Name                  Reset     Use
 =======  ====================  ========  ===================================================================
-0x00     CONTROL               0x000f    ``run`` (bit 0), ``bias_ready``, ``dcc_track``, payload, checker
+0x00     CONTROL               0x000f    ``run`` (bit 0), ``bias_ready``, ``dcc_track``, payload, checker,
+                                         ``pam4`` (bit 6, 0 on this NRZ slice)
 0x01     OVERRIDE              0         manual FFE, DCC, I/Q codes and trims
 0x02     STEP_SHIFT            3         LMS step 2^−s units per error LSB
 0x0a     FFE_TIMEOUT           4096      FFE_TRAIN time-out in blocks

@@ -64,7 +64,7 @@ Derate                      early 0.95, late 1.05            cell and net delays
 Host inputs                 384 ps max, 0 min                ``data_in`` and the register bus
 Back channel inputs         128 ps max, 0 min                the ``bc_*`` fields, from a register on clk beside the block
 Outputs on clk              384 ps max, 0 min                codes, flags, ``reg_rdata``
-``ser_data``                160 ps max, 0 min on clk_fast    taken by ser16's flops on the next clk_fast edge
+``ser_msb``, ``ser_lsb``    160 ps max, 0 min on clk_fast    taken by the ser16 flops on the next clk_fast edge
 Asynchronous inputs         640 ps max delay, no hold        ``rst_n`` and the three detector decisions
 Drivers and loads           BUFx2 on every input, 2 fF       every output
 ==========================  ===============================  ============================================================

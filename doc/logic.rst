@@ -1,14 +1,15 @@
 Logic
 =====
 
-The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``tunvik_logic`` at the top. It sends PRBS or the host's words through a 32:16 gearbox to the 16 flops of ``ser16``, brings the slice up through a sequencer with time-outs, trims the comparators, the duty cycle and the I/Q skew of the clocks, and trains the FFE codes by delayed LMS on the far end's back channel. Everything runs on ``clk`` (781.25 MHz, one 32-bit word a cycle) except the gearbox's output register, which runs on ``clk_fast`` (1.5625 GHz). The two clocks come from one divider and their rising edges coincide. A block is 1024 bits, 32 cycles of ``clk``, and the logic counts block times itself.
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``tunvik_logic`` at the top. It sends PRBS or the host's words in NRZ or PAM4 through a gearbox to the flops of ``ser16``, brings the slice up through a sequencer with time-outs, trims the comparators, the duty cycle and the I/Q skew of the clocks, and trains the FFE codes by delayed LMS on the far end's back channel. Everything runs on ``clk`` (781.25 MHz, one 32-bit word a cycle in NRZ and one 64-bit word in PAM4) except the gearbox's output registers, which run on ``clk_fast`` (1.5625 GHz). The two clocks come from one divider and their rising edges coincide. A block is 1024 bits, 32 cycles of ``clk``, and the logic counts block times itself.
 
 ==============  ===============================================================================================
 Module          Function
 ==============  ===============================================================================================
 tunvik_logic    top, reset synchronisers, payload select, manual overrides of the clock codes
-tx_gearbox      32-bit words at 781.25 MHz to 16-bit words at 1.5625 GHz, ``data[15:0]`` first
-prbs            PRBS7 and PRBS31, 32 bits a cycle, with a checker for loopback
+tx_gearbox      words at 781.25 MHz to an MSB and an LSB stream of 16-bit words at 1.5625 GHz, symbols 0 to
+                15 first, with the Gray mapping of PAM4
+prbs            PRBS7 and PRBS31, 32 bits a cycle in NRZ and 64 in PAM4, with a checker for loopback
 ffe_loop        signed accumulators with 12 fraction bits, clamps, null code, step shift s, scale loop,
                 back-channel watchdog, convergence and liveness check
 dcc_loop        comparator trims by successive approximation with the inputs shorted, DCC codes by SAR and
@@ -28,7 +29,8 @@ Port                Direction  Width  Meaning
 clk                 in         1      control clock, 781.25 MHz
 clk_fast            in         1      gearbox output clock, 1.5625 GHz, rising edges on those of ``clk``
 rst_n               in         1      reset, low active
-data_in             in         32     payload word, ``data_in[0]`` sent first, also the checker's input
+data_in             in         64     payload word, ``data_in[0]`` sent first, bits 31:0 in NRZ, also the checker's
+                                         input
 reg_addr            in         8      register address
 reg_write           in         1      write strobe, taken at the rising edge of ``clk``
 reg_wdata           in         16     write data
@@ -43,7 +45,8 @@ bc_sequence         in         4      far end's block number, wraps
 dcdet_i_dec         in         1      I duty comparator, 1 when ``p0`` is wider than ``p2``
 dcdet_q_dec         in         1      Q duty comparator, 1 when ``p1`` is wider than ``p3``
 qdet_dec            in         1      quadrature comparator, 1 when Q is late
-ser_data            out        16     gearbox output register, ``ser_data[0]`` sent first
+ser_msb             out        16     gearbox output register of the MSB stream, ``ser_msb[0]`` sent first
+ser_lsb             out        16     gearbox output register of the LSB stream, equal to ``ser_msb`` in NRZ
 code_pre            out        5      pre tap magnitude, units of 70 µA
 code_main           out        8      main tap
 code_post           out        6      post tap magnitude
@@ -94,9 +97,77 @@ Payload and gearbox
 
 ``data[0]`` of the 32-bit word is sent first. The gearbox sends ``data[15:0]`` of a word first, then ``data[31:16]``, and within each 16-bit word ``d[0]`` goes out first. The serialiser's order is in the circuit conventions. ``CONTROL`` selects the payload, and PRBS7 is the reset value, so the far end sees PRBS while the link trains. The host switches to ``data_in`` when it wants to, usually in DATA.
 
-The payload word is registered on ``clk``. The fast domain takes it on the ``clk_fast`` edge half-way through the ``clk`` cycle, when it has been stable for 640 ps, sends the lower half from there and the upper half from a holding register on the next edge, which coincides with the next ``clk`` edge. The fast domain finds its mid-cycle edge from a toggle flop on ``clk``, sampled on every fast edge. That path is an ordinary synchronous one if ``clk`` rises on or after ``clk_fast`` (the divider's ripple makes ``ck781`` rise about 20 ps after ``ck1g5`` at ss), and the flow's timing checks it. In simulation both clocks must rise in the same time step, for example two cocotb clocks started together, not a ``clk`` made from ``clk_fast`` by a nonblocking divider. A word taken from ``data_in`` (or the PRBS generator) at a ``clk`` edge appears on ``ser_data`` as its lower half 640 ps after that edge and its upper half 640 ps later.
+The payload word is registered on ``clk``. The fast domain takes it on the ``clk_fast`` edge half-way through the ``clk`` cycle, when it has been stable for 640 ps, sends the lower half from there and the upper half from a holding register on the next edge, which coincides with the next ``clk`` edge. The fast domain finds its mid-cycle edge from a toggle flop on ``clk``, sampled on every fast edge. That path is an ordinary synchronous one if ``clk`` rises on or after ``clk_fast`` (the divider's ripple makes ``ck781`` rise about 20 ps after ``ck1g5`` at ss), and the flow's timing checks it. In simulation both clocks must rise in the same time step, for example two cocotb clocks started together, not a ``clk`` made from ``clk_fast`` by a nonblocking divider. A word taken from ``data_in`` (or the PRBS generator) at a ``clk`` edge appears on ``ser_msb`` and ``ser_lsb`` as its lower half 640 ps after that edge and its upper half 640 ps later.
 
-Both PRBS generators are Fibonacci LFSRs whose output bit is the feedback bit, PRBS7 on x\ :sup:`7` + x\ :sup:`6` + 1 and PRBS31 on x\ :sup:`31` + x\ :sup:`28` + 1, each started from all ones and run freely from the reset release, exactly as in ``tunvik.prbs``. The first word after reset is therefore the opening of each sequence, and PRBS7 begins 0000001000001100, bit 0 first (``ser_data`` 0x3040). The checker watches ``data_in`` for the pattern chosen in ``CONTROL``, so a host that loops received words back there, or a bench that feeds PRBS, gets a lock flag and an error count. It seeds itself from the received words until 16 in a row match, then runs on its own prediction and adds up the bits that differ. A word with more than 8 errors is taken as a slip and drops the lock.
+Both PRBS generators are Fibonacci LFSRs whose output bit is the feedback bit, PRBS7 on x\ :sup:`7` + x\ :sup:`6` + 1 and PRBS31 on x\ :sup:`31` + x\ :sup:`28` + 1, each started from all ones and run freely from the reset release, exactly as in ``tunvik.prbs``. The first word after reset is therefore the opening of each sequence, and PRBS7 begins 0000001000001100, bit 0 first (``ser_msb`` and ``ser_lsb`` 0x3040). The checker watches ``data_in`` for the pattern chosen in ``CONTROL``, so a host that loops received words back there, or a bench that feeds PRBS, gets a lock flag and an error count. It seeds itself from the received words until 16 in a row match, then runs on its own prediction and adds up the bits that differ. A word with more than 8 errors is taken as a slip and drops the lock.
+
+PAM4 mode
+---------
+
+PAM4 sends two bits a symbol at the same 25 GBd, 50 Gb/s, on the driver's MSB and LSB pairs (Tunvik architecture, section PAM4 mode). Only the logic has it so far. The transistor lane is NRZ, and the words that it sends come from ``ser_msb``.
+
+``CONTROL`` bit 6 (``pam4``) selects PAM4, and NRZ is its reset value. Training always runs in NRZ, and the bit acts only in DATA. With the bit set beforehand, the first word built in DATA is a PAM4 word, and a write in DATA acts from the word built in the cycle after the ``clk`` edge that takes it. The PRBS generators, the checker and the gearbox's mapping all follow the same mode, so a switch loses and repeats no symbol and the PRBS runs on as one sequence. RESET and FAIL send NRZ whatever the bit, and reset clears it. Each symbol is a Gray pair, and the word's order is the following.
+
+=====================  ==========================================  ==========================================
+Item                   NRZ                                         PAM4
+=====================  ==========================================  ==========================================
+word                   ``data_in[31:0]``, 32 symbols               ``data_in[63:0]``, 32 symbols
+symbol k               ``data[k]``                                 ``data[2k]`` (g1, sent first) and
+                                                                   ``data[2k+1]`` (g0)
+first fast word        ``ser_msb[j]`` = ``ser_lsb[j]`` =           ``ser_msb[j]`` = m and ``ser_lsb[j]`` = l
+                       ``data[j]``                                 of symbol j
+second fast word       ``data[16+j]`` on both                      m and l of symbol 16 + j
+PRBS a cycle           32 bits                                     64 bits, bit 0 first
+checker's input        ``data_in[31:0]``                           ``data_in[63:0]``
+=====================  ==========================================  ==========================================
+
+The mapping is m = g1 and l = g1 xor g0. The MSB pair carries two thirds of each tap's current and the LSB pair one third, so the level is 2/3·(2m − 1) + 1/3·(2l − 1) of the outer level.
+
+=======  ==========  ==========  =======
+Gray     m           l           Level
+=======  ==========  ==========  =======
+00       0           0           −1
+01       0           1           −1/3
+11       1           0           +1/3
+10       1           1           +1
+=======  ==========  ==========  =======
+
+The mapping sits in front of the gearbox's word registers, which hold an MSB and an LSB word, so the two halves of a word always leave in one mode. In NRZ both streams carry the bits that a single stream would, bit for bit. In PAM4 the generators advance 64 bits a cycle, so each PAM4 word is 64 consecutive bits of its sequence, from where the word before it ended in either mode. The checker then takes the whole of ``data_in`` and predicts 64 bits a cycle, and in NRZ it leaves ``data_in[63:32]`` out. A word with more than 8 errors is a slip in both modes. The checker follows the logic's mode, so a loop-back that lags by some words can count errors and slip at a switch, and the host clears ``PRBS_ERRORS`` after one.
+
+The logic bench runs five cases on this path after its NRZ cases. Its top gathers both streams every ``clk`` cycle, and the bench rebuilds the logic's words from them (the word taken at a ``clk`` edge has its lower half in the bench's probe two cycles later) and decodes them through the four levels with its own slicer and Gray table, ``tunvik.logic_bench.gray_decode``, which ``tests/test_pam4_words.py`` covers. Each case checks itself.
+
+==================  ============================================================================================
+Case                What it checks
+==================  ============================================================================================
+nrz_unchanged       PRBS7 with the bit clear, through bring-up, training on the nominal channel at D = 1 and
+                    4096 cycles of DATA. Every word on ``ser_msb`` and on ``ser_lsb`` equals the PRBS7 stream of
+                    ``tunvik.prbs`` from its opening, ``data[15:0]`` first.
+pam4_prbs_word      The bit set before bring-up. Training's words are NRZ, then 512 cycles each of PRBS7 and
+                    PRBS31 in DATA, every PAM4 word 64 consecutive bits of its sequence. The decoded words loop
+                    back to ``data_in``, and the checker locks on each pattern and counts one error put in bit 45.
+pam4_gray_decode    4096 seeded random words from ``data_in`` in DATA, decoded from the two streams. The count of
+                    words that differ from those sent is the figure ``logic.pam4_word_errors``.
+pam4_reset_fail     ``rst_n`` asserted in DATA with PAM4 on: no output X or Z in or after reset, ``CONTROL`` back
+                    to 0x000f and NRZ out. Then FAIL with the bit set (no back channel, codes started at
+                    6/100/14): outputs known, codes held and NRZ out.
+pam4_mode_switch    PRBS31 in DATA with the bit written four times, 97, 130, 61 and 200 cycles apart. Every word
+                    decoded in the mode of its cycle follows the sequence, and the streams change mode four times.
+==================  ============================================================================================
+
+Each case stops short of a check if training fails to reach DATA, and reports that as a miss. The results below are RTL in Icarus, from ``signoff sim signoff/tunvik.toml logic --out build/sim/logic-pam4`` on branch pam4-path at commit 3affa25, where all 17 cases passed in 30.0 s of CPU. Training reached DATA at block 83 in each PAM4 case, as in ``nominal_d1``.
+
+=================  =======================================================================================
+Case               Result
+=================  =======================================================================================
+nrz_unchanged      9836 words from the opening, 4098 of them in DATA, none off on either stream
+pam4_prbs_word     5738 NRZ words, then 531 PAM4 words of PRBS7 and 529 of PRBS31, none off. The checker
+                   locked on both and counted 1 error for the one put in
+pam4_gray_decode   4096 words, 0 word errors, with 32769, 32781, 32766 and 32756 symbols of Gray 00, 01, 11
+                   and 10 sent
+pam4_reset_fail    no output unknown, ``CONTROL`` 0x000f and no PAM4 word after reset. FAIL with
+                   ``bc_stuck`` held 6/100/14/8 and sent no PAM4 word
+pam4_mode_switch   6113 NRZ and 160 PAM4 words, none off, and 4 mode changes on the streams
+=================  =======================================================================================
 
 FFE loop
 --------
@@ -173,9 +244,10 @@ Writes take effect at the ``clk`` edge that sees ``reg_write``. ``reg_rdata`` sh
 =======  ======================  ======  ========  ======  ================================================================
 Address  Name                    Bits    Reset     Access  Meaning
 =======  ======================  ======  ========  ======  ================================================================
-0x00     CONTROL                 5:0     0x000f    rw      bit 0 ``run``, bit 1 ``bias_ready``, bit 2 ``dcc_track``, bits 4:3
+0x00     CONTROL                 6:0     0x000f    rw      bit 0 ``run``, bit 1 ``bias_ready``, bit 2 ``dcc_track``, bits 4:3
                                                            payload (0 ``data_in``, 1 PRBS7, 2 PRBS31, 3 PRBS7), bit 5
-                                                           checker pattern (0 PRBS7, 1 PRBS31)
+                                                           checker pattern (0 PRBS7, 1 PRBS31), bit 6 ``pam4`` (0 NRZ,
+                                                           1 PAM4 in DATA)
 0x01     OVERRIDE                3:0     0         rw      bit 0 FFE codes, bit 1 DCC codes, bit 2 I/Q code, bit 3 trims
 0x02     STEP_SHIFT              3:0     3         rw      s, the update's right shift
 0x03     SETTLE_CYCLES           9:0     128       rw      cycles from a code change or short release to the next decision
@@ -244,14 +316,29 @@ Lint, synthesis and smoke test
 
 #. ``verilator --lint-only -Wall`` on the top with all files, where every warning is fatal.
 #. Yosys with its built-in slang frontend (``read_slang`` with the width warnings on), ``synth -top tunvik_logic`` and ``check -assert``. A warning about a latch, a driver or a width, a latch cell in ``stat`` or an error fails the step.
-#. The smoke test ``rtl/smoke/smoke_test.sv`` in Icarus (``iverilog -g2012``). It checks that every output is known in and after reset, the PRBS words against ``tunvik.prbs`` and the checker's lock and count, the three searches against ideal comparators with the settling wait, 400 random messages against a reference model of the FFE arithmetic, a converging link that reaches DATA with the right codes, and three failing back channels (a stalled correlator behind a live sequence number, a frozen channel and a silent one), each ending in FAIL with ``bc_stuck``.
+#. The smoke test ``rtl/smoke/smoke_test.sv`` in Icarus (``iverilog -g2012``). It checks that every output is known in and after reset, the PRBS words against ``tunvik.prbs`` in both widths and the checker's lock and count, the three searches against ideal comparators with the settling wait, 400 random messages against a reference model of the FFE arithmetic, a converging link that reaches DATA with the right codes, one unbroken PRBS7 stream on the two outputs across a switch to PAM4 and back in DATA, and three failing back channels (a stalled correlator behind a live sequence number, a frozen channel and a silent one), each ending in FAIL with ``bc_stuck``.
 
 =======================  ==================================================================================
 Step                     Result
 =======================  ==================================================================================
 Verilator 5.046          no warnings
-Yosys 0.69               no warnings, 7044 generic cells after ``synth``, 824 of them flops
-Icarus 13.0              smoke test passes, 12 s of CPU
+Yosys 0.69               no warnings, 7928 generic cells after ``synth``, 889 of them flops
+Icarus 13.0              smoke test passes, 24 s of CPU
 =======================  ==================================================================================
+
+These come from ``bash rtl/lint.sh`` on branch pam4-path at commit 3affa25. The PAM4 path added 872 generic cells, 12 % of the logic, most of them in the checker, which compares and counts 64 bits a cycle. Each module's count below comes from ``read_slang --keep-hierarchy`` on all the sources, ``synth -top tunvik_logic`` and ``stat``, before the path (commit d4b453d) and with it (commit 3affa25). The modules that the path left alone moved by up to 20 cells between the two runs through synthesis alone.
+
+==============  ======  =====
+Module          Before  After
+==============  ======  =====
+tunvik_logic    219     380
+tx_gearbox      84      263
+prbs            614     1164
+regs            1420    1423
+sequencer       653     652
+ffe_loop        3608    3588
+dcc_loop        525     525
+whole logic     7123    7995
+==============  ======  =====
 
 The smoke test is a quick check of our own and not the logic's bench. The cocotb bench closes the loops around the link model with the back channel D blocks late, and the OpenROAD flow on ASAP7 gives the logic's real area and slack.
