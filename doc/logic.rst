@@ -134,7 +134,7 @@ Gray     m           l           Level
 
 The mapping sits in front of the gearbox's word registers, which hold an MSB and an LSB word, so the two halves of a word always leave in one mode. In NRZ both streams carry the bits that a single stream would, bit for bit. In PAM4 the generators advance 64 bits a cycle, so each PAM4 word is 64 consecutive bits of its sequence, from where the word before it ended in either mode. The checker then takes the whole of ``data_in`` and predicts 64 bits a cycle, and in NRZ it leaves ``data_in[63:32]`` out. A word with more than 8 errors is a slip in both modes. The checker follows the logic's mode, so a loop-back that lags by some words can count errors and slip at a switch, and the host clears ``PRBS_ERRORS`` after one.
 
-The logic bench runs five cases on this path after its NRZ cases. Its top gathers both streams every ``clk`` cycle, and the bench rebuilds the logic's words from them (the word taken at a ``clk`` edge has its lower half in the bench's probe two cycles later) and decodes them through the four levels with its own slicer and Gray table, ``tunvik.logic_bench.gray_decode``, which ``tests/test_pam4_words.py`` covers. Each case checks itself.
+The logic bench runs five cases on this path after its NRZ cases. Its top gathers both streams every ``clk`` cycle, and the bench rebuilds the logic's words from them (the word built in one cycle has its lower half in the bench's probe two cycles later) and decodes them through the four levels with its own slicer and Gray table, ``tunvik.logic_bench.gray_decode``, which ``tests/test_pam4_words.py`` covers. Each case checks itself.
 
 ==================  ============================================================================================
 Case                What it checks

@@ -129,7 +129,7 @@ def prbs7_breaks(bits):
 # Levels in units of the outer level, by Gray pair (g1, g0)
 GRAY_LEVELS = {(0, 0): -1.0, (0, 1): -1.0 / 3, (1, 1): 1.0 / 3, (1, 0): 1.0}
 
-# The word taken at a clk edge has its lower half in bits 31:16 of the probe two cycles later
+# The word built in one cycle has its lower half in bits 31:16 of the probe two cycles later
 WORD_LATENCY = 2
 
 PATTERNS = {"prbs7": prbs.PRBS7, "prbs31": prbs.PRBS31}

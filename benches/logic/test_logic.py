@@ -707,7 +707,7 @@ PAM4_SEED = 11
 SEGMENT_CYCLES = 512
 SWITCH_GAPS = (97, 130, 61, 200)
 
-# Cycles from a word's clk edge to the probe that holds its upper half, and from there to data_in
+# Cycles from building a word to the probe that holds its upper half, where the bench can loop it back
 LOOPBACK_CYCLES = WORD_LATENCY + 1
 
 
