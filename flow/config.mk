@@ -37,10 +37,15 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
-# One empty site either side of each cell in detailed placement. Without it the cells sit in long
+# One empty site either side of each cell in both placements. Without it the cells sit in long
 # abutting runs, and the router's pin access, run in global and again in detailed routing, took
 # about 6 CPU minutes each time instead of 0.6.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Half of M2's tracks held back in global routing, where the cells' pins are reached. The platform's
+# script sets every layer's adjustment itself, so ROUTING_LAYER_ADJUSTMENT has no effect here.
+export FASTROUTE_TCL = $(TUNVIK_FLOW)/fastroute.tcl
 
 # Timing repair after the tree, against port budgets that follow it
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -51,6 +51,22 @@ module prbs (
         end
     end
 
+    // Received word, registered before the checker
+    // The host's words reach us 384 ps into the cycle, which left no room for the 64-bit compare,
+    // bit count and error sum behind them, so the checker runs one cycle after its input.
+    logic [63:0] received;
+    logic        received_wide;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            received      <= '0;
+            received_wide <= 1'b0;
+        end else begin
+            received      <= check_word;
+            received_wide <= wide;
+        end
+    end
+
     // Checker
     logic [30:0] check_history;
     logic [63:0] expected;
@@ -61,7 +77,7 @@ module prbs (
     logic [16:0] error_sum;
 
     assign expected = next_word(check_history, check_long);
-    assign mismatch  = check_word ^ expected;
+    assign mismatch  = received ^ expected;
     assign error_sum = {1'b0, error_count} + {10'd0, mismatch_count};
 
     // Bits that differ, the upper half only in PAM4
@@ -70,7 +86,7 @@ module prbs (
 
     assign lower_count    = 6'($countones(mismatch[31:0]));
     assign upper_count    = 6'($countones(mismatch[63:32]));
-    assign mismatch_count = {1'b0, lower_count} + {1'b0, upper_count & {6{wide}}};
+    assign mismatch_count = {1'b0, lower_count} + {1'b0, upper_count & {6{received_wide}}};
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -84,7 +100,7 @@ module prbs (
 
             // Searching: seed from the received bits
             if (!locked || pattern_last != check_long) begin
-                check_history <= wide ? check_word[63:33] : check_word[31:1];
+                check_history <= received_wide ? received[63:33] : received[31:1];
                 locked        <= 1'b0;
                 if (mismatch_count != 7'd0 || pattern_last != check_long)
                     match_run <= '0;
@@ -95,7 +111,7 @@ module prbs (
 
             // Locked: free-run and count errors
             end else begin
-                check_history <= wide ? expected[63:33] : expected[31:1];
+                check_history <= received_wide ? expected[63:33] : expected[31:1];
 
                 // More than 8 errors in a word is a slip, not noise
                 if (mismatch_count > 7'd8) begin
