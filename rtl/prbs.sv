@@ -75,10 +75,12 @@ module prbs (
     logic [3:0]  match_run;
     logic        pattern_last;
     logic [16:0] error_sum;
+    logic [6:0]  word_errors;
+    logic        word_counted;
 
     assign expected = next_word(check_history, check_long);
     assign mismatch  = received ^ expected;
-    assign error_sum = {1'b0, error_count} + {10'd0, mismatch_count};
+    assign error_sum = {1'b0, error_count} + {10'd0, word_errors};
 
     // Bits that differ, the upper half only in PAM4
     logic [5:0] lower_count;
@@ -95,8 +97,14 @@ module prbs (
             locked        <= 1'b0;
             pattern_last  <= 1'b0;
             error_count   <= '0;
+            word_errors   <= '0;
+            word_counted  <= 1'b0;
         end else begin
             pattern_last <= check_long;
+
+            // The bit count is summed a cycle later, off the compare's path
+            word_errors  <= mismatch_count;
+            word_counted <= locked && pattern_last == check_long;
 
             // Searching: seed from the received bits
             if (!locked || pattern_last != check_long) begin
@@ -122,7 +130,7 @@ module prbs (
 
             if (error_clear)
                 error_count <= '0;
-            else if (locked && pattern_last == check_long) begin
+            else if (word_counted) begin
                 if (error_sum[16])
                     error_count <= 16'hffff;
                 else
