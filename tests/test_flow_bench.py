@@ -276,6 +276,7 @@ def finished_run(root):
     shutil.copy(CASES / "step_log.txt", places["logs"] / "5_2_route.log")
     shutil.copy(CASES / "finish_corners.rpt", places["reports"] / bench.CORNER_REPORT)
     shutil.copy(CASES / "final.sdc", places["results"] / "6_final.sdc")
+    shutil.copy(CASES / "final_netlist.v", places["results"] / "6_final.v")
     return places
 
 
@@ -290,11 +291,33 @@ def test_figures_of_a_finished_run(tmp_path):
         "derate_pct": pytest.approx(5.0),
         "cells": 13021,
         "core_area_um2": pytest.approx(2375.08),
+        "lvt_pct": pytest.approx(200 / 7),
+        "slvt_pct": pytest.approx(100 / 7),
         "cpu_minutes": pytest.approx(358.65 / 60),
     }
 
 
+# Threshold flavours
+def test_threshold_shares_of_a_netlist():
+    shares = bench.threshold_shares((CASES / "final_netlist.v").read_text())
+    assert shares == {"rvt": pytest.approx(400 / 7), "lvt": pytest.approx(200 / 7), "slvt": pytest.approx(100 / 7)}
+
+
+@pytest.mark.parametrize("first, second, lvt", [("L", "R", 50.0), ("R", "L", 50.0), ("L", "L", 100.0)])
+def test_threshold_shares_in_either_order(first, second, lvt):
+    text = " INVx1_ASAP7_75t_%s _1_ (.A(a), .Y(b));\n NOR2x1_ASAP7_75t_%s _2_ (.A(a), .B(b), .Y(c));\n" % (first, second)
+    assert bench.threshold_shares(text)["lvt"] == pytest.approx(lvt)
+
+
+@pytest.mark.parametrize("text", ["", "module m (); endmodule\n", " TAPCELL_ASAP7_75t_R TAP_0 ();\n",
+                                  " INVx1_ASAP7_75t_Q _1_ (.A(a), .Y(b));\n"])
+def test_netlist_without_logic_cells_fails(text):
+    with pytest.raises(FlowBenchError, match="no ASAP7 logic cell"):
+        bench.threshold_shares(text)
+
+
 @pytest.mark.parametrize("missing", ["logs/6_report.json", "logs/5_2_route.json", "reports/" + bench.CORNER_REPORT,
+                                     "results/6_final.v",
                                      "results/6_final.sdc"])
 def test_finished_run_missing_a_file_fails(tmp_path, missing):
     places = finished_run(tmp_path)

@@ -227,6 +227,24 @@ def flow_cpu_seconds(logs):
     return sum(step_cpu_seconds(path.read_text(errors="replace"), path.name) for path in paths)
 
 
+# Threshold flavours
+CELL_INSTANCE = re.compile(r"^\s*([A-Za-z0-9]+)_ASAP7_75t_(R|L|SL)\s+\S+\s*\(", re.MULTILINE)
+NO_TIMING_CELLS = ("TAPCELL", "TIEHI", "TIELO", "FILLER", "DECAP")
+FLAVOURS = {"R": "rvt", "L": "lvt", "SL": "slvt"}
+
+
+def threshold_shares(netlist):
+    """Percent of the final netlist's logic cells in each threshold flavour, taps, ties and fill left out."""
+    counts = dict.fromkeys(FLAVOURS.values(), 0)
+    for cell, flavour in CELL_INSTANCE.findall(netlist):
+        if not cell.startswith(NO_TIMING_CELLS):
+            counts[FLAVOURS[flavour]] += 1
+    total = sum(counts.values())
+    if total == 0:
+        raise FlowBenchError("the final netlist has no ASAP7 logic cell")
+    return {flavour: 100.0 * number_ / total for flavour, number_ in counts.items()}
+
+
 # Figures
 def figures(places):
     """The bench's figures from the folders of a finished run."""
@@ -252,6 +270,12 @@ def figures(places):
     values["derate_pct"] = derate_pct(sdc.read_text(errors="replace"))
     values["cells"] = count(final, "finish__design__instance__count__stdcell")
     values["core_area_um2"] = number(final, "finish__design__core__area")
+    netlist = results / "6_final.v"
+    if not netlist.is_file():
+        raise FlowBenchError("no final netlist %s" % netlist)
+    shares = threshold_shares(netlist.read_text(errors="replace"))
+    values["lvt_pct"] = shares["lvt"]
+    values["slvt_pct"] = shares["slvt"]
     values["cpu_minutes"] = flow_cpu_seconds(logs) / 60.0
     return values
 
