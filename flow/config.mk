@@ -21,9 +21,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 1280
 # 3.8 ns long at the slow corner; without it the adders are mapped for speed with the rest
 export ADDER_MAP_FILE =
 
-# Super-low threshold cells throughout: the FFE update path from the back channel to code_null
-# is about 38 gates deep and missed 1280 ps at the slow corner with the regular ones
-export ASAP7_USE_VT = SLVT
+# Regular threshold cells, with low threshold ones where synthesis and the timing repair need them.
+# The first flavour named is the one that taps, ties and fill take.
+export ASAP7_USE_VT = RVT LVT
 
 # Synthesis at the slow corner, timing and repair at slow and fast
 export CORNER = WC
