@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the blocks were designed, and twice more as it changed, each time by reviewers who had only the specification and the plan. Every review worked concrete cases by hand and simulated nothing. Every fault below was accepted and fixed in the plan without easing a limit. The last column names the test or run that covers the fault. Where that test belongs to a part that is not built yet, the fault stays in ``signoff/pending`` under its own key until the test exists.
+The plan was reviewed before the blocks were designed, and twice more as it changed, each time by reviewers who had only the specification and the plan. Those three reviews worked concrete cases by hand and simulated nothing. The built slice was then reviewed once more, with small runs of the reviewers' own, beside the PAM4 plan. Every fault below was accepted and fixed in the plan without easing a limit. The last column names the test or run that covers the fault. Where that test belongs to a part that is not built yet, the fault stays in ``signoff/pending`` under its own key until the test exists.
 
 First review
 ------------
@@ -94,3 +94,78 @@ R21    medium    A frozen payload behind a live sequence number walks the taps  
                  to their clamps and passes the training exit with a closed     up by 4 units for D + 2 blocks and needs r₁ to move by at       block, sequence number counting) ends in FAIL with bc_stuck, with
                  eye                                                            least half of 4·p₀, else FAIL with bc_stuck                     the status register showing the failed post step
 =====  ========  =============================================================  ==============================================================  ==================================================================
+
+Review of the built lane and of the PAM4 plan
+---------------------------------------------
+
+The NRZ slice was reviewed again as built, by reviewers who read the netlists, the measurement code and the RTL and ran small decks and cocotb cases of their own, and once more with the PAM4 mode in the plan. Their faults are below. The ones whose covering part is not built yet stay in ``signoff/pending`` under their own keys (``review-r22`` and so on), with the part that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R22
+     - high
+     - The channel's ladder has 408.7 Ω shunts to ground, so in the lane the driver's common mode sits 80 to 90 mV under the driver bench's and 3.5 mA leaks through the loads
+     - No DC path to ground in the channel, the DC loss in the series resistance
+     - Open: the channel bench's DC current into ground and the lane's common mode beside the driver bench's
+   * - R23
+     - high
+     - The tail replica ignores the real source node, so at ss with low R and C the DAC gives 90 % of its current
+     - The replica follows the tap pairs' source node, and the stack keeps its headroom
+     - Open: rows on the tail headroom and the DAC current at every corner and the crossing
+   * - R24
+     - high
+     - The mux tails sit in deep triode at ss with low R and C, where the replica loop's gain collapses
+     - Headroom for the mux stack
+     - Open: a row on the mux tail's margin at every corner and the crossing
+   * - R25
+     - medium
+     - Supply ripple above 200 MHz reaches the differential output at −9 dB through the tail gates
+     - Each tail gate node held locally
+     - Open: a row on supply rejection at 100 MHz and 1 GHz
+   * - R26
+     - high
+     - The link model superposes pulses taken at 79 and 111 units instead of 128
+     - Each tap's pulse at the 128-unit total, as the difference of two runs
+     - Open: the model bench's superposition error and the lane's model gap in mV
+   * - R27
+     - medium
+     - The eye is sampled at a phase found with the sent bits, and its width is taken at zero height
+     - The phase from the waveform alone, the width at ±15 mV of sensitivity
+     - Open: known-answer tests of the blind phase and both widths
+   * - R28
+     - medium
+     - The energy counts the channel's leak and leaves out blocks on the bench supply
+     - Every block on the IP supply, no leak, the logic's power stated beside it
+     - Open: a lane deck with no product block on the bench supply
+   * - R29
+     - medium
+     - A back-channel repeat that arrives after a newer message is applied a second time
+     - A message is new only when its sequence number is 1 to 11 ahead of the last one taken, modulo 16
+     - Logic bench case ``repeat_old``: repeats one and four messages old after a newer one leave UPDATE_COUNT and the codes unchanged
+   * - R30
+     - high
+     - The PAM4 margin assumed that the model's error shrinks with the eye, while the NRZ transistor eye sat 7 to 12 mV under the model's
+     - The PAM4 budget counts the model's gap in mV, measured after R26 on the channel of R22
+     - Open: the lane bench's model gap in mV at every corner
+   * - R31
+     - medium
+     - The PAM4 CPU budget did not add up, and ff at 2 ps broke the step rule
+     - NRZ and PAM4 transients side by side, ff at 2 ps only where its eye moves by under 1 mV and 0.01 UI
+     - Open: one recorded ff run at each step
+   * - R32
+     - medium
+     - With a window of 7, losing 7 to 10 messages in a row made the next look old, and the watchdog failed the link
+     - The window of 1 to 11 ahead bridges up to 10 lost messages
+     - Logic bench cases ``lost_messages`` (7 and then 10 lost in a row, back to DATA with bc_stuck clear) and ``lost_eleven`` (FAIL with bc_stuck)
+   * - R33
+     - medium
+     - The PRBS made 32 bits a cycle, half of a PAM4 word
+     - The PRBS and its checker advance 64 bits a cycle in PAM4
+     - Logic bench cases ``pam4_prbs_word`` and ``pam4_gray_decode``, and the row ``logic_pam4_word_errors``
