@@ -1,6 +1,7 @@
 """Entry point of the command benches: python3 -m tunvik.bench NAME."""
 
 import importlib
+import resource
 import sys
 
 from tunvik.spice import SimulationError
@@ -33,7 +34,18 @@ def main(argv):
     except SimulationError as error:
         print("bench %s failed: %s" % (argv[1], error), file=sys.stderr)
         return 1
+    finally:
+        print("bench %s: %.1f CPU s" % (argv[1], cpu_seconds()), flush=True)
     return 0
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 if __name__ == "__main__":
