@@ -1,10 +1,12 @@
 // Delayed-LMS loop of the three FFE taps, driven by the far end's correlations.
-// Each new back-channel message adds its shifted correlations to signed
-// accumulators with 12 fraction bits, and the codes are their rounded
-// magnitudes, clamped post first, then pre, then main, with the accumulators
-// saturated to match and scaled by 1 -+ 1/64 every 32 updates while null is
-// outside 2 to 10. In training we also watch the back channel, judge
-// convergence, and step post up by 4 units as a liveness check before DATA.
+// A new back-channel message is registered as it is taken, and one shared adder
+// then adds its shifted correlations to the signed accumulators (12 fraction
+// bits) one tap a cycle, post, pre, main. The codes take the rounded and clamped
+// magnitudes in the next cycle, all four at one edge, the accumulators are then
+// saturated to the clamped range one tap a cycle, and every 32nd update the same
+// adder scales them by 1 -+ 1/64 while null is outside 2 to 10. In training we
+// also watch the back channel, judge convergence on the codes after each update,
+// and step post up by 4 units as a liveness check before DATA.
 
 module ffe_loop (
     input  logic               clk,
@@ -91,20 +93,6 @@ module ffe_loop (
         return saturate_units(-whole);
     endfunction
 
-    // Saturation to whole-unit bounds, compared on the integer part
-    function automatic logic signed [23:0] limit(input logic signed [23:0] value,
-                                                 input logic signed [11:0] low,
-                                                 input logic signed [11:0] high);
-        logic signed [11:0] whole;
-        whole = value[23:12];
-        if (whole < low)
-            return {low, 12'd0};
-        else if (whole > high || (whole == high && value[11:0] != 12'd0))
-            return {high, 12'd0};
-        else
-            return value;
-    endfunction
-
     // Correlation to accumulator step, (r <<< 4) >>> s
     function automatic logic signed [23:0] step_of(input logic signed [15:0] correlation,
                                                    input logic [3:0] shift);
@@ -115,6 +103,16 @@ module ffe_loop (
         return {{4{shifted[19]}}, shifted};
     endfunction
 
+    // |r| <= threshold as -threshold <= r <= threshold
+    function automatic logic within_threshold(input logic signed [15:0] correlation,
+                                              input logic [15:0] threshold);
+        logic signed [16:0] wide;
+        logic signed [16:0] high;
+        wide = {correlation[15], correlation};
+        high = $signed({1'b0, threshold});
+        return wide >= -high && wide <= high;
+    endfunction
+
     logic signed [23:0] acc_pre;
     logic signed [23:0] acc_main;
     logic signed [23:0] acc_post;
@@ -123,25 +121,51 @@ module ffe_loop (
     assign acc_main_high = acc_main[23:8];
     assign acc_post_high = acc_post[23:8];
 
-    // Update sequence
+    // Update sequence, one tap a cycle in the order post, pre, main
     typedef enum logic [1:0] {
         PHASE_IDLE,
-        PHASE_WAIT,
-        PHASE_SATURATE,
-        PHASE_SCALE
+        PHASE_ADD,
+        PHASE_COMMIT,
+        PHASE_SATURATE
     } phase_t;
 
+    localparam logic [1:0] TAP_POST = 2'd0;
+    localparam logic [1:0] TAP_PRE  = 2'd1;
+    localparam logic [1:0] TAP_MAIN = 2'd2;
+
     phase_t     phase;
-    logic       scale_due;
+    logic [1:0] tap;
+    logic       scaling;
+    logic       scale_down;
+    logic       scale_pending;
     logic [4:0] scale_count;
     logic       override_held;
     logic       step_on;
+
+    // Message fields, taken with the message
+    logic signed [15:0] field_pre;
+    logic signed [15:0] field_main;
+    logic signed [15:0] field_post;
+    logic [15:0]        field_error;
+    logic [7:0]         field_level;
+    logic [2:0]         field_within;
 
     // Raw codes
     logic [7:0] raw_pre;
     logic [7:0] raw_main;
     logic [8:0] raw_post;
 
+    always @(*) begin
+        if (override_held) begin
+            raw_pre  = {3'd0, manual_pre};
+            raw_main = manual_main;
+            raw_post = {3'd0, manual_post};
+        end else begin
+            raw_pre  = negative_units(acc_pre);
+            raw_main = positive_units(acc_main[23:11]);
+            raw_post = {1'b0, negative_units(acc_post)} + (step_on ? 9'd4 : 9'd0);
+        end
+    end
 
     // Clamps, post then pre then main
     logic [5:0] clamp_post;
@@ -171,47 +195,86 @@ module ffe_loop (
     end
 
     // Accumulator ranges from the registered codes
-    logic [5:0]         held_pre_limit;
-    logic [7:0]         held_main_limit;
-    logic signed [11:0] pre_floor;
-    logic signed [11:0] main_ceiling;
+    logic [5:0] held_pre_limit;
+    logic [7:0] held_main_limit;
 
     always @(*) begin
         held_pre_limit = 6'd48 - code_post;
         if (held_pre_limit > 6'd16)
             held_pre_limit = 6'd16;
         held_main_limit = 8'd128 - {3'd0, code_pre} - {2'd0, code_post};
-        pre_floor    = -$signed({6'd0, held_pre_limit});
-        main_ceiling = $signed({4'd0, held_main_limit});
+    end
+
+    // Shared adder and saturation
+    logic signed [23:0] tap_acc;
+    logic signed [15:0] tap_field;
+    logic signed [11:0] tap_low;
+    logic signed [11:0] tap_high;
+    logic signed [23:0] addend;
+    logic signed [23:0] sum;
+    logic signed [11:0] whole;
+    logic signed [23:0] saturated;
+
+    always @(*) begin
+        case (tap)
+            TAP_POST: begin
+                tap_acc   = acc_post;
+                tap_field = field_post;
+                tap_low   = -12'sd48;
+                tap_high  = 12'sd0;
+            end
+            TAP_PRE: begin
+                tap_acc   = acc_pre;
+                tap_field = field_pre;
+                tap_low   = -$signed({6'd0, held_pre_limit});
+                tap_high  = 12'sd0;
+            end
+            default: begin
+                tap_acc   = acc_main;
+                tap_field = field_main;
+                tap_low   = 12'sd80;
+                tap_high  = $signed({4'd0, held_main_limit});
+            end
+        endcase
+
+        // The scale step subtracts by the inverted addend and a carry in
+        if (!scaling)
+            addend = step_of(tap_field, step_shift);
+        else if (scale_down)
+            addend = ~(tap_acc >>> 6);
+        else
+            addend = tap_acc >>> 6;
+        sum = tap_acc + addend + {23'd0, scaling && scale_down};
+
+        // Saturation to whole-unit bounds, compared on the integer part
+        whole = tap_acc[23:12];
+        if (whole < tap_low)
+            saturated = {tap_low, 12'd0};
+        else if (whole > tap_high || (whole == tap_high && tap_acc[11:0] != 12'd0))
+            saturated = {tap_high, 12'd0};
+        else
+            saturated = tap_acc;
     end
 
     // Message judgement
-    logic               message_new;
-    logic               apply;
-    logic               judged_good;
-    logic               qualifies;
-    logic [7:0]         run_next;
-    logic [15:0]        updates_next;
-
-    // |r| <= threshold as -threshold <= r <= threshold
-    logic signed [16:0] threshold_high;
-    logic signed [16:0] threshold_low;
-
-    assign threshold_high = $signed({1'b0, r_threshold});
-    assign threshold_low  = -threshold_high;
-
-    function automatic logic within_threshold(input logic signed [15:0] correlation,
-                                              input logic signed [16:0] low,
-                                              input logic signed [16:0] high);
-        logic signed [16:0] wide;
-        wide = {correlation[15], correlation};
-        return wide >= low && wide <= high;
-    endfunction
-
-    logic pre_settled;
-    logic main_settled;
-    logic post_settled;
+    logic       ahead;
+    logic       message_new;
+    logic       apply;
+    logic       judge;
+    logic       pre_settled;
+    logic       main_settled;
+    logic       post_settled;
+    logic       judged_good;
+    logic       qualifies;
+    logic [7:0] run_next;
+    logic [15:0] updates_next;
     logic [15:0] level_fraction;
+    logic [3:0] sequence_step;
+
+    // Watchdog and finish
+    logic [7:0] blocks_waiting;
+    logic [3:0] missing_count;
+    logic       finished;
 
     // Liveness check
     typedef enum logic [2:0] {
@@ -238,118 +301,49 @@ module ffe_loop (
     assign live_product    = {product_high, product_low};
     assign live_ok         = live_product >= $signed({9'd0, level_after, 9'd0});
 
-    // Watchdog and finish
-    logic [7:0] blocks_waiting;
-    logic [3:0] missing_count;
-    logic       finished;
-
     always @(*) begin
-        message_new = bc_valid && phase == PHASE_IDLE && !train_start
-                      && ((train && !finished) || track)
-                      && (!have_sequence || bc_sequence != last_sequence);
-        apply       = message_new && !override_held && (track || live == LIVE_OFF);
+        // A repeat or a number from before a gap of more than 10 lost messages is not new
+        sequence_step = bc_sequence - last_sequence;
+        ahead         = sequence_step != 4'd0 && sequence_step <= 4'd11;
+        message_new   = bc_valid && phase == PHASE_IDLE && !train_start
+                        && ((train && !finished) || track)
+                        && (!have_sequence || ahead);
+        apply         = message_new && !override_held && (track || live == LIVE_OFF);
 
-        pre_settled  = within_threshold(bc_r_pre, threshold_low, threshold_high)
-                       || (code_pre == 5'd0 && bc_r_pre > 0)
-                       || ({1'b0, code_pre} == held_pre_limit && bc_r_pre < 0);
-        post_settled = within_threshold(bc_r_post, threshold_low, threshold_high)
-                       || (code_post == 6'd0 && bc_r_post > 0)
-                       || (code_post == 6'd48 && bc_r_post < 0);
-        main_settled = within_threshold(bc_r_main, threshold_low, threshold_high)
-                       || (code_main == 8'd80 && bc_r_main < 0)
-                       || (code_main == held_main_limit && bc_r_main > 0);
+        // The judgement sees the codes that this update left, before any scale step
+        judge = phase == PHASE_SATURATE && tap == TAP_POST && !scaling;
 
-        level_fraction = {bc_level, 8'd0} >> level_fraction_shift;
+        pre_settled  = field_within[TAP_PRE]
+                       || (code_pre == 5'd0 && field_pre > 0)
+                       || ({1'b0, code_pre} == held_pre_limit && field_pre < 0);
+        post_settled = field_within[TAP_POST]
+                       || (code_post == 6'd0 && field_post > 0)
+                       || (code_post == 6'd48 && field_post < 0);
+        main_settled = field_within[TAP_MAIN]
+                       || (code_main == 8'd80 && field_main < 0)
+                       || (code_main == held_main_limit && field_main > 0);
+
+        level_fraction = {field_level, 8'd0} >> level_fraction_shift;
         // The scale loop must be idle too, so null sits in its band
         judged_good    = pre_settled && main_settled && post_settled
                          && code_null >= 6'd2 && code_null <= 6'd10
-                         && bc_mean_error <= error_threshold
-                         && bc_level >= level_floor
-                         && bc_mean_error < level_fraction;
+                         && field_error <= error_threshold
+                         && field_level >= level_floor
+                         && field_error < level_fraction;
 
         updates_next = (update_count == 16'hffff) ? update_count : update_count + 16'd1;
         qualifies    = judged_good && updates_next >= {8'd0, min_updates};
         run_next     = (converge_run == 8'hff) ? converge_run : converge_run + 8'd1;
     end
 
-    // One adder a tap for the update and the scale step
-    logic               shrink;
-    logic               grow;
-    logic signed [23:0] pre_addend;
-    logic signed [23:0] main_addend;
-    logic signed [23:0] post_addend;
-    logic signed [23:0] pre_sum;
-    logic signed [23:0] main_sum;
-    logic signed [23:0] post_sum;
-
-    function automatic logic signed [23:0] scale_addend(input logic signed [23:0] value,
-                                                        input logic down, input logic up);
-        if (down)
-            return ~(value >>> 6);
-        else if (up)
-            return value >>> 6;
-        else
-            return 24'sd0;
-    endfunction
-
-    always @(*) begin
-        shrink = phase == PHASE_SCALE && code_null < 6'd2;
-        grow   = phase == PHASE_SCALE && code_null > 6'd10;
-        if (phase == PHASE_SCALE) begin
-            pre_addend  = scale_addend(acc_pre, shrink, grow);
-            main_addend = scale_addend(acc_main, shrink, grow);
-            post_addend = scale_addend(acc_post, shrink, grow);
-        end else begin
-            pre_addend  = step_of(bc_r_pre, step_shift);
-            main_addend = step_of(bc_r_main, step_shift);
-            post_addend = step_of(bc_r_post, step_shift);
-        end
-
-        // Subtraction by the inverted addend and a carry in
-        pre_sum  = acc_pre + pre_addend + {23'd0, shrink};
-        main_sum = acc_main + main_addend + {23'd0, shrink};
-        post_sum = acc_post + post_addend + {23'd0, shrink};
-    end
-
-    // The codes take the new sums at the same edge as the accumulators, so an
-    // update reaches the DAC one word after its message. The onset rows assume
-    // exactly this timing, and the logic bench measures it.
-    logic signed [23:0] next_pre;
-    logic [12:0]        next_main_high;
-    logic signed [23:0] next_post;
-
-    // Icarus 13 objects to part-selects inside always_comb, so this module's
-    // combinational blocks are written always @(*)
-    always @(*) begin
-        if ((phase == PHASE_IDLE && apply) || phase == PHASE_SCALE) begin
-            next_pre       = pre_sum;
-            next_main_high = main_sum[23:11];
-            next_post      = post_sum;
-        end else begin
-            next_pre       = acc_pre;
-            next_main_high = acc_main[23:11];
-            next_post      = acc_post;
-        end
-
-        if (override_held) begin
-            raw_pre  = {3'd0, manual_pre};
-            raw_main = manual_main;
-            raw_post = {3'd0, manual_post};
-        end else begin
-            raw_pre  = negative_units(next_pre);
-            raw_main = positive_units(next_main_high);
-            raw_post = {1'b0, negative_units(next_post)} + (step_on ? 9'd4 : 9'd0);
-        end
-    end
-
-    // Codes follow the accumulators, the step or the manual set
+    // Codes, held while the taps are part way through an update
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             code_pre  <= 5'd0;
             code_main <= 8'd120;
             code_post <= 6'd0;
             code_null <= 6'd8;
-        end else begin
+        end else if (phase != PHASE_ADD) begin
             code_pre  <= clamp_pre;
             code_main <= clamp_main;
             code_post <= clamp_post;
@@ -357,59 +351,97 @@ module ffe_loop (
         end
     end
 
-    // Accumulators
+    // Fields
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            field_pre    <= '0;
+            field_main   <= '0;
+            field_post   <= '0;
+            field_error  <= '0;
+            field_level  <= '0;
+            field_within <= '0;
+        end else begin
+            if (apply) begin
+                field_pre   <= bc_r_pre;
+                field_main  <= bc_r_main;
+                field_post  <= bc_r_post;
+                field_error <= bc_mean_error;
+                field_level <= bc_level;
+            end
+            if (phase == PHASE_ADD && !scaling)
+                field_within[tap] <= within_threshold(tap_field, r_threshold);
+        end
+    end
+
+    // Accumulators and the update sequence
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             acc_pre       <= '0;
             acc_main      <= MAIN_RESET;
             acc_post      <= '0;
             phase         <= PHASE_IDLE;
-            scale_due     <= 1'b0;
+            tap           <= TAP_POST;
+            scaling       <= 1'b0;
+            scale_down    <= 1'b0;
+            scale_pending <= 1'b0;
             override_held <= 1'b0;
         end else if (preload) begin
             acc_pre       <= -$signed({7'd0, start_pre, 4'd0});
             acc_main      <= $signed({4'd0, start_main, 4'd0});
             acc_post      <= -$signed({6'd0, start_post, 4'd0});
             phase         <= PHASE_IDLE;
-            scale_due     <= 1'b0;
+            tap           <= TAP_POST;
+            scaling       <= 1'b0;
+            scale_down    <= 1'b0;
+            scale_pending <= 1'b0;
             override_held <= override;
         end else begin
             if (phase == PHASE_IDLE)
                 override_held <= override;
 
-            case (phase)
-                PHASE_IDLE: begin
-                    if (apply) begin
-                        acc_pre   <= pre_sum;
-                        acc_main  <= main_sum;
-                        acc_post  <= post_sum;
-                        scale_due <= scale_count == 5'd31;
-                        phase     <= PHASE_WAIT;
-                    end
-                end
+            if (phase == PHASE_ADD || phase == PHASE_SATURATE) begin
+                case (tap)
+                    TAP_POST: acc_post <= phase == PHASE_ADD ? sum : saturated;
+                    TAP_PRE:  acc_pre  <= phase == PHASE_ADD ? sum : saturated;
+                    default:  acc_main <= phase == PHASE_ADD ? sum : saturated;
+                endcase
+            end
 
-                // Saturation waits for the codes
-                PHASE_WAIT:
+            // Scale loop on null outside 2 to 10, every 32nd update
+            if (judge) begin
+                scale_pending <= scale_count == 5'd31 && (code_null < 6'd2 || code_null > 6'd10);
+                scale_down    <= code_null < 6'd2;
+            end
+
+            case (phase)
+                PHASE_IDLE:
+                    if (apply)
+                        phase <= PHASE_ADD;
+
+                PHASE_ADD:
+                    if (tap == TAP_MAIN) begin
+                        tap   <= TAP_POST;
+                        phase <= PHASE_COMMIT;
+                    end else begin
+                        tap <= tap + 2'd1;
+                    end
+
+                PHASE_COMMIT:
                     phase <= PHASE_SATURATE;
 
-                PHASE_SATURATE: begin
-                    acc_post <= limit(acc_post, -12'sd48, 12'sd0);
-                    acc_pre  <= limit(acc_pre, pre_floor, 12'sd0);
-                    acc_main <= limit(acc_main, 12'sd80, main_ceiling);
-                    if (scale_due)
-                        phase <= PHASE_SCALE;
-                    else
-                        phase <= PHASE_IDLE;
-                end
-
-                // Scale loop on null outside 2 to 10
-                PHASE_SCALE: begin
-                    acc_pre  <= pre_sum;
-                    acc_main <= main_sum;
-                    acc_post <= post_sum;
-                    scale_due <= 1'b0;
-                    phase     <= PHASE_WAIT;
-                end
+                default:
+                    if (tap == TAP_MAIN) begin
+                        tap <= TAP_POST;
+                        if (scale_pending && !scaling) begin
+                            scaling <= 1'b1;
+                            phase   <= PHASE_ADD;
+                        end else begin
+                            scaling <= 1'b0;
+                            phase   <= PHASE_IDLE;
+                        end
+                    end else begin
+                        tap <= tap + 2'd1;
+                    end
             endcase
         end
     end
@@ -465,7 +497,7 @@ module ffe_loop (
                 have_sequence <= 1'b1;
             end
 
-            if (apply) begin
+            if (judge) begin
                 update_count <= updates_next;
                 scale_count  <= scale_count + 5'd1;
                 if (train)
@@ -503,11 +535,11 @@ module ffe_loop (
             if (train && !finished) begin
                 case (live)
                     LIVE_OFF:
-                        if (apply && qualifies && run_next >= converge_blocks) begin
+                        if (judge && qualifies && run_next >= converge_blocks) begin
                             live          <= LIVE_PENDING;
-                            r_post_before <= bc_r_post;
-                            r_post_after  <= bc_r_post;
-                            level_after   <= bc_level;
+                            r_post_before <= field_post;
+                            r_post_after  <= field_post;
+                            level_after   <= field_level;
                         end
 
                     // Step once the last update has settled
