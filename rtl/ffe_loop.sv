@@ -69,57 +69,61 @@ module ffe_loop (
     output logic signed [15:0] r_post_after
 );
 
-    localparam logic signed [23:0] MAIN_RESET = 24'sd491520;
+    // Every accumulator lies within +-2^21 before its saturation: a start value
+    // under 2^20 plus one step under 2^19, or a saturated value within 128 units
+    // plus a step or a scale step. 22 bits therefore hold the same values as the
+    // 24 of the arithmetic's definition.
+    localparam int WIDTH = 22;
+    localparam logic signed [WIDTH-1:0] MAIN_RESET = 22'sd491520;
 
     // Whole units clipped to 0 to 255
-    function automatic logic [7:0] saturate_units(input logic signed [12:0] whole);
+    function automatic logic [7:0] saturate_units(input logic signed [10:0] whole);
         if (whole < 0)
             return 8'd0;
-        else if (whole > 13'sd255)
+        else if (whole > 11'sd255)
             return 8'd255;
         else
             return whole[7:0];
     endfunction
 
     // round(x), halves up
-    function automatic logic [7:0] positive_units(input logic [12:0] upper);
-        return saturate_units({upper[12], upper[12:1]} + {12'd0, upper[0]});
+    function automatic logic [7:0] positive_units(input logic [10:0] upper);
+        return saturate_units({upper[10], upper[10:1]} + {10'd0, upper[0]});
     endfunction
 
-    // round(-x), halves up, as -(floor((x + 2047) / 4096))
-    function automatic logic [7:0] negative_units(input logic signed [23:0] value);
-        logic signed [12:0] whole;
-        whole = {value[23], value[23:12]} + {12'd0, value[11:0] >= 12'd2049};
-        return saturate_units(-whole);
+    // round(-x), halves up, as -(floor((x + 2047) / 4096)), with -(w + c) taken as ~w + 1 - c
+    function automatic logic [7:0] negative_units(input logic signed [WIDTH-1:0] value);
+        logic signed [10:0] whole;
+        whole = ~{value[WIDTH-1], value[WIDTH-1:12]} + {10'd0, value[11:0] < 12'd2049};
+        return saturate_units(whole);
     endfunction
 
     // Correlation to accumulator step, (r <<< 4) >>> s
-    function automatic logic signed [23:0] step_of(input logic signed [15:0] correlation,
-                                                   input logic [3:0] shift);
+    function automatic logic signed [WIDTH-1:0] step_of(input logic signed [15:0] correlation,
+                                                        input logic [3:0] shift);
         logic signed [19:0] scaled;
         logic signed [19:0] shifted;
         scaled  = {correlation, 4'd0};
         shifted = scaled >>> shift;
-        return {{4{shifted[19]}}, shifted};
+        return {{(WIDTH - 20){shifted[19]}}, shifted};
     endfunction
 
-    // |r| <= threshold as -threshold <= r <= threshold
+    // |r| <= threshold, with a negative r's magnitude less one as ~r and the
+    // sign appended so that it must then lie strictly under the threshold
     function automatic logic within_threshold(input logic signed [15:0] correlation,
                                               input logic [15:0] threshold);
-        logic signed [16:0] wide;
-        logic signed [16:0] high;
-        wide = {correlation[15], correlation};
-        high = $signed({1'b0, threshold});
-        return wide >= -high && wide <= high;
+        logic [14:0] magnitude;
+        magnitude = correlation[14:0] ^ {15{correlation[15]}};
+        return {1'b0, magnitude, correlation[15]} <= {threshold, 1'b0};
     endfunction
 
-    logic signed [23:0] acc_pre;
-    logic signed [23:0] acc_main;
-    logic signed [23:0] acc_post;
+    logic signed [WIDTH-1:0] acc_pre;
+    logic signed [WIDTH-1:0] acc_main;
+    logic signed [WIDTH-1:0] acc_post;
 
-    assign acc_pre_high  = acc_pre[23:8];
-    assign acc_main_high = acc_main[23:8];
-    assign acc_post_high = acc_post[23:8];
+    assign acc_pre_high  = 16'(acc_pre[WIDTH-1:8]);
+    assign acc_main_high = 16'(acc_main[WIDTH-1:8]);
+    assign acc_post_high = 16'(acc_post[WIDTH-1:8]);
 
     // Update sequence, one tap a cycle in the order post, pre, main
     typedef enum logic [1:0] {
@@ -162,7 +166,7 @@ module ffe_loop (
             raw_post = {3'd0, manual_post};
         end else begin
             raw_pre  = negative_units(acc_pre);
-            raw_main = positive_units(acc_main[23:11]);
+            raw_main = positive_units(acc_main[WIDTH-1:11]);
             raw_post = {1'b0, negative_units(acc_post)} + (step_on ? 9'd4 : 9'd0);
         end
     end
@@ -205,49 +209,84 @@ module ffe_loop (
         held_main_limit = 8'd128 - {3'd0, code_pre} - {2'd0, code_post};
     end
 
+    // Liveness check
+    typedef enum logic [2:0] {
+        LIVE_OFF,
+        LIVE_PENDING,
+        LIVE_STEP,
+        LIVE_MULTIPLY,
+        LIVE_DONE
+    } live_t;
+
+    live_t              live;
+    logic [9:0]         live_timer;
+    logic               multiply;
+    logic signed [17:0] product_high;
+    logic [7:0]         product_low;
+    logic               live_ok;
+
+    // (r_after - r_before) times main by shift and add through the shared adder,
+    // low bits first, r_after added and r_before subtracted in two cycles a bit
+    assign multiply = live == LIVE_MULTIPLY && live_timer != 10'd0;
+
+    // The product is {product_high, product_low}, and the bound's low 9 bits are
+    // zero, so the product's upper 17 bits decide
+    assign live_ok = product_high[17:1] >= $signed({9'd0, field_level});
+
     // Shared adder and saturation
-    logic signed [23:0] tap_acc;
-    logic signed [15:0] tap_field;
-    logic signed [11:0] tap_low;
-    logic signed [11:0] tap_high;
-    logic signed [23:0] addend;
-    logic signed [23:0] sum;
-    logic signed [11:0] whole;
-    logic signed [23:0] saturated;
+    logic signed [WIDTH-1:0] tap_acc;
+    logic signed [15:0]      tap_field;
+    logic signed [9:0]       tap_low;
+    logic signed [9:0]       tap_high;
+    logic signed [WIDTH-1:0] addend;
+    logic                    carry;
+    logic signed [WIDTH-1:0] sum;
+    logic signed [9:0]       whole;
+    logic signed [WIDTH-1:0] saturated;
 
     always @(*) begin
         case (tap)
             TAP_POST: begin
                 tap_acc   = acc_post;
                 tap_field = field_post;
-                tap_low   = -12'sd48;
-                tap_high  = 12'sd0;
+                tap_low   = -10'sd48;
+                tap_high  = 10'sd0;
             end
             TAP_PRE: begin
                 tap_acc   = acc_pre;
                 tap_field = field_pre;
-                tap_low   = -$signed({6'd0, held_pre_limit});
-                tap_high  = 12'sd0;
+                tap_low   = -$signed({4'd0, held_pre_limit});
+                tap_high  = 10'sd0;
             end
             default: begin
                 tap_acc   = acc_main;
                 tap_field = field_main;
-                tap_low   = 12'sd80;
-                tap_high  = $signed({4'd0, held_main_limit});
+                tap_low   = 10'sd80;
+                tap_high  = $signed({2'd0, held_main_limit});
             end
         endcase
 
-        // The scale step subtracts by the inverted addend and a carry in
-        if (!scaling)
+        // Subtraction by the inverted addend and a carry in
+        if (multiply) begin
+            tap_acc = WIDTH'(product_high);
+            if (!product_low[0])
+                addend = '0;
+            else if (live_timer[0])
+                addend = ~WIDTH'(r_post_before);
+            else
+                addend = WIDTH'(r_post_after);
+        end else if (!scaling) begin
             addend = step_of(tap_field, step_shift);
-        else if (scale_down)
+        end else if (scale_down) begin
             addend = ~(tap_acc >>> 6);
-        else
+        end else begin
             addend = tap_acc >>> 6;
-        sum = tap_acc + addend + {23'd0, scaling && scale_down};
+        end
+        carry = multiply ? product_low[0] && live_timer[0] : scaling && scale_down;
+        sum   = tap_acc + addend + WIDTH'(carry);
 
         // Saturation to whole-unit bounds, compared on the integer part
-        whole = tap_acc[23:12];
+        whole = tap_acc[WIDTH-1:12];
         if (whole < tap_low)
             saturated = {tap_low, 12'd0};
         else if (whole > tap_high || (whole == tap_high && tap_acc[11:0] != 12'd0))
@@ -275,31 +314,6 @@ module ffe_loop (
     logic [7:0] blocks_waiting;
     logic [3:0] missing_count;
     logic       finished;
-
-    // Liveness check
-    typedef enum logic [2:0] {
-        LIVE_OFF,
-        LIVE_PENDING,
-        LIVE_STEP,
-        LIVE_MULTIPLY,
-        LIVE_DONE
-    } live_t;
-
-    live_t              live;
-    logic [9:0]         live_timer;
-    logic [7:0]         level_after;
-    logic signed [16:0] live_difference;
-    logic signed [17:0] live_partial;
-    logic signed [17:0] product_high;
-    logic [7:0]         product_low;
-    logic signed [25:0] live_product;
-    logic               live_ok;
-
-    // Difference times main by shift and add, low bits first
-    assign live_difference = {r_post_after[15], r_post_after} - {r_post_before[15], r_post_before};
-    assign live_partial    = product_high + (product_low[0] ? {live_difference[16], live_difference} : 18'sd0);
-    assign live_product    = {product_high, product_low};
-    assign live_ok         = live_product >= $signed({9'd0, level_after, 9'd0});
 
     always @(*) begin
         // A repeat or a number from before a gap of more than 10 lost messages is not new
@@ -332,7 +346,9 @@ module ffe_loop (
                          && field_error < level_fraction;
 
         updates_next = (update_count == 16'hffff) ? update_count : update_count + 16'd1;
-        qualifies    = judged_good && updates_next >= {8'd0, min_updates};
+        // updates_next >= min_updates on its low byte once the count is under 256
+        qualifies    = judged_good
+                       && (update_count[15:8] != 8'd0 || {1'b0, update_count[7:0]} + 9'd1 >= {1'b0, min_updates});
         run_next     = (converge_run == 8'hff) ? converge_run : converge_run + 8'd1;
     end
 
@@ -361,6 +377,10 @@ module ffe_loop (
             field_level  <= '0;
             field_within <= '0;
         end else begin
+            // In the post step only the level is taken, for the check at its end
+            if (live == LIVE_STEP && message_new)
+                field_level <= bc_level;
+
             if (apply) begin
                 field_pre   <= bc_r_pre;
                 field_main  <= bc_r_main;
@@ -386,9 +406,9 @@ module ffe_loop (
             scale_pending <= 1'b0;
             override_held <= 1'b0;
         end else if (preload) begin
-            acc_pre       <= -$signed({7'd0, start_pre, 4'd0});
-            acc_main      <= $signed({4'd0, start_main, 4'd0});
-            acc_post      <= -$signed({6'd0, start_post, 4'd0});
+            acc_pre       <= -$signed({5'd0, start_pre, 4'd0});
+            acc_main      <= $signed({2'd0, start_main, 4'd0});
+            acc_post      <= -$signed({4'd0, start_post, 4'd0});
             phase         <= PHASE_IDLE;
             tap           <= TAP_POST;
             scaling       <= 1'b0;
@@ -465,7 +485,6 @@ module ffe_loop (
             product_high    <= '0;
             product_low     <= '0;
             step_on         <= 1'b0;
-            level_after     <= '0;
             r_post_before   <= '0;
             r_post_after    <= '0;
         end else if (train_start || preload) begin
@@ -485,7 +504,6 @@ module ffe_loop (
             product_high    <= '0;
             product_low     <= '0;
             step_on         <= 1'b0;
-            level_after     <= '0;
             r_post_before   <= '0;
             r_post_after    <= '0;
         end else begin
@@ -539,7 +557,6 @@ module ffe_loop (
                             live          <= LIVE_PENDING;
                             r_post_before <= field_post;
                             r_post_after  <= field_post;
-                            level_after   <= field_level;
                         end
 
                     // Step once the last update has settled
@@ -551,15 +568,13 @@ module ffe_loop (
                         end
 
                     LIVE_STEP: begin
-                        if (message_new) begin
+                        if (message_new)
                             r_post_after <= bc_r_post;
-                            level_after  <= bc_level;
-                        end
                         if (live_timer != 10'd0) begin
                             live_timer <= live_timer - 10'd1;
                         end else begin
                             live         <= LIVE_MULTIPLY;
-                            live_timer   <= 10'd8;
+                            live_timer   <= 10'd16;
                             product_high <= '0;
                             product_low  <= code_main;
                         end
@@ -567,8 +582,11 @@ module ffe_loop (
 
                     LIVE_MULTIPLY: begin
                         if (live_timer != 10'd0) begin
-                            live_timer                  <= live_timer - 10'd1;
-                            {product_high, product_low} <= {live_partial[17], live_partial, product_low[7:1]};
+                            live_timer <= live_timer - 10'd1;
+                            if (live_timer[0])
+                                {product_high, product_low} <= {sum[17], sum[17:0], product_low[7:1]};
+                            else
+                                product_high <= sum[17:0];
                         end else begin
                             live     <= LIVE_DONE;
                             finished <= 1'b1;
