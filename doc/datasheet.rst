@@ -73,7 +73,7 @@ ffe_timeout         out        1      FFE_TRAIN timed out
 bc_stuck            out        1      back channel stuck, or the liveness check failed
 ==================  =========  =====  ================================================================
 
-The back channel delivers one message for each far-end block of 1024 bits. A message is new when its sequence number differs from the last one taken. The logic page gives each field's format.
+The back channel delivers one message for each far-end block of 1024 bits. A message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16, so a late repeat is ignored and up to 10 lost messages in a row are bridged. The logic page gives each field's format.
 
 Registers
 ---------

@@ -16,9 +16,9 @@ Fault                      Slip                                           Row   
                            instead of 1:1.4
 ``post_msb_half``          bit 5 of the post DAC keeps bit 4's 448        deemphasis,          11.06, 10.24,           6.70, 6.24,             schematic, driver bench
                            fins, so post 48 steers 32 units               at least 8 dB        11.30 dB                7.00 dB
-``sequence_wrap``          ``ffe_loop`` takes a message as new when its   logic_failures,      0 of 12 cases           9 of 12 cases           RTL in Icarus, logic bench
+``sequence_wrap``          ``ffe_loop`` takes a message as new when its   logic_failures,      0 of 15 cases           11 of 15 cases          RTL in Icarus, logic bench
                            sequence number is greater than the last       at most 0
-                           one, not when it differs
+                           one, not when it is 1 to 11 ahead
 ``long_backchannel_fifo``  the link model's back channel holds each       onset_d4,            0.998, 0.998, 0.998     0.819, 0.819, 0.819     model, model bench
                            message one block longer than D                0.9 to 1.1
 ``iqtrim_msb_doubled``     ``iqtrim``'s bit-4 varactor fingers have 8     model_agreement,     1.117, 1.113, 1.105     1.276, 1.492, 1.271     model and schematic, lane bench
@@ -35,7 +35,7 @@ What each one shows
 
 ``post_msb_half`` shows that the de-emphasis row sees a wrong weight in a tap's DAC, which the swing row, taken with main alone, cannot see (its swing stayed at 0.383 Vppd at ss).
 
-``sequence_wrap`` shows that the logic bench catches a slip in the back channel's message check. Sixteen messages in, the sequence number wraps from 15 to 0 and no message counts as new any more. The bench's update check finds the codes behind the onset loop's arithmetic from update 17 on, every nominal run ends in FAIL with ``bc_stuck`` near block 30, the beyond-reach, open and flat channels end with ``bc_stuck`` instead of ``ffe_timeout``, and the three frozen back channels never get frozen. The beyond-reach and stuck flags both came out 0, so those two rows fail as well.
+``sequence_wrap`` shows that the logic bench catches a slip in the back channel's message check. Sixteen messages in, the sequence number wraps from 15 to 0 and no message counts as new any more. The bench's update check finds the codes behind the onset loop's arithmetic from update 17 on, every nominal run ends in FAIL with ``bc_stuck`` near block 30, the beyond-reach, open and flat channels end with ``bc_stuck`` instead of ``ffe_timeout``, and the three frozen back channels never get frozen. ``repeat_old`` and ``lost_messages`` end in FAIL with ``bc_stuck`` as well, while ``lost_eleven``, which ends there anyway, passes. The beyond-reach and stuck flags both came out 0, so those two rows fail as well. Both columns of this row come from ``signoff sim signoff/tunvik.toml logic`` on branch seq-update, on the project and on a copy with the patch applied.
 
 ``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.819 of the bound, against the review's 0.82. The same runs pull D = 0 to 0.498, 0.498 and 0.502 and D = 1 to 0.617, 0.617 and 0.612 (tt, ss, ff), while the RTL still trained through to DATA (90, 155 and 187 blocks). ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
 

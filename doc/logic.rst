@@ -115,7 +115,7 @@ bc_level          8      unsigned, error LSBs (2 mV)           the far end's tar
 bc_sequence       4      unsigned, wraps                       far end's block number, +1 every block it measures
 ================  =====  ====================================  ====================================================
 
-The error is e\ :sub:`k` = g·d\ :sub:`k` − y\ :sub:`k`, with d\ :sub:`k` = ±1 the decided bit and y\ :sub:`k` the far-end sample, quantised to 8 bits signed with a 2 mV step. The correlations are sums over the 1024 bits divided by 1024, truncated toward minus infinity to the Q7.8 grid and saturated to 16 bits. A message is new when its sequence number differs from the last one taken, and only a new message counts. The loop takes the fields in the strobe's cycle and needs up to 6 cycles for an update, so messages must be at least 8 cycles apart, and one a block is the intended rate.
+The error is e\ :sub:`k` = g·d\ :sub:`k` − y\ :sub:`k`, with d\ :sub:`k` = ±1 the decided bit and y\ :sub:`k` the far-end sample, quantised to 8 bits signed with a 2 mV step. The correlations are sums over the 1024 bits divided by 1024, truncated toward minus infinity to the Q7.8 grid and saturated to 16 bits. Only a new message counts, and a message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16. One a block is the intended rate, and messages must be at least 15 cycles apart, since the loop takes no message while an update is under way.
 
 The taps are signed, c = (−pre, main, −post) in units of 70 µA, and each has a 24-bit accumulator with 12 fraction bits. A new message adds ((r\ :sub:`j` <<< 4) >>> s) to each accumulator, with s from ``STEP_SHIFT``, so the step is 2\ :sup:`−s` units per error LSB and the shift floors. A message with r(−1) > 0 therefore lowers the pre code, and one with r(+1) > 0 lowers the post code. The codes are the accumulators' magnitudes rounded to the nearest unit (add 2048, shift right 12), negative magnitudes taken as 0, and clamped in this order:
 
@@ -124,18 +124,43 @@ The taps are signed, c = (−pre, main, −post) in units of 70 µA, and each ha
 #. main = max(80, min(main\ :sub:`raw`, 128 − pre − post))
 #. null = 128 − pre − main − post, which then lies in 0 to 48
 
-After each update the accumulators are saturated to the clamped range (post in −48 to 0, pre in −min(16, 48 − post) to 0, main in 80 to 128 − pre − post, times 4096), so nothing winds up. Every 32nd applied update, counted from the start of FFE_TRAIN, the scale loop looks at null. Under 2, all three accumulators lose 1/64 (acc −= acc >>> 6), over 10 they gain 1/64, and the clamps and the saturation apply again. Nothing happens while null is in 2 to 10. The code outputs are registered and take the new sums at the same clock edge as the accumulators, so the word sent in the cycle that carries ``bc_valid`` is the last one with the old codes. Every later cycle of the update's sequence (saturation and the scale step) can move them again only by clipping to the clamps or by the scale step. The onset rows model exactly this timing, with word 0 of each block still sent with the codes before, and the logic bench measures it on every update. The Python onset loop follows the same arithmetic bit for bit, and the smoke test checks 400 random messages against a reference model of it.
+After each update the accumulators are saturated to the clamped range (post in −48 to 0, pre in −min(16, 48 − post) to 0, main in 80 to 128 − pre − post, times 4096), so nothing winds up. Every 32nd applied update, counted from the start of FFE_TRAIN, the scale loop looks at null. Under 2, all three accumulators lose 1/64 (acc −= acc >>> 6), over 10 they gain 1/64, and the clamps and the saturation apply again. Nothing happens while null is in 2 to 10. The Python onset loop follows the same arithmetic bit for bit, and the smoke test checks 400 random messages against a reference model of it.
+
+Update sequence
+~~~~~~~~~~~~~~~
+
+An update runs over several cycles, one tap a cycle through a single adder, so that no path from one register to the next holds more than one adder or one rounding and clamp chain. Cycle 0 is the one whose ``bc_valid`` the loop takes.
+
+=====  ==============================================================================================
+Cycle  Step
+=====  ==============================================================================================
+0      the fields, mean \|e\| and level go into registers at the end of the cycle, and the sequence
+       number is taken
+1      post accumulator += (r(+1) <<< 4) >>> s through the shared adder and shifter
+2      pre accumulator, the same with r(−1)
+3      main accumulator, the same with r(0)
+4      the four codes take the rounded and clamped magnitudes at the end of the cycle, all at one edge
+5      training judges the message on the new codes, post is saturated, and the scale step is decided
+6, 7   pre and main are saturated, and the loop is idle from cycle 8 unless the scale step is due
+8–10   scale step of post, pre and main through the same adder, acc ± (acc >>> 6)
+11     the codes take the scaled sums
+12–14  post, pre and main are saturated again, and the loop is idle from cycle 15
+=====  ==============================================================================================
+
+The codes hold while the accumulators are part way through a sum (cycles 1 to 3 and 8 to 10), so the word stream carries either the codes before an update or those after it, never one tap moved alone. Saturation never moves a code, since it only pulls an accumulator back to the clamp that its code already sits on. The words sent in cycles 0 to 4 therefore carry the old codes and the word of cycle 5 the new ones, five words after the message. The onset rows model exactly this timing (``UPDATE_WORDS`` in ``tunvik.onset``), and the logic bench measures it on the first 64 updates of every nominal run. The adder, shifter and saturation are shared by the three taps, the threshold test on each r\ :sub:`j` runs on that tap's cycle, and the accumulators are 22 bits wide, which holds every value that the 24-bit arithmetic reaches (a start value under 2\ :sup:`20` plus one step under 2\ :sup:`19`, in 1/4096 of a unit). On branch seq-update, Yosys 0.69 with ``read_slang --keep-hierarchy`` on the seven sources, ``synth -top tunvik_logic`` and ``stat`` counts 2733 generic cells in ``ffe_loop`` (6227 in the logic), against 3608 (7123) for the single-cycle update before it, on commit d4b453d.
 
 Before FFE_TRAIN the accumulators follow ``START_PRE``, ``START_MAIN`` and ``START_POST``, which hold magnitudes in units times 256. Their reset values give the reset codes pre 0, main 120, post 0 and null 8. A bench can start the loop anywhere through them. For the directed start at (9.9, 89.9, 27.9), for example, it writes 2534, 23014 and 7142, which gives the codes 10, 90, 28 and null 0 until the first update saturates the accumulators.
 
 Training
 --------
 
-FFE_TRAIN needs at least 64 applied updates (``MIN_UPDATES``). It then ends when every tap is settled (its \|r\ :sub:`j`\| at most ``R_THRESHOLD``, or the tap at a clamp with r\ :sub:`j` pushing it further out), null lies in 2 to 10 so that the scale loop is idle, and the mean \|e\| is at most its threshold, for 16 consecutive messages (``CONVERGE_BLOCKS``). The null condition matters on the nominal channel, where LMS alone settles at null 14 or 15 with main on its clamp at 80 long before the scale loop, at 1/64 every 32 updates, has brought the sum up. The far end returns its level g with every block. The exit also needs g at least ``LEVEL_FLOOR`` and the mean \|e\| below (g << 8) >> ``LEVEL_FRACTION_SHIFT`` (a quarter of g by default), so that a dead or very weak channel, where every correlation rounds to zero, cannot pass as converged. Such a channel times out after 4096 blocks with ``ffe_timeout`` and goes to FAIL with the codes held. We judge each message against the codes as they stood when it arrived, and the run of good messages counts only from the update that brings the count to ``MIN_UPDATES``, so the earliest exit is at the 79th message.
+FFE_TRAIN needs at least 64 applied updates (``MIN_UPDATES``). It then ends when every tap is settled (its \|r\ :sub:`j`\| at most ``R_THRESHOLD``, or the tap at a clamp with r\ :sub:`j` pushing it further out), null lies in 2 to 10 so that the scale loop is idle, and the mean \|e\| is at most its threshold, for 16 consecutive messages (``CONVERGE_BLOCKS``). The null condition matters on the nominal channel, where LMS alone settles at null 14 or 15 with main on its clamp at 80 long before the scale loop, at 1/64 every 32 updates, has brought the sum up. The far end returns its level g with every block. The exit also needs g at least ``LEVEL_FLOOR`` and the mean \|e\| below (g << 8) >> ``LEVEL_FRACTION_SHIFT`` (a quarter of g by default), so that a dead or very weak channel, where every correlation rounds to zero, cannot pass as converged. Such a channel times out after 4096 blocks with ``ffe_timeout`` and goes to FAIL with the codes held. We judge each message against the codes that its own update left (cycle 5 of the sequence), which are the codes that DATA will use, so DATA begins with null in 2 to 10. The run of good messages counts only from the update that brings the count to ``MIN_UPDATES``, so the earliest exit is at the 79th message.
 
-The back channel is watched from the start of FFE_TRAIN. The first message must arrive within 12 block times (``FIRST_BLOCK_LIMIT``), which leaves room for a latency D of up to 8 blocks. After it, every 4 block times (``MISSING_LIMIT``) without a new sequence number count one missing block, and 3 in a row (``MISSING_COUNT_LIMIT``) set ``bc_stuck`` and end in FAIL. A frozen back channel, sequence number included, therefore fails 12 block times after its last new message.
+The back channel is watched from the start of FFE_TRAIN. The first message must arrive within 12 block times (``FIRST_BLOCK_LIMIT``), which leaves room for a latency D of up to 8 blocks. After it, every 4 block times (``MISSING_LIMIT``) without a new message count one missing block, and 3 in a row (``MISSING_COUNT_LIMIT``) set ``bc_stuck`` and end in FAIL. A frozen back channel, sequence number included, therefore fails 12 block times after its last new message.
 
-A far end whose correlator has stalled behind a live sequence number would pass all of this, so before the exit we check that the channel answers. At the converged message the logic records its r(+1), holds the accumulators and adds 4 units to the post code. The step comes out of null and the clamps still apply. After ``BC_LATENCY`` + 2 block times it takes r(+1) and g of the newest message and requires (r\ :sub:`new` − r\ :sub:`old`)·main ≥ 2·(g << 8), that is, r(+1) must have moved by at least half of 4·p\ :sub:`0` with p\ :sub:`0` estimated as g/main. The product is formed by shift and add over 8 cycles. If the check passes, the step is removed and the sequencer enters DATA. If not, training ends in FAIL with ``bc_stuck`` set, the step still applied and the codes held, and ``FLAGS`` bit 5 tells this case from the watchdog's.
+The window of 1 to 11 ahead sits between two needs. A repeat that arrives after a newer message is 1 to 4 behind (12 to 15 ahead), so it is not applied a second time, and a run of up to 10 lost messages makes the next one 11 ahead, which is taken before the watchdog's 12 block times run out. A message outside the window is ignored. It does not clear the watchdog either, so if nothing new follows it counts as missing, and 11 lost in a row end in FAIL with ``bc_stuck``.
+
+A far end whose correlator has stalled behind a live sequence number would pass all of this, so before the exit we check that the channel answers. At the converged message the logic records its r(+1), holds the accumulators and adds 4 units to the post code. The step comes out of null and the clamps still apply. After ``BC_LATENCY`` + 2 block times it takes r(+1) and g of the newest message and requires (r\ :sub:`new` − r\ :sub:`old`)·main ≥ 2·(g << 8), that is, r(+1) must have moved by at least half of 4·p\ :sub:`0` with p\ :sub:`0` estimated as g/main. The product is formed by shift and add through the update's adder over 16 cycles, adding r\ :sub:`new` and subtracting r\ :sub:`old` in turn for each bit of main. If the check passes, the step is removed and the sequencer enters DATA. If not, training ends in FAIL with ``bc_stuck`` set, the step still applied and the codes held, and ``FLAGS`` bit 5 tells this case from the watchdog's.
 
 In DATA the loop goes on updating on every new message with the same arithmetic, the scale loop included. The watchdog runs only in FFE_TRAIN, so a back channel that stops in DATA leaves the codes where they are.
 
@@ -237,6 +262,49 @@ Address  Name                    Bits    Reset     Access  Meaning
 
 The default of ``STEP_SHIFT`` must give a step at most a quarter of the bound at D = 4 at every corner (Tunvik architecture, section Adaptation). The value 3 is our estimate until the model bench reports the smallest shift that meets it.
 
+Logic bench
+-----------
+
+The cocotb bench (``benches/logic``, run by ``signoff sim signoff/tunvik.toml logic``) drives the RTL in Icarus every clk cycle, closes the duty loop around detector models and the FFE loop around the bit-level link model, with the back channel D blocks late. Every case is self-checking and lists its misses. On every cycle it checks that the codes add up to 128 with null at most 48. In every run that trains to DATA it checks the first 64 updates word for word against the onset loop's arithmetic (the codes of the message's word held through word 4 and the new codes on word 5), null in 2 to 10 on the first cycle of DATA, and that DATA starts at the codes judged before the liveness step.
+
+===============  ==========================================================================================
+Case             What it runs and requires
+===============  ==========================================================================================
+reset            no output unknown in or after reset
+nominal_d0       nominal channel at D = 0, DATA without flags, codes off the clamps 16 blocks into DATA
+nominal_d1       the same at D = 1
+nominal_d4       the same at D = 4 with the default first-block limit, post rising by block 50, no null 0
+                 after block 64
+known_answer     r(−1) > 0 lowers pre by exactly 2 units, then r(+1) > 0 lowers post
+directed_start   training from accumulators at 9.9, 89.9 and 27.9 units (null 0 at the start)
+beyond_reach     a channel beyond the FFE's reach ends in FAIL with ``ffe_timeout``, the codes held
+stuck_zero       back channel frozen at zero after block 40, FAIL with ``bc_stuck``, the codes held
+stuck_mid        the same frozen at a mid value
+frozen_payload   payload frozen behind a live sequence number late in training, FAIL with ``bc_stuck`` from
+                 the liveness check
+open_channel     no signal at the far end, FAIL with ``ffe_timeout``
+flat_channel     a flat 40 dB channel, FAIL with ``ffe_timeout``
+repeat_old       D = 1, a repeat of the message one old (after message 24) and one four old (after message
+                 40) each leave ``UPDATE_COUNT`` and the codes as they were, and training reaches DATA
+lost_messages    D = 1, messages 21 to 27 and 41 to 50 lost, training reaches DATA with ``bc_stuck`` clear
+lost_eleven      D = 1, messages 21 to 31 lost, FAIL with ``bc_stuck`` from the watchdog, the codes held
+===============  ==========================================================================================
+
+``signoff sim signoff/tunvik.toml logic --out build/sim/logic-seq`` on branch seq-update passed all 15 cases. Every update check matched (64 of 64 in each of the five runs that train to DATA), and DATA began at the judged codes in each.
+
+=============  ==============  ===========================  ===============================
+Case           Blocks to DATA  Codes at DATA, pre/main/     Codes 16 blocks into DATA
+                               post/null
+=============  ==============  ===========================  ===============================
+nominal_d0     93              5/89/31/3                    6/89/31/2
+nominal_d1     83              6/87/30/5                    6/87/30/5
+nominal_d4     89              5/86/30/7                    5/86/30/7
+repeat_old     83              6/87/30/5
+lost_messages  109             6/89/31/2                    6/89/31/2
+=============  ==============  ===========================  ===============================
+
+``lost_eleven`` ended in FAIL at block 33, and the repeats in ``repeat_old`` (sequence numbers 6 and 3 after 7) left ``UPDATE_COUNT`` at 24 and 40.
+
 Lint, synthesis and smoke test
 ------------------------------
 
@@ -246,11 +314,13 @@ Lint, synthesis and smoke test
 #. Yosys with its built-in slang frontend (``read_slang`` with the width warnings on), ``synth -top tunvik_logic`` and ``check -assert``. A warning about a latch, a driver or a width, a latch cell in ``stat`` or an error fails the step.
 #. The smoke test ``rtl/smoke/smoke_test.sv`` in Icarus (``iverilog -g2012``). It checks that every output is known in and after reset, the PRBS words against ``tunvik.prbs`` and the checker's lock and count, the three searches against ideal comparators with the settling wait, 400 random messages against a reference model of the FFE arithmetic, a converging link that reaches DATA with the right codes, and three failing back channels (a stalled correlator behind a live sequence number, a frozen channel and a silent one), each ending in FAIL with ``bc_stuck``.
 
+On branch seq-update ``bash rtl/lint.sh`` gave these results.
+
 =======================  ==================================================================================
 Step                     Result
 =======================  ==================================================================================
 Verilator 5.046          no warnings
-Yosys 0.69               no warnings, 7044 generic cells after ``synth``, 824 of them flops
+Yosys 0.69               no warnings, 6192 generic cells after ``synth``, 890 of them flops
 Icarus 13.0              smoke test passes, 12 s of CPU
 =======================  ==================================================================================
 

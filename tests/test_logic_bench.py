@@ -18,7 +18,7 @@ def passing(name, **extra):
 def complete(**changes):
     results = {name: passing(name) for name in bench.CASES}
     results["reset"]["unknown_outputs"] = 0
-    for name in ("beyond_reach", "stuck_zero", "stuck_mid"):
+    for name in ("beyond_reach",) + bench.STUCK_CASES:
         results[name]["flagged"] = True
     for name, result in changes.items():
         results[name] = result
@@ -100,12 +100,43 @@ def test_unknown_outputs_are_counted():
     assert bench.figures(results)["unknown_outputs"] == 3
 
 
-@pytest.mark.parametrize("zero, mid, flagged", [(True, True, 1), (True, False, 0), (False, True, 0), (False, False, 0)])
-def test_stuck_needs_both_freezes(zero, mid, flagged):
+@pytest.mark.parametrize("zero, mid, lost, flagged", [
+    (True, True, True, 1), (True, False, True, 0), (False, True, True, 0), (False, False, True, 0),
+    (True, True, False, 0), (False, False, False, 0),
+])
+def test_stuck_needs_both_freezes_and_the_eleven_lost(zero, mid, lost, flagged):
     results = complete()
     results["stuck_zero"]["flagged"] = zero
     results["stuck_mid"]["flagged"] = mid
+    results["lost_eleven"]["flagged"] = lost
     assert bench.figures(results)["stuck_flagged"] == flagged
+
+
+def test_the_sequence_cases_are_run_and_counted():
+    assert bench.CASES.index("repeat_old") == bench.CASES.index("flat_channel") + 1
+    assert bench.CASES[bench.CASES.index("repeat_old"):][:3] == ("repeat_old", "lost_messages", "lost_eleven")
+    for name in ("repeat_old", "lost_messages", "lost_eleven"):
+        failed = passing(name)
+        failed.update(passed=False, misses=["a miss"])
+        assert bench.figures(complete(**{name: failed}))["failures"] == 1
+    assert bench.figures(complete())["cases"] == 15
+
+
+def test_a_missing_lost_eleven_flag_fails():
+    results = complete()
+    del results["lost_eleven"]["flagged"]
+    with pytest.raises(LogicBenchError, match="lost_eleven"):
+        bench.figures(results)
+
+
+def test_a_missing_sequence_case_is_not_a_pass(tmp_path):
+    results = complete()
+    del results["lost_messages"]
+    write(tmp_path, results)
+    with pytest.raises(LogicBenchError, match="lost_messages did not report"):
+        bench.read_results(tmp_path)
+    with pytest.raises(LogicBenchError, match="lost_messages"):
+        bench.figures(results)
 
 
 def test_a_missing_flag_fails():

@@ -51,6 +51,72 @@ def test_a_repeated_sequence_number_is_not_applied():
     assert loop.codes()[1] == 101 and loop.updates == 1
 
 
+@pytest.mark.parametrize("last, sequence, new", [
+    (7, 8, True), (7, 2, True), (15, 0, True), (15, 10, True), (3, 14, True),
+    (7, 6, False), (7, 3, False), (7, 7, False), (15, 11, False), (0, 12, False), (2, 15, False),
+])
+def test_the_sequence_window_is_1_to_11_ahead(last, sequence, new):
+    # R29 and R32: 1 to 11 ahead modulo 16, so repeats up to 4 old are refused and 10 lost are bridged
+    loop = FfeLoop(shift=3, codes=(6, 100, 14))
+    assert loop.take(message(sequence=last))
+    assert loop.take(message(r_main=2048, sequence=sequence)) is new
+    assert loop.updates == 1 + new and loop.last_sequence == (sequence if new else last)
+    assert loop.codes()[1] == (101 if new else 100)
+
+
+def test_late_repeats_after_a_newer_message_are_not_applied():
+    loop = FfeLoop(shift=3, codes=(6, 100, 14))
+    for sequence in (13, 14, 15, 0, 1):
+        assert loop.take(message(r_main=2048, sequence=sequence))
+    for age in (1, 2, 3, 4):
+        assert not loop.take(message(r_main=2048, sequence=(1 - age) % 16))
+    assert loop.updates == 5 and loop.codes()[1] == 105
+
+
+class WordLink:
+    """A link whose one message falls due at bit ``due`` and which notes the codes of every bit sent."""
+
+    def __init__(self, due):
+        self.sent = 0
+        self.due = due
+        self.codes = []
+
+    def next_due(self):
+        return self.due if self.due is not None else 1 << 40
+
+    def send(self, bits, codes):
+        self.codes += [codes] * bits.size
+        self.sent += bits.size
+        if self.due is not None and self.sent >= self.due:
+            self.due = None
+            return [message(r_main=2048, sequence=1)]
+        return []
+
+
+@pytest.mark.parametrize("words", [1, 2, onset.UPDATE_WORDS])
+@pytest.mark.parametrize("due", [model.BLOCK + model.WORD, model.BLOCK + model.WORD - 5])
+def test_an_update_reaches_the_words_at_its_timing(words, due):
+    # The message falls due at the end of word 0 of block 1 or inside it, and its update reaches word ``words``
+    link = WordLink(due)
+    loop = FfeLoop(shift=3, codes=(6, 100, 14))
+    onset.drive(link, loop, np.zeros(3 * model.BLOCK, dtype=np.uint8), 2, update_words=words)
+    change = model.BLOCK + words * model.WORD
+    mains = [codes[1] for codes in link.codes]
+    assert mains[change - 1] == 100 and mains[change] == 101
+    assert set(mains[:change]) == {100} and set(mains[change:]) == {101}
+
+
+def test_the_logic_updates_five_words_after_its_message():
+    # ffe_loop: fields at the end of word 0, post, pre and main added in words 1 to 3, codes in word 4
+    assert onset.UPDATE_WORDS == 5
+
+
+@pytest.mark.parametrize("words", [0, -1, 1.5, True, None])
+def test_a_garbled_update_timing_fails(words):
+    with pytest.raises(OnsetError):
+        onset.drive(WordLink(model.BLOCK), FfeLoop(shift=3), np.zeros(model.BLOCK, dtype=np.uint8), 1, update_words=words)
+
+
 def test_codes_round_magnitudes_to_the_nearest_unit():
     loop = FfeLoop(step=1.0, clamps=False, scale=False)
     loop.acc = [-5 * ONE - ONE // 2, 90 * ONE + ONE // 2, -20 * ONE - ONE // 2 + 1]

@@ -34,7 +34,13 @@ CASES = (
     "frozen_payload",
     "open_channel",
     "flat_channel",
+    "repeat_old",
+    "lost_messages",
+    "lost_eleven",
 )
+
+# Cases whose back channel must end in FAIL with bc_stuck
+STUCK_CASES = ("stuck_zero", "stuck_mid", "lost_eleven")
 
 # Training trace picture
 TRACE_NAME = "training_trace.png"
@@ -168,7 +174,7 @@ def figures(results):
         "failures": sum(1 for name in CASES if not results[name]["passed"]),
         "cases": len(CASES),
         "beyond_reach_flagged": int(_flag(results["beyond_reach"], "beyond_reach")),
-        "stuck_flagged": int(_flag(results["stuck_zero"], "stuck_zero") and _flag(results["stuck_mid"], "stuck_mid")),
+        "stuck_flagged": int(all(_flag(results[name], name) for name in STUCK_CASES)),
         "unknown_outputs": unknown,
     }
 

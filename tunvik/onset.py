@@ -1,9 +1,10 @@
 """Onset rows: the step at which the bit-level delayed LMS loop goes unstable, held against the bound.
 
 We run the logic's FFE arithmetic (Q7.8 correlations, 24-bit accumulators with 12 fraction bits) on
-the link model with PRBS31 data, the back channel's D-block FIFO, and each update applied from the
-first word after its message arrives, so word 0 of every block still goes out with the codes before
-it. The far end's level and the scale loop are frozen and the clamps opened, so the loop is linear.
+the link model with PRBS31 data, the back channel's D-block FIFO, and each update applied UPDATE_WORDS
+words after the word that carries its message, so words 0 to 4 of every block still go out with the
+codes before it. The far end's level and the scale loop are frozen and the clamps opened, so the loop
+is linear.
 
 The logic's step is in code units per error LSB (2^-s), and A from the cursors is in mV per unit. One
 LSB of correlation is 2 mV of error, so the loop acts on A/2 in LSB per unit, and the bound in the
@@ -36,6 +37,14 @@ SCALE_PERIOD = 32
 SCALE_SHIFT = 6
 NULL_LOW, NULL_HIGH = 2, 10
 MAX_SHIFT = 15
+
+# A message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16
+SEQUENCE_AHEAD = 11
+
+# Words from the one sent in a message's cycle to the first with its new codes: ffe_loop takes the
+# fields at the end of that cycle, adds post, pre and main in the next three and registers the
+# clamped codes in the fourth
+UPDATE_WORDS = 5
 
 # Onset runs: the taps start at zero forcing for a level that leaves null 2 (R7), settle for
 # CONVERGE_BLOCKS at an eighth of the bound, and their mean over the last REFERENCE_BLOCKS is the
@@ -101,9 +110,11 @@ class FfeLoop:
         return math.floor(self.step * field * 16)
 
     def take(self, message):
-        """Apply a message unless its sequence number is the last one taken."""
-        if message.sequence == self.last_sequence:
-            return False
+        """Apply a message whose sequence number is 1 to SEQUENCE_AHEAD ahead of the last one taken."""
+        if self.last_sequence is not None:
+            ahead = (message.sequence - self.last_sequence) % model.SEQUENCES
+            if not 1 <= ahead <= SEQUENCE_AHEAD:
+                return False
         self.last_sequence = message.sequence
         self.update((message.r_pre, message.r_main, message.r_post))
         return True
@@ -177,27 +188,35 @@ def frozen_level(matrix, total=UNITS - START_NULL):
     return level, level * shape
 
 
-def drive(link, loop, data, blocks, reference=None, stop=None, taken=None):
+def drive(link, loop, data, blocks, reference=None, stop=None, taken=None, update_words=UPDATE_WORDS):
     """Run the loop for whole blocks; the signed taps at each block's end, cut short past ``stop`` units.
 
-    A message that falls due inside a word is applied from the next word on. Each message delivered
-    goes into the list ``taken`` when one is given.
+    A message that falls due inside a word is delivered at the end of that word, and its update
+    reaches the word stream ``update_words`` words after the word that delivered it. Each message
+    delivered goes into the list ``taken`` when one is given.
     """
+    if isinstance(update_words, bool) or not isinstance(update_words, int) or update_words < 1:
+        raise OnsetError("an update cannot reach the words %r words after its message" % (update_words,))
     end = link.sent + blocks * model.BLOCK
     if end > data.size:
         raise OnsetError("%d bits of data do not cover %d" % (data.size, end))
     trace = []
+    pending = []
     while link.sent < end:
         boundary = (link.sent // model.BLOCK + 1) * model.BLOCK
         finish = min(boundary, end)
         due = link.next_due()
         if link.sent < due < finish:
             finish = -(-due // model.WORD) * model.WORD
+        if pending and link.sent < pending[0][0] < finish:
+            finish = pending[0][0]
         pre, main, post, _ = loop.codes()
         for message in link.send(data[link.sent:finish], (pre, main, post)):
-            loop.take(message)
+            pending.append((link.sent + (update_words - 1) * model.WORD, message))
             if taken is not None:
                 taken.append(message)
+        while pending and pending[0][0] <= link.sent:
+            loop.take(pending.pop(0)[1])
         if link.sent == boundary:
             trace.append(loop.taps())
             if stop is not None and np.max(np.abs(trace[-1] - reference)) > stop:

@@ -48,6 +48,7 @@ REGISTERS = {
     "start_main": 0x16,
     "start_post": 0x17,
     "flags": 0x41,
+    "update_count": 0x4D,
 }
 
 # Bits of the flags register
@@ -76,6 +77,9 @@ DEFAULT_SHIFT = 3
 
 # Training for the model and lane benches: cycles of DATA whose words the lane sends
 RECORDED_CYCLES = 48
+
+# Null band that the exit requires
+NULL_LOW, NULL_HIGH = 2, 10
 
 
 def unpack(value):
@@ -117,6 +121,8 @@ class Bench:
         self.pattern = []
         self.queue = []
         self.taken = []
+        self.drop = None
+        self.dropped = []
         self.freeze_at = None
         self.frozen_block = None
 
@@ -129,6 +135,10 @@ class Bench:
         self.expected = None
         self.updates_checked = 0
         self.updates_matched = 0
+        self.held_codes = None
+
+        # Code changes in FFE_TRAIN, for the codes that DATA starts at
+        self.train_changes = []
 
         # Last value driven on each input
         self.driven = {}
@@ -197,6 +207,8 @@ class Bench:
         self.fields = fields
         if previous is not None and previous["state"] != fields["state"]:
             self.transitions.append((self.cycle, previous["state"], fields["state"], dict(fields)))
+        if fields["state"] == FFE_TRAIN and (not self.train_changes or self.train_changes[-1] != codes_of(fields)):
+            self.train_changes.append(codes_of(fields))
         if self.expected is not None:
             self.check_update(fields)
 
@@ -241,9 +253,13 @@ class Bench:
         else:
             self.drive("reg_write", 0)
 
-        # Back channel
-        if self.queue:
-            self.present(self.queue.pop(0))
+        # Back channel, with the messages that it loses left out
+        message = self.queue.pop(0) if self.queue else None
+        if message is not None and self.drop is not None and self.drop(self, message):
+            self.dropped.append((self.block, message))
+            message = None
+        if message is not None:
+            self.present(message)
         else:
             self.drive("bc_valid", 0)
         return fields
@@ -288,35 +304,52 @@ class Bench:
             self.link.freeze(self.freeze_mode)
             self.frozen_block = self.block
 
-    def expect_update(self, message):
-        """The codes that the word after this message must carry, from the onset loop's arithmetic.
+    def present_only(self, message):
+        """Drive a message for the next cycle with none of the link's bookkeeping."""
+        self.drive("bc_r_pre", message.r_pre & 0xFFFF)
+        self.drive("bc_r_main", message.r_main & 0xFFFF)
+        self.drive("bc_r_post", message.r_post & 0xFFFF)
+        self.drive("bc_mean_error", message.mean_error)
+        self.drive("bc_level", message.level)
+        self.drive("bc_sequence", message.sequence)
+        self.drive("bc_valid", 1)
 
-        The onset rows assume that word 0 of each block still goes out with the old codes and word 1
-        with the new ones, which is where this bench presents each message (model.FAR_END_LATENCY).
-        The scale step comes three cycles later, so the expectation leaves it out.
+    def expect_update(self, message):
+        """The codes that the words after this message must carry, from the onset loop's arithmetic.
+
+        This bench presents each message in the cycle of word 0 of a block (model.FAR_END_LATENCY).
+        The onset rows assume that words 0 to UPDATE_WORDS - 1 still go out with the codes before
+        the update and word UPDATE_WORDS with the new ones. The scale step comes later, so the
+        expectation leaves it out.
         """
         if self.mirror is None or self.fields["state"] != FFE_TRAIN or self.mirror.updates >= CHECKED_UPDATES:
             return
-        if message.sequence == self.mirror.last_sequence:
-            return
         unscaled = copy.deepcopy(self.mirror)
         unscaled.scale = False
-        unscaled.take(message)
+        if not unscaled.take(message):
+            return
         self.mirror.take(message)
-        self.expected = (self.cycle + 1, tuple(unscaled.codes()), message)
+        self.held_codes = codes_of(self.fields)
+        self.expected = (self.cycle + onset.UPDATE_WORDS, tuple(unscaled.codes()), message)
 
     def check_update(self, fields):
         cycle, expected, message = self.expected
         if self.cycle < cycle:
+            if codes_of(fields) != self.held_codes:
+                self.held_codes = None
             return
         self.expected = None
         self.updates_checked += 1
-        if codes_of(fields) == expected:
+        if codes_of(fields) == expected and self.held_codes is not None:
             self.updates_matched += 1
         elif self.updates_checked - self.updates_matched <= 4:
-            self.miss("update %d (r %d/%d/%d): the word after its message carries codes %s, the onset loop's "
-                      "arithmetic gives %s" % (self.mirror.updates, message.r_pre, message.r_main, message.r_post,
-                                                codes_of(fields), expected))
+            if self.held_codes is None:
+                seen = "the codes changed before word %d" % onset.UPDATE_WORDS
+            else:
+                seen = "word %d carries codes %s" % (onset.UPDATE_WORDS, codes_of(fields))
+            self.miss("update %d (r %d/%d/%d): %s, the onset loop's arithmetic gives %s from word %d"
+                      % (self.mirror.updates, message.r_pre, message.r_main, message.r_post, seen, expected,
+                         onset.UPDATE_WORDS))
 
     async def run(self, until, cycles):
         """Step until ``until(fields)`` or for ``cycles`` cycles; True when the condition came."""
@@ -471,6 +504,22 @@ async def nominal(bench, delay):
     await train(bench, model.Response.nominal(), delay)
 
 
+def check_data_entry(bench, fields):
+    """DATA's first codes: null in 2 to 10, and the codes judged before the liveness step (post + 4)."""
+    codes = codes_of(fields)
+    changes = bench.train_changes
+    stepped = len(changes) >= 2 and changes[-1][2] > changes[-2][2]
+    judged = changes[-2] if stepped else changes[-1]
+    bench.data["data_codes"] = list(codes)
+    bench.data["judged_codes"] = list(judged)
+    if not NULL_LOW <= codes[3] <= NULL_HIGH:
+        bench.miss("DATA began with null %d, outside %d to %d (codes %s)" % (codes[3], NULL_LOW, NULL_HIGH, codes))
+    if not stepped:
+        bench.miss("no post step seen before DATA (last codes of FFE_TRAIN %s)" % (changes[-2:],))
+    if codes != judged:
+        bench.miss("DATA began with codes %s, not the %s judged before the liveness step" % (codes, judged))
+
+
 async def train(bench, response, delay):
     """Bring-up and training on ``response``, up to 16 blocks of DATA."""
     bench.link = model.Link(response, delay_blocks=delay)
@@ -499,6 +548,7 @@ async def train(bench, response, delay):
     bench.data["data_entry"] = entry
     if flags_of(fields):
         bench.miss("%s and flags %s" % (entry, flags_of(fields)))
+    check_data_entry(bench, fields)
 
     # Tracking in DATA
     await bench.run(lambda fields: fields["state"] != DATA or flags_of(fields), 16 * BLOCK_CYCLES)
@@ -655,6 +705,131 @@ async def flat_channel(bench):
     """A flat 40 dB channel, time-out shortened to 512 blocks (R13)."""
     await failing(bench, model.Response.flat(40.0), "ffe_timeout", SHORT_TIMEOUT_BLOCKS + 64,
                   timeout=SHORT_TIMEOUT_BLOCKS)
+
+
+def sequence_gap(first, count):
+    """Drop ``count`` messages in a row from the ``first`` that the back channel delivers."""
+    def drop(bench, message):
+        index = len(bench.taken) + len(bench.dropped)
+        return first <= index < first + count
+    return drop
+
+
+async def training_with_losses(bench, runs):
+    """Nominal training at D = 1 while the back channel loses ``runs`` of messages, (first, count) each."""
+    drops = [sequence_gap(first, count) for first, count in runs]
+    bench.drop = lambda bench, message: any(drop(bench, message) for drop in drops)
+    bench.data["trace"] = bench.trace
+    await bench.reset()
+    await bench.configure({"bc_latency": 1})
+    await train(bench, model.Response.nominal(), 1)
+    lost = len(bench.dropped)
+    bench.data["lost"] = lost
+    if lost != sum(count for _, count in runs):
+        bench.miss("the back channel lost %d messages, not %d" % (lost, sum(count for _, count in runs)))
+
+
+# Repeats sent after a newer message, counted back from it
+REPEAT_AGES = (1, 4)
+
+# Messages taken before the first repeat, and cycles from a block's message to a repeat
+REPEAT_AFTER = 24
+REPEAT_SPACING = 16
+REPEAT_OFFSET = 16
+
+
+@case
+async def repeat_old(bench):
+    """A repeat one message old and one four old, each after a newer message, change nothing (R29)."""
+    bench.data["trace"] = bench.trace
+    await bench.reset()
+    await bench.configure({"bc_latency": 1})
+    bench.link = model.Link(model.Response.nominal(), delay_blocks=1)
+    bench.mirror = onset.FfeLoop(shift=DEFAULT_SHIFT)
+    if not await bench.bring_up():
+        return
+
+    repeats = []
+    for age in REPEAT_AGES:
+        wanted = REPEAT_AFTER + (REPEAT_SPACING if repeats else 0)
+        if not await bench.run(lambda fields: len(bench.taken) >= wanted, 2 * wanted * BLOCK_CYCLES):
+            bench.miss("only %d messages came before the repeat %d old" % (len(bench.taken), age))
+            return
+        newest = bench.taken[-1][1]
+        repeat = bench.taken[-1 - age][1]
+
+        # Between two of the link's messages, once the newest one's update is over
+        await bench.run(lambda fields: False, REPEAT_OFFSET)
+        before = await bench.read("update_count")
+        codes = codes_of(bench.fields)
+        if bench.queue:
+            bench.miss("a message of the link was due where the repeat %d old goes" % age)
+            return
+        bench.present_only(repeat)
+        moved = []
+        for _ in range(BLOCK_CYCLES - REPEAT_OFFSET - 8):
+            fields = await bench.step()
+            if bench.taken[-1][1] is not newest:
+                break
+            if codes_of(fields) != codes:
+                moved.append((bench.cycle, codes_of(fields)))
+        after = await bench.read("update_count")
+        repeats.append({"age": age, "sequence": repeat.sequence, "newest": newest.sequence, "block": bench.block,
+                        "updates_before": before, "updates_after": after, "codes": list(codes)})
+        if after != before:
+            bench.miss("the repeat %d old (sequence %d after %d) moved UPDATE_COUNT from %d to %d"
+                       % (age, repeat.sequence, newest.sequence, before, after))
+        if moved:
+            bench.miss("the codes moved from %s after the repeat %d old, first to %s at cycle %d"
+                       % (codes, age, moved[0][1], moved[0][0]))
+        if bench.taken[-1][1] is not newest:
+            bench.miss("a message of the link came before the repeat %d old was judged" % age)
+    bench.data["repeats"] = repeats
+
+    # Training goes on to DATA
+    limit = 4096 + 64
+    await bench.run(lambda fields: fields["state"] in (DATA, FAIL), limit * BLOCK_CYCLES)
+    bench.data["update_timing"] = {"checked": bench.updates_checked, "matched": bench.updates_matched}
+    if bench.updates_checked < CHECKED_UPDATES:
+        bench.miss("only %d updates were checked against the onset loop's arithmetic" % bench.updates_checked)
+    fields = bench.fields
+    bench.data["training"] = {"blocks": bench.block, "messages": len(bench.taken), "state": STATES[fields["state"]],
+                              "flags": flags_of(fields), "codes": codes_of(fields)}
+    if fields["state"] != DATA or flags_of(fields):
+        bench.miss("training ended in %s at block %s with flags %s" % (STATES[fields["state"]], bench.block,
+                                                                     flags_of(fields)))
+        return
+    check_data_entry(bench, fields)
+
+
+@case
+async def lost_messages(bench):
+    """7 messages lost in a row and later 10, bridged by the sequence window (R32)."""
+    await training_with_losses(bench, ((20, 7), (40, 10)))
+
+
+@case
+async def lost_eleven(bench):
+    """11 messages lost in a row end in FAIL with bc_stuck, the codes held."""
+    await bench.reset()
+    await bench.configure({"bc_latency": 1})
+    bench.link = model.Link(model.Response.nominal(), delay_blocks=1)
+    bench.drop = sequence_gap(20, 11)
+    if not await bench.bring_up():
+        bench.data["flagged"] = False
+        return
+    flagged = await bench.expect_fail("bc_stuck", 200)
+    bench.data["lost"] = len(bench.dropped)
+    bench.data["taken_before_loss"] = 20
+    status = await bench.read("flags")
+    bench.data["status_flags"] = [name for index, name in enumerate(FLAG_BITS) if status >> index & 1]
+    if flagged and len(bench.dropped) < 11:
+        bench.miss("FAIL came after only %d lost messages" % len(bench.dropped))
+        flagged = False
+    if flagged and "liveness_failed" in bench.data["status_flags"]:
+        bench.miss("FAIL came from the liveness check, not the watchdog")
+        flagged = False
+    bench.data["flagged"] = flagged
 
 
 @case
