@@ -52,7 +52,7 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), and the CI runs of a3614a3 and 02ad4c7 gave the same to every digit. This commit keeps the circuits, flow and scripts of 02ad4c7, which differ from those of ef0bf4c only in the clock bench's loop runs (see the failure note on the seeds that shared one loop runner). Its RTL updates the FFE taps over several cycles, which moves the onset rows: our model bench runs on branch seq-update gave 1.443, 0.972 and 0.981 at tt and 1.431, 0.972 and 0.981 at ss for D = 0, 1 and 4, so the row at D = 0 now fails (see the failure note on the sequential update's onset). The trained codes and blocks at tt and ss came out as in the table. The bathtub's widths are the exception, and come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
+Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), and the CI runs of a3614a3 and 02ad4c7 gave the same to every digit. This commit keeps the circuits, flow and scripts of 02ad4c7, which differ from those of ef0bf4c only in the clock bench's loop runs (see the failure note on the seeds that shared one loop runner). Its RTL updates the FFE taps over several cycles, which moves the onset rows: our model bench runs on branch seq-update gave 1.443, 0.972 and 0.981 at tt, 1.431, 0.972 and 0.981 at ss and 1.431, 0.972 and 0.972 at ff for D = 0, 1 and 4, so the row at D = 0 now fails (see the failure note on the sequential update's onset). The trained codes and blocks to DATA at the three corners came out as in the table. The bathtub's widths are the exception, and come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
 
 The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 cases, and our run on branch seq-update had 0 failures: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 93, 83 and 89, codes 5/89/31/3, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case, late repeats are not applied, runs of 7 and 10 lost messages are bridged and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10.
 
@@ -118,7 +118,7 @@ Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/
 | `replica_sized_as_unit` | `txbias`'s replica with the unit's fins, the tail mirror 1:1 | swing_main | 0.443, 0.383, 0.497 Vppd | 0.335, 0.295, 0.376 Vppd |
 | `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.06, 10.24, 11.30 dB | 6.70, 6.24, 7.00 dB |
 | `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 15 | 11 of 15 |
-| `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998 at each corner | 0.819 at each corner |
+| `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.981, 0.981, 0.972 | 0.812, 0.805, 0.805 |
 | `iqtrim_msb_doubled` | the I/Q trim's bit-4 fingers at 8 fins, not 4 | model_agreement | 1.117, 1.113, 1.105 | 1.276, 1.492, 1.271 |
 | `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | −0.277 ns |
 
