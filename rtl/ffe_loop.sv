@@ -307,7 +307,6 @@ module ffe_loop (
     logic       qualifies;
     logic [7:0] run_next;
     logic [15:0] updates_next;
-    logic [15:0] level_fraction;
     logic [3:0] sequence_step;
 
     // Watchdog and finish
@@ -337,13 +336,13 @@ module ffe_loop (
                        || (code_main == 8'd80 && field_main < 0)
                        || (code_main == held_main_limit && field_main > 0);
 
-        level_fraction = {field_level, 8'd0} >> level_fraction_shift;
-        // The scale loop must be idle too, so null sits in its band
-        judged_good    = pre_settled && main_settled && post_settled
-                         && code_null >= 6'd2 && code_null <= 6'd10
-                         && field_error <= error_threshold
-                         && field_level >= level_floor
-                         && field_error < level_fraction;
+        // The scale loop must be idle too, so null sits in its band. The error
+        // must lie under (g << 8) >> shift, tested as (error << shift) < (g << 8).
+        judged_good = pre_settled && main_settled && post_settled
+                      && code_null >= 6'd2 && code_null <= 6'd10
+                      && field_error <= error_threshold
+                      && field_level >= level_floor
+                      && ({8'd0, field_error} << level_fraction_shift) < {8'd0, field_level, 8'd0};
 
         updates_next = (update_count == 16'hffff) ? update_count : update_count + 16'd1;
         // updates_next >= min_updates on its low byte once the count is under 256
