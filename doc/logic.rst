@@ -147,7 +147,7 @@ Cycle  Step
 12–14  post, pre and main are saturated again, and the loop is idle from cycle 15
 =====  ==============================================================================================
 
-The codes hold while the accumulators are part way through a sum (cycles 1 to 3 and 8 to 10), so the word stream carries either the codes before an update or those after it, never one tap moved alone. Saturation never moves a code, since it only pulls an accumulator back to the clamp that its code already sits on. The words sent in cycles 0 to 4 therefore carry the old codes and the word of cycle 5 the new ones, five words after the message. The onset rows model exactly this timing (``UPDATE_WORDS`` in ``tunvik.onset``), and the logic bench measures it on the first 64 updates of every nominal run. The adder, shifter and saturation are shared by the three taps, the threshold test on each r\ :sub:`j` runs on that tap's cycle, and the accumulators are 22 bits wide, which holds every value that the 24-bit arithmetic reaches (a start value under 2\ :sup:`20` plus one step under 2\ :sup:`19`, in 1/4096 of a unit). On branch seq-update, Yosys 0.69 with ``read_slang --keep-hierarchy`` on the seven sources, ``synth -top tunvik_logic`` and ``stat`` counts 2733 generic cells in ``ffe_loop`` (6227 in the logic), against 3608 (7123) for the single-cycle update before it, on commit d4b453d.
+The codes hold while the accumulators are part way through a sum (cycles 1 to 3 and 8 to 10), so the word stream carries either the codes before an update or those after it, never one tap moved alone. Saturation never moves a code, since it only pulls an accumulator back to the clamp that its code already sits on. The words sent in cycles 0 to 4 therefore carry the old codes and the word of cycle 5 the new ones, five words after the message. The onset rows model exactly this timing (``UPDATE_WORDS`` in ``tunvik.onset``), and the logic bench measures it on the first 64 updates of every nominal run. The adder, shifter and saturation are shared by the three taps, the threshold test on each r\ :sub:`j` runs on that tap's cycle, and the accumulators are 22 bits wide, which holds every value that the 24-bit arithmetic reaches (a start value under 2\ :sup:`20` plus one step under 2\ :sup:`19`, in 1/4096 of a unit). On branch seq-update, Yosys 0.69 with ``read_slang --keep-hierarchy`` on the seven sources, ``synth -top tunvik_logic`` and ``stat`` counts 2717 generic cells in ``ffe_loop`` (6220 in the logic), against 3608 (7123) for the single-cycle update before it, on commit d4b453d.
 
 Before FFE_TRAIN the accumulators follow ``START_PRE``, ``START_MAIN`` and ``START_POST``, which hold magnitudes in units times 256. Their reset values give the reset codes pre 0, main 120, post 0 and null 8. A bench can start the loop anywhere through them. For the directed start at (9.9, 89.9, 27.9), for example, it writes 2534, 23014 and 7142, which gives the codes 10, 90, 28 and null 0 until the first update saturates the accumulators.
 
@@ -320,7 +320,7 @@ On branch seq-update ``bash rtl/lint.sh`` gave these results.
 Step                     Result
 =======================  ==================================================================================
 Verilator 5.046          no warnings
-Yosys 0.69               no warnings, 6192 generic cells after ``synth``, 890 of them flops
+Yosys 0.69               no warnings, 6173 generic cells after ``synth``, 890 of them flops
 Icarus 13.0              smoke test passes, 12 s of CPU
 =======================  ==================================================================================
 
