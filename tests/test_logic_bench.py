@@ -116,8 +116,9 @@ def test_the_sequence_cases_are_run_and_counted():
     assert bench.CASES.index("repeat_old") == bench.CASES.index("flat_channel") + 1
     assert bench.CASES[bench.CASES.index("repeat_old"):][:3] == ("repeat_old", "lost_messages", "lost_eleven")
     for name in ("repeat_old", "lost_messages", "lost_eleven"):
-        failed = passing(name)
-        failed.update(passed=False, misses=["a miss"])
+        failed = passing(name, passed=False, misses=["a miss"])
+        if name in bench.STUCK_CASES:
+            failed["flagged"] = True
         assert bench.figures(complete(**{name: failed}))["failures"] == 1
     assert bench.figures(complete())["cases"] == 15
 
