@@ -1,3 +1,4 @@
+import ast
 import json
 import math
 
@@ -20,6 +21,7 @@ def complete(**changes):
     results["reset"]["unknown_outputs"] = 0
     for name in ("beyond_reach",) + bench.STUCK_CASES:
         results[name]["flagged"] = True
+    results["pam4_gray_decode"]["word_errors"] = 0
     for name, result in changes.items():
         results[name] = result
     return results
@@ -35,7 +37,7 @@ def test_complete_results_give_the_figures(tmp_path):
     write(tmp_path, complete())
     figures = bench.figures(bench.read_results(tmp_path))
     assert figures == {"failures": 0, "cases": len(bench.CASES), "beyond_reach_flagged": 1, "stuck_flagged": 1,
-                       "unknown_outputs": 0}
+                       "unknown_outputs": 0, "pam4_word_errors": 0}
 
 
 def test_a_failed_case_counts_once(tmp_path):
@@ -120,7 +122,15 @@ def test_the_sequence_cases_are_run_and_counted():
         if name in bench.STUCK_CASES:
             failed["flagged"] = True
         assert bench.figures(complete(**{name: failed}))["failures"] == 1
-    assert bench.figures(complete())["cases"] == 15
+    assert bench.figures(complete())["cases"] == len(bench.CASES) == 20
+
+
+def test_the_cases_are_listed_in_the_order_the_module_runs_them():
+    # cocotb runs a module's tests in the order they are defined
+    tree = ast.parse((bench.BENCH / (bench.TEST_MODULE + ".py")).read_text())
+    defined = [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+               and any(isinstance(mark, ast.Name) and mark.id == "case" for mark in node.decorator_list)]
+    assert [name for name in defined if name != bench.TRAINING_CASE] == list(bench.CASES)
 
 
 def test_a_missing_lost_eleven_flag_fails():
@@ -137,6 +147,22 @@ def test_a_missing_sequence_case_is_not_a_pass(tmp_path):
     with pytest.raises(LogicBenchError, match="lost_messages did not report"):
         bench.read_results(tmp_path)
     with pytest.raises(LogicBenchError, match="lost_messages"):
+        bench.figures(results)
+
+
+def test_pam4_word_errors_are_counted():
+    results = complete()
+    results["pam4_gray_decode"]["word_errors"] = 7
+    assert bench.figures(results)["pam4_word_errors"] == 7
+
+
+@pytest.mark.parametrize("value", [None, -1, 0.0, True, "0"])
+def test_a_pam4_case_that_cannot_count_fails(value):
+    results = complete()
+    results["pam4_gray_decode"]["word_errors"] = value
+    if value is None:
+        del results["pam4_gray_decode"]["word_errors"]
+    with pytest.raises(LogicBenchError, match="pam4_gray_decode"):
         bench.figures(results)
 
 
