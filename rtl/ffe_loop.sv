@@ -1,12 +1,11 @@
 // Delayed-LMS loop of the three FFE taps, driven by the far end's correlations.
-// A new back-channel message is registered as it is taken, and one shared adder
-// then adds its shifted correlations to the signed accumulators (12 fraction
-// bits) one tap a cycle, post, pre, main. The codes take the rounded and clamped
-// magnitudes in the next cycle, all four at one edge, the accumulators are then
-// saturated to the clamped range one tap a cycle, and every 32nd update the same
-// adder scales them by 1 -+ 1/64 while null is outside 2 to 10. In training we
-// also watch the back channel, judge convergence on the codes after each update,
-// and step post up by 4 units as a liveness check before DATA.
+// A new back-channel message is added to all three accumulators in its own cycle,
+// and the codes take the rounded and clamped new sums at the same edge, so an
+// update reaches the DAC one word after its message. The accumulators are kept
+// half a unit off their values, which makes each rounded code the upper bits of
+// its sum, and the clamps choose among candidates formed side by side. Saturation
+// and the scale step by 1 -+ 1/64 follow one tap a cycle through a shared adder,
+// and we judge the exit on the new codes in the cycle after the message.
 
 module ffe_loop (
     input  logic               clk,
@@ -72,31 +71,15 @@ module ffe_loop (
     // Every accumulator lies within +-2^21 before its saturation: a start value
     // under 2^20 plus one step under 2^19, or a saturated value within 128 units
     // plus a step or a scale step. 22 bits therefore hold the same values as the
-    // 24 of the arithmetic's definition.
+    // 24 of the arithmetic's definition, offsets included.
     localparam int WIDTH = 22;
-    localparam logic signed [WIDTH-1:0] MAIN_RESET = 22'sd491520;
 
-    // Whole units clipped to 0 to 255
-    function automatic logic [7:0] saturate_units(input logic signed [10:0] whole);
-        if (whole < 0)
-            return 8'd0;
-        else if (whole > 11'sd255)
-            return 8'd255;
-        else
-            return whole[7:0];
-    endfunction
-
-    // round(x), halves up
-    function automatic logic [7:0] positive_units(input logic [10:0] upper);
-        return saturate_units({upper[10], upper[10:1]} + {10'd0, upper[0]});
-    endfunction
-
-    // round(-x), halves up, as -(floor((x + 2047) / 4096)), with -(w + c) taken as ~w + 1 - c
-    function automatic logic [7:0] negative_units(input logic signed [WIDTH-1:0] value);
-        logic signed [10:0] whole;
-        whole = ~{value[WIDTH-1], value[WIDTH-1:12]} + {10'd0, value[11:0] < 12'd2049};
-        return saturate_units(whole);
-    endfunction
+    // Offsets. Main is held at acc + 2048, so round(acc), halves up, is its upper
+    // bits. Pre and post are held at acc - 2049, whose inverted upper bits are
+    // round(-acc), halves up, since ~(acc - 2049) = 2048 - acc.
+    localparam logic signed [WIDTH-1:0] MAIN_OFFSET = 22'sd2048;
+    localparam logic signed [WIDTH-1:0] SIDE_OFFSET = -22'sd2049;
+    localparam logic signed [WIDTH-1:0] MAIN_RESET  = 22'sd491520 + MAIN_OFFSET;
 
     // Correlation to accumulator step, (r <<< 4) >>> s
     function automatic logic signed [WIDTH-1:0] step_of(input logic signed [15:0] correlation,
@@ -108,29 +91,41 @@ module ffe_loop (
         return {{(WIDTH - 20){shifted[19]}}, shifted};
     endfunction
 
-    // |r| <= threshold, with a negative r's magnitude less one as ~r and the
-    // sign appended so that it must then lie strictly under the threshold
+    // |r| <= threshold as threshold - |r| >= 0, where a negative r's magnitude
+    // is ~r + 1
     function automatic logic within_threshold(input logic signed [15:0] correlation,
                                               input logic [15:0] threshold);
         logic [14:0] magnitude;
         magnitude = correlation[14:0] ^ {15{correlation[15]}};
-        return {1'b0, magnitude, correlation[15]} <= {threshold, 1'b0};
+        return !1'(({1'b0, threshold} + {2'b11, ~magnitude} + {16'd0, !correlation[15]}) >> 16);
     endfunction
 
     logic signed [WIDTH-1:0] acc_pre;
     logic signed [WIDTH-1:0] acc_main;
     logic signed [WIDTH-1:0] acc_post;
 
-    assign acc_pre_high  = 16'(acc_pre[WIDTH-1:8]);
-    assign acc_main_high = 16'(acc_main[WIDTH-1:8]);
-    assign acc_post_high = 16'(acc_post[WIDTH-1:8]);
+    // Accumulator values without their offsets, bits 21:6
+    logic signed [15:0] value_pre;
+    logic signed [15:0] value_main;
+    logic signed [15:0] value_post;
 
-    // Update sequence, one tap a cycle in the order post, pre, main
+    always @(*) begin
+        value_pre  = acc_pre[WIDTH-1:6] + 16'sd32 + 16'(acc_pre[5:0] == 6'h3f);
+        value_main = acc_main[WIDTH-1:6] - 16'sd32;
+        value_post = acc_post[WIDTH-1:6] + 16'sd32 + 16'(acc_post[5:0] == 6'h3f);
+    end
+
+    assign acc_pre_high  = {{2{value_pre[15]}}, value_pre[15:2]};
+    assign acc_main_high = {{2{value_main[15]}}, value_main[15:2]};
+    assign acc_post_high = {{2{value_post[15]}}, value_post[15:2]};
+
+    // Update sequence: the message's own cycle, then saturation one tap a cycle
+    // in the order post, pre, main, and the scale step when it is due
     typedef enum logic [1:0] {
         PHASE_IDLE,
-        PHASE_ADD,
-        PHASE_COMMIT,
-        PHASE_SATURATE
+        PHASE_SATURATE,
+        PHASE_SCALE,
+        PHASE_COMMIT
     } phase_t;
 
     localparam logic [1:0] TAP_POST = 2'd0;
@@ -152,62 +147,6 @@ module ffe_loop (
     logic signed [15:0] field_post;
     logic [15:0]        field_error;
     logic [7:0]         field_level;
-    logic [2:0]         field_within;
-
-    // Raw codes
-    logic [7:0] raw_pre;
-    logic [7:0] raw_main;
-    logic [8:0] raw_post;
-
-    always @(*) begin
-        if (override_held) begin
-            raw_pre  = {3'd0, manual_pre};
-            raw_main = manual_main;
-            raw_post = {3'd0, manual_post};
-        end else begin
-            raw_pre  = negative_units(acc_pre);
-            raw_main = positive_units(acc_main[WIDTH-1:11]);
-            raw_post = {1'b0, negative_units(acc_post)} + (step_on ? 9'd4 : 9'd0);
-        end
-    end
-
-    // Clamps, post then pre then main
-    logic [5:0] clamp_post;
-    logic [5:0] clamp_pre_limit;
-    logic [4:0] clamp_pre;
-    logic [7:0] clamp_main_limit;
-    logic [7:0] clamp_main;
-    logic [5:0] clamp_null;
-
-    always @(*) begin
-        clamp_post = (raw_post > 9'd48) ? 6'd48 : raw_post[5:0];
-
-        clamp_pre_limit = 6'd48 - clamp_post;
-        if (clamp_pre_limit > 6'd16)
-            clamp_pre_limit = 6'd16;
-        clamp_pre = ({2'd0, raw_pre} > {4'd0, clamp_pre_limit}) ? clamp_pre_limit[4:0] : raw_pre[4:0];
-
-        clamp_main_limit = 8'd128 - {3'd0, clamp_pre} - {2'd0, clamp_post};
-        if (raw_main < 8'd80)
-            clamp_main = 8'd80;
-        else if (raw_main > clamp_main_limit)
-            clamp_main = clamp_main_limit;
-        else
-            clamp_main = raw_main;
-
-        clamp_null = 6'(clamp_main_limit - clamp_main);
-    end
-
-    // Accumulator ranges from the registered codes
-    logic [5:0] held_pre_limit;
-    logic [7:0] held_main_limit;
-
-    always @(*) begin
-        held_pre_limit = 6'd48 - code_post;
-        if (held_pre_limit > 6'd16)
-            held_pre_limit = 6'd16;
-        held_main_limit = 8'd128 - {3'd0, code_pre} - {2'd0, code_post};
-    end
 
     // Liveness check
     typedef enum logic [2:0] {
@@ -225,89 +164,11 @@ module ffe_loop (
     logic [7:0]         product_low;
     logic               live_ok;
 
-    // (r_after - r_before) times main by shift and add through the shared adder,
-    // low bits first, r_after added and r_before subtracted in two cycles a bit
-    assign multiply = live == LIVE_MULTIPLY && live_timer != 10'd0;
-
-    // The product is {product_high, product_low}, and the bound's low 9 bits are
-    // zero, so the product's upper 17 bits decide
-    assign live_ok = product_high[17:1] >= $signed({9'd0, field_level});
-
-    // Shared adder and saturation
-    logic signed [WIDTH-1:0] tap_acc;
-    logic signed [15:0]      tap_field;
-    logic signed [9:0]       tap_low;
-    logic signed [9:0]       tap_high;
-    logic signed [WIDTH-1:0] addend;
-    logic                    carry;
-    logic signed [WIDTH-1:0] sum;
-    logic signed [9:0]       whole;
-    logic signed [WIDTH-1:0] saturated;
-
-    always @(*) begin
-        case (tap)
-            TAP_POST: begin
-                tap_acc   = acc_post;
-                tap_field = field_post;
-                tap_low   = -10'sd48;
-                tap_high  = 10'sd0;
-            end
-            TAP_PRE: begin
-                tap_acc   = acc_pre;
-                tap_field = field_pre;
-                tap_low   = -$signed({4'd0, held_pre_limit});
-                tap_high  = 10'sd0;
-            end
-            default: begin
-                tap_acc   = acc_main;
-                tap_field = field_main;
-                tap_low   = 10'sd80;
-                tap_high  = $signed({2'd0, held_main_limit});
-            end
-        endcase
-
-        // Subtraction by the inverted addend and a carry in
-        if (multiply) begin
-            tap_acc = WIDTH'(product_high);
-            if (!product_low[0])
-                addend = '0;
-            else if (live_timer[0])
-                addend = ~WIDTH'(r_post_before);
-            else
-                addend = WIDTH'(r_post_after);
-        end else if (!scaling) begin
-            addend = step_of(tap_field, step_shift);
-        end else if (scale_down) begin
-            addend = ~(tap_acc >>> 6);
-        end else begin
-            addend = tap_acc >>> 6;
-        end
-        carry = multiply ? product_low[0] && live_timer[0] : scaling && scale_down;
-        sum   = tap_acc + addend + WIDTH'(carry);
-
-        // Saturation to whole-unit bounds, compared on the integer part
-        whole = tap_acc[WIDTH-1:12];
-        if (whole < tap_low)
-            saturated = {tap_low, 12'd0};
-        else if (whole > tap_high || (whole == tap_high && tap_acc[11:0] != 12'd0))
-            saturated = {tap_high, 12'd0};
-        else
-            saturated = tap_acc;
-    end
-
     // Message judgement
-    logic       ahead;
-    logic       message_new;
-    logic       apply;
-    logic       judge;
-    logic       pre_settled;
-    logic       main_settled;
-    logic       post_settled;
-    logic       judged_good;
-    logic       qualifies;
-    logic [7:0] run_next;
-    logic [15:0] updates_next;
-    logic [3:0] sequence_step;
+    logic        ahead;
+    logic        message_new;
+    logic        apply;
+    logic [3:0]  sequence_step;
 
     // Watchdog and finish
     logic [7:0] blocks_waiting;
@@ -322,17 +183,273 @@ module ffe_loop (
                         && ((train && !finished) || track)
                         && (!have_sequence || ahead);
         apply         = message_new && !override_held && (track || live == LIVE_OFF);
+    end
 
+    // Update adders, one a tap
+    logic signed [WIDTH-1:0] sum_pre;
+    logic signed [WIDTH-1:0] sum_main;
+    logic signed [WIDTH-1:0] sum_post;
+
+    always @(*) begin
+        sum_pre  = acc_pre + step_of(bc_r_pre, step_shift);
+        sum_main = acc_main + step_of(bc_r_main, step_shift);
+        sum_post = acc_post + step_of(bc_r_post, step_shift);
+    end
+
+    // Whole units before the clamps, from the new sums, the manual codes or the
+    // accumulators (the liveness step adds 4 to post)
+    logic signed [9:0] units_pre;
+    logic signed [9:0] units_main;
+    logic signed [9:0] units_post;
+    logic signed [9:0] held_units_post;
+    logic [6:0]        stepped_post;
+
+    // Icarus 13 objects to part-selects inside always_comb, so this module's
+    // combinational blocks are written always @(*)
+    always @(*) begin
+        held_units_post = ~acc_post[WIDTH-1:12];
+        if (held_units_post < 0)
+            stepped_post = 7'd4;
+        else if (held_units_post > 10'sd63)
+            stepped_post = 7'd67;
+        else
+            stepped_post = {1'b0, held_units_post[5:0]} + 7'd4;
+
+        if (apply) begin
+            units_pre  = ~sum_pre[WIDTH-1:12];
+            units_main = sum_main[WIDTH-1:12];
+            units_post = ~sum_post[WIDTH-1:12];
+        end else if (override_held) begin
+            units_pre  = $signed({5'd0, manual_pre});
+            units_main = $signed({2'd0, manual_main});
+            units_post = $signed({4'd0, manual_post});
+        end else begin
+            units_pre  = ~acc_pre[WIDTH-1:12];
+            units_main = acc_main[WIDTH-1:12];
+            units_post = step_on ? $signed({3'd0, stepped_post}) : held_units_post;
+        end
+    end
+
+    // Clamps, post then pre then main, with the candidates formed side by side
+    // rather than one clamped code after the other. For each candidate pre (0,
+    // its own value, 16) we form fill = post + pre + max(main, 80) - 1: main sits
+    // on its limit 128 - post - pre once fill passes 127, and null is 127 - fill.
+    // A limit under 80 means that pre sits on 48 - post, and main is then 80.
+    logic       post_under;
+    logic       post_over;
+    logic [5:0] post_units;
+    logic       pre_under;
+    logic       pre_over;
+    logic       pre_fits;
+    logic       main_under;
+    logic       main_over;
+
+    logic [7:0] post_wide;
+    logic [7:0] pre_wide;
+    logic [7:0] main_wide;
+    logic [7:0] pair_sum;
+    logic [7:0] pair_carry;
+    logic [7:0] fill_none;
+    logic [7:0] fill_pre;
+    logic [7:0] fill_sixteen;
+    logic [7:0] floor_none;
+    logic [7:0] floor_pre;
+    logic [7:0] floor_sixteen;
+    logic [7:0] limit_none;
+    logic [7:0] limit_pre;
+    logic [7:0] limit_sixteen;
+    logic [7:0] fill;
+    logic [7:0] limit;
+
+    logic [5:0] clamp_post;
+    logic [4:0] clamp_pre;
+    logic [7:0] clamp_main;
+    logic [5:0] clamp_null;
+
+    // a + b + c through one row of full adders and one carry chain
+    function automatic logic [7:0] save_carry(input logic [7:0] a, input logic [7:0] b, input logic [7:0] c);
+        logic [6:0] carry;
+        carry = a[6:0] & b[6:0] | a[6:0] & c[6:0] | b[6:0] & c[6:0];
+        return (a ^ b ^ c) + {carry, 1'b0};
+    endfunction
+
+    always @(*) begin
+        // Post in 0 to 48
+        post_under = units_post < 0;
+        post_over  = units_post > 10'sd48;
+        post_units = post_under ? 6'd0 : units_post[5:0];
+        clamp_post = post_over ? 6'd48 : post_units;
+
+        // Pre and main ranges
+        pre_under  = units_pre < 0;
+        pre_over   = units_pre > 10'sd16;
+        pre_fits   = {2'd0, units_pre[4:0]} + {1'd0, post_units} < 7'd49;
+        main_under = units_main < 10'sd81;
+        main_over  = units_main > 10'sd127;
+
+        // Fills, with main as it is and on 80, and limits
+        post_wide     = {2'd0, post_units};
+        pre_wide      = {3'd0, units_pre[4:0]};
+        main_wide     = {1'd0, units_main[6:0]};
+        pair_sum      = ~(post_wide ^ pre_wide);
+        pair_carry    = {post_wide[6:0] | pre_wide[6:0], 1'b0};
+        fill_none     = save_carry(post_wide, main_wide, 8'hff);
+        fill_pre      = save_carry(pair_sum, pair_carry, main_wide);
+        fill_sixteen  = save_carry(post_wide, main_wide, 8'd15);
+        floor_none    = post_wide + 8'd79;
+        floor_pre     = save_carry(post_wide, pre_wide, 8'd79);
+        floor_sixteen = post_wide + 8'd95;
+        limit_none    = 8'd128 - post_wide;
+        limit_pre     = save_carry(~post_wide, ~pre_wide, 8'd130);
+        limit_sixteen = 8'd112 - post_wide;
+
+        if (pre_under) begin
+            fill  = main_under ? floor_none : fill_none;
+            limit = limit_none;
+        end else if (pre_over) begin
+            fill  = main_under ? floor_sixteen : fill_sixteen;
+            limit = limit_sixteen;
+        end else begin
+            fill  = main_under ? floor_pre : fill_pre;
+            limit = limit_pre;
+        end
+
+        if (post_over || pre_under)
+            clamp_pre = 5'd0;
+        else if (pre_over && post_units < 6'd33)
+            clamp_pre = 5'd16;
+        else if (!pre_over && pre_fits)
+            clamp_pre = units_pre[4:0];
+        else
+            clamp_pre = 5'(6'd48 - post_units);
+
+        // Every limit lies in 64 to 128, so one under 80 has bits 7, 5 and 4 clear
+        if (post_over) begin
+            clamp_main = 8'd80;
+            clamp_null = 6'd0;
+        end else if (fill[7] || main_over) begin
+            clamp_main = (limit[7] || limit[5] || limit[4]) ? limit : 8'd80;
+            clamp_null = 6'd0;
+        end else begin
+            clamp_main = main_under ? 8'd80 : main_wide;
+            clamp_null = 6'(7'd127 - fill[6:0]);
+        end
+    end
+
+    // Accumulator ranges from the registered codes
+    logic [5:0] held_pre_limit;
+    logic [7:0] held_main_limit;
+
+    always @(*) begin
+        held_pre_limit = 6'd48 - code_post;
+        if (held_pre_limit > 6'd16)
+            held_pre_limit = 6'd16;
+        held_main_limit = 8'd128 - {3'd0, code_pre} - {2'd0, code_post};
+    end
+
+    // (r_after - r_before) times main by shift and add through the shared adder,
+    // low bits first, r_after added and r_before subtracted in two cycles a bit
+    assign multiply = live == LIVE_MULTIPLY && live_timer != 10'd0;
+
+    // The product is {product_high, product_low}, and the bound's low 9 bits are
+    // zero, so the product's upper 17 bits decide
+    assign live_ok = product_high[17:1] >= $signed({9'd0, field_level});
+
+    // Shared adder and saturation
+    logic signed [WIDTH-1:0] tap_acc;
+    logic signed [15:0]      tap_value;
+    logic signed [9:0]       tap_low;
+    logic signed [9:0]       tap_high;
+    logic [11:0]             tap_edge;
+    logic signed [WIDTH-1:0] addend;
+    logic                    carry;
+    logic signed [WIDTH-1:0] sum;
+    logic signed [9:0]       whole;
+    logic [11:0]             fraction;
+    logic signed [WIDTH-1:0] saturated;
+    logic                    below;
+    logic                    above;
+
+    always @(*) begin
+        // Bounds with the offsets, whole units and a fraction: post -48 to 0 and
+        // pre -min(16, 48 - post) to 0 less 2049, main 80 to 128 - pre - post plus 2048
+        case (tap)
+            TAP_POST: begin
+                tap_acc   = acc_post;
+                tap_value = value_post;
+                tap_low   = -10'sd49;
+                tap_high  = -10'sd1;
+                tap_edge  = 12'h7ff;
+            end
+            TAP_PRE: begin
+                tap_acc   = acc_pre;
+                tap_value = value_pre;
+                tap_low   = ~$signed({4'd0, held_pre_limit});
+                tap_high  = -10'sd1;
+                tap_edge  = 12'h7ff;
+            end
+            default: begin
+                tap_acc   = acc_main;
+                tap_value = value_main;
+                tap_low   = 10'sd80;
+                tap_high  = $signed({2'd0, held_main_limit});
+                tap_edge  = 12'h800;
+            end
+        endcase
+
+        // The scale step moves by the value without its offset, shifted by 6.
+        // Subtraction by the inverted addend and a carry in.
+        if (multiply) begin
+            tap_acc = WIDTH'(product_high);
+            if (!product_low[0])
+                addend = '0;
+            else if (live_timer[0])
+                addend = ~WIDTH'(r_post_before);
+            else
+                addend = WIDTH'(r_post_after);
+        end else if (scale_down) begin
+            addend = ~WIDTH'(tap_value);
+        end else begin
+            addend = WIDTH'(tap_value);
+        end
+        carry = multiply ? product_low[0] && live_timer[0] : scale_down;
+        sum   = tap_acc + addend + WIDTH'(carry);
+
+        // Saturation, compared on the whole units and then on the fraction
+        whole    = tap_acc[WIDTH-1:12];
+        fraction = tap_acc[11:0];
+        below    = tap == TAP_MAIN ? !fraction[11] : !(fraction[11] || &fraction[10:0]);
+        above    = tap == TAP_MAIN ? fraction[11] && |fraction[10:0] : fraction[11];
+        if (whole < tap_low || (whole == tap_low && below))
+            saturated = {tap_low, tap_edge};
+        else if (whole > tap_high || (whole == tap_high && above))
+            saturated = {tap_high, tap_edge};
+        else
+            saturated = tap_acc;
+    end
+
+    // Exit judgement
+    logic        judge;
+    logic        pre_settled;
+    logic        main_settled;
+    logic        post_settled;
+    logic        judged_good;
+    logic        qualifies;
+    logic [7:0]  run_next;
+    logic [15:0] updates_next;
+
+    always @(*) begin
         // The judgement sees the codes that this update left, before any scale step
         judge = phase == PHASE_SATURATE && tap == TAP_POST && !scaling;
 
-        pre_settled  = field_within[TAP_PRE]
+        // The three threshold tests run side by side, one cycle after the message
+        pre_settled  = within_threshold(field_pre, r_threshold)
                        || (code_pre == 5'd0 && field_pre > 0)
                        || ({1'b0, code_pre} == held_pre_limit && field_pre < 0);
-        post_settled = field_within[TAP_POST]
+        post_settled = within_threshold(field_post, r_threshold)
                        || (code_post == 6'd0 && field_post > 0)
                        || (code_post == 6'd48 && field_post < 0);
-        main_settled = field_within[TAP_MAIN]
+        main_settled = within_threshold(field_main, r_threshold)
                        || (code_main == 8'd80 && field_main < 0)
                        || (code_main == held_main_limit && field_main > 0);
 
@@ -351,14 +468,14 @@ module ffe_loop (
         run_next     = (converge_run == 8'hff) ? converge_run : converge_run + 8'd1;
     end
 
-    // Codes, held while the taps are part way through an update
+    // Codes, held while the scale step is part way through the taps
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             code_pre  <= 5'd0;
             code_main <= 8'd120;
             code_post <= 6'd0;
             code_null <= 6'd8;
-        end else if (phase != PHASE_ADD) begin
+        end else if (phase != PHASE_SCALE) begin
             code_pre  <= clamp_pre;
             code_main <= clamp_main;
             code_post <= clamp_post;
@@ -369,12 +486,11 @@ module ffe_loop (
     // Fields
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            field_pre    <= '0;
-            field_main   <= '0;
-            field_post   <= '0;
-            field_error  <= '0;
-            field_level  <= '0;
-            field_within <= '0;
+            field_pre   <= '0;
+            field_main  <= '0;
+            field_post  <= '0;
+            field_error <= '0;
+            field_level <= '0;
         end else begin
             // In the post step only the level is taken, for the check at its end
             if (live == LIVE_STEP && message_new)
@@ -387,17 +503,15 @@ module ffe_loop (
                 field_error <= bc_mean_error;
                 field_level <= bc_level;
             end
-            if (phase == PHASE_ADD && !scaling)
-                field_within[tap] <= within_threshold(tap_field, r_threshold);
         end
     end
 
     // Accumulators and the update sequence
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            acc_pre       <= '0;
+            acc_pre       <= SIDE_OFFSET;
             acc_main      <= MAIN_RESET;
-            acc_post      <= '0;
+            acc_post      <= SIDE_OFFSET;
             phase         <= PHASE_IDLE;
             tap           <= TAP_POST;
             scaling       <= 1'b0;
@@ -405,9 +519,9 @@ module ffe_loop (
             scale_pending <= 1'b0;
             override_held <= 1'b0;
         end else if (preload) begin
-            acc_pre       <= -$signed({5'd0, start_pre, 4'd0});
-            acc_main      <= $signed({2'd0, start_main, 4'd0});
-            acc_post      <= -$signed({4'd0, start_post, 4'd0});
+            acc_pre       <= -$signed({5'd0, start_pre, 4'd0}) + SIDE_OFFSET;
+            acc_main      <= $signed({2'd0, start_main, 4'd0}) + MAIN_OFFSET;
+            acc_post      <= -$signed({4'd0, start_post, 4'd0}) + SIDE_OFFSET;
             phase         <= PHASE_IDLE;
             tap           <= TAP_POST;
             scaling       <= 1'b0;
@@ -418,11 +532,18 @@ module ffe_loop (
             if (phase == PHASE_IDLE)
                 override_held <= override;
 
-            if (phase == PHASE_ADD || phase == PHASE_SATURATE) begin
+            // Update in the message's own cycle
+            if (apply) begin
+                acc_pre  <= sum_pre;
+                acc_main <= sum_main;
+                acc_post <= sum_post;
+            end
+
+            if (phase == PHASE_SCALE || phase == PHASE_SATURATE) begin
                 case (tap)
-                    TAP_POST: acc_post <= phase == PHASE_ADD ? sum : saturated;
-                    TAP_PRE:  acc_pre  <= phase == PHASE_ADD ? sum : saturated;
-                    default:  acc_main <= phase == PHASE_ADD ? sum : saturated;
+                    TAP_POST: acc_post <= phase == PHASE_SCALE ? sum : saturated;
+                    TAP_PRE:  acc_pre  <= phase == PHASE_SCALE ? sum : saturated;
+                    default:  acc_main <= phase == PHASE_SCALE ? sum : saturated;
                 endcase
             end
 
@@ -435,9 +556,9 @@ module ffe_loop (
             case (phase)
                 PHASE_IDLE:
                     if (apply)
-                        phase <= PHASE_ADD;
+                        phase <= PHASE_SATURATE;
 
-                PHASE_ADD:
+                PHASE_SCALE:
                     if (tap == TAP_MAIN) begin
                         tap   <= TAP_POST;
                         phase <= PHASE_COMMIT;
@@ -453,7 +574,7 @@ module ffe_loop (
                         tap <= TAP_POST;
                         if (scale_pending && !scaling) begin
                             scaling <= 1'b1;
-                            phase   <= PHASE_ADD;
+                            phase   <= PHASE_SCALE;
                         end else begin
                             scaling <= 1'b0;
                             phase   <= PHASE_IDLE;

@@ -93,7 +93,7 @@ class WordLink:
         return []
 
 
-@pytest.mark.parametrize("words", [1, 2, onset.UPDATE_WORDS])
+@pytest.mark.parametrize("words", [1, 2, 5])
 @pytest.mark.parametrize("due", [model.BLOCK + model.WORD, model.BLOCK + model.WORD - 5])
 def test_an_update_reaches_the_words_at_its_timing(words, due):
     # The message falls due at the end of word 0 of block 1 or inside it, and its update reaches word ``words``
@@ -106,9 +106,9 @@ def test_an_update_reaches_the_words_at_its_timing(words, due):
     assert set(mains[:change]) == {100} and set(mains[change:]) == {101}
 
 
-def test_the_logic_updates_five_words_after_its_message():
-    # ffe_loop: fields at the end of word 0, post, pre and main added in words 1 to 3, codes in word 4
-    assert onset.UPDATE_WORDS == 5
+def test_the_logic_updates_one_word_after_its_message():
+    # ffe_loop: the three sums and the clamped codes at the end of word 0, the new codes from word 1
+    assert onset.UPDATE_WORDS == 1
 
 
 @pytest.mark.parametrize("words", [0, -1, 1.5, True, None])

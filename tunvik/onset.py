@@ -2,9 +2,9 @@
 
 We run the logic's FFE arithmetic (Q7.8 correlations, 24-bit accumulators with 12 fraction bits) on
 the link model with PRBS31 data, the back channel's D-block FIFO, and each update applied UPDATE_WORDS
-words after the word that carries its message, so words 0 to 4 of every block still go out with the
-codes before it. The far end's level and the scale loop are frozen and the clamps opened, so the loop
-is linear.
+words after the word that carries its message, so word 0 of every block still goes out with the codes
+before it. The far end's level and the scale loop are frozen and the clamps opened, so the loop is
+linear.
 
 The logic's step is in code units per error LSB (2^-s), and A from the cursors is in mV per unit. One
 LSB of correlation is 2 mV of error, so the loop acts on A/2 in LSB per unit, and the bound in the
@@ -41,10 +41,9 @@ MAX_SHIFT = 15
 # A message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16
 SEQUENCE_AHEAD = 11
 
-# Words from the one sent in a message's cycle to the first with its new codes: ffe_loop takes the
-# fields at the end of that cycle, adds post, pre and main in the next three and registers the
-# clamped codes in the fourth
-UPDATE_WORDS = 5
+# Words from the one sent in a message's cycle to the first with its new codes: ffe_loop adds the
+# message to the three accumulators in that cycle and registers the clamped codes at its end
+UPDATE_WORDS = 1
 
 # Onset runs: the taps start at zero forcing for a level that leaves null 2 (R7), settle for
 # CONVERGE_BLOCKS at an eighth of the bound, and their mean over the last REFERENCE_BLOCKS is the

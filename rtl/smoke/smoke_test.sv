@@ -392,6 +392,17 @@ module smoke_test;
                             code_pre, code_main, code_post, code_null,
                             expect_pre, expect_main, expect_post, expect_null));
             check_sum("arithmetic");
+
+            // Accumulators read back as bits 23:8, sign included
+            read_register(8'h50, value);
+            check(value == 16'(reference_pre >>> 8), $sformatf("message %0d ACC_PRE 0x%04h, expected 0x%04h",
+                                                               message, value, 16'(reference_pre >>> 8)));
+            read_register(8'h51, value);
+            check(value == 16'(reference_main >>> 8), $sformatf("message %0d ACC_MAIN 0x%04h, expected 0x%04h",
+                                                                message, value, 16'(reference_main >>> 8)));
+            read_register(8'h52, value);
+            check(value == 16'(reference_post >>> 8), $sformatf("message %0d ACC_POST 0x%04h, expected 0x%04h",
+                                                                message, value, 16'(reference_post >>> 8)));
         end
         check(state == 3'd5, "left FFE_TRAIN with an error far above threshold");
 
