@@ -16,10 +16,10 @@ Fault                      Slip                                           Row   
                            instead of 1:1.4
 ``post_msb_half``          bit 5 of the post DAC keeps bit 4's 448        deemphasis,          11.06, 10.24,           6.70, 6.24,             schematic, driver bench
                            fins, so post 48 steers 32 units               at least 8 dB        11.30 dB                7.00 dB
-``sequence_wrap``          ``ffe_loop`` takes a message as new when its   logic_failures,      0 of 15 cases           11 of 15 cases          RTL in Icarus, logic bench
+``sequence_wrap``          ``ffe_loop`` takes a message as new when its   logic_failures,      0 of 20 cases           16 of 20 cases          RTL in Icarus, logic bench
                            sequence number is greater than the last       at most 0
                            one, not when it is 1 to 11 ahead
-``long_backchannel_fifo``  the link model's back channel holds each       onset_d4,            0.981, 0.981, 0.972     0.812, 0.805, 0.805     model, model bench
+``long_backchannel_fifo``  the link model's back channel holds each       onset_d4,            0.998, 0.998, 0.998     0.819, 0.819, 0.819     model, model bench
                            message one block longer than D                0.9 to 1.1
 ``iqtrim_msb_doubled``     ``iqtrim``'s bit-4 varactor fingers have 8     model_agreement,     1.117, 1.113, 1.105     1.276, 1.492, 1.271     model and schematic, lane bench
                            fins, not 4, so the Q trim at q = 16 runs      0.8 to 1.2
@@ -35,9 +35,9 @@ What each one shows
 
 ``post_msb_half`` shows that the de-emphasis row sees a wrong weight in a tap's DAC, which the swing row, taken with main alone, cannot see (its swing stayed at 0.383 Vppd at ss).
 
-``sequence_wrap`` shows that the logic bench catches a slip in the back channel's message check. Sixteen messages in, the sequence number wraps from 15 to 0 and no message counts as new any more. The bench's update check finds the codes behind the onset loop's arithmetic from update 17 on, every nominal run ends in FAIL with ``bc_stuck`` near block 30, the beyond-reach, open and flat channels end with ``bc_stuck`` instead of ``ffe_timeout``, and the three frozen back channels never get frozen. ``repeat_old`` and ``lost_messages`` end in FAIL with ``bc_stuck`` as well, while ``lost_eleven``, which ends there anyway, passes. The beyond-reach and stuck flags both came out 0, so those two rows fail as well. Both columns of this row come from ``signoff sim signoff/tunvik.toml logic`` on branch seq-update, on the project and on a copy with the patch applied.
+``sequence_wrap`` shows that the logic bench catches a slip in the back channel's message check. Sixteen messages in, the sequence number wraps from 15 to 0 and no message counts as new any more. The bench's update check finds the codes behind the onset loop's arithmetic from update 17 on, every nominal run ends in FAIL with ``bc_stuck`` near block 30, the beyond-reach, open and flat channels end with ``bc_stuck`` instead of ``ffe_timeout``, and the three frozen back channels never get frozen. ``repeat_old`` and ``lost_messages`` end in FAIL with ``bc_stuck`` as well, and so do the five PAM4 cases, which never reach DATA, so the word-error row goes unmeasured. ``reset``, ``known_answer``, ``directed_start`` and ``lost_eleven``, which ends there anyway, pass. The beyond-reach and stuck flags both came out 0, so those two rows fail as well. Both columns of this row come from ``signoff sim signoff/tunvik.toml logic`` on branch seq-update with the one-cycle update, on the project (``--out build/sim/logic-k1``) and on a copy with the patch applied (``--out build/sim/logic-k1-wrap2``).
 
-``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.812, 0.805 and 0.805 of the bound (tt, ss, ff), against the review's 0.82. The same runs pull D = 0 to 0.491, 0.488 and 0.488 and D = 1 to 0.601, 0.596 and 0.596, while the RTL still trained through to DATA (90, 155 and 187 blocks). Before the update became sequential the same fault gave 0.819 at D = 4 at each corner. ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
+``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.819 of the bound at tt, ss and ff, against the review's 0.82. The same runs pull D = 0 to 0.498, 0.498 and 0.502 and D = 1 to 0.617, 0.617 and 0.612, while the RTL still trained through to DATA (90, 155 and 187 blocks). Both columns come from the model bench on branch seq-update with the one-cycle update (``--out build/sim/model-k1-C`` on the project and ``--out build/sim/model-k1-fifo-C`` on a copy with the patch applied). With the sequential update's five words of old codes the same fault gave 0.812, 0.805 and 0.805 at D = 4. ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
 
 ``iqtrim_msb_doubled`` shows that the lane's model agreement sees a slip in a block that the lane has and the link model's block deck hasn't. With bit 4 at 32 fins, the Q trim at q = 16 delays p1 and p3 by 3.2 ps more than the design does at tt (an I/Q skew of 3.37 ps against 0.20), so windows 0 and 2 narrow to 37.1 and 36.1 ps while 1 and 3 widen to 43.4 ps (a scratch run of the clock path at codes 32 and q = 16, schematic). The transistor eye fell from 79.2 to 69.3 mV at tt, from 63.9 to 47.6 mV at ss and from 90.9 to 79.0 mV at ff, and its width from 0.865 to 0.765 UI, 0.869 to 0.706 UI and 0.862 to 0.759 UI, with no bit errors. The model's eye at the same codes and bits stayed at 88.4, 71.1 and 100.4 mV, since its pulses come from the block deck, whose phases are ideal. The lane holds both correctors at code 32 and q at 16, so the slip reaches the eye untrimmed. In the clock bench it would be an offset within the trim's reach, which we did not run.
 
@@ -97,6 +97,6 @@ the four that CI applies                                                19.9 min
 ``iqtrim_msb_doubled``     lane           797 s     754 s     1150 s    45.0 min
 =========================  =============  ========  ========  ========  ===========
 
-The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
+On branch seq-update with the one-cycle update, ``sequence_wrap`` ran again from a copy in the worktree's ``build/``, 19.1 CPU seconds for the whole command, and ``long_backchannel_fifo`` at each corner with ``TUNVIK_LANE_JOBS=1``, for which we kept only the bench's own CPU figure (1.26, 1.23 and 1.34 minutes at tt, ss and ff). The table above gives the earlier runs. The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
 
 The trim fault ran the lane bench as ``signoff sim signoff/tunvik.toml lane --corner CORNER --at wire=1 --out build/sim/modelfault-lane-CORNER``, with ``TUNVIK_LANE_JOBS=1`` at tt beside another trial and 2 at ss and ff. Its eye plots took 69.0, 72.1 and 70.1 kB at tt, ss and ff. Another candidate's lane stopped on its plot's size after its runs, so the lane now prints its figures before it draws and holds only the copy for the repository to 80 kB (see the failure note on the eye plot's size).

@@ -186,7 +186,7 @@ bc_level          8      unsigned, error LSBs (2 mV)           the far end's tar
 bc_sequence       4      unsigned, wraps                       far end's block number, +1 every block it measures
 ================  =====  ====================================  ====================================================
 
-The error is e\ :sub:`k` = g·d\ :sub:`k` − y\ :sub:`k`, with d\ :sub:`k` = ±1 the decided bit and y\ :sub:`k` the far-end sample, quantised to 8 bits signed with a 2 mV step. The correlations are sums over the 1024 bits divided by 1024, truncated toward minus infinity to the Q7.8 grid and saturated to 16 bits. Only a new message counts, and a message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16. One a block is the intended rate, and messages must be at least 15 cycles apart, since the loop takes no message while an update is under way.
+The error is e\ :sub:`k` = g·d\ :sub:`k` − y\ :sub:`k`, with d\ :sub:`k` = ±1 the decided bit and y\ :sub:`k` the far-end sample, quantised to 8 bits signed with a 2 mV step. The correlations are sums over the 1024 bits divided by 1024, truncated toward minus infinity to the Q7.8 grid and saturated to 16 bits. Only a new message counts, and a message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16. One a block is the intended rate, and messages must be at least 11 cycles apart, since the loop takes no message while an update is under way.
 
 The taps are signed, c = (−pre, main, −post) in units of 70 µA, and each has a 24-bit accumulator with 12 fraction bits. A new message adds ((r\ :sub:`j` <<< 4) >>> s) to each accumulator, with s from ``STEP_SHIFT``, so the step is 2\ :sup:`−s` units per error LSB and the shift floors. A message with r(−1) > 0 therefore lowers the pre code, and one with r(+1) > 0 lowers the post code. The codes are the accumulators' magnitudes rounded to the nearest unit (add 2048, shift right 12), negative magnitudes taken as 0, and clamped in this order:
 
@@ -200,32 +200,60 @@ After each update the accumulators are saturated to the clamped range (post in �
 Update sequence
 ~~~~~~~~~~~~~~~
 
-An update runs over several cycles, one tap a cycle through a single adder, so that no path from one register to the next holds more than one adder or one rounding and clamp chain. Cycle 0 is the one whose ``bc_valid`` the loop takes.
+The update itself takes one cycle, the one whose ``bc_valid`` the loop takes. Each tap has its own shifter and adder, and the codes take the rounded and clamped new sums at the end of that cycle, at the same edge as the accumulators. Everything after it runs one tap a cycle through a shared adder and shared saturation.
 
 =====  ==============================================================================================
 Cycle  Step
 =====  ==============================================================================================
-0      the fields, mean \|e\| and level go into registers at the end of the cycle, and the sequence
-       number is taken
-1      post accumulator += (r(+1) <<< 4) >>> s through the shared adder and shifter
-2      pre accumulator, the same with r(−1)
-3      main accumulator, the same with r(0)
-4      the four codes take the rounded and clamped magnitudes at the end of the cycle, all at one edge
-5      training judges the message on the new codes, post is saturated, and the scale step is decided
-6, 7   pre and main are saturated, and the loop is idle from cycle 8 unless the scale step is due
-8–10   scale step of post, pre and main through the same adder, acc ± (acc >>> 6)
-11     the codes take the scaled sums
-12–14  post, pre and main are saturated again, and the loop is idle from cycle 15
+0      each accumulator += (r\ :sub:`j` <<< 4) >>> s, and at the end of the cycle the four codes take
+       the rounded and clamped new sums and the message's fields go into registers. The sequence
+       number is taken.
+1      training judges the message on the new codes, post is saturated, and the scale step is decided
+2, 3   pre and main are saturated, and the loop is idle from cycle 4 unless the scale step is due
+4–6    scale step of post, pre and main through the shared adder, acc ± (acc >>> 6)
+7      the codes take the scaled sums
+8–10   post, pre and main are saturated again, and the loop is idle from cycle 11
 =====  ==============================================================================================
 
-The codes hold while the accumulators are part way through a sum (cycles 1 to 3 and 8 to 10), so the word stream carries either the codes before an update or those after it, never one tap moved alone. Saturation never moves a code, since it only pulls an accumulator back to the clamp that its code already sits on. The words sent in cycles 0 to 4 therefore carry the old codes and the word of cycle 5 the new ones, five words after the message. The onset rows model exactly this timing (``UPDATE_WORDS`` in ``tunvik.onset``), and the logic bench measures it on the first 64 updates of every nominal run. The adder, shifter and saturation are shared by the three taps, the threshold test on each r\ :sub:`j` runs on that tap's cycle, and the accumulators are 22 bits wide, which holds every value that the 24-bit arithmetic reaches (a start value under 2\ :sup:`20` plus one step under 2\ :sup:`19`, in 1/4096 of a unit). On branch seq-update, Yosys 0.69 with ``read_slang --keep-hierarchy`` on the seven sources, ``synth -top tunvik_logic`` and ``stat`` counts 2717 generic cells in ``ffe_loop`` (6220 in the logic), against 3608 (7123) for the single-cycle update before it, on commit d4b453d.
+The word sent in cycle 0 carries the old codes and the word of cycle 1 the new ones, one word after the message, as in the single-cycle update of commit d4b453d. The onset rows model exactly this timing (``UPDATE_WORDS`` = 1 in ``tunvik.onset``), and the logic bench measures it on the first 64 updates of every nominal run. The codes hold while the scale step is part way through the taps (cycles 4 to 6), so the word stream never carries one tap scaled alone. Saturation never moves a code, since it only pulls an accumulator back to the clamp that its code already sits on. The liveness product, the watchdog and the sequence window are as before, and the three threshold tests on r\ :sub:`j` run side by side in cycle 1 on the registered fields.
+
+The path from the ``bc_r_*`` ports to the code registers is one clk cycle, and the flow must close it at the slow corner. We keep it short in four ways, all with the arithmetic of the definition above bit for bit.
+
+=====================  ==========================================================================================
+Measure                How
+=====================  ==========================================================================================
+22-bit accumulators    they hold every value that the 24-bit arithmetic reaches, a start value under
+                       2\ :sup:`20` plus one step under 2\ :sup:`19`, in 1/4096 of a unit
+offsets                main is held at acc + 2048 and pre and post at acc − 2049, so round(acc), halves up, is
+                       main's upper 10 bits and round(−acc) the inverted upper bits of pre and post, with no
+                       rounding increment. The readback of ``ACC_*`` and the scale step take the offsets off
+                       again, away from the path, and saturation compares against bounds with the offsets in.
+clamps side by side    for each candidate pre (0, its own value, 16) and main (its own value, 80) we form
+                       fill = post + pre + max(main, 80) − 1 by one row of full adders and one carry chain.
+                       Main sits on its limit 128 − post − pre once fill passes 127, null is then 0 and
+                       otherwise 127 − fill, and a limit under 80 means that pre sits on 48 − post and main on
+                       80. Post then pre then main, as before, but no code waits for the one before it.
+narrow shifters        each shifter moves the 16-bit correlation within 20 bits, sign-extended to 22
+=====================  ==========================================================================================
+
+``python3 -m tunvik.logic_depth --revision REV`` maps ``ffe_loop`` of a revision as the flow does before it picks cells (Kogge-Stone carries and the gia steps of the flow's speed script in ABC), onto Yosys's generic two-input gates, and counts the gates on the longest path from a ``bc_r_*`` port to the input of a code register. It also counts the module's generic cells as the table of modules further down does, with the seven sources read with their hierarchy kept. The gates are not ASAP7 cells and give no delay, and the flow has not run on this RTL.
+
+==========================================  ===============  =============
+RTL (Yosys 0.69)                            Gates on path    Generic cells
+==========================================  ===============  =============
+single-cycle update, commit d4b453d         55               3608
+sequential update, commit 4239e44           no such path     2717
+this update, branch seq-update              35               3979
+==========================================  ===============  =============
+
+The sequential update registered the fields first, so no gate lay between the ports and the codes. This update needs three shifters and adders again and three threshold tests where one was shared. The clamps side by side take 244 more cells than the serial chain and save 8 gates: with the serial chain put back on a copy of this RTL that we did not keep, the same measure gave 43 gates and 3735 cells.
 
 Before FFE_TRAIN the accumulators follow ``START_PRE``, ``START_MAIN`` and ``START_POST``, which hold magnitudes in units times 256. Their reset values give the reset codes pre 0, main 120, post 0 and null 8. A bench can start the loop anywhere through them. For the directed start at (9.9, 89.9, 27.9), for example, it writes 2534, 23014 and 7142, which gives the codes 10, 90, 28 and null 0 until the first update saturates the accumulators.
 
 Training
 --------
 
-FFE_TRAIN needs at least 64 applied updates (``MIN_UPDATES``). It then ends when every tap is settled (its \|r\ :sub:`j`\| at most ``R_THRESHOLD``, or the tap at a clamp with r\ :sub:`j` pushing it further out), null lies in 2 to 10 so that the scale loop is idle, and the mean \|e\| is at most its threshold, for 16 consecutive messages (``CONVERGE_BLOCKS``). The null condition matters on the nominal channel, where LMS alone settles at null 14 or 15 with main on its clamp at 80 long before the scale loop, at 1/64 every 32 updates, has brought the sum up. The far end returns its level g with every block. The exit also needs g at least ``LEVEL_FLOOR`` and the mean \|e\| below (g << 8) >> ``LEVEL_FRACTION_SHIFT`` (a quarter of g by default), so that a dead or very weak channel, where every correlation rounds to zero, cannot pass as converged. Such a channel times out after 4096 blocks with ``ffe_timeout`` and goes to FAIL with the codes held. We judge each message against the codes that its own update left (cycle 5 of the sequence), which are the codes that DATA will use, so DATA begins with null in 2 to 10. The run of good messages counts only from the update that brings the count to ``MIN_UPDATES``, so the earliest exit is at the 79th message.
+FFE_TRAIN needs at least 64 applied updates (``MIN_UPDATES``). It then ends when every tap is settled (its \|r\ :sub:`j`\| at most ``R_THRESHOLD``, or the tap at a clamp with r\ :sub:`j` pushing it further out), null lies in 2 to 10 so that the scale loop is idle, and the mean \|e\| is at most its threshold, for 16 consecutive messages (``CONVERGE_BLOCKS``). The null condition matters on the nominal channel, where LMS alone settles at null 14 or 15 with main on its clamp at 80 long before the scale loop, at 1/64 every 32 updates, has brought the sum up. The far end returns its level g with every block. The exit also needs g at least ``LEVEL_FLOOR`` and the mean \|e\| below (g << 8) >> ``LEVEL_FRACTION_SHIFT`` (a quarter of g by default), so that a dead or very weak channel, where every correlation rounds to zero, cannot pass as converged. Such a channel times out after 4096 blocks with ``ffe_timeout`` and goes to FAIL with the codes held. We judge each message against the codes that its own update left (cycle 1 of the sequence), which are the codes that DATA will use, so DATA begins with null in 2 to 10. The run of good messages counts only from the update that brings the count to ``MIN_UPDATES``, so the earliest exit is at the 79th message.
 
 The back channel is watched from the start of FFE_TRAIN. The first message must arrive within 12 block times (``FIRST_BLOCK_LIMIT``), which leaves room for a latency D of up to 8 blocks. After it, every 4 block times (``MISSING_LIMIT``) without a new message count one missing block, and 3 in a row (``MISSING_COUNT_LIMIT``) set ``bc_stuck`` and end in FAIL. A frozen back channel, sequence number included, therefore fails 12 block times after its last new message.
 
@@ -337,7 +365,7 @@ The default of ``STEP_SHIFT`` must give a step at most a quarter of the bound at
 Logic bench
 -----------
 
-The cocotb bench (``benches/logic``, run by ``signoff sim signoff/tunvik.toml logic``) drives the RTL in Icarus every clk cycle, closes the duty loop around detector models and the FFE loop around the bit-level link model, with the back channel D blocks late. Every case is self-checking and lists its misses. On every cycle it checks that the codes add up to 128 with null at most 48. In every run that trains to DATA it checks the first 64 updates word for word against the onset loop's arithmetic (the codes of the message's word held through word 4 and the new codes on word 5), null in 2 to 10 on the first cycle of DATA, and that DATA starts at the codes judged before the liveness step.
+The cocotb bench (``benches/logic``, run by ``signoff sim signoff/tunvik.toml logic``) drives the RTL in Icarus every clk cycle, closes the duty loop around detector models and the FFE loop around the bit-level link model, with the back channel D blocks late. Every case is self-checking and lists its misses. On every cycle it checks that the codes add up to 128 with null at most 48. In every run that trains to DATA it checks the first 64 updates word for word against the onset loop's arithmetic (the old codes on the word of the message's own cycle and the new codes on the next word), null in 2 to 10 on the first cycle of DATA, and that DATA starts at the codes judged before the liveness step.
 
 ===============  ==========================================================================================
 Case             What it runs and requires
@@ -362,17 +390,17 @@ lost_messages    D = 1, messages 21 to 27 and 41 to 50 lost, training reaches DA
 lost_eleven      D = 1, messages 21 to 31 lost, FAIL with ``bc_stuck`` from the watchdog, the codes held
 ===============  ==========================================================================================
 
-``signoff sim signoff/tunvik.toml logic --out build/sim/logic-seq`` on branch seq-update passed all 15 cases. Every update check matched (64 of 64 in each of the five runs that train to DATA), and DATA began at the judged codes in each. With main merged into the branch, ``--out build/sim/logic-merge`` passed all 20 cases, the PAM4 ones included, with the same figures in the table below.
+``signoff sim signoff/tunvik.toml logic --out build/sim/logic-k1`` on branch seq-update, with the one-cycle update, passed all 20 cases in 32.1 CPU seconds of simulation. Every update check matched (64 of 64, the new codes on word 1, in each of the five runs that train to DATA), and DATA began at the judged codes in each.
 
 =============  ==============  ===========================  ===============================
 Case           Blocks to DATA  Codes at DATA, pre/main/     Codes 16 blocks into DATA
                                post/null
 =============  ==============  ===========================  ===============================
-nominal_d0     93              5/89/31/3                    6/89/31/2
-nominal_d1     83              6/87/30/5                    6/87/30/5
-nominal_d4     89              5/86/30/7                    5/86/30/7
+nominal_d0     91              6/89/31/2                    6/89/31/2
+nominal_d1     83              6/87/30/5                    5/87/30/6
+nominal_d4     89              5/86/30/7                    6/86/30/6
 repeat_old     83              6/87/30/5
-lost_messages  109             6/89/31/2                    6/89/31/2
+lost_messages  111             6/89/31/2                    6/89/31/2
 =============  ==============  ===========================  ===============================
 
 ``lost_eleven`` ended in FAIL at block 33, and the repeats in ``repeat_old`` (sequence numbers 6 and 3 after 7) left ``UPDATE_COUNT`` at 24 and 40.
@@ -384,31 +412,31 @@ Lint, synthesis and smoke test
 
 #. ``verilator --lint-only -Wall`` on the top with all files, where every warning is fatal.
 #. Yosys with its built-in slang frontend (``read_slang`` with the width warnings on), ``synth -top tunvik_logic`` and ``check -assert``. A warning about a latch, a driver or a width, a latch cell in ``stat`` or an error fails the step.
-#. The smoke test ``rtl/smoke/smoke_test.sv`` in Icarus (``iverilog -g2012``). It checks that every output is known in and after reset, the PRBS words against ``tunvik.prbs`` in both widths and the checker's lock and count, the three searches against ideal comparators with the settling wait, 400 random messages against a reference model of the FFE arithmetic, a converging link that reaches DATA with the right codes, one unbroken PRBS7 stream on the two outputs across a switch to PAM4 and back in DATA, and three failing back channels (a stalled correlator behind a live sequence number, a frozen channel and a silent one), each ending in FAIL with ``bc_stuck``.
+#. The smoke test ``rtl/smoke/smoke_test.sv`` in Icarus (``iverilog -g2012``). It checks that every output is known in and after reset, the PRBS words against ``tunvik.prbs`` in both widths and the checker's lock and count, the three searches against ideal comparators with the settling wait, 400 random messages against a reference model of the FFE arithmetic, with the codes and the three accumulators read back after each, a converging link that reaches DATA with the right codes, one unbroken PRBS7 stream on the two outputs across a switch to PAM4 and back in DATA, and three failing back channels (a stalled correlator behind a live sequence number, a frozen channel and a silent one), each ending in FAIL with ``bc_stuck``.
 
-On branch seq-update with main merged (the PAM4 path beside the sequential update), ``bash rtl/lint.sh`` gave these results.
+On branch seq-update with the one-cycle update and the PAM4 path, ``bash rtl/lint.sh`` gave these results.
 
 =======================  ==================================================================================
 Step                     Result
 =======================  ==================================================================================
 Verilator 5.046          no warnings
-Yosys 0.69               no warnings, 7059 generic cells after ``synth``, 955 of them flops
-Icarus 13.0              smoke test passes, 10 s of CPU
+Yosys 0.69               no warnings, 8316 generic cells after ``synth``, 952 of them flops
+Icarus 13.0              smoke test passes, 6.2 s of CPU
 =======================  ==================================================================================
 
-On branch pam4-path at commit 3affa25 the same script counted 7928 generic cells, 889 of them flops, with the single-cycle update. The PAM4 path added 872 generic cells, 12 % of the logic, most of them in the checker, which compares and counts 64 bits a cycle. Each module's count below comes from ``read_slang --keep-hierarchy`` on all the sources, ``synth -top tunvik_logic`` and ``stat``, before the path (commit d4b453d) and with it (commit 3affa25). The modules that the path left alone moved by up to 20 cells between the two runs through synthesis alone.
+On branch pam4-path at commit 3affa25 the same script counted 7928 generic cells, 889 of them flops, with the single-cycle update. The PAM4 path added 872 generic cells, 12 % of the logic, most of them in the checker, which compares and counts 64 bits a cycle. Each module's count below comes from ``read_slang --keep-hierarchy`` on all the sources, ``synth -top tunvik_logic`` and ``stat``, before the path (commit d4b453d) and with it (commit 3affa25). The modules that the path left alone moved by up to 20 cells between the two runs through synthesis alone. The last column is branch seq-update with the one-cycle update, by the same commands.
 
-==============  ======  =====
-Module          Before  After
-==============  ======  =====
-tunvik_logic    219     380
-tx_gearbox      84      263
-prbs            614     1164
-regs            1420    1423
-sequencer       653     652
-ffe_loop        3608    3588
-dcc_loop        525     525
-whole logic     7123    7995
-==============  ======  =====
+==============  ======  =====  ==========
+Module          Before  After  One-cycle
+==============  ======  =====  ==========
+tunvik_logic    219     380    380
+tx_gearbox      84      263    263
+prbs            614     1164   1190
+regs            1420    1423   1423
+sequencer       653     652    652
+ffe_loop        3608    3588   3979
+dcc_loop        525     525    518
+whole logic     7123    7995   8405
+==============  ======  =====  ==========
 
 The smoke test is a quick check of our own and not the logic's bench. The cocotb bench closes the loops around the link model with the back channel D blocks late, and the OpenROAD flow on ASAP7 gives the logic's real area and slack.

@@ -18,7 +18,7 @@ The far end's error is e_k = clip(round((2 mV · g · d_k − y_k) / 2 mV), −1
 
 truncated to Q7.8, with the block's mean \|e\|, its level g in whole LSBs and a 4-bit sequence number. These are exactly the fields of the back channel in the logic's description. On the first block the far end measures half the main-only level (the mean of y·d, halved) and uses it as g for that block's own errors, so the first message already carries a sensible g. After that g moves every 4 blocks by the sign of the summed r(0), by a whole LSB while that sum is large and by 1/16 LSB near the target, where whole steps would dither g by an LSB.
 
-Each message is due one word (32 bits) after its block's last bit, which covers the far end's look-ahead for the pre cursor and its pipeline, and then D block times later. The logic bench presents a due message at once, in the cycle of word 0 of a block. The RTL takes the message's fields at the end of that cycle, adds the three taps one a cycle and registers the new codes at the end of the fourth cycle after it, so words 0 to 4 of every block go out with the codes before the update and word 5 with the new ones. The onset loop applies each update ``UPDATE_WORDS`` = 5 words after the word that delivered its message, and the logic bench checks that timing word for word on the first 64 updates of every nominal run.
+Each message is due one word (32 bits) after its block's last bit, which covers the far end's look-ahead for the pre cursor and its pipeline, and then D block times later. The logic bench presents a due message at once, in the cycle of word 0 of a block. The RTL adds the message to the three accumulators in that cycle and registers the new codes at its end, so word 0 of every block goes out with the codes before the update and word 1 with the new ones. The onset loop applies each update ``UPDATE_WORDS`` = 1 word after the word that delivered its message, and the logic bench checks that timing word for word on the first 64 updates of every nominal run.
 
 Because decided data is the regressor and the data are white, the mean update is
 
@@ -36,11 +36,11 @@ The logic's step is in units per 2 mV LSB of correlation, while A is in mV per u
 Onset rows
 ----------
 
-The onset rows judge the real loop rather than the recurrence that defines the bound. ``tunvik.onset`` runs the model bit by bit with PRBS31 data and the logic's arithmetic exactly (Q7.8 correlations, 24-bit accumulators with 12 fraction bits, rounding to codes, the D-block FIFO and the update's timing at word 5), with the step made continuous (acc += floor(Δ · r · 16), equal to the logic's shift for Δ = 2^−s). The far end's level and the scale loop are frozen and the clamps opened, so the loop is linear. We freeze the level where the zero-forcing taps add up to 126 units (null 2), let the taps settle for 300 blocks at an eighth of the bound, and take their mean over the last 200 blocks as the reference. Each trial then starts from the reference with one unit more on main and runs 4000 blocks. A trial is unstable when the rms distance of the largest tap from the reference over its last 500 blocks exceeds 32 units (a run is cut short past 128 units). At 0.9 of the bound the correlations' noise keeps that distance under 1 unit, and within 1 % of the onset under about 22. The step is bisected to 1 %.
+The onset rows judge the real loop rather than the recurrence that defines the bound. ``tunvik.onset`` runs the model bit by bit with PRBS31 data and the logic's arithmetic exactly (Q7.8 correlations, 24-bit accumulators with 12 fraction bits, rounding to codes, the D-block FIFO and the update's timing at word 1), with the step made continuous (acc += floor(Δ · r · 16), equal to the logic's shift for Δ = 2^−s). The far end's level and the scale loop are frozen and the clamps opened, so the loop is linear. We freeze the level where the zero-forcing taps add up to 126 units (null 2), let the taps settle for 300 blocks at an eighth of the bound, and take their mean over the last 200 blocks as the reference. Each trial then starts from the reference with one unit more on main and runs 4000 blocks. A trial is unstable when the rms distance of the largest tap from the reference over its last 500 blocks exceeds 32 units (a run is cut short past 128 units). At 0.9 of the bound the correlations' noise keeps that distance under 1 unit, and within 1 % of the onset under about 22. The step is bisected to 1 %.
 
 PRBS31 starts from a fixed state rather than all ones, since the all-ones start gives about 1.6 % correlation between neighbouring bits over the first 400 blocks, which pulled the onsets down by about 2 %.
 
-At D = 0 the ratio is sensitive to the words of old codes at the start of each block, which add a fraction of a block of delay. The mean update then has a fraction f of each block's correlation from the codes before, and its root at z = −1 moves the onset at D = 0 to 1/(1 − 2f) of the bound. On the nominal channel (``python3 -m tunvik.onset`` with ``UPDATE_WORDS`` set to each value, model) one word of old codes gave 1.069, two 1.135, three 1.216, four 1.324 and five 1.431, so only the single-cycle update meets the 1.1 of the row. The sequential update puts five words of old codes in each block, and the onset row at D = 0 fails with it (see the failure note on the sequential update's onset). At D = 1 and 4 the same five words move the ratio from 0.998 to 0.972 and 0.981 at tt (``signoff sim signoff/tunvik.toml model --corner tt`` on branch seq-update), and the row at D = 0 reads 1.443. A back channel one block longer than the D that the bound is taken at gives 0.82 at D = 4. ``tests/test_onset.py`` plants that in its own copy of the link and requires the bisection to land between 0.75 and 0.88, so the rows can fail (R6).
+At D = 0 the ratio is sensitive to the words of old codes at the start of each block, which add a fraction of a block of delay. The mean update then has a fraction f of each block's correlation from the codes before, and its root at z = −1 moves the onset at D = 0 to 1/(1 − 2f) of the bound. On the nominal channel (``python3 -m tunvik.onset`` with ``UPDATE_WORDS`` set to each value, model) one word of old codes gave 1.069, two 1.135, three 1.216, four 1.324 and five 1.431, so only an update that reaches the codes in the message's own cycle meets the 1.1 of the row. The sequential update that registered the fields first put five words of old codes in each block and read 1.443 at D = 0 at tt, and the logic now updates in one cycle again (see the failure note on the sequential update's onset). With it the model bench on branch seq-update gave 1.060, 0.998 and 0.998 at tt and 1.069, 0.998 and 0.998 at ss and ff for D = 0, 1 and 4 (``signoff sim signoff/tunvik.toml model --corner C``, model). A back channel one block longer than the D that the bound is taken at gives 0.82 at D = 4. ``tests/test_onset.py`` plants that in its own copy of the link and requires the bisection to land between 0.75 and 0.88, so the rows can fail (R6).
 
 Model bench
 -----------

@@ -166,6 +166,20 @@ def test_a_pam4_case_that_cannot_count_fails(value):
         bench.figures(results)
 
 
+def test_a_decode_case_that_failed_before_counting_leaves_only_its_row_out():
+    failed = passing("pam4_gray_decode", passed=False, misses=["training ended in FAIL"])
+    found = bench.figures(complete(pam4_gray_decode=failed))
+    assert "pam4_word_errors" not in found
+    assert found["failures"] == 1 and found["cases"] == len(bench.CASES)
+
+
+@pytest.mark.parametrize("value", [None, -1, 0.0, True, "0"])
+def test_a_failed_decode_case_with_a_garbled_count_fails(value):
+    failed = passing("pam4_gray_decode", passed=False, misses=["a miss"], word_errors=value)
+    with pytest.raises(LogicBenchError, match="pam4_gray_decode"):
+        bench.figures(complete(pam4_gray_decode=failed))
+
+
 def test_a_missing_flag_fails():
     results = complete()
     del results["beyond_reach"]["flagged"]

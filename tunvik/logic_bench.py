@@ -271,24 +271,29 @@ def _flag(result, name):
 
 
 def figures(results):
-    """The bench's six figures from a complete set of case results."""
+    """The bench's six figures from a complete set of case results, the word errors only where they were counted."""
     missing = [name for name in CASES if name not in results]
     if missing:
         raise LogicBenchError("no result for %s" % ", ".join(missing))
     unknown = results["reset"].get("unknown_outputs")
     if not isinstance(unknown, int) or isinstance(unknown, bool) or unknown < 0:
         raise LogicBenchError("case reset has no count of unknown outputs")
-    word_count = results["pam4_gray_decode"].get("word_errors")
-    if not isinstance(word_count, int) or isinstance(word_count, bool) or word_count < 0:
+    # A decode case that failed before it decoded has no count, and its row then goes unmeasured
+    decode = results["pam4_gray_decode"]
+    word_count = decode.get("word_errors")
+    if ("word_errors" in decode or decode["passed"]) and (not isinstance(word_count, int)
+                                                          or isinstance(word_count, bool) or word_count < 0):
         raise LogicBenchError("case pam4_gray_decode has no count of word errors")
-    return {
+    found = {
         "failures": sum(1 for name in CASES if not results[name]["passed"]),
         "cases": len(CASES),
         "beyond_reach_flagged": int(_flag(results["beyond_reach"], "beyond_reach")),
         "stuck_flagged": int(all(_flag(results[name], name) for name in STUCK_CASES)),
         "unknown_outputs": unknown,
-        "pam4_word_errors": word_count,
     }
+    if "word_errors" in decode:
+        found["pam4_word_errors"] = word_count
+    return found
 
 
 def check_counts(results, tests, failed):

@@ -5,4 +5,4 @@ One training run of the logic began DATA with null at 1, outside the 2 to 10 tha
 
 Cause. The exit judged each message on the codes as they stood when the message arrived, while the same message's update moved the codes at the next edge. The message that completed the run of good messages could therefore pass with null in its band and then move post, and null with it, after the judgement. The liveness step returned the codes to the accumulators as that update had left them, so DATA began at codes that nobody had judged.
 
-Fix. The sequential update judges a message in cycle 5 of its sequence, on the codes that its own update registered, and a good judgement needs null in 2 to 10, so the scale step stays idle and DATA begins at the judged codes once the liveness step is removed. The logic bench now checks in every run that reaches DATA that null lies in 2 to 10 on the first cycle of DATA and that the codes there equal those before the liveness step. On branch seq-update every such run passed both checks (``signoff sim signoff/tunvik.toml logic --out build/sim/logic-seq``).
+Fix. The exit judges a message one cycle after its update, on the codes that its own update registered (cycle 5 of the sequential update, and cycle 1 since the update is back to one cycle), and a good judgement needs null in 2 to 10, so the scale step stays idle and DATA begins at the judged codes once the liveness step is removed. The logic bench now checks in every run that reaches DATA that null lies in 2 to 10 on the first cycle of DATA and that the codes there equal those before the liveness step. On branch seq-update every such run passed both checks (``signoff sim signoff/tunvik.toml logic --out build/sim/logic-seq``).

@@ -52,9 +52,9 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), and the CI runs of a3614a3 and 02ad4c7 gave the same to every digit. The circuits, RTL, flow and scripts of 02ad4c7 differ from those of ef0bf4c only in the clock bench's loop runs (see the failure note on the seeds that shared one loop runner). This commit keeps the circuits of 02ad4c7, adds the logic's PAM4 path to its RTL, constraints and logic bench, and updates the FFE taps over several cycles, which moves the onset rows: our model bench runs on branch seq-update gave 1.443, 0.972 and 0.981 at tt, 1.431, 0.972 and 0.981 at ss and 1.431, 0.972 and 0.972 at ff for D = 0, 1 and 4, so the row at D = 0 now fails (see the failure note on the sequential update's onset). The trained codes and blocks to DATA at the three corners came out as in the table. The logic bench found the NRZ output unchanged bit for bit with the PAM4 path, and the lane and flow benches have not run on it. The bathtub's widths are the exception, and come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
+Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), and the CI runs of a3614a3 and 02ad4c7 gave the same to every digit. The circuits, RTL, flow and scripts of 02ad4c7 differ from those of ef0bf4c only in the clock bench's loop runs (see the failure note on the seeds that shared one loop runner). This commit keeps the circuits of 02ad4c7, adds the logic's PAM4 path to its RTL, constraints and logic bench, and reworks the FFE update, which again reaches the codes in the message's own cycle, as in commit d4b453d, while saturation, the scale step and the exit judgement follow in later cycles (see the failure note on the sequential update's onset). Our model bench runs on branch seq-update (`signoff sim signoff/tunvik.toml model --corner C`) gave the table's onset ratios at all three corners and its trained codes and blocks to DATA at tt and ss. At ff training took 291 blocks and ended at 4/87/28/9, 7 units from the nearest clamp, against 186 blocks and 3/87/28/10 in the table. The logic bench found the NRZ output unchanged bit for bit with the PAM4 path, and the lane and flow benches have not run on it. The bathtub's widths are the exception, and come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
 
-The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, and our run on branch seq-update with main merged had 0 failures in the 20: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 93, 83 and 89, codes 5/89/31/3, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case, late repeats are not applied, runs of 7 and 10 lost messages are bridged and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet (`doc/logic.rst`).
+The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, and our run on branch seq-update with the one-cycle update had 0 failures in the 20: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case, late repeats are not applied, runs of 7 and 10 lost messages are bridged and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet (`doc/logic.rst`).
 
 `doc/datasheet.rst` gathers these figures for a customer with the pins, registers, operating conditions and bring-up sequence. Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (lane runs above), the model's bathtub in `doc/plots/bathtub.png` (`python3 -m tunvik.bathtub` on the same lane runs' pulses and codes), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (written by `make logic`), the channel's loss in `doc/plots/channel_loss.png` and the routed logic in `doc/plots/flow_routed.png` (`make flow`).
 
@@ -107,7 +107,7 @@ The logic (`rtl/`, top `tunvik_logic`) goes through the kit's stock OpenROAD flo
 | Cells, core area | | 9615, 2590 µm² | routed layout, flow |
 | CPU of the whole flow | 10 minutes in the plan | 63.5 minutes | flow, two cores |
 
-These come from `signoff sim signoff/tunvik.toml flow` on the `flow/` and `rtl/` of commit d4b453d, before the logic's PAM4 path, read back from its work folder. That RTL ran the FFE update from the back channel's fields to the codes in one clk cycle, about 38 gates, so the flow uses super-low threshold cells throughout and assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). The present RTL registers the message's fields first and updates one tap a cycle, and the flow has not been run on it.
+These come from `signoff sim signoff/tunvik.toml flow` on the `flow/` and `rtl/` of commit d4b453d, before the logic's PAM4 path, read back from its work folder. That RTL ran the FFE update from the back channel's fields to the codes in one clk cycle, about 38 gates, so the flow uses super-low threshold cells throughout and assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). The present RTL runs the update in one cycle again, on a path of 35 generic gates against 55 for that of d4b453d (`python3 -m tunvik.logic_depth`, see the logic page), and the flow has not been run on it.
 
 ### Planted faults
 
@@ -117,8 +117,8 @@ Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/
 |---|---|---|---|---|
 | `replica_sized_as_unit` | `txbias`'s replica with the unit's fins, the tail mirror 1:1 | swing_main | 0.443, 0.383, 0.497 Vppd | 0.335, 0.295, 0.376 Vppd |
 | `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.06, 10.24, 11.30 dB | 6.70, 6.24, 7.00 dB |
-| `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 15 | 11 of 15 |
-| `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.981, 0.981, 0.972 | 0.812, 0.805, 0.805 |
+| `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 20 | 16 of 20 |
+| `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998, 0.998, 0.998 | 0.819, 0.819, 0.819 |
 | `iqtrim_msb_doubled` | the I/Q trim's bit-4 fingers at 8 fins, not 4 | model_agreement | 1.117, 1.113, 1.105 | 1.276, 1.492, 1.271 |
 | `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | −0.277 ns |
 
