@@ -390,7 +390,7 @@ lost_messages    D = 1, messages 21 to 27 and 41 to 50 lost, training reaches DA
 lost_eleven      D = 1, messages 21 to 31 lost, FAIL with ``bc_stuck`` from the watchdog, the codes held
 ===============  ==========================================================================================
 
-``signoff sim signoff/tunvik.toml logic --out build/sim/logic-k1`` on branch seq-update, with the one-cycle update, passed all 20 cases in 32.1 CPU seconds of simulation. Every update check matched (64 of 64, the new codes on word 1, in each of the five runs that train to DATA), and DATA began at the judged codes in each.
+``signoff sim signoff/tunvik.toml logic --out build/sim/logic-k1`` on branch seq-update, with the one-cycle update, passed all 20 cases in 34.3 CPU seconds of simulation. Every update check matched (64 of 64, the new codes on word 1, in each of the five runs that train to DATA), and DATA began at the judged codes in each.
 
 =============  ==============  ===========================  ===============================
 Case           Blocks to DATA  Codes at DATA, pre/main/     Codes 16 blocks into DATA
