@@ -1,10 +1,11 @@
 // Delayed-LMS loop of the three FFE taps, driven by the far end's correlations.
-// Each new back-channel message adds its shifted correlations to signed
-// accumulators with 12 fraction bits, and the codes are their rounded
-// magnitudes, clamped post first, then pre, then main, with the accumulators
-// saturated to match and scaled by 1 -+ 1/64 every 32 updates while null is
-// outside 2 to 10. In training we also watch the back channel, judge
-// convergence, and step post up by 4 units as a liveness check before DATA.
+// A new back-channel message is added to all three accumulators in its own cycle,
+// and the codes take the rounded and clamped new sums at the same edge, so an
+// update reaches the DAC one word after its message. The accumulators are kept
+// half a unit off their values, which makes each rounded code the upper bits of
+// its sum, and the clamps choose among candidates formed side by side. Saturation
+// and the scale step by 1 -+ 1/64 follow one tap a cycle through a shared adder,
+// and we judge the exit on the new codes in the cycle after the message.
 
 module ffe_loop (
     input  logic               clk,
@@ -67,151 +68,85 @@ module ffe_loop (
     output logic signed [15:0] r_post_after
 );
 
-    localparam logic signed [23:0] MAIN_RESET = 24'sd491520;
+    // Every accumulator lies within +-2^21 before its saturation: a start value
+    // under 2^20 plus one step under 2^19, or a saturated value within 128 units
+    // plus a step or a scale step. 22 bits therefore hold the same values as the
+    // 24 of the arithmetic's definition, offsets included.
+    localparam int WIDTH = 22;
 
-    // Whole units clipped to 0 to 255
-    function automatic logic [7:0] saturate_units(input logic signed [12:0] whole);
-        if (whole < 0)
-            return 8'd0;
-        else if (whole > 13'sd255)
-            return 8'd255;
-        else
-            return whole[7:0];
-    endfunction
-
-    // round(x), halves up
-    function automatic logic [7:0] positive_units(input logic [12:0] upper);
-        return saturate_units({upper[12], upper[12:1]} + {12'd0, upper[0]});
-    endfunction
-
-    // round(-x), halves up, as -(floor((x + 2047) / 4096))
-    function automatic logic [7:0] negative_units(input logic signed [23:0] value);
-        logic signed [12:0] whole;
-        whole = {value[23], value[23:12]} + {12'd0, value[11:0] >= 12'd2049};
-        return saturate_units(-whole);
-    endfunction
-
-    // Saturation to whole-unit bounds, compared on the integer part
-    function automatic logic signed [23:0] limit(input logic signed [23:0] value,
-                                                 input logic signed [11:0] low,
-                                                 input logic signed [11:0] high);
-        logic signed [11:0] whole;
-        whole = value[23:12];
-        if (whole < low)
-            return {low, 12'd0};
-        else if (whole > high || (whole == high && value[11:0] != 12'd0))
-            return {high, 12'd0};
-        else
-            return value;
-    endfunction
+    // Offsets. Main is held at acc + 2048, so round(acc), halves up, is its upper
+    // bits. Pre and post are held at acc - 2049, whose inverted upper bits are
+    // round(-acc), halves up, since ~(acc - 2049) = 2048 - acc.
+    localparam logic signed [WIDTH-1:0] MAIN_OFFSET = 22'sd2048;
+    localparam logic signed [WIDTH-1:0] SIDE_OFFSET = -22'sd2049;
+    localparam logic signed [WIDTH-1:0] MAIN_RESET  = 22'sd491520 + MAIN_OFFSET;
 
     // Correlation to accumulator step, (r <<< 4) >>> s
-    function automatic logic signed [23:0] step_of(input logic signed [15:0] correlation,
-                                                   input logic [3:0] shift);
+    function automatic logic signed [WIDTH-1:0] step_of(input logic signed [15:0] correlation,
+                                                        input logic [3:0] shift);
         logic signed [19:0] scaled;
         logic signed [19:0] shifted;
         scaled  = {correlation, 4'd0};
         shifted = scaled >>> shift;
-        return {{4{shifted[19]}}, shifted};
+        return {{(WIDTH - 20){shifted[19]}}, shifted};
     endfunction
 
-    logic signed [23:0] acc_pre;
-    logic signed [23:0] acc_main;
-    logic signed [23:0] acc_post;
+    // |r| <= threshold as threshold - |r| >= 0, where a negative r's magnitude
+    // is ~r + 1
+    function automatic logic within_threshold(input logic signed [15:0] correlation,
+                                              input logic [15:0] threshold);
+        logic [14:0] magnitude;
+        magnitude = correlation[14:0] ^ {15{correlation[15]}};
+        return !1'(({1'b0, threshold} + {2'b11, ~magnitude} + {16'd0, !correlation[15]}) >> 16);
+    endfunction
 
-    assign acc_pre_high  = acc_pre[23:8];
-    assign acc_main_high = acc_main[23:8];
-    assign acc_post_high = acc_post[23:8];
+    logic signed [WIDTH-1:0] acc_pre;
+    logic signed [WIDTH-1:0] acc_main;
+    logic signed [WIDTH-1:0] acc_post;
 
-    // Update sequence
+    // Accumulator values without their offsets, bits 21:6
+    logic signed [15:0] value_pre;
+    logic signed [15:0] value_main;
+    logic signed [15:0] value_post;
+
+    always @(*) begin
+        value_pre  = acc_pre[WIDTH-1:6] + 16'sd32 + 16'(acc_pre[5:0] == 6'h3f);
+        value_main = acc_main[WIDTH-1:6] - 16'sd32;
+        value_post = acc_post[WIDTH-1:6] + 16'sd32 + 16'(acc_post[5:0] == 6'h3f);
+    end
+
+    assign acc_pre_high  = {{2{value_pre[15]}}, value_pre[15:2]};
+    assign acc_main_high = {{2{value_main[15]}}, value_main[15:2]};
+    assign acc_post_high = {{2{value_post[15]}}, value_post[15:2]};
+
+    // Update sequence: the message's own cycle, then saturation one tap a cycle
+    // in the order post, pre, main, and the scale step when it is due
     typedef enum logic [1:0] {
         PHASE_IDLE,
-        PHASE_WAIT,
         PHASE_SATURATE,
-        PHASE_SCALE
+        PHASE_SCALE,
+        PHASE_COMMIT
     } phase_t;
 
+    localparam logic [1:0] TAP_POST = 2'd0;
+    localparam logic [1:0] TAP_PRE  = 2'd1;
+    localparam logic [1:0] TAP_MAIN = 2'd2;
+
     phase_t     phase;
-    logic       scale_due;
+    logic [1:0] tap;
+    logic       scaling;
+    logic       scale_down;
+    logic       scale_pending;
     logic [4:0] scale_count;
     logic       override_held;
     logic       step_on;
 
-    // Raw codes
-    logic [7:0] raw_pre;
-    logic [7:0] raw_main;
-    logic [8:0] raw_post;
-
-
-    // Clamps, post then pre then main
-    logic [5:0] clamp_post;
-    logic [5:0] clamp_pre_limit;
-    logic [4:0] clamp_pre;
-    logic [7:0] clamp_main_limit;
-    logic [7:0] clamp_main;
-    logic [5:0] clamp_null;
-
-    always @(*) begin
-        clamp_post = (raw_post > 9'd48) ? 6'd48 : raw_post[5:0];
-
-        clamp_pre_limit = 6'd48 - clamp_post;
-        if (clamp_pre_limit > 6'd16)
-            clamp_pre_limit = 6'd16;
-        clamp_pre = ({2'd0, raw_pre} > {4'd0, clamp_pre_limit}) ? clamp_pre_limit[4:0] : raw_pre[4:0];
-
-        clamp_main_limit = 8'd128 - {3'd0, clamp_pre} - {2'd0, clamp_post};
-        if (raw_main < 8'd80)
-            clamp_main = 8'd80;
-        else if (raw_main > clamp_main_limit)
-            clamp_main = clamp_main_limit;
-        else
-            clamp_main = raw_main;
-
-        clamp_null = 6'(clamp_main_limit - clamp_main);
-    end
-
-    // Accumulator ranges from the registered codes
-    logic [5:0]         held_pre_limit;
-    logic [7:0]         held_main_limit;
-    logic signed [11:0] pre_floor;
-    logic signed [11:0] main_ceiling;
-
-    always @(*) begin
-        held_pre_limit = 6'd48 - code_post;
-        if (held_pre_limit > 6'd16)
-            held_pre_limit = 6'd16;
-        held_main_limit = 8'd128 - {3'd0, code_pre} - {2'd0, code_post};
-        pre_floor    = -$signed({6'd0, held_pre_limit});
-        main_ceiling = $signed({4'd0, held_main_limit});
-    end
-
-    // Message judgement
-    logic               message_new;
-    logic               apply;
-    logic               judged_good;
-    logic               qualifies;
-    logic [7:0]         run_next;
-    logic [15:0]        updates_next;
-
-    // |r| <= threshold as -threshold <= r <= threshold
-    logic signed [16:0] threshold_high;
-    logic signed [16:0] threshold_low;
-
-    assign threshold_high = $signed({1'b0, r_threshold});
-    assign threshold_low  = -threshold_high;
-
-    function automatic logic within_threshold(input logic signed [15:0] correlation,
-                                              input logic signed [16:0] low,
-                                              input logic signed [16:0] high);
-        logic signed [16:0] wide;
-        wide = {correlation[15], correlation};
-        return wide >= low && wide <= high;
-    endfunction
-
-    logic pre_settled;
-    logic main_settled;
-    logic post_settled;
-    logic [15:0] level_fraction;
+    // Message fields, taken with the message
+    logic signed [15:0] field_pre;
+    logic signed [15:0] field_main;
+    logic signed [15:0] field_post;
+    logic [15:0]        field_error;
+    logic [7:0]         field_level;
 
     // Liveness check
     typedef enum logic [2:0] {
@@ -224,19 +159,16 @@ module ffe_loop (
 
     live_t              live;
     logic [9:0]         live_timer;
-    logic [7:0]         level_after;
-    logic signed [16:0] live_difference;
-    logic signed [17:0] live_partial;
+    logic               multiply;
     logic signed [17:0] product_high;
     logic [7:0]         product_low;
-    logic signed [25:0] live_product;
     logic               live_ok;
 
-    // Difference times main by shift and add, low bits first
-    assign live_difference = {r_post_after[15], r_post_after} - {r_post_before[15], r_post_before};
-    assign live_partial    = product_high + (product_low[0] ? {live_difference[16], live_difference} : 18'sd0);
-    assign live_product    = {product_high, product_low};
-    assign live_ok         = live_product >= $signed({9'd0, level_after, 9'd0});
+    // Message judgement
+    logic        ahead;
+    logic        message_new;
+    logic        apply;
+    logic [3:0]  sequence_step;
 
     // Watchdog and finish
     logic [7:0] blocks_waiting;
@@ -244,112 +176,306 @@ module ffe_loop (
     logic       finished;
 
     always @(*) begin
-        message_new = bc_valid && phase == PHASE_IDLE && !train_start
-                      && ((train && !finished) || track)
-                      && (!have_sequence || bc_sequence != last_sequence);
-        apply       = message_new && !override_held && (track || live == LIVE_OFF);
-
-        pre_settled  = within_threshold(bc_r_pre, threshold_low, threshold_high)
-                       || (code_pre == 5'd0 && bc_r_pre > 0)
-                       || ({1'b0, code_pre} == held_pre_limit && bc_r_pre < 0);
-        post_settled = within_threshold(bc_r_post, threshold_low, threshold_high)
-                       || (code_post == 6'd0 && bc_r_post > 0)
-                       || (code_post == 6'd48 && bc_r_post < 0);
-        main_settled = within_threshold(bc_r_main, threshold_low, threshold_high)
-                       || (code_main == 8'd80 && bc_r_main < 0)
-                       || (code_main == held_main_limit && bc_r_main > 0);
-
-        level_fraction = {bc_level, 8'd0} >> level_fraction_shift;
-        // The scale loop must be idle too, so null sits in its band
-        judged_good    = pre_settled && main_settled && post_settled
-                         && code_null >= 6'd2 && code_null <= 6'd10
-                         && bc_mean_error <= error_threshold
-                         && bc_level >= level_floor
-                         && bc_mean_error < level_fraction;
-
-        updates_next = (update_count == 16'hffff) ? update_count : update_count + 16'd1;
-        qualifies    = judged_good && updates_next >= {8'd0, min_updates};
-        run_next     = (converge_run == 8'hff) ? converge_run : converge_run + 8'd1;
+        // A repeat or a number from before a gap of more than 10 lost messages is not new
+        sequence_step = bc_sequence - last_sequence;
+        ahead         = sequence_step != 4'd0 && sequence_step <= 4'd11;
+        message_new   = bc_valid && phase == PHASE_IDLE && !train_start
+                        && ((train && !finished) || track)
+                        && (!have_sequence || ahead);
+        apply         = message_new && !override_held && (track || live == LIVE_OFF);
     end
 
-    // One adder a tap for the update and the scale step
-    logic               shrink;
-    logic               grow;
-    logic signed [23:0] pre_addend;
-    logic signed [23:0] main_addend;
-    logic signed [23:0] post_addend;
-    logic signed [23:0] pre_sum;
-    logic signed [23:0] main_sum;
-    logic signed [23:0] post_sum;
-
-    function automatic logic signed [23:0] scale_addend(input logic signed [23:0] value,
-                                                        input logic down, input logic up);
-        if (down)
-            return ~(value >>> 6);
-        else if (up)
-            return value >>> 6;
-        else
-            return 24'sd0;
-    endfunction
+    // Update adders, one a tap
+    logic signed [WIDTH-1:0] sum_pre;
+    logic signed [WIDTH-1:0] sum_main;
+    logic signed [WIDTH-1:0] sum_post;
 
     always @(*) begin
-        shrink = phase == PHASE_SCALE && code_null < 6'd2;
-        grow   = phase == PHASE_SCALE && code_null > 6'd10;
-        if (phase == PHASE_SCALE) begin
-            pre_addend  = scale_addend(acc_pre, shrink, grow);
-            main_addend = scale_addend(acc_main, shrink, grow);
-            post_addend = scale_addend(acc_post, shrink, grow);
-        end else begin
-            pre_addend  = step_of(bc_r_pre, step_shift);
-            main_addend = step_of(bc_r_main, step_shift);
-            post_addend = step_of(bc_r_post, step_shift);
-        end
-
-        // Subtraction by the inverted addend and a carry in
-        pre_sum  = acc_pre + pre_addend + {23'd0, shrink};
-        main_sum = acc_main + main_addend + {23'd0, shrink};
-        post_sum = acc_post + post_addend + {23'd0, shrink};
+        sum_pre  = acc_pre + step_of(bc_r_pre, step_shift);
+        sum_main = acc_main + step_of(bc_r_main, step_shift);
+        sum_post = acc_post + step_of(bc_r_post, step_shift);
     end
 
-    // The codes take the new sums at the same edge as the accumulators, so an
-    // update reaches the DAC one word after its message. The onset rows assume
-    // exactly this timing, and the logic bench measures it.
-    logic signed [23:0] next_pre;
-    logic [12:0]        next_main_high;
-    logic signed [23:0] next_post;
+    // Whole units before the clamps, from the new sums, the manual codes or the
+    // accumulators (the liveness step adds 4 to post)
+    logic signed [9:0] units_pre;
+    logic signed [9:0] units_main;
+    logic signed [9:0] units_post;
+    logic signed [9:0] held_units_post;
+    logic [6:0]        stepped_post;
 
     // Icarus 13 objects to part-selects inside always_comb, so this module's
     // combinational blocks are written always @(*)
     always @(*) begin
-        if ((phase == PHASE_IDLE && apply) || phase == PHASE_SCALE) begin
-            next_pre       = pre_sum;
-            next_main_high = main_sum[23:11];
-            next_post      = post_sum;
-        end else begin
-            next_pre       = acc_pre;
-            next_main_high = acc_main[23:11];
-            next_post      = acc_post;
-        end
+        held_units_post = ~acc_post[WIDTH-1:12];
+        if (held_units_post < 0)
+            stepped_post = 7'd4;
+        else if (held_units_post > 10'sd63)
+            stepped_post = 7'd67;
+        else
+            stepped_post = {1'b0, held_units_post[5:0]} + 7'd4;
 
-        if (override_held) begin
-            raw_pre  = {3'd0, manual_pre};
-            raw_main = manual_main;
-            raw_post = {3'd0, manual_post};
+        if (apply) begin
+            units_pre  = ~sum_pre[WIDTH-1:12];
+            units_main = sum_main[WIDTH-1:12];
+            units_post = ~sum_post[WIDTH-1:12];
+        end else if (override_held) begin
+            units_pre  = $signed({5'd0, manual_pre});
+            units_main = $signed({2'd0, manual_main});
+            units_post = $signed({4'd0, manual_post});
         end else begin
-            raw_pre  = negative_units(next_pre);
-            raw_main = positive_units(next_main_high);
-            raw_post = {1'b0, negative_units(next_post)} + (step_on ? 9'd4 : 9'd0);
+            units_pre  = ~acc_pre[WIDTH-1:12];
+            units_main = acc_main[WIDTH-1:12];
+            units_post = step_on ? $signed({3'd0, stepped_post}) : held_units_post;
         end
     end
 
-    // Codes follow the accumulators, the step or the manual set
+    // Clamps, post then pre then main, with the candidates formed side by side
+    // rather than one clamped code after the other. For each candidate pre (0,
+    // its own value, 16) we form fill = post + pre + max(main, 80) - 1: main sits
+    // on its limit 128 - post - pre once fill passes 127, and null is 127 - fill.
+    // A limit under 80 means that pre sits on 48 - post, and main is then 80.
+    logic       post_under;
+    logic       post_over;
+    logic [5:0] post_units;
+    logic       pre_under;
+    logic       pre_over;
+    logic       pre_fits;
+    logic       main_under;
+    logic       main_over;
+
+    logic [7:0] post_wide;
+    logic [7:0] pre_wide;
+    logic [7:0] main_wide;
+    logic [7:0] pair_sum;
+    logic [7:0] pair_carry;
+    logic [7:0] fill_none;
+    logic [7:0] fill_pre;
+    logic [7:0] fill_sixteen;
+    logic [7:0] floor_none;
+    logic [7:0] floor_pre;
+    logic [7:0] floor_sixteen;
+    logic [7:0] limit_none;
+    logic [7:0] limit_pre;
+    logic [7:0] limit_sixteen;
+    logic [7:0] fill;
+    logic [7:0] limit;
+
+    logic [5:0] clamp_post;
+    logic [4:0] clamp_pre;
+    logic [7:0] clamp_main;
+    logic [5:0] clamp_null;
+
+    // a + b + c through one row of full adders and one carry chain
+    function automatic logic [7:0] save_carry(input logic [7:0] a, input logic [7:0] b, input logic [7:0] c);
+        logic [6:0] carry;
+        carry = a[6:0] & b[6:0] | a[6:0] & c[6:0] | b[6:0] & c[6:0];
+        return (a ^ b ^ c) + {carry, 1'b0};
+    endfunction
+
+    always @(*) begin
+        // Post in 0 to 48
+        post_under = units_post < 0;
+        post_over  = units_post > 10'sd48;
+        post_units = post_under ? 6'd0 : units_post[5:0];
+        clamp_post = post_over ? 6'd48 : post_units;
+
+        // Pre and main ranges
+        pre_under  = units_pre < 0;
+        pre_over   = units_pre > 10'sd16;
+        pre_fits   = {2'd0, units_pre[4:0]} + {1'd0, post_units} < 7'd49;
+        main_under = units_main < 10'sd81;
+        main_over  = units_main > 10'sd127;
+
+        // Fills, with main as it is and on 80, and limits
+        post_wide     = {2'd0, post_units};
+        pre_wide      = {3'd0, units_pre[4:0]};
+        main_wide     = {1'd0, units_main[6:0]};
+        pair_sum      = ~(post_wide ^ pre_wide);
+        pair_carry    = {post_wide[6:0] | pre_wide[6:0], 1'b0};
+        fill_none     = save_carry(post_wide, main_wide, 8'hff);
+        fill_pre      = save_carry(pair_sum, pair_carry, main_wide);
+        fill_sixteen  = save_carry(post_wide, main_wide, 8'd15);
+        floor_none    = post_wide + 8'd79;
+        floor_pre     = save_carry(post_wide, pre_wide, 8'd79);
+        floor_sixteen = post_wide + 8'd95;
+        limit_none    = 8'd128 - post_wide;
+        limit_pre     = save_carry(~post_wide, ~pre_wide, 8'd130);
+        limit_sixteen = 8'd112 - post_wide;
+
+        if (pre_under) begin
+            fill  = main_under ? floor_none : fill_none;
+            limit = limit_none;
+        end else if (pre_over) begin
+            fill  = main_under ? floor_sixteen : fill_sixteen;
+            limit = limit_sixteen;
+        end else begin
+            fill  = main_under ? floor_pre : fill_pre;
+            limit = limit_pre;
+        end
+
+        if (post_over || pre_under)
+            clamp_pre = 5'd0;
+        else if (pre_over && post_units < 6'd33)
+            clamp_pre = 5'd16;
+        else if (!pre_over && pre_fits)
+            clamp_pre = units_pre[4:0];
+        else
+            clamp_pre = 5'(6'd48 - post_units);
+
+        // Every limit lies in 64 to 128, so one under 80 has bits 7, 5 and 4 clear
+        if (post_over) begin
+            clamp_main = 8'd80;
+            clamp_null = 6'd0;
+        end else if (fill[7] || main_over) begin
+            clamp_main = (limit[7] || limit[5] || limit[4]) ? limit : 8'd80;
+            clamp_null = 6'd0;
+        end else begin
+            clamp_main = main_under ? 8'd80 : main_wide;
+            clamp_null = 6'(7'd127 - fill[6:0]);
+        end
+    end
+
+    // Accumulator ranges from the registered codes
+    logic [5:0] held_pre_limit;
+    logic [7:0] held_main_limit;
+
+    always @(*) begin
+        held_pre_limit = 6'd48 - code_post;
+        if (held_pre_limit > 6'd16)
+            held_pre_limit = 6'd16;
+        held_main_limit = 8'd128 - {3'd0, code_pre} - {2'd0, code_post};
+    end
+
+    // (r_after - r_before) times main by shift and add through the shared adder,
+    // low bits first, r_after added and r_before subtracted in two cycles a bit
+    assign multiply = live == LIVE_MULTIPLY && live_timer != 10'd0;
+
+    // The product is {product_high, product_low}, and the bound's low 9 bits are
+    // zero, so the product's upper 17 bits decide
+    assign live_ok = product_high[17:1] >= $signed({9'd0, field_level});
+
+    // Shared adder and saturation
+    logic signed [WIDTH-1:0] tap_acc;
+    logic signed [15:0]      tap_value;
+    logic signed [9:0]       tap_low;
+    logic signed [9:0]       tap_high;
+    logic [11:0]             tap_edge;
+    logic signed [WIDTH-1:0] addend;
+    logic                    carry;
+    logic signed [WIDTH-1:0] sum;
+    logic signed [9:0]       whole;
+    logic [11:0]             fraction;
+    logic signed [WIDTH-1:0] saturated;
+    logic                    below;
+    logic                    above;
+
+    always @(*) begin
+        // Bounds with the offsets, whole units and a fraction: post -48 to 0 and
+        // pre -min(16, 48 - post) to 0 less 2049, main 80 to 128 - pre - post plus 2048
+        case (tap)
+            TAP_POST: begin
+                tap_acc   = acc_post;
+                tap_value = value_post;
+                tap_low   = -10'sd49;
+                tap_high  = -10'sd1;
+                tap_edge  = 12'h7ff;
+            end
+            TAP_PRE: begin
+                tap_acc   = acc_pre;
+                tap_value = value_pre;
+                tap_low   = ~$signed({4'd0, held_pre_limit});
+                tap_high  = -10'sd1;
+                tap_edge  = 12'h7ff;
+            end
+            default: begin
+                tap_acc   = acc_main;
+                tap_value = value_main;
+                tap_low   = 10'sd80;
+                tap_high  = $signed({2'd0, held_main_limit});
+                tap_edge  = 12'h800;
+            end
+        endcase
+
+        // The scale step moves by the value without its offset, shifted by 6.
+        // Subtraction by the inverted addend and a carry in.
+        if (multiply) begin
+            tap_acc = WIDTH'(product_high);
+            if (!product_low[0])
+                addend = '0;
+            else if (live_timer[0])
+                addend = ~WIDTH'(r_post_before);
+            else
+                addend = WIDTH'(r_post_after);
+        end else if (scale_down) begin
+            addend = ~WIDTH'(tap_value);
+        end else begin
+            addend = WIDTH'(tap_value);
+        end
+        carry = multiply ? product_low[0] && live_timer[0] : scale_down;
+        sum   = tap_acc + addend + WIDTH'(carry);
+
+        // Saturation, compared on the whole units and then on the fraction
+        whole    = tap_acc[WIDTH-1:12];
+        fraction = tap_acc[11:0];
+        below    = tap == TAP_MAIN ? !fraction[11] : !(fraction[11] || &fraction[10:0]);
+        above    = tap == TAP_MAIN ? fraction[11] && |fraction[10:0] : fraction[11];
+        if (whole < tap_low || (whole == tap_low && below))
+            saturated = {tap_low, tap_edge};
+        else if (whole > tap_high || (whole == tap_high && above))
+            saturated = {tap_high, tap_edge};
+        else
+            saturated = tap_acc;
+    end
+
+    // Exit judgement
+    logic        judge;
+    logic        pre_settled;
+    logic        main_settled;
+    logic        post_settled;
+    logic        judged_good;
+    logic        qualifies;
+    logic [7:0]  run_next;
+    logic [15:0] updates_next;
+
+    always @(*) begin
+        // The judgement sees the codes that this update left, before any scale step
+        judge = phase == PHASE_SATURATE && tap == TAP_POST && !scaling;
+
+        // The three threshold tests run side by side, one cycle after the message
+        pre_settled  = within_threshold(field_pre, r_threshold)
+                       || (code_pre == 5'd0 && field_pre > 0)
+                       || ({1'b0, code_pre} == held_pre_limit && field_pre < 0);
+        post_settled = within_threshold(field_post, r_threshold)
+                       || (code_post == 6'd0 && field_post > 0)
+                       || (code_post == 6'd48 && field_post < 0);
+        main_settled = within_threshold(field_main, r_threshold)
+                       || (code_main == 8'd80 && field_main < 0)
+                       || (code_main == held_main_limit && field_main > 0);
+
+        // The scale loop must be idle too, so null sits in its band. The error
+        // must lie under (g << 8) >> shift, tested as (error << shift) < (g << 8).
+        judged_good = pre_settled && main_settled && post_settled
+                      && code_null >= 6'd2 && code_null <= 6'd10
+                      && field_error <= error_threshold
+                      && field_level >= level_floor
+                      && ({8'd0, field_error} << level_fraction_shift) < {8'd0, field_level, 8'd0};
+
+        updates_next = (update_count == 16'hffff) ? update_count : update_count + 16'd1;
+        // updates_next >= min_updates on its low byte once the count is under 256
+        qualifies    = judged_good
+                       && (update_count[15:8] != 8'd0 || {1'b0, update_count[7:0]} + 9'd1 >= {1'b0, min_updates});
+        run_next     = (converge_run == 8'hff) ? converge_run : converge_run + 8'd1;
+    end
+
+    // Codes, held while the scale step is part way through the taps
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             code_pre  <= 5'd0;
             code_main <= 8'd120;
             code_post <= 6'd0;
             code_null <= 6'd8;
-        end else begin
+        end else if (phase != PHASE_SCALE) begin
             code_pre  <= clamp_pre;
             code_main <= clamp_main;
             code_post <= clamp_post;
@@ -357,59 +483,105 @@ module ffe_loop (
         end
     end
 
-    // Accumulators
+    // Fields
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            acc_pre       <= '0;
+            field_pre   <= '0;
+            field_main  <= '0;
+            field_post  <= '0;
+            field_error <= '0;
+            field_level <= '0;
+        end else begin
+            // In the post step only the level is taken, for the check at its end
+            if (live == LIVE_STEP && message_new)
+                field_level <= bc_level;
+
+            if (apply) begin
+                field_pre   <= bc_r_pre;
+                field_main  <= bc_r_main;
+                field_post  <= bc_r_post;
+                field_error <= bc_mean_error;
+                field_level <= bc_level;
+            end
+        end
+    end
+
+    // Accumulators and the update sequence
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            acc_pre       <= SIDE_OFFSET;
             acc_main      <= MAIN_RESET;
-            acc_post      <= '0;
+            acc_post      <= SIDE_OFFSET;
             phase         <= PHASE_IDLE;
-            scale_due     <= 1'b0;
+            tap           <= TAP_POST;
+            scaling       <= 1'b0;
+            scale_down    <= 1'b0;
+            scale_pending <= 1'b0;
             override_held <= 1'b0;
         end else if (preload) begin
-            acc_pre       <= -$signed({7'd0, start_pre, 4'd0});
-            acc_main      <= $signed({4'd0, start_main, 4'd0});
-            acc_post      <= -$signed({6'd0, start_post, 4'd0});
+            acc_pre       <= -$signed({5'd0, start_pre, 4'd0}) + SIDE_OFFSET;
+            acc_main      <= $signed({2'd0, start_main, 4'd0}) + MAIN_OFFSET;
+            acc_post      <= -$signed({4'd0, start_post, 4'd0}) + SIDE_OFFSET;
             phase         <= PHASE_IDLE;
-            scale_due     <= 1'b0;
+            tap           <= TAP_POST;
+            scaling       <= 1'b0;
+            scale_down    <= 1'b0;
+            scale_pending <= 1'b0;
             override_held <= override;
         end else begin
             if (phase == PHASE_IDLE)
                 override_held <= override;
 
-            case (phase)
-                PHASE_IDLE: begin
-                    if (apply) begin
-                        acc_pre   <= pre_sum;
-                        acc_main  <= main_sum;
-                        acc_post  <= post_sum;
-                        scale_due <= scale_count == 5'd31;
-                        phase     <= PHASE_WAIT;
-                    end
-                end
+            // Update in the message's own cycle
+            if (apply) begin
+                acc_pre  <= sum_pre;
+                acc_main <= sum_main;
+                acc_post <= sum_post;
+            end
 
-                // Saturation waits for the codes
-                PHASE_WAIT:
+            if (phase == PHASE_SCALE || phase == PHASE_SATURATE) begin
+                case (tap)
+                    TAP_POST: acc_post <= phase == PHASE_SCALE ? sum : saturated;
+                    TAP_PRE:  acc_pre  <= phase == PHASE_SCALE ? sum : saturated;
+                    default:  acc_main <= phase == PHASE_SCALE ? sum : saturated;
+                endcase
+            end
+
+            // Scale loop on null outside 2 to 10, every 32nd update
+            if (judge) begin
+                scale_pending <= scale_count == 5'd31 && (code_null < 6'd2 || code_null > 6'd10);
+                scale_down    <= code_null < 6'd2;
+            end
+
+            case (phase)
+                PHASE_IDLE:
+                    if (apply)
+                        phase <= PHASE_SATURATE;
+
+                PHASE_SCALE:
+                    if (tap == TAP_MAIN) begin
+                        tap   <= TAP_POST;
+                        phase <= PHASE_COMMIT;
+                    end else begin
+                        tap <= tap + 2'd1;
+                    end
+
+                PHASE_COMMIT:
                     phase <= PHASE_SATURATE;
 
-                PHASE_SATURATE: begin
-                    acc_post <= limit(acc_post, -12'sd48, 12'sd0);
-                    acc_pre  <= limit(acc_pre, pre_floor, 12'sd0);
-                    acc_main <= limit(acc_main, 12'sd80, main_ceiling);
-                    if (scale_due)
-                        phase <= PHASE_SCALE;
-                    else
-                        phase <= PHASE_IDLE;
-                end
-
-                // Scale loop on null outside 2 to 10
-                PHASE_SCALE: begin
-                    acc_pre  <= pre_sum;
-                    acc_main <= main_sum;
-                    acc_post <= post_sum;
-                    scale_due <= 1'b0;
-                    phase     <= PHASE_WAIT;
-                end
+                default:
+                    if (tap == TAP_MAIN) begin
+                        tap <= TAP_POST;
+                        if (scale_pending && !scaling) begin
+                            scaling <= 1'b1;
+                            phase   <= PHASE_SCALE;
+                        end else begin
+                            scaling <= 1'b0;
+                            phase   <= PHASE_IDLE;
+                        end
+                    end else begin
+                        tap <= tap + 2'd1;
+                    end
             endcase
         end
     end
@@ -433,7 +605,6 @@ module ffe_loop (
             product_high    <= '0;
             product_low     <= '0;
             step_on         <= 1'b0;
-            level_after     <= '0;
             r_post_before   <= '0;
             r_post_after    <= '0;
         end else if (train_start || preload) begin
@@ -453,7 +624,6 @@ module ffe_loop (
             product_high    <= '0;
             product_low     <= '0;
             step_on         <= 1'b0;
-            level_after     <= '0;
             r_post_before   <= '0;
             r_post_after    <= '0;
         end else begin
@@ -465,7 +635,7 @@ module ffe_loop (
                 have_sequence <= 1'b1;
             end
 
-            if (apply) begin
+            if (judge) begin
                 update_count <= updates_next;
                 scale_count  <= scale_count + 5'd1;
                 if (train)
@@ -503,11 +673,10 @@ module ffe_loop (
             if (train && !finished) begin
                 case (live)
                     LIVE_OFF:
-                        if (apply && qualifies && run_next >= converge_blocks) begin
+                        if (judge && qualifies && run_next >= converge_blocks) begin
                             live          <= LIVE_PENDING;
-                            r_post_before <= bc_r_post;
-                            r_post_after  <= bc_r_post;
-                            level_after   <= bc_level;
+                            r_post_before <= field_post;
+                            r_post_after  <= field_post;
                         end
 
                     // Step once the last update has settled
@@ -519,15 +688,13 @@ module ffe_loop (
                         end
 
                     LIVE_STEP: begin
-                        if (message_new) begin
+                        if (message_new)
                             r_post_after <= bc_r_post;
-                            level_after  <= bc_level;
-                        end
                         if (live_timer != 10'd0) begin
                             live_timer <= live_timer - 10'd1;
                         end else begin
                             live         <= LIVE_MULTIPLY;
-                            live_timer   <= 10'd8;
+                            live_timer   <= 10'd16;
                             product_high <= '0;
                             product_low  <= code_main;
                         end
@@ -535,8 +702,11 @@ module ffe_loop (
 
                     LIVE_MULTIPLY: begin
                         if (live_timer != 10'd0) begin
-                            live_timer                  <= live_timer - 10'd1;
-                            {product_high, product_low} <= {live_partial[17], live_partial, product_low[7:1]};
+                            live_timer <= live_timer - 10'd1;
+                            if (live_timer[0])
+                                {product_high, product_low} <= {sum[17], sum[17:0], product_low[7:1]};
+                            else
+                                product_high <= sum[17:0];
                         end else begin
                             live     <= LIVE_DONE;
                             finished <= 1'b1;

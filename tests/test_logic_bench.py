@@ -1,3 +1,4 @@
+import ast
 import json
 import math
 
@@ -18,7 +19,7 @@ def passing(name, **extra):
 def complete(**changes):
     results = {name: passing(name) for name in bench.CASES}
     results["reset"]["unknown_outputs"] = 0
-    for name in ("beyond_reach", "stuck_zero", "stuck_mid"):
+    for name in ("beyond_reach",) + bench.STUCK_CASES:
         results[name]["flagged"] = True
     results["pam4_gray_decode"]["word_errors"] = 0
     for name, result in changes.items():
@@ -101,12 +102,52 @@ def test_unknown_outputs_are_counted():
     assert bench.figures(results)["unknown_outputs"] == 3
 
 
-@pytest.mark.parametrize("zero, mid, flagged", [(True, True, 1), (True, False, 0), (False, True, 0), (False, False, 0)])
-def test_stuck_needs_both_freezes(zero, mid, flagged):
+@pytest.mark.parametrize("zero, mid, lost, flagged", [
+    (True, True, True, 1), (True, False, True, 0), (False, True, True, 0), (False, False, True, 0),
+    (True, True, False, 0), (False, False, False, 0),
+])
+def test_stuck_needs_both_freezes_and_the_eleven_lost(zero, mid, lost, flagged):
     results = complete()
     results["stuck_zero"]["flagged"] = zero
     results["stuck_mid"]["flagged"] = mid
+    results["lost_eleven"]["flagged"] = lost
     assert bench.figures(results)["stuck_flagged"] == flagged
+
+
+def test_the_sequence_cases_are_run_and_counted():
+    assert bench.CASES.index("repeat_old") == bench.CASES.index("flat_channel") + 1
+    assert bench.CASES[bench.CASES.index("repeat_old"):][:3] == ("repeat_old", "lost_messages", "lost_eleven")
+    for name in ("repeat_old", "lost_messages", "lost_eleven"):
+        failed = passing(name, passed=False, misses=["a miss"])
+        if name in bench.STUCK_CASES:
+            failed["flagged"] = True
+        assert bench.figures(complete(**{name: failed}))["failures"] == 1
+    assert bench.figures(complete())["cases"] == len(bench.CASES) == 20
+
+
+def test_the_cases_are_listed_in_the_order_the_module_runs_them():
+    # cocotb runs a module's tests in the order they are defined
+    tree = ast.parse((bench.BENCH / (bench.TEST_MODULE + ".py")).read_text())
+    defined = [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+               and any(isinstance(mark, ast.Name) and mark.id == "case" for mark in node.decorator_list)]
+    assert [name for name in defined if name != bench.TRAINING_CASE] == list(bench.CASES)
+
+
+def test_a_missing_lost_eleven_flag_fails():
+    results = complete()
+    del results["lost_eleven"]["flagged"]
+    with pytest.raises(LogicBenchError, match="lost_eleven"):
+        bench.figures(results)
+
+
+def test_a_missing_sequence_case_is_not_a_pass(tmp_path):
+    results = complete()
+    del results["lost_messages"]
+    write(tmp_path, results)
+    with pytest.raises(LogicBenchError, match="lost_messages did not report"):
+        bench.read_results(tmp_path)
+    with pytest.raises(LogicBenchError, match="lost_messages"):
+        bench.figures(results)
 
 
 def test_pam4_word_errors_are_counted():
@@ -123,6 +164,20 @@ def test_a_pam4_case_that_cannot_count_fails(value):
         del results["pam4_gray_decode"]["word_errors"]
     with pytest.raises(LogicBenchError, match="pam4_gray_decode"):
         bench.figures(results)
+
+
+def test_a_decode_case_that_failed_before_counting_leaves_only_its_row_out():
+    failed = passing("pam4_gray_decode", passed=False, misses=["training ended in FAIL"])
+    found = bench.figures(complete(pam4_gray_decode=failed))
+    assert "pam4_word_errors" not in found
+    assert found["failures"] == 1 and found["cases"] == len(bench.CASES)
+
+
+@pytest.mark.parametrize("value", [None, -1, 0.0, True, "0"])
+def test_a_failed_decode_case_with_a_garbled_count_fails(value):
+    failed = passing("pam4_gray_decode", passed=False, misses=["a miss"], word_errors=value)
+    with pytest.raises(LogicBenchError, match="pam4_gray_decode"):
+        bench.figures(complete(pam4_gray_decode=failed))
 
 
 def test_a_missing_flag_fails():
