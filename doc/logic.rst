@@ -99,7 +99,7 @@ Payload and gearbox
 
 The payload word is registered on ``clk``. The fast domain takes it on the ``clk_fast`` edge half-way through the ``clk`` cycle, when it has been stable for 640 ps, sends the lower half from there and the upper half from a holding register on the next edge, which coincides with the next ``clk`` edge. The fast domain finds its mid-cycle edge from a toggle flop on ``clk``, sampled on every fast edge. That path is an ordinary synchronous one if ``clk`` rises on or after ``clk_fast`` (the divider's ripple makes ``ck781`` rise about 20 ps after ``ck1g5`` at ss), and the flow's timing checks it. In simulation both clocks must rise in the same time step, for example two cocotb clocks started together, not a ``clk`` made from ``clk_fast`` by a nonblocking divider. A word taken from ``data_in`` (or the PRBS generator) at a ``clk`` edge appears on ``ser_msb`` and ``ser_lsb`` as its lower half 640 ps after that edge and its upper half 640 ps later.
 
-Both PRBS generators are Fibonacci LFSRs whose output bit is the feedback bit, PRBS7 on x\ :sup:`7` + x\ :sup:`6` + 1 and PRBS31 on x\ :sup:`31` + x\ :sup:`28` + 1, each started from all ones and run freely from the reset release, exactly as in ``tunvik.prbs``. The first word after reset is therefore the opening of each sequence, and PRBS7 begins 0000001000001100, bit 0 first (``ser_msb`` and ``ser_lsb`` 0x3040). The checker watches ``data_in`` for the pattern chosen in ``CONTROL``, so a host that loops received words back there, or a bench that feeds PRBS, gets a lock flag and an error count. It seeds itself from the received words until 16 in a row match, then runs on its own prediction and adds up the bits that differ. A word with more than 8 errors is taken as a slip and drops the lock.
+Both PRBS generators are Fibonacci LFSRs whose output bit is the feedback bit, PRBS7 on x\ :sup:`7` + x\ :sup:`6` + 1 and PRBS31 on x\ :sup:`31` + x\ :sup:`28` + 1, each started from all ones and run freely from the reset release, exactly as in ``tunvik.prbs``. The first word after reset is therefore the opening of each sequence, and PRBS7 begins 0000001000001100, bit 0 first (``ser_msb`` and ``ser_lsb`` 0x3040). The checker watches ``data_in`` for the pattern chosen in ``CONTROL``, so a host that loops received words back there, or a bench that feeds PRBS, gets a lock flag and an error count. It seeds itself from the received words until 16 in a row match, then runs on its own prediction and adds up the bits that differ. A word with more than 8 errors is taken as a slip and drops the lock. The checker registers each received word before comparing it and adds a word's count in the cycle after the compare, so ``PRBS_ERRORS`` shows a word's errors two cycles after the word is on ``data_in``. Without the two registers the host's 384 ps input budget and the 64-bit compare, count and sum missed the slow corner by 221 ps in the flow.
 
 PAM4 mode
 ---------
