@@ -1,7 +1,7 @@
 Flow bench CPU
 ==============
 
-The plan gives the flow bench 10 CPU minutes, beside the four whole-transistor lanes on CI's 8 cores. The first finished flow took 85.1 CPU minutes (see the flow page's results): 19.3 up to global routing and 64.6 in detailed routing. The failure note on the flow's routing time has the analysis.
+The plan first gave the flow bench 10 CPU minutes, beside the four whole-transistor lanes on CI's 8 cores. Its budgets now give it at most 20, with the layout fault applied in every CI run, once the FFE update no longer needs super-low threshold cells (Tunvik architecture, Budgets). The section on the present logic at the end covers that aim. The first finished flow took 85.1 CPU minutes (see the flow page's results): 19.3 up to global routing and 64.6 in detailed routing. The failure note on the flow's routing time has the analysis.
 
 Where the time goes
 -------------------
@@ -121,3 +121,36 @@ Where we stand
 --------------
 
 The best whole run so far is try 4 at 53.6 CPU minutes, and the kept configuration's is try 1 at 63.5. Both are more than five times the plan's 10 CPU minutes. Passes 0 and 1 of the router cost 31.8 to 37.3 CPU minutes in tries 1, 3 and 4, whatever the core's size or the global routing's layers, so no setting we have tried brings the flow near the plan.
+
+The present logic
+-----------------
+
+The logic has since grown a PAM4 path, and its FFE update reaches the codes through a shorter path (35 gates instead of 55 by ``python3 -m tunvik.logic_depth``), which lets the flow close with regular threshold cells and low threshold ones where the repair needs them. The aim is at most 20 CPU minutes for the flow bench.
+
+We first looked for settings on a stand-in that routes like the logic but cannot fail its timing: the RTL of commit d4b453d, regular threshold cells only, Yosys's area script with the platform's adder map, and both clocks at twice their period (``build/trials/relaxed.sdc``). Each trial is a makefile in ``build/trials`` that includes ``flow/config.mk`` and changes what the table says, run from ``$FLOW_HOME`` as ``make DESIGN_CONFIG=build/trials/TRIAL.mk WORK_HOME=build/trials/w-TRIAL NUM_CORES=3 finish``, two at a time on a machine loaded to about 4 to 6 of 8 cores. CPU is the sum over the step logs, as the bench counts it.
+
+=====  =================================================================  =====  =========  ======  ===========================
+Trial  Change                                                             Cells  Routing    Whole   Kept
+=====  =================================================================  =====  =========  ======  ===========================
+t1     the stand-in as described                                          9847   28.2 min   35.3    base of the others
+t3     t1 with every register reset synchronously (no tie cells)          9004   26.4       34.2    no, 3 % for a reset change
+t4     t3 with two empty sites either side in detailed placement          9028   25.6       32.4    no
+t5     t3 with one empty site either side in global placement too         9049   23.9       31.5    yes
+t6     t5 with half of M2 held back in global routing (try 3 above)       9049   22.3       28.7    yes
+t7     t6 with a core a third larger (30 % utilisation, density 0.45)     9238   21.2       27.3    no, 5 % for a third more area
+=====  =================================================================  =====  =========  ======  ===========================
+
+``flow/config.mk`` now pads cells in global placement as well and takes its global routing script from ``flow/fastroute.tcl``, which holds back half of M2 (the settings of t5 and t6), about a fifth less CPU than t1 together. The router's first two passes still cost 7 to 9 CPU minutes each on these 9000 cells.
+
+The present logic with those settings is larger, about 12100 cells with its ties and taps against 9600, because the PAM4 path added 12 % to the logic, the update's parallel clamps another 244 generic cells, and the low threshold cells that the repair uses are no smaller. Whole runs of it:
+
+=====================================  =================================================  ======  =======================
+Run                                    Configuration                                      CPU     Result
+=====================================  =================================================  ======  =======================
+``build/trials/w-t8``, 4 cores         the sequential five-word update, before the        37.1    setup slow −221.6 ps in
+                                       checker's registers                                        the PRBS checker
+``build/trials/w-k1``, 4 cores         the present RTL and ``flow/config.mk``             37.5    every row met
+RUN_FINAL
+=====================================  =================================================  ======  =======================
+
+So the flow bench stays near 37 CPU minutes, almost twice the aim of 20, and the layout fault, which reruns the whole flow, adds as much again to CI. We keep the settings above. What is left in the router's time is the logic's size: each of the first two passes costs about 50 CPU milliseconds a cell, and none of the settings we tried cut a pass by more than a fifth.
