@@ -63,7 +63,7 @@ logic: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) logic
 
-# The logic through the stock OpenROAD flow on two cores, then the picture of the routed block
+# The logic through the stock OpenROAD flow on every core, then the picture of the routed block
 flow: setup
 	signoff sim $(CONFIG) flow --out build/sim/flow
 	$(MAKE) --no-print-directory flow-plot

@@ -24,9 +24,11 @@ Fault                      Slip                                           Row   
 ``iqtrim_msb_doubled``     ``iqtrim``'s bit-4 varactor fingers have 8     model_agreement,     1.117, 1.113, 1.105     1.276, 1.492, 1.271     model and schematic, lane bench
                            fins, not 4, so the Q trim at q = 16 runs      0.8 to 1.2
                            16 steps late, 3.2 ps at tt
+``flow_fast_clock_in_ns``  clk_fast's period written as 0.64, in ns, in   flow_setup_slow,     +0.0348 ns              −0.4038 ns              routed and extracted layout,
+                           a constraint file that is in ps                at least 0                                                           flow bench
 =========================  =============================================  ===================  ======================  ======================  ===============================
 
-The replica fault fails its row at tt and ss and leaves ff inside it, which is enough for the row to fail. The trim fault failed its row at all three corners. The other three fail their rows wherever they run. The trim fault reruns the lane, so its entry runs with ``--release`` only, and CI's sign-off run, which has no ``--release``, does not apply it.
+The replica fault fails its row at tt and ss and leaves ff inside it, which is enough for the row to fail. The trim fault failed its row at all three corners. The other four fail their rows wherever they run. The trim fault reruns the lane, so its entry runs with ``--release`` only, and CI's sign-off run, which has no ``--release``, does not apply it. The layout fault reruns the whole flow, about 40 CPU minutes, and every sign-off run applies it, CI's included. Its two figures come from the flow bench on 8 cores on this page's commit (``--out build/sim/flow-final``) and on a copy with the patch applied (``--out build/sim/flow-fault``), where the fast corner's setup slack fell to −0.2358 ns as well and the other rows held (see the flow page).
 
 What each one shows
 -------------------

@@ -6,9 +6,9 @@ The logic goes from ``rtl/`` to a routed block through the stock OpenROAD flow s
 Normal operation
 ----------------
 
-``make flow`` runs the bench in ``build/sim/flow`` and then ``make flow-plot``, which draws the routed block into ``doc/plots/flow_routed.png`` from the final database with OpenROAD's own image export, headless, and cuts it to 64 colours to keep it small. The bench clears the work folder and runs the whole flow, synthesis to the final report, on half of the cores that the machine gives it, one to four, or on ``NUM_CORES`` where that is set. While we design, ``TUNVIK_FLOW_REUSE=1`` makes it read a finished run in the same work folder instead. CI never sets it.
+``make flow`` runs the bench in ``build/sim/flow`` and then ``make flow-plot``, which draws the routed block into ``doc/plots/flow_routed.png`` from the final database with OpenROAD's own image export, headless, and cuts it to 64 colours to keep it small. The bench clears the work folder and runs the whole flow, synthesis to the final report, on every core that the machine gives it, or on ``NUM_CORES`` where that is set. The router threads well, and on a small machine the other benches have finished long before it reaches detailed routing, so a share of the cores would only leave the rest idle. While we design, ``TUNVIK_FLOW_REUSE=1`` makes it read a finished run in the same work folder instead. CI never sets it.
 
-The bench prints six judged figures and three more:
+The bench prints six judged figures and five more:
 
 ======================  ======================================================================================
 Figure                  Source in the final run
@@ -21,10 +21,12 @@ hold_slack_fast_ns      worst hold slack at the fast corner
 derate_pct              the smallest early or late derate that the final constraints apply to every delay
 cells                   standard cells in the final block, taps and ties included, fill not
 core_area_um2           core area
+lvt_pct, slvt_pct       low and super-low threshold cells in % of the final netlist's logic cells (no taps, ties
+                        or fill)
 cpu_minutes             CPU time of every step, from the time line at the end of each step's log
 ======================  ======================================================================================
 
-The corner report, ``6_finish_corners.rpt``, comes from ``flow/final_corners.tcl``, which the final step sources after the extraction. It lists the worst slack of each path group at each corner, setup and hold, and the bench takes the worst of each and checks that the worst over both corners equals the step's own worst-slack metrics. Setup covers recovery and the bounds of the asynchronous inputs too, and hold covers removal. A missing or garbled report, section or metric, or a failed flow, fails the bench with no figure.
+The corner report, ``6_finish_corners.rpt``, comes from ``flow/final_corners.tcl``, which the final step sources after the extraction. It lists the worst slack of each path group at each corner, setup and hold, and the bench takes the worst of each and checks that the worst over both corners equals the step's own worst-slack metrics. Setup covers recovery and the bounds of the asynchronous inputs too, and hold covers removal. A missing or garbled report, section, metric or final netlist, or a failed flow, fails the bench with no figure.
 
 Settings
 --------
@@ -35,12 +37,16 @@ Setting                             Value                       Why
 CORNER                              WC                          synthesis at the slow corner
 CORNERS                             slow fast                   timing and repair at both, every step
 SLOW_LIB_FILES, FAST_LIB_FILES      WC and BC NLDM libraries    SS at 0.63 V and 100 °C, FF at 0.77 V and 25 °C
-ASAP7_USE_VT                        SLVT                        the FFE update path needs the fastest cells
+ASAP7_USE_VT                        RVT LVT                     regular cells, low threshold ones where the timing
+                                                                needs them
 ADDER_MAP_FILE                      empty                       the platform's map builds ripple adders
 SYNTH_HDL_FRONTEND                  slang                       the RTL is SystemVerilog
-CORE_UTILIZATION                    40 %                        core of 2590 µm² for about 8000 cells
+CORE_UTILIZATION                    40 %                        core of 3233 µm² for about 12000 cells
 PLACE_DENSITY                       0.55
+CELL_PAD_IN_SITES_GLOBAL_PLACEMENT  1 site                      fewer violations in the router's first pass
 CELL_PAD_IN_SITES_DETAIL_PLACEMENT  1 site                      a tenth of the router's pin access time
+FASTROUTE_TCL                       ``flow/fastroute.tcl``      half of M2's tracks held back in global routing,
+                                                                instead of the platform's quarter
 SKIP_CTS_REPAIR_TIMING              1                           repair after the port budgets follow the tree
 POST_CTS_TCL                        ``flow/post_cts.tcl``       constraints again, repair_timing, detailed placement
 HOLD_SLACK_MARGIN                   20 ps
@@ -71,101 +77,72 @@ Drivers and loads           BUFx2 on every input, 2 fF       every output
 
 The two clocks come from one divider with coincident rising edges, so we keep them synchronous. The gearbox takes each word into the clk_fast domain on the fast edge half-way through the clk cycle, 640 ps after the word's clk edge, and that single fast cycle is what the timer checks on a clk to clk_fast path by default, with no exception. Nothing crosses back from clk_fast to clk.
 
-Port budgets count from the mean clock arrival at the registers. Before the tree they count from the clock's edge, and after it ``flow/post_cts.tcl`` reads the constraints again with the tree built, so each budget moves with the tree before the timing repair. The back channel's fields feed the FFE update, which reaches the codes in the same clk cycle through about 38 gates (see the failure note on the FFE update path), so they get a tenth of the cycle. This assumes that the back channel's message comes from a register on clk beside the block.
+Port budgets count from the mean clock arrival at the registers. Before the tree they count from the clock's edge, and after it ``flow/post_cts.tcl`` reads the constraints again with the tree built, so each budget moves with the tree before the timing repair. The back channel's fields feed the FFE update, which reaches the codes in the same clk cycle, because the onset row at D = 0 allows a single word of old codes in each block (see the failure note on the sequential update's onset). The path is 35 generic gates deep (``python3 -m tunvik.logic_depth``), against 55 in the first flow's logic, so the fields still get only a tenth of the cycle. This assumes that the back channel's message comes from a register on clk beside the block.
 
 Results
 -------
 
-The first finished block comes from one flow run made in two parts. The bench run ``signoff sim signoff/tunvik.toml flow --out build/sim/flow``, with the settings above but without the cell padding, on two cores, went from synthesis through global routing and was then stopped by signoff's time-out in detailed routing (see the failure note on the flow's routing time). We finished the same work folder from its saved global route with the flow's own targets, the configuration of that run and three cores::
-
-    make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow NUM_CORES=3 \
-        do-5_2_route do-5_3_fillcell do-5_route do-5_route.sdc do-finish do-gds
-
-and read it with ``TUNVIK_FLOW_REUSE=1 signoff sim signoff/tunvik.toml flow --out build/sim/flow2-reuse``, which met every row. The figures are from the routed and extracted layout, not from the model.
+The present block comes from one run of the bench on this machine's 8 cores, ``signoff sim signoff/tunvik.toml flow --out build/sim/flow-final``, with the RTL and settings of this page, while a logic bench and the unit tests ran beside it. Its figures are from the routed and extracted layout, and every row was met.
 
 ======================  ==============  ===================================================
 Figure                  Value           Note
 ======================  ==============  ===================================================
 route_violations        0               clean after the router's fourth pass
-setup_slack_slow_ns     +0.0203         group clk, 20.3 ps
-hold_slack_slow_ns      +0.0365         group clk
-setup_slack_fast_ns     +0.4009         group clk
-hold_slack_fast_ns      +0.0155         group clk
+setup_slack_slow_ns     +0.0348         group clk, the FFE update
+hold_slack_slow_ns      +0.0517
+setup_slack_fast_ns     +0.3508
+hold_slack_fast_ns      +0.0184
 derate_pct              5
-cells                   9618            with 566 taps and 826 ties, without 12796 fill
-core_area_um2           2590.3          die 3036 µm², cells 1135 µm²
-cpu_minutes             85.1            see below
+cells                   12131           with 632 taps and 1027 ties, without fill
+core_area_um2           3233.3          die 3734 µm², cells 1435 µm²
+lvt_pct                 12.5            the rest regular threshold
+slvt_pct                0               no super-low threshold cell
+cpu_minutes             36.1            36.4 by the bench's own count, 12.5 minutes of wall
 ======================  ==============  ===================================================
 
-The setup slack at the slow corner was −2.8 ps after global routing and +20.3 ps in the final timing on extracted parasitics, so the flow needed no further repair. The flow's slack is not signoff's, which times one corner at a time, and 20 ps is a thin margin there.
-
-The 85.1 CPU minutes are the sum over the step logs: 19.3 up to global routing (two cores, machine loaded to about 7 of 8 cores), 64.6 in detailed routing (three cores) and 1.2 for fill, the final report and the GDS. Detailed routing went as follows:
-
-====================  ==========  ============  ==========
-Router phase          Violations  CPU           Wall
-====================  ==========  ============  ==========
-Pin access                        5 min 48 s    2 min 0 s
-Pass 0                2284        22 min 48 s   7 min 52 s
-Pass 1                228         20 min 42 s   7 min 13 s
-Pass 2                177         10 min 42 s   3 min 49 s
-Pass 3                0           3 min 47 s    1 min 23 s
-Whole step                        64 min 37 s   22 min 45 s
-====================  ==========  ============  ==========
-
-``make flow-plot`` drew the routed block of this run into ``doc/plots/flow_routed.png``.
+The flow's own power report at the end of the run gives 7.7 mW for the logic at its slow corner, 1.6 µW of it leakage. ``make flow-plot`` drew this block into ``doc/plots/flow_routed.png``.
 
 .. image:: plots/flow_routed.png
 
-Runs before this one, each with ``flow/run.sh`` or the flow bench on two cores on a shared machine:
+The detailed routing step took 28.0 of the 36.1 CPU minutes, 27.0 of them in the router itself over 4.1 minutes of wall:
 
-=======================================  ==========================================================  ===================
-Run                                      Where it ended                                              CPU of its steps
-=======================================  ==========================================================  ===================
-Regular cells, platform's adder map      stopped by us in the repair after the tree, setup −2.52 ns  6.2 min to there
-Super-low cells, 384 ps back channel     stopped by us in the same repair, setup −176 ps             about 8 min
-Super-low cells, 128 ps back channel     signoff's 60-minute time-out in detailed routing            19.3 min before it
-=======================================  ==========================================================  ===================
+====================  ==========  ============
+Router phase          Violations  CPU
+====================  ==========  ============
+Pass 0                2391        9 min 49 s
+Pass 1                211         11 min 20 s
+Pass 2                88          4 min 52 s
+Pass 3                0           54 s
+Whole router                      26 min 57 s
+====================  ==========  ============
 
-The third run is the one finished above. After the repair that follows the tree its worst setup slack at the slow corner was +2.2 ps with 186 hold buffers added. Synthesis gave 7999 cells.
+Earlier runs
+------------
+
+The first logic closed its FFE update in one cycle through 55 gates, which missed the slow corner by 2.52 ns with regular cells and the platform's adder map and needed super-low threshold cells throughout (see the failure note on the FFE update path). Its block had 9618 cells and took 85.1 CPU minutes in its first finished run and 58.0 to 65.4 in CI, most of them in detailed routing (see the failure note on the flow's routing time and the attempts on the flow bench's CPU). A sequential update of five cycles would have let regular cells close it, but it moved the onset row at D = 0 to 1.43, so the update is back to one cycle through a shorter path. A run with that sequential update and the PAM4 path (``build/trials/w-t8``) also showed the PRBS checker's 64-bit compare behind the host's 384 ps input budget missing the slow corner by 221.6 ps, which the checker's two registers mended.
 
 CPU
 ---
 
-The plan gave the flow 10 CPU minutes, and the finished run took 85.1. Pin access, which the global routing step and the router each ran for about 6 CPU minutes, and the router's first two passes, about 21 each, took most of it (see the failure note on the flow's routing time and the attempts on the flow bench's CPU). One empty site on either side of each cell in detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``) cut each pin access to 0.6 CPU minutes. A whole fresh run of the bench with it, ``FLOW_WORK=build/flow-cpu1 NUM_CORES=2 signoff sim signoff/tunvik.toml flow --out build/sim/flow2-cpu1``, took 63.5 CPU minutes by its step logs and 35 minutes of wall time, and we keep it:
-
-======================  ==============  ==============
-Figure                  Padded run      Finished run
-======================  ==============  ==============
-route_violations        0               0
-setup_slack_slow_ns     +0.0210         +0.0203
-hold_slack_slow_ns      +0.0374         +0.0365
-setup_slack_fast_ns     +0.4008         +0.4009
-hold_slack_fast_ns      +0.0180         +0.0155
-derate_pct              5               5
-cells                   9615            9618
-core_area_um2           2590.3          2590.3
-cpu_minutes             63.5            85.1
-======================  ==============  ==============
-
-That run's bench stopped with an error after the flow had finished, because ``flow/run.sh`` was edited while it ran, so its figures come from reading the same work folder again (``TUNVIK_FLOW_REUSE=1``, ``--out build/sim/flow2-cpu1-reuse``), where every row was met. Detailed routing still takes 53 CPU minutes, so the flow stays far above the plan's 10, and the bench's time-out is 180 minutes to cover one core of a two-core machine. In the CI run of commit ef0bf4c the bench took 58.0 CPU minutes on 4 cores. Two more whole runs, one with a wider M2 in global routing and one with a core a third larger, took 56.2 and 53.6 CPU minutes with every row met, and we kept neither (see the attempts on the flow bench's CPU).
-
+The flow's budget is 20 CPU minutes (Tunvik architecture, Budgets), and the bench takes about 36. The padding in global placement and the narrower M2 in global routing cut a fifth from a stand-in of the logic, but the logic grew by about a quarter with its PAM4 path and faster update, and the router's first two passes still cost about 10 CPU minutes each. The attempts on the flow bench's CPU give every run. On 8 cores the bench takes about 12 minutes of wall, and on two cores it would take about 20.
 
 Layout fault
 ------------
 
-``tests/faults/flow_fast_clock_in_ns.patch`` writes clk_fast's period as 0.64, in nanoseconds, in a file that is in picoseconds. Every path into or out of the gearbox's output register then misses setup by far more than the repair can recover, and the row of the setup slack at the slow corner fails. We ran the flow bench once on a copy of the project with the patch applied, ``NUM_CORES=2 signoff sim signoff/tunvik.toml flow``, a whole fresh flow of the padded configuration:
+``tests/faults/flow_fast_clock_in_ns.patch`` writes clk_fast's period as 0.64, in nanoseconds, in a file that is in picoseconds. Every path into or out of the gearbox's output register then misses setup by far more than the repair can recover, and the row of the setup slack at the slow corner fails. Every sign-off run now applies it, CI's included. We ran the bench once on a copy of the project with the patch applied, ``signoff sim signoff/tunvik.toml flow --out build/sim/flow-fault`` on 8 cores, a whole fresh flow of this page's configuration:
 
 ======================  ==============  ==============
 Figure                  With the fault  Without
 ======================  ==============  ==============
 route_violations        0               0
-setup_slack_slow_ns     −0.277          +0.0210
-hold_slack_slow_ns      +0.0303         +0.0374
-setup_slack_fast_ns     −0.225          +0.4008
-hold_slack_fast_ns      +0.0154         +0.0180
+setup_slack_slow_ns     −0.4038         +0.0348
+hold_slack_slow_ns      +0.0407         +0.0517
+setup_slack_fast_ns     −0.2358         +0.3508
+hold_slack_fast_ns      +0.0173         +0.0184
 derate_pct              5               5
-cells                   9640            9615
-cpu_minutes             54.6            63.5
+cells                   12210           12131
+lvt_pct                 15.5            12.5
+cpu_minutes             39.7            36.1
 ======================  ==============  ==============
 
-So the fault fails the row of the setup slack at the slow corner (and the fast corner's too), and the flow still runs to its end. Since it reruns the whole flow, its ``[[fault]]`` entry has ``release = true``: it runs with ``signoff run --release`` and not in CI.
+So the fault fails the row of the setup slack at the slow corner, and the fast corner's too, while the flow still runs to its end. The repair spends its effort on the gearbox's paths, which adds 79 cells and 3.6 CPU minutes, and the run took 12.5 minutes of wall on 8 cores.

@@ -7,7 +7,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 # Absolute paths, since the flow's make runs in FLOW_HOME
 work=$(realpath -m "${FLOW_WORK:-$root/build/flow}")
 config=$(realpath -m "${FLOW_CONFIG:-$root/flow/config.mk}")
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-$(nproc)}
 : "${FLOW_HOME:?FLOW_HOME must name the folder of the flow}"
 
 results=$work/results/asap7/tunvik_logic/base

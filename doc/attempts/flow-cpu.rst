@@ -150,7 +150,8 @@ Run                                    Configuration                            
 ``build/trials/w-t8``, 4 cores         the sequential five-word update, before the        37.1    setup slow −221.6 ps in
                                        checker's registers                                        the PRBS checker
 ``build/trials/w-k1``, 4 cores         the present RTL and ``flow/config.mk``             37.5    every row met
-RUN_FINAL
+``build/sim/flow-final``, 8 cores      the same, the flow bench itself                    36.1    every row met, setup slow
+                                                                                                  +34.8 ps, kept
 =====================================  =================================================  ======  =======================
 
 So the flow bench stays near 37 CPU minutes, almost twice the aim of 20, and the layout fault, which reruns the whole flow, adds as much again to CI. We keep the settings above. What is left in the router's time is the logic's size: each of the first two passes costs about 50 CPU milliseconds a cell, and none of the settings we tried cut a pass by more than a fifth.

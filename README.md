@@ -1,12 +1,12 @@
 # Tunvik
 
-Tunvik is a 25 Gb/s NRZ current-mode transmitter slice for the host link of a processor or accelerator, designed on the ASAP7 predictive FinFET kit at 0.7 V. It takes a 32-bit word at 781.25 MHz, serialises it at the quarter rate, and drives a 14 dB channel through a three-tap FFE whose codes the far end trains by delayed LMS over a back channel. The three cursor streams are formed at the quarter rate by retiming flops, and the four tail DACs share exactly 128 units of current, so the supply current and the output common mode stay put while the taps move.
+Tunvik is a 25 Gb/s NRZ current-mode transmitter slice for the host link of a processor or accelerator, designed on the ASAP7 predictive FinFET kit at 0.7 V. It takes a 32-bit word at 781.25 MHz, serialises it at the quarter rate, and drives a 14 dB channel through a three-tap FFE whose codes the far end trains by delayed LMS over a back channel. The three cursor streams are formed at the quarter rate by retiming flops, and the four tail DACs share exactly 128 units of current, so the supply current and the output common mode stay put while the taps move. The logic also carries a PAM4 mode at the same 25 GBd, which takes 64-bit words and sends each Gray-coded symbol as an MSB and an LSB stream, though the transistor lane does not have the second path yet.
 
 ## Block diagram
 
 ```
              781.25 MHz              1.5625 GHz           6.25 Gb/s x4           6.25 GHz, 4 phases
- data[31:0] ─► logic ─► 16 kit DFFs ─► ser16 (CMOS 2:1 tree) ─► retime ─► pre, main, post x4
+ data[63:0] ─► logic ─► 16 kit DFFs ─► ser16 (CMOS 2:1 tree) ─► retime ─► pre, main, post x4
                (gearbox, PRBS,              16 → 8 → 4                              │
                 FFE and DCC loops,                                      cmlmux4 x3, 25% pulse gates
                 sequencer)                                                          │ 25 Gb/s CML
@@ -101,17 +101,19 @@ The logic (`rtl/`, top `tunvik_logic`) goes through the kit's stock OpenROAD flo
 | Figure | Limit | Value | Source, run |
 |---|---|---|---|
 | Routing and DRC violations | 0 | 0 | routed layout, flow |
-| Setup slack, slow and fast corners | at least 0 | +21.0 ps, +400.8 ps | routed and extracted layout, flow |
-| Hold slack, slow and fast corners | at least 0 | +37.4 ps, +18.0 ps | routed and extracted layout, flow |
+| Setup slack, slow and fast corners | at least 0 | +34.8 ps, +350.8 ps | routed and extracted layout, flow |
+| Hold slack, slow and fast corners | at least 0 | +51.7 ps, +18.4 ps | routed and extracted layout, flow |
 | Derate | at least 5 % | 5 % | flow's final constraints |
-| Cells, core area | | 9615, 2590 µm² | routed layout, flow |
-| CPU of the whole flow | 10 minutes in the plan | 63.5 minutes | flow, two cores |
+| Cells, core area | | 12131, 3233 µm² | routed layout, flow |
+| Low and super-low threshold cells | | 12.5 %, 0 % of the logic cells | routed layout, flow |
+| Power of the logic at the slow corner | | 7.7 mW, 1.6 µW of it leakage | the flow's own report |
+| CPU of the whole flow | 20 minutes in the budgets | 36.1 minutes | flow, 8 cores |
 
-These come from `signoff sim signoff/tunvik.toml flow` on the `flow/` and `rtl/` of commit d4b453d, before the logic's PAM4 path, read back from its work folder. That RTL ran the FFE update from the back channel's fields to the codes in one clk cycle, about 38 gates, so the flow uses super-low threshold cells throughout and assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). The present RTL runs the update in one cycle again, on a path of 35 generic gates against 55 for that of d4b453d (`python3 -m tunvik.logic_depth`, see the logic page), and the flow has not been run on it.
+These come from our run of `signoff sim signoff/tunvik.toml flow --out build/sim/flow-final` on this commit's `flow/` and `rtl/`, on 8 cores. The FFE update still runs from the back channel's fields to the codes in one clk cycle, because the onset row at D = 0 allows only one word of old codes in a block (a five-cycle update put it at 1.43, see the failure note on the sequential update's onset). Its path is now 35 generic gates against 55 before (`python3 -m tunvik.logic_depth`), so the flow closes with regular threshold cells and low threshold ones on 12.5 % of the logic, where it needed super-low threshold cells throughout. The flow still assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). It uses every core that the machine gives it.
 
 ### Planted faults
 
-Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a circuit slip in the I/Q trim caught by the lane's model agreement, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The trim fault reruns the lane at three corners and the layout fault the whole flow, so both entries run with `--release` only, and CI's `signoff run` applies the other four. Their figures come from the lane and flow benches on copies of the project with the patch applied (`signoff sim signoff/tunvik.toml lane --corner C --at wire=1`, 45 CPU minutes for the three corners, and `signoff sim signoff/tunvik.toml flow` on two cores, 54.6 CPU minutes). With the layout fault the setup slack at the fast corner fell to −0.225 ns as well and the other rows held. With the trim fault the lane kept 0 bit errors while its eye fell to 69.3, 47.6 and 79.0 mV, and the link model, whose pulses come from a block deck with ideal phases, kept its own. No circuit slip that we found moves an onset row (`doc/attempts/fault-circuit-model.rst`).
+Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a circuit slip in the I/Q trim caught by the lane's model agreement, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The trim fault reruns the lane at three corners, so its entry runs with `--release` only, and CI's `signoff run` applies the other five, the layout fault included, which reruns the whole flow. Their figures come from the lane and flow benches on copies of the project with the patch applied (`signoff sim signoff/tunvik.toml lane --corner C --at wire=1`, 45 CPU minutes for the three corners, and `signoff sim signoff/tunvik.toml flow` on 8 cores, 39.7 CPU minutes). With the layout fault the setup slack at the fast corner fell to −0.236 ns as well and the other rows held. With the trim fault the lane kept 0 bit errors while its eye fell to 69.3, 47.6 and 79.0 mV, and the link model, whose pulses come from a block deck with ideal phases, kept its own. No circuit slip that we found moves an onset row (`doc/attempts/fault-circuit-model.rst`).
 
 | Fault | Slip | Row | Without (tt, ss, ff) | With (tt, ss, ff) |
 |---|---|---|---|---|
@@ -120,7 +122,7 @@ Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/
 | `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 20 | 16 of 20 |
 | `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998, 0.998, 0.998 | 0.819, 0.819, 0.819 |
 | `iqtrim_msb_doubled` | the I/Q trim's bit-4 fingers at 8 fins, not 4 | model_agreement | 1.117, 1.113, 1.105 | 1.276, 1.492, 1.271 |
-| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.021 ns | −0.277 ns |
+| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.035 ns | −0.404 ns |
 
 ### Open items
 
@@ -130,8 +132,8 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 |---|---|---|
 | A circuit fault on a row of the model in CI | built, moves model agreement to 1.276, 1.492, 1.271, but runs with `--release` only, since it reruns the lane | caught in lane runs on patched copies; no slip moves an onset row, `doc/attempts/fault-circuit-model.rst` |
 | Lane bench CPU at ff, plan 17 minutes | 21.6 CPU minutes in the CI run of ef0bf4c | `doc/attempts/lane-cpu.rst` |
-| Flow bench CPU, plan 10 minutes | 58.0 CPU minutes in the CI run of ef0bf4c, 53.6 in our best trial | four, `doc/attempts/flow-cpu.rst` |
-| Layout fault in CI | runs with `--release` only, since it reruns the flow | caught in a run of the flow bench on a patched copy |
+| Flow bench CPU, 20 minutes in the budgets | 36.1 CPU minutes in our run of the present logic on 8 cores | four whole runs and six trials on a stand-in, `doc/attempts/flow-cpu.rst` |
+| Open faults of the review of the built lane (R22 to R28, R30, R31) | not built yet | `doc/design_review.rst` names the part that will cover each |
 
 ## Run time
 
