@@ -128,28 +128,28 @@ The host should read STATE until it shows DATA (6) or FAIL (7), and on FAIL read
 Performance
 -----------
 
-Every figure in these tables comes from the sign-off run in CI of commit ef0bf4c (``.ci/run`` in a fresh clone), which gave the same figures as those of a3614a3 and 02ad4c7, whose circuits, RTL, flow and scripts the product keeps, except the eye width at 10^−12, which comes from the model's bathtub on our own lane runs of the same circuits. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
+Every figure in these tables comes from the sign-off run in CI of commit a47442f (``.ci/run`` in a fresh clone), except the eye width at 10^−12, which comes from the model's bathtub on that run's lane pulses and codes. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
 
 =====================================================  ======================  ============  ============  ============  ==========================
 Figure                                                 Limit                   tt            ss            ff            Source, run
 =====================================================  ======================  ============  ============  ============  ==========================
 PRBS7 bit errors at the far end, 127 bits              0                       0             0             0             schematic, lane
-Far-end eye height, trained codes                      at least 30 mV          79.2 mV       63.9 mV       90.9 mV       schematic, lane
-Far-end eye width                                      at least 0.4 UI         0.865 UI      0.869 UI      0.862 UI      schematic, lane
-Energy, data path and clock buffers                    at most 1.4 pJ/bit      0.489 pJ/bit  0.392 pJ/bit  0.628 pJ/bit  schematic, lane
+Far-end eye height, trained codes                      at least 30 mV          79.2 mV       64.1 mV       89.8 mV       schematic, lane
+Far-end eye width                                      at least 0.4 UI         0.867 UI      0.850 UI      0.850 UI      schematic, lane
+Energy, data path and clock buffers                    at most 1.4 pJ/bit      0.489 pJ/bit  0.393 pJ/bit  0.628 pJ/bit  schematic, lane
 Main-tap-only swing at the pads into 100 Ω             at least 0.35 Vppd      0.443 Vppd    0.383 Vppd    0.497 Vppd    schematic, driver
 Post-cursor de-emphasis range                          at least 8 dB           11.1 dB       10.2 dB       11.3 dB       schematic, driver
 Driver supply current, main-only                                               9.07 mA       7.33 mA       11.47 mA      schematic, driver
 Duty-cycle error after correction, worst of 16 seeds   at most 2 %                           0.71 %                      schematic, clock
 I/Q skew after correction, worst of 16 seeds           3 ps                                  0.54 ps                     schematic, clock
-Trained codes pre/main/post/null                                               4/88/30/6     6/86/33/3     3/87/28/10    RTL on the model
-Blocks of training to DATA, D = 4                      at most 4096            89            186           186           RTL on the model
+Trained codes pre/main/post/null                                               4/88/30/6     6/86/33/3     4/87/28/9     RTL on the model
+Blocks of training to DATA, D = 4                      at most 4096            89            186           291           RTL on the model
 Onset over the bound, D = 0                            0.9 to 1.1              1.060         1.069         1.069         model
 Onset over the bound, D = 1                            0.9 to 1.1              0.998         0.998         0.998         model
 Onset over the bound, D = 4                            0.9 to 1.1              0.998         0.998         0.998         model
-Model eye height over the transistors'                 0.8 to 1.2              1.117         1.113         1.105         model, lane
-AMI eye height over the transistors'                   0.8 to 1.2              1.131         1.155         1.127         AMI, lane
-Eye width at 10^−12, estimate                                                  0.653 UI      0.628 UI      0.668 UI      model bathtub
+Model eye height over the transistors'                 0.8 to 1.2              1.116         1.111         1.113         model, lane
+AMI eye height over the transistors'                   0.8 to 1.2              1.136         1.152         1.145         AMI, lane
+Eye width at 10^−12, estimate                                                  0.653 UI      0.628 UI      0.664 UI      model bathtub
 Channel loss at 12.5 GHz, pads included                14.0 to 14.5 dB         14.25 dB                                  channel model
 =====================================================  ======================  ============  ============  ============  ==========================
 
@@ -173,13 +173,13 @@ The logic closes timing in its routed layout at both corners of the kit's librar
 Figure                                  Limit                   Value               Source, run
 ======================================  ======================  ==================  ==========================
 Routing and DRC violations              0                       0                   routed layout, flow
-Setup slack, slow and fast corners      at least 0              +21.0, +400.8 ps    extracted layout, flow
-Hold slack, slow and fast corners       at least 0              +37.4, +18.0 ps     extracted layout, flow
+Setup slack, slow and fast corners      at least 0              +34.8, +350.8 ps    extracted layout, flow
+Hold slack, slow and fast corners       at least 0              +51.7, +18.4 ps     extracted layout, flow
 Derate, early and late                  at least 5 %            5 %                 flow's constraints
-Cells and core area                                             9615, 2590 µm²      routed layout, flow
+Cells and core area                                             12131, 3233 µm²     routed layout, flow
 ======================================  ======================  ==================  ==========================
 
-The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V at 100 °C and 0.77 V at 25 °C), at 781.25 MHz for the control logic and 1.5625 GHz for the gearbox's output register. The flow assumes that the back channel's message comes from a register on ``clk`` beside the block, which leaves the FFE update most of the cycle.
+The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V at 100 °C and 0.77 V at 25 °C), at 781.25 MHz for the control logic and 1.5625 GHz for the gearbox's output register. The flow assumes that the back channel's message comes from a register on ``clk`` beside the block, which leaves the FFE update most of the cycle. The block uses regular threshold cells, with low threshold ones on 12.5 % of its logic cells and no super-low threshold cell, and the flow's power report gives 7.7 mW at the slow corner, 1.6 µW of it leakage.
 
 
 Plots
@@ -197,7 +197,7 @@ Far-end eyes at tt, ss and ff with the trained codes (schematic, the lane bench 
 
 .. image:: plots/bathtub.png
 
-The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.653, 0.628 and 0.668 UI at tt, ss and ff.
+The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.653, 0.628 and 0.664 UI at tt, ss and ff.
 
 .. image:: plots/training_trace.png
 

@@ -124,7 +124,7 @@ The first logic closed its FFE update in one cycle through 55 gates, which misse
 CPU
 ---
 
-The flow's budget is 20 CPU minutes (Tunvik architecture, Budgets), and the bench takes about 36. The padding in global placement and the narrower M2 in global routing cut a fifth from a stand-in of the logic, but the logic grew by about a quarter with its PAM4 path and faster update, and the router's first two passes still cost about 10 CPU minutes each. The attempts on the flow bench's CPU give every run. On 8 cores the bench takes about 12 minutes of wall, and on two cores it would take about 20.
+The flow's budget is 20 CPU minutes (Tunvik architecture, Budgets), and the bench takes about 36. The padding in global placement and the narrower M2 in global routing cut a fifth from a stand-in of the logic, but the logic grew by about a quarter with its PAM4 path and faster update, and the router's first two passes still cost about 10 CPU minutes each. The attempts on the flow bench's CPU give every run. On 8 cores the bench takes about 12 minutes of wall, and on two cores it would take about 20. In the CI run of commit a47442f, on 8 cores beside the lanes and the clock bench, the same flow gave the same figures to every digit and took 47.1 CPU minutes by its step logs, and the layout fault's flow 45.3.
 
 Layout fault
 ------------

@@ -30,16 +30,16 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the far end | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
-| Far-end eye height, trained codes | at least 30 mV | 79.2 mV | 63.9 mV | 90.9 mV | schematic, lane |
-| Far-end eye width | at least 0.4 UI | 0.865 UI | 0.869 UI | 0.862 UI | schematic, lane |
-| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.489 pJ/bit | 0.392 pJ/bit | 0.628 pJ/bit | schematic, lane |
-| Model eye height over the transistors' | 0.8 to 1.2 | 1.117 | 1.113 | 1.105 | model and schematic, lane |
-| AMI eye height over the transistors' | 0.8 to 1.2 | 1.131 | 1.155 | 1.127 | AMI and schematic, lane |
-| Model and AMI eye heights at the same codes and bits | | 88.4, 89.5 mV | 71.1, 73.8 mV | 100.4, 102.4 mV | model and AMI, lane |
-| Eye width at 10^−12, 1 mV rms noise, 0.5 ps rms jitter | | 0.653 UI | 0.628 UI | 0.668 UI | model estimate, bathtub on the lane's pulses |
-| Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/33/3 | 3/87/28/10 | RTL on the model, model and lane |
+| Far-end eye height, trained codes | at least 30 mV | 79.2 mV | 64.1 mV | 89.8 mV | schematic, lane |
+| Far-end eye width | at least 0.4 UI | 0.867 UI | 0.850 UI | 0.850 UI | schematic, lane |
+| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.489 pJ/bit | 0.393 pJ/bit | 0.628 pJ/bit | schematic, lane |
+| Model eye height over the transistors' | 0.8 to 1.2 | 1.116 | 1.111 | 1.113 | model and schematic, lane |
+| AMI eye height over the transistors' | 0.8 to 1.2 | 1.136 | 1.152 | 1.145 | AMI and schematic, lane |
+| Model and AMI eye heights at the same codes and bits | | 88.4, 90.0 mV | 71.2, 73.8 mV | 99.9, 102.8 mV | model and AMI, lane |
+| Eye width at 10^−12, 1 mV rms noise, 0.5 ps rms jitter | | 0.653 UI | 0.628 UI | 0.664 UI | model estimate, bathtub on the lane's pulses |
+| Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/33/3 | 4/87/28/9 | RTL on the model, model and lane |
 | Units to the nearest clamp | 2 (R8) | 6 | 3 | 7 | RTL on the model, model |
-| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 186 | 186 | RTL on the model, model and lane |
+| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 186 | 291 | RTL on the model, model and lane |
 | Onset over the bound, D = 0 | 0.9 to 1.1 | 1.060 | 1.069 | 1.069 | model, model |
 | Onset over the bound, D = 1 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
 | Onset over the bound, D = 4 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
@@ -52,11 +52,11 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
 
-Every figure in this table comes from the CI run of commit ef0bf4c (`.ci/run` in a fresh clone with an empty HOME), and the CI runs of a3614a3 and 02ad4c7 gave the same to every digit. The circuits, RTL, flow and scripts of 02ad4c7 differ from those of ef0bf4c only in the clock bench's loop runs (see the failure note on the seeds that shared one loop runner). This commit keeps the circuits of 02ad4c7, adds the logic's PAM4 path to its RTL, constraints and logic bench, and reworks the FFE update, which again reaches the codes in the message's own cycle, as in commit d4b453d, while saturation, the scale step and the exit judgement follow in later cycles (see the failure note on the sequential update's onset). Our model bench runs on branch seq-update (`signoff sim signoff/tunvik.toml model --corner C`) gave the table's onset ratios at all three corners and its trained codes and blocks to DATA at tt and ss. At ff training took 291 blocks and ended at 4/87/28/9, 7 units from the nearest clamp, against 186 blocks and 3/87/28/10 in the table. The logic bench found the NRZ output unchanged bit for bit with the PAM4 path, and the lane and flow benches have not run on it. The bathtub's widths are the exception, and come from `python3 -m tunvik.bathtub` on the pulses of our own lane runs of the same circuits (they gave the lane's figures to every digit shown). The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 13 to 16 % above the transistors and the model 11 to 12 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
+Every figure in this table comes from the CI run of commit a47442f (`.ci/run` in a fresh clone with an empty HOME), except the bathtub's widths, which come from `python3 -m tunvik.bathtub` on that run's lane pulses and codes. Its circuits are those of commit 02ad4c7, whose CI run gave the same driver, channel, clock and comparator figures to every digit. Its logic carries the PAM4 path and the reworked FFE update, which reaches the codes in the message's own cycle as before, while saturation, the scale step and the exit judgement follow in later cycles (see the failure note on the sequential update's onset). The exit is now judged on the codes after the message's own update, so training at ff ended later and at other codes than before (291 blocks and 4/87/28/9 against 186 and 3/87/28/10), which moved the ff eye from 90.9 to 89.8 mV. At ss the same codes went out with other PRBS words, and the eye moved from 63.9 to 64.1 mV. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 14 to 15 % above the transistors and the model 11 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
 
-The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, and our run on branch seq-update with the one-cycle update had 0 failures in the 20: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case, late repeats are not applied, runs of 7 and 10 lost messages are bridged and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet (`doc/logic.rst`).
+The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, with 0 failures in the same CI run: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case, repeats one and four messages old are not applied, runs of 7 and 10 lost messages are bridged (DATA at block 111) and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet: NRZ unchanged bit for bit over 9836 words, PAM4 words of 64 consecutive PRBS bits, 4096 words Gray-decoded back to the bits sent with 0 word errors (the row `logic_pam4_word_errors`), known outputs in reset and FAIL, and mode switches in DATA with no lost or doubled symbol (`doc/logic.rst`).
 
-`doc/datasheet.rst` gathers these figures for a customer with the pins, registers, operating conditions and bring-up sequence. Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (lane runs above), the model's bathtub in `doc/plots/bathtub.png` (`python3 -m tunvik.bathtub` on the same lane runs' pulses and codes), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (written by `make logic`), the channel's loss in `doc/plots/channel_loss.png` and the routed logic in `doc/plots/flow_routed.png` (`make flow`).
+`doc/datasheet.rst` gathers these figures for a customer with the pins, registers, operating conditions and bring-up sequence. Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs above), the model's bathtub in `doc/plots/bathtub.png` (`python3 -m tunvik.bathtub` on the same lane runs' pulses and codes), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (the logic bench of the same run), the channel's loss in `doc/plots/channel_loss.png` and the routed logic in `doc/plots/flow_routed.png` (`make flow`).
 
 ### IBIS and AMI views
 
@@ -109,7 +109,7 @@ The logic (`rtl/`, top `tunvik_logic`) goes through the kit's stock OpenROAD flo
 | Power of the logic at the slow corner | | 7.7 mW, 1.6 µW of it leakage | the flow's own report |
 | CPU of the whole flow | 20 minutes in the budgets | 36.1 minutes | flow, 8 cores |
 
-These come from our run of `signoff sim signoff/tunvik.toml flow --out build/sim/flow-final` on this commit's `flow/` and `rtl/`, on 8 cores. The FFE update still runs from the back channel's fields to the codes in one clk cycle, because the onset row at D = 0 allows only one word of old codes in a block (a five-cycle update put it at 1.43, see the failure note on the sequential update's onset). Its path is now 35 generic gates against 55 before (`python3 -m tunvik.logic_depth`), so the flow closes with regular threshold cells and low threshold ones on 12.5 % of the logic, where it needed super-low threshold cells throughout. The flow still assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). It uses every core that the machine gives it.
+These come from our run of `signoff sim signoff/tunvik.toml flow --out build/sim/flow-final` on the `flow/` and `rtl/` of commit a47442f, on 8 cores of an otherwise quiet machine. The CI run of the same commit gave the same slacks, cells, area and threshold shares to every digit, and 47.1 CPU minutes by the step logs, beside the lanes and the clock bench. The FFE update still runs from the back channel's fields to the codes in one clk cycle, because the onset row at D = 0 allows only one word of old codes in a block (a five-cycle update put it at 1.43, see the failure note on the sequential update's onset). Its path is now 35 generic gates against 55 before (`python3 -m tunvik.logic_depth`), so the flow closes with regular threshold cells and low threshold ones on 12.5 % of the logic, where it needed super-low threshold cells throughout. The flow still assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). It uses every core that the machine gives it.
 
 ### Planted faults
 
@@ -131,26 +131,40 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 | Item | Best figure | Attempts |
 |---|---|---|
 | A circuit fault on a row of the model in CI | built, moves model agreement to 1.276, 1.492, 1.271, but runs with `--release` only, since it reruns the lane | caught in lane runs on patched copies; no slip moves an onset row, `doc/attempts/fault-circuit-model.rst` |
-| Lane bench CPU at ff, plan 17 minutes | 21.6 CPU minutes in the CI run of ef0bf4c | `doc/attempts/lane-cpu.rst` |
-| Flow bench CPU, 20 minutes in the budgets | 36.1 CPU minutes in our run of the present logic on 8 cores | four whole runs and six trials on a stand-in, `doc/attempts/flow-cpu.rst` |
+| Flow bench CPU, 20 minutes in the budgets | 36.1 CPU minutes in our run of the present logic on 8 cores, 47.4 in the CI run of a47442f beside the other benches | four whole runs and six trials on a stand-in, `doc/attempts/flow-cpu.rst` |
 | Open faults of the review of the built lane (R22 to R28, R30, R31) | not built yet | `doc/design_review.rst` names the part that will cover each |
 
 ## Run time
 
-The lane bench repeats the model bench's block deck and training and then runs the whole lane twice, once to settle and once to send the PRBS. Its CPU a corner, in the CI run of commit ef0bf4c:
+The whole `.ci/run` of commit a47442f in a fresh clone with an empty HOME took 30.1 minutes of wall time on 8 cores and 167.1 CPU minutes (163.3 of user and 3.8 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 34 of 34 rows met in 1027 s of wall, 5 of 5 faults caught in 746 s, 810 tests passed, and Verilator, Yosys and the smoke test clean. The CI of commit d4b453d took 205 CPU minutes and 38.7 minutes of wall, so this is a fifth less CPU, with the layout fault's whole flow now inside it. On two cores those 167.1 CPU minutes imply at least 84 minutes of wall, against CI's limit of 120. The items of `signoff/pending` are the project's own and do not enter the verdict.
+
+Every bench prints its own CPU as it ends (`bench NAME: ... CPU s`, the bench's process and every child it waited for), and the same CI run gave these, in CPU minutes:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| lane | tt, ss, ff, and ss with doubled wires | 8.9, 8.5, 14.9, 8.2 |
+| flow | once, on 8 cores beside the other benches | 47.4 |
+| clock | 16 seeds at ss | 12.8 |
+| comparator | ss at −20 °C | 4.1 |
+| model | tt, ss, ff | 1.2, 1.2, 1.2 |
+| driver | tt, ss, ff, and ss with low R and C | 0.7 each |
+| logic, channel | once | 0.5, 0.02 |
+| faults | the layout fault's flow, the FIFO fault's three model runs, the two driver faults' six runs, the logic fault | 45.6, 4.1, 4.3, 0.3 |
+
+The flow alone on an otherwise quiet machine took 36.1 CPU minutes (doc/flow.rst), so about a fifth of its CPU in CI is the load of the lanes and the clock bench beside it. It and the ff lane bound the wall time.
+
+The lane bench repeats the model bench's block deck and training and then runs the whole lane twice, once to settle and once to send the PRBS. Its CPU a corner, in the same CI run:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Block deck, three pulse runs | 120 s | 119 s | 126 s |
-| Training in Icarus | 4 s | 5 s | 6 s |
-| Settle, whole lane for 1.92 ns | 128 s | 121 s | 211 s |
-| Driver operating point | 2 s | 3 s | 2 s |
-| PRBS, whole lane | 576 s | 550 s | 954 s |
-| Whole lane bench, the AMI run included | 13.8 min | 13.3 min | 21.6 min |
+| Block deck, three pulse runs | 62 s | 61 s | 64 s |
+| Training in Icarus | 2 s | 2 s | 3 s |
+| Settle, whole lane for 1.92 ns | 76 s | 72 s | 134 s |
+| Driver operating point | 1 s | 1 s | 1 s |
+| PRBS, whole lane | 391 s | 373 s | 688 s |
+| Whole lane bench, the AMI run included | 8.9 min | 8.5 min | 14.9 min |
 
-The CI run of commit a3614a3, on a more loaded machine, took 15.7, 14.5 and 23.8 minutes, and our own runs 14.1, 14.0 and 20.9. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps and misses the plan's 17 CPU minutes (see the failure note on the ff time step and the attempts on the lane's CPU). In the CI run of commit ef0bf4c the model bench took about 2.5 CPU minutes a corner, the clock bench 22.5 for its 16 seeds, against the plan's 30 (27.6 in the CI run of a3614a3 and 41.1 in our own run on a loaded machine), the comparator bench 6.4 at ss and −20 °C, and the flow 58.0 on 4 cores, and the four faults that CI applies took 148 s of wall time (`doc/faults.rst`). CPU figures move with the machine's load.
-
-The whole `.ci/run` of commit ef0bf4c in a fresh clone with an empty HOME took about 30 minutes of wall time on 8 cores, 29.5 of them in `signoff run` (27.0 for the 33 rows, 2.5 for the four faults that it applies), and ended SIGNOFF PASS with exit 0: every row met, every fault caught, 691 tests passed and Verilator, Yosys and the smoke test clean. The CI run of 02ad4c7 gave the same figures in 35 minutes, with 692 tests, and that of eca5aad, before the clock bench's fix, lost the clock bench to the shared loop runner. The items of `signoff/pending` are the project's own and do not enter the verdict. The flow and the ff lane bound the wall time.
+The CI run of commit ef0bf4c, on a more loaded machine, took 13.8, 13.3 and 21.6 minutes for the same runs, so these figures move with the machine's load. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps (see the failure note on the ff time step and the attempts on the lane's CPU). Here it came in under the plan's 17 CPU minutes, which it missed in every earlier CI run.
 
 ## Running it
 
