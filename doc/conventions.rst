@@ -10,12 +10,12 @@ Device names start with ``N`` (the BSIM-CMG model is loaded through OSDI), the l
 
 The corner header defines ``vdd``, ``rfac`` and ``cfac``, and the bench scripts add ``wire`` (1 by default, 2 in the wire-load study). Every on-die resistor is written as ``{R*rfac}`` and every on-die capacitor as ``{C*cfac}``. Each local net of a block carries ``{0.15f*wire*cfac}`` to ``vss``, and the named long nets carry their estimate in the same form, owned by the block that drives them:
 
-=========================================  ==============  ===============
-Net                                        Estimate        Driven by
-=========================================  ==============  ===============
-each quarter-rate phase spine (p0 to p3)   4 fF times wire clkbuf
-each cursor stream (pre, main, post legs)  2 fF times wire retime
-=========================================  ==============  ===============
+=========================================  ===============  ===============
+Net                                        Estimate         Driven by
+=========================================  ===============  ===============
+each quarter-rate phase spine (p0 to p3)   4 fF times wire  clkbuf
+each cursor stream (pre, main, post legs)  2 fF times wire  retime
+=========================================  ===============  ===============
 
 Supplies are the last two ports of every block, ``vdd vss``. Code inputs are static CMOS levels, most significant bit first.
 

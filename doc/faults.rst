@@ -6,7 +6,7 @@ Each planted fault is a slip that a designer could make, kept as a patch in ``te
 The faults
 ----------
 
-Figures without the fault are those of the results table in the README (CI run of commit dde74f7). The circuits and the link model that the patches touch have not changed since. The RTL's FFE update and the onset loop's update timing have, so both columns of ``sequence_wrap`` and ``long_backchannel_fifo`` come from our runs on branch seq-update. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
+Figures without the fault are those of the results table in the README (CI run of commit dde74f7). The circuits and the link model that the patches touch have not changed since. The RTL's FFE update and the onset loop's update timing have, so both columns of ``sequence_wrap`` and ``long_backchannel_fifo`` come from our runs on the branch that commit 13e82e9 merged. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
 
 =========================  =============================================  ===================  ======================  ======================  ===============================
 Fault                      Slip                                           Row                  Without (tt, ss, ff)    With (tt, ss, ff)       Source, run
@@ -37,9 +37,9 @@ What each one shows
 
 ``post_msb_half`` shows that the de-emphasis row sees a wrong weight in a tap's DAC, which the swing row, taken with main alone, cannot see (its swing stayed at 0.383 Vppd at ss).
 
-``sequence_wrap`` shows that the logic bench catches a slip in the back channel's message check. Sixteen messages in, the sequence number wraps from 15 to 0 and no message counts as new any more. The bench's update check finds the codes behind the onset loop's arithmetic from update 17 on, every nominal run ends in FAIL with ``bc_stuck`` near block 30, the beyond-reach, open and flat channels end with ``bc_stuck`` instead of ``ffe_timeout``, and the three frozen back channels never get frozen. ``repeat_old`` and ``lost_messages`` end in FAIL with ``bc_stuck`` as well, and so do the five PAM4 cases, which never reach DATA, so the word-error row goes unmeasured. ``reset``, ``known_answer``, ``directed_start`` and ``lost_eleven``, which ends there anyway, pass. The beyond-reach and stuck flags both came out 0, so those two rows fail as well. Both columns of this row come from ``signoff sim signoff/tunvik.toml logic`` on branch seq-update with the one-cycle update, on the project (``--out build/sim/logic-k1``) and on a copy with the patch applied (``--out build/sim/logic-k1-wrap2``).
+``sequence_wrap`` shows that the logic bench catches a slip in the back channel's message check. Sixteen messages in, the sequence number wraps from 15 to 0 and no message counts as new any more. The bench's update check finds the codes behind the onset loop's arithmetic from update 17 on, every nominal run ends in FAIL with ``bc_stuck`` near block 30, the beyond-reach, open and flat channels end with ``bc_stuck`` instead of ``ffe_timeout``, and the three frozen back channels never get frozen. ``repeat_old`` and ``lost_messages`` end in FAIL with ``bc_stuck`` as well, and so do the five PAM4 cases, which never reach DATA, so the word-error row goes unmeasured. ``reset``, ``known_answer``, ``directed_start`` and ``lost_eleven``, which ends there anyway, pass. The beyond-reach and stuck flags both came out 0, so those two rows fail as well. Both columns of this row come from ``signoff sim signoff/tunvik.toml logic`` on the branch that commit 13e82e9 merged with the one-cycle update, on the project (``--out build/sim/logic-k1``) and on a copy with the patch applied (``--out build/sim/logic-k1-wrap2``).
 
-``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.819 of the bound at tt, ss and ff, against the review's 0.82. The same runs pull D = 0 to 0.498, 0.498 and 0.502 and D = 1 to 0.617, 0.617 and 0.612, while the RTL still trained through to DATA (90, 155 and 187 blocks). Both columns come from the model bench on branch seq-update with the one-cycle update (``--out build/sim/model-k1-C`` on the project and ``--out build/sim/model-k1-fifo-C`` on a copy with the patch applied). With the sequential update's five words of old codes the same fault gave 0.812, 0.805 and 0.805 at D = 4. ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
+``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.819 of the bound at tt, ss and ff, against the review's 0.82. The same runs pull D = 0 to 0.498, 0.498 and 0.502 and D = 1 to 0.617, 0.617 and 0.612, while the RTL still trained through to DATA (90, 155 and 187 blocks). Both columns come from the model bench on the branch that commit 13e82e9 merged with the one-cycle update (``--out build/sim/model-k1-C`` on the project and ``--out build/sim/model-k1-fifo-C`` on a copy with the patch applied). With the sequential update's five words of old codes the same fault gave 0.812, 0.805 and 0.805 at D = 4. ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
 
 ``iqtrim_msb_doubled`` shows that the lane's model agreement sees a slip in a block that the lane has and the link model's block deck hasn't. With bit 4 at 32 fins, the Q trim at q = 16 delays p1 and p3 by 3.2 ps more than the design does at tt (an I/Q skew of 3.37 ps against 0.20), so windows 0 and 2 narrow to 37.1 and 36.1 ps while 1 and 3 widen to 43.4 ps (a scratch run of the clock path at codes 32 and q = 16, schematic). The transistor eye fell from 79.2 to 69.3 mV at tt, from 63.9 to 47.6 mV at ss and from 90.9 to 79.0 mV at ff, and its width from 0.865 to 0.765 UI, 0.869 to 0.706 UI and 0.862 to 0.759 UI, with no bit errors. The model's eye at the same codes and bits stayed at 88.4, 71.1 and 100.4 mV, since its pulses come from the block deck, whose phases are ideal. The lane holds both correctors at code 32 and q at 16, so the slip reaches the eye untrimmed. In the clock bench it would be an offset within the trim's reach, which we did not run.
 
@@ -99,6 +99,6 @@ the four that CI applies                                                19.9 min
 ``iqtrim_msb_doubled``     lane           797 s     754 s     1150 s    45.0 min
 =========================  =============  ========  ========  ========  ===========
 
-On branch seq-update with the one-cycle update, ``sequence_wrap`` ran again from a copy in the worktree's ``build/``, 19.1 CPU seconds for the whole command, and ``long_backchannel_fifo`` at each corner with ``TUNVIK_LANE_JOBS=1``, for which we kept only the bench's own CPU figure (1.26, 1.23 and 1.34 minutes at tt, ss and ff). The table above gives the earlier runs. The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
+On the branch that commit 13e82e9 merged with the one-cycle update, ``sequence_wrap`` ran again from a copy in the worktree's ``build/``, 19.1 CPU seconds for the whole command, and ``long_backchannel_fifo`` at each corner with ``TUNVIK_LANE_JOBS=1``, for which we kept only the bench's own CPU figure (1.26, 1.23 and 1.34 minutes at tt, ss and ff). The table above gives the earlier runs. The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
 
 The trim fault ran the lane bench as ``signoff sim signoff/tunvik.toml lane --corner CORNER --at wire=1 --out build/sim/modelfault-lane-CORNER``, with ``TUNVIK_LANE_JOBS=1`` at tt beside another trial and 2 at ss and ff. Its eye plots took 69.0, 72.1 and 70.1 kB at tt, ss and ff. Another candidate's lane stopped on its plot's size after its runs, so the lane now prints its figures before it draws and holds only the copy for the repository to 80 kB (see the failure note on the eye plot's size).

@@ -154,7 +154,7 @@ pam4_mode_switch    PRBS31 in DATA with the bit written four times, 97, 130, 61 
                     decoded in the mode of its cycle follows the sequence, and the streams change mode four times.
 ==================  ============================================================================================
 
-Each case stops short of a check if training fails to reach DATA, and reports that as a miss. The results below are RTL in Icarus, from ``signoff sim signoff/tunvik.toml logic --out build/sim/logic-pam4`` on branch pam4-path at commit 3affa25, where all 17 cases passed in 30.0 s of CPU. Training reached DATA at block 83 in each PAM4 case, as in ``nominal_d1``.
+Each case stops short of a check if training fails to reach DATA, and reports that as a miss. The results below are RTL in Icarus, from ``signoff sim signoff/tunvik.toml logic --out build/sim/logic-pam4`` on the branch that commit d832f09 merged at commit 3affa25, where all 17 cases passed in 30.0 s of CPU. Training reached DATA at block 83 in each PAM4 case, as in ``nominal_d1``.
 
 =================  =======================================================================================
 Case               Result
@@ -243,7 +243,7 @@ RTL (Yosys 0.69)                            Gates on path    Generic cells
 ==========================================  ===============  =============
 single-cycle update, commit d4b453d         55               3608
 sequential update, commit 4239e44           no such path     2717
-this update, branch seq-update              35               3979
+this update, merged at 13e82e9              35               3979
 ==========================================  ===============  =============
 
 The sequential update registered the fields first, so no gate lay between the ports and the codes. This update needs three shifters and adders again and three threshold tests where one was shared. The clamps side by side take 244 more cells than the serial chain and save 8 gates: with the serial chain put back on a copy of this RTL that we did not keep, the same measure gave 43 gates and 3735 cells.
@@ -390,7 +390,7 @@ lost_messages    D = 1, messages 21 to 27 and 41 to 50 lost, training reaches DA
 lost_eleven      D = 1, messages 21 to 31 lost, FAIL with ``bc_stuck`` from the watchdog, the codes held
 ===============  ==========================================================================================
 
-``signoff sim signoff/tunvik.toml logic --out build/sim/logic-k1`` on branch seq-update, with the one-cycle update, passed all 20 cases in 34.3 CPU seconds of simulation. Every update check matched (64 of 64, the new codes on word 1, in each of the five runs that train to DATA), and DATA began at the judged codes in each.
+``signoff sim signoff/tunvik.toml logic --out build/sim/logic-k1`` on the branch that commit 13e82e9 merged, with the one-cycle update, passed all 20 cases in 34.3 CPU seconds of simulation. Every update check matched (64 of 64, the new codes on word 1, in each of the five runs that train to DATA), and DATA began at the judged codes in each.
 
 =============  ==============  ===========================  ===============================
 Case           Blocks to DATA  Codes at DATA, pre/main/     Codes 16 blocks into DATA
@@ -414,7 +414,7 @@ Lint, synthesis and smoke test
 #. Yosys with its built-in slang frontend (``read_slang`` with the width warnings on), ``synth -top tunvik_logic`` and ``check -assert``. A warning about a latch, a driver or a width, a latch cell in ``stat`` or an error fails the step.
 #. The smoke test ``rtl/smoke/smoke_test.sv`` in Icarus (``iverilog -g2012``). It checks that every output is known in and after reset, the PRBS words against ``tunvik.prbs`` in both widths and the checker's lock and count, the three searches against ideal comparators with the settling wait, 400 random messages against a reference model of the FFE arithmetic, with the codes and the three accumulators read back after each, a converging link that reaches DATA with the right codes, one unbroken PRBS7 stream on the two outputs across a switch to PAM4 and back in DATA, and three failing back channels (a stalled correlator behind a live sequence number, a frozen channel and a silent one), each ending in FAIL with ``bc_stuck``.
 
-On branch seq-update with the one-cycle update and the PAM4 path, ``bash rtl/lint.sh`` gave these results.
+On the branch that commit 13e82e9 merged with the one-cycle update and the PAM4 path, ``bash rtl/lint.sh`` gave these results.
 
 =======================  ==================================================================================
 Step                     Result
@@ -424,7 +424,7 @@ Yosys 0.69               no warnings, 8316 generic cells after ``synth``, 952 of
 Icarus 13.0              smoke test passes, 6.2 s of CPU
 =======================  ==================================================================================
 
-On branch pam4-path at commit 3affa25 the same script counted 7928 generic cells, 889 of them flops, with the single-cycle update. The PAM4 path added 872 generic cells, 12 % of the logic, most of them in the checker, which compares and counts 64 bits a cycle. Each module's count below comes from ``read_slang --keep-hierarchy`` on all the sources, ``synth -top tunvik_logic`` and ``stat``, before the path (commit d4b453d) and with it (commit 3affa25). The modules that the path left alone moved by up to 20 cells between the two runs through synthesis alone. The last column is branch seq-update with the one-cycle update, by the same commands.
+At commit 3affa25, on the branch that commit d832f09 merged, the same script counted 7928 generic cells, 889 of them flops, with the single-cycle update. The PAM4 path added 872 generic cells, 12 % of the logic, most of them in the checker, which compares and counts 64 bits a cycle. Each module's count below comes from ``read_slang --keep-hierarchy`` on all the sources, ``synth -top tunvik_logic`` and ``stat``, before the path (commit d4b453d) and with it (commit 3affa25). The modules that the path left alone moved by up to 20 cells between the two runs through synthesis alone. The last column is the branch that commit 13e82e9 merged with the one-cycle update, by the same commands.
 
 ==============  ======  =====  ==========
 Module          Before  After  One-cycle
