@@ -6,7 +6,7 @@ Each planted fault is a slip that a designer could make, kept as a patch in ``te
 The faults
 ----------
 
-Figures without the fault are those of the results table in the README (CI run of commit dde74f7). The circuits and the link model that the patches touch have not changed since. The RTL's FFE update and the onset loop's update timing have, so both columns of ``sequence_wrap`` and ``long_backchannel_fifo`` come from our runs on the branch that commit 13e82e9 merged. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
+Figures without the fault are those of the results table in the README (CI run of commit a47442f), and that run's fault check gave the same figures with each fault as the table: 16 of 20 logic cases failed, the onset at D = 4 fell to 0.819 at each corner, the flow's setup slack at the slow corner to −0.4038 ns, and the driver rows to the values shown. The columns of ``sequence_wrap`` and ``long_backchannel_fifo`` were first taken in our runs on the branch that commit 13e82e9 merged. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
 
 =========================  =============================================  ===================  ======================  ======================  ===============================
 Fault                      Slip                                           Row                  Without (tt, ss, ff)    With (tt, ss, ff)       Source, run
@@ -99,6 +99,6 @@ the four that CI applies                                                19.9 min
 ``iqtrim_msb_doubled``     lane           797 s     754 s     1150 s    45.0 min
 =========================  =============  ========  ========  ========  ===========
 
-On the branch that commit 13e82e9 merged with the one-cycle update, ``sequence_wrap`` ran again from a copy in the worktree's ``build/``, 19.1 CPU seconds for the whole command, and ``long_backchannel_fifo`` at each corner with ``TUNVIK_LANE_JOBS=1``, for which we kept only the bench's own CPU figure (1.26, 1.23 and 1.34 minutes at tt, ss and ff). The table above gives the earlier runs. The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
+On the branch that commit 13e82e9 merged with the one-cycle update, ``sequence_wrap`` ran again from a copy in the worktree's ``build/``, 19.1 CPU seconds for the whole command, and ``long_backchannel_fifo`` at each corner with ``TUNVIK_LANE_JOBS=1``, for which we kept only the bench's own CPU figure (1.26, 1.23 and 1.34 minutes at tt, ss and ff). The table above gives the earlier runs. In the CI run of commit a47442f the five faults that CI applies took 746 s of wall, and by each bench's own count 45.6 CPU minutes for the layout fault's flow, 4.1 for the FIFO fault's three model runs, 4.3 for the six driver runs of the two circuit faults and 0.3 for the logic fault. The logic bench is shorter with its fault than without (about 1 CPU minute), since the nominal and failing-channel cases end near block 30 instead of running to DATA or to their time-outs. Each driver run took about 1.1 minutes of wall time and each model run about 2 minutes. The demonstration run of the replica fault on the model bench at tt took 213 CPU seconds and is not part of the sign-off.
 
 The trim fault ran the lane bench as ``signoff sim signoff/tunvik.toml lane --corner CORNER --at wire=1 --out build/sim/modelfault-lane-CORNER``, with ``TUNVIK_LANE_JOBS=1`` at tt beside another trial and 2 at ss and ff. Its eye plots took 69.0, 72.1 and 70.1 kB at tt, ss and ff. Another candidate's lane stopped on its plot's size after its runs, so the lane now prints its figures before it draws and holds only the copy for the repository to 80 kB (see the failure note on the eye plot's size).
