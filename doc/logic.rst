@@ -236,7 +236,7 @@ clamps side by side    for each candidate pre (0, its own value, 16) and main (i
 narrow shifters        each shifter moves the 16-bit correlation within 20 bits, sign-extended to 22
 =====================  ==========================================================================================
 
-``python3 -m tunvik.logic_depth --revision REV`` maps ``ffe_loop`` of a revision as the flow does before it picks cells (Kogge-Stone carries and the gia steps of the flow's speed script in ABC), onto Yosys's generic two-input gates, and counts the gates on the longest path from a ``bc_r_*`` port to the input of a code register. It also counts the module's generic cells as the table of modules further down does, with the seven sources read with their hierarchy kept. The gates are not ASAP7 cells and give no delay, and the flow has not run on this RTL.
+``python3 -m tunvik.logic_depth --revision REV`` maps ``ffe_loop`` of a revision as the flow does before it picks cells (Kogge-Stone carries and the gia steps of the flow's speed script in ABC), onto Yosys's generic two-input gates, and counts the gates on the longest path from a ``bc_r_*`` port to the input of a code register. It also counts the module's generic cells as the table of modules further down does, with the seven sources read with their hierarchy kept. The gates are not ASAP7 cells and give no delay. The flow closed this RTL at the slow corner with +34.8 ps of setup slack, in regular threshold cells with low threshold ones on 12.5 % of the logic (routed and extracted layout, the flow bench in the CI run of commit a47442f, see the flow page).
 
 ==========================================  ===============  =============
 RTL (Yosys 0.69)                            Gates on path    Generic cells
