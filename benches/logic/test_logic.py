@@ -155,6 +155,10 @@ class Bench:
         self.misses.append(text)
         cocotb.log.error("%s: %s", self.name, text)
 
+    def unknown_outputs(self):
+        """Names of the top's outputs that hold X or Z now."""
+        return {name for name in OUTPUTS if not getattr(self.dut.dut, name).value.is_resolvable}
+
     def drive(self, name, value):
         if self.driven.get(name) != value:
             getattr(self.dut, name).value = value
@@ -473,20 +477,15 @@ async def reset(bench):
     dut = bench.dut
     unknown = set()
 
-    def look():
-        for name in OUTPUTS:
-            if not getattr(dut.dut, name).value.is_resolvable:
-                unknown.add(name)
-
     await bench.reset(cycles=4)
     bench.drive("rst_n", 0)
     for _ in range(4):
         await FallingEdge(dut.clk)
-        look()
+        unknown |= bench.unknown_outputs()
     bench.drive("rst_n", 1)
     for _ in range(8):
         await FallingEdge(dut.clk)
-        look()
+        unknown |= bench.unknown_outputs()
     bench.data["unknown_outputs"] = len(unknown)
     bench.data["unknown_names"] = sorted(unknown)
     if unknown:
@@ -1121,11 +1120,6 @@ async def pam4_reset_fail(bench):
     dut = bench.dut
     unknown = set()
 
-    def look():
-        for name in OUTPUTS:
-            if not getattr(dut.dut, name).value.is_resolvable:
-                unknown.add(name)
-
     def split(fields):
         return fields["word"] != fields["word_lsb"]
 
@@ -1143,11 +1137,11 @@ async def pam4_reset_fail(bench):
     bench.drive("rst_n", 0)
     for _ in range(4):
         await FallingEdge(dut.clk)
-        look()
+        unknown |= bench.unknown_outputs()
     bench.drive("rst_n", 1)
     for _ in range(8):
         await FallingEdge(dut.clk)
-        look()
+        unknown |= bench.unknown_outputs()
     control = await bench.read("control")
     after = [split(await bench.step()) for _ in range(32)]
     bench.data["after_reset"] = {"control": control, "pam4_words": sum(after)}
@@ -1165,7 +1159,7 @@ async def pam4_reset_fail(bench):
     in_fail = []
     for _ in range(HOLD_BLOCKS * BLOCK_CYCLES):
         fields = await bench.step()
-        look()
+        unknown |= bench.unknown_outputs()
         in_fail.append(split(fields))
     bench.data["fail"] = {"held": held, "pam4_words": sum(in_fail)}
     if any(in_fail):
