@@ -136,7 +136,7 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 
 ## Run time
 
-The whole `.ci/run` of commit a47442f in a fresh clone with an empty HOME took 30.1 minutes of wall time on 8 cores and 167.1 CPU minutes (163.3 of user and 3.8 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 34 of 34 rows met in 1027 s of wall, 5 of 5 faults caught in 746 s, 810 tests passed, and Verilator, Yosys and the smoke test clean. The CI of commit d4b453d took 205 CPU minutes and 38.7 minutes of wall, so this is a fifth less CPU, with the layout fault's whole flow now inside it. On two cores those 167.1 CPU minutes imply at least 84 minutes of wall, against CI's limit of 120. Our second run of `.ci/run` in a fresh clone, of commit 4e08892, which changes only documents, plots and the pending list, gave the same figures to every digit in 29.0 minutes of wall and 159.8 CPU minutes (flow 43.1, lanes 8.3, 8.0, 13.8 and 7.8). The items of `signoff/pending` are the project's own and do not enter the verdict.
+The whole `.ci/run` of commit a47442f in a fresh clone with an empty HOME took 30.1 minutes of wall time on 8 cores and 167.1 CPU minutes (163.3 of user and 3.8 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 34 of 34 rows met in 1027 s of wall, 5 of 5 faults caught in 746 s, 810 tests passed, and Verilator, Yosys and the smoke test clean. The CI of commit d4b453d took 205 CPU minutes and 38.7 minutes of wall, so this is a fifth less CPU, with the layout fault's whole flow now inside it. On two cores those 167.1 CPU minutes imply at least 84 minutes of wall, against CI's limit of 120. Our second run of `.ci/run` in a fresh clone, of commit 4e08892, which changes only documents, plots and the pending list, gave the same figures to every digit in 29.0 minutes of wall and 159.8 CPU minutes (flow 43.1, lanes 8.3, 8.0, 13.8 and 7.8). A third, of commit 8538ffc, whose only code change is a shared reader of unknown outputs in the logic bench, again gave the same figures, in 30.0 minutes and 168.3 CPU minutes. The items of `signoff/pending` are the project's own and do not enter the verdict.
 
 Every bench prints its own CPU as it ends (`bench NAME: ... CPU s`, the bench's process and every child it waited for), and the same CI run gave these, in CPU minutes:
 
