@@ -26,7 +26,9 @@ Ncopylower copymid vbn vss vss nmos_lvt l=20n nfin=9
 Rsliceload vdd slicetop {9.8k*rfac}  $ one slice's share of a mux load
 Nslicedata slicetop vdd slicesource vss nmos_slvt l=20n nfin=2  $ as a data switch, on
 Nslicewindow slicesource vdd slicetail vss nmos_slvt l=20n nfin=2  $ as a window switch, open
-Nslicetail slicetail tailref vss vss nmos_lvt l=20n nfin=10  $ as one slice of a mux tail
+Nslicetail slicetail slicegate vss vss nmos_lvt l=20n nfin=10  $ as one slice of a mux tail
+* The loop closes through this 0 V source, where the driver bench's AC run breaks it.
+Vloop tailref slicegate dc 0
 
 * amplifier, 5 uA at tt
 * A load drop short of the reference lifts slicetop, and with it tailref.
