@@ -27,6 +27,27 @@ CELLS = ("txbias", "txdrv", "cmlmux4")
 OPERATING_POINT = ("v(vdddriver)", "v(txp)", "v(txn)", "v(mainp)", "v(mainn)", "v(xdriver.smain)",
                    "v(xmuxmain.tail)", "v(vbn)", "v(vbm)", "i(vdriver)", "i(vmux)", "i(vbias)")
 
+# Devices read at the operating point. A renamed device stops ngspice with an error, and a renamed
+# node leaves its line unprinted, so either fails the bench.
+MAIN_BITS = range(8)
+UPPER = "@n.xdriver.nmainupper%d[%s]"
+MIDDLE = "v(xdriver.mainmid%d)"
+PAIR = ("@n.xdriver.nmainp[ids]", "@n.xdriver.nmainn[ids]")
+MUX_TAIL = "@n.xmuxmain.ntail[vdssat]"
+DEVICE_POINT = tuple(UPPER % (bit, value) for bit in MAIN_BITS for value in ("vdssat", "ids")) \
+    + tuple(MIDDLE % bit for bit in MAIN_BITS) + PAIR + (MUX_TAIL,)
+
+# The unit's design current at rfac = 1, which IREF scales as 1/rfac
+UNIT_CURRENT = 70e-6
+
+# Replica loop sweep, from well under its first pole
+LOOP_SWEEP = "dec 20 1k 100g"
+LOOP_OUTPUT = "replica_loop.txt"
+
+# Supply rejection deck and its measures, in V of differential output per V of ripple
+SUPPLY_DECK = spice.BENCHES / "driver_supply.sp"
+SUPPLY_MEASURES = ("ripple100m", "ripple1g")
+
 
 # Measurements
 
@@ -191,6 +212,161 @@ def corner_frequency(frequency, magnitude):
     return float(np.exp(np.interp(-1 / np.sqrt(2), -relative[index - 1:index + 1], span)))
 
 
+def read_printed(log, names):
+    """Values of an ngspice log's 'name = value' lines, one for each name asked for."""
+    wanted = set(name.lower() for name in names)
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            key = match.group(1).lower()
+            if key in values and key in wanted:
+                raise SimulationError("%s is printed twice" % key)
+            try:
+                values[key] = float(match.group(2))
+            except ValueError:
+                raise SimulationError("%s prints %r, not a number" % (key, match.group(2)))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SimulationError("the log lacks %s" % ", ".join(missing))
+    found = {name: values[name.lower()] for name in names}
+    bad = [name for name, value in found.items() if not np.isfinite(value)]
+    if bad:
+        raise SimulationError("%s not finite" % ", ".join(bad))
+    return found
+
+
+def headroom(drain, source, saturation):
+    """VDS - VDSAT of an NMOS from its node voltages and VDSAT."""
+    if not all(np.isfinite((drain, source, saturation))):
+        raise SimulationError("headroom needs finite voltages")
+    if saturation <= 0:
+        raise SimulationError("VDSAT of %.4g V is not a saturation voltage" % saturation)
+    if drain < source:
+        raise SimulationError("drain %.4g V sits under the source %.4g V" % (drain, source))
+    return drain - source - saturation
+
+
+def worst_headroom(devices):
+    """Smallest headroom over devices given as name: (drain, source, VDSAT), with its device."""
+    if not devices:
+        raise SimulationError("no devices to take headroom over")
+    margins = {name: headroom(*voltages) for name, voltages in devices.items()}
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def dac_current(upper, pair, tolerance=0.01):
+    """DAC current as the sum of its upper devices' drain currents, checked against the tap pair's.
+
+    The pair's two drain currents leave through its common source, so the two sums agree
+    whatever the code. A wrong device, a missing bit or a sign slip shows as a disagreement.
+    """
+    upper = np.asarray(upper, dtype=float)
+    pair = np.asarray(pair, dtype=float)
+    if upper.size == 0 or pair.size != 2 or not np.all(np.isfinite(upper)) or not np.all(np.isfinite(pair)):
+        raise SimulationError("DAC current needs the upper devices and both pair devices")
+    total = float(upper.sum())
+    through_pair = float(pair.sum())
+    if total <= 0 or through_pair <= 0:
+        raise SimulationError("DAC current %.4g A and pair current %.4g A are not both positive" % (total, through_pair))
+    if abs(total - through_pair) > tolerance * through_pair:
+        raise SimulationError("DAC current %.5g A disagrees with the pair's %.5g A" % (total, through_pair))
+    return total
+
+
+def current_error_pct(measured, design):
+    """Measured current less its design value, in percent of the design value."""
+    if not design > 0 or not np.isfinite(measured):
+        raise SimulationError("current %.4g A against a design value of %.4g A" % (measured, design))
+    return 100 * (measured - design) / design
+
+
+def loop_gain(tailref, slicegate):
+    """Return ratio of txbias's mux-replica loop, broken by a voltage source at Vloop.
+
+    The gain runs from the replica slice's gate round to the amplifier's output, so the return
+    ratio is -v(tailref)/v(slicegate). The source sits between a 10-fin gate and the amplifier's
+    output. The gate draws no DC current, so the injection is exact at DC, and near the loop's
+    crossover (hundreds of MHz) its 0.4 fF are hundreds of kilohms against a few kilohms on the
+    amplifier's side, where vbm's filter loads it with the mux tail gates. The injected voltage
+    thus splits almost wholly as the loop sees it, with no second injection needed.
+    """
+    tailref = np.asarray(tailref, dtype=complex)
+    slicegate = np.asarray(slicegate, dtype=complex)
+    if tailref.size < 2 or tailref.shape != slicegate.shape:
+        raise SimulationError("loop response has %d and %d points" % (tailref.size, slicegate.size))
+    if not np.all(np.isfinite(tailref)) or not np.all(np.isfinite(slicegate)) or np.any(slicegate == 0):
+        raise SimulationError("loop response is not usable")
+    return -tailref / slicegate
+
+
+def dc_loop_gain_db(frequency, gain, flat_db=0.1):
+    """Loop gain at the sweep's first point, which must lie on the flat part of the response."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("loop response has %d frequencies and %d values" % (frequency.size, gain.size))
+    if gain[0].real <= 0:
+        raise SimulationError("loop gain at %.4g Hz is %s, not negative feedback" % (frequency[0], gain[0]))
+    first, second = 20 * np.log10(np.abs(gain[:2]))
+    if abs(first - second) > flat_db:
+        raise SimulationError("loop gain moves %.3g dB between its first two points, so the sweep starts too high"
+                              % (second - first))
+    return float(first)
+
+
+class NoCrossing(SimulationError):
+    """The loop gain never passes 0 dB inside the sweep, so it has no phase margin."""
+
+
+def phase_margin_deg(frequency, gain):
+    """Smallest phase margin over the 0 dB crossings of a loop gain, with its crossing frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+        raise SimulationError("loop response has %d frequencies and %d values" % (frequency.size, gain.size))
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise SimulationError("loop response is not usable")
+    if abs(np.angle(gain[0], deg=True)) >= 90:
+        raise SimulationError("loop gain starts at %.1f degrees, not negative feedback" % np.angle(gain[0], deg=True))
+    level = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossings = np.nonzero(np.signbit(level[:-1]) != np.signbit(level[1:]))[0]
+    if crossings.size == 0:
+        raise NoCrossing("loop gain stays %s 0 dB from %.4g to %.4g Hz" % (
+            "above" if level[0] > 0 else "below", frequency[0], frequency[-1]))
+    margins = []
+    for index in crossings:
+        # Interpolate in log frequency between the two points around the crossing.
+        share = level[index] / (level[index] - level[index + 1])
+        span = np.log(frequency[index:index + 2])
+        at = float(np.exp(span[0] + share * (span[1] - span[0])))
+        margins.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), at))
+    margin, at = min(margins)
+    return float(margin), at
+
+
+def read_measures(log, names):
+    """Results of .meas lines from an ngspice log, refusing any that failed.
+
+    A failed .meas prints a 'failed' line and, in a loop, keeps its old value, so a name that
+    failed anywhere in the log counts as failed even where a value for it is printed.
+    """
+    failed = [name for name in names
+              if re.search(r"^\s*\.?meas\w*\s+\w+\s+%s\b.*failed" % re.escape(name), log, re.M | re.I)]
+    if failed:
+        raise SimulationError("measure %s failed" % ", ".join(failed))
+    return read_printed(log, names)
+
+
+def rejection_db(transfer):
+    """Rejection in dB of a transfer in V of output per V of ripple."""
+    if not np.isfinite(transfer) or transfer <= 0:
+        raise SimulationError("ripple transfer of %r gives no rejection" % transfer)
+    return -20 * np.log10(transfer)
+
+
 # Stimulus
 
 def line_pattern(lead_bits, runs):
@@ -246,6 +422,34 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
+def held_level(name, supply):
+    """Level behind a bench inverter that holds window 0 open and every data stream high."""
+    if re.fullmatch(r"p[0-3]", name):
+        return 0.0 if int(name[1]) in (0, 1) else supply
+    if re.fullmatch(r"(pre|main|post)d[0-3]", name):
+        return 0.0
+    if re.fullmatch(r"(pre|main|post)db[0-3]", name):
+        return supply
+    raise SimulationError("%s is not a bench input" % name)
+
+
+def input_names():
+    names = ["p%d" % phase for phase in range(4)]
+    for tap in ("pre", "main", "post"):
+        for leg in range(4):
+            names += ["%sd%d" % (tap, leg), "%sdb%d" % (tap, leg)]
+    return names
+
+
+def code_levels(codes, supply):
+    """Code pins of txdrv as (pin, level), most significant bit first."""
+    pins = []
+    for tap in ("pre", "main", "post", "null"):
+        for bit, level in zip(range(CODE_WIDTHS[tap] - 1, -1, -1), code_bits(codes[tap], CODE_WIDTHS[tap])):
+            pins.append(("%s%d" % (tap, bit), level * supply))
+    return pins
+
+
 def driver_deck(preamble, codes, bits=None, static=False):
     """Bench deck: the sources, three muxes, the bias, the driver and the pads."""
     supply = spice.parameter("vdd")
@@ -269,8 +473,7 @@ def driver_deck(preamble, codes, bits=None, static=False):
     for phase in range(4):
         name = "p%d" % phase
         if static:
-            level = 1 if phase in (0, 1) else 0
-            source = "dc %g" % ((1 - level) * supply)
+            source = "dc %g" % held_level(name, supply)
         else:
             source = pwl(phase_changes(phase, stop), supply, invert=True)
         nets.append((name, source, "4f"))
@@ -279,7 +482,7 @@ def driver_deck(preamble, codes, bits=None, static=False):
             for polarity, invert in (("d", True), ("db", False)):
                 name = "%s%s%d" % (tap, polarity, leg)
                 if static:
-                    source = "dc %g" % ((0.0 if invert else 1.0) * supply)
+                    source = "dc %g" % held_level(name, supply)
                 else:
                     source = pwl(stream_values(bits, tap, leg), supply, invert)
                 nets.append((name, source, "2f"))
@@ -297,13 +500,11 @@ def driver_deck(preamble, codes, bits=None, static=False):
     lines.append("Xbias iref vbn vbm vddbias 0 txbias")
 
     # codes as static levels
-    pins = []
-    for tap in ("pre", "main", "post", "null"):
-        for bit, level in zip(range(CODE_WIDTHS[tap] - 1, -1, -1), code_bits(codes[tap], CODE_WIDTHS[tap])):
-            name = "%s%d" % (tap, bit)
-            pins.append(name)
-            lines.append("V%s %s 0 %g" % (name, name, level * supply))
-    lines.append("Xdriver prep pren mainp mainn postp postn %s vbn txp txn vdddriver 0 txdrv" % " ".join(pins))
+    pins = code_levels(codes, supply)
+    for name, level in pins:
+        lines.append("V%s %s 0 %g" % (name, name, level))
+    lines.append("Xdriver prep pren mainp mainn postp postn %s vbn txp txn vdddriver 0 txdrv"
+                 % " ".join(name for name, _ in pins))
 
     # pads and termination
     lines.append("Cpadp txp 0 {200f*cfac}")
@@ -340,32 +541,53 @@ def transient(preamble, folder, name, codes, bits):
 
 
 def operating_point(preamble, folder, codes):
+    """DC point, the mux's AC impedance at the pair gates and the replica loop's gain."""
     deck, _ = driver_deck(preamble, checked_codes(codes), static=True)
     deck += "\n".join([
         "Iprobe mainn mainp dc 0 ac 1",
         ".control",
         "op",
-    ] + ["print %s" % name for name in OPERATING_POINT] + [
+    ] + ["print %s" % name for name in OPERATING_POINT + DEVICE_POINT] + [
         "ac dec 40 1g 300g",
         "let gate = mag(v(mainp) - v(mainn))",
         "wrdata gate_impedance.txt gate",
+
+        # loop broken at Vloop, the gate probe off
+        "alter @iprobe[acmag]=0",
+        "alter @v.xbias.vloop[acmag]=1",
+        "ac %s" % LOOP_SWEEP,
+        "wrdata %s real(v(xbias.tailref)) imag(v(xbias.tailref)) real(v(xbias.slicegate)) imag(v(xbias.slicegate))"
+        % LOOP_OUTPUT,
         ".endc",
         ".end",
     ]) + "\n"
-    log = spice.run(deck, folder, "operating")
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in OPERATING_POINT if name not in values]
-    if missing:
-        raise SimulationError("operating point lacks %s" % ", ".join(missing))
-    target = folder / "gate_impedance.txt"
-    if not target.is_file():
-        raise SimulationError("operating point wrote no gate impedance")
-    impedance = spice.read_table(target)
-    return values, impedance
+    log = spice.run(deck, folder, "operating", outputs=["gate_impedance.txt", LOOP_OUTPUT])
+    values = read_printed(log, OPERATING_POINT + DEVICE_POINT)
+    impedance = spice.read_table(folder / "gate_impedance.txt")
+    loop = spice.read_table(folder / LOOP_OUTPUT)
+    if loop.shape[1] != 5:
+        raise SimulationError("the loop run wrote %d columns, not frequency and two complex nodes" % loop.shape[1])
+    return values, impedance, loop
+
+
+def supply_stimulus(codes, supply):
+    """Stimulus of benches/driver_supply.sp: the held inputs and the code pins."""
+    lines = ["* Stimulus written by tunvik/driver_bench.py",
+             "* window 0 open, every data stream high, codes %d/%d/%d/%d" % tuple(
+                 codes[tap] for tap in ("pre", "main", "post", "null"))]
+    for name in input_names():
+        lines.append("V%s %sin 0 dc %g" % (name, name, held_level(name, supply)))
+    for name, level in code_levels(codes, supply):
+        lines.append("V%s %s 0 dc %g" % (name, name, level))
+    return "\n".join(lines) + "\n"
+
+
+def supply_transfer(header, netlist, folder, codes):
+    """Differential output per volt of IP supply ripple at 100 MHz and 1 GHz."""
+    folder = spice.prepare(folder, header, netlist, needed_levels(netlist))
+    (folder / "stimulus.spice").write_text(supply_stimulus(checked_codes(codes), spice.parameter("vdd")))
+    log = spice.run_file(SUPPLY_DECK, folder, "supply")
+    return read_measures(log, SUPPLY_MEASURES)
 
 
 def main():
@@ -377,9 +599,13 @@ def main():
     main_only = {"pre": 0, "main": 128, "post": 0, "null": 0}
     deemphasis = {"pre": 0, "main": 80, "post": 48, "null": 0}
     bits = line_pattern(8, RUNS)
-    point, impedance = operating_point(preamble, folder, main_only)
 
-    # The two transients run side by side, one ngspice each.
+    # The DC point and the supply deck run side by side, then the two transients, one ngspice each.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        point_job = pool.submit(operating_point, preamble, folder, main_only)
+        supply_job = pool.submit(supply_transfer, header, netlist, folder / "supply", main_only)
+        point, impedance, loop = point_job.result()
+        ripple = supply_job.result()
     with ThreadPoolExecutor(max_workers=2) as pool:
         swing_job = pool.submit(transient, preamble, folder, "main_only", main_only, bits)
         deemphasis_job = pool.submit(transient, preamble, folder, "deemphasis", deemphasis, bits)
@@ -395,6 +621,35 @@ def main():
     spice.figure("source_node_v", point["v(xdriver.smain)"])
     spice.figure("mux_tail_v", point["v(xmuxmain.tail)"])
     spice.figure("mux_tau_ps", 1e12 / (2 * np.pi * corner_frequency(impedance[:, 0], impedance[:, 1])))
+
+    # tail headroom and DAC current at main 128
+    upper = {"nmainupper%d" % bit: (point["v(xdriver.smain)"], point[MIDDLE % bit], point[UPPER % (bit, "vdssat")])
+             for bit in MAIN_BITS}
+    _, margin = worst_headroom(upper)
+    spice.figure("tail_headroom_mv", 1e3 * margin)
+    current = dac_current([point[UPPER % (bit, "ids")] for bit in MAIN_BITS], [point[name] for name in PAIR])
+    design = main_only["main"] * UNIT_CURRENT / spice.parameter("rfac")
+    spice.figure("dac_current_error_pct", current_error_pct(current, design))
+
+    # main mux tail, held as above
+    mux_tail = {"ntail": (point["v(xmuxmain.tail)"], 0.0, point[MUX_TAIL])}
+    spice.figure("mux_tail_margin_mv", 1e3 * worst_headroom(mux_tail)[1])
+
+    # replica loop
+    gain = loop_gain(loop[:, 1] + 1j * loop[:, 2], loop[:, 3] + 1j * loop[:, 4])
+    spice.figure("replica_loop_gain_db", dc_loop_gain_db(loop[:, 0], gain))
+    try:
+        margin, _ = phase_margin_deg(loop[:, 0], gain)
+        spice.figure("replica_phase_margin_deg", margin)
+    except NoCrossing as reason:
+        print("replica_phase_margin_deg undefined: %s" % reason, flush=True)
+
+    # supply rejection, IP supply ripple to the differential output
+    rejections = {name: rejection_db(ripple[measure]) for name, measure in
+                  (("supply_rejection_100m_db", "ripple100m"), ("supply_rejection_1g_db", "ripple1g"))}
+    for name, value in rejections.items():
+        spice.figure(name, value)
+    spice.figure("supply_rejection_db", min(rejections.values()))
 
     # swing, main only
     after = START + UNIT_INTERVAL * 4
