@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -227,3 +230,248 @@ def test_stream_holds_its_bit_across_its_window():
             window = bench.START + UI * (line + 1)
             assert start + bench.EDGE < window and window + UI < stop
             assert bit == bits[min(line, len(bits) - 1)]
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def operating_log():
+    return (CASES / "driver_operating_tt.txt").read_text()
+
+
+def test_printed_values_of_the_tt_point():
+    values = bench.read_printed(operating_log(), bench.OPERATING_POINT + bench.DEVICE_POINT)
+    assert values["v(xdriver.smain)"] == pytest.approx(0.20841, abs=1e-5)
+    assert values["@n.xdriver.nmainupper7[vdssat]"] == pytest.approx(0.096564, abs=1e-6)
+    assert values["@n.xmuxmain.ntail[vdssat]"] == pytest.approx(0.098643, abs=1e-6)
+
+
+def test_printed_values_refuse_a_missing_or_garbled_line():
+    log = operating_log()
+    names = bench.OPERATING_POINT + bench.DEVICE_POINT
+    missing = "\n".join(line for line in log.splitlines() if not line.startswith("v(xdriver.mainmid7)"))
+    with pytest.raises(SimulationError):
+        bench.read_printed(missing, names)
+    garbled = log.replace("@n.xdriver.nmainupper7[vdssat] = 9.6564044318e-02", "@n.xdriver.nmainupper7[vdssat] = 9.65.6e-02")
+    assert garbled != log
+    with pytest.raises(SimulationError):
+        bench.read_printed(garbled, names)
+    with pytest.raises(SimulationError):
+        bench.read_printed(log + "\nv(txp) = 0.5\n", names)
+
+
+def upper_devices(values):
+    return {"nmainupper%d" % bit: (values["v(xdriver.smain)"], values[bench.MIDDLE % bit],
+                                   values[bench.UPPER % (bit, "vdssat")]) for bit in bench.MAIN_BITS}
+
+
+def test_tail_headroom_of_the_tt_point():
+    # bit 7 carries all 128 units: 208.4 mV source node, 41.6 mV between the stack's devices, 96.6 mV VDSAT
+    values = bench.read_printed(operating_log(), bench.OPERATING_POINT + bench.DEVICE_POINT)
+    name, margin = bench.worst_headroom(upper_devices(values))
+    assert name == "nmainupper7"
+    assert margin == pytest.approx(0.20841 - 0.04165 - 0.09656, abs=2e-5)
+
+
+def test_mux_tail_margin_of_the_tt_point():
+    values = bench.read_printed(operating_log(), bench.OPERATING_POINT + bench.DEVICE_POINT)
+    tail = {"ntail": (values["v(xmuxmain.tail)"], 0.0, values[bench.MUX_TAIL])}
+    assert bench.worst_headroom(tail)[1] == pytest.approx(0.18676 - 0.09864, abs=2e-5)
+
+
+def test_worst_headroom_in_either_order():
+    devices = {"first": (0.20, 0.04, 0.10), "second": (0.20, 0.02, 0.07)}
+    assert bench.worst_headroom(devices) == ("first", pytest.approx(0.06))
+    assert bench.worst_headroom(dict(reversed(list(devices.items())))) == ("first", pytest.approx(0.06))
+    devices["second"] = (0.15, 0.02, 0.10)
+    assert bench.worst_headroom(devices) == ("second", pytest.approx(0.03))
+    assert bench.worst_headroom(dict(reversed(list(devices.items())))) == ("second", pytest.approx(0.03))
+
+
+def test_headroom_goes_negative_out_of_saturation_and_refuses_nonsense():
+    assert bench.headroom(0.15, 0.05, 0.115) == pytest.approx(-0.015)
+    with pytest.raises(SimulationError):
+        bench.headroom(0.02, 0.05, 0.1)
+    with pytest.raises(SimulationError):
+        bench.headroom(0.2, 0.05, 0.0)
+    with pytest.raises(SimulationError):
+        bench.headroom(0.2, np.nan, 0.1)
+    with pytest.raises(SimulationError):
+        bench.worst_headroom({})
+
+
+def test_dac_current_of_the_tt_point():
+    values = bench.read_printed(operating_log(), bench.OPERATING_POINT + bench.DEVICE_POINT)
+    current = bench.dac_current([values[bench.UPPER % (bit, "ids")] for bit in bench.MAIN_BITS],
+                                [values[name] for name in bench.PAIR])
+    assert current == pytest.approx(9.1047e-3, rel=1e-4)
+    assert bench.current_error_pct(current, 128 * bench.UNIT_CURRENT) == pytest.approx(1.616, abs=0.01)
+
+
+def test_dac_current_error_known_answers():
+    # the review's crossing: 10.10 mA against 128 units of 70 uA at rfac = 0.8
+    assert bench.current_error_pct(10.10e-3, 128 * bench.UNIT_CURRENT / 0.8) == pytest.approx(-9.82, abs=0.01)
+    assert bench.current_error_pct(9.5e-3, 9.0e-3) == pytest.approx(5.556, abs=0.001)
+    with pytest.raises(SimulationError):
+        bench.current_error_pct(9e-3, 0.0)
+
+
+def test_dac_current_refuses_a_sign_slip_or_a_missing_bit():
+    upper = [9.1e-3] + [1e-8] * 7
+    pair = [9.08e-3, 0.02e-3]
+    assert bench.dac_current(upper, pair) == pytest.approx(9.1e-3 + 7e-8)
+    with pytest.raises(SimulationError):
+        bench.dac_current([-value for value in upper], [-value for value in pair])
+    with pytest.raises(SimulationError):
+        bench.dac_current(upper[1:], pair)
+    with pytest.raises(SimulationError):
+        bench.dac_current(upper, pair[:1])
+    with pytest.raises(SimulationError):
+        bench.dac_current(upper, [9.08e-3, np.nan])
+
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def injected(gain):
+    # Node voltages on the two sides of a 1 V series source: v(tailref) - v(slicegate) = 1 and
+    # v(tailref) = -gain v(slicegate).
+    slicegate = -1 / (1 + gain)
+    return -gain * slicegate, slicegate
+
+
+LOOP_FREQUENCY = np.logspace(3, 11, 161)
+
+
+def analytic_margin(dc_gain, first, second):
+    crossing = np.logspace(3, 11, 200001)
+    level = np.abs(two_pole(crossing, dc_gain, first, second))
+    at = crossing[np.argmin(np.abs(level - 1))]
+    return 180 - np.degrees(np.arctan(at / first) + np.arctan(at / second))
+
+
+def test_loop_gain_from_the_injected_nodes():
+    gain = two_pole(LOOP_FREQUENCY, 18.6, 30e6, 3e9)
+    tailref, slicegate = injected(gain)
+    measured = bench.loop_gain(tailref, slicegate)
+    assert np.allclose(measured, gain)
+    assert bench.dc_loop_gain_db(LOOP_FREQUENCY, measured) == pytest.approx(20 * np.log10(18.6), abs=0.01)
+
+    # the nodes swapped give the inverse, far from the answer
+    swapped = bench.loop_gain(slicegate, tailref)
+    assert bench.dc_loop_gain_db(LOOP_FREQUENCY, swapped) == pytest.approx(-20 * np.log10(18.6), abs=0.01)
+
+
+def test_loop_gain_refuses_positive_feedback_a_high_start_and_garbage():
+    gain = two_pole(LOOP_FREQUENCY, 18.6, 30e6, 3e9)
+    with pytest.raises(SimulationError):
+        bench.dc_loop_gain_db(LOOP_FREQUENCY, -gain)
+    with pytest.raises(SimulationError):
+        bench.dc_loop_gain_db(LOOP_FREQUENCY[80:], gain[80:])
+    with pytest.raises(SimulationError):
+        bench.loop_gain(np.ones(4), np.zeros(4))
+    with pytest.raises(SimulationError):
+        bench.loop_gain(np.ones(4), np.ones(3))
+
+
+def test_phase_margin_of_two_poles():
+    for dc_gain, first, second in ((18.6, 30e6, 3e9), (37.2, 30e6, 3e9), (18.6, 30e6, 300e6)):
+        gain = two_pole(LOOP_FREQUENCY, dc_gain, first, second)
+        margin, at = bench.phase_margin_deg(LOOP_FREQUENCY, gain)
+        assert margin == pytest.approx(analytic_margin(dc_gain, first, second), abs=0.5)
+        assert abs(two_pole(at, dc_gain, first, second)) == pytest.approx(1, abs=0.02)
+    # twice the gain moves the margin by more than the tolerance
+    assert abs(analytic_margin(18.6, 30e6, 300e6) - analytic_margin(37.2, 30e6, 300e6)) > 5
+
+
+def test_phase_margin_takes_the_worst_crossing_in_either_order():
+    # The gain crosses 0 dB down, up and down again, with the phase held flat near each crossing.
+    frequency = np.logspace(4, 10, 601)
+    level = np.interp(np.log10(frequency), [4, 6, 7, 7.5, 8, 10], [20, 0, -10, 5, -5, -25])
+    crossings_at = [1e6, 10 ** (7 + 10 / 15 * 0.5), 10 ** (7.5 + 0.5 * 0.5)]
+    corners = [4]
+    for at in np.log10(crossings_at):
+        corners += [at - 0.1, at + 0.1]
+    for first, second, third in ((-150, -100, -120), (-100, -120, -150), (-120, -150, -100)):
+        phase = np.interp(np.log10(frequency), corners + [10], [0, first, first, second, second, third, third, -170])
+        gain = 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+        margin, at = bench.phase_margin_deg(frequency, gain)
+        assert margin == pytest.approx(30, abs=0.1)
+        worst = crossings_at[[first, second, third].index(-150)]
+        assert at == pytest.approx(worst, rel=0.01)
+
+
+def test_phase_margin_undefined_without_a_crossing():
+    gain = two_pole(LOOP_FREQUENCY, 1e9, 1e12, 1e13)
+    with pytest.raises(bench.NoCrossing):
+        bench.phase_margin_deg(LOOP_FREQUENCY, gain)
+    with pytest.raises(bench.NoCrossing):
+        bench.phase_margin_deg(LOOP_FREQUENCY, two_pole(LOOP_FREQUENCY, 0.5, 30e6, 3e9))
+
+
+def test_phase_margin_refuses_positive_feedback_and_garbage():
+    gain = two_pole(LOOP_FREQUENCY, 18.6, 30e6, 3e9)
+    with pytest.raises(SimulationError) as caught:
+        bench.phase_margin_deg(LOOP_FREQUENCY, -gain)
+    assert not isinstance(caught.value, bench.NoCrossing)
+    broken = gain.copy()
+    broken[40] = np.nan
+    with pytest.raises(SimulationError):
+        bench.phase_margin_deg(LOOP_FREQUENCY, broken)
+    with pytest.raises(SimulationError):
+        bench.phase_margin_deg(LOOP_FREQUENCY[::-1], gain)
+
+
+def test_supply_measures_of_the_tt_run():
+    log = (CASES / "driver_supply_tt.txt").read_text()
+    ripple = bench.read_measures(log, bench.SUPPLY_MEASURES)
+    assert ripple == {"ripple100m": pytest.approx(0.3025251), "ripple1g": pytest.approx(0.3397694)}
+    assert bench.rejection_db(ripple["ripple100m"]) == pytest.approx(10.385, abs=0.001)
+    assert bench.rejection_db(ripple["ripple1g"]) == pytest.approx(9.376, abs=0.001)
+
+
+def test_supply_measures_refuse_a_failed_or_missing_measure():
+    failed = (CASES / "driver_supply_failed.txt").read_text()
+    with pytest.raises(SimulationError):
+        bench.read_measures(failed, bench.SUPPLY_MEASURES)
+
+    # a failed measure still refused where a value under its name is printed, as a loop would leave it
+    with pytest.raises(SimulationError):
+        bench.read_measures(failed + "\nripple1g            =  3.397694e-01\n", bench.SUPPLY_MEASURES)
+    good = (CASES / "driver_supply_tt.txt").read_text()
+    with pytest.raises(SimulationError):
+        bench.read_measures(good.replace("ripple1g", "ripple2g"), bench.SUPPLY_MEASURES)
+
+
+def test_rejection_known_answers_and_refusals():
+    assert bench.rejection_db(0.1) == pytest.approx(20)
+    assert bench.rejection_db(0.5) == pytest.approx(6.0206, abs=1e-4)
+    for bad in (0.0, -0.1, np.nan):
+        with pytest.raises(SimulationError):
+            bench.rejection_db(bad)
+
+
+def test_supply_stimulus_holds_window_zero_open_and_main_at_128():
+    text = bench.supply_stimulus({"pre": 0, "main": 128, "post": 0, "null": 0}, 0.7)
+    levels = dict((line.split()[1], line.split()[-1]) for line in text.splitlines() if line.startswith("V"))
+    # the bench inverters turn a low input into a high net
+    assert levels["p0in"] == "0" and levels["p1in"] == "0"
+    assert levels["p2in"] == "0.7" and levels["p3in"] == "0.7"
+    assert all(levels["maind%din" % leg] == "0" and levels["maindb%din" % leg] == "0.7" for leg in range(4))
+    assert levels["main7"] == "0.7"
+    assert all(levels["main%d" % bit] == "0" for bit in range(7))
+    assert all(levels["%s%d" % (tap, bit)] == "0" for tap, width in (("pre", 5), ("post", 6), ("null", 6))
+               for bit in range(width))
+
+
+def test_supply_deck_and_stimulus_name_the_same_inputs():
+    deck = bench.SUPPLY_DECK.read_text()
+    text = bench.supply_stimulus({"pre": 0, "main": 128, "post": 0, "null": 0}, 0.7)
+    driven = set(line.split()[1] for line in text.splitlines() if line.startswith("V"))
+    used = set(re.findall(r"\b(p[0-3]in|(?:pre|main|post)db?[0-3]in)\b", deck))
+    assert used == set(name for name in driven if name.endswith("in"))
+    pins = re.search(r"^Xdriver prep pren mainp mainn postp postn(.*?)vbn", deck, re.M | re.S).group(1)
+    assert set(pins.replace("+", " ").split()) == set(name for name in driven if not name.endswith("in"))
+    assert all(".meas ac %s " % name in deck for name in bench.SUPPLY_MEASURES)
