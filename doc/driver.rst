@@ -82,7 +82,7 @@ Driver bench
 
 ``signoff sim signoff/tunvik.toml driver --corner CORNER`` runs ``python3 -m tunvik.bench driver``. It places the three muxes on ``txdrv`` with ``txbias`` biasing both, and 200 fF·cfac pads on ``txp`` and ``txn`` with 100 Ω across them. The phases (6.25 GHz, 50 % duty) and the twelve complementary data streams come from PWL sources with 15 ps edges through 50 Ω and a CMOS inverter, and their nets carry the phase spine and cursor stream loads. The line pattern is 8 zeros and then six runs of 8 bits.
 
-A DC point at main 128 gives the off-side share from the output voltages, the source node and the mux tail node, and an AC probe at the main pair gates gives the mux RC. Two transients then run side by side, one at main 128 and one at main 80 with post 48. Swing and de-emphasis are read at the bit centres of the first and last bits of each run, and the worst run is reported. A run fails if the output's polarity is wrong, a run is missing or a crossing shows inside a run. The supply currents are averages over whole 160 ps cycles, and ``driver_power_mw`` counts ``txdrv`` and ``txbias`` together. One run takes about 90 CPU seconds.
+A DC point at main 128 gives the off-side share from the output voltages, the source node and the mux tail node, and an AC probe at the main pair gates gives the mux RC. Two transients then run side by side, one at main 128 and one at main 80 with post 48. Swing and de-emphasis are read at the bit centres of the first and last bits of each run, and the worst run is reported. A run fails if the output's polarity is wrong, a run is missing or a crossing shows inside a run. The supply currents are averages over whole 160 ps cycles, and ``driver_power_mw`` counts ``txdrv`` and ``txbias`` together. The same DC point also gives the tail stacks' headroom and the replica loop's gain, and a plain deck beside it gives the supply rejection (see Headroom, replica loop and supply rejection below). The DC point and the supply deck run side by side, then the two transients. One run took 38 to 40 CPU seconds by the bench's own count in the runs below (db-tt to db-ssrclow).
 
 Results
 -------
@@ -130,6 +130,35 @@ idd_change_pct     1.57       2.82        6.35       0.85
 
 With the first bias, ss-rc-low gave 8.81 % off side and 0.427 Vppd of gate swing, and ff-hot 4.04 %.
 
+Headroom, replica loop and supply rejection
+-------------------------------------------
+
+The driver bench also reads how much room the tail stacks have, how hard the mux replica loop holds, and how much supply ripple reaches the line. All of it is taken at main 128, with the main mux held as in the DC point above (window 0 open, every data stream high). We print these figures against the Tunvik design review, section Review of the built lane (R23 to R25).
+
+Headroom is VDS less VDSAT, with VDSAT from BSIM-CMG's operating-point values (``@n.xdriver.nmainupper7[vdssat]`` and so on) and VDS from the node voltages. ``tail_headroom_mv`` is the smallest over the upper devices of the main DAC's bits 0 to 7, each between ``smain`` and its ``mainmidk``. At main 128 only bit 7 conducts, and the seven idle bits read about 50 mV more at tt, so bit 7 sets the figure. ``dac_current_error_pct`` sums the upper devices' drain currents and compares the sum with 128 units of 70 µA/rfac. The bench refuses the figure if that sum and the main pair's two drain currents differ by more than 1 %, which catches a renamed device or a sign slip. ``mux_tail_margin_mv`` is the same headroom for ``Ntail`` of the main mux, whose source is ground. If a circuit renames any of these devices or nodes, ngspice stops with an error or leaves a line unprinted, and the bench fails.
+
+For the replica loop, the DC point's control block turns the gate probe off and gives ``Vloop`` in ``txbias`` an AC value of 1 with ``alter``, then sweeps from 1 kHz to 100 GHz. The loop gain is the return ratio −v(tailref)/v(slicegate), since the signal runs from the replica slice's gate round to the amplifier's output. Voltage injection suits this point. The gate side draws no DC current, and near the crossover its 0.4 fF is hundreds of kΩ against a few kΩ on the amplifier's side, where ``vbm``'s filter loads it with the mux tail gates (about 43 fF at tt). ``replica_loop_gain_db`` is the gain at 1 kHz, and the bench checks that the first two points agree within 0.1 dB. ``replica_phase_margin_deg`` is the smallest margin over the 0 dB crossings. If the gain never crosses 0 dB in the sweep, the bench prints a line saying so and no figure.
+
+The supply rejection comes from ``benches/driver_supply.sp``, a plain deck that a designer can run by hand. It holds the driver part of the bench (three muxes, ``txbias``, ``txdrv`` at main 128, the 200 fF·cfac pads and 100 Ω) with the same held inputs, and puts an AC ripple of 1 V on the IP supply that feeds ``txdrv``, the muxes and ``txbias``. The bench inverters and IREF stay on a clean supply. Two ``.meas ac`` lines read the differential output per volt of ripple at 100 MHz and at 1 GHz. The bench writes ``corner.spice``, ``cells.spice`` and ``stimulus.spice`` (the held levels and the code pins) into the ``supply`` folder of its run folder, so ``ngspice -b benches/driver_supply.sp`` run from there repeats it. The rejection is −20 log10 of each measure, and ``supply_rejection_db`` is the smaller of the two. A failed ``.meas`` fails the bench, since ngspice would otherwise leave an old value in place.
+
+Today's circuits, schematic, from ``signoff sim signoff/tunvik.toml driver --corner tt -j 1 --out build/sim/db-tt``, the same at ``ss`` and ``ff`` (runs db-ss and db-ff), and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run db-ssrclow), all at commit 646193d of branch driver-bench. We took the crossover frequency from each run's ``replica_loop.txt`` with the bench's own functions, by hand.
+
+==========================  =======  =======  =======  =========  ===========================
+Figure                      tt       ss       ff       ss-rc-low  Target
+==========================  =======  =======  =======  =========  ===========================
+tail_headroom_mv            70.2     14.9     116.5    −37.6      at least 25
+dac_current_error_pct       1.62     −1.50    2.72     −10.46     between −5 and 5
+mux_tail_margin_mv          88.1     12.6     135.8    −124.1     at least 0
+replica_loop_gain_db        25.39    19.90    23.97    7.68
+replica_phase_margin_deg    129.7    113.1    145.7    116.0
+loop crossover (MHz)        639      281      1284     27
+supply_rejection_100m_db    10.38    9.85     10.89    7.40
+supply_rejection_1g_db      9.38     9.20     9.50     7.05
+supply_rejection_db         9.38     9.20     9.50     7.05       at least 20 (tt, ss, ff)
+==========================  =======  =======  =======  =========  ===========================
+
+The rows ``tail_headroom``, ``dac_current`` and ``mux_tail_margin`` are judged at tt, ss and ff, and their ``_rc_low`` twins at ss with rfac = cfac = 0.8. The loop is stable everywhere, with 113 to 146° of phase margin. Five rows are missed on today's circuits and stand in the pending list. The upper tail device has only 14.9 mV at ss and is out of saturation at the crossing, where the DAC gives 10.5 % short. The main mux's tail node sits at 47 mV there, far under VDSAT, and the loop's gain has fallen to 7.7 dB. Between 0.29 and 0.35 of any supply ripple reaches the line at tt, ss and ff, at both frequencies, and 0.44 at the crossing. These agree with the review's own runs (15 mV above VDSAT at ss, 25.4 and 7.7 dB of loop gain, 0.30 to 0.37 of the ripple). The fixes are the review's and are not built here.
+
 Open points
 -----------
 
@@ -140,5 +169,7 @@ The three muxes draw 2.45 mW at tt against their 1.5 mW budget, and the driver 6
 The large-signal settling at ss (12.2 ps) is over 10 ps, while the RC meets it. The remaining time is in the window gates' edges.
 
 The supply current moves by 2.5 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it. With low resistors at ss the move is 6.3 %.
+
+The tail headroom, DAC current, mux tail and supply rejection rows missed above wait on the fixes of the design review's R23 to R25.
 
 At ss with low resistors the source node's minimum is 0.121 V, just over the unit's knee of about 0.12 V, and the mux tails run out of saturation on the replica's bias. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
