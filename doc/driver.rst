@@ -139,7 +139,7 @@ Headroom is VDS less VDSAT, with VDSAT from BSIM-CMG's operating-point values (`
 
 For the replica loop, the DC point's control block turns the gate probe off and gives ``Vloop`` in ``txbias`` an AC value of 1 with ``alter``, then sweeps from 1 kHz to 100 GHz. The loop gain is the return ratio −v(tailref)/v(slicegate), since the signal runs from the replica slice's gate round to the amplifier's output. Voltage injection suits this point. The gate side draws no DC current, and near the crossover its 0.4 fF is hundreds of kΩ against a few kΩ on the amplifier's side, where ``vbm``'s filter loads it with the mux tail gates (about 43 fF at tt). ``replica_loop_gain_db`` is the gain at 1 kHz, and the bench checks that the first two points agree within 0.1 dB. ``replica_phase_margin_deg`` is the smallest margin over the 0 dB crossings. If the gain never crosses 0 dB in the sweep, the bench prints a line saying so and no figure.
 
-The supply rejection comes from ``benches/driver_supply.sp``, a plain deck that a designer can run by hand. It holds the driver part of the bench (three muxes, ``txbias``, ``txdrv`` at main 128, the 200 fF·cfac pads and 100 Ω) with the same held inputs, and puts an AC ripple of 1 V on the IP supply that feeds ``txdrv``, the muxes and ``txbias``. The bench inverters and IREF stay on a clean supply. Two ``.meas ac`` lines read the differential output per volt of ripple at 100 MHz and at 1 GHz. The bench writes ``corner.spice``, ``cells.spice`` and ``stimulus.spice`` (the held levels and the code pins) into the ``supply`` folder of its run folder, so ``ngspice -b benches/driver_supply.sp`` run from there repeats it. The rejection is −20 log10 of each measure, and ``supply_rejection_db`` is the smaller of the two. A failed ``.meas`` fails the bench, since ngspice would otherwise leave an old value in place.
+The supply rejection comes from ``benches/driver_supply.sp``, a plain deck that a designer can run by hand. It holds the driver part of the bench (three muxes, ``txbias``, ``txdrv`` at main 128, the 200 fF·cfac pads and 100 Ω) with the same held inputs, and puts an AC ripple of 1 V on the IP supply that feeds ``txdrv``, the muxes and ``txbias``. The bench inverters and IREF stay on a clean supply. Two ``.meas ac`` lines read the differential output per volt of ripple at 100 MHz and at 1 GHz. The bench writes ``corner.spice``, ``cells.spice`` and ``stimulus.spice`` (the held levels and the code pins) into the ``supply`` folder of its run folder, so the deck reruns by hand from there as the lane's does (see the lane page). In run db-tt, ``SPICE_USERINIT_DIR=../../../../spice ngspice -b ../../../../../../../benches/driver_supply.sp`` in ``build/sim/db-tt/spec/driver/tt/supply`` printed the same two measures as the bench. The rejection is −20 log10 of each measure, and ``supply_rejection_db`` is the smaller of the two. A failed ``.meas`` fails the bench, since ngspice would otherwise leave an old value in place.
 
 Today's circuits, schematic, from ``signoff sim signoff/tunvik.toml driver --corner tt -j 1 --out build/sim/db-tt``, the same at ``ss`` and ``ff`` (runs db-ss and db-ff), and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run db-ssrclow), all at commit 646193d of branch driver-bench. We took the crossover frequency from each run's ``replica_loop.txt`` with the bench's own functions, by hand.
 
