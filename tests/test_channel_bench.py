@@ -356,3 +356,127 @@ def test_driver_deck_holds_the_capacitance_on_both_sides(tmp_path):
     deck = bench.driver_deck(header, netlist, 38e-15)
     assert "Cdrivep inp 0 3.8e-14" in deck
     assert "Cdriven inn 0 3.8e-14" in deck
+
+
+# Fit against the target curve
+def sloped(frequency, db_per_ghz, offset=0.0):
+    return 10 ** (-(offset + db_per_ghz * frequency / 1e9) / 20)
+
+
+def test_fit_error_is_the_netlist_loss_less_the_target():
+    frequency = np.linspace(0.0, 25e9, 101)
+    target = 1.0 * frequency / 1e9
+    assert bench.fit_error_db(frequency, sloped(frequency, 1.0, 0.3), target, 12.5e9) == pytest.approx(0.3)
+    assert bench.fit_error_db(frequency, sloped(frequency, 1.0, -0.3), target, 1e9) == pytest.approx(-0.3)
+    assert bench.fit_error_db(frequency, sloped(frequency, 1.2), target, 6.25e9) == pytest.approx(1.25)
+
+
+def test_worst_fit_error_keeps_its_sign_in_either_order():
+    frequency = np.linspace(0.0, 25e9, 101)
+    target = np.zeros(frequency.size)
+    first = np.ones(frequency.size)
+    first[8], first[40] = 10 ** (-0.2 / 20), 10 ** (0.5 / 20)
+    second = np.ones(frequency.size)
+    second[8], second[40] = 10 ** (-0.5 / 20), 10 ** (0.2 / 20)
+    assert bench.worst_fit_error(frequency, first, target, 0.0, 12.5e9) == pytest.approx((-0.5, 10e9))
+    assert bench.worst_fit_error(frequency, second, target, 0.0, 12.5e9) == pytest.approx((0.5, 2e9))
+
+
+def test_worst_fit_error_looks_only_inside_its_band():
+    frequency = np.linspace(0.0, 25e9, 101)
+    transfer = np.ones(frequency.size)
+    transfer[4], transfer[80] = 10 ** (-0.1 / 20), 10 ** (-3.0 / 20)
+    assert bench.worst_fit_error(frequency, transfer, np.zeros(frequency.size), 0.0, 12.5e9) == pytest.approx((0.1, 1e9))
+
+
+def garbled_fit(case):
+    frequency = np.linspace(0.0, 25e9, 101)
+    transfer, target = sloped(frequency, 1.0), frequency / 1e9
+    if case == "missing target":
+        target = None
+    elif case == "short target":
+        target = target[:-1]
+    elif case == "nan target":
+        target = target.copy()
+        target[50] = np.nan
+    elif case == "zero":
+        transfer = transfer.copy()
+        transfer[50] = 0.0
+    elif case == "falling grid":
+        frequency = frequency[::-1]
+    return frequency, transfer, target
+
+
+@pytest.mark.parametrize("case", ["missing target", "short target", "nan target", "zero", "falling grid", "outside"])
+def test_fit_error_rejects_garbled_input(case):
+    frequency, transfer, target = garbled_fit(case)
+    with pytest.raises(MeasurementError):
+        bench.fit_error_db(frequency, transfer, target, 30e9 if case == "outside" else 12.5e9)
+
+
+@pytest.mark.parametrize("case", ["missing target", "short target", "nan target", "zero", "falling grid", "empty band"])
+def test_worst_fit_error_rejects_garbled_input(case):
+    frequency, transfer, target = garbled_fit(case)
+    low, high = (13.1e9, 13.2e9) if case == "empty band" else (0.0, 12.5e9)
+    with pytest.raises(MeasurementError):
+        bench.worst_fit_error(frequency, transfer, target, low, high)
+
+
+# Tail of the pulse
+def test_tail_sums_magnitudes_from_cursor_two():
+    cursors = {-2: 0.5, -1: 0.1, 0: 2.0, 1: 0.8, 2: 0.4, 3: -0.2}
+    assert bench.tail_ratio(cursors) == pytest.approx(0.3)
+    assert bench.tail_ratio(cursors, first=1) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("cursors", [None, {-2: 0, -1: 0, 0: -1.0, 1: 0, 2: 0.1}, {-1: 0, 0: 1.0, 1: 0, 2: 0.1},
+                                     {-2: 0, -1: 0, 0: 1.0, 1: 0, 2: np.nan}])
+def test_tail_rejects_garbled_cursors(cursors):
+    with pytest.raises(MeasurementError):
+        bench.tail_ratio(cursors)
+
+
+# DC point
+def test_dc_point_reads_each_value_by_name(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" 9.5e-01  2.5e-07  9.5e-01  4.2e-01  9.5e-01  -1.2e-01\n")
+    assert bench.read_dc_point(path, ("ground", "outp", "outn")) == pytest.approx(
+        {"ground": 2.5e-7, "outp": 0.42, "outn": -0.12})
+
+
+@pytest.mark.parametrize("text", [None, "", "0.95 2.5e-07 0.95 0.42\n", "0.95 2.5e-07 0.95 0.42 0.95 nan\n",
+                                  "0.95 2.5e-07 0.95 0.42 0.95 -0.12\n0.95 2.5e-07 0.95 0.42 0.95 -0.12\n",
+                                  "0.95 ground 0.95 0.42 0.95 -0.12\n"])
+def test_dc_point_rejects_a_missing_or_garbled_file(tmp_path, text):
+    path = tmp_path / "dc.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasurementError):
+        bench.read_dc_point(path, ("ground", "outp", "outn"))
+
+
+def test_series_resistance_of_a_known_divider():
+    # 27.7 ohm a side in series with 100 ohm across
+    assert bench.series_resistance(1.0, 100 / 155.4) == pytest.approx(27.7)
+    assert bench.series_resistance(-1.0, -100 / 150) == pytest.approx(25.0)
+    assert bench.series_resistance(1.0, 1.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("drive, far, termination", [(None, 0.5, 100.0), (1.0, np.nan, 100.0), (1.0, -0.5, 100.0),
+                                                     (1.0, 1.5, 100.0), (1.0, 0.5, 0.0), (0.0, 0.0, 100.0)])
+def test_series_resistance_rejects_garbled_input(drive, far, termination):
+    with pytest.raises(MeasurementError):
+        bench.series_resistance(drive, far, termination)
+
+
+def test_dc_deck_drives_the_pins_and_leaves_the_far_end_floating(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.7 rfac=1 cfac=1\n")
+    netlist.write_text("* cells\n")
+    deck = bench.dc_deck(header, netlist)
+    assert "Vdcp inp 0 dc 0.95" in deck
+    assert "Vdcn inn 0 dc -0.05" in deck
+    assert "Xchannel inp inn outp outn ground channel" in deck
+    far = [line for line in deck.splitlines() if line.startswith("R")]
+    assert far == ["Rfar outp outn 100"]

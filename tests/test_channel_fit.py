@@ -4,10 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tunvik import channel_bench as bench
 from tunvik import channel_fit as fit
 from tunvik import spice
 
 NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "channel.sp"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -20,12 +22,33 @@ def test_a_plain_resistor_gives_the_divider_loss():
     assert fit.s21(matrix)[0] == pytest.approx(2 * 50 / 150)
 
 
-def test_the_dual_ladder_stays_matched(result):
-    frequency = np.array([0.0, 1e9, 6.25e9, 12.5e9])
+def test_the_ladder_is_a_plain_resistor_at_dc_and_matched_at_nyquist(result):
+    frequency = np.array([0.0, 6.25e9, 12.5e9])
     reflection = np.abs(fit.s11(fit.ladder(frequency, result["dc"], result["resistances"])))
-    assert reflection[:2].max() < 0.01
+    assert reflection[0] == pytest.approx(result["dc"] / (result["dc"] + 2 * fit.Z0), rel=1e-9)
+    assert reflection[1] < 0.1
     assert reflection[2] < 0.04
-    assert reflection[3] < 0.08
+
+
+def test_the_dc_loss_lies_in_the_series_resistance_alone(result):
+    loss = fit.loss_db(fit.channel(np.array([0.0]), result["dc"], result["resistances"]))[0]
+    assert loss == pytest.approx(20 * np.log10(1 + result["dc"] / (2 * fit.Z0)), abs=1e-9)
+    assert 20 < result["dc"] < 35
+
+
+def test_the_ladder_needs_an_even_number_of_cells(result):
+    for cells in (1, 3):
+        with pytest.raises(ValueError):
+            fit.ladder(np.array([1e9]), result["dc"], result["resistances"], cells)
+        with pytest.raises(ValueError):
+            fit.netlist(result["dc"], result["resistances"], cells)
+
+
+def test_the_target_is_the_trace_between_its_pads():
+    # 25 ohm in series between 50 ohm ports at DC, and the whole target with nominal pads at 12.5 GHz
+    assert fit.target_loss_db(np.array([0.0]))[0] == pytest.approx(20 * np.log10(1.25), abs=1e-9)
+    assert fit.target_loss_db(np.array([fit.NYQUIST]))[0] == pytest.approx(fit.TARGET_LOSS_DB, abs=1e-6)
+    assert fit.target_loss_db(np.array([fit.NYQUIST]), 1.2)[0] > fit.TARGET_LOSS_DB + 0.2
 
 
 def test_the_ladder_follows_the_trace_without_its_delay(result):
@@ -55,6 +78,71 @@ def test_the_netlist_says_it_is_generated_and_stays_small():
     pads = [line for line in elements if "pad" in line]
     assert len(pads) == 4
     assert all("{200f*cfac}" in line for line in pads)
+
+
+# No DC path to ground
+def test_the_committed_netlist_has_no_dc_path_to_ground():
+    assert fit.grounded_pins(NETLIST.read_text()) == []
+
+
+SHUNTED = """* one side with a shunt
+.subckt channel inp inn outp outn vss
+Rp inp p_j1 10    ; series
+Rp_g p_j1 vss 400
+Tp p_j1 vss outp vss z0=50 td=100p
+Rn inn outn 10
+Cn outn vss 200f
+.ends channel
+"""
+
+
+def test_grounded_pins_follow_resistors_and_lines_to_ground():
+    assert fit.grounded_pins(SHUNTED) == ["inp", "outp"]
+    mirrored = SHUNTED.replace("Rp_g p_j1 vss", "Rp_g p_j1 p_free").replace("Cn outn vss", "Ln outn vss")
+    assert fit.grounded_pins(mirrored) == ["inn", "outn"]
+
+
+def test_a_shunt_behind_a_capacitor_does_not_ground_a_pin():
+    blocked = SHUNTED.replace("Rp_g p_j1 vss 400", "Rp_g p_j1 p_g 400\nCp_g p_g vss 1p")
+    assert fit.grounded_pins(blocked) == []
+
+
+@pytest.mark.parametrize("case", ["empty", "no ends", "other name", "short element", "unknown element", "no ground"])
+def test_grounded_pins_rejects_a_garbled_netlist(case):
+    text = {
+        "empty": "",
+        "no ends": SHUNTED.replace(".ends channel", ""),
+        "other name": SHUNTED.replace(".subckt channel", ".subckt trace"),
+        "short element": SHUNTED.replace("Rn inn outn 10", "Rn inn"),
+        "unknown element": SHUNTED.replace("Rn inn outn 10", "Xn inn outn resistor"),
+        "no ground": SHUNTED.replace("outn vss\n", "outn gnd\n", 1),
+    }[case]
+    with pytest.raises(ValueError):
+        fit.grounded_pins(text)
+
+
+def corner_header(folder):
+    header = folder / "corner.spice"
+    header.write_text(".param vdd=0.7 rfac=1 cfac=1 wire=1\n")
+    return header
+
+
+def dc_point(folder, netlist):
+    spice.run(bench.dc_deck(corner_header(folder), netlist), folder, "dc", outputs=["dc.txt"])
+    return bench.read_dc_point(folder / "dc.txt", ("ground", "outp", "outn"))
+
+
+def test_no_dc_current_reaches_ground_from_the_committed_netlist(tmp_path, result):
+    point = dc_point(tmp_path, NETLIST)
+    assert abs(point["ground"]) < 1e-12
+    far = point["outp"] - point["outn"]
+    assert bench.series_resistance(2 * bench.DC_DRIVE, far) == pytest.approx(result["dc"], rel=1e-4)
+
+
+def test_the_dc_deck_reads_the_current_of_a_shunted_channel(tmp_path):
+    # 10 ohm in series and 400 ohm to ground on each side: the common mode of 0.45 V sends 0.9 V/410 ohm to ground
+    point = dc_point(tmp_path, CASES / "channel_dc_shunt.sp")
+    assert abs(point["ground"]) == pytest.approx(2 * bench.DC_COMMON / 410, rel=1e-6)
 
 
 def test_driver_capacitance_lowers_the_main_code_and_the_eye(result):
@@ -124,3 +212,12 @@ def test_measured_admittance_rejects_garbled_input(case):
         frequency = frequency[::-1]
     with pytest.raises(ValueError):
         fit.measured_admittance(frequency, admittance)
+
+
+def test_the_ladder_codes_stay_near_the_trace_codes(result):
+    for name, cfac, rfac in fit.CORNERS:
+        capacitance = bench.driver_capacitance(name)
+        ladder, _, ladder_eye = fit.driver_codes(result, cfac, rfac, capacitance)
+        trace, _, trace_eye = fit.driver_codes(None, cfac, rfac, capacitance)
+        assert np.abs(np.array(ladder) - np.array(trace)).max() < 1.0
+        assert abs(ladder_eye - trace_eye) < 5e-3

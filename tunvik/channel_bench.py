@@ -1,4 +1,4 @@
-"""Channel bench: loss at 12.5 GHz, transient pulse against the inverse FFT of S21, zero-forcing taps."""
+"""Channel bench: loss at 12.5 GHz, fit and DC checks, transient pulse against the inverse FFT of S21, zero-forcing taps."""
 
 import os
 from pathlib import Path
@@ -40,6 +40,14 @@ DRIVER_CAPACITANCE = {"tt": 42e-15, "ss": 40e-15, "ff": 47e-15}
 # Cursors that the peak-distortion eye sums, before and after the main one
 EYE_BEFORE = 4
 EYE_AFTER = 400
+
+# DC point: the input pins at +0.5 V and -0.5 V around a common mode near the driver's, 100 ohm across the far end
+DC_COMMON = 0.45
+DC_DRIVE = 0.5
+DC_TERMINATION = 100.0
+
+# Fit error against the trace's own loss curve
+FIT_ERROR_AT = {"1g": 1e9, "6g25": 6.25e9, "12g5": 12.5e9}
 
 
 class MeasurementError(spice.SimulationError):
@@ -283,6 +291,68 @@ def capacitance_at(frequency, admittance, at):
     return float(capacitance), float(1 / conductance)
 
 
+def fit_error_db(frequency, transfer, target_loss, at):
+    """Loss of the measured S21 less the target's loss at one frequency, in dB.
+
+    ``target_loss`` is the target's loss in dB on the same grid as ``transfer``.
+    """
+    frequency = _increasing("frequency", frequency)
+    target_loss = _vector("target loss", target_loss, frequency.size).astype(float)
+    return loss_at(frequency, transfer, at) - float(np.interp(at, frequency, target_loss))
+
+
+def worst_fit_error(frequency, transfer, target_loss, low, high):
+    """The fit error of largest magnitude between two frequencies, with its sign, and where it lies."""
+    frequency = _increasing("frequency", frequency)
+    transfer = _vector("S21", transfer, frequency.size)
+    target_loss = _vector("target loss", target_loss, frequency.size).astype(float)
+    band = (frequency >= low) & (frequency <= high)
+    if not np.any(band):
+        raise MeasurementError("no data between %g and %g Hz" % (low, high))
+    magnitude = np.abs(transfer[band])
+    if np.any(magnitude <= 0):
+        raise MeasurementError("S21 is zero somewhere")
+    error = -20 * np.log10(magnitude) - target_loss[band]
+    worst = int(np.argmax(np.abs(error)))
+    return float(error[worst]), float(frequency[band][worst])
+
+
+def tail_ratio(cursors, first=2):
+    """Sum of |p(k)| over the cursors from ``first`` on, over the main cursor."""
+    values = _cursor_values(cursors)
+    tail = [abs(value) for k, value in values.items() if k >= first]
+    if not tail:
+        raise MeasurementError("no cursors from %d on" % first)
+    return float(sum(tail) / values[0])
+
+
+def read_dc_point(path, names):
+    """Values of one operating point that wrdata wrote as (scale, value) pairs, by name."""
+    path = Path(path)
+    if not path.is_file() or not path.read_text().strip():
+        raise MeasurementError("no operating point in %s" % path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError("%s is garbled: %s" % (path, error))
+    if data.shape != (1, 2 * len(names)):
+        raise MeasurementError("%s holds %s values, expected one row of %d" % (path, data.shape, 2 * len(names)))
+    values = data[0, 1::2]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("%s holds NaN or infinite values" % path)
+    return dict(zip(names, values.tolist()))
+
+
+def series_resistance(drive, far, termination=DC_TERMINATION):
+    """Series resistance per side at DC, from the differential voltage at the pins and across the termination."""
+    for name, value in (("drive", drive), ("far-end voltage", far), ("termination", termination)):
+        if value is None or not np.isfinite(value):
+            raise MeasurementError("the %s is not a number" % name)
+    if termination <= 0 or drive == 0 or far == 0 or far / drive <= 0 or abs(far) > abs(drive):
+        raise MeasurementError("no series resistance from %g V across %g V and %g ohm" % (far, drive, termination))
+    return float((drive / far - 1) * termination / 2)
+
+
 def driver_capacitance(corner):
     if corner not in DRIVER_CAPACITANCE:
         raise MeasurementError("no driver capacitance for corner %r" % corner)
@@ -361,6 +431,22 @@ def transient_deck(header, netlist):
     ]) + "\n"
 
 
+def dc_deck(header, netlist):
+    """Operating point with the input pins driven and the far end floating behind 100 ohm across."""
+    return spice.preamble("* channel DC current into ground", header, netlist) + "\n".join([
+        "Vdcp inp 0 dc %g" % (DC_COMMON + DC_DRIVE),
+        "Vdcn inn 0 dc %g" % (DC_COMMON - DC_DRIVE),
+        "Vground ground 0 dc 0",
+        "Xchannel inp inn outp outn ground channel",
+        "Rfar outp outn %g" % DC_TERMINATION,
+        ".control",
+        "op",
+        "wrdata dc.txt i(vground) v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def _complex_table(path):
     data = spice.read_table(path)
     if data.shape[1] != 3:
@@ -392,6 +478,8 @@ def plot_loss(frequency, transfer, paths):
 
 
 def main():
+    from tunvik import channel_fit
+
     header, netlist, folder = spice.environment()
     capacitance = driver_capacitance(os.environ.get("SIGNOFF_CORNER"))
     unit_current = UNIT_CURRENT / spice.parameter("rfac")
@@ -401,6 +489,20 @@ def main():
     frequency, transfer = _complex_table(folder / "s21.txt")
     spice.figure("loss_db", loss_at(frequency, transfer, NYQUIST))
     spice.figure("dc_loss_db", loss_at(frequency, transfer, 0.0))
+
+    # Fit against the trace's loss between the same pads
+    target = channel_fit.target_loss_db(frequency, spice.parameter("cfac"))
+    for label, at in FIT_ERROR_AT.items():
+        spice.figure("fit_error_db_%s" % label, fit_error_db(frequency, transfer, target, at))
+    error, where = worst_fit_error(frequency, transfer, target, 0.0, NYQUIST)
+    spice.figure("fit_error_db_worst", error)
+    spice.figure("fit_error_worst_ghz", where / 1e9)
+
+    # DC current into the ground pin
+    spice.run(dc_deck(header, netlist), folder, "dc", outputs=["dc.txt"])
+    point = read_dc_point(folder / "dc.txt", ("ground", "outp", "outn"))
+    spice.figure("dc_ground_current_ua", 1e6 * abs(point["ground"]))
+    spice.figure("dc_series_ohm", series_resistance(2 * DC_DRIVE, point["outp"] - point["outn"]))
 
     # Transient pulse against the inverse FFT of S21
     spice.run(transient_deck(header, netlist), folder, "pulse", stop=TRANSIENT_STOP, outputs=["pulse.txt"])
@@ -435,6 +537,7 @@ def main():
     spice.figure("eye_code_main", codes.main)
     spice.figure("eye_code_post", codes.post)
     spice.figure("pd_eye_mv", 1e3 * peak_distortion_eye(far, codes.pre, codes.main, codes.post, unit_current))
+    spice.figure("cursor_tail_ratio", tail_ratio(far))
 
     paths = [folder / "channel_loss.png"]
     if os.environ.get("TUNVIK_PLOT_DIR"):
