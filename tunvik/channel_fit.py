@@ -516,7 +516,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.driver:
-        rows, curves = measure_driver(arguments.driver, Path(arguments.folder) / arguments.driver)
+        rows, curves = measure_driver(arguments.driver, Path(arguments.folder).resolve() / arguments.driver)
         for state, values in rows.items():
             print("%s, %s: per side %s" % (arguments.driver, state, ", ".join(
                 "%.1f fF and %.1f ohm at %.3g GHz" % (1e15 * capacitance, resistance, at / 1e9)
