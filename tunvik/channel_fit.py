@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -544,6 +545,13 @@ def main(argv=None):
           % (result["dc"], " ".join("%.4g" % r for r in result["resistances"]), result["scale"], result["shift_ps"]))
     print("fit error: max %.4f, rms %.4f; loss %.3f dB at 12.5 GHz with pads"
           % (result["error_max"], result["error_rms"], loss_db(matrix)[0]))
+    points = np.array([0.0, 1e9, 6.25e9, 12.5e9])
+    reflection = np.abs(s11(ladder(points, result["dc"], result["resistances"])))
+    print("ladder's reflection: %s" % ", ".join("%.3f at %g GHz" % (value, at / 1e9) for value, at in zip(reflection, points)))
+    text = Path(arguments.output).read_text()
+    print("elements per side: %s" % ", ".join(
+        "%s %d" % (side, len(re.findall(r"^[RLCT]%s_" % side, text, re.M)) + len(re.findall(r"^T%s " % side, text, re.M)))
+        for side in "pn"))
     print("wrote %s" % arguments.output)
     if arguments.report:
         report(result)
