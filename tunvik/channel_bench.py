@@ -478,6 +478,7 @@ def plot_loss(frequency, transfer, paths):
 
 
 def main():
+    # channel_fit imports this module, so its target curve is imported here
     from tunvik import channel_fit
 
     header, netlist, folder = spice.environment()

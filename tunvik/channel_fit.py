@@ -157,7 +157,7 @@ def loss_db(matrix):
     return -20 * np.log10(np.abs(s21(matrix)))
 
 
-def target(frequency, cfac=1.0):
+def target_chain(frequency, cfac=1.0):
     """The trace with its whole delay between the corner's two pads, which the channel stands for."""
     frequency = np.asarray(frequency, dtype=float)
     skin, tan_delta = trace_parameters()
@@ -165,7 +165,7 @@ def target(frequency, cfac=1.0):
 
 
 def target_loss_db(frequency, cfac=1.0):
-    return loss_db(target(frequency, cfac))
+    return loss_db(target_chain(frequency, cfac))
 
 
 def fit():
@@ -350,7 +350,7 @@ def driver_pulse(result, cfac, rfac, capacitance=0.0, tau=0.0, admittance=None, 
     """
     frequency = np.arange(0.0, bench.TOP + bench.STEP / 2, bench.STEP)
     if result is None:
-        a, b, c, d = target(frequency, cfac)
+        a, b, c, d = target_chain(frequency, cfac)
     else:
         a, b, c, d = channel(frequency, result["dc"], result["resistances"], PAD * cfac)
 
