@@ -5,6 +5,9 @@ PYTHON ?= python3
 CONFIG = signoff/tunvik.toml
 PLOTS = build/plots
 
+# signoff shows a bench's log only once the bench ends, so tunvik.follow prints its lines as they come
+SIM = $(PYTHON) -m tunvik.follow signoff sim $(CONFIG)
+
 .PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector comparator-cold rtl test unit signoff clean flow flow-plot
 
 setup:
@@ -13,27 +16,27 @@ setup:
 # Main job: the whole transistor lane at one corner, without the doubled wire loads of the stretch row
 lane: setup
 	mkdir -p $(PLOTS)
-	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) lane --corner $(CORNER) --at wire=1
+	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) $(SIM) lane --corner $(CORNER) --at wire=1 --out build/sim/lane-$(CORNER)
 
 model pulse driver channel clockpath serial detector: setup
 	mkdir -p $(PLOTS)
-	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) $@ --corner $(CORNER)
+	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) $(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER)
 
 # The comparator's trim reach at slow and cold, where the row comparator_range_cold holds it
 comparator-cold: setup
-	signoff sim $(CONFIG) comparator --corner ss --at temp=-20 --out build/sim/comparator-cold
+	$(SIM) comparator --corner ss --at temp=-20 --out build/sim/comparator-cold
 
 # The clock bench: 16 mismatch seeds at ss, side by side
 CLOCK_RUN = build/sim/clock
 clock: setup
-	signoff sim $(CONFIG) clock --corner ss --out $(CLOCK_RUN)
+	$(SIM) clock --corner ss --out $(CLOCK_RUN)
 
 # R9: the lane at ss whose iqtrim, dcc and clkbuf carry the offsets and codes of the clock run's
 # seed with the narrowest window. It reuses the clock run when there is one.
 lane-worst-seed: setup
 	test -n "$$(find $(CLOCK_RUN) -name summary.json 2>/dev/null)" || $(MAKE) --no-print-directory clock
 	record=$$($(PYTHON) -m tunvik.clock_bench narrowest $(CLOCK_RUN)) && \
-	TUNVIK_CLOCK_SEED=$$record signoff sim $(CONFIG) lane --corner ss --at wire=1 --out build/sim/lane-worst-seed
+	TUNVIK_CLOCK_SEED=$$record $(SIM) lane --corner ss --at wire=1 --out build/sim/lane-worst-seed
 
 # Studies outside CI, one signoff sim a run: STUDY_BENCHES narrows them, STUDY_JOBS counts ngspice processes
 STUDY_BENCHES ?=
@@ -54,18 +57,18 @@ IBIS_CORNERS = tt ss ff
 .PHONY: ibis
 ibis: setup
 	for corner in $(IBIS_CORNERS); do \
-	  signoff sim $(CONFIG) ibis --corner $$corner --out build/sim/ibis-$$corner || exit 1; \
+	  $(SIM) ibis --corner $$corner --out build/sim/ibis-$$corner || exit 1; \
 	done
 	$(PYTHON) -m tunvik.ibis write $(foreach corner,$(IBIS_CORNERS),build/sim/ibis-$(corner)) --out ibis/tunvik.ibs
 
 # The logic bench has no corner
 logic: setup
 	mkdir -p $(PLOTS)
-	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) signoff sim $(CONFIG) logic
+	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) $(SIM) logic --out build/sim/logic
 
 # The logic through the stock OpenROAD flow on every core, then the picture of the routed block
 flow: setup
-	signoff sim $(CONFIG) flow --out build/sim/flow
+	$(SIM) flow --out build/sim/flow
 	$(MAKE) --no-print-directory flow-plot
 
 # doc/plots/flow_routed.png from the last finished flow run in build/flow

@@ -109,6 +109,12 @@ Rterm farp farn 100
 
 .option klu
 .save v(farp) v(farn) v(txp) v(txn) v(vbn) i(vip)
+
+* operating point of the main DAC's upper devices
+* BSIM-CMG's vdssat is an operating-point value, and ngspice saves it in a transient as well.
+.save v(xdriver.smain) v(xdriver.mainmid0) v(xdriver.mainmid1) v(xdriver.mainmid2) v(xdriver.mainmid3) v(xdriver.mainmid4) v(xdriver.mainmid5) v(xdriver.mainmid6) v(xdriver.mainmid7)
+.save @n.xdriver.nmainupper0[vdssat] @n.xdriver.nmainupper1[vdssat] @n.xdriver.nmainupper2[vdssat] @n.xdriver.nmainupper3[vdssat] @n.xdriver.nmainupper4[vdssat] @n.xdriver.nmainupper5[vdssat] @n.xdriver.nmainupper6[vdssat] @n.xdriver.nmainupper7[vdssat]
+
 .control
 if start_from_zero
   tran 0.1p $&stop 0 $&max_step uic
@@ -116,6 +122,7 @@ else
   tran 0.1p $&stop 0 $&max_step
 end
 wrdata driver.txt v(farp,farn) v(txp,txn) v(vbn) i(vip)
+wrdata point.txt v(txp) v(txn) v(xdriver.smain) v(xdriver.mainmid0) v(xdriver.mainmid1) v(xdriver.mainmid2) v(xdriver.mainmid3) v(xdriver.mainmid4) v(xdriver.mainmid5) v(xdriver.mainmid6) v(xdriver.mainmid7) @n.xdriver.nmainupper0[vdssat] @n.xdriver.nmainupper1[vdssat] @n.xdriver.nmainupper2[vdssat] @n.xdriver.nmainupper3[vdssat] @n.xdriver.nmainupper4[vdssat] @n.xdriver.nmainupper5[vdssat] @n.xdriver.nmainupper6[vdssat] @n.xdriver.nmainupper7[vdssat]
 wrnodev state.ic
 .endc
 .end

@@ -220,3 +220,124 @@ def test_eye_drawing_within_the_size_passes(tmp_path):
     eye, time, far = drawn_eye()
     lane.plot_eye(eye, time, far, [tmp_path / "kept.png"], [tmp_path / "kept.png"])
     assert 0 < (tmp_path / "kept.png").stat().st_size <= lane.PLOT_LIMIT
+
+
+# Driver's operating point
+
+def test_window_mean_weights_by_time():
+    # 0.2 V for 1 ns then 0.5 V for 3 ns, on uneven steps
+    time = np.array([0.0, 0.5e-9, 1.0e-9, 1.0001e-9, 2.0e-9, 4.0e-9])
+    values = np.array([0.2, 0.2, 0.2, 0.5, 0.5, 0.5])
+    assert lane.window_mean(time, values, 0.0, 4e-9) == pytest.approx(0.2 / 4 + 0.5 * 3 / 4, abs=1e-4)
+    assert lane.window_mean(time, values, 2e-9, 4e-9) == pytest.approx(0.5)
+    both = lane.window_mean(time, np.column_stack((values, -2 * values)), 2e-9, 4e-9)
+    assert both == pytest.approx([0.5, -1.0])
+
+
+def test_window_mean_refuses_bad_records():
+    time = np.linspace(0.0, 4e-9, 5)
+    values = np.full(5, 0.4)
+    with pytest.raises(SimulationError, match="outside"):
+        lane.window_mean(time, values, 3e-9, 5e-9)
+    with pytest.raises(SimulationError, match="finite"):
+        lane.window_mean(time, np.where(time > 2e-9, np.nan, 0.4), 0.0, 4e-9)
+    with pytest.raises(SimulationError, match="rise"):
+        lane.window_mean(time[::-1], values, 0.0, 4e-9)
+    with pytest.raises(SimulationError, match="same length"):
+        lane.window_mean(time, values[:3], 0.0, 4e-9)
+
+
+def test_tail_headroom_takes_the_worst_conducting_bit():
+    middles = np.full(8, 0.04)
+    saturation = np.full(8, 0.09)
+    middles[1], middles[6] = 0.06, 0.05
+    # source 0.23: margins 0.10 everywhere, 0.08 on bit 1 and 0.09 on bit 6
+    assert lane.tail_headroom(0.23, middles, saturation, 0b01010011) == pytest.approx((0.08, 1))
+    middles[1], middles[6] = 0.05, 0.06
+    assert lane.tail_headroom(0.23, middles, saturation, 0b01010011) == pytest.approx((0.08, 6))
+
+
+def test_tail_headroom_leaves_the_off_bits_out():
+    middles = np.full(8, 0.04)
+    saturation = np.full(8, 0.09)
+    middles[3] = 0.2
+    assert lane.tail_headroom(0.23, middles, saturation, 0b10000000) == pytest.approx((0.10, 7))
+    assert lane.tail_headroom(0.23, middles, saturation, 0b10001000) == pytest.approx((-0.06, 3))
+
+
+def test_tail_headroom_sign():
+    # VDS of 0.1 V under a VDSAT of 0.114 V is out of saturation by 14 mV
+    middles = np.full(8, 0.2)
+    saturation = np.full(8, 0.114)
+    assert lane.tail_headroom(0.3, middles, saturation, 128) == pytest.approx((-0.014, 7))
+
+
+def test_tail_headroom_refuses_bad_input():
+    middles = np.full(8, 0.04)
+    saturation = np.full(8, 0.09)
+    with pytest.raises(SimulationError, match="no bit"):
+        lane.tail_headroom(0.23, middles, saturation, 0)
+    with pytest.raises(SimulationError, match="no bit"):
+        lane.tail_headroom(0.23, middles, saturation, 256)
+    with pytest.raises(SimulationError, match="8 mid nodes"):
+        lane.tail_headroom(0.23, middles[:7], saturation, 87)
+    with pytest.raises(SimulationError, match="finite"):
+        lane.tail_headroom(float("nan"), middles, saturation, 87)
+    saturation[2] = 0.0
+    with pytest.raises(SimulationError, match="saturation voltage"):
+        lane.tail_headroom(0.23, middles, saturation, 87)
+
+
+def write_point(path, time, columns):
+    """A point.txt as wrdata writes it, the time before every column."""
+    rows = [" ".join("%.10e %.10e" % (at, value) for value in row) for at, row in zip(time, columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def held_point(txp=0.30, txn=0.46, source=0.235, middle=0.042, saturation=0.096):
+    row = [txp, txn, source] + [middle] * 8 + [saturation] * 8
+    return np.tile(row, (11, 1))
+
+
+def test_operating_point_known_answer(tmp_path):
+    time = np.linspace(0.0, 5e-9, 11)
+    columns = held_point()
+    # the hold's start is outside its last nanosecond and must not count
+    columns[:5, 0] = 0.6
+    columns[:5, 3 + 4] = 0.2
+    # bit 5 is off at main 87 (bits 6, 4, 2, 1 and 0), so its mid node does not count
+    columns[:, 3 + 5] = 0.2
+    write_point(tmp_path / "point.txt", time, columns)
+    point = lane.operating_point(tmp_path / "point.txt", 87, 1e-9)
+    assert point.common_mode == pytest.approx(0.38)
+    assert point.headroom == pytest.approx(0.235 - 0.042 - 0.096)
+    assert lane.point_figures(point) == pytest.approx({"common_mode_v": 0.38, "tail_headroom_mv": 97.0})
+    columns[-3:, 3 + 2] = 0.062
+    write_point(tmp_path / "point.txt", time, columns)
+    point = lane.operating_point(tmp_path / "point.txt", 87, 1e-9)
+    assert (point.headroom, point.bit) == pytest.approx((0.235 - 0.062 - 0.096, 2))
+
+
+def test_operating_point_refuses_missing_and_garbled_records(tmp_path):
+    with pytest.raises(SimulationError, match="no operating point"):
+        lane.operating_point(tmp_path / "point.txt", 87, 1e-9)
+    (tmp_path / "point.txt").write_text("0 0.3 0 0.46 garbled\n")
+    with pytest.raises(SimulationError):
+        lane.operating_point(tmp_path / "point.txt", 87, 1e-9)
+    time = np.linspace(0.0, 5e-9, 11)
+    write_point(tmp_path / "point.txt", time, held_point()[:, :-1])
+    with pytest.raises(SimulationError, match="columns"):
+        lane.operating_point(tmp_path / "point.txt", 87, 1e-9)
+    write_point(tmp_path / "point.txt", time[:2], held_point()[:2])
+    with pytest.raises(SimulationError, match="outside"):
+        lane.operating_point(tmp_path / "point.txt", 87, 1e-9)
+
+
+def test_pulse_deck_writes_the_point_in_the_order_read():
+    deck = (spice.BENCHES / "pulse.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata " + lane.POINT))
+    probes = line.split()[2:]
+    assert probes[:3] == ["v(txp)", "v(txn)", "v(xdriver.smain)"]
+    assert probes[3:11] == ["v(xdriver.mainmid%d)" % bit for bit in range(8)]
+    assert probes[11:] == ["@n.xdriver.nmainupper%d[vdssat]" % bit for bit in range(8)]
+    assert "Nmainupper7 smain maingate7 mainmid7" in (spice.CIRCUITS / "txdrv.sp").read_text()

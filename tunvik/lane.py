@@ -20,6 +20,7 @@ CYCLE = 4 * UI
 WORD = 16 * UI
 DECK = spice.BENCHES / "lane.sp"
 OUTPUT = "lane.txt"
+POINT = "point.txt"
 
 # Bench sources, as benches/lane.sp sets them
 DATA_EDGE = 20e-12
@@ -34,6 +35,10 @@ STEPS = {"ff": 1e-12}
 MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP") or STEPS.get(spice.corner(), 2e-12))
 SETTLE_CYCLES = 12
 SETTLE_CODES = zf.Codes(0, 80, 0, 48)
+
+# Driver's operating point, over the last nanosecond of the driver part's hold
+POINT_SPAN = 1e-9
+MAIN_BITS = 8
 
 # Data
 PREAMBLE = 32
@@ -223,6 +228,83 @@ def initial(voltages):
     return [".ic v(%s)=%.9g" % item for item in sorted(voltages.items()) if not item[0].startswith(FREE)]
 
 
+# Operating point
+
+@dataclass
+class Point:
+    """The driver's output common mode and the main DAC's least headroom, in volts, and the bit that has it."""
+
+    common_mode: float
+    headroom: float
+    bit: int
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of each column over start to stop, which must lie inside the record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or values.shape[:1] != time.shape:
+        raise SimulationError("a window mean needs a time column and values of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SimulationError("the record holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError("the record's time does not rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise SimulationError("window %.4g to %.4g s lies outside the record's %.4g to %.4g s"
+                              % (start, stop, time[0], time[-1]))
+    grid = np.unique(np.concatenate(([start, stop], time[(time > start) & (time < stop)])))
+    columns = values.reshape(time.size, -1)
+    inside = np.column_stack([np.interp(grid, time, column) for column in columns.T])
+    mean = np.trapezoid(inside, grid, axis=0) / (stop - start)
+    return mean.reshape(values.shape[1:]) if values.ndim > 1 else float(mean[0])
+
+
+def tail_headroom(source, middles, saturation, code):
+    """Least VDS - VDSAT over the main DAC's upper devices that the code turns on, and its bit.
+
+    middles and saturation hold each bit's mid node and vdssat, bit 0 first.
+    A bit that is off carries no current, so its VDSAT means nothing and we
+    leave it out.
+    """
+    middles = np.asarray(middles, dtype=float)
+    saturation = np.asarray(saturation, dtype=float)
+    if middles.shape != (MAIN_BITS,) or saturation.shape != (MAIN_BITS,):
+        raise SimulationError("headroom needs %d mid nodes and %d vdssat values" % (MAIN_BITS, MAIN_BITS))
+    if not (np.isfinite(source) and np.all(np.isfinite(middles)) and np.all(np.isfinite(saturation))):
+        raise SimulationError("headroom from values that are not finite")
+    if np.any(saturation <= 0):
+        raise SimulationError("vdssat of %s V is not a saturation voltage" % saturation[saturation <= 0][0])
+    if not 0 < code < (1 << MAIN_BITS):
+        raise SimulationError("main code %r turns on no bit of the DAC" % code)
+    bits = [bit for bit in range(MAIN_BITS) if (code >> bit) & 1]
+    margins = {bit: source - middles[bit] - saturation[bit] for bit in bits}
+    worst = min(margins, key=margins.get)
+    return float(margins[worst]), worst
+
+
+def operating_point(path, code, span):
+    """Common mode and headroom from the point.txt of a run of the pulse deck, averaged over its last span."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("no operating point record %s" % path)
+    try:
+        data = spice.read_table(path)
+    except ValueError as error:
+        raise SimulationError("%s is garbled: %s" % (path, error))
+    if data.shape[1] != 4 + 2 * MAIN_BITS:
+        raise SimulationError("%s: %d columns for %d probes" % (path, data.shape[1] - 1, 3 + 2 * MAIN_BITS))
+    time, keep = np.unique(data[:, 0], return_index=True)
+    mean = window_mean(time, data[keep, 1:], time[-1] - span, time[-1])
+    common_mode = (mean[0] + mean[1]) / 2
+    headroom, bit = tail_headroom(mean[2], mean[3:3 + MAIN_BITS], mean[3 + MAIN_BITS:], code)
+    return Point(float(common_mode), headroom, bit)
+
+
+
+def point_figures(point):
+    return {"common_mode_v": point.common_mode, "tail_headroom_mv": point.headroom * 1e3}
+
+
 # Runs
 
 class Lane:
@@ -241,6 +323,7 @@ class Lane:
         self.phases = None
         self.clock = clock_settings(SEED_RECORD)
         self.seed_text = None
+        self.point = None
 
     def report(self, name, seconds, stop=None):
         self.cpu[name] = seconds
@@ -309,6 +392,7 @@ class Lane:
         analog = analog_state(found)
         if "vbn" not in analog:
             raise SimulationError("driver_op: the driver's state has no vbn")
+        self.point = operating_point(folder / POINT, codes.main, POINT_SPAN)
         voltages = dict(self.logic)
         voltages.update(analog)
         self.report("driver_op", seconds, taps.HOLD)
@@ -424,6 +508,7 @@ class Result:
     words: list
     first_capture: float
     cpu: dict = field(default_factory=dict)
+    point: Point = None
 
     @property
     def cpu_minutes(self):
@@ -499,7 +584,7 @@ def run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=No
     start = eyes.align(time, near, UI, bits[:sent], skip=PREAMBLE).origin + PREAMBLE * UI
     energy = energy_pj(time, data[:, 3], lane.vdd, start)
     return Result(result, energy, codes, pulses, predicted, time, far, near, np.asarray(bits), words,
-                  lane.first_capture, dict(lane.cpu))
+                  lane.first_capture, dict(lane.cpu), lane.point)
 
 
 def report(result, folder):
@@ -514,6 +599,8 @@ def report(result, folder):
         spice.figure("code_" + name, getattr(result.codes, name))
     spice.figure("best_phase_ui", eye.best_phase)
     spice.figure("latency_ui", eye.alignment.latency / UI)
+    for name, value in point_figures(result.point).items():
+        spice.figure(name, value)
     if result.pulses is not None:
         for tap in zf.TAPS:
             for cursor, value in zip((-1, 0, 1), result.pulses.cursors(tap, -1, 1)):

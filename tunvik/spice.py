@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -92,11 +94,14 @@ def execute(path, folder, name, stop=None, outputs=()):
     """As run_file, returning the log's text and the CPU seconds of that one ngspice process."""
     folder = Path(folder)
     log = folder / (name + ".log")
+    where = run_name(folder, name)
+    progress("ngspice %s: started" % where)
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
+    progress("ngspice %s: ended, %.1f CPU s" % (where, seconds))
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError("%s: ngspice exited %d, see %s" % (name, process.returncode, log))
@@ -116,6 +121,29 @@ def execute(path, folder, name, stop=None, outputs=()):
             if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
                 raise SimulationError("%s: run stopped before %g s" % (name, stop))
     return text, seconds
+
+
+# Progress
+
+PROGRESS = threading.Lock()
+
+
+def progress(message):
+    """A whole line on stderr at once, which signoff keeps in the bench's log, even from runs side by side."""
+    with PROGRESS:
+        sys.stderr.write(message + "\n")
+        sys.stderr.flush()
+
+
+def run_name(folder, name):
+    """A run's folder under the bench's own, or the deck's name for a run in the bench's folder itself."""
+    folder = Path(folder).resolve()
+    top = Path(os.environ.get("SIGNOFF_DIR") or folder).resolve()
+    try:
+        inside = folder.relative_to(top)
+    except ValueError:
+        return "%s/%s" % (folder.name, name)
+    return str(inside) if inside.parts else name
 
 
 def recovered(following):
