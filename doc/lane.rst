@@ -66,10 +66,10 @@ A lane run has five steps, and each stops with an error when ngspice fails, stop
 #. Pulses. The pulse deck runs three times, one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units). Each run starts from ngspice's own operating point with the streams at zero and the first phase levels held, starts the phases at 40 ps, and sends a lone one at bit 20. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
 #. Settle. Beside the pulse runs and the training, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
 #. Training. Beside the settle run too, once the pulses are in, the RTL trains on the corner's link model in Icarus with the back channel 4 blocks late, reaches DATA, tracks for 16 blocks and then records 48 cycles of its payload (PRBS7), which the script checks against the PRBS7 recurrence before it goes on (R14). The far end samples at the largest sample of the main tap's pulse and takes whole UIs from there.
-#. Driver's operating point. With the trained codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV.
+#. Driver's operating point. With the trained codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV. The hold's last nanosecond also gives the driver's output common mode and the main DAC's headroom (see the operating point below).
 #. PRBS. With those codes the flops send the recorded words: 32 bits of preamble, the 127 compared bits, which are one whole period of PRBS7 from wherever the recording began, and the rest as flush until the last bit has reached the far end. The run starts from the settle run's logic, the muxes' window gates among it, and from the driver part's operating point for the tails, outputs, bias and driver. The channel's nodes are left to ngspice's initial solution. The run checks its own ``ck1g5`` against the settle run's edges (within 32 ps) and that no word changes within a quarter period of an edge.
 
-The flops and latches give ngspice no operating point of their own, and a start from zero volts knocks the bias for nanoseconds, which is why the PRBS run starts from held voltages. The failure notes on the start-up, the kit flop, the singular matrix and the ff start give the reasons. ``TUNVIK_LANE_JOBS`` sets how many ngspice runs go side by side (4 by default, the settle run beside the three pulse runs), and ``TUNVIK_LANE_STEP`` the whole-lane runs' maximum step.
+The flops and latches give ngspice no operating point of their own, and a start from zero volts knocks the bias for nanoseconds, which is why the PRBS run starts from held voltages. The failure notes on the start-up, the kit flop, the singular matrix and the ff start give the reasons. ``TUNVIK_LANE_JOBS`` sets how many ngspice runs go side by side (4 by default, the settle run beside the three pulse runs), and ``TUNVIK_LANE_STEP`` the whole-lane runs' maximum step. Every ngspice run writes a line to the bench's log as it starts and another with its CPU seconds as it ends, and ``make lane`` prints them as they come (``tunvik/follow.py`` reads the log that signoff keeps in the run folder).
 
 The PRBS run writes ``v(farp,farn)``, ``v(txp,txn)``, ``v(ck1g5)`` and the IP supply's current. The script measures the far-end eye with ``tunvik.eye`` and the energy, and draws ``eye.png`` (the far-end eye folded over 2 UI with the best phase in the middle) into the run folder, and into ``$TUNVIK_PLOT_DIR`` as ``lane_eye_CORNER.png`` when that is set.
 
@@ -83,7 +83,7 @@ Each run has its own folder under the bench's folder: ``pulse_pre``, ``pulse_mai
    cd build/sim/NAME/spec/lane/tt/settle
    SPICE_USERINIT_DIR=../../../../spice ngspice -b ../../../../../../../benches/lane.sp
 
-``SPICE_USERINIT_DIR`` names the folder of signoff's start-up file, which loads the BSIM-CMG model and sets one thread, and an absolute path to the deck serves as well. The run writes ``lane.txt`` (or ``driver.txt`` for the pulse deck) and ``state.ic``, the node voltages at its end. To try a change, edit ``stimulus.spice`` in that folder: the stop time and step are its ``.csparam`` lines.
+``SPICE_USERINIT_DIR`` names the folder of signoff's start-up file, which loads the BSIM-CMG model and sets one thread, and an absolute path to the deck serves as well. The run writes ``lane.txt`` (or ``driver.txt`` and ``point.txt`` for the pulse deck) and ``state.ic``, the node voltages at its end. To try a change, edit ``stimulus.spice`` in that folder: the stop time and step are its ``.csparam`` lines.
 
 For other benches
 -----------------
@@ -123,6 +123,10 @@ Figure                     Definition
 ``code_*``                 the codes of the PRBS run
 ``best_phase_ui``          the best phase, in UI after the start of the bit's UI as the alignment found it
 ``latency_ui``             from the ``ck1g5`` edge that takes word 0 to the start of bit 0's UI at the far end
+``common_mode_v``          the driver's output common mode, (v(txp) + v(txn))/2, at the driver part's held operating
+                           point with the PRBS run's codes, the mean over the hold's last nanosecond
+``tail_headroom_mv``       at the same point, the smallest VDS − VDSAT of the main DAC's upper devices that the main
+                           code turns on
 ``pulse_TAP_CURSOR_uv``    each tap's far-end pulse per unit of code at cursors −1, 0 and +1, in µV, from the block deck
 ``cursor_CURSOR_mv``       the far-end cursors that the codes give on those pulses, −1 to +8, in mV
 ``training_blocks``        blocks from the start of FFE_TRAIN to DATA in the corner's training
@@ -136,6 +140,28 @@ Figure                     Definition
 The eye measurement finds the bit alignment by correlating the waveform with the sent NRZ (a normalised correlation of at least 0.5 is needed), then scans the phase on a grid of 1/256 UI over three UI around the aligned bits. A closed eye gives a negative height and a width of 0. The measurement raises an error on a missing, empty, non-monotonic, non-finite or too short waveform, on bits that are not 0 and 1, and when the bits cannot be aligned. ``tests/test_eye.py`` holds its known answers, among them a pulse with a fast leading edge and a slow trailing edge whose eye is open from 0.25 to 1.1 UI with its best phase at 0.5 UI, and the same pulse reversed in time.
 
 ``tunvik/prbs.py`` generates PRBS7 (x⁷ + x⁶ + 1) and PRBS31 (x³¹ + x²⁸ + 1) as Fibonacci LFSRs whose output is the feedback bit, from an all-ones register. The first PRBS7 bits are 0000001000001100. It also packs bits into 16-bit words with ``d[0]`` sent first.
+
+The driver's operating point
+----------------------------
+
+The lane prints its driver's output common mode and the main DAC's headroom, so that they sit beside the driver bench's ``common_mode_v`` (Tunvik design review, section Review of the built lane, R22). We take both from the driver part's hold, the state that the PRBS run starts from: the trained codes with 128 units in all, the streams at zero, and the lane's channel and 100 Ω far end. The pulse deck writes ``point.txt`` with ``v(txp)``, ``v(txn)``, ``v(xdriver.smain)``, each ``v(xdriver.mainmidK)`` and each upper device's ``vdssat``. BSIM-CMG exposes ``vdssat`` as an operating-point value, and ngspice saves it in a transient like a node (``.save @n.xdriver.nmainupperK[vdssat]``). We average each over the hold's last nanosecond, where the hold has already been checked to move by less than 0.1 mV.
+
+The headroom of bit K is ``v(xdriver.smain)`` − ``v(xdriver.mainmidK)`` less the device's ``vdssat``, and the figure is the smallest over the bits that the main code turns on. A bit that is off carries no current, so its ``vdssat`` means nothing and we leave it out. The bits that conduct agree to 0.1 mV, since each bit's stack is the unit scaled.
+
+We did not take the point from the settle run, since it starts from zero volts and its bias is still recovering when it ends. In a trial of the settle run alone at tt with main 128, the common mode read 0.500 V and falling over its last cycles, against 0.384 V at the held point, and the bit-7 device's ``vdssat`` was still rising. Letting the settle run settle would cost about 65 CPU seconds a nanosecond, while the hold already runs and its extra probes cost nothing measurable (the pulse runs took 18 to 20 CPU seconds with and without them).
+
+==============================  ==========  ==============  ==========================================================
+Point at tt                     Common      Tail headroom   Run
+                                mode
+==============================  ==========  ==============  ==========================================================
+lane, codes 4/88/30/6           0.3786 V    94.5 mV         ``make lane`` (``TUNVIK_LANE_JOBS=1``), branch lane-point
+                                                            at commit ec7bb9a, schematic
+pulse deck hold, main 128       0.3840 V    41.0 mV         the hold alone by hand at main 128 with the lane's netlist,
+                                                            branch lane-point, schematic
+driver bench, main 128          0.472 V     not printed     the driver's page
+==============================  ==========  ==============  ==========================================================
+
+At the lane's codes the bits that conduct are 3, 4 and 6, each with 191 mV of VDS over a ``vdssat`` of 96.4 mV. At main 128 only bit 7 conducts, and the main pair's source node sits lower. The lane's common mode is 93 mV under the driver bench's at its own codes and 88 mV under it at main 128, which is what R22 found for the channel's shunts to ground, so this figure will move once the channel has no DC path to ground.
 
 Results
 -------

@@ -1,10 +1,10 @@
-"""Show a bench's log while signoff runs it: python3 -m tunvik.follow signoff sim CONFIG BENCH ... --out FOLDER.
+"""Bench logs while signoff runs them: python3 -m tunvik.follow signoff sim CONFIG BENCH ... --out FOLDER.
 
-signoff keeps a command bench's output in command.log under its --out folder
-and prints nothing until the bench ends. We start the command, echo each line
-that the bench adds to that log as it arrives, with the time of day, and exit
-with the command's own status, so a make target still fails when its bench
-fails. Figure lines are left out, since signoff prints every figure at the end.
+signoff keeps a command bench's output in command.log under the --out folder
+and shows it only once the bench ends, so a lane would show nothing for
+minutes. We echo the log's new lines with the time of day while the command
+runs, and keep its exit status for make. Figure lines stay out, since signoff
+prints every figure at the end.
 """
 
 import re

@@ -45,7 +45,9 @@ def build(header, netlist, folder, jobs=pulses.JOBS):
 def train(header, netlist, folder, jobs=pulses.JOBS):
     """The corner's model, and the RTL trained on it in cocotb with the back channel D = 4 blocks late."""
     found, response, matrix = build(header, netlist, folder, jobs)
+    spice.progress("training: started")
     training = logic_bench.train(response, Path(folder) / "training", TRAINING_DELAY)
+    spice.progress("training: ended, %.1f CPU s" % training.cpu_seconds)
     return Corner(found, response, matrix, training)
 
 

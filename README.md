@@ -175,6 +175,8 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | `make lane` | The main job: the whole transistor lane at the typical corner (`make lane CORNER=ss` for another), training the RTL on the corner's model first, printing its figures and writing the far-end eye to `build/plots/lane_eye_tt.png` |
 | `make test` | The AMI library, the project's tests, then `signoff run signoff/tunvik.toml` over every bench and corner, then the pending list |
 
+While a bench runs, these targets print each ngspice run and the training as they start and end, with the time of day, from the log that signoff keeps in the run folder (`build/sim/lane-tt` for `make lane`), and a target fails when its bench fails.
+
 `make model`, `make pulse`, `make driver`, `make channel`, `make clockpath`, `make detector` and `make serial` run the other benches at one corner the same way, `make logic` runs the logic bench, `make flow` the logic's OpenROAD flow, `make ibis` the IBIS bench at three corners and the IBIS file, `make ami` builds the AMI library, and `make rtl` lints and synthesises the logic and runs its smoke test in Icarus. `make clock` runs the 16-seed clock bench at ss, `make comparator-cold` the comparator's trim reach at ss and −20 °C, `make lane-worst-seed` the lane of R9 with its worst seed, and `make crossed` and `make wire-study` the two studies. Of these, `signoff run` holds the lane, model, driver, channel, clock, comparator, logic and flow benches to their rows. CI runs `.ci/run`, which installs the Python packages of `requirements.txt` and calls `make test`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator and Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout, g++, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and pyibis-ami, installed by the commands above), and `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints after each run.
