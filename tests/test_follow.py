@@ -1,5 +1,7 @@
+import io
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -84,3 +86,16 @@ def test_run_names(tmp_path, monkeypatch):
     assert spice.run_name(tmp_path / "pulse" / "pulse_main", "pulse") == "pulse/pulse_main"
     assert spice.run_name(tmp_path, "main_only") == "main_only"
     assert spice.run_name(tmp_path.parent / "elsewhere", "sweep") == "elsewhere/sweep"
+
+
+def test_progress_lines_stay_whole_from_threads():
+    stream = io.StringIO()
+    workers = [threading.Thread(target=lambda index=index: [spice.progress("run %d: line %d" % (index, line), stream)
+                                                             for line in range(200)]) for index in range(4)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 800
+    assert all(line.startswith("run ") and line.count("run ") == 1 for line in lines)

@@ -328,7 +328,7 @@ class Lane:
     def report(self, name, seconds, stop=None):
         self.cpu[name] = seconds
         span = "" if stop is None else " for %.3g ns" % (stop * 1e9)
-        print("run %s: %.1f CPU s%s" % (name, seconds, span), file=self.log, flush=True)
+        spice.progress("run %s: %.1f CPU s%s" % (name, seconds, span), self.log)
 
     def simulate(self, name, stop, stimulus, max_step=MAX_STEP, start_from_zero=False):
         """One run of benches/lane.sp in its own folder."""

@@ -128,11 +128,12 @@ def execute(path, folder, name, stop=None, outputs=()):
 PROGRESS = threading.Lock()
 
 
-def progress(message):
-    """A whole line on stderr at once, which signoff keeps in the bench's log, even from runs side by side."""
+def progress(message, stream=None):
+    """A whole line at once on stderr, which signoff keeps in the bench's log, even from runs side by side."""
+    stream = stream or sys.stderr
     with PROGRESS:
-        sys.stderr.write(message + "\n")
-        sys.stderr.flush()
+        stream.write(message + "\n")
+        stream.flush()
 
 
 def run_name(folder, name):
