@@ -144,24 +144,27 @@ The eye measurement finds the bit alignment by correlating the waveform with the
 The driver's operating point
 ----------------------------
 
-The lane prints its driver's output common mode and the main DAC's headroom, so that they sit beside the driver bench's ``common_mode_v`` (Tunvik design review, section Review of the built lane, R22). We take both from the driver part's hold, the state that the PRBS run starts from: the trained codes with 128 units in all, the streams at zero, and the lane's channel and 100 Ω far end. The pulse deck writes ``point.txt`` with ``v(txp)``, ``v(txn)``, ``v(xdriver.smain)``, each ``v(xdriver.mainmidK)`` and each upper device's ``vdssat``. BSIM-CMG exposes ``vdssat`` as an operating-point value, and ngspice saves it in a transient like a node (``.save @n.xdriver.nmainupperK[vdssat]``). We average each over the hold's last nanosecond, where the hold has already been checked to move by less than 0.1 mV.
+The lane prints its driver's output common mode and the main DAC's headroom, so that they sit beside the driver bench's ``common_mode_v`` (Tunvik design review, section Review of the built lane, R22). We take both from the driver part's hold, which is the state that the PRBS run starts from, with the trained codes of 128 units in all, the streams at zero, and the lane's channel and 100 Ω far end. The pulse deck writes ``point.txt`` with ``v(txp)``, ``v(txn)``, ``v(xdriver.smain)``, each ``v(xdriver.mainmidK)`` and each upper device's ``vdssat``. BSIM-CMG exposes ``vdssat`` as an operating-point value, and ngspice saves it in a transient like a node (``.save @n.xdriver.nmainupperK[vdssat]``). We average each over the hold's last nanosecond, where the hold has already been checked to move by less than 0.1 mV.
 
 The headroom of bit K is ``v(xdriver.smain)`` − ``v(xdriver.mainmidK)`` less the device's ``vdssat``, and the figure is the smallest over the bits that the main code turns on. A bit that is off carries no current, so its ``vdssat`` means nothing and we leave it out. The bits that conduct agree to 0.1 mV, since each bit's stack is the unit scaled.
 
 We did not take the point from the settle run, since it starts from zero volts and its bias is still recovering when it ends. In a trial of the settle run alone at tt with main 128, the common mode read 0.500 V and falling over its last cycles, against 0.384 V at the held point, and the bit-7 device's ``vdssat`` was still rising. Letting the settle run settle would cost about 65 CPU seconds a nanosecond, while the hold already runs and its extra probes cost nothing measurable (the pulse runs took 18 to 20 CPU seconds with and without them).
 
-==============================  ==========  ==============  ==========================================================
-Point at tt                     Common      Tail headroom   Run
-                                mode
-==============================  ==========  ==============  ==========================================================
-lane, codes 4/88/30/6           0.3786 V    94.5 mV         ``make lane`` (``TUNVIK_LANE_JOBS=1``), branch lane-point
-                                                            at commit ec7bb9a, schematic
-pulse deck hold, main 128       0.3840 V    41.0 mV         the hold alone by hand at main 128 with the lane's netlist,
-                                                            branch lane-point, schematic
-driver bench, main 128          0.472 V     not printed     the driver's page
-==============================  ==========  ==============  ==========================================================
+=============================  ==========  ==============  ==========================================================
+Point                          Common      Tail headroom   Run
+                               mode
+=============================  ==========  ==============  ==========================================================
+lane at tt, codes 4/88/30/6    0.3786 V    94.5 mV         ``make lane`` (``TUNVIK_LANE_JOBS=1``), branch lane-point
+                                                           at commit ec7bb9a, schematic
+lane at ss, codes 6/86/33/3    0.3410 V    39.0 mV         ``make lane CORNER=ss`` (``TUNVIK_LANE_JOBS=1``), branch
+                                                           lane-point at commit 1df3cd2, schematic
+hold at tt, main 128           0.3840 V    41.0 mV         the pulse deck's hold alone by hand at main 128 with the
+                                                           lane's netlist, branch lane-point, schematic
+driver bench at tt, main 128   0.472 V     not printed     the driver's page
+driver bench at ss, main 128   0.444 V     not printed     the driver's page
+=============================  ==========  ==============  ==========================================================
 
-At the lane's codes the bits that conduct are 3, 4 and 6, each with 191 mV of VDS over a ``vdssat`` of 96.4 mV. At main 128 only bit 7 conducts, and the main pair's source node sits lower. The lane's common mode is 93 mV under the driver bench's at its own codes and 88 mV under it at main 128, which is what R22 found for the channel's shunts to ground, so this figure will move once the channel has no DC path to ground.
+At tt the bits that conduct at main 88 are 3, 4 and 6, each with 191 mV of VDS over a ``vdssat`` of 96.4 mV. At ss and main 86 they are 1, 2, 4 and 6, with 152 mV over 113 mV. At main 128 only bit 7 conducts, and the main pair's source node sits lower. The lane's common mode is 93 mV under the driver bench's at tt and 103 mV under it at ss at the trained codes, and 88 mV under it at tt at main 128, which is what R22 found for the channel's shunts to ground. These figures will move once the channel has no DC path to ground.
 
 Results
 -------
