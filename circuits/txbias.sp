@@ -19,21 +19,21 @@ Ncopyupper swingref vbn copymid vss nmos_lvt l=20n nfin=9  $ half the replica, l
 Ncopylower copymid vbn vss vss nmos_lvt l=20n nfin=9
 
 * mux slice replica
-* One slice of a mux with its data and window switches held on. With slow transistors and low
-* resistors the mux tails need 1.5 times the ss current and leave saturation, so a plain mirror
-* fell 14 % short there. The amplifier below sets vbm until this slice's load drops as much as the
-* reference, which holds the swing wherever the tail device sits.
-Rsliceload vdd slicetop {9.8k*rfac}  $ one slice's share of a mux load
+* One slice of a mux with its data and window switches held on, the same devices as a mux slice.
+* With slow transistors and low resistors the mux tails need 1.5 times the ss current, and a plain
+* mirror fell 14 % short there. The amplifier below sets vbm until this slice's load drops as much
+* as the reference. The tail stays in saturation at that crossing too, so the loop keeps its gain.
+Rsliceload vdd slicetop {10.3k*rfac}  $ one slice's share of a mux load
 Nslicedata slicetop vdd slicesource vss nmos_slvt l=20n nfin=2  $ as a data switch, on
-Nslicewindow slicesource vdd slicetail vss nmos_slvt l=20n nfin=2  $ as a window switch, open
-Nslicetail slicetail slicegate vss vss nmos_lvt l=20n nfin=10  $ as one slice of a mux tail
+Nslicewindow slicesource vdd slicetail vss nmos_slvt l=20n nfin=4  $ as a window switch, open
+Nslicetail slicetail slicegate vss vss nmos_rvt l=20n nfin=40  $ as one slice of a mux tail
 * The loop closes through this 0 V source, where the driver bench's AC run breaks it.
 Vloop tailref slicegate dc 0
 
 * amplifier, 5 uA at tt
 * A load drop short of the reference lifts slicetop, and with it tailref.
 Nsenseslice amplifiermirror slicetop amplifiertail vss nmos_slvt l=20n nfin=4  $ SLVT, inputs sit at 0.38 to 0.47 V
-Nsensereference tailref swingref amplifiertail vss nmos_slvt l=20n nfin=4  $ drives tailref from 0.29 to 0.41 V
+Nsensereference tailref swingref amplifiertail vss nmos_slvt l=20n nfin=4  $ drives tailref from 0.29 to 0.33 V
 Nmirrorin amplifiermirror amplifiermirror vdd vdd pmos_lvt l=20n nfin=4  $ amplifier load
 Nmirrorout tailref amplifiermirror vdd vdd pmos_lvt l=20n nfin=4
 Namplifierupper amplifiertail vbn amplifiermid vss nmos_lvt l=20n nfin=2  $ stacked like a unit, 5 uA
