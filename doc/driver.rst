@@ -34,12 +34,13 @@ unit current source              two LVT of 28 fins     stacked for output resis
 code switching                   gate of each bit       a switch between ``vbn`` and ``vss`` keeps the current path free
 txbias replica                   two LVT of 20 fins     50 of 70 µA, drain held 0.17 V under the gate by 3.4 kΩ·rfac
 txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (two LVT of 9 fins), 0.27 V
-txbias slice replica             one mux slice          9.8 kΩ·rfac load, data and window switches on, 10-fin tail
-txbias amplifier                 SLVT pair of 4 fins    5 µA, sets ``vbm`` so the replica's load drops 0.27 V
-mux slice                        28 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
-mux load                         9.8 kΩ·rfac / slices   about 0.27 V of single-ended swing at tt
-mux tail                         LVT, 10 fins a slice   as the replica's tail, so its current holds in or out of saturation
-window and data switches         SLVT, 2 fins a slice   about 0.1 V each at ss
+txbias slice replica             one mux slice          10.3 kΩ·rfac load, data and window switches on, 40-fin RVT tail
+txbias amplifier                 SLVT pair of 4 fins    5 µA, sets ``vbm`` (0.29 to 0.33 V) so the replica's load drops 0.27 V
+mux slice                        26 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
+mux load                         10.3 kΩ·rfac / slices  about 0.27 V at tt, 5 % over 9.8 kΩ so a slice needs less headroom
+mux tail                         RVT, 40 fins a slice   vdssat near 0.1 V at the crossing, and ``vbm`` stays in the amplifier's range
+window switch                    SLVT, 4 fins a slice   65 mV at ss with low R and C, which leaves the tail in saturation
+data switch                      SLVT, 2 fins a slice   the retime flops' load, source 0.18 V up at ss with low R and C
 ===============================  =====================  ===============================================================
 
 The unit current source holds its current against the source node of the pair, which sits at 0.17 V at ss. A switch in the current path took 54 mV there in the first version, which left the source in its knee, 6 % short of current and sensitive to the code. We now switch each bit's gate instead, and the resistor in the replica's diode puts the replica's drain near the pairs' source node, so the mirror ratio holds within 2 % over the corners.
@@ -49,9 +50,54 @@ Mux bias
 
 The gate swing is the mux current times a load that scales with rfac, so the mux current has to follow IREF (1/rfac) through slow and fast devices alike. The first ``txbias`` mirrored half of IREF through a PMOS pair into a 10-fin tail replica whose drain sat 0.17 V under its gate. That held at the locked corners, but with slow transistors and low resistors (ss with rfac = cfac = 0.8) every tail asks for 1.5 times its ss current. The PMOS mirror then fell about 7 % short, and the switches above the tail left its node at 0.116 V against the replica's 0.155 V, so the muxes drew 14 % less than they should and the gate swing fell to 0.427 Vppd (run drivermend-base-ssrclow and one-off DC points of its deck, schematic).
 
-``txbias`` now sets ``vbm`` by constant-swing replica bias. A copy of half of IREF through 10.8 kΩ·rfac gives a swing reference 0.27 V under ``vdd``. A replica of one mux slice (its share of the load, 9.8 kΩ·rfac, a data and a window switch held on and a 10-fin tail) hangs from ``vdd``, and a 5 µA amplifier drives the tail gate until the replica's load drops as much as the reference. The replica has the same switches as a mux leg, so the muxes get the current that the swing needs even where the tail device leaves saturation. At ss with low resistors that happens with the tail node at 0.047 V, and the amplifier lifts ``vbm`` to 0.41 V against 0.31 V at tt (one-off DC points).
+``txbias`` now sets ``vbm`` by constant-swing replica bias. A copy of half of IREF through 10.8 kΩ·rfac gives a swing reference 0.27 V under ``vdd``. A replica of one mux slice (its share of the load, 9.8 kΩ·rfac, a data and a window switch held on and a 10-fin tail) hangs from ``vdd``, and a 5 µA amplifier drives the tail gate until the replica's load drops as much as the reference. The replica has the same devices as a mux slice, so the muxes get the current that the swing needs. In the first version of this bias the tails left saturation at ss with low resistors, and the loop then held the current by driving a triode tail hard (next section).
 
 The reference is a tenth over the former 0.245 V. With the full current back, a gate swing of 0.49 Vppd still left the main pair's off side at about 4.8 % at that crossing (one-off DC points with ideal tails, ngspice, schematic, not kept as a bench), and the larger swing takes it to 3.75 % (run drivermend-a1-ssrclow). The muxes draw 3.50 mA at tt against 3.28 mA before (runs drivermend-a1-tt and drivermend-base-tt), which raises the driver part's supply current (``txdrv``, the muxes and ``txbias``) by 1.8 %, from 12.53 to 12.75 mA. The DC gate swing of the driver bench now lies between 0.518 Vppd (ss with low resistors) and 0.582 Vppd (ff with high resistors) over the locked and crossed corners (the runs below), against 0.419 to 0.584 Vppd before (drivermend-base-ssrclow and the crossed-corner study's ff-rc-high run). What spread is left comes from the copy of IREF and the amplifier's offset of a few millivolts.
+
+Tail headroom
+-------------
+
+Each leg stacks three devices under the load. The data switch's gate sits at ``vdd``, so its source sits one VGS under it, 0.18 V at ss with low R and C, and the window switch and the tail share what is left. With 2-fin window switches and a 10-fin LVT tail the window switch took 0.135 V there, the tail node sat at 47 mV against a vdssat of 0.171 V, ``vbm`` rose to 0.41 V and the replica loop's DC gain fell to 7.7 dB (design review finding R24).
+
+We now give the window switch 4 SLVT fins a slice, which drops 65 mV, and the tail 40 RVT fins a slice, whose vdssat is about 0.1 V there. The load is 10.3 kΩ·rfac a slice instead of 9.8 kΩ·rfac, so each slice carries 5 % less current for the same swing. That lowers every VGS in the stack and pays for the larger window gates, so the three muxes draw a little less than before. We kept the tail RVT because a wide LVT tail took ``vbm`` down to 0.27 V, where the amplifier's reference input sat near triode and its offset added 8 % of current. The data switches and the NAND inputs are as before, so the retime flops and the phase spine see the same load. A sweep of the choices at the crossing, in one-off DC points of the base run's deck (ngspice, schematic, not kept as a bench):
+
+===========================================  ==================  ================
+Window and tail (fins a slice), load         VDS − VDSAT (mV)    loop gain (dB)
+===========================================  ==================  ================
+2 SLVT, 10 LVT, 9.8 kΩ (before)              −124                7.7
+4 SLVT, 10 LVT, 9.8 kΩ                       −25                 20.2
+4 SLVT, 30 LVT, 9.8 kΩ                       −16                 14.3
+3 SLVT, 40 RVT, 9.8 kΩ                       −20                 22.5
+4 SLVT, 40 RVT, 9.8 kΩ                       +3                  25.0
+6 SLVT, 30 RVT, 9.8 kΩ                       +24                 27.7
+3 SLVT, 30 RVT, 10.8 kΩ                      +3                  26.0
+4 SLVT, 40 RVT, 10.3 kΩ (now)                +15                 25.8
+===========================================  ==================  ================
+
+Wider windows and larger loads buy more margin, but both slow the mux's edge and the wider windows cost power in their gates. With 6-fin windows the muxes drew 2.93 mW at the crossing against 2.69 mW, and 3-fin windows with a 20 % larger load put the fitted settling at 13.5 ps at tt (runs candC-ssrclow and candH-tt, same command, schematic, scratch runs not kept).
+
+The figures below come from ``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/muxtail-final-CORNER`` on branch mux-tail (commit bd477f8) and the same with ``--corner ss --at rfac=0.8 --at cfac=0.8`` for the crossing, against runs muxtail-base-* of the same command at commit 88581a3, schematic. The tail's margin, gm/gds and ``vbm`` are read with ``show`` and ``print`` lines added to a copy of each run's ``operating.sp``. The loop gain is −v(tailref)/v(slicegate) with an AC value on ``Vloop``, and its phase margin is read where it first falls through 0 dB (one-off ngspice decks, not kept as a bench). At tt and ff the gain above 1 GHz hovers just under 0 dB, where ``vbm``'s filter resistor becomes the amplifier's load, so the crossing lies at 3.6 and 11 GHz there. The lowest phase margin anywhere with gain above 0 dB is 107° (crossing) to 112° (ss and ff), against 110 to 117° before.
+
+==============================  =========  =========  =========  =========  =========  =========  =========  =========
+Figure                          tt before  tt now     ss before  ss now     ff before  ff now     crossing   crossing
+                                                                                                  before     now
+==============================  =========  =========  =========  =========  =========  =========  =========  =========
+mux tail VDS − VDSAT (mV)       +88        +164       +13        +92        +136       +213       −124       +15
+mux tail gm/gds                 24.2       47.5       7.4        31.2       33.5       53.0       0.27       10.7
+``vbm`` (V)                     0.306      0.312      0.301      0.292      0.310      0.322      0.406      0.313
+loop DC gain (dB)               25.4       30.9       19.9       25.3       24.0       30.8       7.7        25.8
+loop phase margin (°)           131        165        113        137        146        151        116        117
+gate_swing_vppd                 0.567      0.563      0.559      0.549      0.570      0.571      0.520      0.530
+off_side_pct                    1.43       1.44       2.09       2.04       1.50       1.51       3.75       3.14
+swing_vppd                      0.443      0.442      0.383      0.379      0.497      0.497      0.412      0.412
+deemphasis_db                   11.06      10.88      10.24      10.10      11.30      11.28      9.80       9.60
+mux_tau_ps                      7.17       7.88       7.44       8.50       6.76       7.26       5.41       6.10
+gate_settling_ps                10.1       12.0       12.2       12.0       8.1        9.1        9.5        9.8
+mux_power_mw                    2.45       2.41       1.95       1.94       3.24       3.17       2.69       2.75
+driver_power_mw                 6.48       6.47       5.03       5.02       8.58       8.58       7.12       7.11
+==============================  =========  =========  =========  =========  =========  =========  =========  =========
+
+Every row of the specification on this bench is met as before. The margin holds at every corner, and the loop keeps at least 25 dB of DC gain, so under 6 % of an error stays. Two figures moved the wrong way. The fitted settling grew by 1.9 ps at tt and 1 ps at ff, since the larger load and the larger source and tail nodes slow the edge (``mux_tau_ps`` rose by 0.5 to 1.1 ps), while at ss it fell by 0.3 ps and at the crossing it grew by 0.3 ps. At the crossing the muxes draw 2 % more than before, because their tails now give the full current in the transient too. A window inverter half as strong again did not bring the tt settling back (12.0 ps, run candP4-tt, scratch).
 
 Pair flavour
 ------------
@@ -75,7 +121,7 @@ The tap muxes
 
 Each leg is a data pair on a window switch, and the four window switches share one tail. The window gates are CMOS AND gates of adjacent phases inside the block. Their rising path is a third stronger than the falling one, so the next window opens just before the last one closes. With equal paths the tail starved for a moment at each handover and the gate swing dipped by 10 %. A stronger skew held current in the closing leg and slowed the mux's settling.
 
-The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 7.4 ps at ss, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 12.2 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
+The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 8.5 ps at ss, from the AC impedance at the pair gates in the DC point (7.4 ps before the tail change of the previous section). The large-signal edge settles more slowly, with a fitted 12.0 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
 
 Driver bench
 ------------
@@ -87,7 +133,7 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/drivermend-a1-tt`` and the same at ``ss`` and ``ff`` (runs drivermend-a1-ss and drivermend-a1-ff):
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/drivermend-a1-tt`` and the same at ``ss`` and ``ff`` (runs drivermend-a1-ss and drivermend-a1-ff). These runs predate the tail change in section Tail headroom, whose table gives the rows as they are now:
 
 =========================  =======  =======  =======  ===============================
 Figure                     tt       ss       ff       Target
@@ -135,10 +181,10 @@ Open points
 
 The swing and de-emphasis rows are met at every corner. The points below are not.
 
-The three muxes draw 2.45 mW at tt against their 1.5 mW budget, and the driver 6.48 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
+The three muxes draw 2.41 mW at tt against their 1.5 mW budget, and the driver 6.47 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The large-signal settling at ss (12.2 ps) is over 10 ps, while the RC meets it. The remaining time is in the window gates' edges.
+The large-signal settling is over 10 ps at ss (12.0 ps) and now at tt too (12.0 ps, 10.1 before the tail change), while the RC meets it. The remaining time is in the window gates' edges and in the larger source and tail nodes.
 
 The supply current moves by 2.5 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it. With low resistors at ss the move is 6.3 %.
 
-At ss with low resistors the source node's minimum is 0.121 V, just over the unit's knee of about 0.12 V, and the mux tails run out of saturation on the replica's bias. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
+At ss with low resistors the source node's minimum is 0.118 V (0.121 V before the tail change), at the unit's knee of about 0.12 V. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
