@@ -97,7 +97,7 @@ mux_power_mw                    2.45       2.41       1.95       1.94       3.24
 driver_power_mw                 6.48       6.47       5.03       5.02       8.58       8.58       7.12       7.11
 ==============================  =========  =========  =========  =========  =========  =========  =========  =========
 
-Every row of the specification on this bench is met as before. The margin holds at every corner, and the loop keeps at least 25 dB of DC gain, so under 6 % of an error stays. Two figures moved the wrong way. The fitted settling grew by 1.9 ps at tt and 1 ps at ff, since the larger load and the larger source and tail nodes slow the edge (``mux_tau_ps`` rose by 0.5 to 1.1 ps), while at ss it fell by 0.3 ps and at the crossing it grew by 0.3 ps. At the crossing the muxes draw 2 % more than before, because their tails now give the full current in the transient too. A window inverter half as strong again did not bring the tt settling back (12.0 ps, run candP4-tt, scratch).
+Every row of the specification on this bench is met as before. The margin holds at every corner, and the loop keeps at least 25 dB of DC gain, so under 6 % of an error stays. Two figures moved the wrong way. The fitted settling grew by 1.9 ps at tt and 1 ps at ff, since the larger load and the larger source and tail nodes slow the edge (``mux_tau_ps`` rose by 0.5 to 1.1 ps), while at ss it fell by 0.3 ps and at the crossing it grew by 0.3 ps. At the crossing the muxes draw 2 % more than before, because their tails now give the full current in the transient too. A window inverter half as strong again did not bring the tt settling back (12.0 ps, run candP4-tt, scratch), and the other tries are on the attempts page on the mux settling.
 
 Pair flavour
 ------------
