@@ -2,18 +2,18 @@
 
 * The parameter units is the full-scale unit count of the tap pair that the mux drives (128 for main,
 * 48 for post, 16 for pre). The tail current scales with that pair's gate load, so tau and swing
-* stay the same for every tap. A slice is about 26 uA at tt, set by txbias for a fixed swing.
+* stay the same for every tap. A slice is about 27 uA at tt, set by txbias for a fixed swing.
 * The data switch's gate sits at vdd, so its source is only about 0.18 V up at ss with low R and C,
 * and the window switch and the tail share that. The 4-fin window switch, the wide RVT tail and a
-* load 5 % over the first one's (less current a slice) keep the tail in saturation there.
+* load 2 % over the first one's keep the tail in saturation there.
 .subckt cmlmux4 d0 d1 d2 d3 db0 db1 db2 db3 p0 p1 p2 p3 vbm outp outn vdd vss params: units=128
 .param slices={nint(2+0.57*units)}
 .param nandfins={max(2, nint(slices/12))}
 .param inverterfins={max(2, nint(slices/6))}
 
 * loads, about 0.27 V of single-ended swing
-Rloadp vdd outp {10.3k/slices*rfac}  $ 5 % over 9.8k, so a slice needs less current and less headroom
-Rloadn vdd outn {10.3k/slices*rfac}
+Rloadp vdd outp {10k/slices*rfac}  $ 2 % over 9.8k, a little less current and headroom a slice
+Rloadn vdd outn {10k/slices*rfac}
 
 * tail
 Ntail tail vbm vss vss nmos_rvt l=20n nfin={40*slices}  $ 40 RVT fins a slice: low vdssat, and vbm stays in the amplifier's range

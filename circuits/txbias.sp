@@ -23,7 +23,7 @@ Ncopylower copymid vbn vss vss nmos_lvt l=20n nfin=9
 * With slow transistors and low resistors the mux tails need 1.5 times the ss current, and a plain
 * mirror fell 14 % short there. The amplifier below sets vbm until this slice's load drops as much
 * as the reference. The tail stays in saturation at that crossing too, so the loop keeps its gain.
-Rsliceload vdd slicetop {10.3k*rfac}  $ one slice's share of a mux load
+Rsliceload vdd slicetop {10k*rfac}  $ one slice's share of a mux load
 Nslicedata slicetop vdd slicesource vss nmos_slvt l=20n nfin=2  $ as a data switch, on
 Nslicewindow slicesource vdd slicetail vss nmos_slvt l=20n nfin=4  $ as a window switch, open
 Nslicetail slicetail slicegate vss vss nmos_rvt l=20n nfin=40  $ as one slice of a mux tail
