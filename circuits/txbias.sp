@@ -33,7 +33,7 @@ Vloop tailref slicegate dc 0
 * amplifier, 5 uA at tt
 * A load drop short of the reference lifts slicetop, and with it tailref.
 Nsenseslice amplifiermirror slicetop amplifiertail vss nmos_slvt l=20n nfin=4  $ SLVT, inputs sit at 0.38 to 0.47 V
-Nsensereference tailref swingref amplifiertail vss nmos_slvt l=20n nfin=4  $ drives tailref from 0.29 to 0.33 V
+Nsensereference tailref swingref amplifiertail vss nmos_slvt l=20n nfin=4  $ drives tailref from 0.28 to 0.35 V
 Nmirrorin amplifiermirror amplifiermirror vdd vdd pmos_lvt l=20n nfin=4  $ amplifier load
 Nmirrorout tailref amplifiermirror vdd vdd pmos_lvt l=20n nfin=4
 Namplifierupper amplifiertail vbn amplifiermid vss nmos_lvt l=20n nfin=2  $ stacked like a unit, 5 uA

@@ -34,10 +34,10 @@ unit current source              two LVT of 28 fins     stacked for output resis
 code switching                   gate of each bit       a switch between ``vbn`` and ``vss`` keeps the current path free
 txbias replica                   two LVT of 20 fins     50 of 70 µA, drain held 0.17 V under the gate by 3.4 kΩ·rfac
 txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (two LVT of 9 fins), 0.27 V
-txbias slice replica             one mux slice          10.3 kΩ·rfac load, data and window switches on, 40-fin RVT tail
-txbias amplifier                 SLVT pair of 4 fins    5 µA, sets ``vbm`` (0.29 to 0.33 V) so the replica's load drops 0.27 V
-mux slice                        26 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
-mux load                         10.3 kΩ·rfac / slices  about 0.27 V at tt, 5 % over 9.8 kΩ so a slice needs less headroom
+txbias slice replica             one mux slice          10 kΩ·rfac load, data and window switches on, 40-fin RVT tail
+txbias amplifier                 SLVT pair of 4 fins    5 µA, sets ``vbm`` (0.28 to 0.35 V) so the replica's load drops 0.27 V
+mux slice                        27 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
+mux load                         10 kΩ·rfac / slices    about 0.27 V at tt, 2 % over 9.8 kΩ so a slice needs less headroom
 mux tail                         RVT, 40 fins a slice   vdssat near 0.1 V at the crossing, and ``vbm`` stays in the amplifier's range
 window switch                    SLVT, 4 fins a slice   65 mV at ss with low R and C, which leaves the tail in saturation
 data switch                      SLVT, 2 fins a slice   the retime flops' load, source 0.18 V up at ss with low R and C
@@ -59,7 +59,7 @@ Tail headroom
 
 Each leg stacks three devices under the load. The data switch's gate sits at ``vdd``, so its source sits one VGS under it, 0.18 V at ss with low R and C, and the window switch and the tail share what is left. With 2-fin window switches and a 10-fin LVT tail the window switch took 0.135 V there, the tail node sat at 47 mV against a vdssat of 0.171 V, ``vbm`` rose to 0.41 V and the replica loop's DC gain fell to 7.7 dB (design review finding R24).
 
-We now give the window switch 4 SLVT fins a slice, which drops 65 mV, and the tail 40 RVT fins a slice, whose vdssat is about 0.1 V there. The load is 10.3 kΩ·rfac a slice instead of 9.8 kΩ·rfac, so each slice carries 5 % less current for the same swing. That lowers every VGS in the stack and pays for the larger window gates, so the three muxes draw a little less than before. We kept the tail RVT because a wide LVT tail took ``vbm`` down to 0.27 V, where the amplifier's reference input sat near triode and its offset added 8 % of current. The data switches and the NAND inputs are as before, so the retime flops and the phase spine see the same load. A sweep of the choices at the crossing, in one-off DC points of the base run's deck (ngspice, schematic, not kept as a bench):
+We now give the window switch 4 SLVT fins a slice, which drops about 65 mV there, and the tail 40 RVT fins a slice, whose vdssat is about 0.1 V. The load is 10 kΩ·rfac a slice instead of 9.8 kΩ·rfac, so each slice carries 2 % less current for the same swing and needs a little less headroom. We kept the tail RVT because a wide LVT tail took ``vbm`` down to 0.27 V, where the amplifier's reference input sat near triode and its offset added 8 % of current. The data switches and the NAND inputs are as before, so the retime flops and the phase spine see the same load. A sweep of the choices at the crossing, in one-off DC points of the base run's deck (ngspice, schematic, not kept as a bench):
 
 ===========================================  ==================  ================
 Window and tail (fins a slice), load         VDS − VDSAT (mV)    loop gain (dB)
@@ -71,33 +71,47 @@ Window and tail (fins a slice), load         VDS − VDSAT (mV)    loop gain (dB
 4 SLVT, 40 RVT, 9.8 kΩ                       +3                  25.0
 6 SLVT, 30 RVT, 9.8 kΩ                       +24                 27.7
 3 SLVT, 30 RVT, 10.8 kΩ                      +3                  26.0
-4 SLVT, 40 RVT, 10.3 kΩ (now)                +15                 25.8
+4 SLVT, 40 RVT, 10 kΩ (now, from its run)    +8                  25.4
 ===========================================  ==================  ================
 
-Wider windows and larger loads buy more margin, but both slow the mux's edge and the wider windows cost power in their gates. With 6-fin windows the muxes drew 2.93 mW at the crossing against 2.69 mW, and 3-fin windows with a 20 % larger load put the fitted settling at 13.5 ps at tt (runs candC-ssrclow and candH-tt, same command, schematic, scratch runs not kept).
+Wider windows and larger loads buy more margin, but both slow the mux's edge, and wider windows cost power in their gates. A load of 10.3 kΩ gave 15 mV of margin and 2.41 mW at tt, but the mux RC at ff with high R and C came to 10.29 ps, over the 10 ps that the architecture asks of the mux (runs ``muxtail-final-*``, commit bd477f8). The other tries are on the attempts page on the mux settling.
 
-The figures below come from ``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/muxtail-final-CORNER`` on branch mux-tail (commit bd477f8) and the same with ``--corner ss --at rfac=0.8 --at cfac=0.8`` for the crossing, against runs muxtail-base-* of the same command at commit 88581a3, schematic. The tail's margin, gm/gds and ``vbm`` are read with ``show`` and ``print`` lines added to a copy of each run's ``operating.sp``. The loop gain is −v(tailref)/v(slicegate) with an AC value on ``Vloop``, and its phase margin is read where it first falls through 0 dB (one-off ngspice decks, not kept as a bench). At tt and ff the gain above 1 GHz hovers just under 0 dB, where ``vbm``'s filter resistor becomes the amplifier's load, so the crossing lies at 3.6 and 11 GHz there. The lowest phase margin anywhere with gain above 0 dB is 107° (crossing) to 112° (ss and ff), against 110 to 117° before.
+The figures below come from ``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/muxtail-b-CORNER`` on branch mux-tail (commit 8d22194) and the same with ``--corner ss --at rfac=0.8 --at cfac=0.8`` for the crossing, against runs ``muxtail-base-*`` of the same command at commit 88581a3, schematic. The tail's margin, gm/gds and ``vbm`` are read with ``show`` and ``print`` lines added to a copy of each run's ``operating.sp``. The loop gain is −v(tailref)/v(slicegate) with an AC value on ``Vloop``, and its phase margin is read where it first falls through 0 dB (one-off ngspice decks, not kept as a bench). At tt and ff the gain above 1 GHz hovers just under 0 dB, where ``vbm``'s filter resistor becomes the amplifier's load, so the crossing lies at 3.3 and 11 GHz there. At these four corners the lowest phase margin anywhere with gain above 0 dB is 107° (crossing) to 112° (ss and ff), against 110 to 117° before.
 
 ==============================  =========  =========  =========  =========  =========  =========  =========  =========
 Figure                          tt before  tt now     ss before  ss now     ff before  ff now     crossing   crossing
                                                                                                   before     now
 ==============================  =========  =========  =========  =========  =========  =========  =========  =========
-mux tail VDS − VDSAT (mV)       +88        +164       +13        +92        +136       +213       −124       +15
-mux tail gm/gds                 24.2       47.5       7.4        31.2       33.5       53.0       0.27       10.7
-``vbm`` (V)                     0.306      0.312      0.301      0.292      0.310      0.322      0.406      0.313
-loop DC gain (dB)               25.4       30.9       19.9       25.3       24.0       30.8       7.7        25.8
-loop phase margin (°)           131        165        113        137        146        151        116        117
-gate_swing_vppd                 0.567      0.563      0.559      0.549      0.570      0.571      0.520      0.530
-off_side_pct                    1.43       1.44       2.09       2.04       1.50       1.51       3.75       3.14
-swing_vppd                      0.443      0.442      0.383      0.379      0.497      0.497      0.412      0.412
-deemphasis_db                   11.06      10.88      10.24      10.10      11.30      11.28      9.80       9.60
-mux_tau_ps                      7.17       7.88       7.44       8.50       6.76       7.26       5.41       6.10
-gate_settling_ps                10.1       12.0       12.2       12.0       8.1        9.1        9.5        9.8
-mux_power_mw                    2.45       2.41       1.95       1.94       3.24       3.17       2.69       2.75
-driver_power_mw                 6.48       6.47       5.03       5.02       8.58       8.58       7.12       7.11
+mux tail VDS − VDSAT (mV)       +88        +159       +13        +87        +136       +208       −124       +8
+mux tail gm/gds                 24.2       46.8       7.4        29.9       33.5       52.5       0.27       9.1
+``vbm`` (V)                     0.306      0.313      0.301      0.294      0.310      0.323      0.406      0.315
+loop DC gain (dB)               25.4       31.0       19.9       25.4       24.0       30.9       7.7        25.4
+loop phase margin (°)           130        166        113        136        146        152        116        115
+gate_swing_vppd                 0.567      0.562      0.559      0.548      0.570      0.570      0.520      0.528
+off_side_pct                    1.43       1.44       2.09       2.05       1.50       1.51       3.75       3.16
+swing_vppd                      0.443      0.442      0.383      0.379      0.497      0.497      0.412      0.411
+deemphasis_db                   11.06      10.89      10.24      10.11      11.30      11.28      9.80       9.61
+mux_tau_ps                      7.17       7.65       7.44       8.24       6.76       7.05       5.41       5.89
+gate_settling_ps                10.1       11.7       12.2       11.8       8.1        8.9        9.5        9.7
+mux_power_mw                    2.45       2.47       1.95       1.99       3.24       3.25       2.69       2.83
+driver_power_mw                 6.48       6.48       5.03       5.02       8.58       8.58       7.12       7.11
 ==============================  =========  =========  =========  =========  =========  =========  =========  =========
 
-Every row of the specification on this bench is met as before. The margin holds at every corner, and the loop keeps at least 25 dB of DC gain, so under 6 % of an error stays. Two figures moved the wrong way. The fitted settling grew by 1.9 ps at tt and 1 ps at ff, since the larger load and the larger source and tail nodes slow the edge (``mux_tau_ps`` rose by 0.5 to 1.1 ps), while at ss it fell by 0.3 ps and at the crossing it grew by 0.3 ps. At the crossing the muxes draw 2 % more than before, because their tails now give the full current in the transient too. A window inverter half as strong again did not bring the tt settling back (12.0 ps, run candP4-tt, scratch), and the other tries are on the attempts page on the mux settling.
+The other crossed corners, with the arguments of section Results (runs muxtail-base-sscold, -ffhot and -ffrchigh and ``muxtail-b-*`` of the same names, schematic):
+
+==============================  =========  =========  =========  =========  ==========  ==========
+Figure                          ss-cold    ss-cold    ff-hot     ff-hot     ff-rc-high  ff-rc-high
+                                before     now        before     now        before      now
+==============================  =========  =========  =========  =========  ==========  ==========
+mux tail VDS − VDSAT (mV)       −26        +70        +2         +77        +199        +256
+loop DC gain (dB)               28.3       41.6       14.8       21.3       21.4        28.3
+loop phase margin (°)           103        151        116        139        134         138
+mux_tau_ps                      7.45       8.00       6.55       7.21       9.58        9.996
+gate_settling_ps                11.7       11.7       9.2        9.9        10.5        12.1
+mux_power_mw                    1.84       1.85       3.02       3.11       2.33        2.33
+==============================  =========  =========  =========  =========  ==========  ==========
+
+Every row of the specification on this bench is met as before, and the tail now has margin at all seven corners, where before it had none at ss-cold and the crossing. The loop keeps at least 21 dB of DC gain, 25 dB at the four signed-off corners, so under 6 % of an error stays there. Three figures moved the wrong way. The fitted settling grew by 1.6 ps at tt and ff-rc-high and by 0.8 ps at ff, since the wider windows put more charge on each leg's source node and the larger load adds RC (``mux_tau_ps`` rose by 0.3 to 0.8 ps), while at ss it fell by 0.5 ps. The worst settling over the seven corners is 12.1 ps against 12.2 ps before. The mux RC at ff with high R and C sits at the 10 ps bound. The muxes draw 1 % more at tt (2.47 against 2.45 mW), which is the charge of the wider window gates, and 2 to 5 % more at ss and the crossing, where the tails now give their full current through each handover.
 
 Pair flavour
 ------------
@@ -121,7 +135,7 @@ The tap muxes
 
 Each leg is a data pair on a window switch, and the four window switches share one tail. The window gates are CMOS AND gates of adjacent phases inside the block. Their rising path is a third stronger than the falling one, so the next window opens just before the last one closes. With equal paths the tail starved for a moment at each handover and the gate swing dipped by 10 %. A stronger skew held current in the closing leg and slowed the mux's settling.
 
-The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 8.5 ps at ss, from the AC impedance at the pair gates in the DC point (7.4 ps before the tail change of the previous section). The large-signal edge settles more slowly, with a fitted 12.0 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
+The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 8.2 ps at ss, from the AC impedance at the pair gates in the DC point (7.4 ps before the tail change of the previous section). The large-signal edge settles more slowly, with a fitted 11.8 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
 
 Driver bench
 ------------
@@ -181,10 +195,10 @@ Open points
 
 The swing and de-emphasis rows are met at every corner. The points below are not.
 
-The three muxes draw 2.41 mW at tt against their 1.5 mW budget, and the driver 6.47 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
+The three muxes draw 2.47 mW at tt against their 1.5 mW budget, and the driver 6.48 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The large-signal settling is over 10 ps at ss (12.0 ps) and now at tt too (12.0 ps, 10.1 before the tail change), while the RC meets it. The remaining time is in the window gates' edges and in the larger source and tail nodes.
+The large-signal settling is over 10 ps at ss (11.8 ps) and now at tt and ff with high R and C too (11.7 and 12.1 ps, 10.1 and 10.5 before the tail change), while the RC meets it. The remaining time is in the window gates' edges and in the larger source and tail nodes.
 
 The supply current moves by 2.5 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it. With low resistors at ss the move is 6.3 %.
 
-At ss with low resistors the source node's minimum is 0.118 V (0.121 V before the tail change), at the unit's knee of about 0.12 V. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
+At ss with low resistors the source node's minimum is 0.117 V (0.121 V before the tail change), at the unit's knee of about 0.12 V. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
