@@ -50,14 +50,14 @@ Mux bias
 
 The gate swing is the mux current times a load that scales with rfac, so the mux current has to follow IREF (1/rfac) through slow and fast devices alike. The first ``txbias`` mirrored half of IREF through a PMOS pair into a 10-fin tail replica whose drain sat 0.17 V under its gate. That held at the locked corners, but with slow transistors and low resistors (ss with rfac = cfac = 0.8) every tail asks for 1.5 times its ss current. The PMOS mirror then fell about 7 % short, and the switches above the tail left its node at 0.116 V against the replica's 0.155 V, so the muxes drew 14 % less than they should and the gate swing fell to 0.427 Vppd (run drivermend-base-ssrclow and one-off DC points of its deck, schematic).
 
-``txbias`` now sets ``vbm`` by constant-swing replica bias. A copy of half of IREF through 10.8 kΩ·rfac gives a swing reference 0.27 V under ``vdd``. A replica of one mux slice (its share of the load, 9.8 kΩ·rfac, a data and a window switch held on and a 10-fin tail) hangs from ``vdd``, and a 5 µA amplifier drives the tail gate until the replica's load drops as much as the reference. The replica has the same devices as a mux slice, so the muxes get the current that the swing needs. In the first version of this bias the tails left saturation at ss with low resistors, and the loop then held the current by driving a triode tail hard (next section).
+``txbias`` now sets ``vbm`` by constant-swing replica bias. A copy of half of IREF through 10.8 kΩ·rfac gives a swing reference 0.27 V under ``vdd``. A replica of one mux slice (its share of the load, 10 kΩ·rfac, a data and a window switch held on and a 40-fin RVT tail) hangs from ``vdd``, and a 5 µA amplifier drives the tail gate until the replica's load drops as much as the reference. The replica has the same devices as a mux slice, so the muxes get the current that the swing needs. In the first version of this bias the tails left saturation at ss with low resistors, and the loop then held the current by driving a triode tail hard (next section).
 
 The reference is a tenth over the former 0.245 V. With the full current back, a gate swing of 0.49 Vppd still left the main pair's off side at about 4.8 % at that crossing (one-off DC points with ideal tails, ngspice, schematic, not kept as a bench), and the larger swing takes it to 3.75 % (run drivermend-a1-ssrclow). The muxes draw 3.50 mA at tt against 3.28 mA before (runs drivermend-a1-tt and drivermend-base-tt), which raises the driver part's supply current (``txdrv``, the muxes and ``txbias``) by 1.8 %, from 12.53 to 12.75 mA. The DC gate swing of the driver bench now lies between 0.518 Vppd (ss with low resistors) and 0.582 Vppd (ff with high resistors) over the locked and crossed corners (the runs below), against 0.419 to 0.584 Vppd before (drivermend-base-ssrclow and the crossed-corner study's ff-rc-high run). What spread is left comes from the copy of IREF and the amplifier's offset of a few millivolts.
 
 Tail headroom
 -------------
 
-Each leg stacks three devices under the load. The data switch's gate sits at ``vdd``, so its source sits one VGS under it, 0.18 V at ss with low R and C, and the window switch and the tail share what is left. With 2-fin window switches and a 10-fin LVT tail the window switch took 0.135 V there, the tail node sat at 47 mV against a vdssat of 0.171 V, ``vbm`` rose to 0.41 V and the replica loop's DC gain fell to 7.7 dB (design review finding R24).
+Each leg stacks three devices under the load. The data switch's gate sits at ``vdd``, so its source sits one VGS under it, 0.18 V at ss with low R and C, and the window switch and the tail share what is left. With 2-fin window switches and a 10-fin LVT tail the window switch took 0.135 V there, the tail node sat at 47 mV against a vdssat of 0.171 V, ``vbm`` rose to 0.41 V and the replica loop's DC gain fell to 7.7 dB (Tunvik design review, section Review of the built lane, finding R24).
 
 We now give the window switch 4 SLVT fins a slice, which drops about 65 mV there, and the tail 40 RVT fins a slice, whose vdssat is about 0.1 V. The load is 10 kΩ·rfac a slice instead of 9.8 kΩ·rfac, so each slice carries 2 % less current for the same swing and needs a little less headroom. We kept the tail RVT because a wide LVT tail took ``vbm`` down to 0.27 V, where the amplifier's reference input sat near triode and its offset added 8 % of current. The data switches and the NAND inputs are as before, so the retime flops and the phase spine see the same load. A sweep of the choices at the crossing, in one-off DC points of the base run's deck (ngspice, schematic, not kept as a bench):
 
