@@ -74,7 +74,7 @@ Window and tail (fins a slice), load         VDS − VDSAT (mV)    loop gain (dB
 4 SLVT, 40 RVT, 10 kΩ (now, from its run)    +8                  25.4
 ===========================================  ==================  ================
 
-Wider windows and larger loads buy more margin, but both slow the mux's edge, and wider windows cost power in their gates. A load of 10.3 kΩ gave 15 mV of margin and 2.41 mW at tt, but the mux RC at ff with high R and C came to 10.29 ps, over the 10 ps that the architecture asks of the mux (runs ``muxtail-final-*``, commit bd477f8). The other tries are on the attempts page on the mux settling.
+Wider windows and larger loads buy more margin, but both slow the mux's edge, and wider windows cost power in their gates. A load of 10.3 kΩ gave 15 mV of margin and 2.41 mW at tt, but the mux RC at ff with high R and C came to 10.29 ps, over the 10 ps that the architecture asks of the mux (runs ``muxtail-final-*``, commit bd477f8). The other tries are in Mux settling with the tail headroom, among the attempts.
 
 The figures below come from ``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/muxtail-b-CORNER`` on branch mux-tail (commit 8d22194) and the same with ``--corner ss --at rfac=0.8 --at cfac=0.8`` for the crossing, against runs ``muxtail-base-*`` of the same command at commit 88581a3, schematic. The tail's margin, gm/gds and ``vbm`` are read with ``show`` and ``print`` lines added to a copy of each run's ``operating.sp``. The loop gain is −v(tailref)/v(slicegate) with an AC value on ``Vloop``, and its phase margin is read where it first falls through 0 dB (one-off ngspice decks, not kept as a bench). At tt and ff the gain above 1 GHz hovers just under 0 dB, where ``vbm``'s filter resistor becomes the amplifier's load, so the crossing lies at 3.3 and 11 GHz there. At these four corners the lowest phase margin anywhere with gain above 0 dB is 107° (crossing) to 112° (ss and ff), against 110 to 117° before.
 

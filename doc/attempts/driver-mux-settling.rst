@@ -1,7 +1,7 @@
 Mux settling with the tail headroom
 ===================================
 
-The mux tails now stay in saturation at ss with low R and C (driver page, section Tail headroom), but the fitted gate settling at tt grew from 10.1 to 11.7 ps, and at ff with high R and C from 10.5 to 12.1 ps. We looked for a point that keeps the tail's margin at the crossing, the mux RC under 10 ps and the tt settling of before without more mux power. None did. Each try below is a real change of ``cmlmux4`` with its replica in ``txbias`` to match, run with ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/NAME-tt`` on the schematic (scratch runs, not kept). The margin at the crossing is the main mux tail's VDS − VDSAT from the same command with ``--corner ss --at rfac=0.8 --at cfac=0.8``. Where no such run was made, it is marked DC and comes from a run with the same legs (the window inverter does not move the DC point) or, for candF, from a DC point of the base run's deck. Before the change the figures were 10.1 ps, 2.45 mW and −124 mV.
+The mux tails now stay in saturation at ss with low R and C (Driver, tap muxes and bias, section Tail headroom), but the fitted gate settling at tt grew from 10.1 to 11.7 ps, and at ff with high R and C from 10.5 to 12.1 ps. We looked for a point that keeps the tail's margin at the crossing, the mux RC under 10 ps and the tt settling of before without more mux power. None did. Each try below is a real change of ``cmlmux4`` with its replica in ``txbias`` to match, run with ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/NAME-tt`` on the schematic (scratch runs, not kept). The margin at the crossing is the main mux tail's VDS − VDSAT from the same command with ``--corner ss --at rfac=0.8 --at cfac=0.8``. Where no such run was made, it is marked DC and comes from a run with the same legs (the window inverter does not move the DC point) or, for candF, from a DC point of the base run's deck. Before the change the figures were 10.1 ps, 2.45 mW and −124 mV.
 
 =============  ==============================================  ==========  ============  ===============  ============
 Run            Window, tail, load, window inverter             Settling    Mux power     Margin at the    Settling at

@@ -5,4 +5,4 @@ With the constant-swing replica bias of ``txbias``, every ``cmlmux4`` leg was a 
 
 Cause. The data switch's gate sits at ``vdd``, so its source sits one VGS under it, 0.181 V at that crossing. The 2-fin window switch took 0.135 V of that, which left the tail 47 mV. The bias still gave the right current, because the replica has the same stack, but only by driving a triode tail hard.
 
-Fix. The window switch has 4 SLVT fins a slice (about 65 mV at the crossing), the tail 40 RVT fins a slice, and the load 10 kΩ·rfac a slice instead of 9.8 kΩ·rfac, so a slice runs at 2 % less current for the same swing. The RVT tail keeps ``vbm`` between 0.28 and 0.35 V over the corners, where the amplifier's NMOS input pair still works; a wide LVT tail took ``vbm`` to 0.27 V, and the amplifier's offset then added 8 % of current. The replica slice in ``txbias`` has the same devices. The same run on the new circuits gives +8 mV with gm/gds of 9.1 and a loop gain of 25.4 dB, and at least +70 mV at tt, ss, ff, ss-cold, ff-hot and ff with high R and C (runs ``muxtail-b-*`` on branch mux-tail, commit 8d22194). The cost is a slower edge at tt and at ff: the fitted gate settling grew from 10.1 to 11.7 ps at tt, while it fell from 12.2 to 11.8 ps at ss (the driver page, section Tail headroom).
+Fix. The window switch has 4 SLVT fins a slice (about 65 mV at the crossing), the tail 40 RVT fins a slice, and the load 10 kΩ·rfac a slice instead of 9.8 kΩ·rfac, so a slice runs at 2 % less current for the same swing. The RVT tail keeps ``vbm`` between 0.28 and 0.35 V over the corners, where the amplifier's NMOS input pair still works. A wide LVT tail took ``vbm`` to 0.27 V, and the amplifier's offset then added 8 % of current. The replica slice in ``txbias`` has the same devices. The same run on the new circuits gives +8 mV with gm/gds of 9.1 and a loop gain of 25.4 dB, and at least +70 mV at tt, ss, ff, ss-cold, ff-hot and ff with high R and C (runs ``muxtail-b-*`` on branch mux-tail, commit 8d22194). The cost is a slower edge at tt and at ff: the fitted gate settling grew from 10.1 to 11.7 ps at tt, while it fell from 12.2 to 11.8 ps at ss (Driver, tap muxes and bias, section Tail headroom).
