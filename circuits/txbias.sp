@@ -3,20 +3,21 @@
 .subckt txbias iref vbn vbm vdd vss
 
 * unit replica
-* The resistor drops the replica's drain about 0.17 V below its gate, near the source node of the
-* tap pairs, so the 1:1.4 ratio to the 70 uA unit holds despite the short channel's output
-* conductance. IREF scales as 1/rfac, so the drop stays put over the corners.
-Rshift iref replica {3.4k*rfac}
-Nreplicaupper replica iref replicamid vss nmos_lvt l=20n nfin=20  $ 20 of the unit's 28 fins, 50 of 70 uA
-Nreplicalower replicamid iref vss vss nmos_lvt l=20n nfin=20
+* A copy of the tap pairs sits between the IREF node and the replica stack, RVT at nearly their
+* current density and with its gate at vdd, the mux's high level. The replica's drain then sits where
+* the pairs' source node sits at every corner, so the 50:70 ratio to the unit holds even where the
+* stack nears the edge of saturation.
+Ntapreplica iref vdd replica vss nmos_rvt l=20n nfin=8  $ 50 uA, as 70 uA in a pair's 11 fins a unit
+Nreplicaupper replica iref replicamid vss nmos_lvt l=20n nfin=40  $ 40 of the unit's 56 fins, 50 of 70 uA
+Nreplicalower replicamid iref vss vss nmos_lvt l=20n nfin=60  $ 60 of the unit's 84
 Rfilter iref vbn {2k*rfac}
 
 * swing reference
 * Half of IREF through a resistor of the mux loads' kind sets the single-ended swing that every mux
 * copies, about 0.27 V at tt.
 Rswing vdd swingref {10.8k*rfac}  $ a tenth over the former 0.245 V, for the off side with low resistors
-Ncopyupper swingref vbn copymid vss nmos_lvt l=20n nfin=9  $ half the replica, less one fin for its higher drain
-Ncopylower copymid vbn vss vss nmos_lvt l=20n nfin=9
+Ncopyupper swingref vbn copymid vss nmos_lvt l=20n nfin=17  $ under half the replica, for its higher drain
+Ncopylower copymid vbn vss vss nmos_lvt l=20n nfin=26
 
 * mux slice replica
 * One slice of a mux with its data and window switches held on. With slow transistors and low
