@@ -8,7 +8,7 @@ Normal operation
 
 Leg k of each mux steers its tail during window k (the AND of ``pk`` and ``p(k+1)``), so the line carries legs 0, 1, 2 and 3 in turn. A one on the main stream drives ``mainp`` high, and the main pair then pulls ``txn`` down, so ``txp`` rises. The pre and post pairs are cross-wired, so a one on their streams lowers ``txp`` and their codes are magnitudes of negative taps. The null pair has both gates at ``vdd``, so its units split evenly between the loads and carry no signal.
 
-The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.1 mA, and at main 128 the outputs sit at 0.472 V common mode with the lowest level at 0.362 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
+The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.0 mA, and at main 128 the outputs sit at 0.474 V common mode with the lowest level at 0.366 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
 
 ============  ==================================  =============================================
 Block         Ports                               Notes
@@ -26,23 +26,78 @@ Sizes
 ===============================  =====================  ===============================================================
 Device                           Size                   Reason
 ===============================  =====================  ===============================================================
-tap pair devices                 RVT, 7 fins a unit     at most 4 % off-side current at ss with 0.45 Vppd on the gates
-main pair                        896 fins a side        128 units
-post and pre pairs               336 and 112 fins       48 and 16 units, same current density as main
-null pair                        168 fins a side        24 units a side at full null (48)
-unit current source              two LVT of 28 fins     stacked for output resistance, 2.5 µA a fin, knee near 0.12 V
-code switching                   gate of each bit       a switch between ``vbn`` and ``vss`` keeps the current path free
-txbias replica                   two LVT of 20 fins     50 of 70 µA, drain held 0.17 V under the gate by 3.4 kΩ·rfac
-txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (two LVT of 9 fins), 0.27 V
+tap pair devices                 RVT, 11 fins a unit    at most 4 % off side at ss, and a source node near 0.17 V at the crossing
+main pair                        1408 fins a side       128 units
+post and pre pairs               528 and 176 fins       48 and 16 units, same current density as main
+null pair                        264 fins a side        24 units a side at full null (48), same density
+unit upper device                LVT, 56 fins           1.25 µA a fin, saturated with about 0.1 V even slow and hot
+unit lower device                LVT, 84 fins           in triode, 20 to 30 mV across it, for output resistance
+code switching                   lower gate of each bit a 2-fin switch between ``vbn`` and ``vss``, outside the current path
+upper gates (pre, main, post)    on ``vbn``             shield the switched gate from the source node
+``vbn`` hold capacitors          SLVT, 3072 fins a unit about 55 pF at tt in all, for supply rejection at 1 GHz
+txbias tap copy                  RVT, 8 fins            50 µA at the pairs' density, so the replica's drain sits at the source node
+txbias replica                   LVT, 40 over 60 fins   50 of the unit's 70 µA
+txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (LVT, 17 over 26 fins), 0.27 V
 txbias slice replica             one mux slice          9.8 kΩ·rfac load, data and window switches on, 10-fin tail
-txbias amplifier                 SLVT pair of 4 fins    5 µA, sets ``vbm`` so the replica's load drops 0.27 V
+txbias amplifier                 SLVT pair of 4 fins    sets ``vbm`` so the replica's load drops 0.27 V
 mux slice                        28 µA at tt            ``slices = nint(2 + 0.57·units)``: 75, 29 and 11
 mux load                         9.8 kΩ·rfac / slices   about 0.27 V of single-ended swing at tt
 mux tail                         LVT, 10 fins a slice   as the replica's tail, so its current holds in or out of saturation
 window and data switches         SLVT, 2 fins a slice   about 0.1 V each at ss
 ===============================  =====================  ===============================================================
 
-The unit current source holds its current against the source node of the pair, which sits at 0.17 V at ss. A switch in the current path took 54 mV there in the first version, which left the source in its knee, 6 % short of current and sensitive to the code. We now switch each bit's gate instead, and the resistor in the replica's diode puts the replica's drain near the pairs' source node, so the mirror ratio holds within 2 % over the corners.
+The unit current source holds its current against the source node of the pair, which falls to 0.17 V with slow transistors and low resistors. A switch in the current path took 54 mV at ss in the first version, which left the source in its knee, so we switch each bit's gate instead. The replica in ``txbias`` copies the pairs' source node with a tap device of their kind, so the mirror ratio holds within 1.5 % over the corners and at the crossing.
+
+Unit replica and supply rejection
+---------------------------------
+
+The first replica held its drain a fixed 0.17 V under its gate, while the pairs' source node moves from 0.243 V at ff to 0.138 V at the crossing (ss with rfac = cfac = 0.8). There the DAC gave 10.4 % less than 128 units and the bit-7 upper device sat 38 mV under its saturation voltage. Now IREF flows through a copy of the tap pairs (RVT, 8 fins at 50 µA, gate at ``vdd`` as the mux's high level) into the replica stack, so the replica's drain sits where the pairs' source node sits. The unit runs at half its former current density in the upper device, and the pairs grow from 7 to 11 fins a unit, which lifts the source node by about 45 mV. The failure note "Driver: the unit replica misses the tap pairs' source node" has the details.
+
+Supply ripple reaches the output through the tail current, because the mux's high level is its supply and the source node follows it. With both gates of a unit behind a 2-fin switch, the upper device's gate-drain capacitance dragged them with the source node, and 0.29 to 0.35 of any ripple from 100 MHz to 1 GHz reached the differential output. The upper gates of the pre, main and post DACs now sit on ``vbn`` itself, held by SLVT MOS capacitors beside the stacks, and only the lower gates are switched. The null DAC keeps both gates on its switches, because its current splits evenly between the loads.
+
+We measure these figures on a copy of the driver bench's DC deck (main 128, the main mux held with ``outp`` high), with ``print @n.xdriver.nmainupper7[vdssat]`` for the headroom and a 1 V AC source on the driver, mux and bias supplies together for the rejection. The DAC current is the driver supply's DC current against 128 × 70 µA/rfac. Runs dactail-a2-tt, -ss, -ff and -ssrclow (``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/dactail-a2-CORNER``, the crossing with ``--corner ss --at rfac=0.8 --at cfac=0.8``) on branch dac-tail, ngspice, schematic. The decks were one-off copies, not kept as a bench:
+
+===============================  =========  =========  =========  =========  ==============
+Figure                           tt         ss         ff         crossing   Target
+===============================  =========  =========  =========  =========  ==============
+upper device VDS − VDSAT, mV     145.1      93.3       188.6      38.1       at least 25
+upper device VDSAT, mV           83.2       98.5       74.2       106.2
+source node, V                   0.252      0.219      0.285      0.174
+DAC current, mA                  9.022      7.395      11.363     11.108
+DAC current against design, %    +0.69      −0.96      +1.46      −0.82      within ±5
+vdd to output at 100 MHz, dB     −22.8      −20.9      −23.6      −15.4      at most −20
+vdd to output at 1 GHz, dB       −23.1      −21.1      −23.6      −15.3      at most −20
+===============================  =========  =========  =========  =========  ==============
+
+Before the change the same decks (runs dactail-base-*) gave 70.2, 14.9, 116.5 and −37.6 mV of headroom, +1.62, −1.47, +2.72 and −10.44 % of current, and −10.4, −9.8 and −10.9 dB at 100 MHz at tt, ss and ff. The crossing has no rejection target, and its −15 dB comes from the stack's lower output resistance at 1.5 times the ss current.
+
+The margin at ss is thin. What is left there is the stack's output resistance, since an ideal 1 µF on ``vbn`` gives −22.0 dB at 100 MHz. We tried these before settling (one-off points of the same decks, schematic):
+
+===============================================  ==============================  ==================================================
+Variant                                          Figure                          Why not
+===============================================  ==============================  ==================================================
+pairs at 9 fins, unit 84 over 168 fins           23 mV at the crossing           under 25 mV
+pairs at 10 fins, unit 56 over 112 fins          31 mV, −20.3 dB at ss           rejection too thin with 0.1 pF a unit
+MOS capacitor on each bit's gate, 2048 fins      −20.9 dB at ss                  a code change 127 to 128 settled in about 480 ns
+pass switches of 4 fins a unit                   30 % short of current at ss     leakage at 105 °C into ``vbn``
+upper gates on ``vbn`` with 2048 fins a unit     −20.5 dB at ss                  0.5 dB of margin
+===============================================  ==============================  ==================================================
+
+Energy and area
+~~~~~~~~~~~~~~~
+
+The hold capacitors sit on a DC node, so they cost no switching energy. Their gate leakage is about 40 nA at tt (from a one-off DC point of one capacitor), which ``vbn`` draws from IREF. The driver's supply current went down by 0.9 % at tt (8.996 against 9.074 mA at main 128) because the DAC current now lands closer to its design value, and the muxes draw 0.9 % less (2.427 against 2.448 mW), so the energy per bit does not grow.
+
+=======================================  ===============  ===============  =============================
+Item                                     Fins before      Fins now         Area of the fin and gate grid
+=======================================  ===============  ===============  =============================
+unit stacks, 240 units                   13,440           33,600           +29 µm²
+tap and null pairs                       3,024            4,752            +2.5 µm²
+``vbn`` hold capacitors, 349 units       0                1,072,128        1,560 µm²
+txbias unit replica and swing copy       58               151              +0.1 µm²
+=======================================  ===============  ===============  =============================
+
+The area counts 27 nm of fin pitch by 54 nm of gate pitch for each fin, before contacts, diffusion breaks and wells. The hold capacitors give about 55 pF at tt (47 pF at ss and 64 pF at ff, from a one-off AC point of an SLVT device at 0.28 V), split as 783,360 fins beside the main DAC, 193,536 beside the post DAC and 95,232 beside the pre DAC. They are by far the largest item of the driver.
 
 Mux bias
 --------
@@ -68,14 +123,14 @@ RVT       700                    5.9 %                0.15 V
 RVT       900                    3.8 %                0.18 V
 ========  =====================  ===================  ==============
 
-We chose RVT at 7 fins a unit (896). It meets the 4 % bound at the smallest gate swing allowed and leaves about 55 mV above the unit cell's knee at ss. The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 2.09 % at the mux's own 0.55 Vppd.
+We chose RVT, first at 7 fins a unit (896), which meets the 4 % bound at the smallest gate swing allowed. The tail's headroom with slow transistors and low resistors now sets the width at 11 fins a unit (1408). A wider RVT pair runs at a lower current density, which the table's trend says lowers the off side, though we did not repeat the sweep at 1408 fins. The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 2.26 % at the mux's own 0.55 Vppd, against 2.09 % with 896 fins, which we put down to the 1.2 % smaller gate swing and the higher source node. At the crossing it gives 3.59 % against 3.75 %.
 
 The tap muxes
 -------------
 
 Each leg is a data pair on a window switch, and the four window switches share one tail. The window gates are CMOS AND gates of adjacent phases inside the block. Their rising path is a third stronger than the falling one, so the next window opens just before the last one closes. With equal paths the tail starved for a moment at each handover and the gate swing dipped by 10 %. A stronger skew held current in the closing leg and slowed the mux's settling.
 
-The main pair and the mux's own devices load each mux output with about 55 fF, counting the Miller charge through the pads. The mux's RC into that load is 7.4 ps at ss, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 12.2 ps at ss, because the window gates take about 10 ps to hand the tail from one leg to the next.
+The main pair and the mux's own devices load each mux output, counting the Miller charge through the pads. With the 896-fin pair that was about 55 fF. The mux's RC into that load is 8.8 ps at ss with the 1408-fin pair, against 7.4 ps before, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 15.2 ps at ss (12.2 ps before), because the window gates take about 10 ps to hand the tail from one leg to the next.
 
 Driver bench
 ------------
@@ -87,58 +142,66 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/drivermend-a1-tt`` and the same at ``ss`` and ``ff`` (runs drivermend-a1-ss and drivermend-a1-ff):
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/dactail-a2-tt`` and the same at ``ss`` and ``ff`` (runs dactail-a2-ss and dactail-a2-ff), branch dac-tail:
 
 =========================  =======  =======  =======  ===============================
 Figure                     tt       ss       ff       Target
 =========================  =======  =======  =======  ===============================
-swing_vppd                 0.443    0.383    0.497    at least 0.35 (swing_main)
-deemphasis_db              11.06    10.24    11.30    at least 8 (deemphasis)
-off_side_pct               1.43     2.09     1.50     at most 4 at ss
-off_side_gate_vppd         0.549    0.551    0.557
-common_mode_v              0.472    0.444    0.505    about 0.476 at tt
-lowest_level_v             0.362    0.348    0.381    about 0.36 at tt
-gate_swing_vppd            0.567    0.559    0.570    at least 0.45 at ss
-mux_tau_ps                 7.17     7.44     6.76     at most 10
-gate_settling_ps           10.1     12.2     8.1
-source_node_v              0.208    0.174    0.243    above 0.12
-source_node_min_v          0.170    0.147    0.200    above 0.12
-mux_tail_v                 0.187    0.130    0.225
-idd_main_only_ma           9.07     7.33     11.47    128 units, 8.96 at tt
-idd_deemph_ma              9.20     7.51     11.60
-idd_change_pct             1.36     2.51     1.12
-mux_power_mw               2.45     1.95     3.24     1.5 at tt (three muxes)
-driver_power_mw            6.48     5.03     8.58     6.3 at tt
+swing_vppd                 0.432    0.380    0.484    at least 0.35 (swing_main)
+deemphasis_db              11.30    10.72    11.56    at least 8 (deemphasis)
+off_side_pct               1.76     2.26     1.97     at most 4 at ss
+off_side_gate_vppd         0.543    0.550    0.557
+common_mode_v              0.474    0.443    0.508    about 0.476 at tt
+lowest_level_v             0.366    0.347    0.386    about 0.36 at tt
+gate_swing_vppd            0.561    0.556    0.570    at least 0.45 at ss
+mux_tau_ps                 8.14     8.76     7.54     at most 10
+gate_settling_ps           13.9     15.2     10.9
+source_node_v              0.252    0.219    0.285    above 0.12
+source_node_min_v          0.187    0.170    0.211    above 0.12
+mux_tail_v                 0.190    0.130    0.225
+idd_main_only_ma           9.00     7.38     11.33    128 units, 8.96 at tt
+idd_deemph_ma              9.11     7.48     11.48
+idd_change_pct             1.28     1.41     1.34
+mux_power_mw               2.43     1.94     3.25     1.5 at tt (three muxes)
+driver_power_mw            6.41     5.00     8.49     6.3 at tt
 =========================  =======  =======  =======  ===============================
 
-Against the first bias (runs drivermend-base-tt, -ss and -ff of the same command), the swing row's margin grew at every corner (0.0918, 0.0278 and 0.1467 Vppd before, 0.0934, 0.0326 and 0.1473 now) and so did the de-emphasis row's (3.00, 2.06 and 3.29 dB before, 3.06, 2.24 and 3.30 now). The source node's minimum fell by 6 to 10 mV, since the larger gate swing puts the pairs' crossing lower.
+Against the replica with a fixed drop and the 7-fin pairs (runs dactail-base-tt, -ss and -ff of the same command on the parent commit), the swing fell by 3 to 13 mVppd (0.443, 0.383 and 0.497 Vppd before) and still meets its row with 0.030 Vppd to spare at ss, de-emphasis grew at every corner (11.06, 10.24 and 11.30 dB before), and the supply current moves less between the two codes (1.36, 2.51 and 1.12 % before). The muxes' RC grew from 7.17, 7.44 and 6.76 ps and their large-signal settling from 10.1, 12.2 and 8.1 ps, with the wider pairs.
 
-The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 -j 1 --out build/sim/drivermend-a1-ssrclow``, and likewise drivermend-sscold with ``--corner ss --at temp=-20``, drivermend-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and drivermend-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), schematic:
+The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 --out build/sim/dactail-a2-ssrclow``, and likewise dactail-a2-sscold with ``--corner ss --at temp=-20``, dactail-a2-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and dactail-a2-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), branch dac-tail, schematic:
 
 =================  =========  ==========  =========  ==========
 Figure             ss-cold    ff-hot      ss-rc-low  ff-rc-high
 =================  =========  ==========  =========  ==========
-swing_vppd         0.401      0.464       0.412      0.418
-deemphasis_db      10.74      10.85       9.80       10.87
-off_side_pct       0.45       3.26        3.75       1.39
-gate_swing_vppd    0.540      0.584       0.520      0.602
-mux_tau_ps         7.45       6.55        5.41       9.58
-source_node_min_v  0.130      0.152       0.121      0.211
-mux_tail_v         0.168      0.119       0.047      0.280
-idd_change_pct     1.57       2.82        6.35       0.85
+swing_vppd         0.399      0.452       0.456      0.401
+deemphasis_db      11.12      11.24       10.66      11.38
+off_side_pct       0.63       3.80        3.59       1.68
+gate_swing_vppd    0.520      0.591       0.513      0.613
+mux_tau_ps         8.27       7.65        6.82       10.31
+gate_settling_ps   15.9       11.5        12.3       15.1
+source_node_min_v  0.145      0.173       0.152      0.211
+mux_tail_v         0.177      0.114       0.051      0.274
+idd_main_only_ma   7.43       11.03       11.09      7.61
+idd_change_pct     1.21       1.75        2.49       1.13
 =================  =========  ==========  =========  ==========
 
-With the first bias, ss-rc-low gave 8.81 % off side and 0.427 Vppd of gate swing, and ff-hot 4.04 %.
+Before the tail's mend (runs drivermend-a1-sscold, -ffhot, -ssrclow and -ffrchigh) these gave 0.401, 0.464, 0.412 and 0.418 Vppd of swing, 0.45, 3.26, 3.75 and 1.39 % off side, 7.45, 6.55, 5.41 and 9.58 ps of mux RC, and 1.57, 2.82, 6.35 and 0.85 % of current change. With slow transistors and low resistors the main DAC now gives its full current (11.09 mA at main 128 against 10.01 mA before), which is why the swing there grew by 44 mVppd.
 
 Open points
 -----------
 
 The swing and de-emphasis rows are met at every corner. The points below are not.
 
-The three muxes draw 2.45 mW at tt against their 1.5 mW budget, and the driver 6.48 mW against 6.3 mW. The mux current is set by the RC into the 896-fin pair, which the off-side bound fixes, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
+The three muxes draw 2.43 mW at tt against their 1.5 mW budget, and the driver 6.41 mW against 6.3 mW. The mux current is set by the RC into the pair, which the off-side bound and now the tail's headroom fix, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The large-signal settling at ss (12.2 ps) is over 10 ps, while the RC meets it. The remaining time is in the window gates' edges.
+The large-signal settling at ss is 15.2 ps against 10 ps, and 12.2 ps before the pairs grew to 11 fins a unit, while the RC meets its bound. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.31 ps, just over its bound.
 
-The supply current moves by 2.5 % at ss between main only and main 80 with post 48. In a one-off DC point of the same deck at ss, the main pair's source node rose from 0.175 V at main 128 to 0.230 V at main 80, and the stacked unit still gains a little current from it. With low resistors at ss the move is 6.3 %.
+With fast transistors at 105 °C and 0.665 V the off side takes 3.80 % (3.26 % with the 7-fin pairs). The 4 % bound is stated at ss, but that crossing is now close to it.
 
-At ss with low resistors the source node's minimum is 0.121 V, just over the unit's knee of about 0.12 V, and the mux tails run out of saturation on the replica's bias. More fins in the tap pairs would lift the source node and lower the off side further, at the cost of the muxes' load.
+Supply rejection at ss is −20.9 dB at 100 MHz against at most −20, and the hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
+
+The settling of the tail current after a code change is not measured for the final circuit. Our one-off transient of a code step stopped with a time step too small, so we have no figure. Only the lower gates switch now, about 0.5 pF for bit 7 by its fin count, against about 55 pF on ``vbn``.
+
+The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its two 2-fin devices draw 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a2-tt), and its sizes should follow.
+
+The supply current moves by 1.4 % at ss between main only and main 80 with post 48, and by 2.5 % with low resistors at ss.
