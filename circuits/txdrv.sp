@@ -9,10 +9,9 @@ Rloadp vdd txp {50*rfac}
 Rloadn vdd txn {50*rfac}
 
 * tap pairs, 11 fins a unit
-* RVT keeps the off side under 4 % at ss with 0.45 Vppd on the gates. The width is set by the
-* crossing of slow transistors and low resistors, where every tail carries 1.5 times its ss current:
-* 11 fins a unit hold the source node near 0.16 V there, which the unit stack needs, where 7 fins
-* left it at 0.12 V.
+* RVT keeps the off side under 4 % at ss with 0.45 Vppd on the gates. The width is set by slow
+* transistors with low resistors, where every tail carries 1.5 times its ss current. There 11 fins
+* a unit hold the source node near 0.17 V, which the unit stack needs, where 7 fins left 0.12 V.
 Nmainp txn mainp smain vss nmos_rvt l=20n nfin=1408  $ 128 units of 11 fins
 Nmainn txp mainn smain vss nmos_rvt l=20n nfin=1408
 Nprep txp prep spre vss nmos_rvt l=20n nfin=176  $ 16 units, inverted
@@ -21,9 +20,12 @@ Npostp txp postp spost vss nmos_rvt l=20n nfin=528  $ 48 units, inverted
 Npostn txn postn spost vss nmos_rvt l=20n nfin=528
 
 * null pair
-* Both gates sit at vdd, so its units split evenly between the loads.
-Nnullp txp vdd snull vss nmos_rvt l=20n nfin=264  $ 24 units a side, the tap pairs' density
-Nnulln txn vdd snull vss nmos_rvt l=20n nfin=264
+* Both gates sit at vdd, so its units split evenly between the loads. With null at 0 the pair still
+* conducts from txp to txn and takes some of the swing, more the wider it is. The supply rejection at
+* ss, though, improves with its width, which we take to be this bridge carrying a little more when vdd
+* rises. At 9 fins a unit the off side at ss is under 2 % and the rejection at ss is -20.6 dB.
+Nnullp txp vdd snull vss nmos_rvt l=20n nfin=216  $ 24 units a side, 9 fins a unit
+Nnulln txn vdd snull vss nmos_rvt l=20n nfin=216
 
 * tail DACs
 * Each unit is a 56-fin LVT device over an 84-fin LVT device, both biased at vbn. At 1.25 uA a fin
@@ -163,7 +165,7 @@ Npostinvertp0 postnot0 post0 vdd vdd pmos_lvt l=20n nfin=1
 * null DAC
 Nnullupper5 snull nullgate5 nullmid5 vss nmos_lvt l=20n nfin=1792  $ 32 units
 Nnulllower5 nullmid5 nullgate5 vss vss nmos_lvt l=20n nfin=2688  $ 1.5 times the upper device, for a low middle node
-Nnullpass5 nullgate5 null5 vbn vss nmos_slvt l=20n nfin=2  $ only the lower gate to charge
+Nnullpass5 nullgate5 null5 vbn vss nmos_slvt l=20n nfin=2  $ both of its gates, which need no hold
 Nnullclear5 nullgate5 nullnot5 vss vss nmos_slvt l=20n nfin=2  $ as the pass switch
 Nnullinvertn5 nullnot5 null5 vss vss nmos_lvt l=20n nfin=1
 Nnullinvertp5 nullnot5 null5 vdd vdd pmos_lvt l=20n nfin=1

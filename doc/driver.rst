@@ -8,7 +8,7 @@ Normal operation
 
 Leg k of each mux steers its tail during window k (the AND of ``pk`` and ``p(k+1)``), so the line carries legs 0, 1, 2 and 3 in turn. A one on the main stream drives ``mainp`` high, and the main pair then pulls ``txn`` down, so ``txp`` rises. The pre and post pairs are cross-wired, so a one on their streams lowers ``txp`` and their codes are magnitudes of negative taps. The null pair has both gates at ``vdd``, so its units split evenly between the loads and carry no signal.
 
-The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.0 mA, and at main 128 the outputs sit at 0.474 V common mode with the lowest level at 0.366 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
+The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.0 mA, and at main 128 the outputs sit at 0.474 V common mode with the lowest level at 0.365 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
 
 ============  ==================================  =============================================
 Block         Ports                               Notes
@@ -29,12 +29,12 @@ Device                           Size                   Reason
 tap pair devices                 RVT, 11 fins a unit    at most 4 % off side at ss, and a source node near 0.17 V at the crossing
 main pair                        1408 fins a side       128 units
 post and pre pairs               528 and 176 fins       48 and 16 units, same current density as main
-null pair                        264 fins a side        24 units a side at full null (48), same density
+null pair                        216 fins a side        24 units a side at full null (48), 9 fins a unit, see below
 unit upper device                LVT, 56 fins           1.25 µA a fin, saturated with about 0.1 V even slow and hot
 unit lower device                LVT, 84 fins           in triode, 20 to 30 mV across it, for output resistance
-code switching                   lower gate of each bit a 2-fin switch between ``vbn`` and ``vss``, outside the current path
+code switching                   lower gate, each bit   a 2-fin switch between ``vbn`` and ``vss``, outside the current path
 upper gates (pre, main, post)    on ``vbn``             shield the switched gate from the source node
-``vbn`` hold capacitors          SLVT, 3072 fins a unit about 55 pF at tt in all, for supply rejection at 1 GHz
+``vbn`` hold capacitors          SLVT, 3072 a unit      3072 fins a unit, about 55 pF at tt in all, for supply rejection at 1 GHz
 txbias tap copy                  RVT, 8 fins            50 µA at the pairs' density, so the replica's drain sits at the source node
 txbias replica                   LVT, 40 over 60 fins   50 of the unit's 70 µA
 txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (LVT, 17 over 26 fins), 0.27 V
@@ -55,44 +55,48 @@ The first replica held its drain a fixed 0.17 V under its gate, while the pairs'
 
 Supply ripple reaches the output through the tail current, because the mux's high level is its supply and the source node follows it. With both gates of a unit behind a 2-fin switch, the upper device's gate-drain capacitance dragged them with the source node, and 0.29 to 0.35 of any ripple from 100 MHz to 1 GHz reached the differential output. The upper gates of the pre, main and post DACs now sit on ``vbn`` itself, held by SLVT MOS capacitors beside the stacks, and only the lower gates are switched. The null DAC keeps both gates on its switches, because its current splits evenly between the loads.
 
-We measure these figures on a copy of the driver bench's DC deck (main 128, the main mux held with ``outp`` high), with ``print @n.xdriver.nmainupper7[vdssat]`` for the headroom and a 1 V AC source on the driver, mux and bias supplies together for the rejection. The DAC current is the driver supply's DC current against 128 × 70 µA/rfac. Runs dactail-a2-tt, -ss, -ff and -ssrclow (``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/dactail-a2-CORNER``, the crossing with ``--corner ss --at rfac=0.8 --at cfac=0.8``) on branch dac-tail, ngspice, schematic. The decks were one-off copies, not kept as a bench:
+The null pair matters here too. With null at 0 its source node floats and both devices, their gates at ``vdd``, conduct from ``txp`` to ``txn``, which the bench counts as off-side current. The rejection improves with a wider null pair, which we take to be that bridge carrying a little more when the supply rises, so that it offsets part of the tail's ripple. At 7 fins a unit the null pair gave −20.2 dB at ss, and at 11 fins, the tap pairs' density, −20.9 dB but 2.26 % off side at ss and 3.80 % with fast transistors at 105 °C and 0.665 V. We chose 9 fins a unit, which also leaves the null DAC 29 mV of headroom at full null at the crossing.
+
+We measure these figures on a copy of the driver bench's DC deck (main 128, the main mux held with ``outp`` high), with ``print @n.xdriver.nmainupper7[vdssat]`` for the headroom and a 1 V AC source on the driver, mux and bias supplies together for the rejection. The DAC current is the driver supply's DC current against 128 × 70 µA/rfac. Runs dactail-a4-tt, -ss, -ff and -ssrclow (``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/dactail-a4-CORNER``, the crossing with ``--corner ss --at rfac=0.8 --at cfac=0.8``) on branch dac-tail, ngspice, schematic. The decks were one-off copies, not kept as a bench:
 
 ===============================  =========  =========  =========  =========  ==============
 Figure                           tt         ss         ff         crossing   Target
 ===============================  =========  =========  =========  =========  ==============
-upper device VDS − VDSAT, mV     145.1      93.3       188.6      38.1       at least 25
+upper device VDS − VDSAT, mV     144.9      93.2       188.3      38.0       at least 25
 upper device VDSAT, mV           83.2       98.5       74.2       106.2
 source node, V                   0.252      0.219      0.285      0.174
-DAC current, mA                  9.022      7.395      11.363     11.108
-DAC current against design, %    +0.69      −0.96      +1.46      −0.82      within ±5
-vdd to output at 100 MHz, dB     −22.8      −20.9      −23.6      −15.4      at most −20
-vdd to output at 1 GHz, dB       −23.1      −21.1      −23.6      −15.3      at most −20
+DAC current, mA                  9.021      7.394      11.362     11.107
+DAC current against design, %    +0.69      −0.97      +1.45      −0.83      within ±5
+vdd to output at 100 MHz, dB     −22.3      −20.6      −23.0      −15.1      at most −20
+vdd to output at 1 GHz, dB       −22.6      −20.7      −22.9      −14.9      at most −20
 ===============================  =========  =========  =========  =========  ==============
 
-Before the change the same decks (runs dactail-base-*) gave 70.2, 14.9, 116.5 and −37.6 mV of headroom, +1.62, −1.47, +2.72 and −10.44 % of current, and −10.4, −9.8 and −10.9 dB at 100 MHz at tt, ss and ff. The crossing has no rejection target, and its −15 dB comes from the stack's lower output resistance at 1.5 times the ss current.
+Before the change the same decks (runs dactail-base-tt, -ss, -ff and -ssrclow) gave 70.2, 14.9, 116.5 and −37.6 mV of headroom, +1.62, −1.47, +2.72 and −10.44 % of current, and −10.4, −9.8 and −10.9 dB at 100 MHz at tt, ss and ff. The crossing has no rejection target, and we put its −15 dB down to the stack's lower output resistance at 1.5 times the ss current.
 
-The margin at ss is thin. What is left there is the stack's output resistance, since an ideal 1 µF on ``vbn`` gives −22.0 dB at 100 MHz. We tried these before settling (one-off points of the same decks, schematic):
+The margin at ss is thin. What is left there is mostly the stack's output resistance, since an ideal 1 µF on ``vbn`` in place of the hold capacitors gives only −21.7 dB at 100 MHz. We tried these before settling (one-off points of the same decks, schematic):
 
-===============================================  ==============================  ==================================================
-Variant                                          Figure                          Why not
-===============================================  ==============================  ==================================================
-pairs at 9 fins, unit 84 over 168 fins           23 mV at the crossing           under 25 mV
-pairs at 10 fins, unit 56 over 112 fins          31 mV, −20.3 dB at ss           rejection too thin with 0.1 pF a unit
-MOS capacitor on each bit's gate, 2048 fins      −20.9 dB at ss                  a code change 127 to 128 settled in about 480 ns
-pass switches of 4 fins a unit                   30 % short of current at ss     leakage at 105 °C into ``vbn``
-upper gates on ``vbn`` with 2048 fins a unit     −20.5 dB at ss                  0.5 dB of margin
-===============================================  ==============================  ==================================================
+=============================================  ================================  ===============================================
+Variant                                        Figure                            Why not
+=============================================  ================================  ===============================================
+pairs at 9 fins, unit 84 over 168 fins         23 mV at the crossing             under 25 mV
+pairs at 10 fins, unit 56 over 112 fins        31 mV, −20.3 dB at ss             rejection too thin with 0.1 pF a unit
+MOS capacitor on each bit's gate, 2048 fins    −20.9 dB at ss, null at 11 fins   a code change 127 to 128 settled in about 480 ns
+pass switches of 4 fins a unit                 30 % short of current at ss       leakage at 105 °C into ``vbn``
+hold capacitors of 4096 fins a unit            −20.5 dB at ss, null at 7 fins    a third more area for 0.3 dB
+null pair at 7 fins a unit                     −20.2 dB at ss                    0.2 dB of margin
+null pair at 11 fins a unit                    3.80 % off side, ff at 105 °C     most of the 4 % bound
+=============================================  ================================  ===============================================
 
 Energy and area
 ~~~~~~~~~~~~~~~
 
-The hold capacitors sit on a DC node, so they cost no switching energy. Their gate leakage is about 40 nA at tt (from a one-off DC point of one capacitor), which ``vbn`` draws from IREF. The driver's supply current went down by 0.9 % at tt (8.996 against 9.074 mA at main 128) because the DAC current now lands closer to its design value, and the muxes draw 0.9 % less (2.427 against 2.448 mW), so the energy per bit does not grow.
+The hold capacitors sit on a DC node, so they cost no switching energy. Their gate leakage is about 40 nA at tt (from a one-off DC point of one capacitor), which ``vbn`` draws from IREF. The driver's supply current went down by 0.9 % at tt (8.996 against 9.074 mA at main 128, runs dactail-a4-tt and dactail-base-tt) because the DAC current now lands closer to its design value, and the muxes draw 0.9 % less (2.427 against 2.448 mW), so the energy per bit does not grow.
 
 =======================================  ===============  ===============  =============================
 Item                                     Fins before      Fins now         Area of the fin and gate grid
 =======================================  ===============  ===============  =============================
 unit stacks, 240 units                   13,440           33,600           +29 µm²
-tap and null pairs                       3,024            4,752            +2.5 µm²
+tap and null pairs                       3,024            4,656            +2.4 µm²
 ``vbn`` hold capacitors, 349 units       0                1,072,128        1,560 µm²
 txbias unit replica and swing copy       58               151              +0.1 µm²
 =======================================  ===============  ===============  =============================
@@ -121,16 +125,17 @@ LVT       900                    5.6 %                0.23 V
 LVT       1200                   4.0 %                0.25 V
 RVT       700                    5.9 %                0.15 V
 RVT       900                    3.8 %                0.18 V
+RVT       1408                   1.8 %                0.22 V
 ========  =====================  ===================  ==============
 
-We chose RVT, first at 7 fins a unit (896), which meets the 4 % bound at the smallest gate swing allowed. The tail's headroom with slow transistors and low resistors now sets the width at 11 fins a unit (1408). A wider RVT pair runs at a lower current density, which the table's trend says lowers the off side, though we did not repeat the sweep at 1408 fins. The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 2.26 % at the mux's own 0.55 Vppd, against 2.09 % with 896 fins, which we put down to the 1.2 % smaller gate swing and the higher source node. At the crossing it gives 3.59 % against 3.75 %.
+We chose RVT, first at 7 fins a unit (896), which meets the 4 % bound at the smallest gate swing allowed. The tail's headroom with slow transistors and low resistors now sets the width at 11 fins a unit (1408). The same sweep, repeated for 1408 fins on branch dac-tail, gives 1.8 % there (the table's last row). The bound is read at ss, where the driver bench's DC point (main 128, the main mux held with ``outp`` high) gives 1.97 % at the mux's own 0.55 Vppd, against 2.09 % with 896 fins, and 3.31 % against 3.75 % at the crossing. The bench's figure also counts the null pair's bridge at null 0 (see Unit replica and supply rejection).
 
 The tap muxes
 -------------
 
 Each leg is a data pair on a window switch, and the four window switches share one tail. The window gates are CMOS AND gates of adjacent phases inside the block. Their rising path is a third stronger than the falling one, so the next window opens just before the last one closes. With equal paths the tail starved for a moment at each handover and the gate swing dipped by 10 %. A stronger skew held current in the closing leg and slowed the mux's settling.
 
-The main pair and the mux's own devices load each mux output, counting the Miller charge through the pads. With the 896-fin pair that was about 55 fF. The mux's RC into that load is 8.8 ps at ss with the 1408-fin pair, against 7.4 ps before, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 15.2 ps at ss (12.2 ps before), because the window gates take about 10 ps to hand the tail from one leg to the next.
+The main pair and the mux's own devices load each mux output, counting the Miller charge through the pads. With the 896-fin pair that was about 55 fF. The mux's RC into that load is 8.78 ps at ss with the 1408-fin pair, against 7.4 ps before, from the AC impedance at the pair gates in the DC point. The large-signal edge settles more slowly, with a fitted 15.2 ps at ss (12.2 ps before), because the window gates take about 10 ps to hand the tail from one leg to the next.
 
 Driver bench
 ------------
@@ -142,50 +147,50 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/dactail-a2-tt`` and the same at ``ss`` and ``ff`` (runs dactail-a2-ss and dactail-a2-ff), branch dac-tail:
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/dactail-a4-tt`` and the same at ``ss`` and ``ff`` (runs dactail-a4-ss and dactail-a4-ff), branch dac-tail:
 
 =========================  =======  =======  =======  ===============================
 Figure                     tt       ss       ff       Target
 =========================  =======  =======  =======  ===============================
-swing_vppd                 0.432    0.380    0.484    at least 0.35 (swing_main)
-deemphasis_db              11.30    10.72    11.56    at least 8 (deemphasis)
-off_side_pct               1.76     2.26     1.97     at most 4 at ss
+swing_vppd                 0.434    0.382    0.487    at least 0.35 (swing_main)
+deemphasis_db              11.32    10.72    11.61    at least 8 (deemphasis)
+off_side_pct               1.48     1.97     1.65     at most 4 at ss
 off_side_gate_vppd         0.543    0.550    0.557
 common_mode_v              0.474    0.443    0.508    about 0.476 at tt
-lowest_level_v             0.366    0.347    0.386    about 0.36 at tt
+lowest_level_v             0.365    0.346    0.386    about 0.36 at tt
 gate_swing_vppd            0.561    0.556    0.570    at least 0.45 at ss
-mux_tau_ps                 8.14     8.76     7.54     at most 10
-gate_settling_ps           13.9     15.2     10.9
+mux_tau_ps                 8.16     8.78     7.57     at most 10
+gate_settling_ps           13.9     15.2     10.7
 source_node_v              0.252    0.219    0.285    above 0.12
 source_node_min_v          0.187    0.170    0.211    above 0.12
 mux_tail_v                 0.190    0.130    0.225
 idd_main_only_ma           9.00     7.38     11.33    128 units, 8.96 at tt
 idd_deemph_ma              9.11     7.48     11.48
-idd_change_pct             1.28     1.41     1.34
+idd_change_pct             1.28     1.42     1.34
 mux_power_mw               2.43     1.94     3.25     1.5 at tt (three muxes)
 driver_power_mw            6.41     5.00     8.49     6.3 at tt
 =========================  =======  =======  =======  ===============================
 
-Against the replica with a fixed drop and the 7-fin pairs (runs dactail-base-tt, -ss and -ff of the same command on the parent commit), the swing fell by 3 to 13 mVppd (0.443, 0.383 and 0.497 Vppd before) and still meets its row with 0.030 Vppd to spare at ss, de-emphasis grew at every corner (11.06, 10.24 and 11.30 dB before), and the supply current moves less between the two codes (1.36, 2.51 and 1.12 % before). The muxes' RC grew from 7.17, 7.44 and 6.76 ps and their large-signal settling from 10.1, 12.2 and 8.1 ps, with the wider pairs.
+Against the replica with a fixed drop and the 7-fin pairs (runs dactail-base-tt, -ss and -ff of the same command on the parent commit), the swing fell by 1 to 10 mVppd (0.443, 0.383 and 0.497 Vppd before) and still meets its row with 0.032 Vppd to spare at ss, and de-emphasis grew at every corner (11.06, 10.24 and 11.30 dB before). The supply current moves less between the two codes at ss (2.51 % before) and a little more at ff (1.12 % before). The muxes' RC grew from 7.17, 7.44 and 6.76 ps and their large-signal settling from 10.1, 12.2 and 8.1 ps, with the wider pairs.
 
-The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 --out build/sim/dactail-a2-ssrclow``, and likewise dactail-a2-sscold with ``--corner ss --at temp=-20``, dactail-a2-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and dactail-a2-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), branch dac-tail, schematic:
+The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 --out build/sim/dactail-a4-ssrclow``, and likewise dactail-a4-sscold with ``--corner ss --at temp=-20``, dactail-a4-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and dactail-a4-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), branch dac-tail, schematic:
 
 =================  =========  ==========  =========  ==========
 Figure             ss-cold    ff-hot      ss-rc-low  ff-rc-high
 =================  =========  ==========  =========  ==========
-swing_vppd         0.399      0.452       0.456      0.401
-deemphasis_db      11.12      11.24       10.66      11.38
-off_side_pct       0.63       3.80        3.59       1.68
+swing_vppd         0.400      0.457       0.458      0.403
+deemphasis_db      11.13      11.26       10.67      11.40
+off_side_pct       0.52       3.28        3.31       1.40
 gate_swing_vppd    0.520      0.591       0.513      0.613
-mux_tau_ps         8.27       7.65        6.82       10.31
+mux_tau_ps         8.29       7.69        6.84       10.35
 gate_settling_ps   15.9       11.5        12.3       15.1
-source_node_min_v  0.145      0.173       0.152      0.211
+source_node_min_v  0.145      0.174       0.152      0.211
 mux_tail_v         0.177      0.114       0.051      0.274
 idd_main_only_ma   7.43       11.03       11.09      7.61
-idd_change_pct     1.21       1.75        2.49       1.13
+idd_change_pct     1.21       1.77        2.50       1.13
 =================  =========  ==========  =========  ==========
 
-Before the tail's mend (runs drivermend-a1-sscold, -ffhot, -ssrclow and -ffrchigh) these gave 0.401, 0.464, 0.412 and 0.418 Vppd of swing, 0.45, 3.26, 3.75 and 1.39 % off side, 7.45, 6.55, 5.41 and 9.58 ps of mux RC, and 1.57, 2.82, 6.35 and 0.85 % of current change. With slow transistors and low resistors the main DAC now gives its full current (11.09 mA at main 128 against 10.01 mA before), which is why the swing there grew by 44 mVppd.
+Before the tail's mend (runs drivermend-a1-sscold, -ffhot, -ssrclow and -ffrchigh) these gave 0.401, 0.464, 0.412 and 0.418 Vppd of swing, 0.45, 3.26, 3.75 and 1.39 % off side, 7.45, 6.55, 5.41 and 9.58 ps of mux RC, and 1.57, 2.82, 6.35 and 0.85 % of current change. With slow transistors and low resistors the main DAC now gives its full current (11.09 mA at main 128 against 10.01 mA before), which is why the swing there grew by 46 mVppd.
 
 Open points
 -----------
@@ -194,14 +199,12 @@ The swing and de-emphasis rows are met at every corner. The points below are not
 
 The three muxes draw 2.43 mW at tt against their 1.5 mW budget, and the driver 6.41 mW against 6.3 mW. The mux current is set by the RC into the pair, which the off-side bound and now the tail's headroom fix, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The large-signal settling at ss is 15.2 ps against 10 ps, and 12.2 ps before the pairs grew to 11 fins a unit, while the RC meets its bound. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.31 ps, just over its bound.
+The large-signal settling at ss is 15.2 ps against 10 ps (12.2 ps before the pairs grew to 11 fins a unit), while the RC meets its bound. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.35 ps, just over its bound.
 
-With fast transistors at 105 °C and 0.665 V the off side takes 3.80 % (3.26 % with the 7-fin pairs). The 4 % bound is stated at ss, but that crossing is now close to it.
+Supply rejection at ss is −20.6 dB at 100 MHz against at most −20, and the hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
 
-Supply rejection at ss is −20.9 dB at 100 MHz against at most −20, and the hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
+The settling of the tail current after a code change is not measured for the final circuit. Our one-off transient of a code step stopped with a time step too small at the step, so we have no figure. Only the lower gates switch now, about 0.5 pF for bit 7 by its fin count, against about 55 pF on ``vbn``.
 
-The settling of the tail current after a code change is not measured for the final circuit. Our one-off transient of a code step stopped with a time step too small, so we have no figure. Only the lower gates switch now, about 0.5 pF for bit 7 by its fin count, against about 55 pF on ``vbn``.
-
-The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its two 2-fin devices draw 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a2-tt), and its sizes should follow.
+The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its two 2-fin devices draw 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a4-tt), and its sizes should follow.
 
 The supply current moves by 1.4 % at ss between main only and main 80 with post 48, and by 2.5 % with low resistors at ss.
