@@ -10,7 +10,7 @@
 Ntapreplica iref vdd replica vss nmos_rvt l=20n nfin=8  $ 50 uA, as 70 uA in a pair's 11 fins a unit
 Nreplicaupper replica iref replicamid vss nmos_lvt l=20n nfin=40  $ 40 of the unit's 56 fins, 50 of 70 uA
 Nreplicalower replicamid iref vss vss nmos_lvt l=20n nfin=60  $ 60 of the unit's 84
-Rfilter iref vbn {2k*rfac}
+Rfilter iref vbn {200*rfac}  $ small, since the hold capacitors on vbn filter it, so vbn refills quickly after a code change
 
 * swing reference
 * Half of IREF through a resistor of the mux loads' kind sets the single-ended swing that every mux

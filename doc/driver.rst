@@ -8,7 +8,7 @@ Normal operation
 
 Leg k of each mux steers its tail during window k (the AND of ``pk`` and ``p(k+1)``), so the line carries legs 0, 1, 2 and 3 in turn. A one on the main stream drives ``mainp`` high, and the main pair then pulls ``txn`` down, so ``txp`` rises. The pre and post pairs are cross-wired, so a one on their streams lowers ``txp`` and their codes are magnitudes of negative taps. The null pair has both gates at ``vdd``, so its units split evenly between the loads and carry no signal.
 
-The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.0 mA, and at main 128 the outputs sit at 0.474 V common mode with the lowest level at 0.365 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
+The logic keeps pre + main + post + null = 128, so the supply current and the output common mode do not move when the taps do. At tt the driver draws 9.0 mA, and at main 128 the outputs sit at 0.474 V common mode with the lowest level at 0.364 V. IREF is 50 µA scaled by 1/rfac, so the unit current follows the load resistors and the swing holds over the corners (58.3 µA at ss, 87.5 µA at ff).
 
 ============  ==================================  =============================================
 Block         Ports                               Notes
@@ -37,6 +37,7 @@ upper gates (pre, main, post)    on ``vbn``             shield the switched gate
 ``vbn`` hold capacitors          SLVT, 3072 a unit      3072 fins a unit, about 55 pF at tt in all, for supply rejection at 1 GHz
 txbias tap copy                  RVT, 8 fins            50 µA at the pairs' density, so the replica's drain sits at the source node
 txbias replica                   LVT, 40 over 60 fins   50 of the unit's 70 µA
+txbias filter                    200 Ω·rfac             the hold capacitors filter ``vbn``, so it refills quickly after a code change
 txbias swing reference           10.8 kΩ·rfac           carries a copy of half of IREF (LVT, 17 over 26 fins), 0.27 V
 txbias slice replica             one mux slice          9.8 kΩ·rfac load, data and window switches on, 10-fin tail
 txbias amplifier                 SLVT pair of 4 fins    sets ``vbm`` so the replica's load drops 0.27 V
@@ -46,7 +47,7 @@ mux tail                         LVT, 10 fins a slice   as the replica's tail, s
 window and data switches         SLVT, 2 fins a slice   about 0.1 V each at ss
 ===============================  =====================  ===============================================================
 
-The unit current source holds its current against the source node of the pair, which falls to 0.17 V with slow transistors and low resistors. A switch in the current path took 54 mV at ss in the first version, which left the source in its knee, so we switch each bit's gate instead. The replica in ``txbias`` copies the pairs' source node with a tap device of their kind, so the mirror ratio holds within 1.5 % over the corners and at the crossing.
+The unit current source holds its current against the source node of the pair, which falls to 0.17 V with slow transistors and low resistors. A switch in the current path took 54 mV at ss in the first version, which left the source in its knee, so we switch each bit's gate instead. The replica in ``txbias`` copies the pairs' source node with a tap device of their kind, so the mirror ratio holds within 1.6 % over the corners and at the crossing.
 
 Unit replica and supply rejection
 ---------------------------------
@@ -55,25 +56,25 @@ The first replica held its drain a fixed 0.17 V under its gate, while the pairs'
 
 Supply ripple reaches the output through the tail current, because the mux's high level is its supply and the source node follows it. With both gates of a unit behind a 2-fin switch, the upper device's gate-drain capacitance dragged them with the source node, and 0.29 to 0.35 of any ripple from 100 MHz to 1 GHz reached the differential output. The upper gates of the pre, main and post DACs now sit on ``vbn`` itself, held by SLVT MOS capacitors beside the stacks, and only the lower gates are switched. The null DAC keeps both gates on its switches, because its current splits evenly between the loads.
 
-The null pair matters here too. With null at 0 its source node floats and both devices, their gates at ``vdd``, conduct from ``txp`` to ``txn``, which the bench counts as off-side current. The rejection improves with a wider null pair, which we take to be that bridge carrying a little more when the supply rises, so that it offsets part of the tail's ripple. At 7 fins a unit the null pair gave −20.2 dB at ss, and at 11 fins, the tap pairs' density, −20.9 dB but 2.26 % off side at ss and 3.80 % with fast transistors at 105 °C and 0.665 V. We chose 9 fins a unit, which also leaves the null DAC 29 mV of headroom at full null at the crossing.
+The null pair matters here too. With null at 0 its source node floats and both devices, their gates at ``vdd``, conduct from ``txp`` to ``txn``, which the bench counts as off-side current. The rejection improves with a wider null pair, which we take to be that bridge carrying a little more when the supply rises, so that it offsets part of the tail's ripple. At 7 fins a unit the null pair gave −20.2 dB at ss, and at 11 fins, the tap pairs' density, −20.9 dB but 2.26 % off side at ss and 3.80 % with fast transistors at 105 °C and 0.665 V. We chose 9 fins a unit, which also leaves the null DAC 27 mV of headroom at full null at the crossing (main 80, null 48). These null figures were taken with the former 2 kΩ·rfac filter on ``vbn``.
 
-We measure these figures on a copy of the driver bench's DC deck (main 128, the main mux held with ``outp`` high), with ``print @n.xdriver.nmainupper7[vdssat]`` for the headroom and a 1 V AC source on the driver, mux and bias supplies together for the rejection. The DAC current is the driver supply's DC current against 128 × 70 µA/rfac. Runs dactail-a4-tt, -ss, -ff and -ssrclow (``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/dactail-a4-CORNER``, the crossing with ``--corner ss --at rfac=0.8 --at cfac=0.8``) on branch dac-tail, ngspice, schematic. The decks were one-off copies, not kept as a bench:
+We measure these figures on a copy of the driver bench's DC deck (main 128, the main mux held with ``outp`` high), with ``print @n.xdriver.nmainupper7[vdssat]`` for the headroom and a 1 V AC source on the driver, mux and bias supplies together for the rejection. The DAC current is the driver supply's DC current against 128 × 70 µA/rfac. Runs dactail-a5-tt, -ss, -ff and -ssrclow (``signoff sim signoff/tunvik.toml driver --corner CORNER --out build/sim/dactail-a5-CORNER``, the crossing with ``--corner ss --at rfac=0.8 --at cfac=0.8``) on branch dac-tail, ngspice, schematic. The decks were one-off copies, not kept as a bench:
 
 ===============================  =========  =========  =========  =========  ==============
 Figure                           tt         ss         ff         crossing   Target
 ===============================  =========  =========  =========  =========  ==============
-upper device VDS − VDSAT, mV     144.9      93.2       188.3      38.0       at least 25
-upper device VDSAT, mV           83.2       98.5       74.2       106.2
-source node, V                   0.252      0.219      0.285      0.174
-DAC current, mA                  9.021      7.394      11.362     11.107
-DAC current against design, %    +0.69      −0.97      +1.45      −0.83      within ±5
-vdd to output at 100 MHz, dB     −22.3      −20.6      −23.0      −15.1      at most −20
-vdd to output at 1 GHz, dB       −22.6      −20.7      −22.9      −14.9      at most −20
+upper device VDS − VDSAT, mV     144.3      90.4       188.1      36.1       at least 25
+upper device VDSAT, mV           83.3       98.7       74.2       106.4
+source node, V                   0.251      0.216      0.284      0.172
+DAC current, mA                  9.049      7.497      11.375     11.193
+DAC current against design, %    +1.00      +0.40      +1.57      −0.06      within ±5
+vdd to output at 100 MHz, dB     −22.3      −20.5      −23.0      −14.9      at most −20
+vdd to output at 1 GHz, dB       −22.6      −20.6      −22.9      −14.8      at most −20
 ===============================  =========  =========  =========  =========  ==============
 
 Before the change the same decks (runs dactail-base-tt, -ss, -ff and -ssrclow) gave 70.2, 14.9, 116.5 and −37.6 mV of headroom, +1.62, −1.47, +2.72 and −10.44 % of current, and −10.4, −9.8 and −10.9 dB at 100 MHz at tt, ss and ff. The crossing has no rejection target, and we put its −15 dB down to the stack's lower output resistance at 1.5 times the ss current.
 
-The margin at ss is thin. What is left there is mostly the stack's output resistance, since an ideal 1 µF on ``vbn`` in place of the hold capacitors gives only −21.7 dB at 100 MHz. We tried these before settling (one-off points of the same decks, schematic):
+The margin at ss is thin. What is left there is mostly the stack's output resistance, since an ideal 1 µF on ``vbn`` in place of the hold capacitors gives only −21.6 dB at 100 MHz. We tried these before settling (one-off points of the same decks, schematic):
 
 =============================================  ================================  ===============================================
 Variant                                        Figure                            Why not
@@ -85,12 +86,13 @@ pass switches of 4 fins a unit                 30 % short of current at ss      
 hold capacitors of 4096 fins a unit            −20.5 dB at ss, null at 7 fins    a third more area for 0.3 dB
 null pair at 7 fins a unit                     −20.2 dB at ss                    0.2 dB of margin
 null pair at 11 fins a unit                    3.80 % off side, ff at 105 °C     most of the 4 % bound
+filter of 2 kΩ·rfac on ``vbn``                  1 % after about 280 ns            slow refill of ``vbn`` after a code change
 =============================================  ================================  ===============================================
 
 Energy and area
 ~~~~~~~~~~~~~~~
 
-The hold capacitors sit on a DC node, so they cost no switching energy. Their gate leakage is about 40 nA at tt (from a one-off DC point of one capacitor), which ``vbn`` draws from IREF. The driver's supply current went down by 0.9 % at tt (8.996 against 9.074 mA at main 128, runs dactail-a4-tt and dactail-base-tt) because the DAC current now lands closer to its design value, and the muxes draw 0.9 % less (2.427 against 2.448 mW), so the energy per bit does not grow.
+The hold capacitors sit on a DC node, so they cost no switching energy. Their gate leakage is about 40 nA at tt (from a one-off DC point of one capacitor), which ``vbn`` draws from IREF. The driver's supply current went down by 0.6 % at tt (9.024 against 9.074 mA at main 128, runs dactail-a5-tt and dactail-base-tt) because the DAC current now lands closer to its design value, and the muxes draw 0.7 % less (2.430 against 2.448 mW), so the energy per bit does not grow. At ss the driver draws 2.1 % more (7.480 against 7.329 mA), which is the DAC coming up to its design value of 7.467 mA.
 
 =======================================  ===============  ===============  =============================
 Item                                     Fins before      Fins now         Area of the fin and gate grid
@@ -147,50 +149,50 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/dactail-a4-tt`` and the same at ``ss`` and ``ff`` (runs dactail-a4-ss and dactail-a4-ff), branch dac-tail:
+Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/dactail-a5-tt`` and the same at ``ss`` and ``ff`` (runs dactail-a5-ss and dactail-a5-ff), branch dac-tail:
 
 =========================  =======  =======  =======  ===============================
 Figure                     tt       ss       ff       Target
 =========================  =======  =======  =======  ===============================
-swing_vppd                 0.434    0.382    0.487    at least 0.35 (swing_main)
-deemphasis_db              11.32    10.72    11.61    at least 8 (deemphasis)
-off_side_pct               1.48     1.97     1.65     at most 4 at ss
-off_side_gate_vppd         0.543    0.550    0.557
-common_mode_v              0.474    0.443    0.508    about 0.476 at tt
-lowest_level_v             0.365    0.346    0.386    about 0.36 at tt
-gate_swing_vppd            0.561    0.556    0.570    at least 0.45 at ss
-mux_tau_ps                 8.16     8.78     7.57     at most 10
-gate_settling_ps           13.9     15.2     10.7
-source_node_v              0.252    0.219    0.285    above 0.12
-source_node_min_v          0.187    0.170    0.211    above 0.12
-mux_tail_v                 0.190    0.130    0.225
-idd_main_only_ma           9.00     7.38     11.33    128 units, 8.96 at tt
-idd_deemph_ma              9.11     7.48     11.48
-idd_change_pct             1.28     1.42     1.34
-mux_power_mw               2.43     1.94     3.25     1.5 at tt (three muxes)
-driver_power_mw            6.41     5.00     8.49     6.3 at tt
+swing_vppd                 0.435    0.387    0.487    at least 0.35 (swing_main)
+deemphasis_db              11.32    10.71    11.60    at least 8 (deemphasis)
+off_side_pct               1.51     2.08     1.67     at most 4 at ss
+off_side_gate_vppd         0.544    0.553    0.557
+common_mode_v              0.474    0.440    0.507    about 0.476 at tt
+lowest_level_v             0.364    0.342    0.385    about 0.36 at tt
+gate_swing_vppd            0.561    0.559    0.570    at least 0.45 at ss
+mux_tau_ps                 8.19     8.87     7.58     at most 10
+gate_settling_ps           13.9     15.3     10.7
+source_node_v              0.251    0.216    0.284    above 0.12
+source_node_min_v          0.187    0.168    0.211    above 0.12
+mux_tail_v                 0.189    0.129    0.225
+idd_main_only_ma           9.02     7.48     11.34    128 units, 8.96 at tt
+idd_deemph_ma              9.14     7.59     11.49
+idd_change_pct             1.29     1.47     1.35
+mux_power_mw               2.43     1.95     3.25     1.5 at tt (three muxes)
+driver_power_mw            6.44     5.08     8.50     6.3 at tt
 =========================  =======  =======  =======  ===============================
 
-Against the replica with a fixed drop and the 7-fin pairs (runs dactail-base-tt, -ss and -ff of the same command on the parent commit), the swing fell by 1 to 10 mVppd (0.443, 0.383 and 0.497 Vppd before) and still meets its row with 0.032 Vppd to spare at ss, and de-emphasis grew at every corner (11.06, 10.24 and 11.30 dB before). The supply current moves less between the two codes at ss (2.51 % before) and a little more at ff (1.12 % before). The muxes' RC grew from 7.17, 7.44 and 6.76 ps and their large-signal settling from 10.1, 12.2 and 8.1 ps, with the wider pairs.
+Against the replica with a fixed drop and the 7-fin pairs (runs dactail-base-tt, -ss and -ff of the same command on the parent commit), the swing fell by 8 and 10 mVppd at tt and ff and grew by 4 mVppd at ss (0.443, 0.383 and 0.497 Vppd before), and meets its row with 0.037 Vppd to spare at ss, and de-emphasis grew at every corner (11.06, 10.24 and 11.30 dB before). The supply current moves less between the two codes at tt and ss (1.36 and 2.51 % before) and a little more at ff (1.12 % before). The muxes' RC grew from 7.17, 7.44 and 6.76 ps and their large-signal settling from 10.1, 12.2 and 8.1 ps, with the wider pairs.
 
-The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 --out build/sim/dactail-a4-ssrclow``, and likewise dactail-a4-sscold with ``--corner ss --at temp=-20``, dactail-a4-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and dactail-a4-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), branch dac-tail, schematic:
+The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 --out build/sim/dactail-a5-ssrclow``, and likewise dactail-a5-sscold with ``--corner ss --at temp=-20``, dactail-a5-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and dactail-a5-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), branch dac-tail, schematic:
 
 =================  =========  ==========  =========  ==========
 Figure             ss-cold    ff-hot      ss-rc-low  ff-rc-high
 =================  =========  ==========  =========  ==========
-swing_vppd         0.400      0.457       0.458      0.403
-deemphasis_db      11.13      11.26       10.67      11.40
-off_side_pct       0.52       3.28        3.31       1.40
-gate_swing_vppd    0.520      0.591       0.513      0.613
-mux_tau_ps         8.29       7.69        6.84       10.35
-gate_settling_ps   15.9       11.5        12.3       15.1
-source_node_min_v  0.145      0.174       0.152      0.211
-mux_tail_v         0.177      0.114       0.051      0.274
-idd_main_only_ma   7.43       11.03       11.09      7.61
-idd_change_pct     1.21       1.77        2.50       1.13
+swing_vppd         0.400      0.464       0.461      0.404
+deemphasis_db      11.13      11.24       10.66      11.40
+off_side_pct       0.53       3.52        3.36       1.42
+gate_swing_vppd    0.521      0.593       0.516      0.613
+mux_tau_ps         8.29       7.82        6.88       10.37
+gate_settling_ps   15.9       11.6        12.3       15.1
+source_node_min_v  0.144      0.172       0.150      0.211
+mux_tail_v         0.176      0.113       0.049      0.274
+idd_main_only_ma   7.44       11.24       11.18      7.63
+idd_change_pct     1.21       1.86        2.58       1.13
 =================  =========  ==========  =========  ==========
 
-Before the tail's mend (runs drivermend-a1-sscold, -ffhot, -ssrclow and -ffrchigh) these gave 0.401, 0.464, 0.412 and 0.418 Vppd of swing, 0.45, 3.26, 3.75 and 1.39 % off side, 7.45, 6.55, 5.41 and 9.58 ps of mux RC, and 1.57, 2.82, 6.35 and 0.85 % of current change. With slow transistors and low resistors the main DAC now gives its full current (11.09 mA at main 128 against 10.01 mA before), which is why the swing there grew by 46 mVppd.
+Before the tail's mend (runs drivermend-a1-sscold, -ffhot, -ssrclow and -ffrchigh) these gave 0.401, 0.464, 0.412 and 0.418 Vppd of swing, 0.45, 3.26, 3.75 and 1.39 % off side, 7.45, 6.55, 5.41 and 9.58 ps of mux RC, and 1.57, 2.82, 6.35 and 0.85 % of current change. With slow transistors and low resistors the main DAC now gives its full current (11.18 mA at main 128 against 10.01 mA before), which is why the swing there grew by 49 mVppd.
 
 Open points
 -----------
@@ -199,12 +201,12 @@ The swing and de-emphasis rows are met at every corner. The points below are not
 
 The three muxes draw 2.43 mW at tt against their 1.5 mW budget, and the driver 6.41 mW against 6.3 mW. The mux current is set by the RC into the pair, which the off-side bound and now the tail's headroom fix, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The large-signal settling at ss is 15.2 ps against 10 ps (12.2 ps before the pairs grew to 11 fins a unit), while the RC meets its bound. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.35 ps, just over its bound.
+The large-signal settling at ss is 15.3 ps against 10 ps (12.2 ps before the pairs grew to 11 fins a unit), while the RC meets its bound. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.37 ps, just over its bound, and with fast transistors at 105 °C and 0.665 V the off side takes 3.52 % (3.26 % before).
 
-Supply rejection at ss is −20.6 dB at 100 MHz against at most −20, and the hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
+Supply rejection at ss is −20.5 dB at 100 MHz against at most −20, and the hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
 
-The settling of the tail current after a code change is not measured for the final circuit. Our one-off transient of a code step stopped with a time step too small at the step, so we have no figure. Only the lower gates switch now, about 0.5 pF for bit 7 by its fin count, against about 55 pF on ``vbn``.
+A code change draws the switched lower gates' charge from ``vbn``, and ``vbn`` then refills its hold capacitors through the replica. In a transient of the static deck at tt (main 127 to 128 with 5 ns edges, run dactail-a5-tt's deck with ``tran 0.1n 400n``, ngspice, schematic, not kept as a bench) ``vbn`` fell by 2.3 mV and the tail current was 4.0 % short 20 ns after the change, 1.6 % short after 80 ns and within 1 % after about 120 ns, against about 280 ns with the former 2 kΩ·rfac filter. That is three blocks of 1024 bits, and only for a change of the MSB. With the former filter a change of the LSB alone settled to 0.1 % within 1 ns. With 1 ns edges the same transient stopped with a time step too small.
 
-The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its two 2-fin devices draw 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a4-tt), and its sizes should follow.
+The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its two 2-fin devices draw 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a5-tt), and its sizes should follow.
 
-The supply current moves by 1.4 % at ss between main only and main 80 with post 48, and by 2.5 % with low resistors at ss.
+The supply current moves by 1.5 % at ss between main only and main 80 with post 48, and by 2.6 % with low resistors at ss.

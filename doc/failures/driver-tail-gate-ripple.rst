@@ -12,10 +12,12 @@ Output over vdd    tt          ss          ff
 =================  ==========  ==========  ==========
 100 MHz before     −10.4 dB    −9.8 dB     −10.9 dB
 1 GHz before       −9.4 dB     −9.2 dB     −9.5 dB
-100 MHz now        −22.3 dB    −20.6 dB    −23.0 dB
-1 GHz now          −22.6 dB    −20.7 dB    −22.9 dB
+100 MHz now        −22.3 dB    −20.5 dB    −23.0 dB
+1 GHz now          −22.6 dB    −20.6 dB    −22.9 dB
 =================  ==========  ==========  ==========
 
-The figures come from the same AC deck on runs dactail-a4-tt, -ss and -ff, schematic, branch dac-tail. The margin at ss is thin, and what is left there is mostly the stack's output resistance. An ideal 1 µF on ``vbn`` in place of the hold capacitors gives −21.7 and −21.4 dB at ss. The null pair's width moves the figure too, since with null at 0 it bridges the outputs. At 7 fins a unit it gave −20.2 dB at ss, at 11 fins −20.9 dB but more off side, and we chose 9 fins.
+The figures come from the same AC deck on runs dactail-a5-tt, -ss and -ff, schematic, branch dac-tail. The margin at ss is thin, and what is left there is mostly the stack's output resistance. An ideal 1 µF on ``vbn`` in place of the hold capacitors gives −21.6 and −21.3 dB at ss. The null pair's width moves the figure too, since with null at 0 it bridges the outputs. With the former 2 kΩ·rfac filter on ``vbn`` it gave −20.2 dB at ss at 7 fins a unit and −20.9 dB at 11 fins but more off side, and we chose 9 fins.
 
 We first put a MOS capacitor of 2048 fins a unit on each bit's own gate node. With the null pair at 11 fins that gave −20.9 and −21.4 dB at ss with a third less capacitance, but a bit's gate then carries its capacitor through the 2-fin pass switch and IREF alone refills it. In a transient of the static deck at tt, a main code change from 127 to 128 took the tail current almost to nothing, and it came within 1 % of its final value only after about 480 ns (one-off run of that variant, which was not committed, on a copy of the driver bench's DC deck, ngspice, schematic, not kept as a bench). Pass switches of 4 fins a unit, which would refill the gates quickly, leaked enough at 105 °C to take 30 % off the DAC current at ss.
+
+With the hold capacitors on ``vbn`` a code change only draws the lower gates' charge from ``vbn``, which then refills through the replica. A main code change from 127 to 128 at tt left the tail 4.0 % short after 20 ns and within 1 % after about 120 ns (same kind of transient on run dactail-a5-tt's deck, with ``vbn``'s filter at 200 Ω·rfac), against about 280 ns with the former 2 kΩ·rfac.
