@@ -475,3 +475,20 @@ def test_supply_deck_and_stimulus_name_the_same_inputs():
     pins = re.search(r"^Xdriver prep pren mainp mainn postp postn(.*?)vbn", deck, re.M | re.S).group(1)
     assert set(pins.replace("+", " ").split()) == set(name for name in driven if not name.endswith("in"))
     assert all(".meas ac %s " % name in deck for name in bench.SUPPLY_MEASURES)
+
+
+# bits that carry current
+
+def test_bits_on_main_full_scale_is_the_top_bit_alone():
+    assert bench.bits_on(128, range(8)) == [7]
+
+
+def test_bits_on_a_mid_code():
+    assert bench.bits_on(88, range(8)) == [3, 4, 6]
+    assert bench.bits_on(1, range(8)) == [0]
+
+
+def test_bits_on_refuses_a_code_with_no_bit_or_too_wide():
+    for code in (0, 256, -1, 1.5, None):
+        with pytest.raises(SimulationError):
+            bench.bits_on(code, range(8))

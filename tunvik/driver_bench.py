@@ -256,6 +256,14 @@ def worst_headroom(devices):
     return name, margins[name]
 
 
+def bits_on(code, bits):
+    """The bits that a code turns on, among the given bit positions."""
+    bits = list(bits)
+    if not isinstance(code, (int, np.integer)) or not 0 < code < (1 << (max(bits) + 1)):
+        raise SimulationError("code %r turns on none of bits %s" % (code, bits))
+    return [bit for bit in bits if (code >> bit) & 1]
+
+
 def dac_current(upper, pair, tolerance=0.01):
     """DAC current as the sum of its upper devices' drain currents, checked against the tap pair's.
 
@@ -623,8 +631,9 @@ def main():
     spice.figure("mux_tau_ps", 1e12 / (2 * np.pi * corner_frequency(impedance[:, 0], impedance[:, 1])))
 
     # tail headroom and DAC current at main 128
+    # An upper device whose bit is off carries no current, so only the code's bits count.
     upper = {"nmainupper%d" % bit: (point["v(xdriver.smain)"], point[MIDDLE % bit], point[UPPER % (bit, "vdssat")])
-             for bit in MAIN_BITS}
+             for bit in bits_on(main_only["main"], MAIN_BITS)}
     _, margin = worst_headroom(upper)
     spice.figure("tail_headroom_mv", 1e3 * margin)
     current = dac_current([point[UPPER % (bit, "ids")] for bit in MAIN_BITS], [point[name] for name in PAIR])
