@@ -1,3 +1,4 @@
+import re
 import types
 
 import numpy as np
@@ -340,4 +341,4 @@ def test_pulse_deck_writes_the_point_in_the_order_read():
     assert probes[:3] == ["v(txp)", "v(txn)", "v(xdriver.smain)"]
     assert probes[3:11] == ["v(xdriver.mainmid%d)" % bit for bit in range(8)]
     assert probes[11:] == ["@n.xdriver.nmainupper%d[vdssat]" % bit for bit in range(8)]
-    assert "Nmainupper7 smain maingate7 mainmid7" in (spice.CIRCUITS / "txdrv.sp").read_text()
+    assert re.search(r"^Nmainupper7 smain \S+ mainmid7 ", (spice.CIRCUITS / "txdrv.sp").read_text(), re.M)

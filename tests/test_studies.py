@@ -224,3 +224,33 @@ def test_jobs_count_each_bench_own_ngspice():
     assert studies.width("lane", 8) == studies.LANE_JOBS_MAX
     with pytest.raises(StudyError, match="driver"):
         studies.run_all(studies.STUDIES["crossed"], ["driver"], 1, LIMITS)
+
+
+# the point of a case among a run's folders
+
+def test_point_name_known_answers():
+    cases = {case.name: case for case in studies.CROSSINGS}
+    assert studies.point_name(cases["ss-cold"]) == "ss_temp_-20.0"
+    assert studies.point_name(cases["ff-hot"]) == "ff_temp_105.0_vdd_0.665"
+    assert studies.point_name(cases["ss-rc-low"]) == "ss_cfac_0.8_rfac_0.8"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_case_logs_takes_the_own_point_beside_another(tmp_path, order):
+    case = {case.name: case for case in studies.CROSSINGS}["ff-hot"]
+    names = ["ff_cfac_0.8_rfac_0.8_temp_105.0_vdd_0.665", "ff_temp_105.0_vdd_0.665"]
+    for name in names[::-1] if order else names:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text("x = 1\n")
+    logs = studies.case_logs(tmp_path, case)
+    assert [log.parent.name for log in logs] == ["ff_temp_105.0_vdd_0.665"]
+
+
+def test_case_logs_fails_without_the_own_point(tmp_path):
+    case = {case.name: case for case in studies.CROSSINGS}["ss-cold"]
+    (tmp_path / "ss_cfac_0.8_rfac_0.8").mkdir()
+    (tmp_path / "ss_cfac_0.8_rfac_0.8" / "command.log").write_text("x = 1\n")
+    with pytest.raises(studies.StudyError):
+        studies.case_logs(tmp_path, case)
+    with pytest.raises(studies.StudyError):
+        studies.case_logs(tmp_path / "missing", case)

@@ -35,6 +35,7 @@ STEPS = {"ff": 1e-12}
 MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP") or STEPS.get(spice.corner(), 2e-12))
 SETTLE_CYCLES = 12
 SETTLE_CODES = zf.Codes(0, 80, 0, 48)
+SETTLE_PHASES = [1, 1, 0, 0]
 
 # Driver's operating point, over the last nanosecond of the driver part's hold
 POINT_SPAN = 1e-9
@@ -363,7 +364,17 @@ class Lane:
         start, which puts the divider back there.
         """
         stop = SETTLE_CYCLES * CYCLE
-        stimulus = taps.code_sources(SETTLE_CODES) + clock_sources(self.clock) + data_sources([0], [0.0])
+
+        # The hold capacitors on vbn take hundreds of ns to charge from zero, so the analog nodes start
+        # from the driver part's own settled state and only the logic starts from zero.
+        folder = spice.prepare(self.folder / "settle_op", self.header, self.netlist)
+        found, seconds = taps.operating_point(folder, SETTLE_CODES, SETTLE_PHASES)
+        self.report("settle_op", seconds, taps.HOLD)
+        analog = analog_state(found)
+        if "vbn" not in analog:
+            raise SimulationError("settle_op: the driver's state has no vbn")
+        stimulus = (taps.code_sources(SETTLE_CODES) + clock_sources(self.clock) + data_sources([0], [0.0])
+                    + initial(analog))
         time, data = self.simulate("settle", stop, stimulus, start_from_zero=True)
         if np.max(data[time > stop - 2 * CYCLE, 1]) > 0:
             raise SimulationError("settle: the driver still sends ones %.4g s after the start" % stop)

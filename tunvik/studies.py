@@ -110,7 +110,8 @@ STUDIES = {
 # Figures that every run of a bench must print
 FIGURES = {
     "driver": ("swing_vppd", "deemphasis_db", "off_side_pct", "gate_swing_vppd", "gate_settling_ps", "mux_tau_ps",
-               "source_node_v", "source_node_min_v"),
+               "source_node_v", "source_node_min_v", "tail_headroom_mv", "dac_current_error_pct",
+               "mux_tail_margin_mv", "replica_loop_gain_db", "supply_rejection_db"),
     "serial": ("stream_errors", "divider_errors", "settle_margin_ps", "setup_margin_ps", "retime_setup_ps",
                "hold_margin_ps", "retime_hold_ps"),
     "channel": ("loss_db", "pulse_error_pct", "zf_spare", "pd_eye_mv"),
@@ -132,6 +133,7 @@ LANE_JOBS_MAX = 4
 ARCHITECTURE = "architecture"
 BLOCK_PAGE = "block page"
 SPECIFICATION = "specification"
+REVIEW = "design review"
 
 
 def limits(path=LIMITS):
@@ -174,6 +176,12 @@ def targets(table=None):
                      minimum=0.12),
         block_target("driver", "source_node_min_v", ARCHITECTURE, "Tunvik architecture, section Driver and swing",
                      minimum=0.12),
+        block_target("driver", "tail_headroom_mv", ARCHITECTURE, "Tunvik architecture, section Driver and swing",
+                     minimum=25),
+        block_target("driver", "dac_current_error_pct", REVIEW, "Tunvik design review, R23", minimum=-5, maximum=5),
+        block_target("driver", "mux_tail_margin_mv", ARCHITECTURE, "Tunvik architecture, section Blocks (cmlmux4)",
+                     minimum=0),
+        block_target("driver", "supply_rejection_db", REVIEW, "Tunvik design review, R25", minimum=20),
         block_target("serial", "stream_errors", BLOCK_PAGE, "Serialiser, divider and retiming, section Results",
                      maximum=0),
         block_target("serial", "divider_errors", BLOCK_PAGE, "Serialiser, divider and retiming, section Results",
@@ -479,6 +487,24 @@ def command_text(command, environment):
     return " ".join(words + [shlex.join(command)])
 
 
+def point_name(case):
+    """signoff's folder name for a case's point, such as ss_cfac_0.8_rfac_0.8."""
+    return case.corner + "".join("_%s_%s" % (key, float(value)) for key, value in sorted(case.at))
+
+
+def case_logs(folder, case):
+    """The one command log of a case's own point.
+
+    signoff sim also runs a row of our own whose at lies beside the case's (the rows at ss with
+    low R and C, for one), so a run folder can hold more than one point.
+    """
+    logs = sorted(Path(folder).glob("*/command.log"))
+    own = [log for log in logs if log.parent.name == point_name(case)]
+    if len(own) != 1:
+        raise StudyError("%d command logs of point %s among %d in %s" % (len(own), point_name(case), len(logs), folder))
+    return own
+
+
 def run_one(study, bench, case, jobs, table):
     """Runs one bench at one case and returns its record, failed or not."""
     folder = STUDY_FOLDER / study.name / ("%s-%s" % (bench, case.name))
@@ -502,9 +528,7 @@ def run_one(study, bench, case, jobs, table):
         if code not in (0, 1):
             last = stdout.strip().splitlines()
             raise StudyError("signoff sim exited %d: %s" % (code, last[-1] if last else "no output"))
-        logs = sorted((ROOT / folder / "spec" / bench).glob("*/command.log"))
-        if len(logs) != 1:
-            raise StudyError("%d command logs of bench %s in %s" % (len(logs), bench, folder))
+        logs = case_logs(ROOT / folder / "spec" / bench, case)
         text = logs[0].read_text(errors="replace")
         record["figures"] = clean_figures(text)
         failed = BENCH_FAILED.search(text)
