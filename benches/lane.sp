@@ -36,10 +36,29 @@ Xiqtrimq clkq iqq4 iqq3 iqq2 iqq1 iqq0 trimmedq vddip 0 iqtrim_q_seed
 Xdcci trimmedi dcci5 dcci4 dcci3 dcci2 dcci1 dcci0 dcci dccib vddip 0 dcc_i_seed
 Xdccq trimmedq dccq5 dccq4 dccq3 dccq2 dccq1 dccq0 dccq dccqb vddip 0 dcc_q_seed
 
-* ib and qb carry a copy of an iqtrim, as the clock path asks, so each pair stays balanced
+* ib and qb carry a copy of an iqtrim, as the clock path asks, so each pair stays balanced.
+* Each copy drives a dcc's input, as the trims do. With only its wire on the output, a copy
+* settles in a fraction of a picosecond at ff, and the trapezoidal rule rings on that node.
 Xloadib clkib 0 0 0 0 0 ibload vddb 0 iqtrim
 Xloadqb clkqb 0 0 0 0 0 qbload vddb 0 iqtrim
+Xinputib ibload vddb 0 dccinput
+Xinputqb qbload vddb 0 dccinput
 Xclkbuf dcci dccib dccq dccqb p0 p1 p2 p3 vddip 0 clkbuf_seed
+
+* A dcc's input split, as circuits/dcc.sp has it, with each core's first inverter kept as its
+* gates alone, so that the load adds no output node of its own.
+.subckt dccinput in vdd vss
+Nsbp ib in vdd vdd pmos_slvt l=20n nfin=4
+Nsbn ib in vss vss nmos_slvt l=20n nfin=4
+Nsap ia vss in vdd pmos_slvt l=20n nfin=3
+Nsan ia vdd in vss nmos_slvt l=20n nfin=3
+Nfap vdd ia vdd vdd pmos_slvt l=20n nfin=4
+Nfan vss ia vss vss nmos_slvt l=20n nfin=2
+Nfbp vdd ib vdd vdd pmos_slvt l=20n nfin=4
+Nfbn vss ib vss vss nmos_slvt l=20n nfin=2
+Cia ia vss {0.15f*wire*cfac}
+Cib ib vss {0.15f*wire*cfac}
+.ends dccinput
 
 * detectors, idle with their comparators' sclk low
 Xdcdeti p0 p2 trimi4 trimi3 trimi2 trimi1 trimi0 shorti sclk deci vddip 0 dcdet_i_seed
