@@ -51,8 +51,9 @@ flop words                     rail to rail, 20 ps edges, through 100 Ω, changi
                                gives QN
 ``dcc`` codes, txdrv codes     static sources at vdd or 0
 IREF                           50 µA/rfac from a bench current source into ``txbias``
-``ib``, ``qb`` of ``clkin``    one inverter of 6+4 fins each, the copy of a ``dcc`` input that the clock
-                               path asks for
+``ib``, ``qb`` of ``clkin``    a copy of an ``iqtrim`` each at code 0, as the clock path asks, and behind
+                               each copy a ``dcc`` input split (``dccinput``, its inverter and pass gate into
+                               the gates of the two cores' first inverters), which is what a trim drives
 ``ck781``                      the clock pin of one kit flop, for the logic's first register
 =============================  ==============================================================================
 
@@ -84,6 +85,8 @@ Each run has its own folder under the bench's folder: ``pulse_pre``, ``pulse_mai
    SPICE_USERINIT_DIR=../../../../spice ngspice -b ../../../../../../../benches/lane.sp
 
 ``SPICE_USERINIT_DIR`` names the folder of signoff's start-up file, which loads the BSIM-CMG model and sets one thread, and an absolute path to the deck serves as well. The run writes ``lane.txt`` (or ``driver.txt`` for the pulse deck) and ``state.ic``, the node voltages at its end. To try a change, edit ``stimulus.spice`` in that folder: the stop time and step are its ``.csparam`` lines.
+
+To see how a run rings, we run a copy of the deck in the folder with ``.save all`` in place of its ``.save`` line and ``write ringing.raw all`` after its ``wrdata``. ``python3 -m tunvik.ringing ringing.raw`` then lists the 20 nodes with the largest zigzag, three steps in a row with alternating signs, and each one's largest reversal, the swing that the next point turns back. Named nodes after the file name are listed instead. A whole PRBS run at 1 ps writes a raw file of about 1 GB.
 
 For other benches
 -----------------
@@ -145,7 +148,7 @@ The figures of each corner, with the run that made them, are in the results tabl
 Run time
 --------
 
-The lane takes one settle run and one PRBS run of the whole lane, three block-deck pulse runs and one short operating point of the driver part. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the block deck 1 ps everywhere. A 2 ps step may stand only where the eye moves by less than 1 mV and 0.01 UI against 1 ps at both tt and ss, and it did:
+The lane takes one settle run and one PRBS run of the whole lane, three block-deck pulse runs and one short operating point of the driver part. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the block deck 1 ps everywhere. A 2 ps step may stand at a corner only where the eye moves by less than 1 mV and 0.01 UI against 1 ps. It did at tt and ss. At ff the lane's 2 ps run stops in the clock path within its first 80 ps, so ff keeps 1 ps:
 
 ======  ======  ==========  =========  ====================  ===========================================
 Corner  Step    Eye height  Eye width  PRBS run              Run
@@ -154,9 +157,13 @@ tt      1 ps    78.80 mV    0.8730 UI  1030 CPU s, 9.09 ns   lane bench, codes 5
 tt      2 ps    78.06 mV    0.8728 UI  587 CPU s, 8.49 ns    lane bench, codes 5/87/31/5
 ss      1 ps    64.20 mV    0.8796 UI  814 CPU s, 8.52 ns    lane bench, codes 6/83/33/6
 ss      2 ps    63.84 mV    0.8793 UI  532 CPU s, 8.52 ns    lane bench, codes 6/83/33/6
+ff      1 ps    89.77 mV    0.8505 UI  725 CPU s, 8.49 ns    lane bench, codes 4/87/28/9 (2)
+ff      2 ps    none        none       stopped at 38 ps      by hand from that run's folder (2)
 ======  ======  ==========  =========  ====================  ===========================================
 
-(1) With a PRBS run 0.6 ns longer than now and the pulse deck's earlier phase load (10 fF), which gave the same codes. All runs are ``signoff sim signoff/tunvik.toml lane --corner C`` on the schematic, with ``TUNVIK_LANE_STEP`` set for the comparison. At ff the 2 ps step lost the PRBS run in the clock path (see the failure note on the ff time step), so ff stays at 1 ps.
+(1) With a PRBS run 0.6 ns longer than now and the pulse deck's earlier phase load (10 fF), which gave the same codes. All tt and ss runs are ``signoff sim signoff/tunvik.toml lane --corner C`` on the schematic, with ``TUNVIK_LANE_STEP`` set for the comparison.
+
+(2) ``signoff sim signoff/tunvik.toml lane --corner ff --at wire=1`` on commit 0f2e270, schematic, whose balance copies on ``ib`` and ``qb`` drive a ``dcc`` input. The 2 ps run is that run's PRBS deck with the step changed. It stops at the input edge of a ``dcc`` with the copies as they were too, and with the gear method it runs but moves the eye by 1.04 mV (see the failure note on the ff time step). These ff runs are on the channel and driver of commit 88581a3, and the comparison is to be made again when those change.
 
 CPU seconds of each run of the lane bench with trained codes, from ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1`` on commit f806c53:
 

@@ -28,8 +28,8 @@ MIN_OHMS = 0.05
 
 # Runs
 # A 2 ps step moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss
-# against 1 ps, within the 1 mV and 0.01 UI that the plan allows. At ff it lost the PRBS run in
-# the clock path, so ff keeps 1 ps (see the failure note on the ff time step).
+# against 1 ps, within the 1 mV and 0.01 UI that the plan allows. At ff the trapezoidal rule's
+# 2 ps run stops at a dcc's input edge, so ff keeps 1 ps (see the failure note on the ff time step).
 STEPS = {"ff": 1e-12}
 MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP") or STEPS.get(spice.corner(), 2e-12))
 SETTLE_CYCLES = 12

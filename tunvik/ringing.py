@@ -5,8 +5,8 @@ node then moves up and down on alternate accepted points. We take the reversal a
 as the smaller of the step into it and the step out of it when the two have opposite signs,
 so a clean edge that stops with a small overshoot counts only the overshoot. A real kick,
 such as a Miller bump at the start of an edge, reverses once. A zigzag is three steps in a
-row with alternating signs, which no circuit node of ours does at a picosecond step, and we
-take its size as the smallest of the three.
+row with alternating signs, the mark of the integration ringing, and we take its size as the
+smallest of the three.
 """
 
 import sys

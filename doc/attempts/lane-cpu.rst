@@ -25,3 +25,19 @@ Later CI runs
 
 In the CI run of commit a47442f, with the same circuits and the ff lane still at 1 ps, the lane bench at ff took 14.9 CPU minutes by its own count (134 s to settle and 688 s for the PRBS), under the plan's 17, and tt and ss took 8.9 and 8.5. That run's machine was less loaded than those of ef0bf4c and a3614a3 (21.6 and 23.8 at ff), so the same runs cost about a third less CPU. The figure is met there, and the move to 2 ps at ff waits on design review R31.
 
+
+The balance copies mended
+-------------------------
+
+With the balance copies on ``ib`` and ``qb`` driving a ``dcc`` input (commit 0f2e270), the ringing of the first try is gone, and we tried the step again on the ff PRBS deck at codes 4/87/28/9 on the schematic, against the lane bench's own 1 ps run of that commit. The failure note on the ff time step has the runs.
+
+=====  ===========================================================  ===========  ==========  =========  ==============
+Try    Change                                                       PRBS run     Eye height  Eye width  Result
+=====  ===========================================================  ===========  ==========  =========  ==============
+4      none, 1 ps step (the reference), lane bench                  725 CPU s    89.77 mV    0.8505 UI  reference
+5      2 ps step                                                    stopped at   none        none       run lost
+                                                                    38 ps
+6      2 ps step with the gear method                               446 CPU s    88.73 mV    0.8499 UI  1.04 mV low
+=====  ===========================================================  ===========  ==========  =========  ==============
+
+So ff stays at 1 ps. Try 6 ran with every node saved, which adds to its CPU.

@@ -164,7 +164,7 @@ The lane bench repeats the model bench's block deck and training and then runs t
 | PRBS, whole lane | 391 s | 373 s | 688 s |
 | Whole lane bench, the AMI run included | 8.9 min | 8.5 min | 14.9 min |
 
-The CI run of commit ef0bf4c, on a more loaded machine, took 13.8, 13.3 and 21.6 minutes for the same runs, so these figures move with the machine's load. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. So ff stays at 1 ps (see the failure note on the ff time step and the attempts on the lane's CPU). Here it came in under the plan's 17 CPU minutes, which it missed in every earlier CI run.
+The CI run of commit ef0bf4c, on a more loaded machine, took 13.8, 13.3 and 21.6 minutes for the same runs, so these figures move with the machine's load. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. With that load mended (commit 0f2e270), the 2 ps run now stops at a `dcc`'s input edge instead. So ff stays at 1 ps (see the failure note on the ff time step and the attempts on the lane's CPU). Here it came in under the plan's 17 CPU minutes, which it missed in every earlier CI run.
 
 ## Running it
 
