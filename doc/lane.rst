@@ -86,7 +86,7 @@ Each run has its own folder under the bench's folder: ``pulse_pre``, ``pulse_mai
 
 ``SPICE_USERINIT_DIR`` names the folder of signoff's start-up file, which loads the BSIM-CMG model and sets one thread, and an absolute path to the deck serves as well. The run writes ``lane.txt`` (or ``driver.txt`` for the pulse deck) and ``state.ic``, the node voltages at its end. To try a change, edit ``stimulus.spice`` in that folder: the stop time and step are its ``.csparam`` lines.
 
-To see how a run rings, we run a copy of the deck in the folder with ``.save all`` in place of its ``.save`` line and ``write ringing.raw all`` after its ``wrdata``. ``python3 -m tunvik.ringing ringing.raw`` then lists the 20 nodes with the largest zigzag, three steps in a row with alternating signs, and each one's largest reversal, the swing that the next point turns back. Named nodes after the file name are listed instead. A whole PRBS run at 1 ps writes a raw file of about 1 GB.
+To see how a run rings, we run a copy of the deck in the folder with ``.save all`` in place of its ``.save`` line and ``write ringing.raw all`` after its ``wrdata``. ``python3 -m tunvik.ringing ringing.raw`` then lists the 20 nodes with the largest zigzag from 5 ps on, three steps in a row with alternating signs, and each one's largest reversal, the swing that the next point turns back. Named nodes after the file name are listed instead. A whole PRBS run at 1 ps writes a raw file of about 1 GB.
 
 For other benches
 -----------------

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tunvik.ringing import RingingError, largest_reversal, largest_zigzag, read_raw, reversals
+from tunvik.ringing import RingingError, largest_reversal, largest_zigzag, main, read_raw, reversals
 
 STEP = 2e-12
 
@@ -143,3 +143,14 @@ def test_zigzags_of_a_raw_file(tmp_path):
 def test_short_zigzag_input_fails():
     with pytest.raises(RingingError):
         largest_zigzag(np.arange(3) * STEP, [0.0, 1.0, 0.0])
+
+
+def test_listing_names_nodes_and_fails_on_a_missing_one(tmp_path, capsys):
+    time = np.arange(20) * STEP
+    path = tmp_path / "lane.raw"
+    write_raw(path, time, {"ibload": 0.3 + 0.02 * (-1.0) ** np.arange(20), "clkib": np.linspace(0, 0.7, 20)})
+    main([str(path), "ibload"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[:2] == ["ibload", "40.00"]
+    with pytest.raises(RingingError):
+        main([str(path), "clkqb"])

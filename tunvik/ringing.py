@@ -132,22 +132,30 @@ def reversals(path, start=0.0, measure=largest_reversal):
     return dict(sorted(found.items(), key=lambda item: -item[1].volts))
 
 
+# The first points of a run from held voltages move by tens of millivolts as every node
+# finds its own level, which is not ringing.
+START = 5e-12
+
+
+def shown(reversal):
+    if reversal.volts == 0:
+        return "%8.2f mV %11s" % (0.0, "")
+    return "%8.2f mV %8.3f ps" % (1e3 * reversal.volts, 1e12 * reversal.time)
+
+
 def main(arguments):
-    """python3 -m tunvik.ringing RAW [NODE ...]: the named nodes' reversals and zigzags, or the worst 20."""
+    """python3 -m tunvik.ringing RAW [NODE ...]: the named nodes' reversals and zigzags from 5 ps on, or the worst 20."""
     if not arguments:
         raise SystemExit("usage: python3 -m tunvik.ringing RAW [NODE ...]")
-    found = reversals(arguments[0])
-    zigzags = reversals(arguments[0], measure=largest_zigzag)
+    found = reversals(arguments[0], START)
+    zigzags = reversals(arguments[0], START, largest_zigzag)
     wanted = [node_name(name) for name in arguments[1:]]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise RingingError("no node %s in %s" % (", ".join(missing), arguments[0]))
-    print("%-36s %22s %22s" % ("node", "reversal", "zigzag"))
+    print("%-36s %-23s %-23s" % ("node", "reversal", "zigzag"))
     for name in wanted or list(zigzags)[:20]:
-        reversal = found[name]
-        zigzag = zigzags[name]
-        print("%-36s %8.2f mV %8.3f ps %8.2f mV %8.3f ps" % (name, 1e3 * reversal.volts, 1e12 * reversal.time,
-                                                         1e3 * zigzag.volts, 1e12 * zigzag.time))
+        print("%-36s %s %s" % (name, shown(found[name]), shown(zigzags[name])))
 
 
 if __name__ == "__main__":
