@@ -113,22 +113,22 @@ The NRZ slice was reviewed again as built, by reviewers who read the netlists, t
      - high
      - The channel's ladder has 408.7 Ω shunts to ground, so in the lane the driver's common mode sits 80 to 90 mV under the driver bench's and 3.5 mA leaks through the loads
      - No DC path to ground in the channel, the DC loss in the series resistance
-     - Open: the channel bench's DC current into ground and the lane's common mode beside the driver bench's
+     - Row ``channel_dc_ground`` (the channel bench's DC current into ground with its pins driven, at most 1 nA, with the planted fault ``channel_shunt_to_ground``), and ``lane.common_mode_v`` beside ``driver.common_mode_v`` in the README
    * - R23
      - high
      - The tail replica ignores the real source node, so at ss with low R and C the DAC gives 90 % of its current
      - The replica follows the tap pairs' source node, and the stack keeps its headroom
-     - Open: rows on the tail headroom and the DAC current at every corner and the crossing
+     - Rows ``tail_headroom`` and ``tail_headroom_rc_low`` (at least 25 mV), ``dac_current`` and ``dac_current_rc_low`` (within 5 %), on the driver bench at tt, ss, ff and ss with low R and C
    * - R24
      - high
      - The mux tails sit in deep triode at ss with low R and C, where the replica loop's gain collapses
      - Headroom for the mux stack
-     - Open: a row on the mux tail's margin at every corner and the crossing
+     - Rows ``mux_tail_margin`` and ``mux_tail_margin_rc_low`` (at least 0 mV), with ``replica_loop_gain_db`` and ``replica_phase_margin_deg`` printed beside them
    * - R25
      - medium
      - Supply ripple above 200 MHz reaches the differential output at −9 dB through the tail gates
      - Each tail gate node held locally
-     - Open: a row on supply rejection at 100 MHz and 1 GHz
+     - Row ``supply_rejection`` (at least 20 dB at tt, ss and ff) from the plain deck ``benches/driver_supply.sp``; the crossings stay under it (see the crossed corners page)
    * - R26
      - high
      - The link model superposes pulses taken at 79 and 111 units instead of 128
@@ -158,7 +158,7 @@ The NRZ slice was reviewed again as built, by reviewers who read the netlists, t
      - medium
      - The PAM4 CPU budget did not add up, and ff at 2 ps broke the step rule
      - NRZ and PAM4 transients side by side, ff at 2 ps only where its eye moves by under 1 mV and 0.01 UI
-     - Open: one recorded ff run at each step
+     - The bench load's ringing was the balance copies' open outputs under the trapezoidal rule, now mended (each copy drives a dcc input, see the failure note on the ff time step). A 2 ps ff run still stops at a dcc's input edge for a cause not yet found, so ff keeps 1 ps and this stays open
    * - R32
      - medium
      - With a window of 7, losing 7 to 10 messages in a row made the next look old, and the watchdog failed the link

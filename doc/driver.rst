@@ -209,50 +209,41 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-Schematic (transistors), from ``signoff sim signoff/tunvik.toml driver --corner tt --out build/sim/dactail-a5-tt`` and the same at ``ss`` and ``ff`` (runs dactail-a5-ss and dactail-a5-ff), branch dac-tail:
+These come from the circuits as they now stand, with the unit replica, the held tail gates and the mux tails of the sections above together: ``signoff sim signoff/tunvik.toml driver --corner CORNER -j 1 --out build/sim/m2-drv-CORNER`` at tt, ss and ff and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run m1-drv-x) on the circuits of commit bddf93d (bench code of 1ac0e46), schematic. The crossed corners are ``make crossed STUDY_BENCHES=driver`` on the same circuits (the crossed corners page).
 
-=========================  =======  =======  =======  ===============================
-Figure                     tt       ss       ff       Target
-=========================  =======  =======  =======  ===============================
-swing_vppd                 0.435    0.387    0.487    at least 0.35 (swing_main)
-deemphasis_db              11.32    10.71    11.60    at least 8 (deemphasis)
-off_side_pct               1.51     2.08     1.67     at most 4 at ss
-off_side_gate_vppd         0.544    0.553    0.557
-common_mode_v              0.474    0.440    0.507    about 0.476 at tt
-lowest_level_v             0.364    0.342    0.385    about 0.36 at tt
-gate_swing_vppd            0.561    0.559    0.570    at least 0.45 at ss
-mux_tau_ps                 8.19     8.87     7.58     at most 10
-gate_settling_ps           13.9     15.3     10.7
-source_node_v              0.251    0.216    0.284    above 0.12
-source_node_min_v          0.187    0.168    0.211    above 0.12
-mux_tail_v                 0.189    0.129    0.225
-idd_main_only_ma           9.02     7.48     11.34    128 units, 8.96 at tt
-idd_deemph_ma              9.14     7.59     11.49
-idd_change_pct             1.29     1.47     1.35
-mux_power_mw               2.43     1.95     3.25     1.5 at tt (three muxes)
-driver_power_mw            6.44     5.08     8.50     6.3 at tt
-=========================  =======  =======  =======  ===============================
+=========================  =======  =======  =======  =========  ===============================
+Figure                     tt       ss       ff       ss-rc-low  Target
+=========================  =======  =======  =======  =========  ===============================
+swing_vppd                 0.433    0.385    0.486    0.461      at least 0.35 (swing_main)
+deemphasis_db              11.11    10.64    11.44    10.70      at least 8 (deemphasis)
+off_side_pct               1.55     2.19     1.68     3.10       at most 4 at ss
+off_side_gate_vppd         0.524    0.537    0.531    0.527
+common_mode_v              0.474    0.440    0.507    0.441      about 0.476 at tt
+lowest_level_v             0.364    0.342    0.385    0.325      about 0.36 at tt
+gate_swing_vppd            0.540    0.533    0.550    0.520      at least 0.45 at ss
+mux_tau_ps                 8.69     9.68     7.94     7.34       at most 10
+gate_settling_ps           15.2     14.8     11.9     12.0
+source_node_v              0.251    0.216    0.284    0.172      above 0.12
+source_node_min_v          0.194    0.174    0.221    0.146      above 0.12
+mux_tail_v                 0.249    0.192    0.288    0.114
+tail_headroom_mv           144.4    90.5     188.1    35.6       at least 25
+dac_current_error_pct      +0.99    +0.28    +1.57    −0.19      between −5 and 5
+mux_tail_margin_mv         170.4    96.7     218.0    13.7       at least 0
+replica_loop_gain_db       27.7     22.9     27.3     24.9
+replica_phase_margin_deg   167.7    136.4    152.3    115.7
+supply_rejection_100m_db   22.27    20.29    22.94    15.84
+supply_rejection_1g_db     22.29    20.24    22.80    15.19
+supply_rejection_db        22.27    20.24    22.80    15.19      at least 20 at tt, ss and ff
+idd_main_only_ma           9.02     7.48     11.34    11.17      128 units, 8.96 at tt
+idd_deemph_ma              9.14     7.59     11.49    11.46
+idd_change_pct             1.28     1.45     1.34     2.63
+mux_power_mw               2.38     1.93     3.14     2.78       1.5 at tt (three muxes)
+driver_power_mw            6.44     5.08     8.50     7.67       6.3 at tt
+=========================  =======  =======  =======  =========  ===============================
 
-Against the replica with a fixed drop and the 7-fin pairs (runs dactail-base-tt, -ss and -ff of the same command on the parent commit), the swing fell by 8 and 10 mVppd at tt and ff and grew by 4 mVppd at ss (0.443, 0.383 and 0.497 Vppd before), and meets its row with 0.037 Vppd to spare at ss, and de-emphasis grew at every corner (11.06, 10.24 and 11.30 dB before). The supply current moves less between the two codes at tt and ss (1.36 and 2.51 % before) and a little more at ff (1.12 % before). The muxes' RC grew from 7.17, 7.44 and 6.76 ps and their large-signal settling from 10.1, 12.2 and 8.1 ps, with the wider pairs.
+Every row on this bench is met at tt, ss, ff and ss with low R and C. The loop's phase margin is 116 to 168° over the four, read at the gain's 0 dB crossings in the bench's AC run of ``Vloop``. Against the circuits before these changes (runs db-tt, db-ss, db-ff and db-ssrclow in the next section), the tail headroom grew by 74 to 76 mV at every corner and the mux tail's margin by 82 to 138 mV, the DAC lands within 1.6 % of its design current everywhere instead of 10.5 % short at the crossing, and 12 to 13 dB more of the supply ripple is rejected. The swing fell by 10 to 11 mVppd at tt and ff and grew by 2 mVppd at ss and by 49 mVppd at the crossing, where the DAC now gives its full current. The price is the mux's edge: its RC into the wider pairs grew by 1.2 to 2.2 ps and its fitted settling by 2.6 to 5.1 ps at the locked corners (10.1, 12.2 and 8.1 ps before). The far-end eye of the lane still grew at every corner, mostly because the channel no longer pulls the driver's common mode down (the README has the lane's figures).
 
-The crossed corners, each run once with ``--at`` on top of the named corner (``signoff sim signoff/tunvik.toml driver --corner ss --at rfac=0.8 --at cfac=0.8 --out build/sim/dactail-a5-ssrclow``, and likewise dactail-a5-sscold with ``--corner ss --at temp=-20``, dactail-a5-ffhot with ``--corner ff --at temp=105 --at vdd=0.665`` and dactail-a5-ffrchigh with ``--corner ff --at rfac=1.2 --at cfac=1.2``), branch dac-tail, schematic:
-
-=================  =========  ==========  =========  ==========
-Figure             ss-cold    ff-hot      ss-rc-low  ff-rc-high
-=================  =========  ==========  =========  ==========
-swing_vppd         0.400      0.464       0.461      0.404
-deemphasis_db      11.13      11.24       10.66      11.40
-off_side_pct       0.53       3.52        3.36       1.42
-gate_swing_vppd    0.521      0.593       0.516      0.613
-mux_tau_ps         8.29       7.82        6.88       10.37
-gate_settling_ps   15.9       11.6        12.3       15.1
-source_node_min_v  0.144      0.172       0.150      0.211
-mux_tail_v         0.176      0.113       0.049      0.274
-idd_main_only_ma   7.44       11.24       11.18      7.63
-idd_change_pct     1.21       1.86        2.58       1.13
-=================  =========  ==========  =========  ==========
-
-Before the tail's mend (runs drivermend-a1-sscold, -ffhot, -ssrclow and -ffrchigh) these gave 0.401, 0.464, 0.412 and 0.418 Vppd of swing, 0.45, 3.26, 3.75 and 1.39 % off side, 7.45, 6.55, 5.41 and 9.58 ps of mux RC, and 1.57, 2.82, 6.35 and 0.85 % of current change. With slow transistors and low resistors the main DAC now gives its full current (11.18 mA at main 128 against 10.01 mA before), which is why the swing there grew by 49 mVppd.
+The crossed corners (the crossed corners page, same circuits) keep every row's target too. Two figures outside the rows miss there and stand in the pending list. The mux RC reaches 10.84 ps with fast transistors and high R and C, against the architecture's 10 ps, and the supply rejection is 15.2 dB at ss with low R and C and 19.5 dB at ff hot with the low supply, where the stack's headroom and so its output resistance are least.
 
 Headroom, replica loop and supply rejection
 -------------------------------------------
@@ -265,7 +256,7 @@ For the replica loop, the DC point's control block turns the gate probe off and 
 
 The supply rejection comes from ``benches/driver_supply.sp``, a plain deck that a designer can run by hand. It holds the driver part of the bench (three muxes, ``txbias``, ``txdrv`` at main 128, the 200 fF·cfac pads and 100 Ω) with the same held inputs, and puts an AC ripple of 1 V on the IP supply that feeds ``txdrv``, the muxes and ``txbias``. The bench inverters and IREF stay on a clean supply. Two ``.meas ac`` lines read the differential output per volt of ripple at 100 MHz and at 1 GHz. The bench writes ``corner.spice``, ``cells.spice`` and ``stimulus.spice`` (the held levels and the code pins) into the ``supply`` folder of its run folder, so the deck reruns by hand from there as the lane's does (see the lane page). In run db-tt, ``SPICE_USERINIT_DIR=../../../../spice ngspice -b ../../../../../../../benches/driver_supply.sp`` in ``build/sim/db-tt/spec/driver/tt/supply`` printed the same two measures as the bench. The rejection is −20 log10 of each measure, and ``supply_rejection_db`` is the smaller of the two. A failed ``.meas`` fails the bench, since ngspice would otherwise leave an old value in place.
 
-Today's circuits, schematic, from ``signoff sim signoff/tunvik.toml driver --corner tt -j 1 --out build/sim/db-tt``, the same at ``ss`` and ``ff`` (runs db-ss and db-ff), and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run db-ssrclow), all at commit 646193d of branch driver-bench. We took the crossover frequency from each run's ``replica_loop.txt`` with the bench's own functions, by hand.
+The circuits before these changes, schematic, from ``signoff sim signoff/tunvik.toml driver --corner tt -j 1 --out build/sim/db-tt``, the same at ``ss`` and ``ff`` (runs db-ss and db-ff), and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run db-ssrclow), all at commit 646193d of branch driver-bench. We took the crossover frequency from each run's ``replica_loop.txt`` with the bench's own functions, by hand.
 
 ==========================  =======  =======  =======  =========  ===========================
 Figure                      tt       ss       ff       ss-rc-low  Target
@@ -281,23 +272,19 @@ supply_rejection_1g_db      9.38     9.20     9.50     7.05
 supply_rejection_db         9.38     9.20     9.50     7.05       at least 20 (tt, ss, ff)
 ==========================  =======  =======  =======  =========  ===========================
 
-The rows ``tail_headroom``, ``dac_current`` and ``mux_tail_margin`` are judged at tt, ss and ff, and their ``_rc_low`` twins at ss with rfac = cfac = 0.8. The loop is stable everywhere, with 113 to 146° of phase margin. Five rows are missed on today's circuits and stand in the pending list. The upper tail device has only 14.9 mV at ss and is out of saturation at the crossing, where the DAC gives 10.5 % short. The main mux's tail node sits at 47 mV there, far under VDSAT, and the loop's gain has fallen to 7.7 dB. Between 0.29 and 0.35 of any supply ripple reaches the line at tt, ss and ff, at both frequencies, and 0.44 at the crossing. These agree with the review's own runs (15 mV above VDSAT at ss, 25.4 and 7.7 dB of loop gain, 0.30 to 0.37 of the ripple). The fixes are the review's and are not built here.
+The rows ``tail_headroom``, ``dac_current`` and ``mux_tail_margin`` are judged at tt, ss and ff, and their ``_rc_low`` twins at ss with rfac = cfac = 0.8. The loop is stable everywhere, with 113 to 146° of phase margin. Five rows were missed on those circuits. The upper tail device has only 14.9 mV at ss and is out of saturation at the crossing, where the DAC gives 10.5 % short. The main mux's tail node sits at 47 mV there, far under VDSAT, and the loop's gain has fallen to 7.7 dB. Between 0.29 and 0.35 of any supply ripple reaches the line at tt, ss and ff, at both frequencies, and 0.44 at the crossing. These agree with the review's own runs (15 mV above VDSAT at ss, 25.4 and 7.7 dB of loop gain, 0.30 to 0.37 of the ripple). The sections Unit replica and supply rejection and Tail headroom describe the fixes, and section Results gives the rows as they now stand.
 
 Open points
 -----------
 
-The swing and de-emphasis rows are met at every corner. The points below are not.
+The three muxes draw 2.38 mW at tt against their 1.5 mW budget, and the driver 6.44 mW against 6.3 mW. The mux current is set by the RC into the pair, which the off-side bound and now the tail's headroom fix, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
 
-The three muxes draw 2.43 mW at tt against their 1.5 mW budget, and the driver 6.41 mW against 6.3 mW. The mux current is set by the RC into the pair, which the off-side bound and now the tail's headroom fix, and by the swing that holds that bound with low resistors. Trading pair width for gate swing saves little, because the mux's power goes with the product of the two.
+The large-signal settling is 15.2 ps at tt and 14.8 ps at ss, against 10.1 and 12.2 ps before the pairs grew to 11 fins a unit and the window switches to 4 fins a slice, while the RC meets its bound at the locked corners. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.84 ps, over its bound, and with fast transistors at 105 °C and 0.665 V the off side takes 3.62 %.
 
-The large-signal settling at ss is 15.3 ps against 10 ps (12.2 ps before the pairs grew to 11 fins a unit), while the RC meets its bound. The rest is in the window gates' edges. With fast transistors and high resistors the mux RC is 10.37 ps, just over its bound, and with fast transistors at 105 °C and 0.665 V the off side takes 3.52 % (3.26 % before).
+Supply rejection at ss is 20.24 dB against at least 20, and 15.2 dB at ss with low R and C, where no row holds it. The hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
 
-The mux tails' change of section Tail headroom added its own share to the settling (11.7 and 12.1 ps at tt and at ff with high R and C on the 896-fin pair, 10.1 and 10.5 ps before).
+A code change draws the switched lower gates' charge from ``vbn``, and ``vbn`` then refills its hold capacitors through the replica. In a transient of the static deck at tt (main 127 to 128 with 5 ns edges, run dactail-a5-tt's deck with ``tran 0.1n 400n``, ngspice, schematic, not kept as a bench) ``vbn`` fell by 2.3 mV and the tail current was 4.0 % short 20 ns after the change, 1.6 % short after 80 ns and within 1 % after about 120 ns, against about 280 ns with the former 2 kΩ·rfac filter. That is three blocks of 1024 bits, and only for a change of the MSB. With the former filter a change of the LSB alone settled to 0.1 % within 1 ns. With 1 ns edges the same transient stopped with a time step too small. In DATA the codes stand still, so this touches only the training's first blocks after each update.
 
-Supply rejection at ss is −20.5 dB at 100 MHz against at most −20, and the hold capacitors take about 1,560 µm² of grid, by far the driver's largest item.
+The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its former 2-fin devices drew 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a5-tt), so its stack now scales a unit's 56 over 84 fins to 4 over 6.
 
-A code change draws the switched lower gates' charge from ``vbn``, and ``vbn`` then refills its hold capacitors through the replica. In a transient of the static deck at tt (main 127 to 128 with 5 ns edges, run dactail-a5-tt's deck with ``tran 0.1n 400n``, ngspice, schematic, not kept as a bench) ``vbn`` fell by 2.3 mV and the tail current was 4.0 % short 20 ns after the change, 1.6 % short after 80 ns and within 1 % after about 120 ns, against about 280 ns with the former 2 kΩ·rfac filter. That is three blocks of 1024 bits, and only for a change of the MSB. With the former filter a change of the LSB alone settled to 0.1 % within 1 ns. With 1 ns edges the same transient stopped with a time step too small.
-
-The amplifier that sets ``vbm`` has its tail on ``vbn``. At the lower ``vbn`` of the new unit density (0.291 V at tt against 0.343 V) its two 2-fin devices draw 2.1 µA at tt instead of 5.2 µA (one-off DC point of the driver bench's DC deck, run dactail-a5-tt), and its sizes should follow.
-
-The supply current moves by 1.5 % at ss between main only and main 80 with post 48, and by 2.6 % with low resistors at ss.
+The supply current moves by 1.45 % at ss between main only and main 80 with post 48, and by 2.63 % with low resistors at ss.
