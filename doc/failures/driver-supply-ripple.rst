@@ -5,4 +5,4 @@ The driver bench's supply deck (``benches/driver_supply.sp``, 1 V of AC ripple o
 
 Cause. As the Tunvik design review puts it (section Review of the built lane, R25), each unit stack's gate hangs behind a 2-fin pass switch and follows the source node through its gate-drain capacitance, so about a third of the ripple shows as differential output at 100 MHz and 1 GHz alike (0.29 to 0.35 at tt, ss and ff, 0.44 at the crossing).
 
-Fix. Not built yet. The review's fix is to hold each tail gate node locally. The row ``supply_rejection`` stands in the pending list with today's figures until then.
+Fix. The upper gates of the pre, main and post DACs now sit on ``vbn`` itself, held by SLVT MOS capacitors beside the stacks, and only the lower gates are switched (see the failure note on the tail gates and the ripple). The same deck then gave 22.27, 20.24 and 22.80 dB at tt, ss and ff, and 15.19 dB at the crossing, where no row holds it (driver page, section Results, commit bddf93d).

@@ -5,4 +5,4 @@ The driver bench's new headroom rows missed on today's circuits (``signoff sim s
 
 Cause. The Tunvik design review found both in its section Review of the built lane (R23 and R24). ``txbias`` holds the DAC replica's drain a fixed 0.17 V under its gate, while the tap pairs' source node falls from 0.243 V at ff to 0.138 V at the crossing, so the replica no longer matches the stack it mirrors and the stack runs out of room. The mux's three-device stack leaves its tail too little room once the crossing asks for 1.5 times the ss current and the amplifier lifts ``vbm`` to 0.41 V.
 
-Fix. Not built yet. The review's fixes are a replica that follows the real source node with headroom kept in the DAC stack, and a mux stack that keeps its tail in saturation. The rows ``tail_headroom``, ``tail_headroom_rc_low``, ``dac_current_rc_low`` and ``mux_tail_margin_rc_low`` stand in the pending list with today's figures until those circuits land.
+Fix. The replica now copies the tap pairs' source node through a tap device of their kind, the pairs grew to 11 fins a unit and the unit to 56 over 84 fins (see the failure note on the replica and the source node), and the mux's window switches grew to 4 fins a slice over a 40-fin RVT tail (see the failure note on the mux tail's headroom). The driver bench then gave 144, 91, 188 and 36 mV of tail headroom at tt, ss, ff and the crossing, within 1.6 % of the DAC's design current, and 170, 97, 218 and 14 mV on the mux tail (driver page, section Results, commit bddf93d).
