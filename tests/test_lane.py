@@ -342,3 +342,26 @@ def test_pulse_deck_writes_the_point_in_the_order_read():
     assert probes[3:11] == ["v(xdriver.mainmid%d)" % bit for bit in range(8)]
     assert probes[11:] == ["@n.xdriver.nmainupper%d[vdssat]" % bit for bit in range(8)]
     assert re.search(r"^Nmainupper7 smain \S+ mainmid7 ", (spice.CIRCUITS / "txdrv.sp").read_text(), re.M)
+
+
+# the lane's common mode against the driver bench's
+
+def test_common_mode_offset_known_answer_and_sign():
+    assert lane.common_mode_offset_mv(0.470, 0.4738) == pytest.approx(-3.8)
+    assert lane.common_mode_offset_mv(0.4738, 0.470) == pytest.approx(3.8)
+    assert lane.common_mode_offset_mv(0.384, 0.472) == pytest.approx(-88.0)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 0.47), (0.47, float("inf")), (0.0, 0.47), (0.47, -0.47)])
+def test_common_mode_offset_refuses_garbled_input(values):
+    with pytest.raises(SimulationError):
+        lane.common_mode_offset_mv(*values)
+
+
+def test_point_figures_carry_the_bench_common_mode():
+    point = lane.Point(0.4702, 0.1832, 6, bench_common_mode=0.4738)
+    figures = lane.point_figures(point)
+    assert figures["driver_common_mode_v"] == 0.4738
+    assert figures["common_mode_offset_mv"] == pytest.approx(-3.6)
+    assert figures["tail_headroom_mv"] == pytest.approx(183.2)
+    assert "common_mode_offset_mv" not in lane.point_figures(lane.Point(0.4702, 0.1832, 6))

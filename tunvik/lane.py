@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tunvik import clock_bench
+from tunvik import clock_bench, driver_bench
 from tunvik import eye as eyes
 from tunvik import prbs, pulses as taps, spice, zf
 from tunvik.spice import SimulationError
@@ -36,6 +36,7 @@ MAX_STEP = float(os.environ.get("TUNVIK_LANE_STEP") or STEPS.get(spice.corner(),
 SETTLE_CYCLES = 12
 SETTLE_CODES = zf.Codes(0, 80, 0, 48)
 SETTLE_PHASES = [1, 1, 0, 0]
+BENCH_CODES = {"pre": 0, "main": 128, "post": 0, "null": 0}
 
 # Driver's operating point, over the last nanosecond of the driver part's hold
 POINT_SPAN = 1e-9
@@ -238,6 +239,7 @@ class Point:
     common_mode: float
     headroom: float
     bit: int
+    bench_common_mode: float = None
 
 
 def window_mean(time, values, start, stop):
@@ -302,8 +304,32 @@ def operating_point(path, code, span):
 
 
 
+def common_mode_offset_mv(lane, bench):
+    """The lane's common mode less the driver bench's, in mV."""
+    if not (np.isfinite(lane) and np.isfinite(bench) and lane > 0 and bench > 0):
+        raise SimulationError("common modes %r and %r are not both positive voltages" % (lane, bench))
+    return 1e3 * (lane - bench)
+
+
 def point_figures(point):
-    return {"common_mode_v": point.common_mode, "tail_headroom_mv": point.headroom * 1e3}
+    figures = {"common_mode_v": point.common_mode, "tail_headroom_mv": point.headroom * 1e3}
+    if point.bench_common_mode is not None:
+        figures["driver_common_mode_v"] = point.bench_common_mode
+        figures["common_mode_offset_mv"] = common_mode_offset_mv(point.common_mode, point.bench_common_mode)
+    return figures
+
+
+def bench_common_mode(header, netlist, folder):
+    """The driver bench's output common mode at main 128, from its own DC point on this corner's cells.
+
+    Both carry 128 units, so the lane's driver must sit where its bench puts it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    preamble = spice.preamble("* Tunvik driver bench's DC point, from the lane", header, netlist,
+                              levels=driver_bench.needed_levels(Path(netlist)))
+    values, _, _ = driver_bench.operating_point(preamble, folder, BENCH_CODES)
+    return (values["v(txp)"] + values["v(txn)"]) / 2
 
 
 # Runs
@@ -325,6 +351,7 @@ class Lane:
         self.clock = clock_settings(SEED_RECORD)
         self.seed_text = None
         self.point = None
+        self.bench_common_mode = None
 
     def report(self, name, seconds, stop=None):
         self.cpu[name] = seconds
@@ -404,6 +431,9 @@ class Lane:
         if "vbn" not in analog:
             raise SimulationError("driver_op: the driver's state has no vbn")
         self.point = operating_point(folder / POINT, codes.main, POINT_SPAN)
+        if self.bench_common_mode is None:
+            self.bench_common_mode = bench_common_mode(self.header, self.netlist, self.folder / "driver_bench_op")
+        self.point.bench_common_mode = self.bench_common_mode
         voltages = dict(self.logic)
         voltages.update(analog)
         self.report("driver_op", seconds, taps.HOLD)
