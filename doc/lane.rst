@@ -65,7 +65,7 @@ Running it
 A lane run has five steps, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the pulse runs 1 ps (see the run time below).
 
 #. Pulses. The pulse deck runs three times, one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units). Each run starts from ngspice's own operating point with the streams at zero and the first phase levels held, starts the phases at 40 ps, and sends a lone one at bit 20. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
-#. Settle. Beside the pulse runs and the training, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
+#. Settle. Beside the pulse runs and the training, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. Its analog nodes (bias, muxes and driver) start from the driver part's own held operating point at the settle run's codes (run ``settle_op``), since the hold capacitors on ``vbn`` would take hundreds of nanoseconds to charge from zero through the replica, and at tt and ff the driver still sent ones at the settle run's end when they did (see the failure note on the settle run's bias). The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
 #. Training. Beside the settle run too, once the pulses are in, the RTL trains on the corner's link model in Icarus with the back channel 4 blocks late, reaches DATA, tracks for 16 blocks and then records 48 cycles of its payload (PRBS7), which the script checks against the PRBS7 recurrence before it goes on (R14). The far end samples at the largest sample of the main tap's pulse and takes whole UIs from there.
 #. Driver's operating point. With the trained codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV. The hold's last nanosecond also gives the driver's output common mode and the main DAC's headroom (see the operating point below).
 #. PRBS. With those codes the flops send the recorded words: 32 bits of preamble, the 127 compared bits, which are one whole period of PRBS7 from wherever the recording began, and the rest as flush until the last bit has reached the far end. The run starts from the settle run's logic, the muxes' window gates among it, and from the driver part's operating point for the tails, outputs, bias and driver. The channel's nodes are left to ngspice's initial solution. The run checks its own ``ck1g5`` against the settle run's edges (within 32 ps) and that no word changes within a quarter period of an edge.
