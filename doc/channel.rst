@@ -100,7 +100,7 @@ The measurement functions (``loss_at``, ``fit_error_db``, ``worst_fit_error``, `
 Results
 -------
 
-Made by ``signoff sim signoff/tunvik.toml channel --corner CORNER`` at commit dbe8578 of branch ``channel-dc``, on the schematic (the generated netlist in ngspice). The rows ``channel_loss`` (14.0 to 14.5 dB) and ``channel_pulse`` (at most 5 %) are judged at tt only, since the loss is specified with nominal pads. Our own row ``channel_dc_ground`` (at most 0.001 µA, design review finding R22) is judged at every corner. The fault ``channel_shunt_to_ground`` puts one 408.7 Ω shunt back into a copy of the netlist, and on such a copy the row read 2325 µA at tt (``signoff sim`` on a configuration that names the patched copy, run by hand).
+Made by ``signoff sim signoff/tunvik.toml channel --corner CORNER --out build/sim/m4-channel-CORNER`` with the driver's capacitance of the present driver (section The driver's own capacitance), on the schematic (the generated netlist in ngspice). The rows ``channel_loss`` (14.0 to 14.5 dB) and ``channel_pulse`` (at most 5 %) are judged at tt only, since the loss is specified with nominal pads. Our own row ``channel_dc_ground`` (at most 0.001 µA, design review finding R22) is judged at every corner. The fault ``channel_shunt_to_ground`` puts one 408.7 Ω shunt back into a copy of the netlist, and on such a copy the row read 2325 µA at tt (``signoff sim`` on a configuration that names the patched copy, run by hand).
 
 =========================  ========  ========  ========
 Figure                     tt        ss        ff
@@ -116,22 +116,22 @@ fit_error_db_worst         0.23      0.28      0.19
 fit_error_worst_ghz        6.80      6.80      6.80
 pulse_error_pct            0.0048    0.0034    0.0070
 pulse_peak_mv              181.8     177.4     185.9
-driver_capacitance_ff      42        40        47
-cursor_main_mv_per_ma      17.93     19.00     16.29
-cursor_pre_ratio           0.0653    0.0841    0.0521
-cursor_post_ratio          0.379     0.409     0.351
-cursor_tail_ratio          0.739     0.800     0.683
-zf_pre                     5.56      6.94      4.55
-zf_main                    85.08     82.52     87.44
-zf_post                    31.36     32.54     30.01
-zf_spare                   5.08      2.52      4.55
+driver_capacitance_ff      79        75        87
+cursor_main_mv_per_ma      17.70     18.72     16.11
+cursor_pre_ratio           0.0713    0.0909    0.0573
+cursor_post_ratio          0.389     0.420     0.359
+cursor_tail_ratio          0.753     0.817     0.693
+zf_pre                     6.01      7.42      4.97
+zf_main                    84.25     81.64     86.70
+zf_post                    31.75     32.94     30.33
+zf_spare                   4.25      1.64      4.97
 eye_code_pre               6         7         5
-eye_code_main              85        83        87
-eye_code_post              31        33        30
-pd_eye_mv                  68.9      60.3      81.3
+eye_code_main              84        82        87
+eye_code_post              32        33        30
+pd_eye_mv                  68.6      58.0      79.9
 =========================  ========  ========  ========
 
-No DC current reaches ground: the 3.5 fA is ngspice's rounding. The zero-forcing codes sit inside the clamps with at least 2.5 units to spare at every corner, so the 2 units of finding R8 still hold. The nearest clamp is main ≥ 80 at tt and ss and the zero floor of pre at ff. The peak-distortion eye is 60.3 mV at ss, twice the specification's 30 mV. Most of what it loses is the skin tail beyond cursor +1, which a three-tap FFE leaves alone.
+No DC current reaches ground: the 3.5 fA is ngspice's rounding. With the present driver's capacitance, nearly twice the former (its tap pairs grew from 7 to 11 fins a unit for the tail DAC's headroom), the zero-forcing codes of this Norton estimate keep 4.25 and 4.97 units to spare at tt and ff but only 1.64 at ss, under the 2 units of finding R8, with main ≥ 80 the nearest clamp. That miss stands in the pending list. The codes that the RTL trains on the transistor pulses, which include the real driver, keep 3 units at ss (the model bench's ``clamp_spare``, codes 6/85/34/3), so the lane itself holds R8. The peak-distortion eye is 58.0 mV at ss, nearly twice the specification's 30 mV. Most of what it loses is the skin tail beyond cursor +1, which a three-tap FFE leaves alone.
 
 .. image:: plots/channel_loss.png
 
@@ -140,7 +140,7 @@ The plot is the magnitude of Sdd21 from the tt run above, made with ``TUNVIK_PLO
 Against the first fit
 ---------------------
 
-We ran the same bench on the first fit's netlist (``circuits/channel.sp`` of commit 88581a3) through a copy of the configuration that names that file, at the same three corners, on the schematic. Both fits lose 2.12 dB at DC, but in different ways. The first ladder had 12.24 Ω in series and 408.7 Ω to ground at each junction, and being matched it lost half of its DC loss to those shunts. The new one loses all of it in its 27.71 Ω of series resistance, and with the same drive it sends nothing to ground, where the first sent 4.3 mA. Its ``dc_series_ohm`` of 13.88 is the far end's reading with the shunts in place, not a series resistance.
+We ran the same bench on the first fit's netlist (``circuits/channel.sp`` of commit 88581a3) through a copy of the configuration that names that file, at the same three corners, on the schematic. Both columns of this comparison take the former driver's capacitance (42, 40 and 47 fF), so the codes and eyes here are those of the fits alone. Both fits lose 2.12 dB at DC, but in different ways. The first ladder had 12.24 Ω in series and 408.7 Ω to ground at each junction, and being matched it lost half of its DC loss to those shunts. The new one loses all of it in its 27.71 Ω of series resistance, and with the same drive it sends nothing to ground, where the first sent 4.3 mA. Its ``dc_series_ohm`` of 13.88 is the far end's reading with the shunts in place, not a series resistance.
 
 =========================  ===========  ========  ===========  ========  ===========  ========
 Figure                     tt, first    tt        ss, first    ss        ff, first    ff
@@ -174,35 +174,35 @@ The real driver adds the drain capacitance of its tap pairs to the near-end pad.
 
 The capacitance covers everything on ``txp`` and ``txn`` inside the driver: the drains of the main, pre, post and null pairs (1512 fins a side), their gate–drain overlap into the mux outputs, and, through the pairs that conduct, the source nodes and the tail DACs below them. The pads are not in it. The loads are ideal resistors, so they add only conductance.
 
-The table comes from that command on branch ``channel-dc`` (commit dbe8578's circuits, schematic).
+The table comes from that command on the circuits of commit bddf93d (schematic), whose tap pairs have 11 fins a unit, 2112 fins a side over the four pairs.
 
 ======  =====  ===============  ===============  ===============
 Corner  State  1 GHz            6.25 GHz         12.5 GHz
 ======  =====  ===============  ===============  ===============
-tt      lone   69.2 fF, 40.1 Ω  41.4 fF, 39.9 Ω  38.8 fF, 39.2 Ω
-tt      run    67.7 fF, 46.7 Ω  38.9 fF, 46.2 Ω  37.2 fF, 45.8 Ω
-ss      lone   54.3 fF, 48.5 Ω  38.1 fF, 48.1 Ω  35.6 fF, 47.2 Ω
-ss      run    61.9 fF, 54.8 Ω  37.0 fF, 54.2 Ω  35.2 fF, 53.4 Ω
-ff      lone   90.4 fF, 31.2 Ω  46.3 fF, 31.1 Ω  43.3 fF, 30.6 Ω
-ff      run    77.6 fF, 37.6 Ω  42.3 fF, 37.2 Ω  40.3 fF, 37.0 Ω
+tt      lone   75.1 fF, 42.1 Ω  78.3 fF, 41.8 Ω  79.0 fF, 40.4 Ω
+tt      run    46.7 fF, 47.7 Ω  49.1 fF, 48.2 Ω  56.2 fF, 49.5 Ω
+ss      lone   77.1 fF, 50.2 Ω  74.5 fF, 49.5 Ω  72.3 fF, 47.1 Ω
+ss      run    51.7 fF, 55.8 Ω  52.8 fF, 56.3 Ω  59.6 fF, 57.1 Ω
+ff      lone   83.9 fF, 32.8 Ω  86.9 fF, 32.6 Ω  86.8 fF, 31.7 Ω
+ff      run    48.4 fF, 38.3 Ω  50.2 fF, 38.7 Ω  56.2 fF, 39.7 Ω
 ======  =====  ===============  ===============  ===============
 
-The capacitance falls with frequency because the source node of a conducting pair is a large capacitance behind the pair's output resistance, which looks like a capacitance at 1 GHz and like a resistance at 12.5 GHz. The bench takes the larger of the two states at 6.25 GHz, rounded up, as 42, 40 and 47 fF at tt, ss and ff. The ss value comes from an earlier measurement of 39.4 fF, and we keep it, since the present 38.1 fF would round up to 39 and more capacitance is the safe side for the main code. The table is a snapshot of the driver as it stands, and the bench's values must follow it when the driver changes.
+With the 7-fin pairs the capacitance fell with frequency, because the source node of a conducting pair is a large capacitance behind the pair's output resistance, which looks like a capacitance at 1 GHz and like a resistance at 12.5 GHz. With the 11-fin pairs the lone one's capacitance barely moves with frequency and the run of ones' rises, since the drains of the wider pairs now dominate. The bench takes the larger of the two states at 6.25 GHz, rounded up, as 79, 75 and 87 fF at tt, ss and ff (42, 40 and 47 fF with the 7-fin pairs). The table is a snapshot of the driver as it stands, and the bench's values must follow it when the driver changes.
 
 Note that the per-side resistance is below the 50·rfac load (40 Ω against 50 Ω at tt in the lone state), since the conducting pairs have a finite output resistance. The Norton model keeps 50·rfac, so its eye is optimistic. The same command also runs the chain-matrix model with the whole measured admittance in place of the load and the lumped capacitance:
 
 ======  ============================  ============================
 Corner  Lone one                      Run of ones
 ======  ============================  ============================
-tt      5.5/85.8/30.7, spare 5.5,     5.6/85.2/31.2, spare 5.2,
-        eye 57.4 mV                   eye 65.0 mV
-ss      6.6/83.4/32.0, spare 3.4,     6.7/82.9/32.5, spare 2.9,
-        eye 50.8 mV                   eye 54.9 mV
-ff      4.6/88.0/29.4, spare 4.6,     4.6/87.5/29.9, spare 4.6,
-        eye 63.2 mV                   eye 76.9 mV
+tt      6.1/84.6/31.3, spare 4.6,     5.8/85.4/30.8, spare 5.4,
+        eye 62.8 mV                   eye 68.0 mV
+ss      6.9/82.1/33.0, spare 2.1,     7.3/82.6/32.1, spare 2.6,
+        eye 54.9 mV                   eye 56.8 mV
+ff      4.8/87.1/30.1, spare 4.8,     4.8/87.8/29.3, spare 4.8,
+        eye 72.8 mV                   eye 79.4 mV
 ======  ============================  ============================
 
-The codes (unrounded pre/main/post) stay within 0.9 units of the lumped model's, and the lumped model's main code is the lower one at every corner, so the lumped capacitance is the safe side for the zero-forcing log. With the first fit they agreed to 0.4 units. The new ladder's input is further from 50 Ω at low frequencies, so the driver's output resistance, below 50·rfac, now matters more. The eye loses up to 18 mV to the output conductance, most at ff, where the lone one's low output sits deepest. The lane measures the real eye.
+The codes (unrounded pre/main/post) stay within 1.1 units of the lumped model's, and the lumped model's main code is the lower one at every corner, so the lumped capacitance is the safe side for the zero-forcing log. With the whole admittance the spare at ss is 2.1 and 2.6 units, against the lumped model's 1.64. The new ladder's input is further from 50 Ω at low frequencies, so the driver's output resistance, below 50·rfac, now matters more. The eye loses up to 18 mV to the output conductance, most at ff, where the lone one's low output sits deepest. The lane measures the real eye.
 
 The codes and the eye move with the driver's capacitance and with the speed of its current edges. These figures come from ``python3 -m tunvik.channel_fit --report``, on the chain-matrix model with the bench's bit and sampling rule. The edge cases put one pole of 5 or 10 ps on the Norton current as a stand-in for the pairs' switching.
 
@@ -210,10 +210,10 @@ The codes and the eye move with the driver's capacitance and with the speed of i
 Driver                      tt codes, spare, eye      ss codes, spare, eye      ff codes, spare, eye
 ==========================  ========================  ========================  ========================
 no capacitance              5/86/31, 5.2, 71.3 mV     6/84/32, 3.5, 60.6 mV     4/88/30, 4.3, 83.1 mV
-measured capacitance        6/85/31, 5.1, 68.9 mV     7/83/33, 2.5, 60.3 mV     5/87/30, 4.6, 81.3 mV
-measured and 50 fF          6/84/32, 3.9, 68.2 mV     8/81/33, 1.3, 57.4 mV     5/86/30, 5.2, 79.2 mV
-measured, 5 ps edge         7/83/32, 3.1, 66.8 mV     8/81/33, 0.7, 56.7 mV     6/85/31, 5.2, 77.6 mV
-measured, 10 ps edge        10/80/33, −1.1, 57.3 mV   11/80/34, −3.0, 48.1 mV   8/81/33, 0.9, 69.5 mV
+measured capacitance        6/84/32, 4.2, 68.6 mV     7/82/33, 1.6, 58.0 mV     5/87/30, 5.0, 79.9 mV
+measured and 50 fF          7/83/32, 3.1, 65.8 mV     8/80/34, 0.4, 55.5 mV     6/86/31, 5.6, 78.5 mV
+measured, 5 ps edge         8/82/32, 2.2, 64.6 mV     9/80/33, −0.1, 54.2 mV    7/85/31, 4.6, 76.5 mV
+measured, 10 ps edge        10/80/34, −1.7, 56.7 mV   11/80/34, −3.8, 45.3 mV   9/80/33, 0.3, 67.1 mV
 ==========================  ========================  ========================  ========================
 
-The codes are pre/main/post after rounding and clamping, and the spare is that of the unrounded codes. The eye stays above 48 mV at ss in every case, so the loss split holds for the eye. The clamp spare is the tighter margin, and the new fit has less of it than the first. At ss it holds 2 units with the measured capacitance and up to about 20 fF more, or with a current edge of up to about 2.5 ps (one pole), where the first fit allowed 60 fF and 4.5 ps (``channel_fit.driver_codes`` called by hand at 10 to 30 fF and 1 to 4 ps). At 5 ps main at ss falls to 80.7, and at 10 ps under the clamp of 80. The trace itself would leave 0.4 units more than the ladder at ss. The lane's codes come from the transistor pulses, so they include the real edges, and the lane's logged codes at ss are the check.
+The codes are pre/main/post after rounding and clamping, and the spare is that of the unrounded codes. The eye stays above 45 mV at ss in every case, so the loss split holds for the eye. The clamp spare is the tighter margin, and both the new fit and the wider pairs take from it. With the 7-fin pairs' 40 fF at ss the new fit held 2 units with up to about 20 fF more or a current edge of up to about 2.5 ps (one pole), and the 11-fin pairs' 75 fF now leave 1.6 units with ideal edges. At 5 ps main at ss falls to 79.9, and at 10 ps well under the clamp of 80. The trace itself would leave 0.4 units more than the ladder at ss. The lane's codes come from the transistor pulses, so they include the real edges, and the lane's logged codes at ss are the check.

@@ -35,7 +35,7 @@ Each table has 90 rows from −0.75 to 1.475 V in 25 mV steps, which covers −V
 
 A current-mode output has no pull-up of its own: the load is there in both states. The load current therefore sits in ``[POWER Clamp]``, and ``[Pullup]`` holds only the off side, a sink of about 0.14 mA at tt. An output resistance or a swing must be read from the whole pin current, clamps included. pyibis-ami's own ``zout`` takes the slopes of the pull-down and pull-up tables alone and gives about 1.6 kΩ for this file. ``tunvik.ibis.read_model`` and ``column_figures`` read the file through pyibis-ami's parser and give each column's swing into 100 Ω, output resistance and ramps from the whole pin.
 
-The waveforms' time column starts 40 ps before the window that carries the edge's first bit opens, the same instant at every corner, so the columns keep their corners' delays. Each edge is settled within 2 % of its step over the first and last 20 ps of its window.
+The waveforms' time column starts 40 ps before the window that carries the edge's first bit opens, the same instant at every corner, so the columns keep their corners' delays. Each edge is settled over the first and last 20 ps of its window: there it may move by 2 % of its step more than the line moved over the quarter-rate cycle before the window, and the start's mean must lie within 2 % of the step of that cycle's mean. The held line carries the muxes' handover ripple at the quarter rate, which reached 14 mV peak to peak, 7 % of the step, in the fixture to the supply at ss once the tap pairs grew to 11 fins a unit, and a line that moves by more than a tenth of the step over that cycle is refused.
 
 Corners and columns
 -------------------
@@ -55,7 +55,7 @@ Pads and package
 
 The channel cell holds the 200 fF·cfac pad at each end as well as the package and trace, so the IBIS file leaves them out: ``C_comp`` is the die's own capacitance without the pad, and ``[Package]`` gives R_pkg, L_pkg and C_pkg as 0. A simulation that uses this file must therefore place the channel cell's pads (or its own pads and package) after it. Counting the pad here too would add 200 fF per side twice.
 
-``C_comp`` comes from the AC impedance of the terminated pair in the high and low states, with 1 A between ``txp`` and ``txn``, as in the channel fit's measurement of the driver. The larger of the two states is written (they agree to 0.01 fF). At the main-only codes it is 36.4 fF at tt, against the 42 fF that the channel bench assumes for the trained codes, where the post and pre pairs carry current and add their own charge.
+``C_comp`` comes from the AC impedance of the terminated pair in the high and low states, with 1 A between ``txp`` and ``txn``, as in the channel fit's measurement of the driver. The larger of the two states is written (they agree to 0.01 fF). At the main-only codes it is 59.5 fF at tt (36.4 fF with the former 7-fin tap pairs), against the 79 fF that the channel bench assumes for the trained codes, where the post and pre pairs carry current and add their own charge.
 
 Algorithmic model and differential pins
 ---------------------------------------
@@ -65,25 +65,24 @@ Algorithmic model and differential pins
 Results
 -------
 
-Schematic (transistors), from the ``ibis`` bench with ``--out build/sim/ibis-tt`` and likewise ``ibis-ss`` and ``ibis-ff`` (the runs of ``make ibis`` that wrote the committed file). The swing and output resistance are solved from the tables with 100 Ω across the pair. The direct swing is the terminated operating point of the same deck, and the driver bench's figure is its settled transient level (runs drivermend-a1-tt, -ss and -ff).
+Schematic (transistors), from the ``ibis`` bench with ``--out build/sim/ibis-tt`` and likewise ``ibis-ss`` and ``ibis-ff`` (the runs of ``make ibis`` that wrote the committed file, on the circuits of commit bddf93d). The swing and output resistance are solved from the tables with 100 Ω across the pair. The direct swing is the terminated operating point of the same deck, and the driver bench's figure is its settled transient level (runs m2-drv-tt, -ss and -ff, the driver page).
 
 =======================================  ========  ========  ========
 Figure                                   tt        ss        ff
 =======================================  ========  ========  ========
-Pull-down current at Vpin = Vdd          9.18 mA   7.44 mA   11.59 mA
-Pull-up (off side) at Vdd − Vpin = 0     0.135 mA  0.159 mA  0.178 mA
-Output resistance, per pin               45.8 Ω    54.4 Ω    36.4 Ω
-Swing into 100 Ω, tables, Vppd           0.4420    0.3845    0.4958
-Swing, terminated operating point, Vppd  0.4422    0.3845    0.4960
-Swing, driver bench, Vppd                0.443     0.383     0.497
-Ramp, rising into 50 Ω to ground, V/ns   13.9      8.8       18.6
-Ramp, falling into 50 Ω to vdd, V/ns     20.1      13.8      25.1
-20 to 80 % time, rising, falling, ps     6.9, 6.8  8.8, 8.6  6.0, 6.1
-C_comp                                   36.4 fF   35.4 fF   39.3 fF
-Edge end points against the tables       3.4 mV    3.5 mV    4.2 mV
+Pull-down current at Vpin = Vdd          9.12 mA   7.54 mA   11.47 mA
+Pull-up (off side) at Vdd − Vpin = 0     0.145 mA  0.162 mA  0.196 mA
+Output resistance, per pin               45.5 Ω    54.3 Ω    35.9 Ω
+Swing into 100 Ω, tables, Vppd           0.4382    0.3909    0.4883
+Swing, terminated operating point, Vppd  0.4384    0.3910    0.4886
+Swing, driver bench, Vppd                0.433     0.385     0.486
+Ramp, rising into 50 Ω to ground, V/ns   10.4      7.1       14.7
+Ramp, falling into 50 Ω to vdd, V/ns     20.0      13.9      27.4
+C_comp                                   59.5 fF   59.2 fF   65.0 fF
+Edge end points against the tables       2.8 mV    5.9 mV    0.6 mV
 =======================================  ========  ========  ========
 
-The rising ramp is lower than the falling one in V/ns because it spans the smaller step. Into 50 Ω to ground the low pin sits near 0.19 V, where the on device leaves saturation and sinks less, while the 20 to 80 % times of the two edges agree within 0.2 ps.
+The rising ramp is lower than the falling one in V/ns because it spans the smaller step. Into 50 Ω to ground the low pin sits near 0.19 V, where the on device leaves saturation and sinks less. Both ramps are slower than with the 7-fin tap pairs (13.9 and 20.1 V/ns rising and falling at tt), whose gates the muxes charged faster and whose drains loaded the pins less.
 
 ``tests/test_ibis.py`` parses the committed file with pyibis-ami's ``parse_ibis_file`` (it parses with no warning), checks the model, pins, diff pin, the three columns of every table and their order, and holds the table measurements to known answers on synthetic pins.
 

@@ -307,3 +307,23 @@ def test_bench_figures_known_answer(synthetic):
     # Both fixtures see a 0.225 V step, and a 10 ps straight edge spends 6 ps between 20 and 80 %.
     assert values["ramp_rise_v_per_ns"] == pytest.approx(0.6 * 0.225 / 6e-3, rel=1e-3)
     assert values["ramp_fall_v_per_ns"] == pytest.approx(0.6 * 0.225 / 6e-3, rel=1e-3)
+
+
+def test_edge_window_takes_the_line_ripple_but_not_an_early_edge():
+    time = np.arange(0, 600e-12, 0.3e-12)
+    ripple = 0.007 * np.sin(2 * np.pi * time / 40e-12)
+    values = 0.2 + 0.3 * np.clip((time - 250e-12) / 10e-12, 0, 1) + ripple
+    grid, window = ibis.edge_window(time, values, +1, 200e-12)
+    assert window[0] == pytest.approx(0.2, abs=0.008)
+
+    # a start that has already left the quiet level
+    with pytest.raises(SimulationError):
+        ibis.edge_window(time, values + 0.03 * (time > 195e-12), +1, 200e-12)
+
+    # a line that rings by more than a tenth of the swing before the edge
+    with pytest.raises(SimulationError):
+        ibis.edge_window(time, values + 0.012 * np.sin(2 * np.pi * time / 40e-12), +1, 200e-12)
+
+    # no cycle before the window
+    with pytest.raises(SimulationError):
+        ibis.edge_window(time, values, +1, 0.0)

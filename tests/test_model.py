@@ -240,14 +240,14 @@ def test_zero_forcing_known_case():
 def test_nominal_channel():
     response = model.nominal()
     assert response.first == -2 and response.last == 40
-    assert response.at("main", 0) == pytest.approx(0.628, abs=0.002)
-    assert response.at("main", 1) / response.at("main", 0) == pytest.approx(0.379, abs=0.003)
+    assert response.at("main", 0) == pytest.approx(0.619, abs=0.002)
+    assert response.at("main", 1) / response.at("main", 0) == pytest.approx(0.389, abs=0.003)
     assert response.at("pre", -1) == -response.at("main", 0)
     assert response.at("post", 2) == -response.at("main", 1)
     eigenvalues = np.sort(np.linalg.eigvals(response.matrix()).real)
-    assert np.allclose(eigenvalues, [0.492, 0.619, 0.771], atol=0.003)
+    assert np.allclose(eigenvalues, [0.478, 0.610, 0.770], atol=0.003)
     codes = model.zero_forcing(response)
-    assert codes == zf.Codes(6, 85, 31, 6)
+    assert codes == zf.Codes(6, 84, 32, 6)
 
     # The eye over PRBS31 lies between the peak-distortion eye and twice the main cursor
     combined = response.combined((codes.pre, codes.main, codes.post))
@@ -255,7 +255,7 @@ def test_nominal_channel():
     distortion = np.sum(np.abs(combined)) - main
     height = model.eye_height(response, BITS[:4 * BLOCK], (codes.pre, codes.main, codes.post))
     assert 2 * (main - distortion) <= height <= 2 * main
-    assert 2 * (main - distortion) == pytest.approx(73.94, abs=0.1)
+    assert 2 * (main - distortion) == pytest.approx(73.44, abs=0.1)
 
 
 def test_the_failing_channels():

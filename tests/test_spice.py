@@ -27,6 +27,28 @@ def test_stepping_that_fails_is_refused():
     assert not spice.recovered(lines[1:])
 
 
+def test_source_stepping_after_failed_gmin_stepping_is_accepted():
+    lines = log_lines("""
+        Warning: singular matrix:  check node n.xdriver.nposthold#t
+        Warning: Dynamic gmin stepping failed
+        Note: Starting true gmin stepping
+        Warning: True gmin stepping failed
+        Note: Starting source stepping
+        Note: Source stepping completed
+    """)
+    assert spice.recovered(lines[1:])
+
+
+def test_every_stepping_method_failing_is_refused():
+    lines = log_lines("""
+        Warning: Dynamic gmin stepping failed
+        Warning: True gmin stepping failed
+        Warning: source stepping failed
+        Error: Iteration limit reached
+    """)
+    assert not spice.recovered(lines)
+
+
 def test_warning_with_nothing_after_is_refused():
     assert not spice.recovered([])
 

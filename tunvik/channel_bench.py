@@ -35,7 +35,7 @@ MAIN_MIN = 80
 # It is a transistor capacitance measured at its own corner, so it does not scale with cfac again,
 # and it is rounded up, since more capacitance takes the main code nearer its clamp.
 UNIT_CURRENT = 70e-6
-DRIVER_CAPACITANCE = {"tt": 42e-15, "ss": 40e-15, "ff": 47e-15}
+DRIVER_CAPACITANCE = {"tt": 79e-15, "ss": 75e-15, "ff": 87e-15}
 
 # Cursors that the peak-distortion eye sums, before and after the main one
 EYE_BEFORE = 4

@@ -38,6 +38,8 @@ WAVE_STEP = 1e-12
 WAVE_BEFORE = 40e-12
 WAVE_LENGTH = 200e-12
 SETTLED_SHARE = 0.02
+QUIET_SPAN = 160e-12  # one quarter-rate cycle
+QUIET_SHARE = 0.1  # the held line's handover ripple reached 7 % of the fixture swing at ss
 
 # C_comp: per-side capacitance in differential mode, as the channel bench's driver capacitance
 C_COMP_AT = 6.25e9
@@ -236,10 +238,22 @@ def edge_window(time, value, direction, start, length=WAVE_LENGTH, step=WAVE_STE
     if not direction * swing > 0:
         raise IbisError("the edge goes %.4g V where it should go the other way" % swing)
     ends = max(2, grid.size // 10)
-    for part, name in ((window[:ends], "start"), (window[-ends:], "end")):
-        if np.ptp(part) > SETTLED_SHARE * abs(swing):
-            raise IbisError("the edge is not settled at the window's %s (%.3g V of %.3g V)"
-                            % (name, np.ptp(part), abs(swing)))
+    tolerance = SETTLED_SHARE * abs(swing)
+
+    # The held line carries the muxes' handover ripple at the quarter rate, so either end may be as
+    # rough as the cycle before the window, but the start's mean must not have left that cycle's.
+    before = (time >= start - QUIET_SPAN) & (time <= start)
+    if np.count_nonzero(before) < 4:
+        raise IbisError("the record holds no quarter-rate cycle before the window at %.4g s" % start)
+    quiet = value[before]
+    if np.ptp(quiet) > QUIET_SHARE * abs(swing):
+        raise IbisError("the line is not quiet before the edge (%.3g V of %.3g V)" % (np.ptp(quiet), abs(swing)))
+    head = window[:ends]
+    if np.ptp(head) > tolerance + np.ptp(quiet) or abs(np.mean(head) - np.mean(quiet)) > tolerance:
+        raise IbisError("the edge is not settled at the window's start (%.3g V of %.3g V)" % (np.ptp(head), abs(swing)))
+    if np.ptp(window[-ends:]) > tolerance + np.ptp(quiet):
+        raise IbisError("the edge is not settled at the window's end (%.3g V of %.3g V)"
+                        % (np.ptp(window[-ends:]), abs(swing)))
     return grid - start, window
 
 

@@ -152,12 +152,18 @@ def recovered(following):
 
     Dynamic gmin stepping meets a singular matrix on its first steps whenever a
     node sees only gates and off devices at the starting guess. The warning is
-    harmless when the stepping then completes, and fatal otherwise.
+    harmless when a stepping method then completes, and fatal otherwise. ngspice
+    goes from dynamic to true gmin stepping and then to source stepping as each
+    fails, so a failed method is not the end.
     """
     for line in following:
         lower = line.lower()
         if "stepping completed" in lower:
             return True
+
+        # one method failing hands over to the next, so only a later completion counts
+        if "stepping failed" in lower:
+            continue
         if "failed" in lower or lower.startswith("error") or "doing analysis" in lower:
             return False
     return False
