@@ -175,6 +175,17 @@ module ffe_loop (
     logic [3:0] missing_count;
     logic       finished;
 
+    // Frozen payload: a live far end answers a code change within D + 1 blocks, so a
+    // payload repeated bit for bit across more code changes than that is stuck (R21)
+    localparam logic [4:0] REPEAT_LIMIT = 5'd16;
+    logic [71:0] last_payload;
+    logic        have_payload;
+    logic        codes_moved;
+    logic [4:0]  repeat_count;
+    logic        repeat_seen;
+    logic        repeat_trip;
+    logic        codes_change;
+
     always @(*) begin
         // A repeat or a number from before a gap of more than 10 lost messages is not new
         sequence_step = bc_sequence - last_sequence;
@@ -182,7 +193,13 @@ module ffe_loop (
         message_new   = bc_valid && phase == PHASE_IDLE && !train_start
                         && ((train && !finished) || track)
                         && (!have_sequence || ahead);
-        apply         = message_new && !override_held && (track || live == LIVE_OFF);
+        repeat_seen   = have_payload && codes_moved
+                        && {bc_r_pre, bc_r_main, bc_r_post, bc_mean_error, bc_level} == last_payload;
+
+        // The message that finds the payload frozen is not applied, so FAIL holds the codes
+        repeat_trip   = message_new && train && !finished && !override_held && live == LIVE_OFF
+                        && repeat_seen && repeat_count + 5'd1 >= REPEAT_LIMIT;
+        apply         = message_new && !override_held && (track || live == LIVE_OFF) && !repeat_trip;
     end
 
     // Update adders, one a tap
@@ -469,6 +486,9 @@ module ffe_loop (
     end
 
     // Codes, held while the scale step is part way through the taps
+    assign codes_change = phase != PHASE_SCALE
+                          && {clamp_pre, clamp_main, clamp_post} != {code_pre, code_main, code_post};
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             code_pre  <= 5'd0;
@@ -607,6 +627,10 @@ module ffe_loop (
             step_on         <= 1'b0;
             r_post_before   <= '0;
             r_post_after    <= '0;
+            last_payload    <= '0;
+            have_payload    <= 1'b0;
+            codes_moved     <= 1'b0;
+            repeat_count    <= '0;
         end else if (train_start || preload) begin
             update_count    <= '0;
             scale_count     <= '0;
@@ -626,9 +650,30 @@ module ffe_loop (
             step_on         <= 1'b0;
             r_post_before   <= '0;
             r_post_after    <= '0;
+            last_payload    <= '0;
+            have_payload    <= 1'b0;
+            codes_moved     <= 1'b0;
+            repeat_count    <= '0;
         end else begin
             passed <= 1'b0;
             stuck  <= 1'b0;
+
+            // Frozen payload, where a message's own update moves the codes at its edge
+            if (repeat_trip) begin
+                stuck    <= 1'b1;
+                finished <= 1'b1;
+            end else if (train && !finished && apply) begin
+                last_payload <= {bc_r_pre, bc_r_main, bc_r_post, bc_mean_error, bc_level};
+                have_payload <= 1'b1;
+                codes_moved  <= codes_change;
+                if (repeat_seen)
+                    repeat_count <= repeat_count + 5'd1;
+                else if (!have_payload || {bc_r_pre, bc_r_main, bc_r_post, bc_mean_error, bc_level} != last_payload) begin
+                    repeat_count <= '0;
+                end
+            end else if (codes_change) begin
+                codes_moved <= 1'b1;
+            end
 
             if (message_new) begin
                 last_sequence <= bc_sequence;

@@ -583,15 +583,21 @@ async def nominal_d1(bench):
 @case
 async def nominal_d4(bench):
     """Default first-block limit of 12 block times (R3); the trace checks of R12 and R1."""
-    await nominal(bench, 4)
+    delay = 4
+    await nominal(bench, delay)
     trace = bench.trace
     blocks = trace["block"]
     if not blocks:
         return
-    late_zero = [block for block, null in zip(blocks, trace["null"]) if block >= 64 and null == 0]
+    # The liveness step raises post by 4 for the D + 2 blocks before DATA on purpose, and with
+    # null at 4 or under it reaches the sum clamp, which is not the training's doing (R12 is).
+    step = range(trace["data_block"] - (delay + 2), trace["data_block"]) if trace.get("data_block") else range(0)
+    late_zero = [block for block, null in zip(blocks, trace["null"]) if block >= 64 and null == 0 and block not in step]
     if late_zero:
-        bench.miss("sum clamp active (null 0) at %d blocks after block 64, first at block %d"
+        bench.miss("sum clamp active (null 0) at %d blocks after block 64 outside the liveness step, first at block %d"
                    % (len(late_zero), late_zero[0]))
+    bench.data["liveness_step_null"] = min([null for block, null in zip(blocks, trace["null"]) if block in step],
+                                           default=None)
     rise = [block for block, post in zip(blocks, trace["post"]) if post > 0]
     bench.data["post_rise_block"] = rise[0] if rise else None
     if not rise or rise[0] > 50:
