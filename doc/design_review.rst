@@ -92,7 +92,9 @@ R20    medium    The clock bench's sequential search and the per-corner CPU     
                  figures did not add up to the budget                           seeds side by side, the budget restated                         for 16, over the plan's 30), and CI's whole time in the README
 R21    medium    A frozen payload behind a live sequence number walks the taps  Before the exit the logic holds the accumulators, steps post    Logic bench frozen_payload (payload frozen at a late-training
                  to their clamps and passes the training exit with a closed     up by 4 units for D + 2 blocks and needs r₁ to move by at       block, sequence number counting) ends in FAIL with bc_stuck, with
-                 eye                                                            least half of 4·p₀, else FAIL with bc_stuck                     the status register showing the failed post step
+                 eye                                                            least half of 4·p₀, else FAIL with bc_stuck                     the repeat watch (a payload unchanged across 16 code changes)
+                                                                                                                                                on the present channel, and from the failed post step on the
+                                                                                                                                                first channel fit
 =====  ========  =============================================================  ==============================================================  ==================================================================
 
 Review of the built lane and of the PAM4 plan

@@ -255,7 +255,7 @@ Training
 
 FFE_TRAIN needs at least 64 applied updates (``MIN_UPDATES``). It then ends when every tap is settled (its \|r\ :sub:`j`\| at most ``R_THRESHOLD``, or the tap at a clamp with r\ :sub:`j` pushing it further out), null lies in 2 to 10 so that the scale loop is idle, and the mean \|e\| is at most its threshold, for 16 consecutive messages (``CONVERGE_BLOCKS``). The null condition matters on the nominal channel, where LMS alone settles at null 14 or 15 with main on its clamp at 80 long before the scale loop, at 1/64 every 32 updates, has brought the sum up. The far end returns its level g with every block. The exit also needs g at least ``LEVEL_FLOOR`` and the mean \|e\| below (g << 8) >> ``LEVEL_FRACTION_SHIFT`` (a quarter of g by default), so that a dead or very weak channel, where every correlation rounds to zero, cannot pass as converged. Such a channel times out after 4096 blocks with ``ffe_timeout`` and goes to FAIL with the codes held. We judge each message against the codes that its own update left (cycle 1 of the sequence), which are the codes that DATA will use, so DATA begins with null in 2 to 10. The run of good messages counts only from the update that brings the count to ``MIN_UPDATES``, so the earliest exit is at the 79th message.
 
-The back channel is watched from the start of FFE_TRAIN. The first message must arrive within 12 block times (``FIRST_BLOCK_LIMIT``), which leaves room for a latency D of up to 8 blocks. After it, every 4 block times (``MISSING_LIMIT``) without a new message count one missing block, and 3 in a row (``MISSING_COUNT_LIMIT``) set ``bc_stuck`` and end in FAIL. A frozen back channel, sequence number included, therefore fails 12 block times after its last new message.
+The back channel is watched from the start of FFE_TRAIN. The first message must arrive within 12 block times (``FIRST_BLOCK_LIMIT``), which leaves room for a latency D of up to 8 blocks. After it, every 4 block times (``MISSING_LIMIT``) without a new message count one missing block, and 3 in a row (``MISSING_COUNT_LIMIT``) set ``bc_stuck`` and end in FAIL. A frozen back channel, sequence number included, therefore fails 12 block times after its last new message. A far end whose payload freezes behind a live sequence number is caught another way. A live far end answers a change of the codes within D + 1 blocks, so when a message's five fields (the three correlations, the error and the level) repeat the last ones bit for bit after the codes have moved, 16 times in a row, training ends in FAIL with ``bc_stuck``. The message that finds it is not applied, so the codes hold where they stood. A payload that freezes where the exit would judge good still meets the liveness step first.
 
 The window of 1 to 11 ahead sits between two needs. A repeat that arrives after a newer message is 1 to 4 behind (12 to 15 ahead), so it is not applied a second time, and a run of up to 10 lost messages makes the next one 11 ahead, which is taken before the watchdog's 12 block times run out. A message outside the window is ignored. It does not clear the watchdog either, so if nothing new follows it counts as missing, and 11 lost in a row end in FAIL with ``bc_stuck``.
 
@@ -380,8 +380,8 @@ directed_start   training from accumulators at 9.9, 89.9 and 27.9 units (null 0 
 beyond_reach     a channel beyond the FFE's reach ends in FAIL with ``ffe_timeout``, the codes held
 stuck_zero       back channel frozen at zero after block 40, FAIL with ``bc_stuck``, the codes held
 stuck_mid        the same frozen at a mid value
-frozen_payload   payload frozen behind a live sequence number late in training, FAIL with ``bc_stuck`` from
-                 the liveness check
+frozen_payload   payload frozen behind a live sequence number late in training, FAIL with ``bc_stuck``, from
+                 the repeat watch on the present nominal channel
 open_channel     no signal at the far end, FAIL with ``ffe_timeout``
 flat_channel     a flat 40 dB channel, FAIL with ``ffe_timeout``
 repeat_old       D = 1, a repeat of the message one old (after message 24) and one four old (after message

@@ -1,5 +1,5 @@
 Lane: the settle run's bias did not come up with the held tail gates
-===================================================================
+====================================================================
 
 With the unit replica and the hold capacitors on ``vbn`` in the driver, the lane failed at tt and ff before its PRBS run, with ``settle: the driver still sends ones 1.92e-09 s after the start`` (``signoff sim signoff/tunvik.toml lane --corner tt --at wire=1 --out build/sim/m2-lane-tt``, and the same at ff, on the circuits of commit bddf93d, schematic). The ss run of the same commit went through.
 
