@@ -100,7 +100,7 @@ The measurement functions (``loss_at``, ``fit_error_db``, ``worst_fit_error``, `
 Results
 -------
 
-Made by ``signoff sim signoff/tunvik.toml channel --corner CORNER --out build/sim/m4-channel-CORNER`` with the driver's capacitance of the present driver (section The driver's own capacitance), on the schematic (the generated netlist in ngspice). The rows ``channel_loss`` (14.0 to 14.5 dB) and ``channel_pulse`` (at most 5 %) are judged at tt only, since the loss is specified with nominal pads. Our own row ``channel_dc_ground`` (at most 0.001 µA, design review finding R22) is judged at every corner. The fault ``channel_shunt_to_ground`` puts one 408.7 Ω shunt back into a copy of the netlist, and on such a copy the row read 2325 µA at tt (``signoff sim`` on a configuration that names the patched copy, run by hand).
+Made by ``signoff sim signoff/tunvik.toml channel --corner CORNER --out build/sim/m4-channel-CORNER`` with the driver's capacitance of the present driver (section The driver's own capacitance), on the schematic, and the same in the CI run of commit 816e909 (the generated netlist in ngspice). The rows ``channel_loss`` (14.0 to 14.5 dB) and ``channel_pulse`` (at most 5 %) are judged at tt only, since the loss is specified with nominal pads. Our own row ``channel_dc_ground`` (at most 0.001 µA, design review finding R22) is judged at every corner. The fault ``channel_shunt_to_ground`` puts one 408.7 Ω shunt back into a copy of the netlist, and on such a copy the row read 2325 µA at tt (``signoff sim`` on a configuration that names the patched copy, run by hand).
 
 =========================  ========  ========  ========
 Figure                     tt        ss        ff

@@ -121,49 +121,55 @@ DATA        6     never, the loop goes on tracking
 FAIL        7     never
 ==========  ====  ===========================================================  ==================  ==============
 
-At the defaults the slice reaches FFE_TRAIN 3.9 µs after reset. FFE_TRAIN then needs at least 64 updates, and at the three corners the design channel took 89 to 218 blocks (at most 9 µs) with the back channel 4 blocks late. A back channel that stops (no new sequence number for 3 windows of 4 blocks) or that stops answering a deliberate step of the post tap sets ``bc_stuck`` and ends in FAIL. A channel beyond the FFE's reach, or one whose far end sees no signal, times out with ``ffe_timeout``. To run again, clear ``run`` and set it: the sequencer returns to RESET and clears the flags and the loops.
+At the defaults the slice reaches FFE_TRAIN 3.9 µs after reset. FFE_TRAIN then needs at least 64 updates, and at the three corners the design channel took 89 to 218 blocks (at most 9 µs) with the back channel 4 blocks late. A back channel that stops (no new sequence number for 3 windows of 4 blocks), whose payload stays the same bit for bit across 16 changes of the codes, or that stops answering a deliberate step of the post tap sets ``bc_stuck`` and ends in FAIL. A channel beyond the FFE's reach, or one whose far end sees no signal, times out with ``ffe_timeout``. To run again, clear ``run`` and set it: the sequencer returns to RESET and clears the flags and the loops.
 
 The host should read STATE until it shows DATA (6) or FAIL (7), and on FAIL read FLAGS. A host that loops received words back to ``data_in`` can use the PRBS checker (CONTROL payload PRBS7 or PRBS31, then PRBS_LOCK and PRBS_ERRORS).
 
 Performance
 -----------
 
-Every figure in these tables comes from the sign-off run in CI of commit a47442f (``.ci/run`` in a fresh clone), except the eye width at 10^−12, which comes from the model's bathtub on that run's lane pulses and codes. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
+Every figure in these tables comes from the sign-off run in CI of commit 816e909 (``.ci/run`` in a fresh clone), except the eye width at 10^−12, which comes from the model's bathtub on that run's lane pulses and codes. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
 
 =====================================================  ======================  ============  ============  ============  ==========================
 Figure                                                 Limit                   tt            ss            ff            Source, run
 =====================================================  ======================  ============  ============  ============  ==========================
 PRBS7 bit errors at the far end, 127 bits              0                       0             0             0             schematic, lane
-Far-end eye height, trained codes                      at least 30 mV          79.2 mV       64.1 mV       89.8 mV       schematic, lane
-Far-end eye width                                      at least 0.4 UI         0.867 UI      0.850 UI      0.850 UI      schematic, lane
-Energy, data path and clock buffers                    at most 1.4 pJ/bit      0.489 pJ/bit  0.393 pJ/bit  0.628 pJ/bit  schematic, lane
-Main-tap-only swing at the pads into 100 Ω             at least 0.35 Vppd      0.443 Vppd    0.383 Vppd    0.497 Vppd    schematic, driver
-Post-cursor de-emphasis range                          at least 8 dB           11.1 dB       10.2 dB       11.3 dB       schematic, driver
-Driver supply current, main-only                                               9.07 mA       7.33 mA       11.47 mA      schematic, driver
+Far-end eye height, trained codes                      at least 30 mV          89.1 mV       71.8 mV       103.2 mV      schematic, lane
+Far-end eye width                                      at least 0.4 UI         0.898 UI      0.856 UI      0.890 UI      schematic, lane
+Energy, data path and clock buffers                    at most 1.4 pJ/bit      0.386 pJ/bit  0.310 pJ/bit  0.504 pJ/bit  schematic, lane
+Main-tap-only swing at the pads into 100 Ω             at least 0.35 Vppd      0.433 Vppd    0.385 Vppd    0.486 Vppd    schematic, driver
+Post-cursor de-emphasis range                          at least 8 dB           11.1 dB       10.6 dB       11.4 dB       schematic, driver
+Driver supply current, main-only                                               9.02 mA       7.48 mA       11.34 mA      schematic, driver
+Output common mode, driver bench at main 128                                   0.474 V       0.440 V       0.507 V       schematic, driver
+Output common mode in the lane, less the bench's       within 10 mV            −3.6 mV       −4.2 mV       −3.6 mV       schematic, lane
+Supply rejection, 100 MHz and 1 GHz, worse of the two  at least 20 dB          22.3 dB       20.2 dB       22.8 dB       schematic, driver
 Duty-cycle error after correction, worst of 16 seeds   at most 2 %                           0.71 %                      schematic, clock
 I/Q skew after correction, worst of 16 seeds           3 ps                                  0.54 ps                     schematic, clock
-Trained codes pre/main/post/null                                               4/88/30/6     6/86/33/3     4/87/28/9     RTL on the model
-Blocks of training to DATA, D = 4                      at most 4096            89            186           291           RTL on the model
-Onset over the bound, D = 0                            0.9 to 1.1              1.060         1.069         1.069         model
+Trained codes pre/main/post/null                                               4/86/31/7     6/85/34/3     3/87/28/10    RTL on the model
+Blocks of training to DATA, D = 4                      at most 4096            89            218           218           RTL on the model
+Onset over the bound, D = 0                            0.9 to 1.1              1.069         1.069         1.069         model
 Onset over the bound, D = 1                            0.9 to 1.1              0.998         0.998         0.998         model
 Onset over the bound, D = 4                            0.9 to 1.1              0.998         0.998         0.998         model
-Model eye height over the transistors'                 0.8 to 1.2              1.116         1.111         1.113         model, lane
-AMI eye height over the transistors'                   0.8 to 1.2              1.136         1.152         1.145         AMI, lane
-Eye width at 10^−12, estimate                                                  0.653 UI      0.628 UI      0.664 UI      model bathtub
+Model eye height over the transistors'                 0.8 to 1.2              1.004         1.076         0.988         model, lane
+AMI eye height over the transistors'                   0.8 to 1.2              0.940         0.952         0.931         AMI, lane
+Eye width at 10^−12, estimate                                                  0.643 UI      0.633 UI      0.656 UI      model bathtub
 Channel loss at 12.5 GHz, pads included                14.0 to 14.5 dB         14.25 dB                                  channel model
 =====================================================  ======================  ============  ============  ============  ==========================
 
 The eye width at 10^−12 is an estimate from the model's bathtub below, on the lane runs' pulses and codes, with 1 mV rms of Gaussian noise at the far end's sampler and 0.5 ps rms of Gaussian random jitter on its phase. Those are assumptions about the receiver, not measurements. The lane itself has no noise and no jitter.
 
-Two crossings that the specification's ranges allow, outside the locked corners, once made a block miss its target, and after the mends they are held as rows of their own in every sign-off run (the page on crossed corners has every block at four crossings). The off-side share and the gate swing are the Tunvik architecture's targets at ss, and the trim reach is the detector page's.
+Two crossings that the specification's ranges allow, outside the locked corners, once made a block miss its target, and after the mends they are held as rows of their own in every sign-off run (the page on crossed corners has every block at four crossings). The off-side share, the gate swing and the two tail margins are the Tunvik architecture's targets, the DAC current the design review's, and the trim reach is the detector page's. At that crossing the supply rejection is 15.2 dB, under the 20 dB held at the locked corners, and with fast transistors and high R and C the mux's RC is 10.84 ps against 10 ps. Both stand in the project's pending list.
 
 =====================================================  ======================  ==================  ==========================
 Figure                                                 Limit                   Value               Source, run
 =====================================================  ======================  ==================  ==========================
-Main-tap-only swing, ss with rfac = cfac = 0.8         at least 0.35 Vppd      0.412 Vppd          schematic, driver
-Post-cursor de-emphasis range, the same                at least 8 dB           9.80 dB             schematic, driver
-Off-side share of the tail current, the same           at most 4 %             3.75 %              schematic, driver
+Main-tap-only swing, ss with rfac = cfac = 0.8         at least 0.35 Vppd      0.461 Vppd          schematic, driver
+Post-cursor de-emphasis range, the same                at least 8 dB           10.70 dB            schematic, driver
+Off-side share of the tail current, the same           at most 4 %             3.10 %              schematic, driver
 Mux swing at the unit's gates, the same                at least 0.45 Vppd      0.520 Vppd          schematic, driver
+Tail DAC's upper device VDS − VDSAT, the same          at least 25 mV          35.6 mV             schematic, driver
+Tail DAC current against design, the same              within ±5 %             −0.19 %             schematic, driver
+Mux tail's VDS − VDSAT, the same                       at least 0 mV           13.7 mV             schematic, driver
 Comparator trim reach over offset sigma, ss at −20 °C  at least 3.5            3.54                schematic, comparator
 =====================================================  ======================  ==================  ==========================
 
@@ -173,13 +179,13 @@ The logic closes timing in its routed layout at both corners of the kit's librar
 Figure                                  Limit                   Value               Source, run
 ======================================  ======================  ==================  ==========================
 Routing and DRC violations              0                       0                   routed layout, flow
-Setup slack, slow and fast corners      at least 0              +34.8, +350.8 ps    extracted layout, flow
-Hold slack, slow and fast corners       at least 0              +51.7, +18.4 ps     extracted layout, flow
+Setup slack, slow and fast corners      at least 0              +20.2, +351.0 ps    extracted layout, flow
+Hold slack, slow and fast corners       at least 0              +53.7, +18.1 ps     extracted layout, flow
 Derate, early and late                  at least 5 %            5 %                 flow's constraints
-Cells and core area                                             12131, 3233 µm²     routed layout, flow
+Cells and core area                                             12733, 3414 µm²     routed layout, flow
 ======================================  ======================  ==================  ==========================
 
-The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V at 100 °C and 0.77 V at 25 °C), at 781.25 MHz for the control logic and 1.5625 GHz for the gearbox's output register. The flow assumes that the back channel's message comes from a register on ``clk`` beside the block, which leaves the FFE update most of the cycle. The block uses regular threshold cells, with low threshold ones on 12.5 % of its logic cells and no super-low threshold cell, and the flow's power report gives 7.7 mW at the slow corner, 1.6 µW of it leakage.
+The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V at 100 °C and 0.77 V at 25 °C), at 781.25 MHz for the control logic and 1.5625 GHz for the gearbox's output register. The flow assumes that the back channel's message comes from a register on ``clk`` beside the block, which leaves the FFE update most of the cycle. The block uses regular threshold cells, with low threshold ones on 14.2 % of its logic cells and no super-low threshold cell, and the flow's power report gives 4.90 mW at the slow corner (32.9 µW of it leakage, at 100 °C) and 7.81 mW at the fast one (1.8 µW of leakage).
 
 
 Plots
@@ -197,7 +203,7 @@ Far-end eyes at tt, ss and ff with the trained codes (schematic, the lane bench 
 
 .. image:: plots/bathtub.png
 
-The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.653, 0.628 and 0.664 UI at tt, ss and ff.
+The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.643, 0.633 and 0.656 UI at tt, ss and ff.
 
 .. image:: plots/training_trace.png
 

@@ -115,7 +115,7 @@ The NRZ slice was reviewed again as built, by reviewers who read the netlists, t
      - high
      - The channel's ladder has 408.7 Ω shunts to ground, so in the lane the driver's common mode sits 80 to 90 mV under the driver bench's and 3.5 mA leaks through the loads
      - No DC path to ground in the channel, the DC loss in the series resistance
-     - Row ``channel_dc_ground`` (the channel bench's DC current into ground with its pins driven, at most 1 nA, with the planted fault ``channel_shunt_to_ground``), and ``lane.common_mode_v`` beside ``driver.common_mode_v`` in the README
+     - Rows ``channel_dc_ground`` (the channel bench's DC current into ground with its pins driven, at most 1 nA, with the planted fault ``channel_shunt_to_ground``) and ``lane_common_mode`` (the lane's driver within 10 mV of the driver bench's common mode, −3.6, −4.2 and −3.6 mV at tt, ss and ff in the CI run of 816e909)
    * - R23
      - high
      - The tail replica ignores the real source node, so at ss with low R and C the DAC gives 90 % of its current

@@ -209,7 +209,7 @@ A DC point at main 128 gives the off-side share from the output voltages, the so
 Results
 -------
 
-These come from the circuits as they now stand, with the unit replica, the held tail gates and the mux tails of the sections above together: ``signoff sim signoff/tunvik.toml driver --corner CORNER -j 1 --out build/sim/m2-drv-CORNER`` at tt, ss and ff and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run m1-drv-x) on the circuits of commit bddf93d (bench code of 1ac0e46), schematic. The crossed corners are ``make crossed STUDY_BENCHES=driver`` on the same circuits (the crossed corners page).
+These come from the circuits as they now stand, with the unit replica, the held tail gates and the mux tails of the sections above together: ``signoff sim signoff/tunvik.toml driver --corner CORNER -j 1 --out build/sim/m2-drv-CORNER`` at tt, ss and ff and ``--corner ss --at rfac=0.8 --at cfac=0.8`` (run m1-drv-x) on the circuits of commit bddf93d (bench code of 1ac0e46), schematic. The CI run of commit 816e909, on the same circuits, gave the same figures to every digit. The crossed corners are ``make crossed STUDY_BENCHES=driver`` on the same circuits (the crossed corners page).
 
 =========================  =======  =======  =======  =========  ===============================
 Figure                     tt       ss       ff       ss-rc-low  Target

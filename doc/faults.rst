@@ -6,27 +6,30 @@ Each planted fault is a slip that a designer could make, kept as a patch in ``te
 The faults
 ----------
 
-Figures without the fault are those of the results table in the README (CI run of commit a47442f), and that run's fault check gave the same figures with each fault as the table: 16 of 20 logic cases failed, the onset at D = 4 fell to 0.819 at each corner, the flow's setup slack at the slow corner to −0.4038 ns, and the driver rows to the values shown. The columns of ``sequence_wrap`` and ``long_backchannel_fifo`` were first taken in our runs on the branch that commit 13e82e9 merged. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
+Figures without the fault are those of the results table in the README (CI run of commit 816e909), and that run's fault check gave the figures with each fault in the table: 16 of 20 logic cases failed, the onset at D = 4 fell to 0.819 at each corner, the channel's DC current into ground rose to 2325 µA, and the driver rows fell to the values shown. The columns of ``sequence_wrap`` and ``long_backchannel_fifo`` were first taken in our runs on the branch that commit 13e82e9 merged. For ``iqtrim_msb_doubled`` they are the lane's in the CI run of commit a3614a3, on the present circuits. Figures with the fault come from ``signoff sim signoff/tunvik.toml BENCH --corner CORNER`` run from a copy of the project with the patch applied.
 
-=========================  =============================================  ===================  ======================  ======================  ===============================
-Fault                      Slip                                           Row                  Without (tt, ss, ff)    With (tt, ss, ff)       Source, run
-=========================  =============================================  ===================  ======================  ======================  ===============================
-``replica_sized_as_unit``  ``txbias``'s unit replica has the unit's 28    swing_main,          0.443, 0.383,           0.335, 0.295,           schematic, driver bench
-                           fins, not 20, so the tail mirror is 1:1         at least 0.35 Vppd   0.497 Vppd              0.376 Vppd
-                           instead of 1:1.4
-``post_msb_half``          bit 5 of the post DAC keeps bit 4's 448        deemphasis,          11.06, 10.24,           6.70, 6.24,             schematic, driver bench
-                           fins, so post 48 steers 32 units               at least 8 dB        11.30 dB                7.00 dB
-``sequence_wrap``          ``ffe_loop`` takes a message as new when its   logic_failures,      0 of 20 cases           16 of 20 cases          RTL in Icarus, logic bench
-                           sequence number is greater than the last       at most 0
-                           one, not when it is 1 to 11 ahead
-``long_backchannel_fifo``  the link model's back channel holds each       onset_d4,            0.998, 0.998, 0.998     0.819, 0.819, 0.819     model, model bench
-                           message one block longer than D                0.9 to 1.1
-``iqtrim_msb_doubled``     ``iqtrim``'s bit-4 varactor fingers have 8     model_agreement,     1.117, 1.113, 1.105     1.276, 1.492, 1.271     model and schematic, lane bench
-                           fins, not 4, so the Q trim at q = 16 runs      0.8 to 1.2
-                           16 steps late, 3.2 ps at tt
-``flow_fast_clock_in_ns``  clk_fast's period written as 0.64, in ns, in   flow_setup_slow,     +0.0348 ns              −0.4038 ns              routed and extracted layout,
-                           a constraint file that is in ps                at least 0                                                           flow bench
-=========================  =============================================  ===================  ======================  ======================  ===============================
+===========================  =============================================  ===================  ======================  ======================  ===============================
+Fault                        Slip                                           Row                  Without (tt, ss, ff)    With (tt, ss, ff)       Source, run
+===========================  =============================================  ===================  ======================  ======================  ===============================
+``replica_sized_as_unit``    ``txbias``'s unit replica has the unit's 56    swing_main,          0.433, 0.385,           0.326, 0.289,           schematic, driver bench
+                             over 84 fins, not 40 over 60, so the tail      at least 0.35 Vppd   0.486 Vppd              0.369 Vppd
+                             mirror is 1:1 instead of 1:1.4
+``post_msb_half``            bit 5 of the post DAC keeps bit 4's fins, so   deemphasis,          11.11, 10.64,           6.99, 6.56,             schematic, driver bench
+                             post 48 steers 32 units                        at least 8 dB        11.44 dB                7.16 dB
+``channel_shunt_to_ground``  one 408.7 Ω shunt to ground back at a          channel_dc_ground,   3.5·10⁻¹² µA            2325 µA                 channel model, channel bench
+                             junction of the channel's ladder, as the       at most 0.001 µA
+                             first fit had at every one
+``sequence_wrap``            ``ffe_loop`` takes a message as new when its   logic_failures,      0 of 20 cases           16 of 20 cases          RTL in Icarus, logic bench
+                             sequence number is greater than the last       at most 0
+                             one, not when it is 1 to 11 ahead
+``long_backchannel_fifo``    the link model's back channel holds each       onset_d4,            0.998, 0.998, 0.998     0.819, 0.819, 0.819     model, model bench
+                             message one block longer than D                0.9 to 1.1
+``iqtrim_msb_doubled``       ``iqtrim``'s bit-4 varactor fingers have 8     model_agreement,     1.117, 1.113, 1.105     1.276, 1.492, 1.271     model and schematic, lane bench
+                             fins, not 4, so the Q trim at q = 16 runs      0.8 to 1.2
+                             16 steps late, 3.2 ps at tt
+``flow_fast_clock_in_ns``    clk_fast's period written as 0.64, in ns, in   flow_setup_slow,     +0.0348 ns              −0.4038 ns              routed and extracted layout,
+                             a constraint file that is in ps                at least 0                                                           flow bench
+===========================  =============================================  ===================  ======================  ======================  ===============================
 
 The replica fault fails its row at tt and ss and leaves ff inside it, which is enough for the row to fail. The trim fault failed its row at all three corners. The other four fail their rows wherever they run. The trim fault reruns the lane, so its entry runs with ``--release`` only, and CI's sign-off run, which has no ``--release``, does not apply it. The layout fault reruns the whole flow, about 40 CPU minutes, and every sign-off run applies it, CI's included. Its two figures come from the flow bench on 8 cores on this page's commit (``--out build/sim/flow-final``) and on a copy with the patch applied (``--out build/sim/flow-fault``), where the fast corner's setup slack fell to −0.2358 ns as well and the other rows held (see the flow page).
 

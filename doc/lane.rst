@@ -153,21 +153,21 @@ The headroom of bit K is ``v(xdriver.smain)`` − ``v(xdriver.mainmidK)`` less t
 
 We did not take the point from the settle run, since it starts from zero volts and its bias is still recovering when it ends. In a trial of the settle run alone at tt with main 128, the common mode read 0.500 V and falling over its last cycles, against 0.384 V at the held point, and the bit-7 device's ``vdssat`` was still rising. Letting the settle run settle would cost about 65 CPU seconds a nanosecond, while the hold already runs and its extra probes cost nothing measurable (the pulse runs took 18 to 20 CPU seconds with and without them).
 
-=============================  ==========  ==============  ==========================================================
-Point                          Common      Tail headroom   Run
-                               mode
-=============================  ==========  ==============  ==========================================================
-lane at tt, codes 4/88/30/6    0.3786 V    94.5 mV         ``make lane`` (``TUNVIK_LANE_JOBS=1``), branch lane-point
-                                                           at commit ec7bb9a, schematic
-lane at ss, codes 6/86/33/3    0.3410 V    39.0 mV         ``make lane CORNER=ss`` (``TUNVIK_LANE_JOBS=1``), branch
-                                                           lane-point at commit 1df3cd2, schematic
-hold at tt, main 128           0.3840 V    41.0 mV         the pulse deck's hold alone by hand at main 128 with the
-                                                           lane's netlist, branch lane-point, schematic
-driver bench at tt, main 128   0.472 V     not printed     the driver's page
-driver bench at ss, main 128   0.444 V     not printed     the driver's page
-=============================  ==========  ==============  ==========================================================
+The lane also runs the driver bench's own DC point on the corner's cells (main 128 with the main mux held, ``tunvik.driver_bench.operating_point``, run ``driver_bench_op``, about 2 CPU seconds) and prints its common mode as ``driver_common_mode_v`` and the difference as ``common_mode_offset_mv``, which the row ``lane_common_mode`` of our own configuration holds within 10 mV at every corner. Both carry 128 units, so the two should agree once the channel draws no DC current.
 
-At tt the bits that conduct at main 88 are 3, 4 and 6, each with 191 mV of VDS over a ``vdssat`` of 96.4 mV. At ss and main 86 they are 1, 2, 4 and 6, with 152 mV over 113 mV. At main 128 only bit 7 conducts, and the main pair's source node sits lower. The lane's common mode is 93 mV under the driver bench's at tt and 103 mV under it at ss at the trained codes, and 88 mV under it at tt at main 128, which is what R22 found for the channel's shunts to ground. These figures will move once the channel has no DC path to ground.
+From the CI run of commit 816e909 (schematic, the lane bench at tt, ss and ff with ``--at wire=1``):
+
+======  =============  ==============  ===========  ===============  ==============
+Corner  Codes          Lane's common   Driver       Difference       Tail headroom
+                       mode            bench's                       at the lane's
+                                                                     point
+======  =============  ==============  ===========  ===============  ==============
+tt      4/86/31/7      0.4702 V        0.4738 V     −3.6 mV          183.2 mV
+ss      6/85/34/3      0.4359 V        0.4401 V     −4.2 mV          133.5 mV
+ff      3/87/28/10     0.5039 V        0.5075 V     −3.6 mV          225.9 mV
+======  =============  ==============  ===========  ===============  ==============
+
+The lane sits a few millivolts under its bench. The common mode is set by the total current through the two loads alone, so 3.6 mV at tt is about 0.14 mA, 1.6 % more current than the bench's main 128. We take it to come from the trained codes spreading the 128 units over four DACs, each at its own source node, but we have not split it by DAC. The headroom here is larger than the driver bench's at main 128 (144, 91 and 188 mV), because the trained main code carries less current through the same main pair, whose source node then sits higher. With the first channel fit, whose ladder had 408.7 Ω to ground at every junction, the same measurement put the lane 93 mV under the driver bench at tt and 103 mV under it at ss (0.3786 and 0.3410 V at codes 4/88/30/6 and 6/86/33/3), with 94.5 and 39.0 mV of headroom, which is what the design review's R22 found.
 
 Results
 -------

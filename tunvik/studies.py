@@ -263,16 +263,19 @@ EXPLANATIONS = {
 CROSSED_NOTES = {
     "driver":
         "At ss-rc-low the reference current, which scales as 1/rfac so that the swing holds with the loads, "
-        "asks every tail for 1.5 times its ss current through slow transistors at 0.665 V. With a plain mirror "
-        "for the mux tails this starved the muxes, and the off side took 8.8 % with 0.427 Vppd of gate swing "
-        "(see the failure note on the starved mux tails). txbias now sets the mux current from a replica "
-        "slice held to a swing reference, so the gate swing stays at 0.52 Vppd and the off side at 3.75 %, "
-        "although the mux tail device itself leaves saturation there (0.047 V). That crossing is also the "
-        "one where the unit's source node comes nearest its 0.12 V knee (0.121 V) and the supply current "
-        "moves most between the two codes (6.3 %). At ff-hot the off side takes 3.3 %, near the 4 % that "
-        "the architecture states at ss, since the lowest output level there is the lowest of these runs. "
-        "Four rows of our own configuration (off_side_rc_low, gate_swing_rc_low, swing_main_rc_low and "
-        "deemphasis_rc_low) hold the driver at ss-rc-low on every sign-off run.",
+        "asks every tail for 1.5 times its ss current through slow transistors at 0.665 V. With a plain "
+        "mirror for the mux tails this starved the muxes, and the off side took 8.8 % with 0.427 Vppd of gate "
+        "swing (see the failure note on the starved mux tails). txbias sets the mux current from a replica "
+        "slice held to a swing reference, and the mux tails now stay in saturation there too (13.7 mV of "
+        "margin, 4-fin window switches over 40-fin RVT tails), where they once sat at 0.047 V in deep triode. "
+        "The tail DAC's replica follows the tap pairs' source node, which the 11-fin pairs hold at 0.172 V "
+        "there, so the DAC gives its design current within 0.2 % with 35.6 mV of headroom. Two figures "
+        "outside the rows miss: the supply rejection is 15.2 dB at ss-rc-low and 19.5 dB at ff-hot, where the "
+        "stacks have least headroom, against the 20 dB held at the locked corners, and the mux RC at "
+        "ff-rc-high is 10.84 ps against 10, since the wider pairs load the muxes. Seven rows of our own "
+        "configuration (off_side_rc_low, gate_swing_rc_low, swing_main_rc_low, deemphasis_rc_low, "
+        "tail_headroom_rc_low, dac_current_rc_low and mux_tail_margin_rc_low) hold the driver at ss-rc-low on "
+        "every sign-off run.",
     "serial":
         "The serial path works at every crossing. Its least settle margin is 54.0 ps at ss-rc-low, against "
         "52.6 ps at ss, and its least hold is 11.8 ps at ff-rc-high, against 10.8 ps at ff. The hot end "

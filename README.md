@@ -30,45 +30,52 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the far end | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 127 | 127 | 127 | schematic, lane |
-| Far-end eye height, trained codes | at least 30 mV | 79.2 mV | 64.1 mV | 89.8 mV | schematic, lane |
-| Far-end eye width | at least 0.4 UI | 0.867 UI | 0.850 UI | 0.850 UI | schematic, lane |
-| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.489 pJ/bit | 0.393 pJ/bit | 0.628 pJ/bit | schematic, lane |
-| Model eye height over the transistors' | 0.8 to 1.2 | 1.116 | 1.111 | 1.113 | model and schematic, lane |
-| AMI eye height over the transistors' | 0.8 to 1.2 | 1.136 | 1.152 | 1.145 | AMI and schematic, lane |
-| Model and AMI eye heights at the same codes and bits | | 88.4, 90.0 mV | 71.2, 73.8 mV | 99.9, 102.8 mV | model and AMI, lane |
-| Eye width at 10^−12, 1 mV rms noise, 0.5 ps rms jitter | | 0.653 UI | 0.628 UI | 0.664 UI | model estimate, bathtub on the lane's pulses |
-| Trained codes pre/main/post/null | inside the clamps | 4/88/30/6 | 6/86/33/3 | 4/87/28/9 | RTL on the model, model and lane |
+| Far-end eye height, trained codes | at least 30 mV | 89.1 mV | 71.8 mV | 103.2 mV | schematic, lane |
+| Far-end eye width | at least 0.4 UI | 0.898 UI | 0.856 UI | 0.890 UI | schematic, lane |
+| Energy of the data path and clock buffers | at most 1.4 pJ/bit at tt (0.9 stretch) | 0.386 pJ/bit | 0.310 pJ/bit | 0.504 pJ/bit | schematic, lane |
+| Model eye height over the transistors' | 0.8 to 1.2 | 1.004 | 1.076 | 0.988 | model and schematic, lane |
+| AMI eye height over the transistors' | 0.8 to 1.2 | 0.940 | 0.952 | 0.931 | AMI and schematic, lane |
+| Model and AMI eye heights at the same codes and bits | | 89.5, 83.7 mV | 77.2, 68.4 mV | 101.9, 96.1 mV | model and AMI, lane |
+| Eye width at 10^−12, 1 mV rms noise, 0.5 ps rms jitter | | 0.643 UI | 0.633 UI | 0.656 UI | model estimate, bathtub on the lane's pulses |
+| Driver's output common mode, lane and driver bench | within 10 mV of each other (ours) | 0.4702, 0.4738 V (−3.6 mV) | 0.4359, 0.4401 V (−4.2 mV) | 0.5039, 0.5075 V (−3.6 mV) | schematic, lane |
+| Tail headroom at the lane's held point, trained codes | | 183.2 mV | 133.5 mV | 225.9 mV | schematic, lane |
+| Trained codes pre/main/post/null | inside the clamps | 4/86/31/7 | 6/85/34/3 | 3/87/28/10 | RTL on the model, model and lane |
 | Units to the nearest clamp | 2 (R8) | 6 | 3 | 7 | RTL on the model, model |
-| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 186 | 291 | RTL on the model, model and lane |
-| Onset over the bound, D = 0 | 0.9 to 1.1 | 1.060 | 1.069 | 1.069 | model, model |
+| Blocks of training to DATA, D = 4 | at most 4096 | 89 | 218 | 218 | RTL on the model, model and lane |
+| Onset over the bound, D = 0 | 0.9 to 1.1 | 1.069 | 1.069 | 1.069 | model, model |
 | Onset over the bound, D = 1 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
 | Onset over the bound, D = 4 | 0.9 to 1.1 | 0.998 | 0.998 | 0.998 | model, model |
-| Bound at D = 0, 1, 4, units per 2 mV LSB | | 5.29, 2.64, 0.918 | 6.12, 3.06, 1.06 | 4.69, 2.34, 0.814 | model, model |
-| Largest and smallest eigenvalue of A, mV per unit | | 0.757, 0.493 | 0.653, 0.405 | 0.854, 0.587 | model, model |
-| Main-tap-only swing at the pads | at least 0.35 Vppd | 0.443 Vppd | 0.383 Vppd | 0.497 Vppd | schematic, driver |
-| Post-cursor de-emphasis range | at least 8 dB | 11.1 dB | 10.2 dB | 11.3 dB | schematic, driver |
-| Off-side share of the main tail, DC point | at most 4 % at ss | 1.43 % | 2.09 % | 1.50 % | schematic, driver |
-| Driver supply current, main-only and main 80 with post 48 | unchanged | 9.07, 9.20 mA (1.4 %) | 7.33, 7.51 mA (2.5 %) | 11.47, 11.60 mA (1.1 %) | schematic, driver |
+| Bound at D = 0, 1, 4, units per 2 mV LSB | | 5.16, 2.58, 0.895 | 5.82, 2.91, 1.01 | 4.65, 2.32, 0.807 | model, model |
+| Largest and smallest eigenvalue of A, mV per unit | | 0.776, 0.529 | 0.688, 0.441 | 0.860, 0.633 | model, model |
+| Main-tap-only swing at the pads | at least 0.35 Vppd | 0.433 Vppd | 0.385 Vppd | 0.486 Vppd | schematic, driver |
+| Post-cursor de-emphasis range | at least 8 dB | 11.1 dB | 10.6 dB | 11.4 dB | schematic, driver |
+| Off-side share of the main tail, DC point | at most 4 % at ss | 1.55 % | 2.19 % | 1.68 % | schematic, driver |
+| Driver supply current, main-only and main 80 with post 48 | unchanged | 9.02, 9.14 mA (1.3 %) | 7.48, 7.59 mA (1.5 %) | 11.34, 11.49 mA (1.3 %) | schematic, driver |
+| Upper tail device's VDS − VDSAT, main 128 | at least 25 mV (ours) | 144.4 mV | 90.5 mV | 188.1 mV | schematic, driver |
+| Main DAC current against 128 × 70 µA/rfac | within ±5 % (ours) | +0.99 % | +0.28 % | +1.57 % | schematic, driver |
+| Main mux tail's VDS − VDSAT, and the replica loop's DC gain | at least 0 mV (ours) | 170.4 mV, 27.7 dB | 96.7 mV, 22.9 dB | 218.0 mV, 27.3 dB | schematic, driver |
+| Supply rejection to the differential output, worse of 100 MHz and 1 GHz | at least 20 dB (ours) | 22.27 dB | 20.24 dB | 22.80 dB | schematic, driver |
 | Channel loss at 12.5 GHz, pads included | 14.0 to 14.5 dB at tt | 14.25 dB | | | channel model, channel |
-| Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0046 % | | | channel model, channel |
+| Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0048 % | | | channel model, channel |
+| DC current into the channel's ground, pins driven | at most 0.001 µA (ours) | 3.5·10⁻¹² µA | 3.5·10⁻¹² µA | 3.5·10⁻¹² µA | channel model, channel |
 
-Every figure in this table comes from the CI run of commit a47442f (`.ci/run` in a fresh clone with an empty HOME), except the bathtub's widths, which come from `python3 -m tunvik.bathtub` on that run's lane pulses and codes. Its circuits are those of commit 02ad4c7, whose CI run gave the same driver, channel, clock and comparator figures to every digit. Its logic carries the PAM4 path and the reworked FFE update, which reaches the codes in the message's own cycle as before, while saturation, the scale step and the exit judgement follow in later cycles (see the failure note on the sequential update's onset). The exit is now judged on the codes after the message's own update, so training at ff ended later and at other codes than before (291 blocks and 4/87/28/9 against 186 and 3/87/28/10), which moved the ff eye from 90.9 to 89.8 mV. At ss the same codes went out with other PRBS words, and the eye moved from 63.9 to 64.1 mV. The shift register's default is 3, since 2^−3 is at most a quarter of the bound at D = 4 at every corner (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown. The AMI run sits 14 to 15 % above the transistors and the model 11 %. Both superpose linear pulses, and the AMI run also gives every tap the same pulse (`doc/ami.rst`).
+Every figure in this table comes from the CI run of commit 816e909 (`.ci/run` in a fresh clone with an empty HOME), except the bathtub's widths, which come from `python3 -m tunvik.bathtub` on that run's lane pulses and codes. Rows marked "ours" are rows of our own configuration in `signoff/tunvik.toml`, the others the specification's. Since the last release the channel has no DC path to ground (its DC loss of 2.12 dB now lies in 27.7 Ω of series resistance a side, `doc/channel.rst`), the tail DAC's replica follows the tap pairs' real source node, the pairs grew from 7 to 11 fins a unit and the unit to 56 over 84 fins, the upper tail gates sit on a `vbn` held by 55 pF of MOS capacitance, and the mux tails got 4-fin window switches over 40-fin RVT tails (`doc/driver.rst`). So the lane's driver now sits where its bench puts it, within 4.2 mV of the driver bench's common mode at every corner, where the first channel pulled it 80 to 90 mV down and leaked about 3.5 mA through the loads. The eye grew by 9.9, 7.7 and 13.4 mV at tt, ss and ff and the energy fell by a fifth, since the leak is gone. The link model now sits within 8 % of the transistors (1.116, 1.111 and 1.113 before), most of the old gap having been the channel's operating point, and the AMI run 5 to 7 % under them. The tail headroom at the lane's own held point is larger than the driver bench's at main 128, because the trained main codes carry less current through the same pairs. The shift register's default stays 3, since 2^−3 is at most a quarter of the bound at D = 4 at tt and ff (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
 
-The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, with 0 failures in the same CI run: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 91, 83 and 89, codes 6/89/31/2, 6/87/30/5 and 5/86/30/7), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero, at a mid value and with its payload frozen behind a live sequence number ends in FAIL with `bc_stuck`, the codes held in every case, repeats one and four messages old are not applied, runs of 7 and 10 lost messages are bridged (DATA at block 111) and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet: NRZ unchanged bit for bit over 9836 words, PAM4 words of 64 consecutive PRBS bits, 4096 words Gray-decoded back to the bits sent with 0 word errors (the row `logic_pam4_word_errors`), known outputs in reset and FAIL, and mode switches in DATA with no lost or doubled symbol (`doc/logic.rst`).
+The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, with 0 failures in the same CI run: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 88, 87 and 89, codes 6/88/32/2, 6/88/32/2 and 6/86/32/4), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero and at a mid value ends in FAIL with `bc_stuck`, and so does a payload frozen behind a live sequence number, now by the repeat watch (a payload unchanged across 16 code changes, block 193), the codes held in every case, repeats one and four messages old are not applied, runs of 7 and 10 lost messages are bridged (DATA at block 165) and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet: NRZ unchanged bit for bit over 9836 words, PAM4 words of 64 consecutive PRBS bits, 4096 words Gray-decoded back to the bits sent with 0 word errors (the row `logic_pam4_word_errors`), known outputs in reset and FAIL, and mode switches in DATA with no lost or doubled symbol (`doc/logic.rst`). Its nominal channel is the channel's fit behind the driver's measured capacitance, 79 fF a side at tt with the 11-fin pairs against 42 fF before, and on it the R12 trace check now leaves out the liveness step's own blocks, where null reaches 0 on purpose (see the failure note on the logic cases on the new channel).
 
 `doc/datasheet.rst` gathers these figures for a customer with the pins, registers, operating conditions and bring-up sequence. Plots: the far-end eyes in `doc/plots/eye_tt.png`, `eye_ss.png` and `eye_ff.png` (the lane runs above), the model's bathtub in `doc/plots/bathtub.png` (`python3 -m tunvik.bathtub` on the same lane runs' pulses and codes), the training trace at D = 4 on the nominal channel in `doc/plots/training_trace.png` (the logic bench of the same run), the channel's loss in `doc/plots/channel_loss.png` and the routed logic in `doc/plots/flow_routed.png` (`make flow`).
 
 ### IBIS and AMI views
 
-`ibis/tunvik.ibs` is written by `make ibis` from ngspice runs of the driver part at tt, ss and ff (typ, min and max), and pyibis-ami's parser reads it in the tests. The FFE's AMI library is built by `make ami` with g++ from `ami/tunvik_tx.cpp`, with its parameter file `ami/tunvik_tx.ami`. The lane bench loads it through pyibis-ami at each corner with the IBIS driver and the channel's impulse response. `doc/ibis.rst` and `doc/ami.rst` describe both.
+`ibis/tunvik.ibs` is written by `make ibis` from ngspice runs of the driver part at tt, ss and ff (typ, min and max), on the circuits of commit bddf93d, and pyibis-ami's parser reads it in the tests. The wider tap pairs made its edges slower and its C_comp larger than before (13.9 and 20.1 V/ns and 36.4 fF at tt). The FFE's AMI library is built by `make ami` with g++ from `ami/tunvik_tx.cpp`, with its parameter file `ami/tunvik_tx.ami`. The lane bench loads it through pyibis-ami at each corner with the IBIS driver and the channel's impulse response. `doc/ibis.rst` and `doc/ami.rst` describe both.
 
 | Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| Pull-down current at vdd | 9.18 mA | 7.44 mA | 11.59 mA | schematic, ibis |
-| Output resistance per pin, clamps included | 45.8 Ω | 54.4 Ω | 36.4 Ω | schematic, ibis |
-| Swing into 100 Ω from the tables | 0.442 Vppd | 0.385 Vppd | 0.496 Vppd | schematic, ibis |
-| Ramp, rising and falling | 13.9, 20.1 V/ns | 8.8, 13.8 V/ns | 18.6, 25.1 V/ns | schematic, ibis |
-| C_comp, pads left out | 36.4 fF | 35.4 fF | 39.3 fF | schematic, ibis |
+| Pull-down current at vdd | 9.12 mA | 7.54 mA | 11.47 mA | schematic, ibis |
+| Output resistance per pin, clamps included | 45.5 Ω | 54.3 Ω | 35.9 Ω | schematic, ibis |
+| Swing into 100 Ω from the tables | 0.438 Vppd | 0.391 Vppd | 0.488 Vppd | schematic, ibis |
+| Ramp, rising and falling | 10.4, 20.0 V/ns | 7.1, 13.9 V/ns | 14.7, 27.4 V/ns | schematic, ibis |
+| C_comp, pads left out | 59.5 fF | 59.2 fF | 65.0 fF | schematic, ibis |
 
 ### Clock path, detectors and mismatch
 
@@ -92,7 +99,7 @@ The clock-bench figures come from `TUNVIK_JOBS=3 signoff sim signoff/tunvik.toml
 
 ### Crossed corners and wire loads
 
-Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` now fixes (3.75 %, see the failure note on the starved mux tails). Every other target held at every crossing. The two cases that a mend once carried are rows of our own configuration, which every sign-off run holds: the driver at ss with rfac = cfac = 0.8 (off side, gate swing, swing and de-emphasis), and the comparator's trim reach at ss and −20 °C through the `comparator` bench (`make comparator-cold`). `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The lane ran again in the wire study too (63.99 mV and 0.847 UI with doubled wires, against 63.90 mV and 0.869 UI). The channel, driver and serial benches' recorded runs are older, and each page says why they stand. The stretch row of the lane at ss with doubled wires also runs in CI.
+Every block bench ran once, outside CI, at slow transistors cold, fast transistors hot at 0.665 V, and with the resistors and capacitors spread against the transistors (`make crossed`, `doc/crossed_corners.rst`). The driver's mux tails starved where slow transistors met low resistors (off side 8.8 %, against at most 4 %), which the replica bias in `txbias` fixed (3.10 % now, see the failure note on the starved mux tails). The driver ran again there on the present circuits (`make crossed STUDY_BENCHES=driver`): every row's target holds at every crossing, with at least 35.6 mV of tail headroom, 13.7 mV on the mux tail and the DAC within 2.6 % of its current, but two figures outside the rows miss. The mux's RC reaches 10.84 ps with fast transistors and high R and C against the architecture's 10 ps, and the supply rejection is 15.2 dB at ss with low R and C and 19.5 dB at ff hot with the low supply, against the 20 dB that the row holds at the locked corners. Both stand in the pending list. The other benches held every target at every crossing in their earlier runs. The cases that a mend once carried are rows of our own configuration, which every sign-off run holds: the driver at ss with rfac = cfac = 0.8 (off side, gate swing, swing, de-emphasis, tail headroom, DAC current and mux tail margin), and the comparator's trim reach at ss and −20 °C through the `comparator` bench (`make comparator-cold`). `make wire-study` runs every bench at ss with every wire load doubled and writes `doc/wire_study.rst`. The clock path and detector benches ran again in both studies on the present spine driver and comparator, the spine edge at ss with doubled wires now takes 13.95 ps against 15, and the comparator's trim covers 3.53 offset sigmas at slow and cold against 3.5. The lane ran again in the wire study too (63.99 mV and 0.847 UI with doubled wires, against 63.90 mV and 0.869 UI). The channel, driver and serial benches' recorded runs are older, and each page says why they stand. The stretch row of the lane at ss with doubled wires also runs in CI.
 
 ### Logic layout
 
@@ -101,28 +108,29 @@ The logic (`rtl/`, top `tunvik_logic`) goes through the kit's stock OpenROAD flo
 | Figure | Limit | Value | Source, run |
 |---|---|---|---|
 | Routing and DRC violations | 0 | 0 | routed layout, flow |
-| Setup slack, slow and fast corners | at least 0 | +34.8 ps, +350.8 ps | routed and extracted layout, flow |
-| Hold slack, slow and fast corners | at least 0 | +51.7 ps, +18.4 ps | routed and extracted layout, flow |
+| Setup slack, slow and fast corners | at least 0 | +20.2 ps, +351.0 ps | routed and extracted layout, flow |
+| Hold slack, slow and fast corners | at least 0 | +53.7 ps, +18.1 ps | routed and extracted layout, flow |
 | Derate | at least 5 % | 5 % | flow's final constraints |
-| Cells, core area | | 12131, 3233 µm² | routed layout, flow |
-| Low and super-low threshold cells | | 12.5 %, 0 % of the logic cells | routed layout, flow |
-| Power of the logic at the slow corner | | 7.7 mW, 1.6 µW of it leakage | the flow's own report |
-| CPU of the whole flow | 20 minutes in the budgets | 36.1 minutes | flow, 8 cores |
+| Cells, core area | | 12733, 3414 µm² | routed layout, flow |
+| Low and super-low threshold cells | | 14.2 %, 0 % of the logic cells | routed layout, flow |
+| Power of the logic, slow and fast corners | | 4.90 mW (32.9 µW leakage), 7.81 mW (1.8 µW leakage) | the flow's own report |
+| CPU of the whole flow | 20 minutes in the budgets | 56.0 minutes in CI, 55.5 in our run on a quiet machine | flow, 8 cores |
 
-These come from our run of `signoff sim signoff/tunvik.toml flow --out build/sim/flow-final` on the `flow/` and `rtl/` of commit a47442f, on 8 cores of an otherwise quiet machine. The CI run of the same commit gave the same slacks, cells, area and threshold shares to every digit, and 47.1 CPU minutes by the step logs, beside the lanes and the clock bench. The FFE update still runs from the back channel's fields to the codes in one clk cycle, because the onset row at D = 0 allows only one word of old codes in a block (a five-cycle update put it at 1.43, see the failure note on the sequential update's onset). Its path is now 35 generic gates against 55 before (`python3 -m tunvik.logic_depth`), so the flow closes with regular threshold cells and low threshold ones on 12.5 % of the logic, where it needed super-low threshold cells throughout. The flow still assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). It uses every core that the machine gives it.
+These come from the CI run of commit 816e909, whose flow ran on 8 cores beside the lanes and the clock bench, and our own run of `signoff sim signoff/tunvik.toml flow --out build/sim/m7-flow` on the same `flow/` and `rtl/` on an otherwise quiet machine gave the same slacks, cells, area and threshold shares to every digit. The logic gained the repeat watch on a frozen payload (72 bits of the last payload and a count, about 440 generic cells in `ffe_loop`), and the FFE update's path stays at 35 generic gates (`python3 -m tunvik.logic_depth`). The slow corner's setup slack fell from +34.8 to +20.2 ps and the flow's CPU rose from 36.1 to 55.5 CPU minutes on a quiet machine, most of it in the router's passes. The FFE update still runs from the back channel's fields to the codes in one clk cycle, because the onset row at D = 0 allows only one word of old codes in a block (a five-cycle update put it at 1.43, see the failure note on the sequential update's onset). The flow closes with regular threshold cells and low threshold ones on 14.2 % of the logic, and still assumes that the back channel's message comes from a register on clk beside the block (see the failure note on the FFE update path). It uses every core that the machine gives it. The power figures are the flow's final report at its two corners, the slow one at 100 °C, where leakage is largest.
 
 ### Planted faults
 
-Six `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a circuit slip in the I/Q trim caught by the lane's model agreement, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The trim fault reruns the lane at three corners, so its entry runs with `--release` only, and CI's `signoff run` applies the other five, the layout fault included, which reruns the whole flow. Their figures come from the lane and flow benches on copies of the project with the patch applied (`signoff sim signoff/tunvik.toml lane --corner C --at wire=1`, 45 CPU minutes for the three corners, and `signoff sim signoff/tunvik.toml flow` on 8 cores, 39.7 CPU minutes). With the layout fault the setup slack at the fast corner fell to −0.236 ns as well and the other rows held. With the trim fault the lane kept 0 bit errors while its eye fell to 69.3, 47.6 and 79.0 mV, and the link model, whose pulses come from a block deck with ideal phases, kept its own. No circuit slip that we found moves an onset row (`doc/attempts/fault-circuit-model.rst`).
+Seven `[[fault]]` entries in `signoff/tunvik.toml` each apply a patch from `tests/faults/` to a copy of the project, and the sign-off requires the row they name to fail (`doc/faults.rst`). Two are circuit slips caught on the driver bench, one a slip in the channel model caught by its DC current into ground, one a circuit slip in the I/Q trim caught by the lane's model agreement, one a logic slip caught by the logic bench, one the link model's back channel one block too long (R6) caught by the onset row at D = 4, and one a layout slip caught by the flow bench. The trim fault reruns the lane at three corners, so its entry runs with `--release` only, and CI's `signoff run` applies the other six, the layout fault included, which reruns the whole flow. The driver, channel, logic and model figures below come from the fault runs of the CI run of commit 816e909. The trim fault's figures come from the lane on copies of the first channel's project with the patch applied (`signoff sim signoff/tunvik.toml lane --corner C --at wire=1`, 45 CPU minutes for the three corners), where the lane kept 0 bit errors while its eye fell to 69.3, 47.6 and 79.0 mV, and the link model, whose pulses come from a block deck with ideal phases, kept its own. No circuit slip that we found moves an onset row (`doc/attempts/fault-circuit-model.rst`).
 
 | Fault | Slip | Row | Without (tt, ss, ff) | With (tt, ss, ff) |
 |---|---|---|---|---|
-| `replica_sized_as_unit` | `txbias`'s replica with the unit's fins, the tail mirror 1:1 | swing_main | 0.443, 0.383, 0.497 Vppd | 0.335, 0.295, 0.376 Vppd |
-| `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.06, 10.24, 11.30 dB | 6.70, 6.24, 7.00 dB |
+| `replica_sized_as_unit` | `txbias`'s replica with the unit's fins, the tail mirror 1:1 | swing_main | 0.433, 0.385, 0.486 Vppd | 0.326, 0.289, 0.369 Vppd |
+| `post_msb_half` | the post DAC's bit 5 with bit 4's fins | deemphasis | 11.11, 10.64, 11.44 dB | 6.99, 6.56, 7.16 dB |
+| `channel_shunt_to_ground` | one 408.7 Ω shunt to ground back in the channel's ladder | channel_dc_ground | 3.5·10⁻¹² µA | 2325 µA |
 | `sequence_wrap` | a message new only when its sequence number is greater | logic_failures | 0 of 20 | 16 of 20 |
 | `long_backchannel_fifo` | every message one block later than D | onset_d4 | 0.998, 0.998, 0.998 | 0.819, 0.819, 0.819 |
-| `iqtrim_msb_doubled` | the I/Q trim's bit-4 fingers at 8 fins, not 4 | model_agreement | 1.117, 1.113, 1.105 | 1.276, 1.492, 1.271 |
-| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.035 ns | −0.404 ns |
+| `iqtrim_msb_doubled` | the I/Q trim's bit-4 fingers at 8 fins, not 4 | model_agreement | 1.117, 1.113, 1.105 (first channel) | 1.276, 1.492, 1.271 (first channel) |
+| `flow_fast_clock_in_ns` | clk_fast's period in ns in a constraint file in ps | flow_setup_slow | +0.020 ns | −0.407 ns |
 
 ### Open items
 
@@ -130,41 +138,45 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 
 | Item | Best figure | Attempts |
 |---|---|---|
-| A circuit fault on a row of the model in CI | built, moves model agreement to 1.276, 1.492, 1.271, but runs with `--release` only, since it reruns the lane | caught in lane runs on patched copies; no slip moves an onset row, `doc/attempts/fault-circuit-model.rst` |
-| Flow bench CPU, 20 minutes in the budgets | 36.1 CPU minutes in our run of the present logic on 8 cores, 47.4 in the CI run of a47442f beside the other benches | four whole runs and six trials on a stand-in, `doc/attempts/flow-cpu.rst` |
-| Open faults of the review of the built lane (R22 to R28, R30, R31) | not built yet | `doc/design_review.rst` names the part that will cover each |
+| A circuit fault on a row of the model in CI | built, moves model agreement to 1.276, 1.492, 1.271 on the first channel, but runs with `--release` only, since it reruns the lane | caught in lane runs on patched copies; no slip moves an onset row, `doc/attempts/fault-circuit-model.rst` |
+| Flow bench CPU, 20 minutes in the budgets | 55.5 CPU minutes in our run of the present logic on 8 cores of a quiet machine, 56.0 in the CI run of 816e909 | four whole runs and six trials on a stand-in, `doc/attempts/flow-cpu.rst` |
+| The mux's RC, 10 ps in the architecture, at ff with high R and C | 10.84 ps (8.69, 9.68 and 7.94 ps at tt, ss and ff) | not yet attempted; the 11-fin tap pairs that the tail headroom needs load the muxes more |
+| Supply rejection at the crossings | 15.2 dB at ss with low R and C, 19.5 dB at ff hot with the low supply, against the 20 dB held at tt, ss and ff | not yet attempted; the tail stack's headroom, and with it its output resistance, is least there |
+| The channel bench's zero-forcing spare at ss, 2 units (R8) | 1.64 units with the 11-fin pairs' 75 fF; the RTL's codes on the transistor pulses keep 3 | not yet attempted |
+| Open faults of the review (R26 to R28, R30, R31) | not built yet, except that R31's ringing is mended and ff stays at 1 ps | `doc/design_review.rst` names the part that will cover each |
 
 ## Run time
 
-The whole `.ci/run` of commit a47442f in a fresh clone with an empty HOME took 30.1 minutes of wall time on 8 cores and 167.1 CPU minutes (163.3 of user and 3.8 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 34 of 34 rows met in 1027 s of wall, 5 of 5 faults caught in 746 s, 810 tests passed, and Verilator, Yosys and the smoke test clean. The CI of commit d4b453d took 205 CPU minutes and 38.7 minutes of wall, so this is a fifth less CPU, with the layout fault's whole flow now inside it. On two cores those 167.1 CPU minutes imply at least 84 minutes of wall, against CI's limit of 120. Our second run of `.ci/run` in a fresh clone, of commit 4e08892, which changes only documents, plots and the pending list, gave the same figures to every digit in 29.0 minutes of wall and 159.8 CPU minutes (flow 43.1, lanes 8.3, 8.0, 13.8 and 7.8). A third, of commit 8538ffc, whose only code change is a shared reader of unknown outputs in the logic bench, again gave the same figures, in 30.0 minutes and 168.3 CPU minutes. The items of `signoff/pending` are the project's own and do not enter the verdict.
+The whole `.ci/run` of commit 816e909 in a fresh clone with an empty HOME took 35.7 minutes of wall time on 8 cores and 200.2 CPU minutes (195.2 of user and 5.1 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 43 of 43 rows met in 1254 s of wall, 6 of 6 faults caught in 836 s, 929 tests passed, and Verilator, Yosys (8901 cells) and the smoke test clean. The CI of commit a47442f, before this work on the lane's operating point, took 167.1 CPU minutes and 30.1 minutes of wall, so the nine new rows, the channel fault and the larger flow cost a fifth more CPU. On two cores those 200.2 CPU minutes imply at least 100 minutes of wall, against CI's limit of 120. The items of `signoff/pending` are the project's own and do not enter the verdict.
 
 Every bench prints its own CPU as it ends (`bench NAME: ... CPU s`, the bench's process and every child it waited for), and the same CI run gave these, in CPU minutes:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| lane | tt, ss, ff, and ss with doubled wires | 8.9, 8.5, 14.9, 8.2 |
-| flow | once, on 8 cores beside the other benches | 47.4 |
-| clock | 16 seeds at ss | 12.8 |
-| comparator | ss at −20 °C | 4.1 |
-| model | tt, ss, ff | 1.2, 1.2, 1.2 |
-| driver | tt, ss, ff, and ss with low R and C | 0.7 each |
-| logic, channel | once | 0.5, 0.02 |
-| faults | the layout fault's flow, the FIFO fault's three model runs, the two driver faults' six runs, the logic fault | 45.6, 4.1, 4.3, 0.3 |
+| lane | tt, ss, ff, and ss with doubled wires | 10.4, 10.1, 17.3, 9.9 |
+| flow | once, on 8 cores beside the other benches | 56.4 |
+| clock | 16 seeds at ss | 17.1 |
+| comparator | ss at −20 °C | 5.2 |
+| model | tt, ss, ff | 1.7, 1.7, 1.8 |
+| driver | tt, ss, ff, and ss with low R and C | 0.9 to 1.1 each |
+| logic, channel | once, three corners | 0.8, 0.03 each |
+| faults | the layout fault's flow, the FIFO fault's three model runs, the two driver faults' six runs, the channel fault's three runs, the logic fault | 51.2, 5.0, 5.6, 0.1, 0.4 |
 
-The flow alone on an otherwise quiet machine took 36.1 CPU minutes (doc/flow.rst), so about a fifth of its CPU in CI is the load of the lanes and the clock bench beside it. It and the ff lane bound the wall time.
+The flow alone on an otherwise quiet machine took 55.5 CPU minutes (run m7-flow), nearly what it took in CI, so its growth from 36.1 is the logic's, not the load. It and the ff lane bound the wall time.
 
 The lane bench repeats the model bench's block deck and training and then runs the whole lane twice, once to settle and once to send the PRBS. Its CPU a corner, in the same CI run:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Block deck, three pulse runs | 62 s | 61 s | 64 s |
-| Training in Icarus | 2 s | 2 s | 3 s |
-| Settle, whole lane for 1.92 ns | 76 s | 72 s | 134 s |
-| Driver operating point | 1 s | 1 s | 1 s |
-| PRBS, whole lane | 391 s | 373 s | 688 s |
-| Whole lane bench, the AMI run included | 8.9 min | 8.5 min | 14.9 min |
+| Block deck, three pulse runs | 86 s | 86 s | 86 s |
+| Training in Icarus | 2 s | 3 s | 3 s |
+| Driver part's state for the settle run | 1 s | 1 s | 2 s |
+| Settle, whole lane for 1.92 ns | 100 s | 97 s | 176 s |
+| Driver operating point, and the driver bench's DC point | 1 s, 2 s | 1 s, 2 s | 2 s, 2 s |
+| PRBS, whole lane | 426 s | 411 s | 761 s |
+| Whole lane bench, the AMI run included | 10.4 min | 10.1 min | 17.3 min |
 
-The CI run of commit ef0bf4c, on a more loaded machine, took 13.8, 13.3 and 21.6 minutes for the same runs, so these figures move with the machine's load. tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step, and where the run went through it moved the eye by 1.2 mV, over the 1 mV that a step change may cost. With that load mended (commit 0f2e270), the 2 ps run now stops at a `dcc`'s input edge instead. So ff stays at 1 ps (see the failure note on the ff time step and the attempts on the lane's CPU). Here it came in under the plan's 17 CPU minutes, which it missed in every earlier CI run.
+The CI run of commit ef0bf4c, on a more loaded machine, took 13.8, 13.3 and 21.6 minutes for the same runs, so these figures move with the machine's load, and the present driver's larger devices add about a sixth to every run against the CI run of a47442f (8.9, 8.5 and 14.9 minutes). tt and ss run their whole-lane transients at a 2 ps step, which moved the eye by 0.74 mV and 0.0002 UI at tt and by 0.36 mV and 0.0003 UI at ss against 1 ps on the first lane (`doc/lane.rst` has the runs). At ff a 2 ps step lost the PRBS run where a bench load of the clock path rang from step to step. That load now drives a `dcc` input as the real trims do, which ends the ringing, but the 2 ps run then stops at a `dcc`'s input edge for a cause not yet found, so ff stays at 1 ps (see the failure note on the ff time step and the attempts on the lane's CPU). Here the ff lane took 17.3 CPU minutes, just over the plan's 17.
 
 ## Running it
 
