@@ -88,3 +88,5 @@ The two lane bench runs are ``signoff sim signoff/tunvik.toml lane --corner ff -
 (1) With ``.save all`` and a raw file of every node, beside other runs on the same host, which moves the CPU figures by 10 % or more. The two 1 ps trapezoidal runs by hand, copies open and mended, took 641 and 703 CPU seconds for the same 9917 points and 38743 and 38746 Newton iterations, and the lane bench's own runs 621 and 725.
 
 Fix. ff keeps the 1 ps step for its whole-lane runs, and tt and ss keep 2 ps. The lane's own integration at 2 ps stops at 38 ps with the copies mended, so there is no 2 ps eye to hold against the 1 ps one. Gear at 2 ps runs, but its eye lies 0.99 mV under gear at 1 ps and 1.04 mV under the lane bench's 1 ps run, at the 1 mV that a 2 ps step may cost, its serialiser outputs ``s0`` to ``s3`` zigzag by up to 24.5 mV (0.1 mV at 1 ps), and it would be a solver setting of its own for one corner. A 1.9 ps step ran through and moved the eye by 0.12 mV and 0.0013 UI, but it saved only about a sixth of the CPU against 1 ps on this host, it rings in ``retime``, and one run that passes shows little. These runs use the channel and driver of commit 88581a3, and the comparison is to be made again when those change.
+
+On the channel with no DC path to ground and the driver with the 11-fin pairs and held tail gates, we ran the comparison again. The 1 ps run is the lane bench's own in the CI run of commit 816e909 (codes 3/87/28/10, eye 103.19 mV and 0.8901 UI, 0 errors in 127 bits, 761 CPU seconds for the PRBS run). Its PRBS deck, copied and rerun by hand with only the maximum step changed to 2 ps (``build/ff2ps``, ngspice, schematic), stopped at 78 ps with ``Timestep too small ... trouble with node "dcci5"`` after 31 CPU seconds, again at a ``dcc``'s input edge. So ff keeps 1 ps on the present circuits too, and the cause of that stop stays open.

@@ -87,7 +87,7 @@ The duty and I/Q loops close around the clock path with 20 mV sigma of threshold
 | Seeds | at least 16 | 16 | clock at ss |
 | I/Q skew after correction, worst seed | 3 ps (R16) | 0.54 ps | schematic with offsets, clock at ss |
 | Window widths, all seeds | | 38.76 to 40.81 ps | schematic with offsets, clock at ss |
-| Lane at ss with the worst seed's clocks (R9) | eye width at least 0.4 UI | 0 errors, 68.1 mV, 0.869 UI (seed 2) | schematic with offsets, `make lane-worst-seed` |
+| Lane at ss with the worst seed's clocks (R9) | eye width at least 0.4 UI | 0 errors, 78.0 mV, 0.869 UI (seed 2) | schematic with offsets, the lane of `make lane-worst-seed` on the present circuits with the CI run's clock seeds |
 | dcdet balance, no offsets (tt, ss, ff) | at most 0.3 % | 0.079, 0.082, 0.077 % | schematic, detector |
 | qdet balance, no offsets (tt, ss, ff) | within 1 ps of 90° | 0.059, 0.060, 0.057 ps | schematic, detector |
 | Comparator trim range in offset sigmas (tt, ss, ff, ss at −20 °C) | at least 3.5 | 4.71, 4.90, 5.28, 3.53 | schematic, detector with offsets |
