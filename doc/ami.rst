@@ -52,31 +52,30 @@ The lane bench prints ``ami_eye_height_mv``, ``ami_eye_width_ui`` and ``ami_eye_
 Results
 -------
 
-IBIS driver of each corner, from ``ibis/tunvik.ibs`` (schematic, the IBIS bench's runs ibis-ibis-tt, -ss and -ff):
+IBIS driver of each corner, from ``ibis/tunvik.ibs`` as ``make ibis`` wrote it on the circuits of commit bddf93d, with the 11-fin tap pairs (schematic, the IBIS bench's runs ibis-tt, -ss and -ff):
 
 ==========================================  =======  =======  =======
 Figure                                      tt       ss       ff
 ==========================================  =======  =======  =======
-Differential resistance, Ω                  91.9     108.8    72.9
-Open-circuit swing of a one, V              0.424    0.402    0.429
-Swing into 100 Ω, Vppd                      0.442    0.385    0.496
-Edge, 20 to 80 %, ps                        6.33     8.12     5.79
-C_comp on each pin, fF                      36.5     35.4     39.3
+Differential resistance, Ω                  90.8     108.5    72.1
+Open-circuit swing of a one, V              0.418    0.408    0.420
+Swing into 100 Ω, Vppd                      0.438    0.391    0.488
+Edge, 20 to 80 %, ps                        9.25     11.36    7.49
+C_comp on each pin, fF                      59.5     59.2     65.0
 ==========================================  =======  =======  =======
 
-AMI run against the schematic lane at the same codes and bits, the ratio being the AMI eye height over the transistors':
+AMI run against the schematic lane at the same codes and bits, the ratio being the AMI eye height over the transistors', from the lane bench in the CI run of commit 816e909 (the row ``ami_agreement``):
 
-======  ===================  ============  =============  ============  ========  =====================================
-Corner  Transistor eye (mV)  AMI eye (mV)  AMI width, UI  Ratio         Codes     Run
-======  ===================  ============  =============  ============  ========  =====================================
-ss      63.90                73.81         0.886          1.155         6/86/33   ami-lane-ss, lane bench
-tt      77.92                89.53         0.904          1.149         4/88/30   lead-lane-tt, saved lane run (1)
-ff      91.60                102.44        0.901          1.118         3/87/28   lead-lane-ff, saved lane run (1)
-======  ===================  ============  =============  ============  ========  =====================================
+======  ===================  ============  ============  ============  ==========
+Corner  Transistor eye (mV)  AMI eye (mV)  Model eye     Ratio         Codes
+                                           (mV)
+======  ===================  ============  ============  ============  ==========
+tt      89.10                83.73         89.47         0.940         4/86/31/7
+ss      71.81                68.38         77.24         0.952         6/85/34/3
+ff      103.19               96.08         101.93        0.931         3/87/28/10
+======  ===================  ============  ============  ============  ==========
 
-The ss row comes from the whole lane bench, ``signoff sim signoff/tunvik.toml lane --corner ss --at wire=1 --out build/sim/ami-lane-ss``, whose ``ami_agreement`` row was met. Its model eye was 71.12 mV (1.113), and the bench took 16.5 CPU minutes, of which the AMI run took about 2 CPU seconds. The tt and ff rows come from ``python3 -m tunvik.ami`` against saved lane runs. (1) Those lane runs are of the circuits before the trims and the detectors joined the lane, whose eyes were within 1.3 mV of today's, so the tt and ff ratios stand until the lane bench runs there with the AMI run in it.
-
-The AMI eye is larger than the transistors' by 12 to 16 %, and the model's is by 11 to 12 %. Both estimates superpose linear pulses, and the AMI run also gives every tap the same pulse. In a one-off calculation on the ss step above (not kept as a test), the AMI run's pulse per unit of main code is 4 % larger than the block deck's at cursor 0 (1.050 against 1.008 mV) and 26 % larger at cursor −1 (104 against 83 µV).
+The AMI eye now lies 5 to 7 % under the transistors', where on the first channel and driver it lay 12 to 16 % over them (77.92, 63.90 and 91.60 mV against 89.53, 73.81 and 102.44 mV at tt, ss and ff, runs lead-lane-tt, ami-lane-ss and lead-lane-ff). Two things moved it. The lane's driver no longer sits 80 to 90 mV low, which raised the transistor eye, and the IBIS driver's edge slowed from 6.3 to 9.3 ps at tt with the wider tap pairs, which lowers the AMI eye, since the AMI run gives every tap that one edge. Both estimates still superpose linear pulses, and the AMI run also gives every tap the same pulse. The link model, on the block deck's pulses, now sits within 8 % of the transistors.
 
 Tests
 -----

@@ -40,7 +40,7 @@ The onset rows judge the real loop rather than the recurrence that defines the b
 
 PRBS31 starts from a fixed state rather than all ones, since the all-ones start gives about 1.6 % correlation between neighbouring bits over the first 400 blocks, which pulled the onsets down by about 2 %.
 
-At D = 0 the ratio is sensitive to the words of old codes at the start of each block, which add a fraction of a block of delay. The mean update then has a fraction f of each block's correlation from the codes before, and its root at z = −1 moves the onset at D = 0 to 1/(1 − 2f) of the bound. On the nominal channel (``python3 -m tunvik.onset`` with ``UPDATE_WORDS`` set to each value, model) one word of old codes gave 1.069, two 1.135, three 1.216, four 1.324 and five 1.431, so only an update that reaches the codes in the message's own cycle meets the 1.1 of the row. The sequential update that registered the fields first put five words of old codes in each block and read 1.443 at D = 0 at tt, and the logic now updates in one cycle again (see the failure note on the sequential update's onset). With it the model bench on the branch that commit 13e82e9 merged gave 1.060, 0.998 and 0.998 at tt and 1.069, 0.998 and 0.998 at ss and ff for D = 0, 1 and 4 (``signoff sim signoff/tunvik.toml model --corner C``, model). A back channel one block longer than the D that the bound is taken at gives 0.82 at D = 4. ``tests/test_onset.py`` plants that in its own copy of the link and requires the bisection to land between 0.75 and 0.88, so the rows can fail (R6).
+At D = 0 the ratio is sensitive to the words of old codes at the start of each block, which add a fraction of a block of delay. The mean update then has a fraction f of each block's correlation from the codes before, and its root at z = −1 moves the onset at D = 0 to 1/(1 − 2f) of the bound. On the nominal channel (``python3 -m tunvik.onset`` with ``UPDATE_WORDS`` set to each value, model) one word of old codes gave 1.069, two 1.135, three 1.216, four 1.324 and five 1.431, so only an update that reaches the codes in the message's own cycle meets the 1.1 of the row. The sequential update that registered the fields first put five words of old codes in each block and read 1.443 at D = 0 at tt, and the logic now updates in one cycle again (see the failure note on the sequential update's onset). With it the model bench on the branch that commit 13e82e9 merged gave 1.060, 0.998 and 0.998 at tt and 1.069, 0.998 and 0.998 at ss and ff for D = 0, 1 and 4 (``signoff sim signoff/tunvik.toml model --corner C``, model). On the channel with no DC path to ground and the present driver the CI run of commit 816e909 gave 1.069, 0.998 and 0.998 at all three corners, tt included. A back channel one block longer than the D that the bound is taken at gives 0.82 at D = 4. ``tests/test_onset.py`` plants that in its own copy of the link and requires the bisection to land between 0.75 and 0.88, so the rows can fail (R6).
 
 Model bench
 -----------

@@ -59,7 +59,7 @@ Figures marked schematic come from the blocks of `circuits/` as transistors on t
 | Channel pulse against the inverse FFT of S21 | at most 5 % at tt | 0.0048 % | | | channel model, channel |
 | DC current into the channel's ground, pins driven | at most 0.001 µA (ours) | 3.5·10⁻¹² µA | 3.5·10⁻¹² µA | 3.5·10⁻¹² µA | channel model, channel |
 
-Every figure in this table comes from the CI run of commit 816e909 (`.ci/run` in a fresh clone with an empty HOME), except the bathtub's widths, which come from `python3 -m tunvik.bathtub` on that run's lane pulses and codes. Rows marked "ours" are rows of our own configuration in `signoff/tunvik.toml`, the others the specification's. Since the last release the channel has no DC path to ground (its DC loss of 2.12 dB now lies in 27.7 Ω of series resistance a side, `doc/channel.rst`), the tail DAC's replica follows the tap pairs' real source node, the pairs grew from 7 to 11 fins a unit and the unit to 56 over 84 fins, the upper tail gates sit on a `vbn` held by 55 pF of MOS capacitance, and the mux tails got 4-fin window switches over 40-fin RVT tails (`doc/driver.rst`). So the lane's driver now sits where its bench puts it, within 4.2 mV of the driver bench's common mode at every corner, where the first channel pulled it 80 to 90 mV down and leaked about 3.5 mA through the loads. The eye grew by 9.9, 7.7 and 13.4 mV at tt, ss and ff and the energy fell by a fifth, since the leak is gone. The link model now sits within 8 % of the transistors (1.116, 1.111 and 1.113 before), most of the old gap having been the channel's operating point, and the AMI run 5 to 7 % under them. The tail headroom at the lane's own held point is larger than the driver bench's at main 128, because the trained main codes carry less current through the same pairs. The shift register's default stays 3, since 2^−3 is at most a quarter of the bound at D = 4 at tt and ff (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
+Every figure in this table comes from the CI run of commit 816e909 (`.ci/run` in a fresh clone with an empty HOME), except the bathtub's widths, which come from `python3 -m tunvik.bathtub` on that run's lane pulses and codes. Rows marked "ours" are rows of our own configuration in `signoff/tunvik.toml`, the others the specification's. Since the CI run of commit a47442f the channel has no DC path to ground (its DC loss of 2.12 dB now lies in 27.7 Ω of series resistance a side, `doc/channel.rst`), the tail DAC's replica follows the tap pairs' real source node, the pairs grew from 7 to 11 fins a unit and the unit to 56 over 84 fins, the upper tail gates sit on a `vbn` held by 55 pF of MOS capacitance, and the mux tails got 4-fin window switches over 40-fin RVT tails (`doc/driver.rst`). So the lane's driver now sits where its bench puts it, within 4.2 mV of the driver bench's common mode at every corner, where the first channel pulled it 80 to 90 mV down and leaked about 3.5 mA through the loads. The eye grew by 9.9, 7.7 and 13.4 mV at tt, ss and ff and the energy fell by a fifth, since the leak is gone. The link model now sits within 8 % of the transistors (1.116, 1.111 and 1.113 before), most of the old gap having been the channel's operating point, and the AMI run 5 to 7 % under them. The tail headroom at the lane's own held point is larger than the driver bench's at main 128, because the trained main codes carry less current through the same pairs. The shift register's default stays 3, since 2^−3 is at most a quarter of the bound at D = 4 at tt and ff (ss alone would allow 2). The bisection works in fractions of each corner's bound and made the same stable and unstable decisions at the three corners, so their onset ratios agree to the digits shown.
 
 The logic bench (`signoff sim signoff/tunvik.toml logic`, RTL) runs 15 NRZ cases and 5 PAM4 cases, with 0 failures in the same CI run: the nominal channel at D = 0, 1 and 4 reaches DATA (blocks 88, 87 and 89, codes 6/88/32/2, 6/88/32/2 and 6/86/32/4), the beyond-reach, open and flat channels end in FAIL with `ffe_timeout`, the back channel frozen at zero and at a mid value ends in FAIL with `bc_stuck`, and so does a payload frozen behind a live sequence number, now by the repeat watch (a payload unchanged across 16 code changes, block 193), the codes held in every case, repeats one and four messages old are not applied, runs of 7 and 10 lost messages are bridged (DATA at block 165) and 11 lost end in FAIL with `bc_stuck`. No output is unknown after reset. Every run that trains to DATA matches the onset loop's arithmetic and timing word for word on its first 64 updates and begins DATA with null in 2 to 10. Five more cases check the logic's PAM4 path, which the transistor lane does not have yet: NRZ unchanged bit for bit over 9836 words, PAM4 words of 64 consecutive PRBS bits, 4096 words Gray-decoded back to the bits sent with 0 word errors (the row `logic_pam4_word_errors`), known outputs in reset and FAIL, and mode switches in DATA with no lost or doubled symbol (`doc/logic.rst`). Its nominal channel is the channel's fit behind the driver's measured capacitance, 79 fF a side at tt with the 11-fin pairs against 42 fF before, and on it the R12 trace check now leaves out the liveness step's own blocks, where null reaches 0 on purpose (see the failure note on the logic cases on the new channel).
 
@@ -147,7 +147,7 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 
 ## Run time
 
-The whole `.ci/run` of commit 816e909 in a fresh clone with an empty HOME took 35.7 minutes of wall time on 8 cores and 200.2 CPU minutes (195.2 of user and 5.1 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 43 of 43 rows met in 1254 s of wall, 6 of 6 faults caught in 836 s, 929 tests passed, and Verilator, Yosys (8901 cells) and the smoke test clean. The CI of commit a47442f, before this work on the lane's operating point, took 167.1 CPU minutes and 30.1 minutes of wall, so the nine new rows, the channel fault and the larger flow cost a fifth more CPU. On two cores those 200.2 CPU minutes imply at least 100 minutes of wall, against CI's limit of 120. The items of `signoff/pending` are the project's own and do not enter the verdict.
+The whole `.ci/run` of commit 816e909 in a fresh clone with an empty HOME took 35.7 minutes of wall time on 8 cores and 200.2 CPU minutes (195.2 of user and 5.1 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 43 of 43 rows met in 1254 s of wall, 6 of 6 faults caught in 836 s, 929 tests passed, and Verilator, Yosys (8901 cells) and the smoke test clean. The CI of commit a47442f, before this work on the lane's operating point, took 167.1 CPU minutes and 30.1 minutes of wall, so the nine new rows, the channel fault and the larger flow cost a fifth more CPU. On two cores those 200.2 CPU minutes imply at least 100 minutes of wall, against CI's limit of 120. A second `.ci/run` in a fresh clone, of commit 045164d, whose changes after 816e909 are documents, the pending list and the crossed-corner page's note, gave the same figures to every digit in 33.6 minutes of wall and 190.6 CPU minutes (43 of 43 rows in 1169 s, 6 of 6 faults in 808 s, 929 tests). The items of `signoff/pending` are the project's own and do not enter the verdict.
 
 Every bench prints its own CPU as it ends (`bench NAME: ... CPU s`, the bench's process and every child it waited for), and the same CI run gave these, in CPU minutes:
 
