@@ -260,7 +260,7 @@ def bits_on(code, bits):
     """The bits that a code turns on, among the given bit positions."""
     bits = list(bits)
     if not isinstance(code, (int, np.integer)) or not 0 < code < (1 << (max(bits) + 1)):
-        raise SimulationError("code %r turns on none of bits %s" % (code, bits))
+        raise SimulationError("code %r turns on no bit of %s" % (code, bits))
     return [bit for bit in bits if (code >> bit) & 1]
 
 

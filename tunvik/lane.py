@@ -267,22 +267,15 @@ def tail_headroom(source, middles, saturation, code):
 
     middles and saturation hold each bit's mid node and vdssat, bit 0 first.
     A bit that is off carries no current, so its VDSAT means nothing and we
-    leave it out.
+    leave it out. The driver bench's own headroom functions do the arithmetic.
     """
     middles = np.asarray(middles, dtype=float)
     saturation = np.asarray(saturation, dtype=float)
     if middles.shape != (MAIN_BITS,) or saturation.shape != (MAIN_BITS,):
         raise SimulationError("headroom needs %d mid nodes and %d vdssat values" % (MAIN_BITS, MAIN_BITS))
-    if not (np.isfinite(source) and np.all(np.isfinite(middles)) and np.all(np.isfinite(saturation))):
-        raise SimulationError("headroom from values that are not finite")
-    if np.any(saturation <= 0):
-        raise SimulationError("vdssat of %s V is not a saturation voltage" % saturation[saturation <= 0][0])
-    if not 0 < code < (1 << MAIN_BITS):
-        raise SimulationError("main code %r turns on no bit of the DAC" % code)
-    bits = [bit for bit in range(MAIN_BITS) if (code >> bit) & 1]
-    margins = {bit: source - middles[bit] - saturation[bit] for bit in bits}
-    worst = min(margins, key=margins.get)
-    return float(margins[worst]), worst
+    bits = driver_bench.bits_on(code, range(MAIN_BITS))
+    worst, margin = driver_bench.worst_headroom({bit: (source, middles[bit], saturation[bit]) for bit in bits})
+    return float(margin), worst
 
 
 def operating_point(path, code, span):
