@@ -147,7 +147,7 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 
 ## Run time
 
-The whole `.ci/run` of commit 816e909 in a fresh clone with an empty HOME took 35.7 minutes of wall time on 8 cores and 200.2 CPU minutes (195.2 of user and 5.1 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 43 of 43 rows met in 1254 s of wall, 6 of 6 faults caught in 836 s, 929 tests passed, and Verilator, Yosys (8901 cells) and the smoke test clean. The CI of commit a47442f, before this work on the lane's operating point, took 167.1 CPU minutes and 30.1 minutes of wall, so the nine new rows, the channel fault and the larger flow cost a fifth more CPU. On two cores those 200.2 CPU minutes imply at least 100 minutes of wall, against CI's limit of 120. A second `.ci/run` in a fresh clone, of commit 045164d, whose changes after 816e909 are documents, the pending list and the crossed-corner page's note, gave the same figures to every digit in 33.6 minutes of wall and 190.6 CPU minutes (43 of 43 rows in 1169 s, 6 of 6 faults in 808 s, 929 tests). The items of `signoff/pending` are the project's own and do not enter the verdict.
+The whole `.ci/run` of commit 816e909 in a fresh clone with an empty HOME took 35.7 minutes of wall time on 8 cores and 200.2 CPU minutes (195.2 of user and 5.1 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF PASS with exit 0: 43 of 43 rows met in 1254 s of wall, 6 of 6 faults caught in 836 s, 929 tests passed, and Verilator, Yosys (8901 cells) and the smoke test clean. The CI of commit a47442f, before this work on the lane's operating point, took 167.1 CPU minutes and 30.1 minutes of wall, so the nine new rows, the channel fault and the larger flow cost a fifth more CPU. On two cores those 200.2 CPU minutes imply at least 100 minutes of wall, against CI's limit of 120. A second `.ci/run` in a fresh clone, of commit 045164d, whose changes after 816e909 are documents, the pending list and the crossed-corner page's note, gave the same figures to every digit in 33.6 minutes of wall and 190.6 CPU minutes (43 of 43 rows in 1169 s, 6 of 6 faults in 808 s, 929 tests). A third, of commit 0c7c0ea, in which the lane's headroom reading reuses the driver bench's functions, again gave the same figures to every digit, in 31.0 minutes of wall and 172.2 CPU minutes (43 of 43 rows in 1052 s, 6 of 6 faults in 768 s, 929 tests). The items of `signoff/pending` are the project's own and do not enter the verdict.
 
 Every bench prints its own CPU as it ends (`bench NAME: ... CPU s`, the bench's process and every child it waited for), and the same CI run gave these, in CPU minutes:
 
