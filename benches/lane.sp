@@ -9,7 +9,10 @@
 .include seed.spice
 .include stimulus.spice
 
-* supplies: the IP's blocks, and the kit flops with the bench drivers
+* supplies
+* Every block of the slice, the logic's output register and the clock path's balance loads among
+* them, runs from the IP supply, whose mean power is the lane's energy. The bench supply feeds only
+* the reference current.
 Vip vddip 0 {vdd}
 Vbench vddb 0 {vdd}
 
@@ -39,10 +42,10 @@ Xdccq trimmedq dccq5 dccq4 dccq3 dccq2 dccq1 dccq0 dccq dccqb vddip 0 dcc_q_seed
 * ib and qb carry a copy of an iqtrim, as the clock path asks, so each pair stays balanced.
 * Each copy drives a dcc's input, as the trims do. With only its wire on the output, a copy
 * settles in a fraction of a picosecond at ff, and the trapezoidal rule rings on that node.
-Xloadib clkib 0 0 0 0 0 ibload vddb 0 iqtrim
-Xloadqb clkqb 0 0 0 0 0 qbload vddb 0 iqtrim
-Xinputib ibload vddb 0 dccinput
-Xinputqb qbload vddb 0 dccinput
+Xloadib clkib 0 0 0 0 0 ibload vddip 0 iqtrim
+Xloadqb clkqb 0 0 0 0 0 qbload vddip 0 iqtrim
+Xinputib ibload vddip 0 dccinput
+Xinputqb qbload vddip 0 dccinput
 Xclkbuf dcci dccib dccq dccqb p0 p1 p2 p3 vddip 0 clkbuf_seed
 
 * A dcc's input split, as circuits/dcc.sp has it, with each core's first inverter kept as its
@@ -67,7 +70,7 @@ Xqdet p0 p1 p2 p3 trimiq4 trimiq3 trimiq2 trimiq1 trimiq0 shortiq sclk deciq vdd
 Xclkdiv p0 rstn ck3g ck1g5 ck781 vddip 0 clkdiv
 
 * the logic's first register stands for ck781's load
-Xlogic 0 vddb ck781 0 logicq DFFHQNx1_ASAP7_75t_R
+Xlogic 0 vddip ck781 0 logicq DFFHQNx1_ASAP7_75t_R
 
 * flop words, rail to rail behind 100 ohm, each D the complement of its word bit since the flop gives QN
 Rd0 dsource0 dflop0 100
@@ -104,22 +107,22 @@ Cd14 dflop14 0 {0.15f*wire*cfac}
 Cd15 dflop15 0 {0.15f*wire*cfac}
 
 * the logic's output register and the serialiser
-Xflop0 0 vddb ck1g5 dflop0 q0 DFFHQNx1_ASAP7_75t_R
-Xflop1 0 vddb ck1g5 dflop1 q1 DFFHQNx1_ASAP7_75t_R
-Xflop2 0 vddb ck1g5 dflop2 q2 DFFHQNx1_ASAP7_75t_R
-Xflop3 0 vddb ck1g5 dflop3 q3 DFFHQNx1_ASAP7_75t_R
-Xflop4 0 vddb ck1g5 dflop4 q4 DFFHQNx1_ASAP7_75t_R
-Xflop5 0 vddb ck1g5 dflop5 q5 DFFHQNx1_ASAP7_75t_R
-Xflop6 0 vddb ck1g5 dflop6 q6 DFFHQNx1_ASAP7_75t_R
-Xflop7 0 vddb ck1g5 dflop7 q7 DFFHQNx1_ASAP7_75t_R
-Xflop8 0 vddb ck1g5 dflop8 q8 DFFHQNx1_ASAP7_75t_R
-Xflop9 0 vddb ck1g5 dflop9 q9 DFFHQNx1_ASAP7_75t_R
-Xflop10 0 vddb ck1g5 dflop10 q10 DFFHQNx1_ASAP7_75t_R
-Xflop11 0 vddb ck1g5 dflop11 q11 DFFHQNx1_ASAP7_75t_R
-Xflop12 0 vddb ck1g5 dflop12 q12 DFFHQNx1_ASAP7_75t_R
-Xflop13 0 vddb ck1g5 dflop13 q13 DFFHQNx1_ASAP7_75t_R
-Xflop14 0 vddb ck1g5 dflop14 q14 DFFHQNx1_ASAP7_75t_R
-Xflop15 0 vddb ck1g5 dflop15 q15 DFFHQNx1_ASAP7_75t_R
+Xflop0 0 vddip ck1g5 dflop0 q0 DFFHQNx1_ASAP7_75t_R
+Xflop1 0 vddip ck1g5 dflop1 q1 DFFHQNx1_ASAP7_75t_R
+Xflop2 0 vddip ck1g5 dflop2 q2 DFFHQNx1_ASAP7_75t_R
+Xflop3 0 vddip ck1g5 dflop3 q3 DFFHQNx1_ASAP7_75t_R
+Xflop4 0 vddip ck1g5 dflop4 q4 DFFHQNx1_ASAP7_75t_R
+Xflop5 0 vddip ck1g5 dflop5 q5 DFFHQNx1_ASAP7_75t_R
+Xflop6 0 vddip ck1g5 dflop6 q6 DFFHQNx1_ASAP7_75t_R
+Xflop7 0 vddip ck1g5 dflop7 q7 DFFHQNx1_ASAP7_75t_R
+Xflop8 0 vddip ck1g5 dflop8 q8 DFFHQNx1_ASAP7_75t_R
+Xflop9 0 vddip ck1g5 dflop9 q9 DFFHQNx1_ASAP7_75t_R
+Xflop10 0 vddip ck1g5 dflop10 q10 DFFHQNx1_ASAP7_75t_R
+Xflop11 0 vddip ck1g5 dflop11 q11 DFFHQNx1_ASAP7_75t_R
+Xflop12 0 vddip ck1g5 dflop12 q12 DFFHQNx1_ASAP7_75t_R
+Xflop13 0 vddip ck1g5 dflop13 q13 DFFHQNx1_ASAP7_75t_R
+Xflop14 0 vddip ck1g5 dflop14 q14 DFFHQNx1_ASAP7_75t_R
+Xflop15 0 vddip ck1g5 dflop15 q15 DFFHQNx1_ASAP7_75t_R
 Xser16 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ck1g5 ck3g s0 s1 s2 s3 vddip 0 ser16
 
 * retiming

@@ -365,3 +365,27 @@ def test_point_figures_carry_the_bench_common_mode():
     assert figures["common_mode_offset_mv"] == pytest.approx(-3.6)
     assert figures["tail_headroom_mv"] == pytest.approx(183.2)
     assert "common_mode_offset_mv" not in lane.point_figures(lane.Point(0.4702, 0.1832, 6))
+
+
+def bench_supplied(text):
+    """Instances of a deck that take the bench supply vddb as a node."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xmnrcl" and "vddb" in (word.lower() for word in words[1:]):
+            found.append(words[0])
+    return found
+
+
+def test_bench_supply_finder_catches_a_block_on_it():
+    deck = "Vbench vddb 0 {vdd}\nXflop0 0 vddip ck d q DFF\nXflop1 0\n+ vddb ck d q DFF\nIref vddb iref 50u\n"
+    assert bench_supplied(deck) == ["Xflop1"]
+
+
+def test_lane_deck_runs_every_block_from_the_ip_supply():
+    text = (spice.BENCHES / "lane.sp").read_text()
+    assert bench_supplied(text) == []
+    supplied = [line.split()[0] for line in re.sub(r"\n\+", " ", text).splitlines()
+                if line.split() and "vddb" in line.split()[1:]]
+    assert sorted(supplied) == ["Iref", "Vbench"]
