@@ -200,8 +200,8 @@ def test_lane_seed_copies_carry_the_record_s_offsets_and_codes(tmp_path):
 
 def drawn_eye():
     alignment = types.SimpleNamespace(origin=0.0)
-    eye = types.SimpleNamespace(alignment=alignment, best_phase=0.5, height=0.05, width=0.8, bit_errors=0,
-                                bits_compared=lane.PRBS_BITS)
+    eye = types.SimpleNamespace(alignment=alignment, sampling_phase=0.5, opening=(0.2, 0.8), width=0.6,
+                                sensitivity=0.015, height=0.05, bit_errors=0, bits_compared=lane.PRBS_BITS)
     time = np.arange(0.0, (lane.PREAMBLE + lane.PRBS_BITS + 2) * lane.UI, 1e-12)
     far = 0.1 * np.sin(np.pi * time / lane.UI)
     return eye, time, far
@@ -221,6 +221,54 @@ def test_eye_drawing_within_the_size_passes(tmp_path):
     eye, time, far = drawn_eye()
     lane.plot_eye(eye, time, far, [tmp_path / "kept.png"], [tmp_path / "kept.png"])
     assert 0 < (tmp_path / "kept.png").stat().st_size <= lane.PLOT_LIMIT
+
+
+def reported_lane(near_shift=0.0):
+    """A lane result on synthetic NRZ: the far end 0.8 UI late with 0.8 UI edges, the near end on
+    time with edges of 0.2 UI, its rising ones 2 ps late."""
+    bits = lane.sent_bits(16 * 12)
+    time = np.arange(0.0, (len(bits) + 2) * lane.UI, 0.5e-12)
+
+    def waveform(delay, edge, rising_late, high):
+        corners, levels = [0.0], [high if bits[0] else -high]
+        for index in range(1, len(bits)):
+            if bits[index] != bits[index - 1]:
+                crossing = delay + index * lane.UI + (rising_late if bits[index] else 0.0)
+                corners += [crossing - edge * lane.UI / 2, crossing + edge * lane.UI / 2]
+                levels += [levels[-1], high if bits[index] else -high]
+        return np.interp(time, corners, levels)
+
+    far = waveform(0.8 * lane.UI, 0.8, 0.0, 0.05)
+    near = waveform(near_shift, 0.2, 2e-12, 0.3)
+    sent = lane.PREAMBLE + lane.PRBS_BITS
+    eye = lane.eyes.measure(time, far, lane.UI, bits[:sent], skip=lane.PREAMBLE)
+    return lane.Result(eye, 0.4, lane.zf.Codes(4, 86, 31, 7), None, np.array([]), time, far, near, bits, [], 0.0,
+                       {"prbs": 60.0}, lane.Point(0.47, 0.18, 6))
+
+
+def test_report_prints_the_blind_eye_and_the_near_jitter(capsys):
+    lane.report(reported_lane(), ".")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in figures.items()}
+    # The phase counts from the correlation's start of the UI, which latency_ui places
+    sampling = figures["latency_ui"] + figures["sampling_phase_ui"] - 0.8
+    assert sampling % 1 == pytest.approx(0.5, abs=1e-3)
+    assert 0 <= figures["sampling_phase_ui"] < 1
+    assert figures["eye_height_mv"] == pytest.approx(100.0, abs=1e-3)
+    # A one passes +15 mV 0.12 UI after its crossing
+    assert figures["eye_width_ui"] == pytest.approx(0.76, abs=1e-3)
+    assert figures["eye_width_zero_ui"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["near_dcd_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["near_even_odd_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["near_dj_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert "best_phase_ui" not in figures
+
+
+def test_report_fails_on_a_near_end_it_cannot_read(capsys):
+    result = reported_lane()
+    result.near = -result.near
+    with pytest.raises(SimulationError, match="near end"):
+        lane.report(result, ".")
 
 
 # Driver's operating point

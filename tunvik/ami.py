@@ -580,6 +580,7 @@ def main(argv):
     spice.figure("eye_height_mv", measured.height * 1e3)
     spice.figure("ami_eye_height_mv", run.eye.height * 1e3)
     spice.figure("ami_eye_width_ui", run.eye.width)
+    spice.figure("ami_eye_width_zero_ui", run.eye.width_zero)
     spice.figure("ami_eye_ratio", run.eye.height / measured.height)
     print(run.message)
     return 0

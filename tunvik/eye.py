@@ -1,4 +1,9 @@
-"""Far-end eye of a simulated NRZ waveform, measured against the bits sent."""
+"""Far-end eye of a simulated NRZ waveform, sampled where a bang-bang receiver would lock.
+
+The bits tell us only which UI is bit 0, as a receiver's PRBS checker would find it. The
+phase inside the UI comes from the waveform alone, and the eye's height, widths and errors
+are all read at that phase.
+"""
 
 from dataclasses import dataclass
 
@@ -12,6 +17,12 @@ PHASES = 256
 MIN_CORRELATION = 0.5
 
 MIN_BITS = 16
+
+# Receiver sensitivity about a 0 V threshold, half the specification's 30 mV height
+SENSITIVITY = 0.015
+
+# Below this the crossings' circular mean has no direction and the detector no lock point
+MIN_RESULTANT = 1e-6
 
 
 class EyeError(ValueError):
@@ -29,15 +40,38 @@ class Alignment:
 
 @dataclass
 class Eye:
+    """The eye at the blind sampling phase.
+
+    Phases count in UI from alignment.origin, the far-end start of bit 0's UI,
+    shifted by whole UIs so that the sampling phase lies in [0, 1). The height
+    is the lowest one less the highest zero at the sampling phase. The width is
+    the span of phases around it at which every one is at least sensitivity
+    above 0 V and every zero at least sensitivity below, and width_zero the span
+    around it where the height stays above zero. The best phase and its height
+    are kept only for comparison, since a receiver cannot find them.
+    """
+
     alignment: Alignment
     phases: np.ndarray
-    heights: np.ndarray
-    best_phase: float
+    lowest_ones: np.ndarray
+    highest_zeros: np.ndarray
+    sampling_phase: float
+    crossing_phase: float
+    crossings: int
     height: float
     width: float
     opening: tuple
+    width_zero: float
+    opening_zero: tuple
+    sensitivity: float
+    best_phase: float
+    height_best: float
     bit_errors: int
     bits_compared: int
+
+    @property
+    def heights(self):
+        return self.lowest_ones - self.highest_zeros
 
 
 def waveform(time, voltage):
@@ -123,60 +157,127 @@ def alignment(origin, launch, ui, correlation):
     return Alignment(origin, latency, whole, latency / ui - whole, correlation)
 
 
-def measure(time, voltage, ui, bits, skip=0, launch=0.0):
-    """Eye height, width, best phase and bit errors at the far end.
+def zero_crossings(time, voltage):
+    """Times where the waveform passes 0 V, by linear interpolation, and whether it rises there."""
+    negative = voltage < 0
+    steps = np.flatnonzero(negative[:-1] != negative[1:])
+    share = voltage[steps] / (voltage[steps] - voltage[steps + 1])
+    return time[steps] + (time[steps + 1] - time[steps]) * share, negative[steps]
 
-    At each phase of a fine grid the height is the lowest sample of the sent
-    ones less the highest sample of the sent zeros. The best phase has the
-    largest height, the width is the span of phases around it where the
-    height stays above zero, and the bits are decided by sign at the best
-    phase. Phases count in UI from the start of each bit's UI.
+
+def lock_phase(crossing_phases):
+    """Median of the crossing phases, the edge sampler's lock point, on a circle of one UI.
+
+    Returns the crossing phase in [0, 1). We unwrap the phases about their circular
+    mean first, so that crossings on both sides of a UI boundary stay one cluster.
+    """
+    phases = np.asarray(crossing_phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0:
+        raise EyeError("no zero crossings to lock to")
+    if not np.all(np.isfinite(phases)):
+        raise EyeError("a crossing phase is not finite")
+    resultant = np.mean(np.exp(2j * np.pi * phases))
+    if abs(resultant) < MIN_RESULTANT:
+        raise EyeError("the crossings spread evenly over the UI, so there is no lock point")
+    centre = np.angle(resultant) / (2 * np.pi)
+    unwrapped = centre + (phases - centre + 0.5) % 1.0 - 0.5
+    return float(np.median(unwrapped) % 1.0)
+
+
+def open_span(phases, margins, index, inclusive):
+    """The phases either side of phases[index] where the margin passes zero, or None if it is closed there."""
+    open_ = margins >= 0 if inclusive else margins > 0
+    if not open_[index]:
+        return None
+    left = index
+    while left > 0 and open_[left - 1]:
+        left -= 1
+    right = index
+    while right < phases.size - 1 and open_[right + 1]:
+        right += 1
+    if left == 0 or right == phases.size - 1:
+        raise EyeError("the eye is open to the edge of the phase grid")
+    return crossing(phases, margins, left - 1, left), crossing(phases, margins, right, right + 1)
+
+
+def crossing(phases, margins, first, second):
+    """Phase where the margin passes zero between two neighbouring points."""
+    low, high = margins[first], margins[second]
+    return phases[first] + (phases[second] - phases[first]) * low / (low - high)
+
+
+def measure(time, voltage, ui, bits, skip=0, launch=0.0, sensitivity=SENSITIVITY):
+    """Eye at the phase where a bang-bang (Alexander) receiver locks, with its errors and widths.
+
+    We take the phase from the waveform's zero crossings rather than from the
+    main pulse's peak, so that the transistor lane, the link model and the AMI
+    run all get it the same way, from nothing but their far-end waveforms. An
+    Alexander detector's edge sampler settles where as many crossings fall
+    before it as after, the median crossing, and its data sampler half a UI
+    later. Bit 0's UI comes from the correlation with the sent bits, and of the
+    two candidate instants within a UI of its middle the one with fewer errors
+    is taken, as a PRBS checker locks. Errors are decided by sign at 0 V.
     """
     time, voltage = waveform(time, voltage)
     compared = sent(bits, skip)
+    if not sensitivity >= 0:
+        raise EyeError("sensitivity %r" % sensitivity)
     found = align(time, voltage, ui, bits, skip, launch)
     start = found.origin + skip * ui
-
-    # Heights over three UI around the aligned bits
-    phases = np.arange(-PHASES, 2 * PHASES) / PHASES
-    moments = start + ui * (np.arange(compared.size)[None, :] + phases[:, None])
-    samples = np.interp(moments, time, voltage)
+    count = compared.size
     ones = compared == 1
-    heights = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
+
+    # Crossings of the compared bits
+    moments, _ = zero_crossings(time, voltage)
+    moments = moments[(moments >= start) & (moments < start + count * ui)]
+    crossing_phase = lock_phase((moments - start) / ui)
+    sampling = (crossing_phase + 0.5) % 1.0
+
+    # Bit 0 as the PRBS checker finds it
+    indices = np.arange(count)
+    candidates = [sampling + shift for shift in (-1, 0, 1) if -0.5 < sampling + shift < 1.5]
+    errors = []
+    for phase in candidates:
+        decisions = np.interp(start + ui * (indices + phase), time, voltage) > 0
+        errors.append(int(np.sum(decisions != ones)))
+    pick = min(range(len(candidates)), key=lambda index: (errors[index], abs(candidates[index] - 0.5)))
+    shift = int(np.floor(candidates[pick]))
+    start += shift * ui
+    if start - ui < time[0] or start + (count + 1) * ui > time[-1]:
+        raise EyeError("the waveform does not cover one UI either side of the compared bits")
+
+    # Margins over three UI, the sampling phase among them
+    grid = np.arange(-PHASES, 2 * PHASES) / PHASES
+    index = int(np.searchsorted(grid, sampling))
+    phases = np.insert(grid, index, sampling)
+    samples = np.interp(start + ui * (indices[None, :] + phases[:, None]), time, voltage)
+    lowest_ones = samples[:, ones].min(axis=1)
+    highest_zeros = samples[:, ~ones].max(axis=1)
+    heights = lowest_ones - highest_zeros
+    margins = np.minimum(lowest_ones - sensitivity, -sensitivity - highest_zeros)
+
+    # Widths about the sampling phase
+    opening = open_span(phases, margins, index, inclusive=True) or (sampling, sampling)
+    opening_zero = open_span(phases, heights, index, inclusive=False) or (sampling, sampling)
     best = int(np.argmax(heights))
 
-    # Open span around the best phase
-    if heights[best] > 0:
-        left = best
-        while left > 0 and heights[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < phases.size - 1 and heights[right + 1] > 0:
-            right += 1
-        if left == 0 or right == phases.size - 1:
-            raise EyeError("the eye is open to the edge of the phase grid")
-        opening = (crossing(phases, heights, left - 1, left), crossing(phases, heights, right, right + 1))
-    else:
-        opening = (phases[best], phases[best])
-
-    # Best phase into the first UI
-    shift = int(np.floor(phases[best]))
     found = alignment(found.origin + shift * ui, launch, ui, found.correlation)
-    decisions = (samples[best] > 0).astype(int)
     return Eye(
         alignment=found,
-        phases=phases - shift,
-        heights=heights,
-        best_phase=float(phases[best] - shift),
-        height=float(heights[best]),
+        phases=phases,
+        lowest_ones=lowest_ones,
+        highest_zeros=highest_zeros,
+        sampling_phase=float(sampling),
+        crossing_phase=float(sampling - 0.5),
+        crossings=int(moments.size),
+        height=float(heights[index]),
         width=float(opening[1] - opening[0]),
-        opening=(float(opening[0] - shift), float(opening[1] - shift)),
-        bit_errors=int(np.sum(decisions != compared)),
-        bits_compared=int(compared.size),
+        opening=(float(opening[0]), float(opening[1])),
+        width_zero=float(opening_zero[1] - opening_zero[0]),
+        opening_zero=(float(opening_zero[0]), float(opening_zero[1])),
+        sensitivity=float(sensitivity),
+        best_phase=float(phases[best]),
+        height_best=float(heights[best]),
+        bit_errors=int(np.sum((samples[index] > 0) != ones)),
+        bits_compared=int(count),
     )
-
-
-def crossing(phases, heights, below, above):
-    """Phase where the height crosses zero between two neighbouring points."""
-    low, high = heights[below], heights[above]
-    return phases[below] + (phases[above] - phases[below]) * low / (low - high)

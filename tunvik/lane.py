@@ -12,7 +12,7 @@ import numpy as np
 
 from tunvik import clock_bench, driver_bench
 from tunvik import eye as eyes
-from tunvik import prbs, pulses as taps, spice, zf
+from tunvik import jitter, prbs, pulses as taps, spice, zf
 from tunvik.spice import SimulationError
 
 UI = 40e-12
@@ -488,12 +488,13 @@ def plot_eye(result, time, far, paths, limited=()):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.patches import Rectangle
 
     origin = result.alignment.origin
     first = origin + (PREAMBLE - 1) * UI
     last = origin + (PREAMBLE + PRBS_BITS + 1) * UI
     inside = (time >= first) & (time <= last)
-    position = ((time[inside] - origin) / UI - result.best_phase + 1.0) % 2.0
+    position = ((time[inside] - origin) / UI - result.sampling_phase + 1.0) % 2.0
     volts = far[inside] * 1e3
     breaks = np.flatnonzero(np.diff(position) < 0) + 1
     position = np.insert(position, breaks, np.nan)
@@ -501,13 +502,20 @@ def plot_eye(result, time, far, paths, limited=()):
 
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=80)
     axes.plot(position, volts, color="tab:blue", linewidth=0.4)
-    axes.axvline(1.0, color="tab:red", linewidth=0.8, label="best phase")
+    axes.axvline(1.0, color="tab:red", linewidth=0.8, label="sampling phase")
     axes.axhline(0.0, color="grey", linewidth=0.5)
+
+    # Sensitivity box over the width
+    sensitivity = result.sensitivity * 1e3
+    left = result.opening[0] - result.sampling_phase + 1.0
+    axes.add_patch(Rectangle((left, -sensitivity), result.width, 2 * sensitivity, fill=False,
+                             edgecolor="tab:green", linewidth=0.8, label="±%.0f mV" % sensitivity))
     axes.set_xlim(0, 2)
-    axes.set_xlabel("UI (best phase at 1)")
+    axes.set_xlabel("UI (sampling phase at 1)")
     axes.set_ylabel("far-end differential, mV")
-    axes.set_title("Lane eye at %s: %.1f mV, %.2f UI, %d errors in %d bits" % (
-        spice.corner(), result.height * 1e3, result.width, result.bit_errors, result.bits_compared), fontsize=8)
+    axes.set_title("Lane eye at %s: %.1f mV, %.2f UI at ±%.0f mV, %d errors in %d bits" % (
+        spice.corner(), result.height * 1e3, result.width, sensitivity, result.bit_errors,
+        result.bits_compared), fontsize=8)
     axes.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     for path in paths:
@@ -628,10 +636,12 @@ def report(result, folder):
     spice.figure("bits_compared", eye.bits_compared)
     spice.figure("eye_height_mv", eye.height * 1e3)
     spice.figure("eye_width_ui", eye.width)
+    spice.figure("eye_width_zero_ui", eye.width_zero)
     spice.figure("energy_pj_per_bit", result.energy_pj_per_bit)
     for name in ("pre", "main", "post", "null"):
         spice.figure("code_" + name, getattr(result.codes, name))
-    spice.figure("best_phase_ui", eye.best_phase)
+    spice.figure("sampling_phase_ui", eye.sampling_phase)
+    spice.figure("eye_height_best_mv", eye.height_best * 1e3)
     spice.figure("latency_ui", eye.alignment.latency / UI)
     for name, value in point_figures(result.point).items():
         spice.figure(name, value)
@@ -641,9 +651,24 @@ def report(result, folder):
                 spice.figure("pulse_%s_%s_uv" % (tap, cursor_name(cursor)), value * 1e6)
         for cursor, value in zip(CURSORS, result.predicted):
             spice.figure("cursor_%s_mv" % cursor_name(cursor), value * 1e3)
+
+    # near-end jitter
+    found = near_jitter(result)
+    spice.figure("near_dj_ps", found.peak_to_peak * 1e12)
+    spice.figure("near_dcd_ps", found.duty_distortion * 1e12)
+    spice.figure("near_even_odd_ps", found.even_odd * 1e12)
+
     for name, seconds in result.cpu.items():
         spice.figure("cpu_%s_s" % name, seconds)
     spice.figure("cpu_minutes", result.cpu_minutes)
+
+
+def near_jitter(result):
+    """Crossings of v(txp,txn) over the compared bits, as a SimulationError when they cannot be read."""
+    try:
+        return jitter.measure(result.time, result.near, UI, result.bits[:PREAMBLE + PRBS_BITS], skip=PREAMBLE)
+    except jitter.JitterError as error:
+        raise SimulationError(str(error))
 
 
 def draw(result, folder):

@@ -116,12 +116,14 @@ def lane(header, netlist, folder):
     estimate = model_eye(corner, result)
     spice.figure("model_eye_height_mv", estimate.height * 1e3)
     spice.figure("model_eye_width_ui", estimate.width)
+    spice.figure("model_eye_width_zero_ui", estimate.width_zero)
     spice.figure("model_eye_ratio", eye_ratio(estimate, result.eye))
 
     # the IBIS-AMI run at the same codes and bits
     run = ami.lane_eye(header, netlist, folder, result.codes[:3], result.bits)
     spice.figure("ami_eye_height_mv", run.eye.height * 1e3)
     spice.figure("ami_eye_width_ui", run.eye.width)
+    spice.figure("ami_eye_width_zero_ui", run.eye.width_zero)
     spice.figure("ami_eye_ratio", eye_ratio(run.eye, result.eye))
     transistors.draw(result, folder)
     return result, estimate
