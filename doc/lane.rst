@@ -72,7 +72,7 @@ A lane run has five steps, and each stops with an error when ngspice fails, stop
 
 The flops and latches give ngspice no operating point of their own, and a start from zero volts knocks the bias for nanoseconds, which is why the PRBS run starts from held voltages. The failure notes on the start-up, the kit flop, the singular matrix and the ff start give the reasons. ``TUNVIK_LANE_JOBS`` sets how many ngspice runs go side by side (4 by default, the settle run beside the three pulse runs), and ``TUNVIK_LANE_STEP`` the whole-lane runs' maximum step. Every ngspice run writes a line to the bench's log as it starts and another with its CPU seconds as it ends, and ``make lane`` prints them as they come (``tunvik/follow.py`` reads the log that signoff keeps in the run folder).
 
-The PRBS run writes ``v(farp,farn)``, ``v(txp,txn)``, ``v(ck1g5)`` and the IP supply's current. The script measures the far-end eye with ``tunvik.eye`` and the energy, and draws ``eye.png`` (the far-end eye folded over 2 UI with the best phase in the middle) into the run folder, and into ``$TUNVIK_PLOT_DIR`` as ``lane_eye_CORNER.png`` when that is set.
+The PRBS run writes ``v(farp,farn)``, ``v(txp,txn)``, ``v(ck1g5)`` and the IP supply's current. The script measures the far-end eye with ``tunvik.eye`` and the energy, and draws ``eye.png`` (the far-end eye folded over 2 UI with the sampling phase in the middle and the ±15 mV box over the width) into the run folder, and into ``$TUNVIK_PLOT_DIR`` as ``lane_eye_CORNER.png`` when that is set.
 
 Running a deck by hand
 ----------------------
@@ -108,39 +108,97 @@ Member                                  Meaning
 
 The pre and post pairs are wired inverted, so their responses come out negative on a normal channel, as ``tunvik.zf`` expects. ``measure`` fails when the zeros before the lone one still move, when a tap's pulse is missing or positive against the main one, when a pulse still moves in the run's last cycle, or when the runs end before cursor +20.
 
-``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=None)`` runs the lane. ``prepare(netlist, folder, jobs)``, when given, runs beside the settle run and returns the pulses, codes and words, which is how the lane bench trains the RTL first. ``codes`` is a ``tunvik.zf.Codes``, and without it and without ``prepare`` the lane takes the zero-forcing codes of the block deck's pulses (``tunvik.zf`` nulls cursors −1 and +1 with pre + main + post = 122 and clamps as the logic does), which serves design work by hand (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, every bit sent (preamble, compared bits and flush), the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
+``tunvik.lane.run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=None)`` runs the lane. ``prepare(netlist, folder, jobs)``, when given, runs beside the settle run and returns the pulses, codes and words, which is how the lane bench trains the RTL first. ``codes`` is a ``tunvik.zf.Codes``, and without it and without ``prepare`` the lane takes the zero-forcing codes of the block deck's pulses (``tunvik.zf`` nulls cursors −1 and +1 with pre + main + post = 122 and clamps as the logic does), which serves design work by hand (``pulses`` can hand in a ``Pulses`` already measured). ``words`` are the 16-bit flop words, ``d[0]`` sent first, and must hold the 32 preamble bits, the 127 compared bits and the flush to the run's end. The result holds the eye (``tunvik.eye.Eye``, see the sampling phase below), the energy, the codes, the pulses, the cursors that the codes give on them, the PRBS run's far-end and near-end waveforms with their time, every bit sent (preamble, compared bits and flush), the words, the first ``ck1g5`` capture edge and the CPU seconds of each run.
 
 Figures
 -------
 
-=========================  ============================================================================================
-Figure                     Definition
-=========================  ============================================================================================
-``bit_errors``             bits of the 127 whose far-end sample at the best phase has the wrong sign
-``bits_compared``          bits compared, all of the PRBS part
-``eye_height_mv``          at the best phase, the lowest sample of the sent ones less the highest sample of the sent
-                           zeros, over the 127 bits
-``eye_width_ui``           the span of phases around the best one where that height stays above zero
-``energy_pj_per_bit``      the IP supply's mean power over 112 UI (seven ``ck1g5`` periods) from the first PRBS bit at
-                           the driver's output, divided by 25 Gb/s
-``code_*``                 the codes of the PRBS run
-``best_phase_ui``          the best phase, in UI after the start of the bit's UI as the alignment found it
-``latency_ui``             from the ``ck1g5`` edge that takes word 0 to the start of bit 0's UI at the far end
-``common_mode_v``          the driver's output common mode, (v(txp) + v(txn))/2, at the driver part's held operating
-                           point with the PRBS run's codes, the mean over the hold's last nanosecond
-``tail_headroom_mv``       at the same point, the smallest VDS − VDSAT of the main DAC's upper devices that the main
-                           code turns on
-``pulse_TAP_CURSOR_uv``    each tap's far-end pulse per unit of code at cursors −1, 0 and +1, in µV, from the block deck
-``cursor_CURSOR_mv``       the far-end cursors that the codes give on those pulses, −1 to +8, in mV
-``training_blocks``        blocks from the start of FFE_TRAIN to DATA in the corner's training
-``model_eye_height_mv``    the link model's eye at the same codes and bits, by the same measurement
-``model_eye_width_ui``     its width
-``model_eye_ratio``        the model's eye height over the transistors'
-``cpu_RUN_s``              the CPU seconds of each run, the training's included
-``cpu_minutes``            the CPU time of all the runs
-=========================  ============================================================================================
+=============================  ============================================================================================
+Figure                         Definition
+=============================  ============================================================================================
+``bit_errors``                 bits of the 127 whose far-end sample at the sampling phase has the wrong sign against 0 V
+``bits_compared``              bits compared, all of the PRBS part
+``eye_height_mv``              at the sampling phase, the lowest sample of the sent ones less the highest sample of the
+                               sent zeros, over the 127 bits
+``eye_width_ui``               the span of phases around the sampling phase where every one lies at least 15 mV above
+                               0 V and every zero at least 15 mV below, 0 when that fails at the sampling phase
+``eye_width_zero_ui``          the span of phases around the sampling phase where the height stays above zero
+``energy_pj_per_bit``          the IP supply's mean power over 112 UI (seven ``ck1g5`` periods) from the first PRBS bit at
+                               the driver's output, divided by 25 Gb/s
+``code_*``                     the codes of the PRBS run
+``sampling_phase_ui``          the sampling phase that the far end's crossings give, in UI after the start of bit 0's UI
+                               as the correlation found it
+``eye_height_best_mv``         the largest height at any phase, which a receiver could find only with the bits, for
+                               comparison
+``latency_ui``                 from the ``ck1g5`` edge that takes word 0 to the start of bit 0's UI at the far end
+``common_mode_v``              the driver's output common mode, (v(txp) + v(txn))/2, at the driver part's held operating
+                               point with the PRBS run's codes, the mean over the hold's last nanosecond
+``tail_headroom_mv``           at the same point, the smallest VDS − VDSAT of the main DAC's upper devices that the main
+                               code turns on
+``pulse_TAP_CURSOR_uv``        each tap's far-end pulse per unit of code at cursors −1, 0 and +1, in µV, from the block deck
+``cursor_CURSOR_mv``           the far-end cursors that the codes give on those pulses, −1 to +8, in mV
+``training_blocks``            blocks from the start of FFE_TRAIN to DATA in the corner's training
+``model_eye_height_mv``        the link model's eye at the same codes and bits, by the same measurement
+``model_eye_width_ui``         its width at ±15 mV, with its own sampling phase
+``model_eye_width_zero_ui``    its width at zero height
+``model_eye_ratio``            the model's eye height over the transistors'
+``near_dj_ps``                 peak-to-peak spread of the near end's zero crossings about the UI grid fitted to them
+``near_dcd_ps``                rising crossings' offset less falling crossings', fitted with the even-odd term
+``near_even_odd_ps``           offset of crossings at even UI boundaries less odd ones, fitted with the duty term
+``cpu_RUN_s``                  the CPU seconds of each run, the training's included
+``cpu_minutes``                the CPU time of all the runs
+=============================  ============================================================================================
 
-The eye measurement finds the bit alignment by correlating the waveform with the sent NRZ (a normalised correlation of at least 0.5 is needed), then scans the phase on a grid of 1/256 UI over three UI around the aligned bits. A closed eye gives a negative height and a width of 0. The measurement raises an error on a missing, empty, non-monotonic, non-finite or too short waveform, on bits that are not 0 and 1, and when the bits cannot be aligned. ``tests/test_eye.py`` holds its known answers, among them a pulse with a fast leading edge and a slow trailing edge whose eye is open from 0.25 to 1.1 UI with its best phase at 0.5 UI, and the same pulse reversed in time.
+The sampling phase and the widths
+---------------------------------
+
+A receiver does not know the bits, so the eye is read where a receiver would sample it (Tunvik design review, section Review of the built lane, R27). ``tunvik.eye.measure`` takes the phase from the waveform alone, as a bang-bang (Alexander) detector locks: its edge sampler settles where as many zero crossings fall before it as after, the median crossing, and the data sampler sits half a UI later. We chose the crossings over the main pulse's peak carried through the lane's latency because they need nothing but the far-end waveform, so the transistor lane, the link model and the AMI run all get their phase the same way. The median is taken on a circle of one UI, unwrapped about the crossings' circular mean, so that a cluster of crossings split by a UI boundary stays one cluster.
+
+The bits still tell us which UI is bit 0, as a PRBS checker would lock. The waveform is first aligned to the sent NRZ by correlation (a normalised correlation of at least 0.5 is needed), and of the two sampling instants within a UI of the middle of its bit 0 we keep the one with fewer errors. The errors are then counted by sign against 0 V at that phase, and the height there is the lowest one less the highest zero.
+
+From the sampling phase we walk a grid of 1/256 UI each way, over three UI, to find two widths. The width, which the specification's eye_width row judges, is the span where every one stays at least 15 mV above 0 V and every zero at least 15 mV below, a receiver sensitivity of ±15 mV, which the specification's 30 mV height implies. It is 0 when the eye is shut at ±15 mV at the sampling phase itself. The width at zero height is the span where the lowest one stays above the highest zero, the figure that the lane printed before. It floats with the eye, so it does not see an offset, while the ±15 mV width does. The largest height at any phase is kept as ``eye_height_best_mv`` for comparison only.
+
+The measurement raises an error on a missing, empty, non-monotonic, non-finite or too short waveform, on bits that are not 0 and 1, on bits that cannot be aligned, and on a waveform that never crosses 0 V, where no detector could lock. ``tests/test_eye.py`` holds its known answers: trapezoid NRZ whose ones reach +15 mV a known time after each crossing, edges that leave slowly and arrive fast (and the reverse) so that the tallest phase is not the detector's, an eye 15 mV off centre in both directions whose narrow side sets the width, an eye of 24 mV that is open at zero height and shut at ±15 mV, and the pulse with a fast leading edge and slow trailing edge (open from 0.25 to 1.1 UI at zero height and from 0.3125 to 1.025 UI at ±15 mV) with the same pulse reversed in time.
+
+What it changed
+~~~~~~~~~~~~~~~
+
+We measured three saved PRBS waveforms of the present circuits (schematic) with the new ``tunvik.eye`` on branch eye, commit 5815db3: the lane runs at tt and ss whose figures equal those of the CI run of commit 816e909 to the digits shown, and the ss lane with the worst clock seed's offsets (``make lane-worst-seed``), whose old figures the README quotes for R9. Then one lane ran on the branch, ``TUNVIK_LANE_JOBS=1 signoff sim signoff/tunvik.toml lane --corner tt --at wire=1 --out build/sim/eye-lane-tt`` at commit 5815db3 (9.8 CPU minutes), and printed the tt figures below end to end. Its waveform matched the saved tt run's to every digit printed.
+
+==================  ===========  ==========  ========  ===========  ===========  ==========  ======
+Run                 Old height,  Old width,  Sampling  Height at    Width at     Width at    Errors
+                    best phase   zero        phase     sampling     ±15 mV       zero
+                                 height                phase                     height
+==================  ===========  ==========  ========  ===========  ===========  ==========  ======
+tt, lane            89.10 mV     0.898 UI    0.498 UI  85.93 mV     0.653 UI     0.898 UI    0
+ss, lane            71.81 mV     0.856 UI    0.476 UI  70.14 mV     0.583 UI     0.856 UI    0
+ss, worst seed      78.02 mV     0.869 UI    0.472 UI  76.23 mV     0.591 UI     0.869 UI    0
+tt, link model      89.47 mV     0.896 UI    0.494 UI  85.89 mV     0.663 UI     0.896 UI    0
+ss, link model      77.24 mV     0.893 UI    0.480 UI  75.95 mV     0.620 UI     0.893 UI    0
+tt, AMI run                      0.905 UI              81.94 mV     0.641 UI     0.903 UI
+==================  ===========  ==========  ========  ===========  ===========  ==========  ======
+
+The receiver samples 0.02 to 0.06 UI earlier than the tallest phase, where the eye is 1.7 to 3.2 mV lower, and the ±15 mV width is 0.25 to 0.28 UI narrower than the width at zero height, with 0.18 to 0.25 UI to spare over the specification's 0.4 UI. The model's eye over the transistors' reads 0.9995 at tt and 1.083 at ss (1.004 and 1.076 before), and 0.996 against the worst seed's lane. The AMI row comes from the lane run on the branch alone (its old height was 87.56 mV, and 0.953 of the transistor eye now against 0.983 before). The design review quotes 0.555 UI at ±15 mV for the ss eye of its time. We did not find that waveform, and on the two ss waveforms here the ±15 mV width is 0.583 and 0.591 UI (0.593 and 0.606 UI where a 30 mV height floats about the eye's own middle, since the ones and the zeros do not reach 15 mV at mirrored phases).
+
+Near-end jitter
+---------------
+
+The lane also reads the deterministic jitter of its own near-end waveform, v(txp,txn), over the 127 compared bits (``tunvik/jitter.py``). Every transition between two compared bits must cross 0 V once, in its own direction, within half a UI of its boundary, and a boundary between equal bits must not cross at all, or the measurement fails. We fit a UI grid of 40 ps to the crossings together with a duty term (rising against falling) and an even-odd term (even against odd boundaries, bit 0 being the first bit that the flops send). We fit the three together because a PRBS7 window does not put its rising edges on even and odd boundaries equally, and plain differences of means would then mix the two: in a test, 2 ps of planted duty distortion read as 0.6 ps of even-odd. The figures are the crossings' peak-to-peak spread about the grid, the duty term and the even-odd term, a positive one meaning rising (even) crossings come late.
+
+On the same waveforms the near end reads as follows (64 crossings each).
+
+==================  ===========  ===========  ===========
+Run                 near_dj_ps   near_dcd_ps  near_even
+                                              _odd_ps
+==================  ===========  ===========  ===========
+tt, lane            3.55         −0.06        0.24
+ss, lane            5.64         −0.20        0.38
+ss, worst seed      4.53         0.06         −0.59
+==================  ===========  ===========  ===========
+
+We have not split the spread by cause. The duty and even-odd terms stay under 0.6 ps, even with the worst seed's clock offsets, so most of it depends on the pattern.
+
+Random jitter is not given. ngspice's transient devices are silent, so a simulated lane has none, and its crossings move only with the pattern and the clock path's static errors. ``tests/test_jitter.py`` plants duty and even-odd offsets of both signs, alone and together, and one late or early crossing, and checks that a glitch through 0 V, a bit that was not sent, an inverted waveform and garbled inputs raise.
 
 ``tunvik/prbs.py`` generates PRBS7 (x⁷ + x⁶ + 1) and PRBS31 (x³¹ + x²⁸ + 1) as Fibonacci LFSRs whose output is the feedback bit, from an all-ones register. The first PRBS7 bits are 0000001000001100. It also packs bits into 16-bit words with ``d[0]`` sent first.
 
@@ -177,7 +235,7 @@ The figures of each corner, with the run that made them, are in the results tabl
 Run time
 --------
 
-The lane takes one settle run and one PRBS run of the whole lane, three block-deck pulse runs and one short operating point of the driver part. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the block deck 1 ps everywhere. A 2 ps step may stand at a corner only where the eye moves by less than 1 mV and 0.01 UI against 1 ps. It did at tt and ss. At ff the lane's 2 ps run stops in the clock path within its first 80 ps, so ff keeps 1 ps:
+The lane takes one settle run and one PRBS run of the whole lane, three block-deck pulse runs and one short operating point of the driver part. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the block deck 1 ps everywhere. A 2 ps step may stand at a corner only where the eye moves by less than 1 mV and 0.01 UI against 1 ps. It did at tt and ss. At ff the lane's 2 ps run stops in the clock path within its first 80 ps, so ff keeps 1 ps. These runs came before the sampling phase of R27, so their heights are at the best phase and their widths at zero height:
 
 ======  ======  ==========  =========  ====================  ===========================================
 Corner  Step    Eye height  Eye width  PRBS run              Run
