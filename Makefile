@@ -8,7 +8,7 @@ PLOTS = build/plots
 # signoff shows a bench's log only once the bench ends, so tunvik.follow prints its lines as they come
 SIM = $(PYTHON) -m tunvik.follow signoff sim $(CONFIG)
 
-.PHONY: setup lane model logic pulse driver channel clockpath serial clock lane-worst-seed detector comparator-cold rtl test unit signoff clean flow flow-plot
+.PHONY: setup lane model logic pulse driver output channel clockpath serial clock lane-worst-seed detector comparator-cold rtl test unit signoff clean flow flow-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +21,13 @@ lane: setup
 model pulse driver channel clockpath serial detector: setup
 	mkdir -p $(PLOTS)
 	TUNVIK_PLOT_DIR=$(abspath $(PLOTS)) $(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER)
+
+# Output views for the datasheet at tt, ss and ff in turn, one run folder a corner
+OUTPUT_CORNERS = tt ss ff
+output: setup
+	for corner in $(OUTPUT_CORNERS); do \
+	  $(SIM) output --corner $$corner --out build/sim/output-$$corner || exit 1; \
+	done
 
 # The comparator's trim reach at slow and cold, where the row comparator_range_cold holds it
 comparator-cold: setup
