@@ -188,6 +188,34 @@ Cells and core area                                             12733, 3414 µm�
 The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V at 100 °C and 0.77 V at 25 °C), at 781.25 MHz for the control logic and 1.5625 GHz for the gearbox's output register. The flow assumes that the back channel's message comes from a register on ``clk`` beside the block, which leaves the FFE update most of the cycle. The block uses regular threshold cells, with low threshold ones on 14.2 % of its logic cells and no super-low threshold cell, and the flow's power report gives 4.90 mW at the slow corner (32.9 µW of it leakage, at 100 °C) and 7.81 mW at the fast one (1.8 µW of leakage).
 
 
+Output
+------
+
+These are the views of the driver at its pads that a TX datasheet gives. The output bench holds the driver part as the lane runs it (``txbias``, the three muxes and ``txdrv`` on the IP supply, 128 units in the tail DACs) with the 200 fF·cfac pads and 100 Ω across them, no path to ground. Its figures come from ``signoff sim signoff/tunvik.toml output --corner CORNER --out build/sim/output-CORNER`` at commit 3a9f70e of branch output, schematic. The supply rejection comes from the driver bench in the CI run of commit 816e909, schematic. The output page describes how each figure is taken.
+
+=====================================================  ======================  ============  ============  ============  ==========================
+Figure                                                 Limit                   tt            ss            ff            Source, run
+=====================================================  ======================  ============  ============  ============  ==========================
+Differential return loss at 3.125 GHz, 100 Ω ref.                              16.1 dB       16.0 dB       12.6 dB       schematic, output
+Differential return loss at 6.25 GHz                                           11.5 dB       10.4 dB       10.8 dB       schematic, output
+Differential return loss at 12.5 GHz                                           6.8 dB        5.6 dB        7.6 dB        schematic, output
+Differential output impedance at 100 MHz                                       83.6 Ω        99.9 Ω        65.0 Ω        schematic, output
+Output common mode, main 128 into 100 Ω                                        0.474 V       0.440 V       0.507 V       schematic, output
+Rise, 20 to 80 %, main only at the pads                                        10.95 ps      14.29 ps      8.41 ps       schematic, output
+Fall, 20 to 80 %, main only at the pads                                        10.95 ps      14.28 ps      8.41 ps       schematic, output
+Main DAC, worst \|DNL\|, codes 0 to 128                at most 0.5 LSB         0.056 LSB     0.076 LSB     0.064 LSB     schematic, output
+Main DAC, worst \|INL\|, end-point fit                                         0.79 LSB      1.62 LSB      0.69 LSB      schematic, output
+Post DAC, worst \|DNL\|, codes 0 to 63                 at most 0.5 LSB         0.048 LSB     0.074 LSB     0.040 LSB     schematic, output
+Post DAC, worst \|INL\|, end-point fit                                         0.60 LSB      0.98 LSB      0.49 LSB      schematic, output
+Supply rejection, 100 MHz and 1 GHz, worse of the two  at least 20 dB          22.27 dB      20.24 dB      22.80 dB      schematic, driver
+Near-end deterministic jitter                                                  to come       to come       to come       schematic, from the lane bench
+Near-end duty-cycle distortion                                                 to come       to come       to come       schematic, from the lane bench
+Near-end even-odd jitter                                                       to come       to come       to come       schematic, from the lane bench
+=====================================================  ======================  ============  ============  ============  ==========================
+
+The DNL limits are our own rows: a step within half a unit of the mean keeps each DAC monotonic with margin. Each DAC code is taken as a lab would, the output with the tap's streams high less that with them low, over two, with the total held at 128 units. The INL is a smooth compression of the output as the swing grows, not a step. The return loss at high frequency is set mostly by the pad, and the specification sets no limit on it, on the impedance or on the edges. The near-end jitter figures will come from the crossings of the lane's own near-end waveform. We give no random jitter, because ngspice's devices add no noise in a transient.
+
+
 Plots
 -----
 

@@ -102,6 +102,19 @@ def test_dac_table_of_the_tt_run():
     assert np.all(np.diff(main) > 0) and np.all(np.diff(post) < 0)
 
 
+def test_the_tt_table_with_a_planted_missing_step():
+    # code 100 made to repeat code 99's output: that step reads about -1 and no other comes near
+    main = bench.read_dac_table((CASES / "output_dac_tt.txt").read_text(), "main")
+    clean, _ = bench.linearity(main)
+    planted = main.copy()
+    planted[100:] -= main[100] - main[99]
+    dnl, _ = bench.linearity(planted)
+    assert bench.worst(clean)[0] < 0.1
+    assert dnl[99] == pytest.approx(-1.0, abs=0.02)
+    assert bench.worst(dnl) == pytest.approx((-dnl[99], 99))
+    assert np.max(np.abs(np.delete(dnl, 99))) < 0.1
+
+
 def test_dac_table_keeps_each_code_in_place():
     levels = [0.0, 0.002, 0.0035, 0.006]
     log = dac_log("post", levels)
