@@ -53,7 +53,7 @@ Impedance and return loss
 
 The port deck first takes the DC point with the far end's 100 Ω across the pads, which gives the common mode. A 1 H choke in series with that resistor keeps it in the DC point but takes it out of the AC run, and a 1 A AC current source from ``txn`` into ``txp`` then reads Zout(f) = V(txp) − V(txn) directly. The deck forms S22 = (Zout − 100)/(Zout + 100) against a 100 Ω differential reference with ``let`` and measures the return loss, −20·log10\|S22\|, at 3.125, 6.25 and 12.5 GHz on a sweep of 40 points a decade.
 
-At low frequency Zout is the two 50 Ω·rfac loads in parallel with what conducts between the pins. With null at 0 the null pair's source node floats and its two devices, gates at ``vdd``, bridge ``txp`` and ``txn`` (the driver page describes this bridge). In a one-off copy of the tt port deck without the null pair, Zout at 100 MHz rose from 83.6 to 96.0 Ω, so the bridge accounts for most of the gap to 100 Ω and the pairs' output conductance for the rest. At ss the loads are 60 Ω a side and the parallel result lands near 100 Ω.
+At low frequency Zout is the two 50 Ω·rfac loads in parallel with what conducts between the pins. With null at 0 the null pair's source node floats and its two devices, gates at ``vdd``, bridge ``txp`` and ``txn`` (the driver page describes this bridge). In a one-off copy of the tt port deck without the null pair, Zout at 100 MHz rose from 83.6 to 96.0 Ω, so the bridge accounts for most of the gap to 100 Ω and the pairs' output conductance for the rest. At ss the loads are 60 Ω a side and the parallel result lands near 100 Ω. At ff they are 40 Ω a side, Zout sits at 65 Ω, and that mismatch alone (13.5 dB at DC) sets the 12.6 dB at 3.125 GHz, well before the pads matter. The common mode equals the driver bench's at main 128 to the millivolt at every corner (0.474, 0.440 and 0.507 V on the datasheet).
 
 Above a few GHz the pads set the return loss. With 100 Ω across about 150 fF of differential capacitance (240 fF·cfac pads at ss plus the die's own capacitance, about 60 fF a side at tt on the IBIS page), a hand estimate gives 5.8 dB at 12.5 GHz against the 5.57 dB at ss. The Tunvik design review, paragraph "Cases that passed in the same runs", gives 11.2 to 12.6 dB at 6.25 GHz and 6.5 to 8.6 dB at 12.5 GHz from an earlier run. Our tt figures fall inside that, but ss (10.37 and 5.57 dB) and ff at 6.25 GHz (10.80 dB) fall below it. We do not have that run's deck, so we can't say what differed. If it predates the tap pairs' growth from 7 to 11 fins a unit, which took the die's capacitance from 36.4 to 59.5 fF a side at tt, that alone would lower ours. No row holds the return loss, since the specification sets none.
 
