@@ -35,16 +35,16 @@ def clamp_spare(codes):
                codes.main - zf.MAIN_MIN, codes.null)
 
 
-def build(header, netlist, folder, jobs=pulses.JOBS):
+def build(header, netlist, folder, jobs=pulses.JOBS, superpose=False):
     """Pulses from the block deck, the model's response and its cursor matrix."""
-    found = pulses.measure(header, netlist, Path(folder) / "pulse", jobs=jobs)
+    found = pulses.measure(header, netlist, Path(folder) / "pulse", jobs=jobs, superpose=superpose)
     response = model.Response.from_pulses(found)
     return found, response, bound.cursor_matrix(response)
 
 
-def train(header, netlist, folder, jobs=pulses.JOBS):
+def train(header, netlist, folder, jobs=pulses.JOBS, superpose=False):
     """The corner's model, and the RTL trained on it in cocotb with the back channel D = 4 blocks late."""
-    found, response, matrix = build(header, netlist, folder, jobs)
+    found, response, matrix = build(header, netlist, folder, jobs, superpose)
     spice.progress("training: started")
     training = logic_bench.train(response, Path(folder) / "training", TRAINING_DELAY)
     spice.progress("training: ended, %.1f CPU s" % training.cpu_seconds)
@@ -66,8 +66,10 @@ def report_training(corner):
 
 
 def run(header, netlist, folder):
-    corner = train(header, netlist, folder)
+    corner = train(header, netlist, folder, superpose=True)
     report_training(corner)
+    pulses.report_early(corner.pulses)
+    pulses.report_superposition(corner.pulses)
 
     # onset rows
     found = {delay: onset.onset(corner.response, delay) for delay in DELAYS}

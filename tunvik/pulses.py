@@ -1,4 +1,4 @@
-"""Far-end pulse response of each FFE tap from the driver part's block deck, benches/pulse.sp."""
+"""Far-end pulse response of each FFE tap at the driver's 128 units, from the driver part's block deck."""
 
 import os
 import re
@@ -17,9 +17,19 @@ CYCLE = 4 * UI
 DECK = spice.BENCHES / "pulse.sp"
 OUTPUT = "driver.txt"
 
-# One tap on at a time, the others at 0 and null taking the rest up to its 63 units
-CODES = {"pre": 16, "main": 80, "post": 48}
-NULL_MAX = 63
+# Every pulse run carries the driver's 128 units, with one code set for all three taps, so a
+# single run with every stream at zero serves as the baseline of each. A pulse is the difference
+# of two runs that agree only to ngspice's tolerances, and those follow the far end's whole swing
+# rather than the tap's own code, so pre gets its clamp of 16 units, the most it ever runs, and
+# post its nominal 32; main stays at its floor of 80 and null at 0.
+CODES = zf.Codes(16, 80, 32, 0)
+BASELINE = "zeros"
+
+# Main and post on together, the one on both streams, against the sum of their pulses
+SUPERPOSED = zf.Codes(0, 80, 48, 0)
+SUPERPOSED_TAPS = ("main", "post")
+SUPERPOSED_FIRST = -1
+
 CODE_WIDTHS = (("pre", 5), ("main", 8), ("post", 6), ("null", 6))
 
 # Stimulus: p0 rises first at START, and a stream changes STREAM_DELAY after the rising edge of
@@ -49,7 +59,11 @@ JOBS = max(1, min(3, int(os.environ.get("TUNVIK_LANE_JOBS", "3"))))
 
 @dataclass
 class Pulses:
-    """Far-end differential response of each tap per unit of its code, on a uniform grid."""
+    """Far-end differential response of each tap to a lone one, per unit of its code, on a uniform grid.
+
+    ``early`` holds each tap's run difference before its pulse over the pulse,
+    and ``superposition`` the check of two taps on together where it was run.
+    """
 
     time: np.ndarray
     waves: dict
@@ -57,6 +71,8 @@ class Pulses:
     unit_interval: float = UI
     cpu_seconds: float = 0.0
     runs: dict = field(default_factory=dict)
+    early: dict = field(default_factory=dict)
+    superposition: object = None
 
     def cursors(self, tap, first=-2, last=LAST_CURSOR):
         """Samples of one tap's response at peak + k UI for k from first to last, in volts a unit."""
@@ -121,12 +137,13 @@ def phase_sources(stop):
     return lines
 
 
-def stream_sources(bits):
+def stream_sources(bits, taps=zf.TAPS):
     """Cursor streams of every leg for bits sent from bit 0 on, zeros around them.
 
     The pre stream of a line carries the next bit and the post stream the
     previous one. A leg's stream changes two UI before its window opens, as the
-    retime flop clocked by the phase before that window launches it.
+    retime flop clocked by the phase before that window launches it. The streams
+    of taps not in ``taps`` hold zeros throughout.
     """
     bits = np.asarray(bits, dtype=int)
     lines = ["* cursor streams"]
@@ -135,7 +152,7 @@ def stream_sources(bits):
             changes = []
             for line in range(leg, bits.size + 4, 4):
                 source = line + offset
-                value = int(bits[source]) if 0 <= source < bits.size else 0
+                value = int(bits[source]) if tap in taps and 0 <= source < bits.size else 0
                 changes.append((START + (line - 1) * UI + STREAM_DELAY, value))
             lines.append("V%s%d %s%d_source 0 %s" % (tap, leg, tap, leg, pwl(changes, 0)))
             lines.append("V%sb%d %sb%d_source 0 %s" % (tap, leg, tap, leg,
@@ -204,25 +221,18 @@ def node_voltages(path):
     return found
 
 
-def tap_codes(tap):
-    code = CODES[tap]
-    units = dict(pre=0, main=0, post=0)
-    units[tap] = code
-    return zf.Codes(units["pre"], units["main"], units["post"], min(NULL_MAX, zf.UNITS - code))
-
-
 def stop_time():
     return START + (PULSE_BIT + 2) * UI + FLIGHT + (LAST_CURSOR + 3) * UI
 
 
-def pulse_run(folder, tap, max_step=MAX_STEP):
-    """One tap's lone one at PULSE_BIT, from the part's operating point with the first levels held."""
+def pulse_run(folder, codes, taps, max_step=MAX_STEP):
+    """A lone one at PULSE_BIT on the streams of ``taps``, or zeros alone when ``taps`` is empty."""
     folder = Path(folder)
     stop = np.ceil(stop_time() / 1e-12) * 1e-12
     bits = np.zeros(PULSE_BIT + 4, dtype=int)
     bits[PULSE_BIT] = 1
-    write_stimulus(folder, transient(stop, max_step) + code_sources(tap_codes(tap))
-                   + phase_sources(stop) + stream_sources(bits))
+    write_stimulus(folder, transient(stop, max_step) + code_sources(codes)
+                   + phase_sources(stop) + stream_sources(bits, taps))
     _, seconds = spice.execute(DECK, folder, "pulse", stop=stop, outputs=(OUTPUT,))
     data = spice.read_table(folder / OUTPUT)
     time, keep = np.unique(data[:, 0], return_index=True)
@@ -231,25 +241,39 @@ def pulse_run(folder, tap, max_step=MAX_STEP):
     return time, data[keep, 1], seconds
 
 
-def lone_pulse(time, far, quiet):
-    """Response to the lone one: the waveform less the settled zeros' last quarter-rate cycle.
+def lone_pulse(time, difference, baseline, quiet):
+    """A lone one's response: its run less the baseline run, set to zero before ``quiet``.
 
-    The zeros before ``quiet`` repeat every 160 ps, so that cycle, extended,
-    stands for the run without the one. The cycle before it must match it to
-    within SETTLED of the pulse, or the part had not settled.
+    The two runs have the same codes and stimulus up to the one, so before
+    ``quiet`` their difference is ngspice's error alone, and it must stay within
+    SETTLED of the pulse. The baseline's last quarter-rate cycle before
+    ``quiet`` must also repeat the one before it to within SETTLED of the pulse,
+    or the part had not settled.
     """
     if quiet - 2 * CYCLE < time[0]:
         raise SimulationError("no settled zeros before %.4g s" % quiet)
-    cycle = quiet - CYCLE + np.mod(time - quiet, CYCLE)
-    response = far - np.interp(cycle, time, far)
+    after = time >= quiet
+    height = np.max(np.abs(difference[after])) if np.any(after) else 0.0
+    if not height > 0:
+        raise SimulationError("no pulse after %.4g s" % quiet)
+    error = np.max(np.abs(difference[~after]))
+    if not error <= SETTLED * height:
+        raise SimulationError("the two runs differ by %.3g V before the one arrives, against a pulse of %.3g V"
+                              % (error, height))
     grid = quiet - CYCLE + np.linspace(0, CYCLE, 161)
-    drift = np.interp(grid, time, far) - np.interp(grid - CYCLE, time, far)
-    height = np.max(np.abs(response[time >= quiet]))
-    if not height > 0 or np.max(np.abs(drift)) > SETTLED * height:
+    drift = np.interp(grid, time, baseline) - np.interp(grid - CYCLE, time, baseline)
+    if not np.max(np.abs(drift)) <= SETTLED * height:
         raise SimulationError("the zeros before the lone one still move by %.3g V against a pulse of %.3g V"
                               % (np.max(np.abs(drift)), height))
-    response[time < quiet] = 0.0
+    response = np.array(difference, dtype=float)
+    response[~after] = 0.0
     return response
+
+
+def early_share(time, difference, quiet):
+    """The runs' difference before ``quiet`` over the pulse's height after it."""
+    after = time >= quiet
+    return float(np.max(np.abs(difference[~after])) / np.max(np.abs(difference[after])))
 
 
 def peak_time(time, response, after):
@@ -264,23 +288,30 @@ def peak_time(time, response, after):
     return float(grid[best])
 
 
+def on_grid(runs, names):
+    """Every named (time, far end) run on one GRID, as far as the shortest run reaches."""
+    for name in names:
+        if name not in runs:
+            raise SimulationError("no %s pulse run" % name)
+    grid = np.arange(0.0, min(runs[name][0][-1] for name in names), GRID)
+    return grid, {name: np.interp(grid, runs[name][0], runs[name][1]) for name in names}
+
+
 def responses(runs):
-    """Per-unit responses of the three taps on one grid, from each tap's (time, far end) run."""
-    for tap in zf.TAPS:
-        if tap not in runs:
-            raise SimulationError("no %s pulse run" % tap)
-    time, far = runs["main"]
+    """Per-unit responses of the three taps on one grid, from each tap's run and the baseline's."""
+    grid, far = on_grid(runs, zf.TAPS + (BASELINE,))
+    differences = {tap: far[tap] - far[BASELINE] for tap in zf.TAPS}
     launch = START + (PULSE_BIT + 1) * UI
-    arrival = peak_time(time, far - far[0], launch)
+    arrival = peak_time(grid, differences["main"], launch)
     quiet = arrival - LEAD_UI * UI
-    grid = np.arange(0.0, min(run[0][-1] for run in runs.values()), GRID)
     waves = {}
     for tap in zf.TAPS:
-        time, far = runs[tap]
-        waves[tap] = lone_pulse(grid, np.interp(grid, time, far), quiet) / CODES[tap]
+        waves[tap] = lone_pulse(grid, differences[tap], far[BASELINE], quiet) / getattr(CODES, tap)
     peak = peak_time(grid, waves["main"], quiet)
     check(grid, waves, peak)
-    return Pulses(grid, waves, peak)
+    found = Pulses(grid, waves, peak)
+    found.early = {tap: early_share(grid, differences[tap], quiet) for tap in zf.TAPS}
+    return found
 
 
 def check(time, waves, peak):
@@ -302,35 +333,153 @@ def check(time, waves, peak):
                                   % (tap, np.ptp(tail)))
 
 
-def measure(header, netlist, folder, max_step=MAX_STEP, jobs=JOBS):
+# Superposition
+
+@dataclass
+class Superposition:
+    """Two taps' lone ones sent together against the sum of their pulses, in far-end volts of a lone one."""
+
+    cursors: np.ndarray
+    measured: np.ndarray
+    predicted: np.ndarray
+
+    def at(self, cursor):
+        where = np.flatnonzero(self.cursors == cursor)
+        if where.size != 1:
+            raise SimulationError("cursor %d is not in the superposition run" % cursor)
+        return float(self.measured[where[0]]), float(self.predicted[where[0]])
+
+    @property
+    def main_pct(self):
+        """The sum's main cursor less the run's, in % of the run's."""
+        measured, predicted = self.at(0)
+        if not measured > 0:
+            raise SimulationError("the superposed run's main cursor is %.3g V" % measured)
+        return 100 * (predicted - measured) / measured
+
+    @property
+    def worst(self):
+        """(cursor, error in V) of the largest error off the main cursor, the sum less the run."""
+        error = self.predicted - self.measured
+        others = np.flatnonzero(self.cursors != 0)
+        if others.size == 0:
+            raise SimulationError("the superposition run has no cursor beside the main one")
+        index = others[np.argmax(np.abs(error[others]))]
+        return int(self.cursors[index]), float(error[index])
+
+    @property
+    def error_mv(self):
+        return abs(self.worst[1]) * 1e3
+
+
+def superposition(found, runs, codes=SUPERPOSED, taps=SUPERPOSED_TAPS, first=SUPERPOSED_FIRST, last=LAST_CURSOR):
+    """The run with the one on every stream of ``taps`` against the codes' sum of those taps' pulses.
+
+    ``runs`` holds the superposed run and its own baseline as (time, far end),
+    under SUPERPOSED_RUN and SUPERPOSED_BASELINE.
+    """
+    grid, far = on_grid(runs, (SUPERPOSED_RUN, SUPERPOSED_BASELINE))
+    quiet = found.peak - LEAD_UI * UI
+    response = lone_pulse(grid, far[SUPERPOSED_RUN] - far[SUPERPOSED_BASELINE], far[SUPERPOSED_BASELINE], quiet)
+    cursors = np.arange(first, last + 1)
+    instants = found.peak + found.unit_interval * cursors
+    if instants[-1] > grid[-1]:
+        raise SimulationError("the superposed run ends before cursor +%d" % last)
+    measured = np.interp(instants, grid, response)
+    predicted = np.zeros(cursors.size)
+    for tap in taps:
+        predicted += getattr(codes, tap) * found.cursors(tap, first, last)
+    return Superposition(cursors, measured, predicted)
+
+
+# Runs
+
+SUPERPOSED_RUN = "superposed"
+SUPERPOSED_BASELINE = "superposed_zeros"
+
+
+def plan(superpose=False):
+    """Each run's name with its codes and the taps that carry the one."""
+    runs = {tap: (CODES, (tap,)) for tap in zf.TAPS}
+    runs[BASELINE] = (CODES, ())
+    if superpose:
+        runs[SUPERPOSED_RUN] = (SUPERPOSED, SUPERPOSED_TAPS)
+        runs[SUPERPOSED_BASELINE] = (SUPERPOSED, ())
+    return runs
+
+
+def measure(header, netlist, folder, max_step=MAX_STEP, jobs=JOBS, superpose=False):
     """Pulse response of each tap per unit of code through the channel, at the signoff corner.
 
-    Each tap runs in its own folder under ``folder`` (pulse_pre, pulse_main,
-    pulse_post), from the driver part's operating point with its own codes.
+    Each run has its own folder under ``folder``, pulse_ and its name, and
+    starts from ngspice's operating point with its own codes. With
+    ``superpose`` the superposition runs go beside the others.
     """
     folder = Path(folder)
+    runs = plan(superpose)
 
-    def one(tap):
-        run = spice.prepare(folder / ("pulse_" + tap), header, netlist)
-        return pulse_run(run, tap, max_step)
+    def one(name):
+        codes, taps = runs[name]
+        run = spice.prepare(folder / ("pulse_" + name), header, netlist)
+        return pulse_run(run, codes, taps, max_step)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = dict(zip(zf.TAPS, pool.map(one, zf.TAPS)))
-    pulses = responses({tap: run[:2] for tap, run in runs.items()})
-    pulses.runs = {"pulse_" + tap: run[2] for tap, run in runs.items()}
-    pulses.cpu_seconds = sum(pulses.runs.values())
-    return pulses
+        done = dict(zip(runs, pool.map(one, runs)))
+    found = responses({name: run[:2] for name, run in done.items()})
+    if superpose:
+        found.superposition = superposition(found, {name: run[:2] for name, run in done.items()})
+    found.runs = {"pulse_" + name: run[2] for name, run in done.items()}
+    found.cpu_seconds = sum(found.runs.values())
+    return found
+
+
+def load(folder):
+    """The pulses of a finished model, lane or pulse run, from the driver tables of its pulse runs."""
+    folder = Path(folder)
+    runs = {}
+    for name in plan(superpose=True):
+        path = folder / ("pulse_" + name) / OUTPUT
+        if path.is_file():
+            data = spice.read_table(path)
+            time, keep = np.unique(data[:, 0], return_index=True)
+            runs[name] = (time, data[keep, 1])
+    found = responses(runs)
+    if SUPERPOSED_RUN in runs or SUPERPOSED_BASELINE in runs:
+        found.superposition = superposition(found, runs)
+    return found
+
+
+def report_superposition(found):
+    """The superposition figures, which a run that measured it must print."""
+    if found.superposition is None:
+        raise SimulationError("no superposition run")
+    check = found.superposition
+    spice.figure("superposition_main_pct", check.main_pct)
+    spice.figure("superposition_error_mv", check.error_mv)
+    spice.figure("superposition_worst_cursor", check.worst[0])
+    for cursor in (0, 1):
+        measured, predicted = check.at(cursor)
+        name = "0" if cursor == 0 else "p%d" % cursor
+        spice.figure("superposed_%s_mv" % name, measured * 1e3)
+        spice.figure("superposed_sum_%s_mv" % name, predicted * 1e3)
+
+
+def report_early(found):
+    """The worst tap's run difference before its pulse, in % of that pulse."""
+    spice.figure("pulse_early_pct", 100 * max(found.early.values()))
 
 
 def main():
     header, netlist, folder = spice.environment()
-    pulses = measure(header, netlist, folder)
+    found = measure(header, netlist, folder, superpose=True)
     for tap in zf.TAPS:
-        for cursor, value in zip(range(-1, 2), pulses.cursors(tap, -1, 1)):
+        for cursor, value in zip(range(-1, 2), found.cursors(tap, -1, 1)):
             name = "m%d" % -cursor if cursor < 0 else "p%d" % cursor if cursor > 0 else "0"
             spice.figure("pulse_%s_%s_uv" % (tap, name), value * 1e6)
-    spice.figure("peak_ps", pulses.peak * 1e12)
-    spice.figure("cpu_seconds", pulses.cpu_seconds)
+    spice.figure("peak_ps", found.peak * 1e12)
+    report_early(found)
+    report_superposition(found)
+    spice.figure("cpu_seconds", found.cpu_seconds)
 
 
 if __name__ == "__main__":
