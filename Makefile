@@ -38,6 +38,12 @@ lane-worst-seed: setup
 	record=$$($(PYTHON) -m tunvik.clock_bench narrowest $(CLOCK_RUN)) && \
 	TUNVIK_CLOCK_SEED=$$record $(SIM) lane --corner ss --at wire=1 --out build/sim/lane-worst-seed
 
+# Whether the RTL's trained post is the transistors' best: the lane's training, then its PRBS run
+# at post - 2 to post + 2 with null keeping the total, side by side
+.PHONY: lane-post-sweep
+lane-post-sweep: setup
+	$(SIM) post_sweep --corner $(CORNER) --at wire=1 --out build/sim/lane-post-sweep-$(CORNER)
+
 # Studies outside CI, one signoff sim a run: STUDY_BENCHES narrows them, STUDY_JOBS counts ngspice processes
 STUDY_BENCHES ?=
 STUDY_JOBS ?= 2

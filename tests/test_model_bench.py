@@ -66,3 +66,64 @@ def test_model_eye_of_a_clean_pulse_is_main_times_the_pulse():
     assert estimate.height == pytest.approx(80e-3, rel=1e-3)
     assert estimate.bit_errors == 0
     assert estimate.width > 0.9
+
+
+def test_model_gap_is_model_less_transistors_in_mv():
+    assert model_bench.model_gap_mv(Height(0.0912), Height(0.0891)) == pytest.approx(2.1, abs=1e-9)
+
+
+def test_model_gap_keeps_its_sign_in_both_orders():
+    assert model_bench.model_gap_mv(Height(0.080), Height(0.086)) == pytest.approx(-6.0, abs=1e-9)
+    assert model_bench.model_gap_mv(Height(0.086), Height(0.080)) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_model_gap_of_a_closed_transistor_eye_is_still_a_difference():
+    assert model_bench.model_gap_mv(Height(0.010), Height(-0.004)) == pytest.approx(14.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("estimate, measured", [
+    (Height(float("nan")), Height(0.08)),
+    (Height(0.08), Height(float("inf"))),
+    (Height(None), Height(0.08)),
+    (Height("0.08"), Height(0.08)),
+    (Height(True), Height(0.08)),
+    (object(), Height(0.08)),
+    (Height(0.08), None),
+])
+def test_model_gap_refuses_a_garbled_eye(estimate, measured):
+    with pytest.raises(model_bench.spice.SimulationError, match="gap"):
+        model_bench.model_gap_mv(estimate, measured)
+
+
+@pytest.mark.parametrize("step, codes", [
+    (-2, zf.Codes(4, 86, 29, 9)),
+    (-1, zf.Codes(4, 86, 30, 8)),
+    (0, zf.Codes(4, 86, 31, 7)),
+    (2, zf.Codes(4, 86, 33, 5)),
+])
+def test_swept_codes_keep_main_and_the_total(step, codes):
+    found = model_bench.swept_codes(zf.Codes(4, 86, 31, 7), step)
+    assert found == codes
+    assert sum(found) == zf.UNITS
+
+
+@pytest.mark.parametrize("trained, step", [
+    (zf.Codes(4, 86, 37, 1), 2),    # null would go negative
+    (zf.Codes(0, 80, 47, 1), 2),    # post past its 48 units
+    (zf.Codes(16, 80, 1, 31), -2),  # post negative
+])
+def test_swept_codes_refuse_codes_the_driver_lacks(trained, step):
+    with pytest.raises(model_bench.spice.SimulationError, match="outside"):
+        model_bench.swept_codes(trained, step)
+
+
+def test_best_step_in_either_order():
+    assert model_bench.best_step({-1: 0.080, 0: 0.085, 1: 0.083}) == 0
+    assert model_bench.best_step({-1: 0.085, 0: 0.080, 1: 0.083}) == -1
+    assert model_bench.best_step({-1: 0.080, 0: 0.083, 1: 0.085}) == 1
+
+
+@pytest.mark.parametrize("heights", [{}, {0: float("nan"), 1: 0.08}])
+def test_best_step_refuses_missing_heights(heights):
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.best_step(heights)

@@ -163,16 +163,7 @@ def equalised(found, codes):
 
 def load_pulses(folder):
     """The three tap pulses of a model or lane run, from the driver tables of its pulse runs."""
-    folder = Path(folder)
-    runs = {}
-    for tap in zf.TAPS:
-        path = folder / ("pulse_" + tap) / pulses.OUTPUT
-        if not path.is_file():
-            raise SimulationError("no %s pulse run in %s" % (tap, folder))
-        data = spice.read_table(path)
-        time, keep = np.unique(data[:, 0], return_index=True)
-        runs[tap] = (time, data[keep, 1])
-    return pulses.responses(runs)
+    return pulses.load(folder)
 
 
 def plot(curves, path):

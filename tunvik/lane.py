@@ -412,13 +412,13 @@ class Lane:
             raise SimulationError("settle: no voltage of %s" % ", ".join(missing))
         self.phases = [int(settled["p%d" % phase] > self.vdd / 2) for phase in range(4)]
 
-    def start(self, codes):
+    def start(self, codes, name="driver_op"):
         """Initial state of a run: the settled logic, and the driver part's operating point with the run's codes.
 
         The operating point holds the phases where the settle run left them,
         so that the muxes' tails agree with the windows that the logic holds.
         """
-        folder = spice.prepare(self.folder / "driver_op", self.header, self.netlist)
+        folder = spice.prepare(self.folder / name, self.header, self.netlist)
         found, seconds = taps.operating_point(folder, codes, self.phases)
         analog = analog_state(found)
         if "vbn" not in analog:
@@ -429,7 +429,7 @@ class Lane:
         self.point.bench_common_mode = self.bench_common_mode
         voltages = dict(self.logic)
         voltages.update(analog)
-        self.report("driver_op", seconds, taps.HOLD)
+        self.report(name, seconds, taps.HOLD)
         return initial(voltages)
 
     def rising(self, time, clock):
@@ -451,7 +451,7 @@ class Lane:
 
     def run_words(self, name, words, codes, stop, max_step=MAX_STEP):
         """The whole lane with the flops taking one word each ck1g5 period from first_capture on."""
-        start = self.start(codes)
+        start = self.start(codes, "driver_op" if name == "prbs" else name + "_op")
         changes = self.first_capture + WORD * (np.arange(len(words)) - 0.5)
         stimulus = taps.code_sources(codes) + clock_sources(self.clock) + data_sources(words, changes) + start
         time, data = self.simulate(name, stop, stimulus, max_step)

@@ -2,12 +2,13 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tunvik import ami, bound, logic_bench, model, onset, pulses, spice, zf
+from tunvik import ami, bound, logic_bench, model, onset, prbs, pulses, spice, zf
 from tunvik import eye as eyes
 from tunvik import lane as transistors
 
@@ -99,6 +100,17 @@ def eye_ratio(estimate, measured):
     return estimate.height / measured.height
 
 
+def model_gap_mv(estimate, measured):
+    """The model's eye height less the transistors' at the same codes and bits, in mV."""
+    heights = []
+    for eye in (estimate, measured):
+        height = getattr(eye, "height", None)
+        if isinstance(height, bool) or not isinstance(height, (int, float, np.floating)) or not np.isfinite(height):
+            raise spice.SimulationError("an eye height of %r leaves the model's gap unknown" % (height,))
+        heights.append(float(height))
+    return (heights[0] - heights[1]) * 1e3
+
+
 def lane(header, netlist, folder):
     """The model bench's training, then the whole transistor lane with the trained codes and words."""
     trained = {}
@@ -119,6 +131,7 @@ def lane(header, netlist, folder):
     spice.figure("model_eye_height_mv", estimate.height * 1e3)
     spice.figure("model_eye_width_ui", estimate.width)
     spice.figure("model_eye_ratio", eye_ratio(estimate, result.eye))
+    spice.figure("model_gap_mv", model_gap_mv(estimate, result.eye))
 
     # the IBIS-AMI run at the same codes and bits
     run = ami.lane_eye(header, netlist, folder, result.codes[:3], result.bits)
@@ -129,9 +142,87 @@ def lane(header, netlist, folder):
     return result, estimate
 
 
+# Post sweep
+
+SWEEP_STEPS = (-2, -1, 0, 1, 2)
+
+
+def swept_codes(codes, step):
+    """The trained codes with post moved by ``step`` units and null taking up the change."""
+    post, null = codes.post + step, codes.null - step
+    if not 0 <= post <= zf.POST_MAX or not 0 <= null < 64:
+        raise spice.SimulationError("post %d with null %d lies outside the driver's codes" % (post, null))
+    return zf.Codes(codes.pre, codes.main, post, null)
+
+
+def step_name(step):
+    return "m%d" % -step if step < 0 else "p%d" % step if step > 0 else "0"
+
+
+def best_step(heights):
+    """The step of the highest eye, from a mapping of step to height, which must hold every step."""
+    if not heights or any(not np.isfinite(value) for value in heights.values()):
+        raise spice.SimulationError("the sweep's heights are missing or not finite: %r" % (heights,))
+    return max(heights, key=lambda step: heights[step])
+
+
+def post_sweep(header, netlist, folder, steps=SWEEP_STEPS):
+    """The lane bench's training, then its PRBS run at post moved by each step, side by side.
+
+    Main and pre keep their trained values and null keeps the total at 128.
+    Every run sends the trained words and is measured as the lane bench's is.
+    """
+    lane = transistors.Lane(header, netlist, folder)
+    jobs = transistors.JOBS
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(lane.settle)
+        trained = pool.submit(train, header, lane.netlist, lane.folder, max(1, jobs - 1))
+        settled.result()
+        corner = trained.result()
+    codes = corner.training.codes
+    runs = {step: swept_codes(codes, step) for step in steps}
+
+    # Run words and timing as the lane bench's PRBS run
+    sent = transistors.PREAMBLE + transistors.PRBS_BITS
+    stop = lane.first_capture + transistors.LATENCY_ALLOWANCE + (sent + 4) * transistors.UI
+    words = [int(word) for word in corner.training.words]
+    if len(words) < transistors.run_count(stop, lane.first_capture):
+        raise spice.SimulationError("%d trained words, the run needs %d"
+                                    % (len(words), transistors.run_count(stop, lane.first_capture)))
+    bits = prbs.unpack_words(words)
+
+    # The first start runs the driver bench's point, which every start would otherwise run at once
+    lane.bench_common_mode = transistors.bench_common_mode(header, lane.netlist, lane.folder / "driver_bench_op")
+
+    def one(step):
+        time, data = lane.run_words("prbs_post_" + step_name(step), words, runs[step], stop)
+        return eyes.measure(time, data[:, 0], transistors.UI, bits[:sent], skip=transistors.PREAMBLE,
+                            launch=lane.first_capture)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        found = dict(zip(steps, pool.map(one, steps)))
+
+    for name in ("pre", "main", "post", "null"):
+        spice.figure("code_" + name, getattr(codes, name))
+    for step in steps:
+        eye = found[step]
+        spice.figure("sweep_%s_post" % step_name(step), runs[step].post)
+        spice.figure("sweep_%s_eye_height_mv" % step_name(step), eye.height * 1e3)
+        spice.figure("sweep_%s_eye_width_ui" % step_name(step), eye.width)
+        spice.figure("sweep_%s_bit_errors" % step_name(step), eye.bit_errors)
+    spice.figure("sweep_best_post", runs[best_step({step: eye.height for step, eye in found.items()})].post)
+    spice.figure("cpu_minutes", cpu_seconds() / 60)
+    return codes, found
+
+
 def main():
     header, netlist, folder = spice.environment()
     run(header, netlist, folder)
+
+
+def sweep_main():
+    header, netlist, folder = spice.environment()
+    post_sweep(header, netlist, folder)
 
 
 def lane_main():
@@ -141,7 +232,7 @@ def lane_main():
 
 if __name__ == "__main__":
     try:
-        lane_main() if sys.argv[1:] == ["lane"] else main()
+        {"lane": lane_main, "post-sweep": sweep_main}.get(" ".join(sys.argv[1:]), main)()
     except spice.SimulationError as error:
         print("bench model failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -293,6 +293,11 @@ def on_grid(runs, names):
     for name in names:
         if name not in runs:
             raise SimulationError("no %s pulse run" % name)
+        time, far = (np.asarray(values, dtype=float) for values in runs[name])
+        if time.ndim != 1 or time.shape != far.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+            raise SimulationError("the %s pulse run is not a rising time record with one value a point" % name)
+        if not np.all(np.isfinite(far)):
+            raise SimulationError("the %s pulse run holds values that are not finite" % name)
     grid = np.arange(0.0, min(runs[name][0][-1] for name in names), GRID)
     return grid, {name: np.interp(grid, runs[name][0], runs[name][1]) for name in names}
 
