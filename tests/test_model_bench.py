@@ -61,8 +61,7 @@ class Lane:
 
 def test_model_eye_of_a_clean_pulse_is_main_times_the_pulse():
     bits = np.array(prbs.prbs7(200), dtype=np.uint8)
-    corner = model_bench.Corner(Pulses(), None, None, None)
-    estimate = model_bench.model_eye(corner, Lane(zf.Codes(0, 80, 0, 48), bits))
+    estimate = model_bench.model_eye(Pulses(), Lane(zf.Codes(0, 80, 0, 48), bits))
     assert estimate.height == pytest.approx(80e-3, rel=1e-3)
     assert estimate.bit_errors == 0
     assert estimate.width > 0.9

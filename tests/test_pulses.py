@@ -354,3 +354,59 @@ def test_hold_still():
             pulses.still(hold_record(1e-3, column), pulses.HOLD)
     with pytest.raises(SimulationError, match="short"):
         pulses.still(hold_record(0.0, 1)[:100], pulses.HOLD)
+
+
+# Pulses at other codes
+
+def test_responses_at_other_codes_divide_by_those_codes():
+    codes = zf.Codes(4, 86, 30, 8)
+    runs = {tap: tap_run(tap) for tap in zf.TAPS}
+    runs[pulses.BASELINE] = baseline_run()
+    found = pulses.responses(runs, codes)
+    assert found.codes == codes
+    # the made-up runs carry CODES' units, so the per-unit pulse scales by CODES over codes
+    assert found.cursors("pre", -1, -1)[0] == pytest.approx(-1.25e-3 * 16 / 4, rel=1e-3)
+    assert found.cursors("post", 1, 1)[0] == pytest.approx(-1.1e-3 * 32 / 30, rel=1e-3)
+    assert found.cursors("main", 0, 0)[0] == pytest.approx(1.2e-3 * 80 / 86, rel=1e-3)
+
+
+def test_a_tap_at_zero_takes_the_other_pulses():
+    nominal = pulses.responses(all_runs())
+    runs = all_runs()
+    del runs["pre"]
+    found = pulses.responses(runs, zf.Codes(0, 80, 32, 16), fallback=nominal)
+    assert found.cursors("pre", -1, 1) == pytest.approx(nominal.cursors("pre", -1, 1), abs=1e-9)
+    assert "pre" not in found.early
+    assert set(pulses.plan(codes=zf.Codes(0, 80, 32, 16))) == {"main", "post", "zeros"}
+    with pytest.raises(SimulationError, match="no run and no other pulses"):
+        pulses.responses(runs, zf.Codes(0, 80, 32, 16))
+    with pytest.raises(SimulationError, match="no main tap"):
+        pulses.responses(runs, zf.Codes(16, 0, 48, 64), fallback=nominal)
+
+
+def own_runs(main_scale=1.0, post_scale=1.0, **changes):
+    time, field = baseline_run()
+    runs = superposition_runs()
+    runs[pulses.own_run("main")] = (time, field + main_scale * triangle(time, ARRIVAL, HEIGHTS["main"] * 80))
+    runs[pulses.own_run("post")] = (time, field + post_scale * triangle(time, ARRIVAL + UI, HEIGHTS["post"] * 48))
+    runs.update(changes)
+    return runs
+
+
+def test_own_superposition_sums_the_lone_runs_at_the_superposed_codes():
+    found = pulses.responses(all_runs())
+    check = pulses.superposition(found, own_runs(), own=True)
+    assert check.main_pct == pytest.approx(0.0, abs=1e-6) and check.error_mv == pytest.approx(0.0, abs=1e-6)
+
+    # post's lone run 5 % weaker than the superposed run shows: its +1 cursor off by 5 % of 52.8 mV
+    check = pulses.superposition(found, own_runs(post_scale=0.95), own=True)
+    assert check.worst == (1, pytest.approx(0.05 * 52.8e-3, rel=1e-3))
+    nominal = pulses.superposition(found, own_runs(post_scale=0.95))
+    assert nominal.error_mv == pytest.approx(0.0, abs=1e-6)
+
+
+def test_own_superposition_needs_the_lone_runs():
+    runs = own_runs()
+    del runs[pulses.own_run("post")]
+    with pytest.raises(SimulationError, match="no superposed_post"):
+        pulses.superposition(pulses.responses(all_runs()), runs, own=True)

@@ -22,6 +22,7 @@ class Corner:
     response: model.Response
     matrix: np.ndarray
     training: object
+    at_codes: object = None
 
 
 def cpu_seconds():
@@ -83,11 +84,12 @@ def run(header, netlist, folder):
     return corner, found
 
 
-def model_eye(corner, result):
-    """The model's far-end eye at the lane's codes and bits, measured as the transistor eye is."""
+def model_eye(found, result):
+    """The model's far-end eye from the pulses ``found`` at the lane's codes and bits, measured as the
+    transistor eye is."""
     sent = transistors.PREAMBLE + transistors.PRBS_BITS
     bits = result.bits[:sent]
-    time, volts = model.waveform(corner.pulses, result.codes[:3], bits)
+    time, volts = model.waveform(found, result.codes[:3], bits)
     return eyes.measure(time, volts, transistors.UI, bits, skip=transistors.PREAMBLE)
 
 
@@ -117,21 +119,31 @@ def lane(header, netlist, folder):
 
     def prepare(solvable, where, jobs):
         corner = train(header, solvable, where, jobs)
+
+        # A tap's pulse per unit moves with its code, so the model's eye takes pulses at the trained codes
+        corner.at_codes = pulses.measure(header, solvable, Path(where) / "pulse_trained", jobs=jobs,
+                                         codes=corner.training.codes, fallback=corner.pulses)
         trained["corner"] = corner
         return corner.pulses, corner.training.codes, corner.training.words
 
     result = transistors.run(header, netlist, folder, prepare=prepare)
     corner = trained["corner"]
     result.cpu.update(corner.pulses.runs)
+    result.cpu.update({"trained_" + name: seconds for name, seconds in corner.at_codes.runs.items()})
     result.cpu["training"] = corner.training.cpu_seconds
     transistors.report(result, folder)
     spice.figure("training_blocks", corner.training.blocks)
 
-    estimate = model_eye(corner, result)
+    estimate = model_eye(corner.at_codes, result)
     spice.figure("model_eye_height_mv", estimate.height * 1e3)
     spice.figure("model_eye_width_ui", estimate.width)
     spice.figure("model_eye_ratio", eye_ratio(estimate, result.eye))
     spice.figure("model_gap_mv", model_gap_mv(estimate, result.eye))
+
+    # the same model on the pulses that trained it
+    nominal = model_eye(corner.pulses, result)
+    spice.figure("model_nominal_eye_height_mv", nominal.height * 1e3)
+    spice.figure("model_nominal_gap_mv", model_gap_mv(nominal, result.eye))
 
     # the IBIS-AMI run at the same codes and bits
     run = ami.lane_eye(header, netlist, folder, result.codes[:3], result.bits)

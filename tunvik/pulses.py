@@ -61,8 +61,9 @@ JOBS = max(1, min(3, int(os.environ.get("TUNVIK_LANE_JOBS", "3"))))
 class Pulses:
     """Far-end differential response of each tap to a lone one, per unit of its code, on a uniform grid.
 
-    ``early`` holds each tap's run difference before its pulse over the pulse,
-    and ``superposition`` the check of two taps on together where it was run.
+    ``codes`` are the codes of the runs that measured them. ``early`` holds each
+    tap's run difference before its pulse over the pulse, and ``superposition``
+    and ``superposition_own`` the checks of two taps on together where they ran.
     """
 
     time: np.ndarray
@@ -73,6 +74,8 @@ class Pulses:
     runs: dict = field(default_factory=dict)
     early: dict = field(default_factory=dict)
     superposition: object = None
+    superposition_own: object = None
+    codes: tuple = CODES
 
     def cursors(self, tap, first=-2, last=LAST_CURSOR):
         """Samples of one tap's response at peak + k UI for k from first to last, in volts a unit."""
@@ -302,21 +305,37 @@ def on_grid(runs, names):
     return grid, {name: np.interp(grid, runs[name][0], runs[name][1]) for name in names}
 
 
-def responses(runs):
-    """Per-unit responses of the three taps on one grid, from each tap's run and the baseline's."""
-    grid, far = on_grid(runs, zf.TAPS + (BASELINE,))
-    differences = {tap: far[tap] - far[BASELINE] for tap in zf.TAPS}
+def responses(runs, codes=CODES, fallback=None):
+    """Per-unit responses of the three taps on one grid, from each tap's run and the baseline's.
+
+    A tap whose code is 0 has no run of its own, and it takes its per-unit
+    pulse from ``fallback``, the pulses of another code set, on this grid.
+    """
+    measured = measured_taps(codes)
+    if "main" not in measured:
+        raise SimulationError("codes %s have no main tap to time the pulses by" % (tuple(codes),))
+    if len(measured) < len(zf.TAPS) and fallback is None:
+        raise SimulationError("codes %s leave a tap with no run and no other pulses to take" % (tuple(codes),))
+    grid, far = on_grid(runs, measured + (BASELINE,))
+    differences = {tap: far[tap] - far[BASELINE] for tap in measured}
     launch = START + (PULSE_BIT + 1) * UI
     arrival = peak_time(grid, differences["main"], launch)
     quiet = arrival - LEAD_UI * UI
     waves = {}
     for tap in zf.TAPS:
-        waves[tap] = lone_pulse(grid, differences[tap], far[BASELINE], quiet) / getattr(CODES, tap)
+        if tap in measured:
+            waves[tap] = lone_pulse(grid, differences[tap], far[BASELINE], quiet) / getattr(codes, tap)
+        else:
+            waves[tap] = np.interp(grid, fallback.time, fallback.waves[tap], left=0.0, right=0.0)
     peak = peak_time(grid, waves["main"], quiet)
     check(grid, waves, peak)
-    found = Pulses(grid, waves, peak)
-    found.early = {tap: early_share(grid, differences[tap], quiet) for tap in zf.TAPS}
+    found = Pulses(grid, waves, peak, codes=zf.Codes(*codes))
+    found.early = {tap: early_share(grid, differences[tap], quiet) for tap in measured}
     return found
+
+
+def measured_taps(codes):
+    return tuple(tap for tap in zf.TAPS if getattr(codes, tap) > 0)
 
 
 def check(time, waves, peak):
@@ -377,24 +396,36 @@ class Superposition:
         return abs(self.worst[1]) * 1e3
 
 
-def superposition(found, runs, codes=SUPERPOSED, taps=SUPERPOSED_TAPS, first=SUPERPOSED_FIRST, last=LAST_CURSOR):
-    """The run with the one on every stream of ``taps`` against the codes' sum of those taps' pulses.
+def superposition(found, runs, codes=SUPERPOSED, taps=SUPERPOSED_TAPS, first=SUPERPOSED_FIRST, last=LAST_CURSOR,
+                  own=False):
+    """The run with the one on every stream of ``taps`` against the sum of those taps' pulses.
 
     ``runs`` holds the superposed run and its own baseline as (time, far end),
-    under SUPERPOSED_RUN and SUPERPOSED_BASELINE.
+    under SUPERPOSED_RUN and SUPERPOSED_BASELINE. The sum takes the codes times
+    the per-unit pulses of ``found``, or with ``own`` the runs of each tap's
+    lone one at the superposed codes themselves, named by own_run, so that only
+    the taps' effect on each other is left.
     """
-    grid, far = on_grid(runs, (SUPERPOSED_RUN, SUPERPOSED_BASELINE))
+    names = (SUPERPOSED_RUN, SUPERPOSED_BASELINE) + (tuple(own_run(tap) for tap in taps) if own else ())
+    grid, far = on_grid(runs, names)
     quiet = found.peak - LEAD_UI * UI
-    response = lone_pulse(grid, far[SUPERPOSED_RUN] - far[SUPERPOSED_BASELINE], far[SUPERPOSED_BASELINE], quiet)
+    base = far[SUPERPOSED_BASELINE]
     cursors = np.arange(first, last + 1)
     instants = found.peak + found.unit_interval * cursors
     if instants[-1] > grid[-1]:
         raise SimulationError("the superposed run ends before cursor +%d" % last)
-    measured = np.interp(instants, grid, response)
+    measured = np.interp(instants, grid, lone_pulse(grid, far[SUPERPOSED_RUN] - base, base, quiet))
     predicted = np.zeros(cursors.size)
     for tap in taps:
-        predicted += getattr(codes, tap) * found.cursors(tap, first, last)
+        if own:
+            predicted += np.interp(instants, grid, lone_pulse(grid, far[own_run(tap)] - base, base, quiet))
+        else:
+            predicted += getattr(codes, tap) * found.cursors(tap, first, last)
     return Superposition(cursors, measured, predicted)
+
+
+def own_run(tap):
+    return SUPERPOSED_RUN + "_" + tap
 
 
 # Runs
@@ -403,60 +434,67 @@ SUPERPOSED_RUN = "superposed"
 SUPERPOSED_BASELINE = "superposed_zeros"
 
 
-def plan(superpose=False):
+def plan(superpose=False, codes=CODES):
     """Each run's name with its codes and the taps that carry the one."""
-    runs = {tap: (CODES, (tap,)) for tap in zf.TAPS}
-    runs[BASELINE] = (CODES, ())
+    runs = {tap: (codes, (tap,)) for tap in measured_taps(codes)}
+    runs[BASELINE] = (codes, ())
     if superpose:
         runs[SUPERPOSED_RUN] = (SUPERPOSED, SUPERPOSED_TAPS)
         runs[SUPERPOSED_BASELINE] = (SUPERPOSED, ())
+        for tap in SUPERPOSED_TAPS:
+            runs[own_run(tap)] = (SUPERPOSED, (tap,))
     return runs
 
 
-def measure(header, netlist, folder, max_step=MAX_STEP, jobs=JOBS, superpose=False):
+def measure(header, netlist, folder, max_step=MAX_STEP, jobs=JOBS, superpose=False, codes=CODES, fallback=None):
     """Pulse response of each tap per unit of code through the channel, at the signoff corner.
 
     Each run has its own folder under ``folder``, pulse_ and its name, and
     starts from ngspice's operating point with its own codes. With
-    ``superpose`` the superposition runs go beside the others.
+    ``superpose`` the superposition runs go beside the others. ``codes`` and
+    ``fallback`` are as ``responses`` takes them.
     """
     folder = Path(folder)
-    runs = plan(superpose)
+    runs = plan(superpose, codes)
 
     def one(name):
-        codes, taps = runs[name]
+        run_codes, taps = runs[name]
         run = spice.prepare(folder / ("pulse_" + name), header, netlist)
-        return pulse_run(run, codes, taps, max_step)
+        return pulse_run(run, run_codes, taps, max_step)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         done = dict(zip(runs, pool.map(one, runs)))
-    found = responses({name: run[:2] for name, run in done.items()})
+    records = {name: run[:2] for name, run in done.items()}
+    found = responses(records, codes, fallback)
     if superpose:
-        found.superposition = superposition(found, {name: run[:2] for name, run in done.items()})
+        found.superposition = superposition(found, records)
+        found.superposition_own = superposition(found, records, own=True)
     found.runs = {"pulse_" + name: run[2] for name, run in done.items()}
     found.cpu_seconds = sum(found.runs.values())
     return found
 
 
-def load(folder):
+def load(folder, codes=CODES, fallback=None):
     """The pulses of a finished model, lane or pulse run, from the driver tables of its pulse runs."""
     folder = Path(folder)
     runs = {}
-    for name in plan(superpose=True):
+    for name in plan(True, codes):
         path = folder / ("pulse_" + name) / OUTPUT
         if path.is_file():
             data = spice.read_table(path)
             time, keep = np.unique(data[:, 0], return_index=True)
             runs[name] = (time, data[keep, 1])
-    found = responses(runs)
+    found = responses(runs, codes, fallback)
     if SUPERPOSED_RUN in runs or SUPERPOSED_BASELINE in runs:
         found.superposition = superposition(found, runs)
+        if any(own_run(tap) in runs for tap in SUPERPOSED_TAPS):
+            found.superposition_own = superposition(found, runs, own=True)
     return found
 
 
 def report_superposition(found):
-    """The superposition figures, which a run that measured it must print."""
-    if found.superposition is None:
+    """The superposition figures, which a run that measured them must print."""
+    if found.superposition is None or found.superposition_own is None:
         raise SimulationError("no superposition run")
     check = found.superposition
     spice.figure("superposition_main_pct", check.main_pct)
@@ -467,6 +505,10 @@ def report_superposition(found):
         name = "0" if cursor == 0 else "p%d" % cursor
         spice.figure("superposed_%s_mv" % name, measured * 1e3)
         spice.figure("superposed_sum_%s_mv" % name, predicted * 1e3)
+    own = found.superposition_own
+    spice.figure("superposition_own_main_pct", own.main_pct)
+    spice.figure("superposition_own_error_mv", own.error_mv)
+    spice.figure("superposition_own_worst_cursor", own.worst[0])
 
 
 def report_early(found):
