@@ -410,3 +410,57 @@ def test_own_superposition_needs_the_lone_runs():
     del runs[pulses.own_run("post")]
     with pytest.raises(SimulationError, match="no superposed_post"):
         pulses.superposition(pulses.responses(all_runs()), runs, own=True)
+
+
+# Mirrored runs: a lone zero in ones
+
+def test_mirrored_streams_swap_with_their_complements():
+    bits = np.zeros(12, dtype=int)
+    bits[5] = 1
+    change = (pulses.START + 4 * UI + pulses.STREAM_DELAY) * 1e12
+    lines = pulses.stream_sources(bits, ("main",), mirror=True)
+    assert stream(lines, "main1").startswith("Vmain1 main1_source 0 PWL(0 {vdd}")
+    assert "%gp {vdd} %gp 0" % (change - 7.5, change + 7.5) in stream(lines, "main1")
+    assert "%gp 0 %gp {vdd}" % (change - 7.5, change + 7.5) in stream(lines, "mainb1")
+    assert stream(lines, "post2").endswith("PWL(0 {vdd})") and stream(lines, "postb2").endswith("PWL(0 0)")
+
+
+def mirrored_runs(main_scale=1.0, post_scale=1.0):
+    time = np.arange(0.0, pulses.stop_time(), 0.5e-12)
+    field = -0.02 + 0.002 * np.sin(2 * np.pi * time / CYCLE + 1.1)
+    return {
+        "main_zero": (time, field - main_scale * triangle(time, ARRIVAL, HEIGHTS["main"] * 80)),
+        "post_zero": (time, field - post_scale * triangle(time, ARRIVAL + UI, HEIGHTS["post"] * 32)),
+        "ones": (time, field),
+    }
+
+
+def test_symmetric_runs_give_no_error():
+    errors = pulses.symmetry(pulses.responses(all_runs()), mirrored_runs())
+    assert errors == {"main": pytest.approx(0.0, abs=1e-9), "post": pytest.approx(0.0, abs=1e-9)}
+
+
+@pytest.mark.parametrize("main_scale, post_scale", [(1.02, 1.0), (1.0, 0.95), (0.98, 1.05)])
+def test_symmetry_error_is_the_tap_peak_times_the_mismatch(main_scale, post_scale):
+    errors = pulses.symmetry(pulses.responses(all_runs()), mirrored_runs(main_scale, post_scale))
+    assert errors["main"] == pytest.approx(abs(main_scale - 1) * 96e-3, abs=2e-6)
+    assert errors["post"] == pytest.approx(abs(post_scale - 1) * 35.2e-3, abs=2e-6)
+
+
+def test_symmetry_needs_every_mirrored_run():
+    runs = mirrored_runs()
+    del runs["ones"]
+    with pytest.raises(SimulationError, match="no ones"):
+        pulses.symmetry(pulses.responses(all_runs()), runs)
+    runs = mirrored_runs()
+    runs["post_zero"][1][50] = np.nan
+    with pytest.raises(SimulationError, match="not finite"):
+        pulses.symmetry(pulses.responses(all_runs()), runs)
+
+
+def test_mirror_plan_uses_the_pulses_codes():
+    assert pulses.mirror_plan(zf.Codes(4, 86, 30, 8)) == {
+        "main_zero": (zf.Codes(4, 86, 30, 8), ("main",)),
+        "post_zero": (zf.Codes(4, 86, 30, 8), ("post",)),
+        "ones": (zf.Codes(4, 86, 30, 8), ()),
+    }
