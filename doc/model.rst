@@ -1,7 +1,48 @@
 Link model and the step bound
 =============================
 
-The link model is the far end's view of the slice, bit by bit. It takes each tap's far-end pulse per unit of code, measured on the transistors at the corner, and sums the three taps for whatever codes the logic has in force at each bit. The far end samples at the main tap's peak, decides every bit correctly (it knows the data), forms its 8-bit error against its level g, and returns block-averaged correlations over a back channel that is D blocks late. The cocotb bench of the logic closes the FFE loop around this model, and the onset rows run the same model with the logic's arithmetic in Python. The code is ``tunvik/model.py``, ``tunvik/bound.py`` and ``tunvik/onset.py``.
+The link model is the far end's view of the slice, bit by bit. It takes each tap's far-end pulse per unit of code, measured on the transistors at the corner with the driver at its 128 units, and sums the three taps for whatever codes the logic has in force at each bit. The far end samples at the main tap's peak, decides every bit correctly (it knows the data), forms its 8-bit error against its level g, and returns block-averaged correlations over a back channel that is D blocks late. The cocotb bench of the logic closes the FFE loop around this model, and the onset rows run the same model with the logic's arithmetic in Python. The code is ``tunvik/model.py``, ``tunvik/bound.py``, ``tunvik/onset.py`` and, for the pulses, ``tunvik/pulses.py``.
+
+Pulses
+------
+
+The driver always runs 128 units, so we take every pulse there. Each pulse is the difference of two runs of the block deck ``benches/pulse.sp`` (the three muxes, txbias, txdrv and the channel, driven by retime-like CMOS edges) with the same codes: one with a lone one on the tap's streams, and a baseline with every stream at zero. The three taps share one code set and so one baseline.
+
+.. list-table:: Runs of the pulse deck
+   :header-rows: 1
+
+   * - Run
+     - Codes pre/main/post/null
+     - Streams carrying the one
+     - Used for
+   * - ``pulse_pre``, ``pulse_main``, ``pulse_post``
+     - 16/80/32/0
+     - that tap's
+     - the model's pulses
+   * - ``pulse_zeros``
+     - 16/80/32/0
+     - none
+     - their baseline
+   * - ``pulse_superposed``
+     - 0/80/48/0
+     - main and post
+     - superposition
+   * - ``pulse_superposed_main``, ``pulse_superposed_post``
+     - 0/80/48/0
+     - that tap's
+     - superposition at its own codes
+   * - ``pulse_superposed_zeros``
+     - 0/80/48/0
+     - none
+     - their baseline
+   * - ``pulse_main_zero``, ``pulse_post_zero``, ``pulse_ones``
+     - 16/80/32/0
+     - that tap's, every stream swapped with its complement
+     - a lone zero in ones (pulse bench only)
+
+The two runs of a pair agree only to ngspice's tolerances, and those follow the far end's whole swing rather than the tap's own code, so pre, the smallest tap, gets its clamp of 16 rather than its trained 3 to 6, post its nominal 32 and main its floor of 80. Before the one reaches the far end the two runs differ by 0.16 to 0.18 % of the smallest pulse, pre's, at every corner (``pulse_early_pct``). A run is refused when that exceeds 2 % of the pulse, and also when the baseline's last quarter-rate cycle before the pulse differs from the one before it by more than 2 % (at tt it moves by about 1 µV). The per-unit pulse is the difference divided by the tap's code. Python writes only each run's ``stimulus.spice`` and reads ``driver.txt``, so every run reruns by hand from its folder, as the lane bench's page describes.
+
+Before the fix of R26 (Tunvik design review, section Review of the built lane) each tap's pulse came from a lone run with the other taps at 0 and null filling only up to 63 units, so the pre pulse was taken at 79 units and the post pulse at 111.
 
 Equations
 ---------
@@ -45,9 +86,64 @@ At D = 0 the ratio is sensitive to the words of old codes at the start of each b
 Model bench
 -----------
 
-The ``model`` command bench runs at each corner. It measures the three taps' pulses on the block deck (``tunvik.pulses``, see the lane bench's page), builds the response and A, trains the RTL on the model in Icarus through cocotb with the back channel 4 blocks late (the ``corner_training`` case of the logic bench's module), and runs the onset rows at D = 0, 1 and 4. It prints the trained codes and their spare to the nearest clamp (R8), the training's block count, the tap responses at cursors −1, 0 and +1, A's largest and smallest eigenvalues, and for each D the bound, the onset and their ratio.
+The ``model`` command bench runs at each corner. It measures the three taps' pulses and the superposition runs on the block deck, eight runs side by side, builds the response and A, trains the RTL on the model in Icarus through cocotb with the back channel 4 blocks late (the ``corner_training`` case of the logic bench's module), and runs the onset rows at D = 0, 1 and 4. It prints the trained codes and their spare to the nearest clamp (R8), the training's block count, the tap responses at cursors −1, 0 and +1, A's largest and smallest eigenvalues, the superposition figures below, and for each D the bound, the onset and their ratio. It costs 3.2 to 3.5 CPU-min a corner, against 1.7 with the old three lone runs.
 
-The lane bench repeats the block deck and the training at its corner and then runs the whole transistor lane with those codes, sending the payload words that the trained RTL produced in DATA. It compares the transistor eye with the model's eye at the same codes and bits (``model.waveform`` superposes the per-unit pulse waveforms, and ``tunvik.eye`` measures both).
+Superposition
+-------------
+
+The model adds the taps' pulses, scaled by their codes. To see whether the transistors add them too, the model bench sends main 80 and post 48 together (pre 0, null 0, the one on both streams) against its own baseline and compares the far end at cursors −1 to +20 with 80 times the main pulse plus 48 times the post pulse. ``superposition_main_pct`` is the sum's main cursor less the run's, in % of the run's, and ``superposition_error_mv`` the largest difference on any other cursor, in the far-end volts of a lone one (twice the model's mV per symbol, so an error here moves the eye height by as much). The target is 1 % and 1 mV.
+
+The main cursor holds, but the first post-cursor is 3.6 to 4.2 mV off at every corner, always with the run less negative than the sum. We then sent main and post alone at the superposed codes against the same baseline (``pulse_superposed_main`` and ``pulse_superposed_post``). Post's pulse per unit is 4.4 to 5.0 % smaller at its peak at 48 units than at 32, and 6 to 10 % smaller at cursor 0, while cursors +2 to +4 agree within 2 %. So the post pair gives the same charge per unit but a slower edge when it carries more current, which we put down to its overdrive growing against the fixed swing at its gates. That is 2.6 of the 3.7 mV at tt. The rest is the taps acting on each other through the shared loads, and the sum of the lone runs at the superposed codes leaves 0.91 to 0.95 mV at +1 (``superposition_own_error_mv``), just inside the target. The failure note on the pulse's dependence on its code has the details.
+
+.. list-table:: Superposition, main 80 with post 48 (model bench, transistors)
+   :header-rows: 1
+
+   * - Corner
+     - Trained codes pre/main/post/null
+     - Main cursor against nominal pulses
+     - Worst other cursor against nominal pulses
+     - Main cursor against lone runs at 0/80/48/0
+     - Worst other cursor against those runs
+     - Run
+   * - tt
+     - 5/86/30/7
+     - −0.14 %
+     - 3.68 mV at +1 (run −19.86, sum −23.55)
+     - −0.46 %
+     - 0.95 mV at +1
+     - ``build/sim/model-tt2``, commit 18ab1b2
+   * - ss
+     - 6/86/33/3
+     - −0.12 %
+     - 3.64 mV at +1 (run −12.68, sum −16.32)
+     - −0.40 %
+     - 0.95 mV at +1
+     - ``build/sim/model-ss``, commit c0a2d5e
+   * - ff
+     - 4/86/28/10
+     - −0.16 %
+     - 4.15 mV at +1 (run −26.05, sum −30.20)
+     - −0.47 %
+     - 0.91 mV at +1
+     - ``build/sim/model-ff``, commit 18ab1b2
+
+Each run is ``signoff sim signoff/tunvik.toml model --corner C --out build/sim/NAME`` with ``TUNVIK_LANE_JOBS=2``. The two commits run the same model bench (the later one adds only the pulse bench's mirrored runs).
+
+So a pulse taken at one code set does not carry to another to 1 mV, and the model needs its pulses near the codes it is asked about. The training keeps the pulses at the nominal codes (16/80/32/0), which lie within a few units of the trained main and post codes. For the eye at the lane's codes, the lane bench measures the pulses again at the trained codes (``pulse_trained``, four runs with a tap at code 0 taking its nominal pulse), so that only the taps' effect on each other, about 1 mV, is left in the model's eye.
+
+SUMMARY_OF_RISE_FALL
+
+The model's gap
+---------------
+
+The lane bench repeats the block deck and the training at its corner and then runs the whole transistor lane with those codes, sending the payload words that the trained RTL produced in DATA. It compares the transistor eye with the model's eye at the same codes and bits (``model.waveform`` superposes the per-unit pulse waveforms, and ``tunvik.eye`` measures both) and prints ``model_gap_mv``, the model's eye height less the transistors', beside ``model_eye_ratio``. It also prints the model's eye on the nominal pulses as ``model_nominal_eye_height_mv`` and ``model_nominal_gap_mv``.
+
+GAP_TABLE
+
+Post sweep
+----------
+
+SWEEP_TABLE
 
 Results
 -------
