@@ -39,10 +39,13 @@ lane-worst-seed: setup
 	TUNVIK_CLOCK_SEED=$$record $(SIM) lane --corner ss --at wire=1 --out build/sim/lane-worst-seed
 
 # Whether the RTL's trained post is the transistors' best: the lane's training, then its PRBS run
-# at post - 2 to post + 2 with null keeping the total, side by side
+# at post - 2 to post + 2 with null keeping the total, side by side. SWEEP_STEPS=3,4 runs other steps.
+SWEEP_STEPS ?=
 .PHONY: lane-post-sweep
 lane-post-sweep: setup
-	$(SIM) post_sweep --corner $(CORNER) --at wire=1 --out build/sim/lane-post-sweep-$(CORNER)
+	TUNVIK_SWEEP_STEPS=$(SWEEP_STEPS) $(SIM) post_sweep --corner $(CORNER) --at wire=1 \
+	  --out build/sim/lane-post-sweep-$(CORNER)$(if $(SWEEP_STEPS),-$(subst $(comma),_,$(SWEEP_STEPS)))
+comma := ,
 
 # Studies outside CI, one signoff sim a run: STUDY_BENCHES narrows them, STUDY_JOBS counts ngspice processes
 STUDY_BENCHES ?=

@@ -138,7 +138,31 @@ The model's gap
 
 The lane bench repeats the block deck and the training at its corner and then runs the whole transistor lane with those codes, sending the payload words that the trained RTL produced in DATA. It compares the transistor eye with the model's eye at the same codes and bits (``model.waveform`` superposes the per-unit pulse waveforms, and ``tunvik.eye`` measures both) and prints ``model_gap_mv``, the model's eye height less the transistors', beside ``model_eye_ratio``. It also prints the model's eye on the nominal pulses as ``model_nominal_eye_height_mv`` and ``model_nominal_gap_mv``.
 
-GAP_TABLE
+.. list-table:: The model's gap (lane bench, transistors and model)
+   :header-rows: 1
+
+   * - Corner
+     - Codes pre/main/post/null
+     - Transistor eye
+     - Model eye, pulses at the trained codes
+     - Gap
+     - Ratio
+     - Model eye, nominal pulses
+     - Gap
+     - Run
+   * - tt
+     - 5/86/30/7
+     - 87.58 mV, 0.890 UI
+     - 89.55 mV, 0.899 UI
+     - 1.97 mV
+     - 1.022
+     - 90.77 mV
+     - 3.19 mV
+     - ``build/sim/lane-tt2``, commit 18ab1b2
+
+The run is ``signoff sim signoff/tunvik.toml lane --corner tt --at wire=1 --out build/sim/lane-tt2`` with ``TUNVIK_LANE_JOBS=1``, 10.1 CPU-min. Both eyes are measured by ``tunvik.eye`` as it stood at that commit (phase chosen with the bits, width at zero height). An earlier run of commit 7e12873, whose model eye took the nominal pulses, gave the same transistor eye and 3.19 mV (``build/sim/lane-tt``).
+
+On the nominal pulses the gap is 3.19 mV. Taking the pulses at the trained codes removes 1.22 mV of it, the pulses' dependence on each tap's code. Of the 1.97 mV left, the taps' effect on each other accounts for up to about 1 mV by the superposition run. The rest we have not taken apart. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, where the lane has ser16, the retime flops and the clock path with their own edges and timing, and the superposed waveform carries none of the lane's supply ripple or duty error.
 
 Post sweep
 ----------

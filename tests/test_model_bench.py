@@ -126,3 +126,16 @@ def test_best_step_in_either_order():
 def test_best_step_refuses_missing_heights(heights):
     with pytest.raises(model_bench.spice.SimulationError):
         model_bench.best_step(heights)
+
+
+def test_sweep_steps():
+    assert model_bench.sweep_steps("") == (-2, -1, 0, 1, 2)
+    assert model_bench.sweep_steps(None) == (-2, -1, 0, 1, 2)
+    assert model_bench.sweep_steps("3,4,5,6") == (3, 4, 5, 6)
+    assert model_bench.sweep_steps("-1, 2") == (-1, 2)
+
+
+@pytest.mark.parametrize("text", ["3,x", "1.5", "3,,4", "2,2"])
+def test_sweep_steps_refuse_a_garbled_list(text):
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.sweep_steps(text)

@@ -1,5 +1,6 @@
 """Model bench: the block deck's pulses, the link model, its bound, the RTL trained on it and the onset rows."""
 
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -159,6 +160,19 @@ def lane(header, netlist, folder):
 SWEEP_STEPS = (-2, -1, 0, 1, 2)
 
 
+def sweep_steps(text):
+    """Post steps from a comma list such as "-2,-1,0,1,2", or the default for an empty one."""
+    if not text or not text.strip():
+        return SWEEP_STEPS
+    try:
+        steps = tuple(int(item) for item in text.split(","))
+    except ValueError:
+        raise spice.SimulationError("the post steps %r are not a comma list of whole units" % text)
+    if len(set(steps)) != len(steps):
+        raise spice.SimulationError("the post steps %r repeat a step" % text)
+    return steps
+
+
 def swept_codes(codes, step):
     """The trained codes with post moved by ``step`` units and null taking up the change."""
     post, null = codes.post + step, codes.null - step
@@ -234,7 +248,7 @@ def main():
 
 def sweep_main():
     header, netlist, folder = spice.environment()
-    post_sweep(header, netlist, folder)
+    post_sweep(header, netlist, folder, sweep_steps(os.environ.get("TUNVIK_SWEEP_STEPS")))
 
 
 def lane_main():
