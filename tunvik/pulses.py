@@ -140,14 +140,13 @@ def phase_sources(stop):
     return lines
 
 
-def stream_sources(bits, taps=zf.TAPS, mirror=False):
+def stream_sources(bits, taps=zf.TAPS):
     """Cursor streams of every leg for bits sent from bit 0 on, zeros around them.
 
     The pre stream of a line carries the next bit and the post stream the
     previous one. A leg's stream changes two UI before its window opens, as the
     retime flop clocked by the phase before that window launches it. The streams
-    of taps not in ``taps`` hold zeros throughout. With ``mirror`` every stream
-    swaps with its complement, so a lone one in zeros becomes a lone zero in ones.
+    of taps not in ``taps`` hold zeros throughout.
     """
     bits = np.asarray(bits, dtype=int)
     lines = ["* cursor streams"]
@@ -157,10 +156,10 @@ def stream_sources(bits, taps=zf.TAPS, mirror=False):
             for line in range(leg, bits.size + 4, 4):
                 source = line + offset
                 value = int(bits[source]) if tap in taps and 0 <= source < bits.size else 0
-                changes.append((START + (line - 1) * UI + STREAM_DELAY, value ^ int(mirror)))
-            lines.append("V%s%d %s%d_source 0 %s" % (tap, leg, tap, leg, pwl(changes, int(mirror))))
+                changes.append((START + (line - 1) * UI + STREAM_DELAY, value))
+            lines.append("V%s%d %s%d_source 0 %s" % (tap, leg, tap, leg, pwl(changes, 0)))
             lines.append("V%sb%d %sb%d_source 0 %s" % (tap, leg, tap, leg,
-                                                      pwl([(at, 1 - value) for at, value in changes], 1 - int(mirror))))
+                                                      pwl([(at, 1 - value) for at, value in changes], 1)))
     return lines
 
 
@@ -229,17 +228,14 @@ def stop_time():
     return START + (PULSE_BIT + 2) * UI + FLIGHT + (LAST_CURSOR + 3) * UI
 
 
-def pulse_run(folder, codes, taps, max_step=MAX_STEP, mirror=False):
-    """A lone one at PULSE_BIT on the streams of ``taps``, or zeros alone when ``taps`` is empty.
-
-    With ``mirror`` the run is the same with every stream swapped with its complement.
-    """
+def pulse_run(folder, codes, taps, max_step=MAX_STEP):
+    """A lone one at PULSE_BIT on the streams of ``taps``, or zeros alone when ``taps`` is empty."""
     folder = Path(folder)
     stop = np.ceil(stop_time() / 1e-12) * 1e-12
     bits = np.zeros(PULSE_BIT + 4, dtype=int)
     bits[PULSE_BIT] = 1
     write_stimulus(folder, transient(stop, max_step) + code_sources(codes)
-                   + phase_sources(stop) + stream_sources(bits, taps, mirror))
+                   + phase_sources(stop) + stream_sources(bits, taps))
     _, seconds = spice.execute(DECK, folder, "pulse", stop=stop, outputs=(OUTPUT,))
     data = spice.read_table(folder / OUTPUT)
     time, keep = np.unique(data[:, 0], return_index=True)
@@ -450,39 +446,6 @@ def plan(superpose=False, codes=CODES):
     return runs
 
 
-# A lone zero in ones on these taps, and ones alone, each the mirror of a run above
-MIRRORED_TAPS = ("main", "post")
-MIRRORED_BASELINE = "ones"
-
-
-def mirrored_run(tap):
-    return tap + "_zero"
-
-
-def mirror_plan(codes=CODES):
-    runs = {mirrored_run(tap): (codes, (tap,)) for tap in MIRRORED_TAPS}
-    runs[MIRRORED_BASELINE] = (codes, ())
-    return runs
-
-
-def symmetry(found, runs, taps=MIRRORED_TAPS, first=SUPERPOSED_FIRST, last=LAST_CURSOR):
-    """Each tap's lone zero in ones against its lone one in zeros, negated, in far-end volts of the tap's
-    whole code: the largest difference over cursors ``first`` to ``last``, by tap."""
-    names = tuple(mirrored_run(tap) for tap in taps) + (MIRRORED_BASELINE,)
-    grid, far = on_grid(runs, names)
-    quiet = found.peak - LEAD_UI * UI
-    base = far[MIRRORED_BASELINE]
-    instants = found.peak + found.unit_interval * np.arange(first, last + 1)
-    if instants[-1] > grid[-1]:
-        raise SimulationError("the mirrored runs end before cursor +%d" % last)
-    errors = {}
-    for tap in taps:
-        zero = np.interp(instants, grid, lone_pulse(grid, far[mirrored_run(tap)] - base, base, quiet))
-        one = getattr(found.codes, tap) * found.cursors(tap, first, last)
-        errors[tap] = float(np.max(np.abs(zero + one)))
-    return errors
-
-
 def measure(header, netlist, folder, max_step=MAX_STEP, jobs=JOBS, superpose=False, codes=CODES, fallback=None):
     """Pulse response of each tap per unit of code through the channel, at the signoff corner.
 
@@ -553,28 +516,9 @@ def report_early(found):
     spice.figure("pulse_early_pct", 100 * max(found.early.values()))
 
 
-def measure_mirrored(header, netlist, folder, found, max_step=MAX_STEP, jobs=JOBS):
-    """The mirrored runs of the pulses ``found``, at their codes, and the symmetry errors."""
-    folder = Path(folder)
-    runs = mirror_plan(found.codes)
-
-    def one(name):
-        codes, taps = runs[name]
-        return pulse_run(spice.prepare(folder / ("pulse_" + name), header, netlist), codes, taps, max_step,
-                         mirror=True)
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = dict(zip(runs, pool.map(one, runs)))
-    found.runs.update({"pulse_" + name: run[2] for name, run in done.items()})
-    found.cpu_seconds = sum(found.runs.values())
-    return symmetry(found, {name: run[:2] for name, run in done.items()})
-
-
 def main():
     header, netlist, folder = spice.environment()
     found = measure(header, netlist, folder, superpose=True)
-    for tap, error in measure_mirrored(header, netlist, folder, found).items():
-        spice.figure("symmetry_%s_error_mv" % tap, error * 1e3)
     for tap in zf.TAPS:
         for cursor, value in zip(range(-1, 2), found.cursors(tap, -1, 1)):
             name = "m%d" % -cursor if cursor < 0 else "p%d" % cursor if cursor > 0 else "0"
