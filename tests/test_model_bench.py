@@ -139,3 +139,72 @@ def test_sweep_steps():
 def test_sweep_steps_refuse_a_garbled_list(text):
     with pytest.raises(model_bench.spice.SimulationError):
         model_bench.sweep_steps(text)
+
+
+# Eye height window by window
+
+class Placed:
+    """An eye measurement's placing: bit 0's UI starts at origin, sampled best_phase UI into each bit."""
+
+    def __init__(self, origin, best_phase):
+        self.alignment = type("Alignment", (), {"origin": origin})()
+        self.best_phase = best_phase
+
+
+def window_wave(levels, bits, ui=40e-12, origin=100e-12):
+    """Flat NRZ at +-level of each bit's window, 8 points a UI, with a zero level before and after."""
+    time = origin + ui * np.arange(-2 * 8, (bits.size + 2) * 8) / 8
+    index = np.floor((time - origin) / ui).astype(int)
+    inside = (index >= 0) & (index < bits.size)
+    volts = np.zeros_like(time)
+    picked = index[inside]
+    volts[inside] = (2 * bits[picked] - 1) * np.asarray(levels)[picked % 4]
+    return time, volts
+
+
+BITS = np.array(prbs.prbs7(80), dtype=int)
+
+
+def test_window_heights_known_answer():
+    time, volts = window_wave([0.045, 0.046, 0.035, 0.044], BITS)
+    heights = model_bench.window_heights(time, volts, Placed(100e-12, 0.5), BITS, 8)
+    assert heights == pytest.approx([0.090, 0.092, 0.070, 0.088], abs=1e-9)
+
+
+def test_window_heights_follow_the_windows_in_either_order():
+    time, volts = window_wave([0.035, 0.046, 0.045, 0.044], BITS)
+    heights = model_bench.window_heights(time, volts, Placed(100e-12, 0.5), BITS, 8)
+    assert heights == pytest.approx([0.070, 0.092, 0.090, 0.088], abs=1e-9)
+    assert int(np.argmin(heights)) == 0
+
+
+def test_window_heights_count_windows_from_the_first_bit_sent():
+    # skipping 9 bits moves the first judged bit to window 1, not the windows themselves
+    time, volts = window_wave([0.045, 0.046, 0.035, 0.044], BITS)
+    heights = model_bench.window_heights(time, volts, Placed(100e-12, 0.5), BITS, 9)
+    assert heights == pytest.approx([0.090, 0.092, 0.070, 0.088], abs=1e-9)
+
+
+def test_window_heights_sample_at_the_best_phase():
+    # a phase in the next bit's UI judges every bit by its neighbour, and the height closes
+    time, volts = window_wave([0.045, 0.046, 0.035, 0.044], BITS)
+    heights = model_bench.window_heights(time, volts, Placed(100e-12, 1.5), BITS, 8)
+    assert max(heights) < 0
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "bits", "eye", "one window"])
+def test_window_heights_refuse_garbled_input(change):
+    time, volts = window_wave([0.045, 0.046, 0.035, 0.044], BITS)
+    bits, eye = BITS, Placed(100e-12, 0.5)
+    if change == "nan":
+        volts[40] = np.nan
+    elif change == "short":
+        time, volts = time[:200], volts[:200]
+    elif change == "bits":
+        bits = BITS * 2
+    elif change == "eye":
+        eye = object()
+    else:
+        bits = np.where(np.arange(BITS.size) % 4 == 3, 1, BITS)
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.window_heights(time, volts, eye, bits, 8)

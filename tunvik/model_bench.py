@@ -114,6 +114,43 @@ def model_gap_mv(estimate, measured):
     return (heights[0] - heights[1]) * 1e3
 
 
+# The driver's four mux windows, each carrying every fourth bit from the first one sent
+WINDOWS = 4
+
+
+def window_heights(time, volts, eye, bits, skip, ui=transistors.UI):
+    """Eye height of each mux window's bits at the eye's own best phase, in V.
+
+    Bit n of ``bits`` leaves in window n mod 4. The bits from ``skip`` on are
+    judged, sampled where ``eye`` (a tunvik.eye measurement of this waveform)
+    put its best phase.
+    """
+    try:
+        time = np.asarray(time, dtype=float)
+        volts = np.asarray(volts, dtype=float)
+        bits = np.asarray(bits)
+        moment = float(eye.alignment.origin) + ui * (skip + float(eye.best_phase))
+    except (AttributeError, TypeError, ValueError) as error:
+        raise spice.SimulationError("cannot place the windows' samples: %s" % error)
+    if time.ndim != 1 or time.shape != volts.shape or not np.all(np.isfinite(volts)) or not np.isfinite(moment):
+        raise spice.SimulationError("the waveform for the windows' heights is not a finite record")
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise spice.SimulationError("the bits for the windows' heights are not 0 and 1")
+    judged = np.arange(skip, bits.size)
+    instants = moment + ui * (judged - skip)
+    if judged.size == 0 or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise spice.SimulationError("the judged bits lie outside the waveform")
+    samples = np.interp(instants, time, volts)
+    heights = []
+    for window in range(WINDOWS):
+        mine = judged % WINDOWS == window
+        ones, zeros = mine & (bits[judged] == 1), mine & (bits[judged] == 0)
+        if not ones.any() or not zeros.any():
+            raise spice.SimulationError("window %d sends no %s among the judged bits" % (window, "one" if not ones.any() else "zero"))
+        heights.append(float(samples[ones].min() - samples[zeros].max()))
+    return heights
+
+
 def lane(header, netlist, folder):
     """The model bench's training, then the whole transistor lane with the trained codes and words."""
     trained = {}
@@ -140,6 +177,15 @@ def lane(header, netlist, folder):
     spice.figure("model_eye_width_ui", estimate.width)
     spice.figure("model_eye_ratio", eye_ratio(estimate, result.eye))
     spice.figure("model_gap_mv", model_gap_mv(estimate, result.eye))
+
+    # the gap window by window, each eye at its own best phase
+    sent = transistors.PREAMBLE + transistors.PRBS_BITS
+    time, volts = model.waveform(corner.at_codes, result.codes[:3], result.bits[:sent])
+    modelled = window_heights(time, volts, estimate, result.bits[:sent], transistors.PREAMBLE)
+    measured = window_heights(result.time, result.far, result.eye, result.bits[:sent], transistors.PREAMBLE)
+    for window, (mine, theirs) in enumerate(zip(modelled, measured)):
+        spice.figure("window%d_eye_height_mv" % window, theirs * 1e3)
+        spice.figure("model_gap_window%d_mv" % window, (mine - theirs) * 1e3)
 
     # the same model on the pulses that trained it
     nominal = model_eye(corner.pulses, result)
