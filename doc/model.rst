@@ -93,7 +93,7 @@ Superposition
 
 The model adds the taps' pulses, scaled by their codes. To see whether the transistors add them too, the model bench sends main 80 and post 48 together (pre 0, null 0, the one on both streams) against its own baseline and compares the far end at cursors −1 to +20 with 80 times the main pulse plus 48 times the post pulse. ``superposition_main_pct`` is the sum's main cursor less the run's, in % of the run's, and ``superposition_error_mv`` the largest difference on any other cursor, in the far-end volts of a lone one (twice the model's mV per symbol, so an error here moves the eye height by as much). The target is 1 % and 1 mV.
 
-The main cursor holds, but the first post-cursor is 3.6 to 4.2 mV off at every corner, always with the run less negative than the sum. We then sent main and post alone at the superposed codes against the same baseline (``pulse_superposed_main`` and ``pulse_superposed_post``). Post's pulse per unit is 4.4 to 5.0 % smaller at its peak at 48 units than at 32, and 6 to 10 % smaller at cursor 0, while cursors +2 to +4 agree within 2 %. So the post pair gives the same charge per unit but a slower edge when it carries more current, which we put down to its overdrive growing against the fixed swing at its gates. That is 2.6 of the 3.7 mV at tt. The rest is the taps acting on each other through the shared loads, and the sum of the lone runs at the superposed codes leaves 0.91 to 0.95 mV at +1 (``superposition_own_error_mv``), just inside the target. The failure note on the pulse's dependence on its code has the details.
+The main cursor holds, but the first post-cursor is 3.6 to 4.2 mV off at every corner, always with the run less negative than the sum. We then sent main and post alone at the superposed codes against the same baseline (``pulse_superposed_main`` and ``pulse_superposed_post``). Post's pulse per unit is 4.4 to 5.0 % smaller at its peak at 48 units than at 32, and 6 to 10 % smaller at cursor 0, while cursors +2 to +4 agree within 2 %. So the post pair gives about the same charge per unit but a slower edge when it carries more current. We expect that from its overdrive, which grows with the current against the fixed swing at its gates, but we have not checked it on the pair. That is 2.6 of the 3.7 mV at tt. The rest is the taps acting on each other through the shared loads, and the sum of the lone runs at the superposed codes leaves 0.91 to 0.95 mV at +1 (``superposition_own_error_mv``), just inside the target. The failure note on the pulse's dependence on its code has the details.
 
 .. list-table:: Superposition, main 80 with post 48 (model bench, transistors)
    :header-rows: 1
@@ -131,12 +131,12 @@ Each run is ``signoff sim signoff/tunvik.toml model --corner C --out build/sim/N
 
 So a pulse taken at one code set does not carry to another to 1 mV, and the model needs its pulses near the codes it is asked about. The training keeps the pulses at the nominal codes (16/80/32/0), which lie within a few units of the trained main and post codes. For the eye at the lane's codes, the lane bench measures the pulses again at the trained codes (``pulse_trained``, four runs with a tap at code 0 taking its nominal pulse), so that only the taps' effect on each other, about 1 mV, is left in the model's eye.
 
-SUMMARY_OF_RISE_FALL
+The review of the PAM4 plan (R30) asks for each path's rising and falling responses. On this deck they cannot differ: a lone zero in ones, every stream swapped with its complement, came out as the exact negative of the lone one, to 0.5 nV on main and post at tt (``signoff sim signoff/tunvik.toml pulse --corner tt --out build/sim/pulse-tt``, commit 18ab1b2), because the deck's true and complement streams come from identical drivers into a symmetric driver. We dropped those runs again. Any difference between rising and falling edges in the lane would come from the retime flops' true and complement outputs, which the deck does not have, and what the model misses on the deck is each tap's dependence on its own code and the taps' effect on each other.
 
 The model's gap
 ---------------
 
-The lane bench repeats the block deck and the training at its corner and then runs the whole transistor lane with those codes, sending the payload words that the trained RTL produced in DATA. It compares the transistor eye with the model's eye at the same codes and bits (``model.waveform`` superposes the per-unit pulse waveforms, and ``tunvik.eye`` measures both) and prints ``model_gap_mv``, the model's eye height less the transistors', beside ``model_eye_ratio``. It also prints the model's eye on the nominal pulses as ``model_nominal_eye_height_mv`` and ``model_nominal_gap_mv``.
+The lane bench repeats the block deck and the training at its corner, measures the pulses again at the trained codes, and then runs the whole transistor lane with those codes, sending the payload words that the trained RTL produced in DATA. It compares the transistor eye with the model's eye at the same codes and bits (``model.waveform`` superposes the per-unit pulse waveforms, and ``tunvik.eye`` measures both) and prints ``model_gap_mv``, the model's eye height less the transistors', beside ``model_eye_ratio``. It also prints the model's eye on the nominal pulses (``model_nominal_eye_height_mv``, ``model_nominal_gap_mv``), and each mux window's eye at the eye's best phase with the model's gap window by window (``window0_eye_height_mv`` to ``window3_eye_height_mv``, ``model_gap_window0_mv`` to ``model_gap_window3_mv``). Bit n of the run leaves in window n mod 4. The lane's eye is the worst one of any window less the worst zero of any window, so it can lie under every window's own height, as at ff.
 
 .. list-table:: The model's gap (lane bench, transistors and model)
    :header-rows: 1
@@ -147,8 +147,8 @@ The lane bench repeats the block deck and the training at its corner and then ru
      - Model eye, pulses at the trained codes
      - Gap
      - Ratio
-     - Model eye, nominal pulses
-     - Gap
+     - Model eye and gap, nominal pulses
+     - Energy
      - Run
    * - tt
      - 5/86/30/7
@@ -156,18 +156,118 @@ The lane bench repeats the block deck and the training at its corner and then ru
      - 89.55 mV, 0.899 UI
      - 1.97 mV
      - 1.022
-     - 90.77 mV
-     - 3.19 mV
-     - ``build/sim/lane-tt2``, commit 18ab1b2
+     - 90.77 mV, 3.19 mV
+     - 0.389 pJ/bit
+     - ``build/sim/lane-tt3``, commit f85d1ff
+   * - ss
+     - 6/86/33/3
+     - 70.55 mV, 0.860 UI
+     - 77.13 mV, 0.885 UI
+     - 6.58 mV
+     - 1.093
+     - 78.31 mV, 7.76 mV
+     - 0.313 pJ/bit
+     - ``build/sim/lane-ss2``, commit f85d1ff
+   * - ff
+     - 4/86/28/10
+     - 102.77 mV, 0.889 UI
+     - 102.66 mV, 0.902 UI
+     - −0.11 mV
+     - 0.999
+     - 103.91 mV, 1.13 mV
+     - 0.508 pJ/bit
+     - FF_RUN
 
-The run is ``signoff sim signoff/tunvik.toml lane --corner tt --at wire=1 --out build/sim/lane-tt2`` with ``TUNVIK_LANE_JOBS=1``, 10.1 CPU-min. Both eyes are measured by ``tunvik.eye`` as it stood at that commit (phase chosen with the bits, width at zero height). An earlier run of commit 7e12873, whose model eye took the nominal pulses, gave the same transistor eye and 3.19 mV (``build/sim/lane-tt``).
+.. list-table:: Each window's transistor eye and the model's gap there
+   :header-rows: 1
 
-On the nominal pulses the gap is 3.19 mV. Taking the pulses at the trained codes removes 1.22 mV of it, the pulses' dependence on each tap's code. Of the 1.97 mV left, the taps' effect on each other accounts for up to about 1 mV by the superposition run. The rest we have not taken apart. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, where the lane has ser16, the retime flops and the clock path with their own edges and timing, and the superposed waveform carries none of the lane's supply ripple or duty error.
+   * - Corner
+     - Window 0
+     - Window 1
+     - Window 2
+     - Window 3
+   * - tt
+     - 91.78 mV, gap 0.54
+     - 96.98 mV, gap −1.10
+     - 87.58 mV, gap 2.26
+     - 88.65 mV, gap 1.84
+   * - ss
+     - 79.54 mV, gap −1.41
+     - 82.04 mV, gap −2.67
+     - 70.55 mV, gap 6.58
+     - 77.61 mV, gap 0.53
+   * - ff
+     - 104.25 mV, gap 2.56
+     - 113.06 mV, gap −0.27
+     - 104.35 mV, gap −1.43
+     - 103.39 mV, gap −0.01
+
+Each run is ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1 --out build/sim/NAME``, with ``TUNVIK_LANE_JOBS`` at 1 or 2, 10.8, 9.4 and FF_CPU CPU-min at tt, ss and ff. Both eyes are measured by ``tunvik.eye`` as it stood at these commits (phase chosen with the bits, width at zero height). Earlier runs without the window figures gave the same eyes: commit 7e12873 at tt (``build/sim/lane-tt``, whose model eye took the nominal pulses), 18ab1b2 at tt (``build/sim/lane-tt2``), e55ec00 at ss (``build/sim/lane-ss``) and ec88c95 at ff (``build/sim/lane-ff``).
+
+On the nominal pulses the gap is 3.19, 7.76 and 1.13 mV at tt, ss and ff. Taking the pulses at the trained codes removes about 1.2 mV at every corner, the pulses' dependence on each tap's code, and leaves 1.97, 6.58 and −0.11 mV. The superposition run puts the taps' effect on each other at about 1 mV on a cursor. At ss the rest sits on window 2: windows 0, 1 and 3 agree with the model within 2.7 mV and mostly lie above it, and window 2 is 6.58 mV under it. At tt window 2 again carries the largest gap, 2.26 mV. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, so it has none of the lane's own timing per window, and the failure note on window 2 at ss gives what we found. The gap passes 3 mV only at ss.
 
 Post sweep
 ----------
 
-SWEEP_TABLE
+The lane trains post on the model, so we checked on the transistors whether the trained post is the best. ``make lane-post-sweep`` (corner tt) trains the codes as the lane bench does, then runs the lane's PRBS transient at post moved by −2 to +2 units, side by side, with null keeping the total at 128 and pre and main as trained, and prints each eye's height and width (``tunvik.eye`` as it stood, phase chosen with the bits, width at zero height). ``SWEEP_STEPS`` picks other steps.
+
+.. list-table:: Lane eye against post at tt (transistors), trained codes 5/86/30/7
+   :header-rows: 1
+
+   * - Post
+     - Null
+     - Eye height
+     - Eye width
+     - Bit errors
+   * - 28
+     - 9
+     - 84.58 mV
+     - 0.874 UI
+     - 0
+   * - 29
+     - 8
+     - 86.08 mV
+     - 0.882 UI
+     - 0
+   * - 30 (trained)
+     - 7
+     - 87.58 mV
+     - 0.890 UI
+     - 0
+   * - 31
+     - 6
+     - 89.07 mV
+     - 0.894 UI
+     - 0
+   * - 32
+     - 5
+     - 89.97 mV
+     - 0.894 UI
+     - 0
+   * - 33
+     - 4
+     - 90.25 mV
+     - 0.894 UI
+     - 0
+   * - 34
+     - 3
+     - 90.05 mV
+     - 0.893 UI
+     - 0
+   * - 35
+     - 2
+     - 89.45 mV
+     - 0.891 UI
+     - 0
+   * - 36
+     - 1
+     - 88.34 mV
+     - 0.887 UI
+     - 0
+
+Posts 28 to 32 come from ``TUNVIK_LANE_JOBS=2 make lane-post-sweep CORNER=tt`` at commit 18ab1b2 (``build/sim/lane-post-sweep-tt``, 34.4 CPU-min), and posts 33 to 36 from the same with ``SWEEP_STEPS=3,4,5,6`` at commit 249769a (``build/sim/lane-post-sweep-tt-3_4_5_6``, 24.6 CPU-min). Both trained the same codes, and the trained post's run gives the lane bench's eye to the digit.
+
+So the trained post is not the transistors' best. The eye is highest at post 33, 2.7 mV above the trained 30, and gains about 1.5 mV a unit up to 31. The model finds nearly the same best: on the pulses at the trained codes its eye at the same bits is 89.55, 90.64, 91.05, 90.80 and 90.17 mV at posts 30 to 34, highest at 32 (``model.waveform`` and ``tunvik.eye`` on the pulses of ``build/sim/lane-tt2``). Most of the shortfall is therefore the training's aim rather than the model: the logic drives the correlations at cursors −1 to +1 to zero, close to zero forcing there, while the eye height also gains from the post tap trimming the positive tail at +2 and beyond. The model puts the best one unit lower than the transistors do.
 
 Results
 -------
