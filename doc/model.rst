@@ -6,7 +6,7 @@ The link model is the far end's view of the slice, bit by bit. It takes each tap
 Pulses
 ------
 
-The driver always runs 128 units, so we take every pulse there. Each pulse is the difference of two runs of the block deck ``benches/pulse.sp`` (the three muxes, txbias, txdrv and the channel, driven by retime-like CMOS edges) with the same codes: one with a lone one on the tap's streams, and a baseline with every stream at zero. The three taps share one code set and so one baseline.
+The driver always runs 128 units, so we take every pulse there. Each pulse is the difference of two runs of the block deck ``benches/pulse.sp`` (the three muxes, txbias, txdrv and the channel, driven by retime-like CMOS edges) with the same codes: one with a lone one on the tap's streams, and a baseline with every stream at zero. The three taps share one code set and so one baseline. The model bench and the pulse bench (``make pulse``) make every run of the table below but those of its last row, eight in all, and the lane bench makes those of its first two rows and its last.
 
 .. list-table:: Runs of the pulse deck
    :header-rows: 1
@@ -35,10 +35,10 @@ The driver always runs 128 units, so we take every pulse there. Each pulse is th
      - 0/80/48/0
      - none
      - their baseline
-   * - ``pulse_main_zero``, ``pulse_post_zero``, ``pulse_ones``
-     - 16/80/32/0
-     - that tap's, every stream swapped with its complement
-     - a lone zero in ones (pulse bench only)
+   * - ``pulse_trained/pulse_pre``, ``pulse_main``, ``pulse_post`` and ``pulse_zeros``
+     - the trained codes
+     - that tap's, or none
+     - the model's eye at the lane's codes (lane bench only)
 
 The two runs of a pair agree only to ngspice's tolerances, and those follow the far end's whole swing rather than the tap's own code, so pre, the smallest tap, gets its clamp of 16 rather than its trained 3 to 6, post its nominal 32 and main its floor of 80. Before the one reaches the far end the two runs differ by 0.16 to 0.18 % of the smallest pulse, pre's, at every corner (``pulse_early_pct``). A run is refused when that exceeds 2 % of the pulse, and also when the baseline's last quarter-rate cycle before the pulse differs from the one before it by more than 2 % (at tt it moves by about 1 µV). The per-unit pulse is the difference divided by the tap's code. Python writes only each run's ``stimulus.spice`` and reads ``driver.txt``, so every run reruns by hand from its folder, as the lane bench's page describes.
 
@@ -93,7 +93,7 @@ Superposition
 
 The model adds the taps' pulses, scaled by their codes. To see whether the transistors add them too, the model bench sends main 80 and post 48 together (pre 0, null 0, the one on both streams) against its own baseline and compares the far end at cursors −1 to +20 with 80 times the main pulse plus 48 times the post pulse. ``superposition_main_pct`` is the sum's main cursor less the run's, in % of the run's, and ``superposition_error_mv`` the largest difference on any other cursor, in the far-end volts of a lone one (twice the model's mV per symbol, so an error here moves the eye height by as much). The target is 1 % and 1 mV.
 
-The main cursor holds, but the first post-cursor is 3.6 to 4.2 mV off at every corner, always with the run less negative than the sum. We then sent main and post alone at the superposed codes against the same baseline (``pulse_superposed_main`` and ``pulse_superposed_post``). Post's pulse per unit is 4.4 to 5.0 % smaller at its peak at 48 units than at 32, and 6 to 10 % smaller at cursor 0, while cursors +2 to +4 agree within 2 %. So the post pair gives about the same charge per unit but a slower edge when it carries more current. We expect that from its overdrive, which grows with the current against the fixed swing at its gates, but we have not checked it on the pair. That is 2.6 of the 3.7 mV at tt. The rest is the taps acting on each other through the shared loads, and the sum of the lone runs at the superposed codes leaves 0.91 to 0.95 mV at +1 (``superposition_own_error_mv``), just inside the target. The failure note on the pulse's dependence on its code has the details.
+The main cursor holds, but the first post-cursor is 3.6 to 4.2 mV off at every corner, always with the run less negative than the sum. We then sent main and post alone at the superposed codes against the same baseline (``pulse_superposed_main`` and ``pulse_superposed_post``). Post's pulse per unit is 4.4 to 5.0 % smaller at its peak at 48 units than at 32, and 6 to 10 % smaller at cursor 0, while cursors +2 to +4 agree within 2 %. So the post pair gives about the same charge per unit but a slower edge when it carries more current. We expect that from its overdrive, which grows with the current against the fixed swing at its gates, but we have not checked it on the pair. Post's change accounts for 2.6 of the 3.7 mV at tt. The rest is the taps acting on each other through the shared loads, and the sum of the lone runs at the superposed codes leaves 0.91 to 0.95 mV at +1 (``superposition_own_error_mv``), just inside the target. The failure note on the pulse's dependence on its code has the details.
 
 .. list-table:: Superposition, main 80 with post 48 (model bench, transistors)
    :header-rows: 1
@@ -127,7 +127,9 @@ The main cursor holds, but the first post-cursor is 3.6 to 4.2 mV off at every c
      - 0.91 mV at +1
      - ``build/sim/model-ff``, commit 18ab1b2
 
-Each run is ``signoff sim signoff/tunvik.toml model --corner C --out build/sim/NAME`` with ``TUNVIK_LANE_JOBS=2``. The two commits run the same model bench (the later one adds only the pulse bench's mirrored runs).
+Each run is ``signoff sim signoff/tunvik.toml model --corner C --out build/sim/NAME`` with ``TUNVIK_LANE_JOBS=2``. The two commits run the same model bench (the later one adds only runs of the pulse bench that we have since dropped).
+
+Four rows of our own hold these figures. ``superposition_main`` and ``superposition_own_main`` (within ±1 %) and ``superposition_own_cursors`` (at most 1 mV) stand at every corner, and the figures above meet them. ``superposition_cursors`` (at most 1 mV against the nominal pulses) stands at tt alone, where the target is set, and is not met. A model bench at tt of commit 4c79247, the first with the rows (``build/sim/model-tt3``), gave the figures of the table's tt row again and reported the first three rows met and ``superposition_cursors`` missed at 3.68 mV.
 
 So a pulse taken at one code set does not carry to another to 1 mV, and the model needs its pulses near the codes it is asked about. The training keeps the pulses at the nominal codes (16/80/32/0), which lie within a few units of the trained main and post codes. For the eye at the lane's codes, the lane bench measures the pulses again at the trained codes (``pulse_trained``, four runs with a tap at code 0 taking its nominal pulse), so that only the taps' effect on each other, about 1 mV, is left in the model's eye.
 
