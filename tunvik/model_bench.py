@@ -86,7 +86,7 @@ def run(header, netlist, folder):
 
 
 def model_eye(found, result):
-    """The model's far-end eye from the pulses ``found`` at the lane's codes and bits, measured as the
+    """The model's far-end eye on the pulses ``found``, at the lane's codes and bits, measured as the
     transistor eye is."""
     sent = transistors.PREAMBLE + transistors.PRBS_BITS
     bits = result.bits[:sent]
@@ -146,7 +146,8 @@ def window_heights(time, volts, eye, bits, skip, ui=transistors.UI):
         mine = judged % WINDOWS == window
         ones, zeros = mine & (bits[judged] == 1), mine & (bits[judged] == 0)
         if not ones.any() or not zeros.any():
-            raise spice.SimulationError("window %d sends no %s among the judged bits" % (window, "one" if not ones.any() else "zero"))
+            missing = "one" if not ones.any() else "zero"
+            raise spice.SimulationError("window %d sends no %s among the judged bits" % (window, missing))
         heights.append(float(samples[ones].min() - samples[zeros].max()))
     return heights
 

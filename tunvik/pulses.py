@@ -20,8 +20,8 @@ OUTPUT = "driver.txt"
 # Every pulse run carries the driver's 128 units, with one code set for all three taps, so a
 # single run with every stream at zero serves as the baseline of each. A pulse is the difference
 # of two runs that agree only to ngspice's tolerances, and those follow the far end's whole swing
-# rather than the tap's own code, so pre gets its clamp of 16 units, the most it ever runs, and
-# post its nominal 32; main stays at its floor of 80 and null at 0.
+# rather than the tap's own code. So pre gets its clamp of 16 units, the most it ever runs, post
+# its nominal 32, main its floor of 80 and null 0.
 CODES = zf.Codes(16, 80, 32, 0)
 BASELINE = "zeros"
 
