@@ -208,3 +208,55 @@ def test_window_heights_refuse_garbled_input(change):
         bits = np.where(np.arange(BITS.size) % 4 == 3, 1, BITS)
     with pytest.raises(model_bench.spice.SimulationError):
         model_bench.window_heights(time, volts, eye, bits, 8)
+
+
+# Window widths from the crossings
+
+def ramp_wave(bits, starts, ui=40e-12, origin=100e-12, edge=10e-12, delay=3e-12):
+    """NRZ of +-50 mV with linear edges centred on each bit's start, moved by its window's start and a delay."""
+    time = origin + np.arange(-2 * ui, (bits.size + 2) * ui, 0.25e-12)
+    volts = np.full_like(time, -0.05 if bits[0] == 0 else 0.05)
+    for bit in range(1, bits.size):
+        if bits[bit] != bits[bit - 1]:
+            centre = origin + bit * ui + starts[bit % 4] + delay
+            level = 0.05 if bits[bit] else -0.05
+            after = time >= centre - edge / 2
+            ramp = np.clip((time - centre) / edge + 0.5, 0.0, 1.0)
+            volts[after] = (-level + 2 * level * ramp)[after]
+    return time, volts
+
+
+def test_window_widths_known_answer():
+    time, volts = ramp_wave(BITS, [0.0, 0.0, 1e-12, -1e-12])
+    widths = model_bench.window_widths(time, volts, 100e-12, BITS, 8)
+    assert widths == pytest.approx([40e-12, 41e-12, 38e-12, 41e-12], abs=0.01e-12)
+
+
+def test_window_widths_in_either_order():
+    time, volts = ramp_wave(BITS, [1e-12, -1e-12, 0.0, 0.0])
+    widths = model_bench.window_widths(time, volts, 100e-12, BITS, 8)
+    assert widths == pytest.approx([38e-12, 41e-12, 40e-12, 41e-12], abs=0.01e-12)
+    assert int(np.argmin(widths)) == 0
+
+
+def test_window_widths_ignore_a_common_delay():
+    time, volts = ramp_wave(BITS, [0.0, 0.0, 1e-12, -1e-12], delay=9e-12)
+    widths = model_bench.window_widths(time, volts, 100e-12, BITS, 8)
+    assert widths == pytest.approx([40e-12, 41e-12, 38e-12, 41e-12], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("change", ["nan", "flat", "window", "origin"])
+def test_window_widths_refuse_garbled_input(change):
+    time, volts = ramp_wave(BITS, [0.0, 0.0, 0.0, 0.0])
+    bits, origin = BITS, 100e-12
+    if change == "nan":
+        volts[300] = np.nan
+    elif change == "flat":
+        volts = np.full_like(volts, 0.05)
+    elif change == "window":
+        bits = np.repeat(BITS[::4], 4)[:BITS.size]
+        time, volts = ramp_wave(bits, [0.0, 0.0, 0.0, 0.0])
+    else:
+        origin = float("nan")
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.window_widths(time, volts, origin, bits, 8)

@@ -152,6 +152,43 @@ def window_heights(time, volts, eye, bits, skip, ui=transistors.UI):
     return heights
 
 
+def window_widths(time, volts, origin, bits, skip, ui=transistors.UI):
+    """Each mux window's width from the zero crossings of a waveform, in s.
+
+    Bit n starts at origin + n UI and leaves in window n mod 4. Every change
+    of bit from ``skip`` on must cross zero within half a UI of its boundary,
+    and each window's start is the mean offset of its crossings. A window is as
+    wide as the next window's start less its own, plus a UI, so a delay common
+    to every crossing drops out.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    bits = np.asarray(bits)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2 or not np.all(np.isfinite(volts)):
+        raise spice.SimulationError("the waveform for the windows' widths is not a finite record")
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)) or not np.isfinite(origin):
+        raise spice.SimulationError("the bits or the origin for the windows' widths are not usable")
+    offsets = [[] for _ in range(WINDOWS)]
+    for bit in range(max(1, skip + 1), bits.size):
+        if bits[bit] == bits[bit - 1]:
+            continue
+        boundary = origin + bit * ui
+        inside = np.flatnonzero((time >= boundary - ui / 2) & (time <= boundary + ui / 2))
+        if inside.size < 2:
+            raise spice.SimulationError("no waveform around the boundary of bit %d" % bit)
+        values = volts[inside]
+        turns = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
+        if turns.size == 0:
+            raise spice.SimulationError("bit %d changes without a zero crossing within half a UI" % bit)
+        turn = inside[turns[np.argmin(np.abs(time[inside[turns]] - boundary))]]
+        crossing = time[turn] - volts[turn] * (time[turn + 1] - time[turn]) / (volts[turn + 1] - volts[turn])
+        offsets[bit % WINDOWS].append(crossing - boundary)
+    if any(not found for found in offsets):
+        raise spice.SimulationError("a window has no change of bit to time it by")
+    starts = [float(np.mean(found)) for found in offsets]
+    return [ui + starts[(window + 1) % WINDOWS] - starts[window] for window in range(WINDOWS)]
+
+
 def lane(header, netlist, folder):
     """The model bench's training, then the whole transistor lane with the trained codes and words."""
     trained = {}
@@ -187,6 +224,12 @@ def lane(header, netlist, folder):
     for window, (mine, theirs) in enumerate(zip(modelled, measured)):
         spice.figure("window%d_eye_height_mv" % window, theirs * 1e3)
         spice.figure("model_gap_window%d_mv" % window, (mine - theirs) * 1e3)
+
+    # each window's width at the near end, where the channel has not yet smeared the crossings
+    near = eyes.align(result.time, result.near, transistors.UI, result.bits[:sent], skip=transistors.PREAMBLE)
+    widths = window_widths(result.time, result.near, near.origin, result.bits[:sent], transistors.PREAMBLE)
+    for window, width in enumerate(widths):
+        spice.figure("window%d_near_width_ps" % window, width * 1e12)
 
     # the same model on the pulses that trained it
     nominal = model_eye(corner.pulses, result)
