@@ -206,7 +206,37 @@ The lane bench repeats the block deck and the training at its corner, measures t
 
 Each run is ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1 --out build/sim/NAME``, with ``TUNVIK_LANE_JOBS`` at 1 or 2, 10.8, 9.4 and 16.2 CPU-min at tt, ss and ff. Both eyes are measured by ``tunvik.eye`` as it stood at these commits (phase chosen with the bits, width at zero height). Earlier runs without the window figures gave the same eyes: commit 7e12873 at tt (``build/sim/lane-tt``, whose model eye took the nominal pulses), 18ab1b2 at tt (``build/sim/lane-tt2``), e55ec00 at ss (``build/sim/lane-ss``) and ec88c95 at ff (``build/sim/lane-ff``).
 
-On the nominal pulses the gap is 3.19, 7.76 and 1.13 mV at tt, ss and ff. Taking the pulses at the trained codes removes about 1.2 mV at every corner, the pulses' dependence on each tap's code, and leaves 1.97, 6.58 and −0.11 mV. The superposition run puts the taps' effect on each other at about 1 mV on a cursor. At ss the rest sits on window 2: windows 0, 1 and 3 agree with the model within 2.7 mV and mostly lie above it, and window 2 is 6.58 mV under it. At tt window 2 again carries the largest gap, 2.26 mV. The bench also times each window from the near end's zero crossings (``window0_near_width_ps`` to ``window3_near_width_ps``, the mean offset of each window's crossings from its boundary, so a common delay drops out), and at ss window 2 is 38.04 ps wide against 40.10 to 41.22 ps for the others (``build/sim/lane-ss3``, commit ed1eba8, with the same eyes as ``build/sim/lane-ss2``). A window 2 ps short loses part of its pulse, and that is the likeliest cause of its 6.58 mV, though we have not traced the short window to its block. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, so it has none of the lane's own timing per window, and the failure note on window 2 at ss gives what we found. The gap passes 3 mV only at ss.
+On the nominal pulses the gap is 3.19, 7.76 and 1.13 mV at tt, ss and ff. Taking the pulses at the trained codes removes about 1.2 mV at every corner, the pulses' dependence on each tap's code, and leaves 1.97, 6.58 and −0.11 mV. The superposition run puts the taps' effect on each other at about 1 mV on a cursor. At ss the rest sits on window 2: windows 0, 1 and 3 agree with the model within 2.7 mV and mostly lie above it, and window 2 is 6.58 mV under it. At tt window 2 again carries the largest gap, 2.26 mV. The bench also times each window from the near end's zero crossings (``window0_near_width_ps`` to ``window3_near_width_ps``). A window starts at the mean offset of its crossings from their boundaries and is as wide as the next window's start less its own, plus a UI, so a delay common to all drops out. Window 2 is the narrowest at every corner.
+
+.. list-table:: Each window's width at the near end (lane bench, transistors, commit ed1eba8)
+   :header-rows: 1
+
+   * - Corner
+     - Window 0
+     - Window 1
+     - Window 2
+     - Window 3
+     - Run
+   * - tt
+     - 40.45 ps
+     - 40.43 ps
+     - 39.14 ps
+     - 39.97 ps
+     - ``build/sim/lane-tt4``
+   * - ss
+     - 41.22 ps
+     - 40.65 ps
+     - 38.04 ps
+     - 40.10 ps
+     - ``build/sim/lane-ss3``
+   * - ff
+     - 39.87 ps
+     - 40.44 ps
+     - 39.55 ps
+     - 40.13 ps
+     - ``build/sim/lane-ff3``
+
+These runs gave the same eyes and gaps as the ones in the table above. At ss window 2 is 2 ps short and loses part of its pulse. We think that is the cause of its 6.58 mV, but we have not traced the short window to its block. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, so it has none of the lane's own timing per window, and the failure note on window 2 at ss gives what we found. The gap passes 3 mV only at ss.
 
 Post sweep
 ----------
