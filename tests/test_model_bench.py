@@ -144,11 +144,11 @@ def test_sweep_steps_refuse_a_garbled_list(text):
 # Eye height window by window
 
 class Placed:
-    """An eye measurement's placing: bit 0's UI starts at origin, sampled best_phase UI into each bit."""
+    """An eye measurement's placing: bit 0's UI starts at origin, sampled sampling_phase UI into each bit."""
 
-    def __init__(self, origin, best_phase):
+    def __init__(self, origin, sampling_phase):
         self.alignment = type("Alignment", (), {"origin": origin})()
-        self.best_phase = best_phase
+        self.sampling_phase = sampling_phase
 
 
 def window_wave(levels, bits, ui=40e-12, origin=100e-12):
@@ -185,7 +185,7 @@ def test_window_heights_count_windows_from_the_first_bit_sent():
     assert heights == pytest.approx([0.090, 0.092, 0.070, 0.088], abs=1e-9)
 
 
-def test_window_heights_sample_at_the_best_phase():
+def test_window_heights_sample_at_the_sampling_phase():
     # a phase in the next bit's UI judges every bit by its neighbour, and the height closes
     time, volts = window_wave([0.045, 0.046, 0.035, 0.044], BITS)
     heights = model_bench.window_heights(time, volts, Placed(100e-12, 1.5), BITS, 8)

@@ -119,17 +119,17 @@ WINDOWS = 4
 
 
 def window_heights(time, volts, eye, bits, skip, ui=transistors.UI):
-    """Eye height of each mux window's bits at the eye's own best phase, in V.
+    """Eye height of each mux window's bits at the eye's own sampling phase, in V.
 
     Bit n of ``bits`` leaves in window n mod 4. The bits from ``skip`` on are
     judged, sampled where ``eye`` (a tunvik.eye measurement of this waveform)
-    put its best phase.
+    put its sampling phase, so the lowest of the four is the eye's own height.
     """
     try:
         time = np.asarray(time, dtype=float)
         volts = np.asarray(volts, dtype=float)
         bits = np.asarray(bits)
-        moment = float(eye.alignment.origin) + ui * (skip + float(eye.best_phase))
+        moment = float(eye.alignment.origin) + ui * (skip + float(eye.sampling_phase))
     except (AttributeError, TypeError, ValueError) as error:
         raise spice.SimulationError("cannot place the windows' samples: %s" % error)
     if time.ndim != 1 or time.shape != volts.shape or not np.all(np.isfinite(volts)) or not np.isfinite(moment):
