@@ -135,17 +135,17 @@ The NRZ slice was reviewed again as built, by reviewers who read the netlists, t
      - high
      - The link model superposes pulses taken at 79 and 111 units instead of 128
      - Each tap's pulse at the 128-unit total, as the difference of two runs
-     - Open: the model bench's superposition error and the lane's model gap in mV
+     - The pulse deck takes each tap's pulse as a run with its lone one less a baseline with every stream at zero, at pre 16, main 80, post 32 and null 0. Main 80 with post 48 sent together holds the main cursor to −0.14 % at tt (row ``superposition_main`` at every corner), but the first post-cursor sits 3.68 mV off the sum of the nominal pulses (row ``superposition_cursors``, pending), since a tap's pulse per unit falls with its own code. Against main and post sent alone at the same codes the error is 0.95 mV (rows ``superposition_own_main`` and ``superposition_own_cursors`` at every corner), so the lane's model eye now takes pulses at the trained codes. Rising and falling responses are exact mirrors on this deck and add nothing
    * - R27
      - medium
      - The eye is sampled at a phase found with the sent bits, and its width is taken at zero height
      - The phase from the waveform alone, the width at ±15 mV of sensitivity
-     - Open: known-answer tests of the blind phase and both widths
+     - ``tunvik/eye.py`` takes the phase where an Alexander detector locks on the far end's zero crossings (the median crossing plus half a UI) and counts errors there by sign. ``lane.eye_width_ui`` is the width at ±15 mV about 0 V, which the row ``eye_width`` now judges, with ``eye_width_zero_ui`` beside it. Known-answer, both-order and garbled-input cases in ``tests/test_eye.py``, and the near end's jitter in ``tests/test_jitter.py``
    * - R28
      - medium
      - The energy counts the channel's leak and leaves out blocks on the bench supply
      - Every block on the IP supply, no leak, the logic's power stated beside it
-     - Open: a lane deck with no product block on the bench supply
+     - The lane deck runs the output register, the ``ck781`` load flop and the balance loads from the IP supply, and ``tests/test_lane.py`` refuses any block on the bench supply. The README and the datasheet name what the energy leaves out and give the logic's power from the flow beside it
    * - R29
      - medium
      - A back-channel repeat that arrives after a newer message is applied a second time

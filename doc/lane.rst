@@ -38,7 +38,7 @@ File                   Contents
 
 ngspice 45 looks for a relative ``.include`` first in its working folder, then in the folders of ``sourcepath``, and only then in the folder of the file that holds the ``.include``. The decks therefore run from the run folder, where the three files are, while the deck itself stays in ``benches/``. Started from any other folder, a deck finds no stimulus and ngspice stops with an error.
 
-In the lane deck the IP's blocks run from one supply source (``Vip``), and the kit flops, the bench's loads and the current source from another (``Vbench``), so the energy counts the data path and the clock buffers only. Every net that a bench adds carries ``{0.15f*wire*cfac}``.
+In the lane deck every block of the slice runs from one supply source (``Vip``): the clock path with its two balance loads on ``ib`` and ``qb``, the detectors, the divider, the logic's 16 output-register flops and the flop that stands for ``ck781``'s load, the serialiser, the retime, the muxes, the bias and the driver. The other source (``Vbench``) feeds only the 50 µA reference current, and the bench's clocks, reset and flop words are ideal sources behind their resistors. So the energy counts the whole slice and leaves out the rest of the logic, the reference current and the bench's clock sources, and since the channel has no DC path to ground, no leak. ``tests/test_lane.py`` holds the deck to this: no instance but ``Vbench`` and ``Iref`` takes ``vddb``. Every net that a bench adds carries ``{0.15f*wire*cfac}``.
 
 =============================  ==============================================================================
 Lane source                    Form
