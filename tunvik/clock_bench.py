@@ -699,7 +699,7 @@ def run_seed(seed, header, netlist, folder, cells, sigma, step_mv, loop):
     emulated = {}
     for key in DETECTORS:
         emulated[key] = decision(tables[key], second["trims"][key], False, verified["rc_input_%s_mv" % key], step_mv)
-    record = dict(verified, seed=seed, trims=second["trims"], codes=codes, tables=tables, emulated=emulated,
+    record = dict(verified, seed=seed, sigma=sigma, trims=second["trims"], codes=codes, tables=tables, emulated=emulated,
                   trim_search={key: [list(pair) for pair in tried[key]] for key in DETECTORS},
                   dcc_points=dcc_points, iq_points=iq_points, spice_seconds=sum(cpu.values()), cpu=cpu,
                   loop_seconds=loops)

@@ -69,6 +69,10 @@ BENCH_NETS = r"vddip$|vddb$|rstn|dsource|dflop|code_|.*_source$"
 SEED_RECORD = os.environ.get("TUNVIK_CLOCK_SEED")
 SEED_CELLS = frozenset(("iqtrim", "dcc", "clkbuf"))
 
+# Without a seed's record the lane trains its clock path's codes first, on a copy with no offsets
+TRAINED_SEED = 0
+TRAINED_FOLDER = "clock_trained"
+
 
 def bits_of(value, width):
     """Code bits, most significant first."""
@@ -144,28 +148,84 @@ def solvable(netlist, folder):
 
 @dataclass
 class ClockSettings:
-    """The clock path's codes and trims, held for a whole lane run, and the seed whose offsets it carries."""
+    """The clock path's codes and trims, held for a whole lane run, and the seed whose offsets it carries.
+
+    windows_ps holds the four window widths that the clock bench's verifying
+    run measured at these codes, when a record gave them.
+    """
 
     dcc_i: int = clock_bench.DCC_MIDDLE
     dcc_q: int = clock_bench.DCC_MIDDLE
     iq: int = clock_bench.IQ_MIDDLE
     trims: dict = field(default_factory=lambda: {key: 16 for key in clock_bench.DETECTORS})
     seed: int = None
+    windows_ps: tuple = ()
+
+
+def read_record(path):
+    """A clock-bench record's settings and its sigma, which older records leave out."""
+    try:
+        record = json.loads(Path(path).read_text())
+        codes = record["codes"]
+        settings = ClockSettings(int(codes["dcc_i"]), int(codes["dcc_q"]), int(codes["iq"]),
+                                 {key: int(record["trims"][key]) for key in clock_bench.DETECTORS}, int(record["seed"]))
+        sigma = float(record.get("sigma", clock_bench.SIGMA))
+        if "windows_ps" in record:
+            settings.windows_ps = record_windows(record["windows_ps"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SimulationError("no clock record in %s: %s" % (path, error))
+    bits_of(settings.dcc_i, 6), bits_of(settings.dcc_q, 6), bits_of(settings.iq, 5)
+    return settings, sigma
+
+
+def record_windows(values):
+    """Four window widths in ps that fill one clock period between them."""
+    widths = tuple(float(value) for value in values)
+    period = CYCLE * 1e12
+    if len(widths) != 4 or not all(np.isfinite(width) and 0 < width < period / 2 for width in widths):
+        raise ValueError("window widths %r are not four widths of a quarter period" % (values,))
+    if abs(sum(widths) - period) > 0.01 * period:
+        raise ValueError("window widths %r add up to %.2f ps, not %.0f ps" % (values, sum(widths), period))
+    return widths
 
 
 def clock_settings(path):
     """Settings from a clock-bench seed's record, or the middle codes with no offsets."""
     if not path:
         return ClockSettings()
-    try:
-        record = json.loads(Path(path).read_text())
-        codes = record["codes"]
-        settings = ClockSettings(int(codes["dcc_i"]), int(codes["dcc_q"]), int(codes["iq"]),
-                                 {key: int(record["trims"][key]) for key in clock_bench.DETECTORS}, int(record["seed"]))
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SimulationError("no clock seed's record in %s: %s" % (path, error))
-    bits_of(settings.dcc_i, 6), bits_of(settings.dcc_q, 6), bits_of(settings.iq, 5)
+    settings, sigma = read_record(path)
+    # A record trained with no offsets would get the seed's offsets here
+    if sigma != clock_bench.SIGMA:
+        raise SimulationError("%s was run at %g mV sigma, and the lane places seeds at %g mV"
+                              % (path, sigma * 1e3, clock_bench.SIGMA * 1e3))
     return settings
+
+
+def trained_settings(path):
+    """Settings from the record of a clock path trained with no offsets, which carry no seed."""
+    settings, sigma = read_record(path)
+    if sigma != 0.0:
+        raise SimulationError("%s carries offsets of %g mV sigma, not a clock path without them"
+                              % (path, sigma * 1e3))
+    if not settings.windows_ps:
+        raise SimulationError("%s holds no window widths" % path)
+    settings.seed = None
+    return settings
+
+
+def trained_clock(header, netlist, folder):
+    """The clock bench's trim, curves, dcc_loop and verifying run on the clock path with no offsets.
+
+    Returns the record's path and the CPU seconds of each part. The loop's
+    seconds are Icarus's wall time, as the clock bench counts them.
+    """
+    folder = Path(folder) / TRAINED_FOLDER
+    cells = clock_bench.read_cells(netlist)
+    build = clock_bench.build_loop(folder / "loop_build")
+    record = clock_bench.run_seed(TRAINED_SEED, header, netlist, folder, cells, 0.0, clock_bench.TRIM_STEP_MV, build)
+    seconds = {"clock_" + name: value for name, value in record["cpu"].items()}
+    seconds.update({"clock_loop_" + name: value for name, value in record["loop_seconds"].items()})
+    return folder / ("seed%02d" % TRAINED_SEED) / "record.json", seconds
 
 
 def clock_sources(settings):
@@ -333,6 +393,7 @@ class Lane:
     def __init__(self, header, netlist, folder, log=sys.stderr):
         self.header = Path(header)
         self.folder = Path(folder)
+        self.cells = Path(netlist)
         self.netlist = solvable(netlist, self.folder)
         self.levels = None
         self.log = log
@@ -371,6 +432,19 @@ class Lane:
         if not np.all(np.isfinite(data[keep, 1:])):
             raise SimulationError("%s: the run holds values that are not finite" % name)
         return time, data[keep, 1:]
+
+    def train_clock(self):
+        """The codes that the dcc and I/Q loops train with no offsets, unless a seed's record holds them."""
+        if SEED_RECORD:
+            return
+        path, seconds = trained_clock(self.header, self.cells, self.folder)
+        for name, value in seconds.items():
+            self.report(name, value)
+        self.clock = trained_settings(path)
+        self.seed_text = None
+        spice.progress("clock path trained: dcc %d %d, q %d, windows %s ps"
+                       % (self.clock.dcc_i, self.clock.dcc_q, self.clock.iq,
+                          " ".join("%.2f" % width for width in self.clock.windows_ps)), self.log)
 
     def settle(self):
         """Logic state with zeros in every stage, and where the divider puts ck1g5, for every run's start.
@@ -551,6 +625,7 @@ class Result:
     first_capture: float
     cpu: dict = field(default_factory=dict)
     point: Point = None
+    clock: ClockSettings = None
 
     @property
     def cpu_minutes(self):
@@ -586,13 +661,17 @@ def run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=No
             lane.report(name, seconds, taps.stop_time())
         return found, codes, words
 
+    def clock_and_settle():
+        lane.train_clock()
+        lane.settle()
+
     if JOBS > 1:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(lane.settle), pool.submit(block)]
+            jobs = [pool.submit(clock_and_settle), pool.submit(block)]
             jobs[0].result()
             pulses, codes, words = jobs[1].result()
     else:
-        lane.settle()
+        clock_and_settle()
         pulses, codes, words = block()
 
     # zero-forcing codes unless the caller trained its own
@@ -626,7 +705,7 @@ def run(header, netlist, folder, codes=None, words=None, pulses=None, prepare=No
     start = eyes.align(time, near, UI, bits[:sent], skip=PREAMBLE).origin + PREAMBLE * UI
     energy = energy_pj(time, data[:, 3], lane.vdd, start)
     return Result(result, energy, codes, pulses, predicted, time, far, near, np.asarray(bits), words,
-                  lane.first_capture, dict(lane.cpu), lane.point)
+                  lane.first_capture, dict(lane.cpu), lane.point, lane.clock)
 
 
 def report(result, folder):
@@ -651,6 +730,14 @@ def report(result, folder):
                 spice.figure("pulse_%s_%s_uv" % (tap, cursor_name(cursor)), value * 1e6)
         for cursor, value in zip(CURSORS, result.predicted):
             spice.figure("cursor_%s_mv" % cursor_name(cursor), value * 1e3)
+
+    # clock path codes
+    if result.clock is not None:
+        spice.figure("clock_dcc_i", result.clock.dcc_i)
+        spice.figure("clock_dcc_q", result.clock.dcc_q)
+        spice.figure("clock_iq", result.clock.iq)
+        for window, width in enumerate(result.clock.windows_ps):
+            spice.figure("clock_window%d_ps" % window, width)
 
     # near-end jitter
     found = near_jitter(result)

@@ -293,7 +293,7 @@ def post_sweep(header, netlist, folder, steps=SWEEP_STEPS):
     lane = transistors.Lane(header, netlist, folder)
     jobs = transistors.JOBS
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(lane.settle)
+        settled = pool.submit(lambda: (lane.train_clock(), lane.settle()))
         trained = pool.submit(train, header, lane.netlist, lane.folder, max(1, jobs - 1))
         settled.result()
         corner = trained.result()
