@@ -196,6 +196,69 @@ def test_lane_seed_copies_carry_the_record_s_offsets_and_codes(tmp_path):
         lane.clock_settings(record)
 
 
+
+def trained_record(path, sigma=0.0, windows="[41.18, 40.23, 38.37, 40.22]", dcc_i=29):
+    path.write_text('{"seed": 0, "sigma": %s, "codes": {"dcc_i": %d, "dcc_q": 34, "iq": 17}, '
+                    '"trims": {"i": 15, "q": 16, "iq": 17}, "windows_ps": %s}' % (sigma, dcc_i, windows))
+    return path
+
+
+def test_trained_settings_carry_the_codes_and_windows_without_offsets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice.CIRCUITS / (name + ".sp")).read_text()
+                               for name in ("clkin", "iqtrim", "dcc", "clkbuf")))
+    settings = lane.trained_settings(trained_record(tmp_path / "record.json"))
+    assert (settings.dcc_i, settings.dcc_q, settings.iq, settings.seed) == (29, 34, 17, None)
+    assert settings.trims == {"i": 15, "q": 16, "iq": 17}
+    assert settings.windows_ps == (41.18, 40.23, 38.37, 40.22)
+    assert "delvtrand=" not in lane.seed_copies(netlist, settings)
+    # the I trim takes 31 - q
+    lines = lane.clock_sources(settings)
+    assert any(line.startswith("Viqi4 iqi4_source 0 PWL(0 0)") for line in lines)
+    assert any(line.startswith("Viqq4 iqq4_source 0 PWL(0 {vdd})") for line in lines)
+
+
+def test_trained_and_seed_records_are_not_taken_for_each_other(tmp_path):
+    trained = trained_record(tmp_path / "trained.json")
+    with pytest.raises(SimulationError, match="sigma"):
+        lane.clock_settings(trained)
+    seed = trained_record(tmp_path / "seed.json", sigma=0.02)
+    with pytest.raises(SimulationError, match="offsets"):
+        lane.trained_settings(seed)
+    assert lane.clock_settings(seed).seed == 0
+    # a seed's record of the clock bench before it wrote its sigma
+    older = tmp_path / "older.json"
+    older.write_text('{"seed": 7, "codes": {"dcc_i": 30, "dcc_q": 35, "iq": 12}, '
+                     '"trims": {"i": 3, "q": 16, "iq": 31}}')
+    assert lane.clock_settings(older).seed == 7
+    with pytest.raises(SimulationError, match="offsets"):
+        lane.trained_settings(older)
+    older.write_text('{"seed": 0, "sigma": 0.0, "codes": {"dcc_i": 30, "dcc_q": 35, "iq": 12}, '
+                     '"trims": {"i": 3, "q": 16, "iq": 31}}')
+    with pytest.raises(SimulationError, match="window"):
+        lane.trained_settings(older)
+
+
+def test_trained_settings_refuse_garbled_records(tmp_path):
+    path = tmp_path / "record.json"
+    for windows in ("[41.18, 40.23, 38.37]", "[82.36, 80.46, 76.74, 80.44]", "[20.59, 20.12, 19.19, 20.11]",
+                    "[41.18, 40.23, -38.37, 116.96]", "[41.18, 40.23, 38.37, NaN]", "\"wide\"", "null"):
+        with pytest.raises(SimulationError):
+            lane.trained_settings(trained_record(path, windows=windows))
+    with pytest.raises(SimulationError):
+        lane.trained_settings(trained_record(path, dcc_i=64))
+    path.write_text('{"seed": 0, "sigma": 0.0, "codes": {"dcc_i": 29')
+    with pytest.raises(SimulationError):
+        lane.trained_settings(path)
+    with pytest.raises(SimulationError):
+        lane.trained_settings(tmp_path / "missing.json")
+
+
+def test_record_windows_keep_their_order():
+    assert lane.record_windows([38.37, 41.18, 40.23, 40.22]) == (38.37, 41.18, 40.23, 40.22)
+    assert lane.record_windows([41.18, 40.23, 40.22, 38.37]) == (41.18, 40.23, 40.22, 38.37)
+
+
 # Eye drawing
 
 def drawn_eye():
@@ -262,6 +325,15 @@ def test_report_prints_the_blind_eye_and_the_near_jitter(capsys):
     assert figures["near_even_odd_ps"] == pytest.approx(0.0, abs=1e-3)
     assert figures["near_dj_ps"] == pytest.approx(2.0, abs=1e-3)
     assert "best_phase_ui" not in figures
+
+
+def test_report_prints_the_clock_codes_and_windows(capsys):
+    result = reported_lane()
+    result.clock = lane.ClockSettings(29, 34, 17, windows_ps=(41.18, 40.23, 38.37, 40.22))
+    lane.report(result, ".")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert [float(figures[name]) for name in ("clock_dcc_i", "clock_dcc_q", "clock_iq")] == [29, 34, 17]
+    assert [float(figures["clock_window%d_ps" % window]) for window in range(4)] == [41.18, 40.23, 38.37, 40.22]
 
 
 def test_report_fails_on_a_near_end_it_cannot_read(capsys):
