@@ -69,9 +69,11 @@ BENCH_NETS = r"vddip$|vddb$|rstn|dsource|dflop|code_|.*_source$"
 SEED_RECORD = os.environ.get("TUNVIK_CLOCK_SEED")
 SEED_CELLS = frozenset(("iqtrim", "dcc", "clkbuf"))
 
-# Without a seed's record the lane trains its clock path's codes first, on a copy with no offsets
+# Without a seed's record the lane trains its clock path's codes first, on a copy with no offsets.
+# TUNVIK_CLOCK_MIDDLE=1 holds the middle codes instead, as the lane ran before, for comparisons.
 TRAINED_SEED = 0
 TRAINED_FOLDER = "clock_trained"
+MIDDLE_CODES = os.environ.get("TUNVIK_CLOCK_MIDDLE") == "1"
 
 
 def bits_of(value, width):
@@ -435,7 +437,7 @@ class Lane:
 
     def train_clock(self):
         """The codes that the dcc and I/Q loops train with no offsets, unless a seed's record holds them."""
-        if SEED_RECORD:
+        if SEED_RECORD or MIDDLE_CODES:
             return
         path, seconds = trained_clock(self.header, self.cells, self.folder)
         for name, value in seconds.items():
