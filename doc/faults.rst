@@ -44,7 +44,7 @@ What each one shows
 
 ``long_backchannel_fifo`` is the fault of design review R6. It shows that the onset rows judge the bit-level loop on the link's own back channel rather than the recurrence that defines the bound, so a latency one block longer than the one the bound is taken at pulls the onset at D = 4 down to 0.819 of the bound at tt, ss and ff, against the review's 0.82. The same runs pull D = 0 to 0.498, 0.498 and 0.502 and D = 1 to 0.617, 0.617 and 0.612, while the RTL still trained through to DATA (90, 155 and 187 blocks). Both columns come from the model bench on the branch that commit 13e82e9 merged with the one-cycle update (``--out build/sim/model-k1-C`` on the project and ``--out build/sim/model-k1-fifo-C`` on a copy with the patch applied). With the sequential update's five words of old codes the same fault gave 0.812, 0.805 and 0.805 at D = 4. ``tests/test_onset.py`` keeps its own copy of this case on the nominal channel.
 
-``iqtrim_msb_doubled`` shows that the lane's model agreement sees a slip in a block that the lane has and the link model's block deck hasn't. With bit 4 at 32 fins, the Q trim at q = 16 delays p1 and p3 by 3.2 ps more than the design does at tt (an I/Q skew of 3.37 ps against 0.20), so windows 0 and 2 narrow to 37.1 and 36.1 ps while 1 and 3 widen to 43.4 ps (a scratch run of the clock path at codes 32 and q = 16, schematic). The transistor eye fell from 79.2 to 69.3 mV at tt, from 63.9 to 47.6 mV at ss and from 90.9 to 79.0 mV at ff, and its width from 0.865 to 0.765 UI, 0.869 to 0.706 UI and 0.862 to 0.759 UI, with no bit errors. The model's eye at the same codes and bits stayed at 88.4, 71.1 and 100.4 mV, since its pulses come from the block deck, whose phases are ideal. The lane holds both correctors at code 32 and q at 16, so the slip reaches the eye untrimmed. In the clock bench it would be an offset within the trim's reach, which we did not run.
+``iqtrim_msb_doubled`` shows that the lane's model agreement sees a slip in a block that the lane has and the link model's block deck hasn't. With bit 4 at 32 fins, the Q trim at q = 16 delays p1 and p3 by 3.2 ps more than the design does at tt (an I/Q skew of 3.37 ps against 0.20), so windows 0 and 2 narrow to 37.1 and 36.1 ps while 1 and 3 widen to 43.4 ps (a scratch run of the clock path at codes 32 and q = 16, schematic). The transistor eye fell from 79.2 to 69.3 mV at tt, from 63.9 to 47.6 mV at ss and from 90.9 to 79.0 mV at ff, and its width from 0.865 to 0.765 UI, 0.869 to 0.706 UI and 0.862 to 0.759 UI, with no bit errors. The model's eye at the same codes and bits stayed at 88.4, 71.1 and 100.4 mV, since its pulses come from the block deck, whose phases are ideal. In those runs the lane held both correctors at code 32 and q at 16, so the slip reached the eye untrimmed. The lane now trains its clock codes first (see the lane's page, section Clock path codes). We expect the I/Q loop to leave about 3.2 ps of the slip, because the I trim has bit 4 set at q of 15 or less and the Q trim at 16 or more, so the skew jumps by about 32 steps at the carry. We have not rerun the fault on the trained lane.
 
 A circuit fault on the model's rows
 -----------------------------------

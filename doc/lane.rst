@@ -11,7 +11,7 @@ The decks
 =====================  ==============================================================================================
 Deck                   Circuit
 =====================  ==============================================================================================
-``benches/lane.sp``    the whole lane: bench clocks, ``clkin``, two ``iqtrim`` (q at 16), two ``dcc`` at code 32,
+``benches/lane.sp``    the whole lane: bench clocks, ``clkin``, two ``iqtrim`` and two ``dcc`` at their trained codes,
                        ``clkbuf``, the two ``dcdet`` and ``qdet`` without their comparators, ``clkdiv``, the 16
                        kit flops of the logic's output register, ``ser16``, ``retime``, the three ``cmlmux4`` (pre,
                        main, post with ``units`` 16, 128, 48), ``txbias``, ``txdrv``, the channel and 100 Ω
@@ -19,7 +19,7 @@ Deck                   Circuit
                        streams and phases from CMOS bench drivers
 =====================  ==============================================================================================
 
-The lane places the clock path's blocks through copies in ``seed.spice``, which the script writes into each run folder. Normally each copy only places its cell, and the detectors' copies leave out their comparators, which behind the 110 kΩ of the RC load nothing that the lane measures. With ``TUNVIK_CLOCK_SEED`` set to a seed's record from the clock bench, both ``iqtrim``, both ``dcc`` and ``clkbuf`` carry that seed's device offsets, and the clock path runs at that seed's codes and trims (``make lane-worst-seed``, design review R9).
+The lane places the clock path's blocks through copies in ``seed.spice``, which the script writes into each run folder. Normally each copy only places its cell, and the detectors' copies leave out their comparators, which behind the 110 kΩ of the RC load nothing that the lane measures. With ``TUNVIK_CLOCK_SEED`` set to a seed's record from the clock bench, both ``iqtrim``, both ``dcc`` and ``clkbuf`` carry that seed's device offsets, and the clock path runs at that seed's codes and trims (``make lane-worst-seed``, design review R9). Without a record the clock path has no offsets and runs at the codes that its own loops train (see the clock path's codes below).
 
 Both decks include three files by bare name, which the script writes into each run folder.
 
@@ -62,10 +62,11 @@ In the pulse deck each stream comes from a two-stage buffer sized as the retime 
 Running it
 ----------
 
-A lane run has five steps, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the pulse runs 1 ps (see the run time below).
+A lane run has six steps, and each stops with an error when ngspice fails, stops short or prints a singular matrix that gmin or source stepping does not then clear. The decks use the KLU solver. The whole-lane runs take a maximum step of 2 ps at tt and ss and 1 ps at ff, and the pulse runs 1 ps (see the run time below).
 
 #. Pulses. The pulse deck runs three times, one tap on at a time (pre 16, main 80 or post 48 units, the others at 0 and null taking the rest up to its 63 units). Each run starts from ngspice's own operating point with the streams at zero and the first phase levels held, starts the phases at 40 ps, and sends a lone one at bit 20. The response is the far-end waveform less the last quarter-rate cycle of settled zeros before the pulse, extended, and the cycle before that must match it to within 2 % of the pulse. Each response is divided by its code.
-#. Settle. Beside the pulse runs and the training, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. Its analog nodes (bias, muxes and driver) start from the driver part's own held operating point at the settle run's codes (run ``settle_op``), since the hold capacitors on ``vbn`` would take hundreds of nanoseconds to charge from zero through the replica, and at tt and ff the driver still sent ones at the settle run's end when they did (see the failure note on the settle run's bias). The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
+#. Clock path. Beside the pulse runs, the script runs the clock bench's steps on a clock path with no offsets: the comparators' trim search, the corrector and I/Q curves, ``dcc_loop`` in Icarus and the verifying run at the final codes (``tunvik.clock_bench.run_seed`` at sigma 0, folder ``clock_trained``). Every later whole-lane run holds those codes. With ``TUNVIK_CLOCK_SEED`` the seed's record gives the codes instead, and ``TUNVIK_CLOCK_MIDDLE=1`` holds both correctors at 32 and q at 16, as the lane did before.
+#. Settle. Then, still beside the pulse runs and the training, the lane runs once from zero volts for twelve clock cycles, sending zeros, until the zeros have passed every stage, and we keep the voltage of every logic node at the end. Its analog nodes (bias, muxes and driver) start from the driver part's own held operating point at the settle run's codes (run ``settle_op``), since the hold capacitors on ``vbn`` would take hundreds of nanoseconds to charge from zero through the replica, and at tt and ff the driver still sent ones at the settle run's end when they did (see the failure note on the settle run's bias). The same run shows where the divider puts the rising edges of ``ck1g5`` after the reset. The first of them takes word 0, and every word changes half a ``ck1g5`` period before its edge.
 #. Training. Beside the settle run too, once the pulses are in, the RTL trains on the corner's link model in Icarus with the back channel 4 blocks late, reaches DATA, tracks for 16 blocks and then records 48 cycles of its payload (PRBS7), which the script checks against the PRBS7 recurrence before it goes on (R14). The far end samples at the largest sample of the main tap's pulse and takes whole UIs from there.
 #. Driver's operating point. With the trained codes the pulse deck finds the driver part's operating point, with the streams at zero and the phases held where the settle run left them, and holds it for 5 ns to check that it moves by less than 0.1 mV. The hold's last nanosecond also gives the driver's output common mode and the main DAC's headroom (see the operating point below).
 #. PRBS. With those codes the flops send the recorded words: 32 bits of preamble, the 127 compared bits, which are one whole period of PRBS7 from wherever the recording began, and the rest as flush until the last bit has reached the far end. The run starts from the settle run's logic, the muxes' window gates among it, and from the driver part's operating point for the tails, outputs, bias and driver. The channel's nodes are left to ngspice's initial solution. The run checks its own ``ck1g5`` against the settle run's edges (within 32 ps) and that no word changes within a quarter period of an edge.
@@ -77,7 +78,7 @@ The PRBS run writes ``v(farp,farn)``, ``v(txp,txn)``, ``v(ck1g5)`` and the IP su
 Running a deck by hand
 ----------------------
 
-Each run has its own folder under the bench's folder: ``pulse_pre``, ``pulse_main`` and ``pulse_post``, ``settle``, ``driver_op`` and ``prbs``. After ``signoff sim signoff/tunvik.toml lane --corner tt --out build/sim/NAME``, the settle run, for example, reruns with
+Each run has its own folder under the bench's folder: ``pulse_pre``, ``pulse_main`` and ``pulse_post``, ``clock_trained``, ``settle``, ``driver_op`` and ``prbs``. After ``signoff sim signoff/tunvik.toml lane --corner tt --out build/sim/NAME``, the settle run, for example, reruns with
 
 .. code-block:: sh
 
@@ -231,6 +232,85 @@ Results
 -------
 
 The figures of each corner, with the run that made them, are in the results table of the README.
+
+Clock path codes
+----------------
+
+In the product the duty and I/Q loops train the clock path's codes at power-up, so the lane runs at the codes that they train and not at the middle ones. At code 32 and q at 16 both pairs run a little over 50 % at ss, which made window 2 (both pairs low) 2 ps short and put the model's whole gap on its bits (see the failure note on window 2 at ss). The bench prints the codes it held (``clock_dcc_i``, ``clock_dcc_q``, ``clock_iq``) and the windows of the clock bench's verifying run at those codes (``clock_window0_ps`` to ``clock_window3_ps``, at the pair crossings of the clock deck's spines).
+
+The clock deck's loads stand for the lane's, so the lane's own windows at the near end differ from the clock run's by up to 0.45 ps in the runs below. The comparators' trim step in the loop's plan is the one measured at ss (``TRIM_STEP_MV``) at every corner. With no offsets the comparators sit near their middle trims, so this moves little, but we have not checked it at tt or ff.
+
+.. list-table:: Lane with the clock path at middle and at trained codes (transistors and model)
+   :header-rows: 1
+
+   * - Figure
+     - ss, middle
+     - ss, trained
+     - tt, middle
+     - tt, trained
+   * - Clock codes (dcc I, dcc Q, q)
+     - 32, 32, 16
+     - 29, 29, 15
+     - 32, 32, 16
+     - 30, 30, 15
+   * - Clock run's windows, ps
+     - 41.18, 40.21, 38.33, 40.23 (1)
+     - 40.05, 39.76, 40.30, 39.87
+     - 40.34, 40.22, 39.27, 40.17 (1)
+     - 39.84, 39.84, 40.47, 39.84
+   * - ``eye_height_mv``
+     - 69.20
+     - 74.77
+     - 83.14
+     - 85.57
+   * - ``eye_width_ui``
+     - 0.581
+     - 0.610
+     - 0.646
+     - 0.655
+   * - ``model_gap_mv``
+     - 5.09
+     - −0.48
+     - 0.85
+     - −1.58
+   * - ``window0_eye_height_mv`` to ``window3_eye_height_mv``
+     - 79.67, 79.86, 69.20, 78.90
+     - 78.51, 80.15, 74.77, 79.25
+     - 92.82, 94.62, 83.14, 90.97
+     - 92.26, 94.40, 85.57, 90.46
+   * - ``model_gap_window0_mv`` to ``model_gap_window3_mv``
+     - −0.60, 1.24, 5.09, 0.75
+     - 0.57, 0.95, −0.48, 0.40
+     - 0.08, 0.74, 0.85, 0.80
+     - 0.65, 0.96, −1.58, 1.31
+   * - ``window0_near_width_ps`` to ``window3_near_width_ps``
+     - 41.22, 40.65, 38.04, 40.10
+     - 40.07, 40.20, 40.26, 39.47
+     - 40.45, 40.43, 39.14, 39.97
+     - 39.87, 40.06, 40.57, 39.50
+   * - ``ami_eye_ratio``
+     - 0.957
+     - 0.885
+     - 0.962
+     - 0.935
+   * - Lane codes pre/main/post/null
+     - 6/86/33/3
+     - 6/86/33/3
+     - 5/86/30/7
+     - 5/86/30/7
+   * - ``cpu_minutes``
+     - 8.20
+     - 10.22
+     - 8.70
+     - 9.17
+
+(1) The clock bench's curve run at code 32 in the trained run's ``clock_trained`` folder, which the lane at middle codes does not run.
+
+The runs are ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1 --out build/sim/NAME``: ``cl-lane-ss-middle`` and ``cl-lane-tt-middle`` with ``TUNVIK_CLOCK_MIDDLE=1`` and ``cl-lane-tt`` on commit 165579d, and ``cl-lane-ss`` on commit dea90f6, which runs the same code for this bench. All are schematic. The clock training costs 52.0 CPU seconds at ss (8.8 for the trim search, 13.8 and 14.5 for the curves, 13.5 for the verifying run and 1.4 of Icarus wall time for the loop) and 39.6 at tt. It runs beside the pulse runs, so it adds little wall time.
+
+At ss the trained codes bring window 2 from 38.04 to 40.26 ps at the near end, its eye from 69.20 to 74.77 mV, and the model's gap from 5.09 to −0.48 mV. The lane's eye is window 2's in both runs. The training found the same lane codes in both, and the model's eye (74.29 mV) and the IBIS-AMI eye (66.21 mV) depend only on those codes and the bits, so they did not move. The AMI ratio therefore falls from 0.957 to 0.885 at ss. At tt the eye rises from 83.14 to 85.57 mV and the gap goes from 0.85 to −1.58 mV. Window 2 is now the widest window, 0.57 ps long at the near end, because the loops ended a code below the best for duty (30, where the curve run puts 50 % nearer 31), and it still has the lowest eye of the four.
+
+At tt the lane's CPU rose from 8.70 to 9.17 CPU minutes, of which the clock training is 0.66. At ss it rose from 8.20 to 10.22 CPU minutes, and the clock training accounts for 0.87 of that. The settle and PRBS runs took 14 and 26 CPU seconds more (78 against 64 and 322 against 296), which we have not explained. The two runs shared the machine differently, with three and two ngspice runs side by side (``TUNVIK_LANE_JOBS``) and the tt lane beside the middle run, and we have not measured how far the CPU of one deck spreads from run to run.
 
 Run time
 --------
