@@ -5,7 +5,7 @@ With the model's pulses taken at the trained codes, the model's eye at ss is 77.
 
 Where the gap sits. The lane bench now prints each mux window's eye at the eye's best phase. At ss windows 0, 1 and 3 read 79.54, 82.04 and 77.61 mV on the transistors, within 2.7 mV of the model and mostly above it, and window 2 reads 70.55 mV against the model's 77.13, so the whole gap sits on the bits of window 2. A quick look at the same run's waveforms with a script outside the repository (so not a bench figure) found the six worst transistor margins at ss all in window 2, each after a different bit pattern, so the shortfall follows the window rather than a pattern. The lane bench now also times each window from the near end's zero crossings, and at ss window 2 is 38.04 ps wide against 40.10 to 41.22 ps for the others (``window2_near_width_ps``, commit ed1eba8, ``build/sim/lane-ss3``). At tt it is 39.14 ps (``build/sim/lane-tt4``, the same commit) and at ff 39.55 ps (``build/sim/lane-ff3``, the same commit), where windows 0 to 3 carry no gap worth the name. The pulse deck's phases are ideal, so the model cannot see this.
 
-Cause. The phases carry it. The lane held both duty correctors at code 32 and q at 16, and at ss that leaves both pairs high for too long. ``signoff sim signoff/tunvik.toml clockpath --corner ss --out build/sim/cl-clockpath-ss`` (commit 633750b, schematic) gives 50.63 % on ``p0`` and ``p1`` and 48.88 % on ``p2`` and ``p3`` at vdd/2. Timed at the pair crossings with the clock bench's ``windows`` on that run's ``main.txt`` (a one-off script, not a bench figure), the four windows are 41.18, 40.23, 38.37 and 40.23 ps. The clock bench's own curve run at code 32 in the lane's clock training below reads 41.18, 40.21, 38.33 and 40.23 ps. Window 0 (both pairs high) gains what window 2 (both low) loses, and the I/Q skew is only 0.23 ps, so the error is duty and not quadrature. This matches the near end's 38.04 ps for window 2 and 41.22 ps at most for the others to within 0.3 ps, so the muxes' window gates, the retime flops and ``ser16`` add next to nothing.
+Cause. The phases carry it. The lane held both duty correctors at code 32 and q at 16, and at ss that leaves both pairs high for too long. ``signoff sim signoff/tunvik.toml clockpath --corner ss --out build/sim/cl-clockpath-ss`` (commit 633750b, schematic) gives ``duty_p0_pct`` and ``duty_p1_pct`` of 50.82 and 50.81 % and ``duty_p2_pct`` and ``duty_p3_pct`` of 49.06 %, with ``iq_skew_mid_ps`` at 0.23 ps. Timed at the pair crossings with the clock bench's ``windows`` on that run's ``main.txt`` (a one-off script, not a bench figure), the four windows are 41.18, 40.23, 38.37 and 40.23 ps. The clock bench's own curve run at code 32 in the lane's clock training below reads 41.18, 40.21, 38.33 and 40.23 ps. Window 0 (both pairs high) gains what window 2 (both low) loses, and the I/Q skew is small, so the error is duty and not quadrature. The near end's widths in the lane at middle codes below (41.22, 40.65, 38.04 and 40.10 ps) are within 0.45 ps of these, so the muxes' window gates, the retime flops and ``ser16`` add next to nothing.
 
 In the product the duty and I/Q loops train the codes at power-up, so a lane at the middle codes was never at the slice's operating point.
 
