@@ -350,3 +350,30 @@ def test_loop_runs_side_by_side_keep_their_own_plans(tmp_path):
         together = list(pool.map(lambda job: run(*job), [(name, repeat) for repeat in (1, 2) for name in plans]))
     for name, value in together:
         assert value == alone[name]
+
+
+def steady_run(latency):
+    """Ideal phases whose I pair crosses ``latency`` after each source edge."""
+    time = np.arange(0.0, 12 * bench.PERIOD, 0.5e-12)
+    phase = (time - bench.DELAY - latency) % bench.PERIOD
+    p0 = np.where(phase < bench.PERIOD / 2, 0.7, 0.0)
+    return bench.Run(time, {"p0": p0, "p2": 0.7 - p0}, 1.0)
+
+
+def test_steady_start_takes_the_second_cycle_at_every_corner_s_latency():
+    for latency in (78e-12, 80.2e-12, 93e-12, 117e-12, 190e-12):
+        for index in (0, 1):
+            second = bench.DELAY + (bench.LEAD_CYCLES + bench.CYCLES_PER_CODE * index + 1) \
+                * bench.PERIOD + latency
+            assert bench.steady_start(steady_run(latency), index) == pytest.approx(second, abs=1e-12)
+    # the verifying run holds one code from the start
+    second = bench.DELAY + (bench.LEAD_CYCLES + 1) * bench.PERIOD + 80.2e-12
+    assert bench.steady_start(steady_run(80.2e-12), 0, bench.VERIFY_CYCLES - 1) == pytest.approx(second, abs=1e-12)
+
+
+def test_steady_start_fails_without_a_crossing():
+    run = steady_run(93e-12)
+    run.columns["p0"] = np.zeros_like(run.time)
+    run.columns["p2"] = np.full_like(run.time, 0.7)
+    with pytest.raises(bench.ClockBenchError):
+        bench.steady_start(run, 0)

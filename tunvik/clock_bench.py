@@ -510,13 +510,15 @@ def measure_cycle(run, start, vdd):
 def steady_start(run, code_index, cycles=None):
     """The I pair's rising crossing that the second cycle of code code_index makes.
 
-    The first cycle after a code change is disturbed. The search starts half a
-    period after the source edge of the second cycle, which finds that edge's
-    crossing for any path latency from half a period to a period and a half,
-    and the third cycle's, which is steady too, for a shorter one.
+    The first cycle after a code change is disturbed. The search starts a
+    quarter period after the source edge of the second cycle, which finds that
+    edge's crossing for any path latency from a quarter period to a period and
+    a quarter.
     """
     first = LEAD_CYCLES + (CYCLES_PER_CODE if cycles is None else cycles) * code_index
-    around = DELAY + (first + 1) * PERIOD + PERIOD / 2
+    # The path's latency is 117 ps at ss, 93 at tt and 80 at ff. A search from half a period took the
+    # third cycle at ff, whose detector window reaches into the next code's change.
+    around = DELAY + (first + 1) * PERIOD + QUARTER
     rises, _ = pair_crossings(run.time, run.columns["p0"], run.columns["p2"])
     found = rises[(rises >= around) & (rises < around + PERIOD)]
     if found.size == 0:
