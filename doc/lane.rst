@@ -266,55 +266,55 @@ The clock deck's loads stand for the lane's, so the lane's own windows at the ne
      - 74.77
      - 83.14
      - 85.57
-     - FF_EYE
+     - 97.57
    * - ``eye_width_ui``
      - 0.581
      - 0.610
      - 0.646
      - 0.655
-     - FF_WIDTH
+     - 0.692
    * - ``model_gap_mv``
      - 5.09
      - −0.48
      - 0.85
      - −1.58
-     - FF_GAP
+     - −2.51
    * - ``window0_eye_height_mv`` to ``window3_eye_height_mv``
      - 79.67, 79.86, 69.20, 78.90
      - 78.51, 80.15, 74.77, 79.25
      - 92.82, 94.62, 83.14, 90.97
      - 92.26, 94.40, 85.57, 90.46
-     - FF_HEIGHTS
+     - 104.95, 108.60, 97.57, 102.50
    * - ``model_gap_window0_mv`` to ``model_gap_window3_mv``
      - −0.60, 1.24, 5.09, 0.75
      - 0.57, 0.95, −0.48, 0.40
      - 0.08, 0.74, 0.85, 0.80
      - 0.65, 0.96, −1.58, 1.31
-     - FF_WINDOW_GAPS
+     - 1.76, 0.62, −2.51, 1.49
    * - ``window0_near_width_ps`` to ``window3_near_width_ps``
      - 41.22, 40.65, 38.04, 40.10
      - 40.07, 40.20, 40.26, 39.47
      - 40.45, 40.43, 39.14, 39.97
      - 39.87, 40.06, 40.57, 39.50
-     - FF_WIDTHS
+     - 39.80, 40.04, 40.47, 39.70
    * - ``ami_eye_ratio``
      - 0.957
      - 0.885
      - 0.962
      - 0.935
-     - FF_AMI
+     - 0.937
    * - Lane codes pre/main/post/null
      - 6/86/33/3
      - 6/86/33/3
      - 5/86/30/7
      - 5/86/30/7
-     - FF_LANE_CODES
+     - 4/86/28/10
    * - ``cpu_minutes``
      - 8.20
      - 10.22
      - 8.70
      - 9.17
-     - FF_CPU
+     - 15.75
 
 (1) The clock bench's curve run at code 32 in the trained run's ``clock_trained`` folder, which the lane at middle codes does not run.
 
@@ -322,7 +322,7 @@ The runs are ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1 --out
 
 At ss the trained codes bring window 2 from 38.04 to 40.26 ps at the near end, its eye from 69.20 to 74.77 mV, and the model's gap from 5.09 to −0.48 mV. The lane's eye is window 2's in both runs. The training found the same lane codes in both, and the model's eye (74.29 mV) and the IBIS-AMI eye (66.21 mV) depend only on those codes and the bits, so they did not move. The AMI ratio therefore falls from 0.957 to 0.885 at ss. At tt the eye rises from 83.14 to 85.57 mV and the gap goes from 0.85 to −1.58 mV. Window 2 is now the widest window, 0.57 ps long at the near end, because the loops ended a code below the best for duty (30, where the curve run puts 50 % nearer 31), and it still has the lowest eye of the four. At ff the loops did the same (31, where code 32 read 50.08 % and windows of 39.95, 40.23, 39.65 and 40.17 ps in the curve run), so window 2 there is 0.56 ps long in the clock run against 0.35 ps short at the middle codes. With no offsets both comparators sit at trim 15, and we think a residual offset of the detectors of about one trim step biases the loop low, but we have not run it down.
 
-At tt the lane's CPU rose from 8.70 to 9.17 CPU minutes, of which the clock training is 0.66. At ss it rose from 8.20 to 10.22 CPU minutes, and the clock training accounts for 0.87 of that. The settle and PRBS runs took 14 and 26 CPU seconds more (78 against 64 and 322 against 296), which we have not explained. The two runs shared the machine differently, with three and two ngspice runs side by side (``TUNVIK_LANE_JOBS``) and the tt lane beside the middle run, and we have not measured how far the CPU of one deck spreads from run to run.
+At ff we have no run at the middle codes on this commit. The trained lane there gives 97.57 mV, with window 2 again the widest and lowest, and takes 15.75 CPU minutes, 0.78 of them the clock training. At tt the lane's CPU rose from 8.70 to 9.17 CPU minutes, of which the clock training is 0.66. At ss it rose from 8.20 to 10.22 CPU minutes, and the clock training accounts for 0.87 of that. The settle and PRBS runs took 14 and 26 CPU seconds more (78 against 64 and 322 against 296), which we have not explained. The two runs shared the machine differently, with three and two ngspice runs side by side (``TUNVIK_LANE_JOBS``) and the tt lane beside the middle run, and we have not measured how far the CPU of one deck spreads from run to run.
 
 Run time
 --------
