@@ -322,7 +322,7 @@ The runs are ``signoff sim signoff/tunvik.toml lane --corner C --at wire=1 --out
 
 At ss the trained codes bring window 2 from 38.04 to 40.26 ps at the near end, its eye from 69.20 to 74.77 mV, and the model's gap from 5.09 to −0.48 mV. The lane's eye is window 2's in both runs. The training found the same lane codes in both, and the model's eye (74.29 mV) and the IBIS-AMI eye (66.21 mV) depend only on those codes and the bits, so they did not move. The AMI ratio therefore falls from 0.957 to 0.885 at ss. At tt the eye rises from 83.14 to 85.57 mV and the gap goes from 0.85 to −1.58 mV. Window 2 is now the widest window, 0.57 ps long at the near end, because the loops ended a code below the best for duty (30, where the curve run puts 50 % nearer 31), and it still has the lowest eye of the four. At ff the loops did the same (31, where code 32 read 50.08 % and windows of 39.95, 40.23, 39.65 and 40.17 ps in the curve run), so window 2 there is 0.56 ps long in the clock run against 0.35 ps short at the middle codes. With no offsets both comparators sit at trim 15, and we think a residual offset of the detectors of about one trim step biases the loop low, but we have not run it down.
 
-At ff we have no run at the middle codes on this commit. The trained lane there gives 97.57 mV, with window 2 again the widest and lowest, and takes 15.75 CPU minutes, 0.78 of them the clock training. At tt the lane's CPU rose from 8.70 to 9.17 CPU minutes, of which the clock training is 0.66. At ss it rose from 8.20 to 10.22 CPU minutes, and the clock training accounts for 0.87 of that. The settle and PRBS runs took 14 and 26 CPU seconds more (78 against 64 and 322 against 296), which we have not explained. The two runs shared the machine differently, with three and two ngspice runs side by side (``TUNVIK_LANE_JOBS``) and the tt lane beside the middle run, and we have not measured how far the CPU of one deck spreads from run to run.
+At ff the middle codes (``cl-lane-ff-middle``, commit cdc015d, ``TUNVIK_CLOCK_MIDDLE=1``) give an eye of 95.55 mV, 0.683 UI wide, a gap of −0.49 mV, window heights of 105.15, 108.93, 95.55 and 102.72 mV, near-end widths of 39.87, 40.44, 39.55 and 40.13 ps, an AMI ratio of 0.957 and 13.59 CPU minutes. The trained lane there gives 97.57 mV, with window 2 again the widest and lowest, and takes 15.75 CPU minutes, 0.78 of them the clock training. At tt the lane's CPU rose from 8.70 to 9.17 CPU minutes, of which the clock training is 0.66. At ss it rose from 8.20 to 10.22 CPU minutes, and the clock training accounts for 0.87 of that. The settle and PRBS runs took 14 and 26 CPU seconds more (78 against 64 and 322 against 296), which we have not explained. The two runs shared the machine differently, with three and two ngspice runs side by side (``TUNVIK_LANE_JOBS``) and the tt lane beside the middle run, and we have not measured how far the CPU of one deck spreads from run to run.
 
 Run time
 --------
