@@ -47,7 +47,7 @@ The AMI run
 
 The AMI run assumes no noise and no jitter. The transistor lane has none either, since ngspice's devices add no noise in a transient and its clocks are ideal sources. The run is linear, with every tap's pulse the same shape one bit apart, so it leaves out the driver's nonlinearity, the differences between the taps' pulses and the quarter-rate muxes' timing, which the transistor lane keeps. Like the link model, the AMI run is an estimate, and the lane's ``ami_eye_ratio`` says how far it sits from the transistors.
 
-The lane bench prints ``ami_eye_height_mv``, ``ami_eye_width_ui`` and ``ami_eye_ratio``, the AMI run's eye height over the transistors', which fails when the transistor eye is closed, as ``model_eye_ratio`` does. The step deck and its output go into the lane's run folder under ``ami``. ``python3 -m tunvik.ami LANE_FOLDER CORNER OUT`` runs the AMI part again against a saved lane run folder, from its training record and its PRBS run.
+The lane bench prints ``ami_eye_height_mv``, ``ami_eye_width_ui``, ``ami_eye_width_zero_ui`` and ``ami_eye_ratio``, measured as the transistor eye is (the blind sampling phase, the width at ±15 mV and the width at zero height), the AMI run's eye height over the transistors', which fails when the transistor eye is closed, as ``model_eye_ratio`` does. The step deck and its output go into the lane's run folder under ``ami``. ``python3 -m tunvik.ami LANE_FOLDER CORNER OUT`` runs the AMI part again against a saved lane run folder, from its training record and its PRBS run.
 
 Results
 -------

@@ -128,31 +128,33 @@ The host should read STATE until it shows DATA (6) or FAIL (7), and on FAIL read
 Performance
 -----------
 
-Every figure in these tables comes from the sign-off run in CI of commit 816e909 (``.ci/run`` in a fresh clone), except the eye width at 10^−12, which comes from the model's bathtub on that run's lane pulses and codes. Limits are the specification's, and the energy limit holds at tt. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
+Every figure in these tables comes from the sign-off run in CI of commit c018f94 (``.ci/run`` in a fresh clone), except the eye width at 10^−12, which comes from the model's bathtub on that run's lane pulses and codes. Limits are the specification's, and the energy limit holds at tt. The far end samples where a bang-bang receiver locks, the median of the waveform's zero crossings plus half a UI, found without the bits, and the eye width is the span of phases at which every one lies at least 15 mV above 0 V and every zero 15 mV below. The energy counts every block of the slice on the IP supply, the logic's output register and the clock path's balance loads included. It leaves out the rest of the logic (4.90 mW at the flow's slow corner and 7.81 mW at its fast one, 0.20 and 0.31 pJ/bit, from the flow's power report), the 50 µA reference current and the bench's clock sources. The clock bench carries 20 mV sigma of threshold offset on every device of the clock path and its detectors.
 
 =====================================================  ======================  ============  ============  ============  ==========================
 Figure                                                 Limit                   tt            ss            ff            Source, run
 =====================================================  ======================  ============  ============  ============  ==========================
 PRBS7 bit errors at the far end, 127 bits              0                       0             0             0             schematic, lane
-Far-end eye height, trained codes                      at least 30 mV          89.1 mV       71.8 mV       103.2 mV      schematic, lane
-Far-end eye width                                      at least 0.4 UI         0.898 UI      0.856 UI      0.890 UI      schematic, lane
-Energy, data path and clock buffers                    at most 1.4 pJ/bit      0.386 pJ/bit  0.310 pJ/bit  0.504 pJ/bit  schematic, lane
+Far-end eye height at the sampling phase               at least 30 mV          85.6 mV       74.8 mV       97.6 mV       schematic, lane
+Far-end eye width at ±15 mV                            at least 0.4 UI         0.655 UI      0.610 UI      0.692 UI      schematic, lane
+Far-end eye width at zero height                                               0.899 UI      0.894 UI      0.898 UI      schematic, lane
+Energy, every block of the slice                       at most 1.4 pJ/bit      0.389 pJ/bit  0.313 pJ/bit  0.508 pJ/bit  schematic, lane
 Main-tap-only swing at the pads into 100 Ω             at least 0.35 Vppd      0.433 Vppd    0.385 Vppd    0.486 Vppd    schematic, driver
 Post-cursor de-emphasis range                          at least 8 dB           11.1 dB       10.6 dB       11.4 dB       schematic, driver
 Driver supply current, main-only                                               9.02 mA       7.48 mA       11.34 mA      schematic, driver
 Output common mode, driver bench at main 128                                   0.474 V       0.440 V       0.507 V       schematic, driver
-Output common mode in the lane, less the bench's       within 10 mV            −3.6 mV       −4.2 mV       −3.6 mV       schematic, lane
+Output common mode in the lane, less the bench's       within 10 mV            −3.6 mV       −4.2 mV       −3.7 mV       schematic, lane
 Supply rejection, 100 MHz and 1 GHz, worse of the two  at least 20 dB          22.3 dB       20.2 dB       22.8 dB       schematic, driver
 Duty-cycle error after correction, worst of 16 seeds   at most 2 %                           0.71 %                      schematic, clock
 I/Q skew after correction, worst of 16 seeds           3 ps                                  0.54 ps                     schematic, clock
-Trained codes pre/main/post/null                                               4/86/31/7     6/85/34/3     3/87/28/10    RTL on the model
-Blocks of training to DATA, D = 4                      at most 4096            89            218           218           RTL on the model
-Onset over the bound, D = 0                            0.9 to 1.1              1.069         1.069         1.069         model
+Trained codes pre/main/post/null                                               5/86/30/7     6/86/33/3     4/86/28/10    RTL on the model
+Blocks of training to DATA, D = 4                      at most 4096            89            154           218           RTL on the model
+Onset over the bound, D = 0                            0.9 to 1.1              1.069         1.069         1.060         model
 Onset over the bound, D = 1                            0.9 to 1.1              0.998         0.998         0.998         model
 Onset over the bound, D = 4                            0.9 to 1.1              0.998         0.998         0.998         model
-Model eye height over the transistors'                 0.8 to 1.2              1.004         1.076         0.988         model, lane
-AMI eye height over the transistors'                   0.8 to 1.2              0.940         0.952         0.931         AMI, lane
-Eye width at 10^−12, estimate                                                  0.643 UI      0.633 UI      0.656 UI      model bathtub
+Model eye height over the transistors'                 0.8 to 1.2              0.981         0.994         0.974         model, lane
+Model eye height less the transistors'                 at most 3 mV            −1.58 mV      −0.48 mV      −2.51 mV      model, lane
+AMI eye height over the transistors'                   0.8 to 1.2              0.935         0.885         0.937         AMI, lane
+Eye width at 10^−12, estimate                                                  0.650 UI      0.630 UI      0.670 UI      model bathtub
 Channel loss at 12.5 GHz, pads included                14.0 to 14.5 dB         14.25 dB                                  channel model
 =====================================================  ======================  ============  ============  ============  ==========================
 
@@ -191,7 +193,7 @@ The slow and fast corners of the flow are the kit's WC and BC libraries (0.63 V 
 Output
 ------
 
-These are the views of the driver at its pads that a TX datasheet gives. The output bench holds the driver part as the lane runs it (``txbias``, the three muxes and ``txdrv`` on the IP supply, 128 units in the tail DACs) with the 200 fF·cfac pads and 100 Ω across them, no path to ground. Its figures come from ``signoff sim signoff/tunvik.toml output --corner CORNER --out build/sim/output-CORNER`` at commit 3a9f70e of branch output, schematic. The supply rejection comes from the driver bench in the CI run of commit 816e909, schematic. The output page describes how each figure is taken.
+These are the views of the driver at its pads that a TX datasheet gives. The output bench holds the driver part as the lane runs it (``txbias``, the three muxes and ``txdrv`` on the IP supply, 128 units in the tail DACs) with the 200 fF·cfac pads and 100 Ω across them, no path to ground. Its figures come from the output bench in the sign-off run in CI of commit c018f94, schematic, and ``signoff sim signoff/tunvik.toml output --corner CORNER`` gave the same before it. The supply rejection comes from the driver bench and the near end's jitter from the lane bench in the same run, schematic. The output page describes how each figure is taken.
 
 =====================================================  ======================  ============  ============  ============  ==========================
 Figure                                                 Limit                   tt            ss            ff            Source, run
@@ -208,12 +210,12 @@ Main DAC, worst \|INL\|, end-point fit                                         0
 Post DAC, worst \|DNL\|, codes 0 to 63                 at most 0.5 LSB         0.048 LSB     0.074 LSB     0.040 LSB     schematic, output
 Post DAC, worst \|INL\|, end-point fit                                         0.60 LSB      0.98 LSB      0.49 LSB      schematic, output
 Supply rejection, 100 MHz and 1 GHz, worse of the two  at least 20 dB          22.27 dB      20.24 dB      22.80 dB      schematic, driver
-Near-end deterministic jitter                                                  to come       to come       to come       schematic, from the lane bench
-Near-end duty-cycle distortion                                                 to come       to come       to come       schematic, from the lane bench
-Near-end even-odd jitter                                                       to come       to come       to come       schematic, from the lane bench
+Near-end deterministic jitter, peak to peak                                    3.22 ps       4.11 ps       2.55 ps       schematic, lane
+Near-end duty-cycle distortion                                                 0.10 ps       0.12 ps       0.10 ps       schematic, lane
+Near-end even-odd jitter                                                       −0.22 ps      −0.15 ps      −0.13 ps      schematic, lane
 =====================================================  ======================  ============  ============  ============  ==========================
 
-The DNL limits are our own rows: a step within half a unit of the mean keeps each DAC monotonic with margin. Each DAC code is taken as a lab would, the output with the tap's streams high less that with them low, over two, with the total held at 128 units. The INL is a smooth compression of the output as the swing grows, not a step. The return loss at high frequency is set mostly by the pad, and the specification sets no limit on it, on the impedance or on the edges. The near-end jitter figures will come from the crossings of the lane's own near-end waveform. We give no random jitter, because ngspice's devices add no noise in a transient.
+The DNL limits are our own rows: a step within half a unit of the mean keeps each DAC monotonic with margin. Each DAC code is taken as a lab would, the output with the tap's streams high less that with them low, over two, with the total held at 128 units. The INL is a smooth compression of the output as the swing grows, not a step. The return loss at high frequency is set mostly by the pad, and the specification sets no limit on it, on the impedance or on the edges. The near-end jitter comes from the zero crossings of the lane's own near-end waveform over its 127 compared bits, with the trained FFE codes, so its deterministic jitter holds the FFE's own shaping of the edges as well as the windows' timing. The duty distortion is the mean rising-edge offset less the mean falling one, and the even-odd jitter the mean offset at even boundaries less odd ones, fitted together with the UI grid. We give no random jitter, because ngspice's devices add no noise in a transient.
 
 
 Plots
@@ -231,7 +233,7 @@ Far-end eyes at tt, ss and ff with the trained codes (schematic, the lane bench 
 
 .. image:: plots/bathtub.png
 
-The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.643, 0.633 and 0.656 UI at tt, ss and ff.
+The model's bathtub at the three corners, from the lane runs' pulses and codes (``python3 -m tunvik.bathtub``), with 1 mV rms of noise and 0.5 ps rms of random jitter at the far end's sampler, both assumed. The rates are estimates, and the eye widths at 10^−12 are 0.650, 0.630 and 0.670 UI at tt, ss and ff.
 
 .. image:: plots/training_trace.png
 

@@ -155,7 +155,7 @@ The NRZ slice was reviewed again as built, by reviewers who read the netlists, t
      - high
      - The PAM4 margin assumed that the model's error shrinks with the eye, while the NRZ transistor eye sat 7 to 12 mV under the model's
      - The PAM4 budget counts the model's gap in mV, measured after R26 on the channel of R22
-     - Open: the lane bench's model gap in mV at every corner
+     - The lane bench prints ``model_gap_mv``, the model's eye height less the transistors' at the same codes and bits, at every corner, held by the row ``model_gap`` (at most 3 mV). It read 5.1 mV at ss while the lane ran its clock path at the middle codes, where window 2 was 2 ps short, and the lane now trains those codes first, which leaves −1.58, −0.48 and −2.51 mV at tt, ss and ff in the CI run of c018f94. The bench also prints the gap window by window and each window's width at the near end
    * - R31
      - medium
      - The PAM4 CPU budget did not add up, and ff at 2 ps broke the step rule

@@ -236,7 +236,43 @@ On the nominal pulses the gap is 3.19, 7.76 and 1.13 mV at tt, ss and ff. Taking
      - 40.13 ps
      - ``build/sim/lane-ff3``
 
-These runs gave the same eyes and gaps as the ones in the table above. At ss window 2 is 2 ps short and loses part of its pulse. We think that is the cause of its 6.58 mV, but we have not traced the short window to its block. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, so it has none of the lane's own timing per window, and the failure note on window 2 at ss gives what we found. The gap passes 3 mV only at ss.
+These runs gave the same eyes and gaps as the ones in the table above. At ss window 2 is 2 ps short and loses part of its pulse. We think that is the cause of its 6.58 mV, but we have not traced the short window to its block. The pulse deck drives its streams and phases from PWL sources through buffers sized like the retime flops' and clkbuf's outputs, so it has none of the lane's own timing per window, and the failure note on window 2 at ss gives what we found. The gap passed 3 mV only at ss.
+
+All of those runs held the clock path at its middle codes (both duty correctors at 32, q at 16). There both pairs run a little over 50 % duty, so window 2, where both phases are low, is short, and the clock path alone puts its windows within 0.45 ps of the near end's widths above (see the failure note on window 2 at ss). The lane bench now trains the clock path's codes with no offsets before its settle run, as the dcc loop does at power-up, and in CI's run of commit c018f94, with the far end's blind sampling phase, the model no longer sits over the transistors at any corner.
+
+.. list-table:: The model's gap with the clock path at its trained codes (CI run of commit c018f94, lane bench, model and transistors)
+   :header-rows: 1
+
+   * - Corner
+     - Clock codes dcc I, dcc Q, q
+     - Transistor eye
+     - Model eye
+     - Gap, and on the nominal pulses
+     - Gap window by window
+     - Near-end widths
+   * - tt
+     - 30, 30, 15
+     - 85.57 mV
+     - 83.99 mV
+     - −1.58 mV, 0.50 mV
+     - 0.65, 0.96, −1.58, 1.31 mV
+     - 39.87, 40.06, 40.57, 39.50 ps
+   * - ss
+     - 29, 29, 15
+     - 74.77 mV
+     - 74.29 mV
+     - −0.48 mV, 1.76 mV
+     - 0.57, 0.95, −0.48, 0.40 mV
+     - 40.07, 40.20, 40.26, 39.47 ps
+   * - ff
+     - 31, 31, 15
+     - 97.57 mV
+     - 95.06 mV
+     - −2.51 mV, −0.35 mV
+     - 1.76, 0.62, −2.51, 1.49 mV
+     - 39.80, 40.04, 40.47, 39.70 ps
+
+Both eyes are taken at their own blind sampling phase, so a window's gap is its eye at that phase, and the lowest window sets the eye. The row ``model_gap`` holds the gap at 3 mV at every corner. The model now sits 0.5 to 2.5 mV under the transistors, which leaves the PAM4 budget's count in mV whole.
 
 Post sweep
 ----------
