@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tunvik import bench, pulses, spice, zf
+from tunvik import bench, clock_bench, pulses, spice, zf
 from tunvik.driver_bench import needed_levels
 from tunvik.spice import SimulationError
 
@@ -180,12 +180,11 @@ def linearity(levels):
 
 
 def worst(values):
-    """The largest magnitude and the index where it lies."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise SimulationError("no finite values to pick the worst from")
-    index = int(np.argmax(np.abs(values)))
-    return float(abs(values[index])), index
+    """The largest magnitude and the index where it lies, by the clock bench's pick."""
+    try:
+        return clock_bench.worst(values)
+    except ValueError as error:
+        raise SimulationError(str(error))
 
 
 def check_edges(found):
