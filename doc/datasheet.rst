@@ -63,7 +63,7 @@ bc_r_pre            in         16     the far end's correlation r(−1), signed 
 bc_r_main           in         16     r(0)
 bc_r_post           in         16     r(+1)
 bc_mean_error       in         16     mean \|e\| over the block
-bc_level            in         8      far end's level g in 2 mV steps
+bc_level            in         8      far end's level g in 2 mV steps, rounded from the 1/16 LSB level that its error is formed on
 bc_sequence         in         4      far end's block number
 state               out        3      sequencer state
 bias_timeout        out        1      BIAS_WAIT timed out, also in FLAGS

@@ -171,3 +171,8 @@ The NRZ slice was reviewed again as built, by reviewers who read the netlists, t
      - The PRBS made 32 bits a cycle, half of a PAM4 word
      - The PRBS and its checker advance 64 bits a cycle in PAM4
      - Logic bench cases ``pam4_prbs_word`` and ``pam4_gray_decode``, and the row ``logic_pam4_word_errors``
+   * - R34
+     - medium
+     - Forming e on the far end's whole-LSB level dithers r(0) across R_THRESHOLD, ending in ffe_timeout at ss
+     - e formed on the 1/16 LSB level, sent rounded
+     - Logic page, model page and datasheet, no run here

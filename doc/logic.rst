@@ -186,7 +186,7 @@ bc_level          8      unsigned, error LSBs (2 mV)           the far end's tar
 bc_sequence       4      unsigned, wraps                       far end's block number, +1 every block it measures
 ================  =====  ====================================  ====================================================
 
-The error is e\ :sub:`k` = g·d\ :sub:`k` − y\ :sub:`k`, with d\ :sub:`k` = ±1 the decided bit and y\ :sub:`k` the far-end sample, quantised to 8 bits signed with a 2 mV step. The correlations are sums over the 1024 bits divided by 1024, truncated toward minus infinity to the Q7.8 grid and saturated to 16 bits. Only a new message counts, and a message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16. One a block is the intended rate, and messages must be at least 11 cycles apart, since the loop takes no message while an update is under way.
+The error is e\ :sub:`k` = g·d\ :sub:`k` − y\ :sub:`k`, with d\ :sub:`k` = ±1 the decided bit and y\ :sub:`k` the far-end sample, quantised to 8 bits signed with a 2 mV step. The far end must form e on its level held to 1/16 LSB or finer and send that level rounded on bc_level. If it forms e on the whole-LSB level, r(0) dithers by about an LSB across R_THRESHOLD and training fails at the slow corner with ffe_timeout. The correlations are sums over the 1024 bits divided by 1024, truncated toward minus infinity to the Q7.8 grid and saturated to 16 bits. Only a new message counts, and a message is new when its sequence number is 1 to 11 ahead of the last one taken, modulo 16. One a block is the intended rate, and messages must be at least 11 cycles apart, since the loop takes no message while an update is under way.
 
 The taps are signed, c = (−pre, main, −post) in units of 70 µA, and each has a 24-bit accumulator with 12 fraction bits. A new message adds ((r\ :sub:`j` <<< 4) >>> s) to each accumulator, with s from ``STEP_SHIFT``, so the step is 2\ :sup:`−s` units per error LSB and the shift floors. A message with r(−1) > 0 therefore lowers the pre code, and one with r(+1) > 0 lowers the post code. The codes are the accumulators' magnitudes rounded to the nearest unit (add 2048, shift right 12), negative magnitudes taken as 0, and clamped in this order:
 

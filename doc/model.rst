@@ -57,7 +57,7 @@ The far end's error is e_k = clip(round((2 mV · g · d_k − y_k) / 2 mV), −1
 
     r_j = (1/1024) · Σ_k e_k · d_(k−j),   j = −1, 0, +1
 
-truncated to Q7.8, with the block's mean \|e\|, its level g in whole LSBs and a 4-bit sequence number. These are exactly the fields of the back channel in the logic's description. On the first block the far end measures half the main-only level (the mean of y·d, halved) and uses it as g for that block's own errors, so the first message already carries a sensible g. After that g moves every 4 blocks by the sign of the summed r(0), by a whole LSB while that sum is large and by 1/16 LSB near the target, where whole steps would dither g by an LSB.
+truncated to Q7.8, with the block's mean \|e\|, its level g in whole LSBs and a 4-bit sequence number. These are exactly the fields of the back channel in the logic's description. On the first block the far end measures half the main-only level (the mean of y·d, halved) and uses it as g for that block's own errors, so the first message already carries a sensible g. After that g moves every 4 blocks by the sign of the summed r(0), by a whole LSB while that sum is large and by 1/16 LSB near the target, where whole steps would dither g by an LSB. The far end forms its error on this 1/16 LSB level, not on the whole-LSB level that it sends.
 
 Each message is due one word (32 bits) after its block's last bit, which covers the far end's look-ahead for the pre cursor and its pipeline, and then D block times later. The logic bench presents a due message at once, in the cycle of word 0 of a block. The RTL adds the message to the three accumulators in that cycle and registers the new codes at its end, so word 0 of every block goes out with the codes before the update and word 1 with the new ones. The onset loop applies each update ``UPDATE_WORDS`` = 1 word after the word that delivered its message, and the logic bench checks that timing word for word on the first 64 updates of every nominal run.
 
