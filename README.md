@@ -174,6 +174,8 @@ What the project misses is listed in `signoff/pending`, which CI prints. Each fi
 
 The whole `.ci/run` of commit c018f94 in a fresh clone with an empty HOME took 27.7 minutes of wall time on 8 cores and 169.0 CPU minutes (165.5 of user and 3.5 of system time, by `/usr/bin/time` around `.ci/run`), and ended SIGNOFF OPEN with exit 0: 49 of 50 rows met in 1004 s of wall, the one missed row (`superposition_cursors`) on the pending list, 6 of 6 faults caught in 627 s, 1044 tests passed, and Verilator, Yosys (8901 cells) and the smoke test clean. The CI run of commit 816e909 took 200.2 CPU minutes and 35.7 minutes of wall for 43 rows. This run added the output bench (2.5 to 3.0 CPU minutes a corner), a fourth baseline run and the superposition runs on the model bench, and four pulse runs at the trained codes and the clock path's training on each lane, about 28 CPU minutes in all, but its flow took 38.8 CPU minutes against 56.4 and its PRBS runs a quarter less, so the machine was quieter. On two cores these 169.0 CPU minutes imply at least 85 minutes of wall, and the 200 of a loaded machine 100, against CI's limit of 120. The items of `signoff/pending` are the project's own and do not enter the verdict, and SIGNOFF OPEN says that every miss is on that list.
 
+The locked limits also hold rows that nothing builds yet: the model's eye on PRBS31 and the PAM4 rows of the lane, the driver and the model (bit errors, bits compared, eye height and width, level mismatch, energy and the model's agreement). Each of those that gates the verdict stands in `signoff/pending` as not built, and the two stretch rows among them are printed without a figure.
+
 Every bench prints its own CPU as it ends (`bench NAME: ... CPU s`, the bench's process and every child it waited for), and the same CI run gave these, in CPU minutes:
 
 | Bench | Runs | CPU |
